@@ -15,9 +15,14 @@ netlist: $(NETLISTS)
 build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@mkdir -p build/netlist $(HOME)/.xschem
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	  --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
+	  --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
 	  -o $(CURDIR)/build/netlist $*.sch >/dev/null
 	@test -s $@
+
+channel: channel/channel.sp
+
+channel/channel.sp: channel/rlgc.csv channel/gen_channel.py
+	$(PYTHON) channel/gen_channel.py
 
 clean:
 	rm -rf build
