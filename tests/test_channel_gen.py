@@ -31,8 +31,8 @@ def test_netlist_stays_within_its_limits():
 
 
 @pytest.mark.parametrize("change", [
-    ("sections,12,", "sections,6,"),
-    ("sections,12,", "sections,12.5,"),
+    ("sections,30,", "sections,20,"),
+    ("sections,30,", "sections,30.5,"),
     ("c_ground,39.2,", "c_ground,-39.2,"),
     ("length,0.1,m", "length,0.4,m"),
     ("r_skin,1290,ohm/m", "r_skin,1290,ohm"),
