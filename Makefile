@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist channel lane check test clean
+.PHONY: all netlist channel lane check test signoff clean
 
 all: netlist channel
 
@@ -23,6 +23,20 @@ channel: channel/channel.sp
 
 channel/channel.sp: channel/rlgc.csv channel/gen_channel.py
 	$(PYTHON) channel/gen_channel.py
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/lane.toml
+
+check: test signoff
+
+# transistor lane at the typical corner; its eye goes to doc/
+LANE_RUN := build/signoff/lane.sim.lane/spec/lane/tt_27C_1v80
+lane: all
+	signoff sim signoff/lane.toml lane --corner tt_27C_1v80
+	cp $(LANE_RUN)/eye.png doc/eye_tt.png
 
 clean:
 	rm -rf build

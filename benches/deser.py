@@ -1,0 +1,293 @@
+#!/usr/bin/env python3
+"""Deserializer and clock buffer testbench (command bench `deser`)."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from rxlane import deser as measure  # noqa: E402
+from rxlane.prbs import prbs7  # noqa: E402
+from rxlane.spice import read_table, run  # noqa: E402
+
+PERIOD = 1.6e-9
+CLOCK_RAMP = 250e-12         # 200 ps 10-90 at the ring phase
+CLOCK_START = 1e-9
+DATA_RAMP = 100e-12          # 80 ps 10-90 from the slicer's SR latch
+SLICER_DELAY = (150e-12, 250e-12)
+WORD = 4 * PERIOD
+SETTLE = 16e-9               # two words of pipeline after the reset is released
+MIN_BITS = 120
+SEED = 1234
+
+PHASES = ["ckb0", "ckb90", "ckb180", "ckb270"]
+STREAMS = ["e0r", "o0r", "e1", "o1"]
+CLOCKS = ["ck2i", "ck2ib", "ck2q", "ck2qb", "ck4q", "ck4qb"]
+
+
+def flops():
+    """(name, data pin net, clock pin net) of every flop in the deserializer."""
+    table = [("xe0", "d0", "xdut.ck2i"), ("xe1", "d0", "xdut.ck2ib"), ("xe0r", "xdut.e0", "xdut.ck2ib"),
+             ("xo0", "d1", "xdut.ck2q"), ("xo1", "d1", "xdut.ck2qb"), ("xo0r", "xdut.o0", "xdut.ck2qb")]
+    for k, stream in enumerate(STREAMS):
+        table += [(f"xp{k}", f"xdut.{stream}", "xdut.ck4q"), (f"xn{k}", f"xdut.{stream}", "xdut.ck4qb"),
+                  (f"xr{k}", f"xdut.p{k}", "xdut.ck4qb")]
+    return table
+
+
+def header(title):
+    return [title,
+            f".include {os.environ['SIGNOFF_HEADER']}",
+            f".include {os.environ['SIGNOFF_NETLIST']}",
+            f".include {ROOT / 'spice' / 'deser.sp'}",
+            ".option num_threads=1 klu"]
+
+
+def clock_tree(phases):
+    """Ring phases behind 1 kohm into clkbuf copies, loaded as in the lane."""
+    lines = ["vck vddck 0 {vdd}", "vds vddds 0 {vdd}"]
+    width = PERIOD / 2 - CLOCK_RAMP
+    for k, name in enumerate(PHASES):
+        if name not in phases:
+            continue
+        delay = CLOCK_START + k * PERIOD / 4
+        lines += [f"vph{k} ph{k}s 0 pulse(0 {{vdd}} {delay:.4e} {CLOCK_RAMP:.4e} {CLOCK_RAMP:.4e} "
+                  f"{width:.4e} {PERIOD:.4e})",
+                  f"rph{k} ph{k}s ph{k} 1k",
+                  f"xbuf{k} ph{k} {name} vddck 0 clkbuf",
+                  f"csa{k} {name} 0 15f",
+                  f"cwa{k} {name} 0 20f",
+                  f"cpd{k} {name} 0 10f"]
+    return lines
+
+
+def deserializer(d0, d1, release):
+    """The device under test, its data and reset sources, and the logic's pin loads."""
+    douts = " ".join(f"dout{k}" for k in range(7, -1, -1))
+    lines = [f"xdut d0 d1 ckb0 ckb180 rst_n {douts} clk_word vddds 0 deser",
+             f"vrst rsts 0 pwl(0 0 {release:.4e} 0 {release + 100e-12:.4e} {{vdd}})",
+             "rrst rsts rst_n 1k",
+             f"vd0 d0s 0 pwl({d0})", "rd0 d0s d0 500",
+             f"vd1 d1s 0 pwl({d1})", "rd1 d1s d1 500",
+             "clw clk_word 0 2f"]
+    lines += [f"cl{k} dout{k} 0 2f" for k in range(8)]
+    return lines
+
+
+def pwl(changes, vdd, ramp):
+    """PWL text for a logic waveform given as (time of 50 % crossing, new level) pairs."""
+    points = [(0.0, changes[0][1])]
+    for time, level in changes[1:]:
+        old = points[-1][1]
+        if level == old:
+            continue
+        points += [(time - ramp / 2, old), (time + ramp / 2, level)]
+    return " ".join(f"{t:.5e} {v * vdd:.3f}" for t, v in points)
+
+
+def transient(lines, stop, step, vectors, workdir, name):
+    deck = workdir / f"{name}.sp"
+    control = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+               f"tran {step:.3e} {stop:.4e} 0 {step:.3e}",
+               f"wrdata {name}.dat " + " ".join(vectors), ".endc", ".end"]
+    deck.write_text("\n".join(lines + control) + "\n")
+    run(deck, workdir)
+    return read_table(workdir / f"{name}.dat")
+
+
+def column(table, vector):
+    key = vector.lower()
+    if key not in table:
+        raise RuntimeError(f"simulation output lacks {vector}")
+    return table[key]
+
+
+def clock_run(workdir, vdd):
+    """Clock buffers with the deserializer running: edges, skew, current, inner clock edges."""
+    lines = header("clock buffers into slicer, detector and deserializer loads") + clock_tree(PHASES)
+    hold = "0 0 1e-6 0"
+    lines += deserializer(hold, hold, 3e-9)
+    vectors = [f"v(ph{k})" for k in range(4)] + [f"v({n})" for n in PHASES] + \
+              [f"v(xdut.{n})" for n in CLOCKS] + ["i(vck)"]
+    table = transient(lines, 22.4e-9, 10e-12, vectors, workdir, "clocks")
+    time = table["time"]
+
+    start = 22.4e-9 - 5 * PERIOD
+    edge = 0.0
+    delays = {"rise": [], "fall": []}
+    for k, name in enumerate(PHASES):
+        out = column(table, f"v({name})")
+        edges = measure.edge_times(time, out, 0.0, vdd, after=start)
+        edge = max(edge, edges["rise"].max(), edges["fall"].max())
+        source = column(table, f"v(ph{k})")
+        for direction in ("rise", "fall"):
+            into = measure.crossings(time, source, vdd / 2, direction)
+            into = into[into > start]
+            leave = measure.crossings(time, out, vdd / 2, direction)
+            delay = [leave[leave > t][0] - t for t in into if np.any(leave > t)]
+            delays[direction].append(np.mean(delay))
+    skew = max(np.ptp(delays["rise"]), np.ptp(delays["fall"]))
+    window = time >= start
+    current = -np.trapezoid(column(table, "i(vck)")[window], time[window]) / (time[-1] - start)
+
+    inner = 0.0
+    for name in CLOCKS:
+        edges = measure.edge_times(time, column(table, f"v(xdut.{name})"), 0.0, vdd, after=12e-9)
+        inner = max(inner, edges["rise"].max(), edges["fall"].max())
+    # slicer outputs move after the rising edges of ckb0 and ckb180
+    return {"edge": edge, "skew": skew, "current": current, "inner_edge": inner,
+            "delay0": delays["rise"][0], "delay180": delays["rise"][2]}
+
+
+def constraint_run(workdir, vdd, clock_edge):
+    """Setup and hold time of msff from a sweep of data edges around one clock edge."""
+    ramp = clock_edge / 0.8
+    first, middle, second = 0.5e-9, 1.3e-9, 2.1e-9
+    lines = header("msff setup and hold sweep") + [
+        "vff vddff 0 {vdd}",
+        f"vcl cls 0 pwl(0 0 {first - ramp / 2:.4e} 0 {first + ramp / 2:.4e} {{vdd}} "
+        f"{middle - ramp / 2:.4e} {{vdd}} {middle + ramp / 2:.4e} 0 "
+        f"{second - ramp / 2:.4e} 0 {second + ramp / 2:.4e} {{vdd}})",
+        f"vclb clbs 0 pwl(0 {{vdd}} {first - ramp / 2:.4e} {{vdd}} {first + ramp / 2:.4e} 0 "
+        f"{middle - ramp / 2:.4e} 0 {middle + ramp / 2:.4e} {{vdd}} "
+        f"{second - ramp / 2:.4e} {{vdd}} {second + ramp / 2:.4e} 0)",
+        "rcl cls cl 10", "rclb clbs clb 10"]
+    cases = []
+    # 25 ps steps: the constraint is rounded up to the next passing step
+    sweep = {"setup": np.arange(-50e-12, 276e-12, 25e-12), "hold": np.arange(-275e-12, 51e-12, 25e-12)}
+    for kind in ("setup", "hold"):
+        for level in (0, 1):
+            for offset in sweep[kind]:
+                k = len(cases)
+                if kind == "setup":
+                    changes = [(0.0, level), (second - offset, 1 - level)]
+                else:
+                    changes = [(0.0, level), (1.0e-9, 1 - level), (second + offset, level)]
+                lines += [f"vdc{k} dc{k}s 0 pwl({pwl(changes, vdd, DATA_RAMP)})",
+                          f"rdc{k} dc{k}s dc{k} 500",
+                          f"xff{k} dc{k} cl clb vddff qc{k} qcb{k} vddff 0 msff",
+                          f"cqc{k} qc{k} 0 5f"]
+                cases.append((kind, level, k))
+    vectors = ["v(cl)"] + [f"v(dc{k})" for *_, k in cases] + [f"v(qc{k})" for *_, k in cases]
+    table = transient(lines, 3.2e-9, 5e-12, vectors, workdir, "constraint")
+    time = table["time"]
+    clock = measure.crossings(time, table["v(cl)"], vdd / 2, "rise")
+    edge = clock[clock > middle][0]
+
+    result = {}
+    for kind in ("setup", "hold"):
+        worst = -np.inf
+        for level in (0, 1):
+            found, delays, passed = [], [], []
+            for case_kind, case_level, k in cases:
+                if (case_kind, case_level) != (kind, level):
+                    continue
+                moves = measure.crossings(time, table[f"v(dc{k})"], vdd / 2, "both")
+                if kind == "setup":
+                    found.append(edge - moves[-1])
+                else:
+                    found.append(moves[-1] - edge)
+                q = table[f"v(qc{k})"]
+                settled = q[-1] > vdd / 2
+                toward = "rise" if level == 0 else "fall"
+                moved = measure.crossings(time, q, vdd / 2, toward)
+                moved = moved[moved > edge]
+                correct = settled == (level == 0) and moved.size > 0
+                delays.append(moved[0] - edge if correct else np.inf)
+                passed.append(correct)
+            delays = np.asarray(delays)
+            reference = delays[np.argmax(found)]
+            passed = np.asarray(passed) & (delays <= 1.1 * reference)
+            worst = max(worst, measure.constraint(found, passed))
+        result[kind] = worst
+    return result
+
+
+def data_run(workdir, vdd, clocks, phase):
+    """One start phase: PRBS7 into d0 and d1, words checked, slack of every flop."""
+    rng = np.random.default_rng(SEED + phase)
+    release = CLOCK_START + CLOCK_RAMP / 2 + clocks["delay0"] + (1 + phase) * PERIOD + PERIOD / 4
+    stop = release + SETTLE + (MIN_BITS // 8 + 1) * WORD
+    sent = prbs7(int(stop / PERIOD) * 2)
+    rise0 = CLOCK_START + CLOCK_RAMP / 2 + clocks["delay0"]
+    rise180 = rise0 + PERIOD / 2 + clocks["delay180"] - clocks["delay0"]
+    d0 = [(0.0, 0)]
+    d1 = [(0.0, 0)]
+    for n, bit in enumerate(sent):
+        delay = rng.uniform(*SLICER_DELAY)
+        if n % 2 == 0:
+            d0.append((rise0 + (n // 2) * PERIOD + delay, int(bit)))
+        else:
+            d1.append((rise180 + (n // 2) * PERIOD + delay, int(bit)))
+
+    # ckb90 and ckb270 do not reach the deserializer, so the long runs leave their buffers out
+    lines = header(f"deserializer, start phase {phase}") + clock_tree(["ckb0", "ckb180"]) + \
+        deserializer(pwl(d0, vdd, DATA_RAMP), pwl(d1, vdd, DATA_RAMP), release)
+    nets = ["d0", "d1", "clk_word"] + [f"dout{k}" for k in range(8)] + \
+           [f"xdut.{n}" for n in CLOCKS + STREAMS + ["e0", "o0", "p0", "p1", "p2", "p3"]]
+    vectors = [f"v({n})" for n in nets] + ["i(vds)"]
+    table = transient(lines, stop, 40e-12, vectors, workdir, f"data{phase}")
+    time = table["time"]
+
+    after = release + SETTLE
+    words = measure.sample(time, column(table, "v(clk_word)"),
+                           [column(table, f"v(dout{k})") for k in range(8)], vdd / 2, after=after)
+    errors, checked, offset = measure.align(measure.words_to_stream(words), sent, MIN_BITS)
+
+    setup, hold = (np.inf, ""), (np.inf, "")
+    for name, data, clock in flops():
+        s, h = measure.slack(time, column(table, f"v({data})"), column(table, f"v({clock})"),
+                             vdd / 2, after=release + SETTLE)
+        if not (np.isfinite(s) and np.isfinite(h)):
+            raise RuntimeError(f"{name} saw no data move around its clock edges")
+        setup = min(setup, (s, name))
+        hold = min(hold, (h, name))
+
+    # room the logic gets around the rising edge of clk_word
+    word = (np.inf, np.inf)
+    for k in range(8):
+        s, h = measure.slack(time, column(table, f"v(dout{k})"), column(table, "v(clk_word)"),
+                             vdd / 2, after=after)
+        word = (min(word[0], s), min(word[1], h))
+
+    window = time >= after
+    span = time[-1] - after
+    current = -np.trapezoid(column(table, "i(vds)")[window], time[window]) / span
+    return {"errors": errors, "bits": checked, "offset": offset, "setup": setup, "hold": hold,
+            "word": word, "current": current}
+
+
+def main():
+    workdir = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    clocks = clock_run(workdir, vdd)
+    limits = constraint_run(workdir, vdd, clocks["inner_edge"])
+    # phase 3 starts both dividers in the other state from phase 0
+    runs = [data_run(workdir, vdd, clocks, phase) for phase in (0, 3)]
+
+    setup = min(r["setup"] for r in runs)
+    hold = min(r["hold"] for r in runs)
+    for phase, r in zip((0, 3), runs):
+        print(f"# start phase {phase}: {r['errors']} errors in {r['bits']} bits, offset {r['offset']}, "
+              f"setup slack {r['setup'][0] * 1e12:.0f} ps at {r['setup'][1]}, "
+              f"hold slack {r['hold'][0] * 1e12:.0f} ps at {r['hold'][1]}")
+    print(f"# msff setup {limits['setup'] * 1e12:.0f} ps, hold {limits['hold'] * 1e12:.0f} ps "
+          f"with {clocks['inner_edge'] * 1e12:.0f} ps clock edges")
+    print(f"errors = {sum(r['errors'] for r in runs)}")
+    print(f"bits_checked = {min(r['bits'] for r in runs)}")
+    print(f"setup_margin_ps = {(setup[0] - limits['setup']) * 1e12:.1f}")
+    print(f"hold_margin_ps = {(hold[0] - limits['hold']) * 1e12:.1f}")
+    print(f"deser_ma = {max(r['current'] for r in runs) * 1e3:.3f}")
+    print(f"clkbuf_ma = {clocks['current'] * 1e3:.3f}")
+    print(f"dout_setup_ps = {min(r['word'][0] for r in runs) * 1e12:.0f}")
+    print(f"dout_hold_ps = {min(r['word'][1] for r in runs) * 1e12:.0f}")
+    print(f"clkbuf_edge_ps = {clocks['edge'] * 1e12:.1f}")
+    print(f"clkbuf_skew_ps = {clocks['skew'] * 1e12:.2f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,266 @@
+#!/usr/bin/env python3
+"""Transistor lane at one corner: PRBS7 from the far end to 40-bit words."""
+
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from rxlane import drivers, prbs, spice  # noqa: E402
+from rxlane.inventory import describe, ideal_parts, inventory  # noqa: E402
+from rxlane.dither import dither_uipp, rising_edges  # noqa: E402
+from rxlane.eye import eye_opening  # noqa: E402
+from rxlane.rtl import run_datapath  # noqa: E402
+from rxlane.ringsweep import pick_codes  # noqa: E402
+from rxlane.ctlepick import pick_ctle  # noqa: E402
+
+BITS = 360
+UI = drivers.UI
+SETTLE_BITS = 80
+VTERM = 1.2
+VREF_MID = 0.9
+VREF_HI = 1.1
+VREF_LO = 0.7
+VREF_IR = 0.2275
+IBIAS = 20e-6
+
+# aggressor sequences are the victim's PRBS7 at these lags, launched half a UI late
+LAG_LEFT = 42
+LAG_RIGHT = 85
+VICTIM_STATE = 0x7F
+AGGRESSOR_OFFSET_UI = 0.5
+
+# control sequence
+T_RESET = 2e-9
+T_HOLD = 6e-9
+
+PROBES = ["v(xlane.eqp)", "v(xlane.eqn)", "v(xlane.ckb0)", "v(xlane.ckb180)",
+          "v(clk_word)"] + [f"v(dout{bit})" for bit in range(8)] + [
+          "v(xlane.v_int)", "i(vdd_supply)", "i(vterm_supply)", "i(vir_supply)",
+          "i(vmid_supply)", "i(vhi_supply)", "i(vlo_supply)", "i(ibias_supply)"]
+
+
+class Log:
+    def __init__(self, path):
+        self.handle = open(path, "w")
+
+    def __call__(self, text):
+        self.handle.write(text + "\n")
+        self.handle.flush()
+        sys.stderr.write(text + "\n")
+
+
+def environment():
+    need = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST"]
+    missing = [name for name in need if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"lane: {', '.join(missing)} not set")
+    workdir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "runs" / "lane")
+    workdir.mkdir(parents=True, exist_ok=True)
+    return {
+        "header": Path(os.environ["SIGNOFF_HEADER"]),
+        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+        "workdir": workdir,
+        "corner": os.environ.get("SIGNOFF_CORNER", "tt_27C_1v80"),
+        "vdd": float(os.environ.get("SIGNOFF_VDD", "1.8")),
+    }
+
+
+def sequences():
+    """Victim and aggressor bits; the aggressors are other shifts of the same PRBS7."""
+    victim = prbs.prbs7(BITS, VICTIM_STATE)
+    period = prbs.prbs7(127 + BITS, VICTIM_STATE)
+    left = np.array([period[(index + LAG_LEFT) % 127] for index in range(BITS)])
+    right = np.array([period[(index + LAG_RIGHT) % 127] for index in range(BITS)])
+    return victim, left, right
+
+
+def driver_lines(name, bits, delay):
+    plus = drivers.nrz_pwl(bits, swing=1.0, common=VTERM, delay=delay)
+    minus = drivers.nrz_pwl(1 - np.asarray(bits), swing=1.0, common=VTERM, delay=delay)
+    return "\n".join([
+        f"v{name}p src_{name}p 0 {drivers.pwl_text(plus)}",
+        f"v{name}n src_{name}n 0 {drivers.pwl_text(minus)}",
+        f"r{name}p src_{name}p tx_{name}p 50",
+        f"r{name}n src_{name}n tx_{name}n 50",
+    ])
+
+
+def code_sources(prefix, value, width, vdd):
+    return "\n".join(
+        f"v{prefix}{bit} {prefix}{bit} 0 {vdd if (value >> bit) & 1 else 0}"
+        for bit in range(width))
+
+
+def step_source(name, node, vdd, at, rising=True):
+    low, high = (0, vdd) if rising else (vdd, 0)
+    return f"{name} {node} 0 PWL(0 {low} {at:.3e} {low} {at + 100e-12:.3e} {high})"
+
+
+def write_deck(env, codes, victim, left, right):
+    vdd = env["vdd"]
+    stop = BITS * UI
+    offset = AGGRESSOR_OFFSET_UI * UI
+    deck = env["workdir"] / "lane.sp"
+    text = f"""* receive lane, PRBS7 through channel and pads, {env['corner']}
+.include {env['header']}
+.include {env['netlist']}
+.include {ROOT}/spice/deser.sp
+.include {ROOT}/spice/cdr.sp
+.include {ROOT}/spice/lane.sp
+.include {ROOT}/channel/channel.sp
+.option num_threads=1
+
+* supplies and references
+vdd_supply vdd 0 {vdd}
+vterm_supply vterm 0 {VTERM}
+vmid_supply vref_mid 0 {VREF_MID}
+vhi_supply vref_hi 0 {VREF_HI}
+vlo_supply vref_lo 0 {VREF_LO}
+vir_supply vref_ir 0 {VREF_IR}
+ibias_supply vdd ibias DC {IBIAS}
+
+* codes and control
+{code_sources('ctle', codes['ctle'], 3, vdd)}
+{code_sources('band', codes['band'], 4, vdd)}
+{code_sources('dac', codes['dac'], 6, vdd)}
+{step_source('vrst', 'rst_n', vdd, T_RESET)}
+{step_source('vhold', 'int_hold', vdd, T_HOLD, rising=False)}
+{step_source('vcdr', 'cdr_en', vdd, T_HOLD)}
+vwin win_clk_src 0 PULSE(0 {vdd} 20n 200p 200p 15.8n 32n)
+rwin win_clk_src win_clk 100
+
+* far end and aggressors behind 50 ohm per side
+{driver_lines('v', victim, 0.0)}
+{driver_lines('l', left, offset)}
+{driver_lines('r', right, offset)}
+
+xch tx_lp tx_ln tx_vp tx_vn tx_rp tx_rn rx_lp rx_ln rx_vp rx_vn rx_rp rx_rn channel
+* aggressor far ends: matched loads
+rlp rx_lp vterm 50
+rln rx_ln vterm 50
+rrp rx_rp vterm 50
+rrn rx_rn vterm 50
+
+xlane rx_vp rx_vn ibias vterm vref_mid vref_hi vref_lo vref_ir ctle2 ctle1 ctle0
++ band3 band2 band1 band0 dac5 dac4 dac3 dac2 dac1 dac0 cdr_en int_hold rst_n
++ win_clk win_hi win_lo dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 clk_word
++ vdd 0 lane
+
+.ic v(xlane.v_int)={VREF_MID}
+.tran 5p {stop:.4e} 0 10p
+.control
+run
+linearize
+set wr_singlescale
+set wr_vecnames
+wrdata lane.txt {' '.join(PROBES)}
+.endc
+.end
+"""
+    deck.write_text(text)
+    return deck
+
+
+def sample_words(table, vdd):
+    """8-bit words as the logic captures them on rising clk_word edges."""
+    time_axis = table["time"]
+    edges = rising_edges(time_axis, table["v(clk_word)"], vdd / 2)
+    if edges.size < 8:
+        raise spice.SimulationError(f"clk_word gave {edges.size} rising edges")
+    words = []
+    for edge in edges:
+        word = 0
+        for bit in range(8):
+            level = np.interp(edge, time_axis, table[f"v(dout{bit})"])
+            word |= int(level > vdd / 2) << bit
+        words.append(word)
+    return edges, words
+
+
+def supply_energy(table, vdd, start, stop):
+    """Energy drawn from every supply and reference of the lane between two times."""
+    time_axis = table["time"]
+    window = (time_axis >= start) & (time_axis <= stop)
+    power = -table["i(vdd_supply)"] * vdd - table["i(vterm_supply)"] * VTERM \
+        - table["i(vir_supply)"] * VREF_IR - table["i(vmid_supply)"] * VREF_MID \
+        - table["i(vhi_supply)"] * VREF_HI - table["i(vlo_supply)"] * VREF_LO \
+        + IBIAS * vdd
+    return float(np.trapezoid(power[window], time_axis[window]))
+
+
+def main():
+    env = environment()
+    log = Log(env["workdir"] / "lane_summary.log")
+    log(f"corner {env['corner']}, vdd {env['vdd']} V, header {env['header']}")
+    lane_text = "\n".join([env["netlist"].read_text()] + [
+        (ROOT / "spice" / name).read_text() for name in ("deser.sp", "cdr.sp", "lane.sp")])
+    blocks = inventory(lane_text)
+    log("blocks of the lane, by what they contain:")
+    for line in describe(blocks):
+        log("  " + line)
+    ideal = ideal_parts(blocks)
+    if ideal:
+        raise ValueError(f"ideal or behavioural parts in the lane: {ideal}")
+
+    started = time.process_time()
+    ring = pick_codes(env["header"], env["netlist"], env["workdir"] / "ringsweep", log=log)
+    ctle = pick_ctle(env["header"], env["netlist"], env["workdir"] / "ctlepick", env["vdd"],
+                     VREF_IR, log=log)
+    codes = {"band": ring["band"], "dac": ring["dac"], "ctle": ctle["code"]}
+    log(f"codes: band {codes['band']} and dac {codes['dac']} from a ring sweep at this "
+        f"corner, ctle {codes['ctle']} from the channel and CTLE responses; "
+        f"v_int preset to {VREF_MID} V by int_hold until {T_HOLD * 1e9:.0f} ns")
+
+    victim, left, right = sequences()
+    deck = write_deck(env, codes, victim, left, right)
+    spice.run(deck, env["workdir"])
+    table = spice.read_table(env["workdir"] / "lane.txt", ["time"] + PROBES)
+    log(f"transistor lane: {BITS} bits simulated")
+
+    edges, words = sample_words(table, env["vdd"])
+    words40 = run_datapath(words, env["workdir"] / "rtl")
+    result = prbs.compare_words(words40, victim, first_bit=SETTLE_BITS)
+    log(f"alignment: {result}")
+
+    delay = ctle["delay"]
+    first, last = result["first_sent_bit"], result["last_sent_bit"]
+    start, stop = first * UI + delay, (last + 1) * UI + delay
+    data_clock = np.sort(np.concatenate([
+        rising_edges(table["time"], table["v(xlane.ckb0)"], env["vdd"] / 2),
+        rising_edges(table["time"], table["v(xlane.ckb180)"], env["vdd"] / 2)]))
+    in_window = data_clock[(data_clock >= start) & (data_clock <= stop)]
+    differential = table["v(xlane.eqp)"] - table["v(xlane.eqn)"]
+    eye = eye_opening(table["time"], differential, in_window)
+    ring_edges = rising_edges(table["time"], table["v(xlane.ckb0)"], env["vdd"] / 2)
+    ring_edges = ring_edges[(ring_edges >= start) & (ring_edges <= stop)]
+    energy = supply_energy(table, env["vdd"], start, stop)
+    bits_in_window = (stop - start) / UI
+
+    quiet = min(drivers.transitions(left[first:last + 1]),
+                drivers.transitions(right[first:last + 1]))
+    log(f"CPU {time.process_time() - started:.0f} s in this script")
+
+    print(f"errors = {result['errors']}")
+    print(f"bits_compared = {result['bits']}")
+    print(f"aggressor_transitions = {quiet}")
+    print(f"eye_height_mv = {eye['height_mv']:.1f}")
+    print(f"eye_width_ui = {eye['width_ui']:.3f}")
+    print(f"energy_pj_per_bit = {energy / bits_in_window * 1e12:.2f}")
+    print(f"dither_uipp = {dither_uipp(ring_edges):.3f}")
+    print(f"ctle_code = {codes['ctle']}")
+    print(f"band_code = {codes['band']}")
+    print(f"dac_code = {codes['dac']}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError, RuntimeError, OSError) as error:
+        print(f"lane: {error}", file=sys.stderr)
+        sys.exit(1)

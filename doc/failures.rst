@@ -1,0 +1,174 @@
+Design failures
+===============
+
+Each failure met while designing the lane, with its cause and the fix. The newest entries of a
+block come last.
+
+Channel
+-------
+
+Channel loss rose as f squared
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first table put the skin corner (R_s / 2 pi L_s) at 0.8 GHz and the dielectric corner
+(1 / 2 pi R_d C_d) at 2.5 GHz. Below its corner each single branch gives loss rising as f
+squared, so S21 went from -4 dB at 300 MHz to -57 dB at 2 GHz, far steeper than a cable.
+We moved the corners to 300 MHz and 1.2 GHz, which gives -6.8, -14.5 and -24.6 dB at 312.5 MHz,
+625 MHz and 1.25 GHz.
+
+Ladder delay counted at low frequency
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the loss of a long cable packed into a short ladder, the skin inductance and dielectric
+capacitance make the line 2.5 times slower at low frequency than at the edge rate. The first
+generator counted sections against the delay at 3.5 GHz (0.57 ns, so 12 sections), which
+meets the section rule only at high frequency. It now counts against the slowest delay from
+10 MHz to 3.5 GHz, 1.45 ns, and the ladder has 30 sections. The loss, FEXT and pulse rows
+moved by less than 0.11 dB and 0.01 %.
+
+Low differential impedance at Nyquist
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Below its corner the dielectric branch adds capacitance, which pulled the odd-mode impedance
+down to 43 ohm at 625 MHz. Scaling every capacitance by 0.75 (dielectric resistance up in
+proportion) brought it to 50 ohm at 625 MHz, 46-52 ohm from 0.6 to 3.5 GHz and 66 ohm at DC.
+
+Front end
+---------
+
+**Termination read 249 ohm instead of 50 ohm.** The fixed-width resistor
+symbols (``res_high_po_2p85``) put ``m=5`` on a subcircuit inside another
+subcircuit, and ngspice dropped the multiplier there, so one segment was
+simulated. Each side is now five separate instances with ``mult=1``.
+
+**CTLE common mode drifted 90 mV over corners.** The replica amplifier had a
+pfet_01v8_lvt input pair, whose tail node sat near 0.9 V, so its output could
+not lift the tail gates to the 1.0-1.2 V they need and the loop stayed
+unregulated. A regular pfet_01v8 pair puts the tail node near 1.45 V and the
+loop now holds the replica resistor within 2 mV of ``vref_ir``.
+
+**Tail current 1.7 % above its replica.** With 32-64 um tails the tail
+transistors had 0.21-0.26 V of Vds and worked at the edge of triode, so they
+did not copy the replica. Tails are 128 um wide (0.5 um long), and the tail
+and replica degeneration voltages now agree within 0.5 mV at every corner.
+
+**Bias copies 7 % low.** The input diode was one 8 um device and the mirror
+a 4 um device, and the narrow-width shift of the threshold broke the ratio.
+Every mirror side is now built from the same unit (nfet 4/4 um, pfet 16/4 um)
+and the copies are within 2 % of 10 uA.
+
+**CTLE code 0 peaked 2.6 dB at ff_n40C_1v89.** R_s (res_high_po) and C_s
+(MIM) move together with the corner, so the zero moves and peaking spreads
+by about 2.7 dB between the slow and fast corners. The code range was
+narrowed (R_s 1.35-2.0 kohm, C_s 250-430 fF) so that code 0 stays above
+3 dB at ff and code 7 below 12 dB at ss.
+
+Slicers and window comparators
+------------------------------
+
+NAND SR latch straight on the StrongARM outputs
+   The first slicer fed its core outputs into the NAND gates of the SR latch. The gate load of
+   a NAND input depends on the state of the latch (its stack node floats or not), so the core saw
+   unequal loads that favoured the held state, and it decided wrong even at 50 mV. Two equal
+   inverters now isolate the core, and both of them are in the same state during precharge.
+
+Output pull-ups gated by the core outputs
+   A faster output stage pulled q up with a pfet gated directly by the core output. The drain of
+   that pfet swings only when the state changes, so the core got a state-dependent Miller load
+   and every decision at 1-2 mV repeated the previous one. The set/reset devices are now nfets
+   driven by the isolation inverters, and a cross-coupled keeper pulls the other output up.
+
+Incomplete precharge at the slow corner
+   With 0.5 um output precharge pfets the losing output was still 10-20 mV below vdd when the
+   next evaluation began at ss_110C_1v71, which gave about 1.5 mV of memory and failed the 1 mV
+   level. The precharge pfets are 1 um now, and the sensitivity bench alternates the sign every
+   clock to expose such memory.
+
+Current-limited StrongARM tail
+   A weak tail (0.6 um / 0.3 um) reduced the common-mode kickback to 23 mV, but the whole latch
+   current of the regeneration flows through the tail, so the 5 mV decision missed the half
+   period at ss. The tail is 1 um / 0.15 um, and the common-mode kick (about 40 mV single-ended
+   through 400 ohm, 6 mV differential) is reported as an open item.
+
+Window comparator kickback through the reference
+   With short tails both window comparators tripped 17-25 mV from their references. When the
+   tail turns on, the input gates draw their channel charge; v_int sits on 4 pF and hardly moves,
+   while the reference behind 1 kohm dips. The tails are now 0.42 um / 4 um (a few uA), the
+   charge is drawn over nanoseconds, and the trip error is below 1 mV.
+
+Phantom glitches from a coarse time step
+   The window comparator bench first ran with a 1 ns maximum step. The keepers flipped and
+   recovered between time points, which read as output glitches and as late trips. The bench
+   now limits the step to 0.1 ns during the whole run.
+
+Phase detector and charge pump
+------------------------------
+
+Detector output too slow for the latency budget
+   The first detector gated each flop output with a NOR of two series 1.26 um PMOS. Into the
+   pump input and wire its rising edge took 250-300 ps, and the latency from the first sample
+   of a triplet to half the ictl step was 1.27 clocks at tt. The output is now a NAND with
+   cdr_en followed by a 2 um driver, and the slave gate of each flop is 0.84/1.26 um, which
+   brings the latency to 1.15 clocks at tt and 1.18 clocks at ss.
+
+Detector set-up failure at the slow corner
+   The decisions first came from one complex gate per output (two series PMOS of 1 um over
+   three-high NMOS stacks) behind two minimum inverters. At ss_110C_1v71, with the slicer
+   outputs 290 ps after their clock, the gate was still rising when the master latch closed,
+   and the flop held a mid-rail level that resolved wrongly. The new bit now only steers a
+   transmission-gate mux between two NANDs of the old bit and the edge, which settle 0.4 ns
+   earlier. The detector now works up to 440 ps of slicer delay at ss.
+
+Dummy switch made the latency look shorter than it was
+   A half-size dummy on ictl driven straight from the late input switched one inverter
+   before the PMOS switch it cancels. Its gate step reached ictl first, in the direction of
+   the step, and the mirrored current crossed its half-way point before the switch had turned
+   on. The dummy is now driven one stage after the switch, so the first gate step on ictl
+   points against the step and the crossing is never taken early.
+
+Bench expected codes garbled by negative numbers
+   ``compose code_a values 0 -1 ...`` reads ``0 -1`` as the expression 0-1, so the vector
+   came out three entries short and every check after the first early case was misaligned.
+   The bench now codes early as 2 and late as 1.
+
+Clocking and deserializer
+-------------------------
+
+Deserializer testbench too slow to run at every corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first deserializer testbench ran four divider start phases of 150 ns each with a 5 ps
+step limit and the default sparse solver. The short clock run alone took 80 s, which put the
+bench near 40 minutes a corner. We moved to KLU and a 20-40 ps step limit, kept two start
+phases (0 and 3 clocks, which put each divider in both of its states), left the unused ckb90
+and ckb270 buffers out of the long runs and coarsened the msff setup and hold sweep to 25 ps.
+The bench now takes about 5 minutes a corner.
+
+Clock buffer edges too slow for the slow corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first clkbuf ended in an 8/18 um inverter and gave 66 ps rising edges at the typical corner
+into its 90 fF load, with rising edges 30 % slower than falling ones. It was not run at the
+slow corner, but the usual loss of drive there puts it near 90 ps, over the 80 ps limit. The
+final stage is now 10/30 um with stages of 1.5/4 and 4/10 um before it, which gives 60 ps at
+ss_110C_1v71.
+
+Logic data path
+---------------
+
+Icarus takes every branch on $isunknown
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The data path testbench reported unknown outputs on every falling edge although
+every output bit was 0 or 1. In Icarus 13 an ``if`` whose condition holds
+``$isunknown(...)`` is taken whatever the function returns. The testbench now
+tests ``(^{outputs}) === 1'bx`` instead, and a test feeds an ``xx`` byte to show
+that the check still fires.
+
+PRBS alignment margin too wide
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The word comparison takes the offset with the largest correlation over the
+whole overlap, because a periodic image of PRBS7 covers fewer good bits. The
+first cut asked for a margin of 40 over every other offset, and a clean stream
+that started 100 bits into a 300-bit sequence was rejected as ambiguous, since
+its image scored 173 against 200. The margin is now 16 bits. A true tie (a
+short stream inside a long periodic sequence) still raises and names both
+offsets, so that the caller can give a latency range.

@@ -1,0 +1,160 @@
+"""Waveform measurements for the deserializer and clock buffer benches."""
+
+import numpy as np
+
+WORD_BITS = 8
+
+
+def _wave(time, value):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise ValueError("time and value must be 1-D arrays of one length, at least 2 points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise ValueError("waveform holds NaN or infinity")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time must increase")
+    return time, value
+
+
+def crossings(time, value, level, direction):
+    """Times where `value` crosses `level`, linearly interpolated.
+
+    `direction` is "rise", "fall" or "both".
+    """
+    time, value = _wave(time, value)
+    if direction not in ("rise", "fall", "both"):
+        raise ValueError(f"direction must be rise, fall or both, got {direction!r}")
+    above = value >= level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    rising = above[index + 1]
+    if direction == "rise":
+        index = index[rising]
+    elif direction == "fall":
+        index = index[~rising]
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def edge_times(time, value, low, high, after=0.0):
+    """Rise and fall times (10-90 % of low..high) of every whole edge after `after`."""
+    if not high > low:
+        raise ValueError("high must be above low")
+    span = high - low
+    lo, hi = low + 0.1 * span, low + 0.9 * span
+    result = {}
+    for direction, first, last in (("rise", lo, hi), ("fall", hi, lo)):
+        starts = crossings(time, value, first, direction)
+        ends = crossings(time, value, last, direction)
+        starts = starts[starts > after]
+        durations = []
+        for start in starts:
+            later = ends[ends > start]
+            if later.size:
+                durations.append(later[0] - start)
+        result[direction] = np.asarray(durations)
+    if result["rise"].size == 0 or result["fall"].size == 0:
+        raise ValueError("no whole rising and falling edges to measure")
+    return result
+
+
+def sample(time, clock, signals, threshold, after=0.0):
+    """Logic levels of each signal at the rising clock crossings after `after`.
+
+    Returns an array of shape (edges, signals), one row per clock edge.
+    """
+    edges = crossings(time, clock, threshold, "rise")
+    edges = edges[edges > after]
+    if edges.size == 0:
+        raise ValueError("no rising clock edge to sample on")
+    columns = []
+    for signal in signals:
+        _, value = _wave(time, signal)
+        columns.append(np.interp(edges, np.asarray(time, dtype=float), value) > threshold)
+    return np.column_stack(columns).astype(np.uint8)
+
+
+def words_to_stream(words):
+    """Bit stream of 8-bit words given as rows of bits, bit 0 (oldest) first."""
+    words = np.asarray(words)
+    if words.ndim != 2 or words.shape[1] != WORD_BITS or words.shape[0] == 0:
+        raise ValueError(f"words must be rows of {WORD_BITS} bits")
+    if not np.all((words == 0) | (words == 1)):
+        raise ValueError("word bits must be 0 or 1")
+    return words.reshape(-1).astype(np.uint8)
+
+
+def align(received, sent, min_bits):
+    """Find where the received stream sits in the sent bits and count errors.
+
+    Every offset at which `min_bits` or more received bits overlap the sent
+    bits is tried, and the one with the fewest mismatches wins. Returns
+    (errors, bits_checked, offset), where sent[offset] is received bit 0.
+    """
+    received = np.asarray(received)
+    sent = np.asarray(sent)
+    for name, bits in (("received", received), ("sent", sent)):
+        if bits.ndim != 1 or bits.size == 0 or not np.all((bits == 0) | (bits == 1)):
+            raise ValueError(f"{name} must be a non-empty stream of 0 and 1")
+    best = None
+    for offset in range(-received.size + 1, sent.size):
+        first = max(0, -offset)
+        last = min(received.size, sent.size - offset)
+        if last - first < min_bits:
+            continue
+        errors = int(np.count_nonzero(received[first:last] != sent[first + offset:last + offset]))
+        if best is None or errors < best[0]:
+            best = (errors, last - first, offset)
+    if best is None:
+        raise ValueError(f"fewer than {min_bits} received bits overlap the sent bits")
+    return best
+
+
+def slack(time, data, clock, threshold, after=0.0):
+    """Worst setup and hold slack of a flop, from its data and clock pins.
+
+    For every rising clock crossing after `after`, the setup slack is the time
+    since the last data crossing and the hold slack the time to the next one.
+    Returns (setup, hold), each the smallest over the edges; an edge with no
+    data crossing on one side gives nothing on that side.
+    """
+    edges = crossings(time, clock, threshold, "rise")
+    edges = edges[edges > after]
+    if edges.size == 0:
+        raise ValueError("no rising clock edge after the settling time")
+    moves = crossings(time, data, threshold, "both")
+    setup, hold = np.inf, np.inf
+    for edge in edges:
+        before = moves[moves <= edge]
+        later = moves[moves > edge]
+        if before.size and before[-1] > after:
+            setup = min(setup, edge - before[-1])
+        if later.size:
+            hold = min(hold, later[0] - edge)
+    return setup, hold
+
+
+def constraint(offsets, passed):
+    """Smallest offset from which every larger offset passed (a setup or hold time).
+
+    `offsets` are data-to-clock times in any order. Raises when the largest
+    offset fails or none was given, since no constraint can be read then.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    passed = np.asarray(passed, dtype=bool)
+    if offsets.ndim != 1 or offsets.shape != passed.shape or offsets.size == 0:
+        raise ValueError("offsets and results must be 1-D arrays of one length")
+    if not np.all(np.isfinite(offsets)):
+        raise ValueError("offsets hold NaN or infinity")
+    order = np.argsort(offsets)[::-1]
+    if not passed[order[0]]:
+        raise ValueError("the largest offset failed: sweep range too short")
+    if passed.all():
+        raise ValueError("every offset passed: sweep range too short")
+    result = offsets[order[0]]
+    for index in order:
+        if not passed[index]:
+            break
+        result = offsets[index]
+    return float(result)
