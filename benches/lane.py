@@ -16,7 +16,7 @@ from rxlane.inventory import describe, ideal_parts, inventory  # noqa: E402
 from rxlane.dither import dither_uipp, rising_edges  # noqa: E402
 from rxlane.eye import eye_opening  # noqa: E402
 from rxlane.rtl import run_datapath  # noqa: E402
-from rxlane.ringsweep import pick_codes  # noqa: E402
+from rxlane import ringsweep  # noqa: E402
 from rxlane.ctlepick import pick_ctle  # noqa: E402
 
 BITS = 360
@@ -114,7 +114,7 @@ def write_deck(env, codes, victim, left, right):
 .include {ROOT}/spice/cdr.sp
 .include {ROOT}/spice/lane.sp
 .include {ROOT}/channel/channel.sp
-.option num_threads=1
+.option num_threads=1 klu
 
 * supplies and references
 vdd_supply vdd 0 {vdd}
@@ -142,10 +142,10 @@ rwin win_clk_src win_clk 100
 
 xch tx_lp tx_ln tx_vp tx_vn tx_rp tx_rn rx_lp rx_ln rx_vp rx_vn rx_rp rx_rn channel
 * aggressor far ends: matched loads
-rlp rx_lp vterm 50
-rln rx_ln vterm 50
-rrp rx_rp vterm 50
-rrn rx_rn vterm 50
+rload_lp rx_lp vterm 50
+rload_ln rx_ln vterm 50
+rload_rp rx_rp vterm 50
+rload_rn rx_rn vterm 50
 
 xlane rx_vp rx_vn ibias vterm vref_mid vref_hi vref_lo vref_ir ctle2 ctle1 ctle0
 + band3 band2 band1 band0 dac5 dac4 dac3 dac2 dac1 dac0 cdr_en int_hold rst_n
@@ -194,6 +194,25 @@ def supply_energy(table, vdd, start, stop):
     return float(np.trapezoid(power[window], time_axis[window]))
 
 
+def pick_codes(env, log):
+    """Band and DAC for 625 MHz: every band at mid code, then the nearest three in full."""
+    workdir = env["workdir"] / "ringsweep"
+    mids = [{"band": band, "dac": ringsweep.DAC_POINTS[1]} for band in ringsweep.BANDS]
+    found = ringsweep.measure_points(env["header"], env["netlist"], workdir, env["vdd"], mids,
+                                     deck_name="bands.sp")
+    nearest = min(range(len(mids)), key=lambda index: abs(found[index]["freq"] - ringsweep.TARGET_HZ))
+    bands = [band for band in (nearest - 1, nearest, nearest + 1) if band in ringsweep.BANDS]
+    result = ringsweep.sweep(env["header"], env["netlist"], workdir, env["vdd"], bands=bands)
+    for band in bands:
+        log(f"ring band {band}: " + ", ".join(
+            f"dac {code} {freq / 1e6:.1f} MHz" for code, freq in zip(ringsweep.DAC_POINTS,
+                                                                  result["table"][band])))
+    figures = result["figures"]
+    log(f"ring: band {result['band']} dac {result['dac']}, margin {figures['margin_pct']:.2f} %, "
+        f"range {figures['range_pct']:.2f} %")
+    return result
+
+
 def main():
     env = environment()
     log = Log(env["workdir"] / "lane_summary.log")
@@ -209,7 +228,7 @@ def main():
         raise ValueError(f"ideal or behavioural parts in the lane: {ideal}")
 
     started = time.process_time()
-    ring = pick_codes(env["header"], env["netlist"], env["workdir"] / "ringsweep", log=log)
+    ring = pick_codes(env, log)
     ctle = pick_ctle(env["header"], env["netlist"], env["workdir"] / "ctlepick", env["vdd"],
                      VREF_IR, log=log)
     codes = {"band": ring["band"], "dac": ring["dac"], "ctle": ctle["code"]}

@@ -98,6 +98,51 @@ Phantom glitches from a coarse time step
    recovered between time points, which read as output glitches and as late trips. The bench
    now limits the step to 0.1 ns during the whole run.
 
+Oscillator
+----------
+
+Ring reset lost against the stage tails
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first reset pulled ck0 up and ck180 down with small devices while stage 0 kept running.
+Its tails carry about 1 mA at the band edges, so the presets settled near 0.5 V and the ring
+fell into the latched equal-node state on release. Stage 0 is now gated by a footer and a
+header in reset, so the presets fight nothing.
+
+Shared tail shorted the preset nodes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the footer off, ck0 and ck180 were still joined through the two core NMOS devices and
+their shared tail node whenever stage 0 saw equal inputs, and the DC solution sat at mid rail.
+Stage 3 is now gated and preset as well (na3 low, nb3 high), so stage 0 always sees
+complementary inputs in reset and the short path is open.
+
+Gated bias lines released unevenly
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Gating the stage-0 tails through switches on their gate lines left the n side charging
+through a pass device near its threshold and the p side dumping charge onto pbias. The halves
+restarted hundreds of picoseconds apart and the ring latched, and the slow gate charge also
+drifted the frequency for 20 ns. Footer and header switches on the tail sources replaced them.
+
+Weak cross-coupling let the ring latch at the fast corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With latch tails at a quarter of the main tails the ring started and then collapsed into the
+equal-node state after a few cycles at ff_n40C_1v89 on the heavier bands. The latch tails are
+now 3/8 of the main tails and the latch cores a quarter of the cores; every band runs at every
+corner.
+
+Core devices limited the frequency instead of the tails
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With cores only as strong as their tails, 4 uA more into ictl moved the frequency by 0.3 % at
+ss_110C_1v71 and 0.8 % at ff_n40C_1v89, because the delay stopped following the tail current.
+The cores are now about three times stronger than their tails, which brought the step to
+1.1-1.4 % over the corners.
+
+DAC mirrors of unequal width
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The DAC base leg drawn as wide 8/1 devices gave a third of its nominal current, because the
+1/1 reference units sit near threshold, where width changes the current density. Every leg now
+uses the same 1/1 unit, and the series switches are PMOS, since NMOS switches passing a node
+near 1 V starved the largest bits.
+
 Phase detector and charge pump
 ------------------------------
 

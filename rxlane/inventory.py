@@ -43,7 +43,7 @@ def inventory(text):
                 raise ValueError(".ends without .subckt")
             current = None
         elif current is not None and not keyword.startswith("."):
-            blocks[current][kind_of(words)] += 1
+            blocks[current][kind_of(re.sub(r"'[^']*'|\{[^}]*\}", "", line).split())] += 1
     if current is not None:
         raise ValueError(f"subcircuit {current} is never closed")
     return blocks

@@ -17,7 +17,7 @@ def run(deck, workdir, log_name=None, timeout=3600):
     workdir = Path(workdir)
     deck = Path(deck)
     log = workdir / (log_name or deck.with_suffix(".log").name)
-    (workdir / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    (workdir / ".spiceinit").write_text("set num_threads=1\n")
     with open(log, "w") as out:
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, stdout=out,
                                 stderr=subprocess.STDOUT, timeout=timeout)

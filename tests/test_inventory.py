@@ -48,3 +48,8 @@ def test_ideal_elements_are_found(element, kind):
 def test_garbled_netlists_fail(text):
     with pytest.raises(ValueError):
         inventory(text)
+
+
+def test_expressions_with_spaces_are_not_models():
+    text = CELLS.replace("L=0.15 W=2", "L=0.15 W=2 ad='int((nf+1)/2) * W/nf * 0.29' m={2 * k}")
+    assert inventory(text)["inv"]["sky130_fd_pr__pfet_01v8"] == 1

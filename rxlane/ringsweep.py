@@ -1,0 +1,248 @@
+"""Band and DAC selection for the ring oscillator from a short transistor sweep."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+from rxlane import spice
+
+TARGET_HZ = 625e6
+DAC_POINTS = (0, 32, 63)
+BANDS = tuple(range(16))
+
+# ring, DAC and V-to-I with the bench's own sources and clock-buffer loads
+DECK = """* ring band and DAC sweep
+.include {header}
+.include {netlist}
+.option num_threads=1
+.subckt ringload in vdd vss
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+cout out vss 5f
+.ends
+vdd vdd 0 {supply}
+vddl vddl 0 {{vdd}}
+iibd vdd ib_dac 10u
+iibv vdd ib_vtoi 10u
+iprop vdd ictl dc 0
+vint v_int 0 dc {v_int}
+vrst rst_n 0 {reset}
+{sources}
+xring ck0 ck90 ck180 ck270 ictl band3 band2 band1 band0 rst_n vdd 0 ring
+xdac ictl dac5 dac4 dac3 dac2 dac1 dac0 ib_dac vdd 0 dac
+xvtoi v_int ictl ib_vtoi vdd 0 vtoi
+xl0 ck0 vddl 0 ringload
+xl1 ck90 vddl 0 ringload
+xl2 ck180 vddl 0 ringload
+xl3 ck270 vddl 0 ringload
+{extra}
+.control
+set wr_singlescale
+set wr_vecnames
+{runs}
+.endc
+.end
+"""
+
+
+def code_levels(prefix, width, code, vdd_name='vdd'):
+    """Bench sources for one binary code, LSB first in the names."""
+    return {f'{prefix}{bit}': ((code >> bit) & 1) for bit in range(width)}
+
+
+def source_lines(levels):
+    return '\n'.join(f'v{name} {name} 0 dc {{vdd*{level}}}' for name, level in sorted(levels.items()))
+
+
+def alter_lines(levels, vdd):
+    return '\n'.join(f'alter v{name} dc={vdd * level:.4f}' for name, level in sorted(levels.items()))
+
+
+def point_deck(header, netlist, vdd, points, tstop_ns, v_int=0.9, release_ns=0.3):
+    """A deck running one transient per point; each point writes its own table."""
+    first = points[0]
+    levels = {**code_levels('band', 4, first['band']), **code_levels('dac', 6, first['dac'])}
+    reset = f'pwl(0 0 {release_ns}n 0 {release_ns + 0.05}n {{vdd}})'
+    runs = []
+    for index, point in enumerate(points):
+        levels = {**code_levels('band', 4, point['band']), **code_levels('dac', 6, point['dac'])}
+        runs.append(alter_lines(levels, vdd))
+        runs.append(f'alter iprop dc={point.get("iprop", 0.0):.4e}')
+        runs.append(f'alter vint dc={point.get("v_int", v_int):.4f}')
+        runs.append(f'tran 5p {tstop_ns}n')
+        runs.append(f'wrdata point{index}.txt v(ck0) v(ck90) i(vdd)')
+        runs.append('destroy all')
+    return DECK.format(header=header, netlist=netlist, v_int=v_int, reset=reset, supply='{vdd}',
+                       sources=source_lines(levels), extra='', runs='\n'.join(runs))
+
+
+def rising_edges(time, wave, level):
+    """Times where wave rises through level, linearly interpolated."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.shape != wave.shape or time.size < 2 or not np.all(np.isfinite(wave)):
+        raise ValueError('waveform is empty, garbled or of unequal length')
+    below = wave[:-1] < level
+    above = wave[1:] >= level
+    index = np.nonzero(below & above)[0]
+    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def frequency(time, wave, level, settle, periods):
+    """Mean frequency over the last periods after settle; None when the ring does not run."""
+    edges = rising_edges(time, wave, level)
+    edges = edges[edges >= settle]
+    if edges.size < periods + 1:
+        return None
+    edges = edges[-(periods + 1):]
+    return periods / (edges[-1] - edges[0])
+
+
+def phase_deg(time, lead, lag, level, settle):
+    """Delay of lag's rising edge after lead's, in degrees of the period."""
+    lead_edges = rising_edges(time, lead, level)
+    lag_edges = rising_edges(time, lag, level)
+    lead_edges = lead_edges[lead_edges >= settle]
+    if lead_edges.size < 3:
+        return None
+    period = np.mean(np.diff(lead_edges))
+    start = lead_edges[-2]
+    after = lag_edges[lag_edges > start]
+    if after.size == 0:
+        return None
+    return (after[0] - start) / period * 360.0
+
+
+def count_cycles(time, wave, level, after):
+    """Rising edges of wave through level after a given time."""
+    return int(np.count_nonzero(rising_edges(time, wave, level) > after))
+
+
+def startup_deck(header, netlist, vdd, band, dac, mode, release_ns, tstop_ns, ramp_ns=5.0):
+    """Supply ramp with rst_n held low, or the latched equal-node state with a reset pulse."""
+    levels = {**code_levels('band', 4, band), **code_levels('dac', 6, dac)}
+    if mode == 'ramp':
+        supply = f'pwl(0 0 {ramp_ns}n {{vdd}})'
+        reset = f'pwl(0 0 {release_ns}n 0 {release_ns + 0.05}n {{vdd}})'
+        sources = '\n'.join(f'v{name} {name} 0 pwl(0 0 {ramp_ns}n {{vdd*{level}}})'
+                             for name, level in sorted(levels.items()))
+        extra = ''
+    elif mode == 'latched':
+        supply = '{vdd}'
+        pulse = release_ns - 3.0
+        reset = (f'pwl(0 {{vdd}} {pulse}n {{vdd}} {pulse + 0.05}n 0 {release_ns}n 0 '
+                 f'{release_ns + 0.05}n {{vdd}})')
+        sources = source_lines(levels)
+        # every stage with both outputs equal, alternating from stage to stage
+        extra = (f'.ic v(ck0)=0 v(ck180)=0 v(xring.na1)={vdd} v(xring.nb1)={vdd} '
+                 f'v(ck90)=0 v(ck270)=0 v(xring.na3)={vdd} v(xring.nb3)={vdd}')
+    else:
+        raise ValueError(f'unknown start-up mode {mode!r}')
+    runs = f'tran 20p {tstop_ns}n 0 0.2n\nwrdata startup.txt v(ck0) v(ck180) v(ck90)'
+    return DECK.format(header=header, netlist=netlist, v_int=0.9, reset=reset, supply=supply,
+                       sources=sources, extra=extra, runs=runs)
+
+
+def check_table(table):
+    """Validate {band: (f_dac0, f_dac32, f_dac63)}; a band whose ring did not run is None."""
+    if not isinstance(table, dict) or not table:
+        raise ValueError('empty band table')
+    for band, row in table.items():
+        if not isinstance(band, int) or not 0 <= band <= 15:
+            raise ValueError(f'band {band!r} is not a 4-bit code')
+        if row is None:
+            continue
+        if len(row) != len(DAC_POINTS):
+            raise ValueError(f'band {band} has {len(row)} points, wants {len(DAC_POINTS)}')
+        for value in row:
+            if value is None:
+                continue
+            if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+                raise ValueError(f'band {band} has a bad frequency {value!r}')
+
+
+def band_figures(row, target=TARGET_HZ):
+    """Margins, range and DAC step of one band from its three DAC points."""
+    low, mid, high = row
+    if not low < mid < high:
+        raise ValueError(f'frequency does not rise with the DAC code: {row}')
+    below = (mid - low) / (DAC_POINTS[1] - DAC_POINTS[0])
+    above = (high - mid) / (DAC_POINTS[2] - DAC_POINTS[1])
+    return {
+        'margin_pct': 100.0 * min(target - low, high - target) / target,
+        'range_pct': 100.0 * min(mid - low, high - mid) / mid,
+        'step_pct': 100.0 * max(below, above) / mid,
+    }
+
+
+def dac_code(row, target=TARGET_HZ):
+    """DAC code whose interpolated frequency lies nearest the target, clipped to 0..63."""
+    low, mid, high = row
+    if target <= mid:
+        code = DAC_POINTS[0] + (target - low) / (mid - low) * (DAC_POINTS[1] - DAC_POINTS[0])
+    else:
+        code = DAC_POINTS[1] + (target - mid) / (high - mid) * (DAC_POINTS[2] - DAC_POINTS[1])
+    return int(min(max(round(code), DAC_POINTS[0]), DAC_POINTS[2]))
+
+
+def choose(table, target=TARGET_HZ):
+    """Band with the largest margin around target, and its DAC code and figures."""
+    check_table(table)
+    best = None
+    for band in sorted(table):
+        row = table[band]
+        if row is None or any(value is None for value in row):
+            continue
+        figures = band_figures(row, target)
+        if best is None or figures['margin_pct'] > best['margin_pct']:
+            best = dict(figures, band=band, dac=dac_code(row, target))
+    if best is None:
+        raise ValueError('no band ran at all three DAC points')
+    return best
+
+
+def band_step_pct(table):
+    """Largest step between neighbouring bands at mid DAC code, in percent."""
+    check_table(table)
+    mids = [(band, table[band][1]) for band in sorted(table)
+            if table[band] is not None and table[band][1] is not None]
+    steps = [100.0 * abs(fa / fb - 1.0) for (ba, fa), (bb, fb) in zip(mids, mids[1:])
+             if bb == ba + 1]
+    if not steps:
+        raise ValueError('no neighbouring bands to compare')
+    return max(steps)
+
+
+def measure_points(header, netlist, workdir, vdd, points, tstop_ns=8.0, settle_ns=2.0,
+                   periods=2, deck_name='ringsweep.sp'):
+    """Run the points in one ngspice call; frequency and ck0-to-ck90 phase of each."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    deck = workdir / deck_name
+    deck.write_text(point_deck(header, netlist, vdd, points, tstop_ns))
+    spice.run(deck, workdir)
+    results = []
+    for index in range(len(points)):
+        table = spice.read_table(workdir / f'point{index}.txt', ['time', 'v(ck0)', 'v(ck90)'])
+        time, ck0, ck90 = table['time'], table['v(ck0)'], table['v(ck90)']
+        settle = settle_ns * 1e-9
+        keep = time >= settle
+        results.append({'freq': frequency(time, ck0, vdd / 2, settle, periods),
+                        'phase': phase_deg(time, ck0, ck90, vdd / 2, settle),
+                        'supply': -float(np.trapezoid(table['i(vdd)'][keep], time[keep])
+                                         / (time[keep][-1] - time[keep][0]))})
+    return results
+
+
+def sweep(header, netlist, workdir, vdd, target=TARGET_HZ, bands=BANDS):
+    """Short sweep of every band at three DAC codes; returns the choice and the table."""
+    points = [{'band': band, 'dac': code} for band in bands for code in DAC_POINTS]
+    found = measure_points(header, netlist, workdir, vdd, points)
+    table = {band: [None] * len(DAC_POINTS) for band in bands}
+    for point, result in zip(points, found):
+        table[point['band']][DAC_POINTS.index(point['dac'])] = result['freq']
+    table = {band: tuple(row) for band, row in table.items()}
+    choice = choose(table, target)
+    return {'band': choice['band'], 'dac': choice['dac'], 'figures': choice, 'table': table}
