@@ -2,8 +2,8 @@
 """Transistor lane at one corner: PRBS7 from the far end to 40-bit words."""
 
 import os
+import resource
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -12,9 +12,10 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from rxlane import drivers, prbs, spice  # noqa: E402
+from rxlane.capture import energy, sample_words  # noqa: E402
 from rxlane.inventory import describe, ideal_parts, inventory  # noqa: E402
 from rxlane.dither import dither_uipp, rising_edges  # noqa: E402
-from rxlane.eye import eye_opening  # noqa: E402
+from rxlane.eye import eye_opening, plot_eye  # noqa: E402
 from rxlane.rtl import run_datapath  # noqa: E402
 from rxlane import ringsweep  # noqa: E402
 from rxlane.ctlepick import pick_ctle  # noqa: E402
@@ -42,7 +43,7 @@ T_HOLD = 6e-9
 PROBES = ["v(xlane.eqp)", "v(xlane.eqn)", "v(xlane.ckb0)", "v(xlane.ckb180)",
           "v(clk_word)"] + [f"v(dout{bit})" for bit in range(8)] + [
           "v(xlane.v_int)", "i(vdd_supply)", "i(vterm_supply)", "i(vir_supply)",
-          "i(vmid_supply)", "i(vhi_supply)", "i(vlo_supply)", "i(ibias_supply)"]
+          "i(vmid_supply)", "i(vhi_supply)", "i(vlo_supply)"]
 
 
 class Log:
@@ -153,6 +154,7 @@ xlane rx_vp rx_vn ibias vterm vref_mid vref_hi vref_lo vref_ir ctle2 ctle1 ctle0
 + vdd 0 lane
 
 .ic v(xlane.v_int)={VREF_MID}
+.save {' '.join(PROBES)}
 .tran 5p {stop:.4e} 0 10p
 .control
 run
@@ -167,31 +169,12 @@ wrdata lane.txt {' '.join(PROBES)}
     return deck
 
 
-def sample_words(table, vdd):
-    """8-bit words as the logic captures them on rising clk_word edges."""
-    time_axis = table["time"]
-    edges = rising_edges(time_axis, table["v(clk_word)"], vdd / 2)
-    if edges.size < 8:
-        raise spice.SimulationError(f"clk_word gave {edges.size} rising edges")
-    words = []
-    for edge in edges:
-        word = 0
-        for bit in range(8):
-            level = np.interp(edge, time_axis, table[f"v(dout{bit})"])
-            word |= int(level > vdd / 2) << bit
-        words.append(word)
-    return edges, words
-
-
-def supply_energy(table, vdd, start, stop):
-    """Energy drawn from every supply and reference of the lane between two times."""
-    time_axis = table["time"]
-    window = (time_axis >= start) & (time_axis <= stop)
-    power = -table["i(vdd_supply)"] * vdd - table["i(vterm_supply)"] * VTERM \
-        - table["i(vir_supply)"] * VREF_IR - table["i(vmid_supply)"] * VREF_MID \
-        - table["i(vhi_supply)"] * VREF_HI - table["i(vlo_supply)"] * VREF_LO \
-        + IBIAS * vdd
-    return float(np.trapezoid(power[window], time_axis[window]))
+def supply_powers(table, vdd):
+    """Power drawn from every supply and reference of the lane; ibias is fed from vdd."""
+    sources = {"vdd_supply": vdd, "vterm_supply": VTERM, "vir_supply": VREF_IR,
+               "vmid_supply": VREF_MID, "vhi_supply": VREF_HI, "vlo_supply": VREF_LO}
+    powers = [-table[f"i({name})"] * volts for name, volts in sources.items()]
+    return powers
 
 
 def pick_codes(env, log):
@@ -207,10 +190,21 @@ def pick_codes(env, log):
         log(f"ring band {band}: " + ", ".join(
             f"dac {code} {freq / 1e6:.1f} MHz" for code, freq in zip(ringsweep.DAC_POINTS,
                                                                   result["table"][band])))
+    # the search's interpolated code can sit a step or two off: measure around it
+    band, guess = result["band"], result["dac"]
+    codes = [code for code in range(guess - 2, guess + 3) if 0 <= code <= 63]
+    points = [{"band": band, "dac": code} for code in codes]
+    found = ringsweep.measure_points(env["header"], env["netlist"], workdir, env["vdd"], points,
+                                     tstop_ns=16.0, settle_ns=6.0, periods=5, deck_name="refine.sp")
+    errors = {code: found[index]["freq"] / ringsweep.TARGET_HZ - 1
+              for index, code in enumerate(codes)}
+    dac = min(errors, key=lambda code: abs(errors[code]))
+    log("ring band {}: ".format(band) + ", ".join(
+        f"dac {code} {100 * errors[code]:+.2f} %" for code in codes))
     figures = result["figures"]
-    log(f"ring: band {result['band']} dac {result['dac']}, margin {figures['margin_pct']:.2f} %, "
-        f"range {figures['range_pct']:.2f} %")
-    return result
+    log(f"ring: band {band} dac {dac}, {100 * errors[dac]:+.2f} % from 625 MHz, band margin "
+        f"{figures['margin_pct']:.2f} %, range {figures['range_pct']:.2f} %")
+    return {"band": band, "dac": dac}
 
 
 def main():
@@ -227,7 +221,6 @@ def main():
     if ideal:
         raise ValueError(f"ideal or behavioural parts in the lane: {ideal}")
 
-    started = time.process_time()
     ring = pick_codes(env, log)
     ctle = pick_ctle(env["header"], env["netlist"], env["workdir"] / "ctlepick", env["vdd"],
                      VREF_IR, log=log)
@@ -242,7 +235,8 @@ def main():
     table = spice.read_table(env["workdir"] / "lane.txt", ["time"] + PROBES)
     log(f"transistor lane: {BITS} bits simulated")
 
-    edges, words = sample_words(table, env["vdd"])
+    edges, words = sample_words(table["time"], table["v(clk_word)"],
+                                [table[f"v(dout{bit})"] for bit in range(8)], env["vdd"] / 2)
     words40 = run_datapath(words, env["workdir"] / "rtl")
     result = prbs.compare_words(words40, victim, first_bit=SETTLE_BITS)
     log(f"alignment: {result}")
@@ -256,21 +250,24 @@ def main():
     in_window = data_clock[(data_clock >= start) & (data_clock <= stop)]
     differential = table["v(xlane.eqp)"] - table["v(xlane.eqn)"]
     eye = eye_opening(table["time"], differential, in_window)
+    plot_eye(eye, env["workdir"] / "eye.png",
+             title=f"Slicer input, {env['corner']}, transistors, {result['bits']} bits")
     ring_edges = rising_edges(table["time"], table["v(xlane.ckb0)"], env["vdd"] / 2)
     ring_edges = ring_edges[(ring_edges >= start) & (ring_edges <= stop)]
-    energy = supply_energy(table, env["vdd"], start, stop)
+    joules = energy(table["time"], supply_powers(table, env["vdd"]), start, stop)
     bits_in_window = (stop - start) / UI
 
     quiet = min(drivers.transitions(left[first:last + 1]),
                 drivers.transitions(right[first:last + 1]))
-    log(f"CPU {time.process_time() - started:.0f} s in this script")
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    log(f"CPU {sum(usage.ru_utime + usage.ru_stime for usage in used):.0f} s, simulations included")
 
     print(f"errors = {result['errors']}")
     print(f"bits_compared = {result['bits']}")
     print(f"aggressor_transitions = {quiet}")
     print(f"eye_height_mv = {eye['height_mv']:.1f}")
     print(f"eye_width_ui = {eye['width_ui']:.3f}")
-    print(f"energy_pj_per_bit = {energy / bits_in_window * 1e12:.2f}")
+    print(f"energy_pj_per_bit = {joules / bits_in_window * 1e12:.2f}")
     print(f"dither_uipp = {dither_uipp(ring_edges):.3f}")
     print(f"ctle_code = {codes['ctle']}")
     print(f"band_code = {codes['band']}")

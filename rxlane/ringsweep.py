@@ -11,16 +11,12 @@ TARGET_HZ = 625e6
 DAC_POINTS = (0, 32, 63)
 BANDS = tuple(range(16))
 
-# ring, DAC and V-to-I with the bench's own sources and clock-buffer loads
+# ring, DAC and V-to-I with the bench's own sources, loaded by the four clock buffers and
+# about the slicer, detector and deserializer load behind them
 DECK = """* ring band and DAC sweep
 .include {header}
 .include {netlist}
 .option num_threads=1
-.subckt ringload in vdd vss
-xn out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-cout out vss 5f
-.ends
 vdd vdd 0 {supply}
 vddl vddl 0 {{vdd}}
 iibd vdd ib_dac 10u
@@ -32,10 +28,14 @@ vrst rst_n 0 {reset}
 xring ck0 ck90 ck180 ck270 ictl band3 band2 band1 band0 rst_n vdd 0 ring
 xdac ictl dac5 dac4 dac3 dac2 dac1 dac0 ib_dac vdd 0 dac
 xvtoi v_int ictl ib_vtoi vdd 0 vtoi
-xl0 ck0 vddl 0 ringload
-xl1 ck90 vddl 0 ringload
-xl2 ck180 vddl 0 ringload
-xl3 ck270 vddl 0 ringload
+xl0 ck0 ckb0 vddl 0 clkbuf
+xl1 ck90 ckb90 vddl 0 clkbuf
+xl2 ck180 ckb180 vddl 0 clkbuf
+xl3 ck270 ckb270 vddl 0 clkbuf
+cl0 ckb0 0 40f
+cl1 ckb90 0 40f
+cl2 ckb180 0 40f
+cl3 ckb270 0 40f
 {extra}
 .control
 set wr_singlescale
