@@ -230,6 +230,9 @@ def main():
         f"v_int preset to {VREF_MID} V by int_hold until {T_HOLD * 1e9:.0f} ns")
 
     victim, left, right = sequences()
+    log(f"drivers: 1.0 Vppd behind 50 ohm per side, 100 ps edges; victim PRBS7 from state "
+        f"0x{VICTIM_STATE:02X}, aggressors the same sequence {LAG_LEFT} and {LAG_RIGHT} bits on, "
+        f"launched {AGGRESSOR_OFFSET_UI} UI after the victim")
     deck = write_deck(env, codes, victim, left, right)
     spice.run(deck, env["workdir"])
     table = spice.read_table(env["workdir"] / "lane.txt", ["time"] + PROBES)
@@ -248,6 +251,10 @@ def main():
         rising_edges(table["time"], table["v(xlane.ckb0)"], env["vdd"] / 2),
         rising_edges(table["time"], table["v(xlane.ckb180)"], env["vdd"] / 2)]))
     in_window = data_clock[(data_clock >= start) & (data_clock <= stop)]
+    vint = np.interp([start, stop], table["time"], table["v(xlane.v_int)"])
+    log(f"recovered clock: the slicers are clocked by the ring through the clock buffers; "
+        f"mean data-clock spacing {np.mean(np.diff(in_window)) * 1e12:.1f} ps over the "
+        f"compared bits, v_int {vint[0]:.3f} V to {vint[1]:.3f} V")
     differential = table["v(xlane.eqp)"] - table["v(xlane.eqn)"]
     eye = eye_opening(table["time"], differential, in_window)
     plot_eye(eye, env["workdir"] / "eye.png",

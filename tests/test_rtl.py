@@ -1,3 +1,5 @@
+import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -8,6 +10,15 @@ from rxlane.prbs import compare_words, prbs7
 
 CASES = Path(__file__).resolve().parent / "cases"
 SENT = prbs7(400, 0x7F)
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def planted(patch, folder):
+    """Sources of the data path with a deliberate bug patched into a copy."""
+    shutil.copytree(ROOT / "rtl", folder / "rtl")
+    with open(CASES / patch) as handle:
+        subprocess.run(["patch", "-s", "-p1"], stdin=handle, cwd=folder, check=True)
+    return [folder / "rtl" / path.name for path in rtl.SOURCES]
 
 
 def test_case_file_is_the_prbs():
@@ -44,8 +55,7 @@ def test_reset_mid_stream_leaves_no_unknowns():
 
 
 def test_register_without_reset_is_caught(tmp_path):
-    sources = [path if path.name != "rx_word.sv" else CASES / "rx_word_noreset.sv"
-               for path in rtl.SOURCES]
+    sources = planted("rx_word_noreset.patch", tmp_path)
     hex_path = tmp_path / "bytes.hex"
     hex_path.write_text("00\n" * 30)
     with pytest.raises(rtl.RtlError, match="reset word="):
@@ -60,7 +70,7 @@ def test_unknown_data_is_caught(tmp_path):
 
 
 def test_compile_failure_raises(tmp_path):
-    sources = [CASES / "rtl_syntax_error.sv"]
+    sources = planted("rtl_syntax_error.patch", tmp_path)
     hex_path = tmp_path / "bytes.hex"
     hex_path.write_text("00\n" * 30)
     with pytest.raises(rtl.RtlError, match="iverilog failed"):
@@ -122,8 +132,7 @@ def test_garbled_output_raises(text):
         rtl.parse_output(text)
 
 
-def test_word_register_on_the_wrong_phase_is_caught():
-    sources = [path if path.name != "rx_datapath.sv" else CASES / "rx_datapath_late_enable.sv"
-               for path in rtl.SOURCES]
+def test_word_register_on_the_wrong_phase_is_caught(tmp_path):
+    sources = planted("rx_datapath_late_enable.patch", tmp_path)
     with pytest.raises(rtl.RtlError, match="words, expected"):
         rtl.run_datapath(CASES / "prbs7_7f.hex", sources=sources)
