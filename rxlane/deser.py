@@ -2,39 +2,9 @@
 
 import numpy as np
 
+from rxlane.wave import _wave, crossings  # noqa: F401
+
 WORD_BITS = 8
-
-
-def _wave(time, value):
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
-        raise ValueError("time and value must be 1-D arrays of one length, at least 2 points")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise ValueError("waveform holds NaN or infinity")
-    if np.any(np.diff(time) <= 0):
-        raise ValueError("time must increase")
-    return time, value
-
-
-def crossings(time, value, level, direction):
-    """Times where `value` crosses `level`, linearly interpolated.
-
-    `direction` is "rise", "fall" or "both".
-    """
-    time, value = _wave(time, value)
-    if direction not in ("rise", "fall", "both"):
-        raise ValueError(f"direction must be rise, fall or both, got {direction!r}")
-    above = value >= level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    rising = above[index + 1]
-    if direction == "rise":
-        index = index[rising]
-    elif direction == "fall":
-        index = index[~rising]
-    v0, v1 = value[index], value[index + 1]
-    t0, t1 = time[index], time[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
 def edge_times(time, value, low, high, after=0.0):

@@ -2,24 +2,9 @@
 
 import numpy as np
 
+from rxlane.wave import rising_edges  # noqa: F401
+
 UI = 800e-12
-
-
-def rising_edges(time, volts, level):
-    """Times where `volts` rises through `level`, interpolated between points."""
-    time = np.asarray(time, dtype=float)
-    volts = np.asarray(volts, dtype=float)
-    if time.ndim != 1 or time.shape != volts.shape or time.size < 2:
-        raise ValueError("time and volts must be 1-D arrays of one length, two points at least")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(volts))):
-        raise ValueError("the waveform holds non-finite values")
-    if np.any(np.diff(time) <= 0):
-        raise ValueError("time must increase")
-    above = volts > level
-    index = np.flatnonzero(~above[:-1] & above[1:])
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = volts[index], volts[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
 def clock_phase(edge_times, bit_period=UI):

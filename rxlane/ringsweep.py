@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from rxlane import spice
+from rxlane.wave import rising_edges
 
 TARGET_HZ = 625e6
 DAC_POINTS = (0, 32, 63)
@@ -75,19 +76,6 @@ def point_deck(header, netlist, vdd, points, tstop_ns, v_int=0.9, release_ns=0.3
         runs.append('destroy all')
     return DECK.format(header=header, netlist=netlist, v_int=v_int, reset=reset, supply='{vdd}',
                        sources=source_lines(levels), extra='', runs='\n'.join(runs))
-
-
-def rising_edges(time, wave, level):
-    """Times where wave rises through level, linearly interpolated."""
-    time = np.asarray(time, dtype=float)
-    wave = np.asarray(wave, dtype=float)
-    if time.shape != wave.shape or time.size < 2 or not np.all(np.isfinite(wave)):
-        raise ValueError('waveform is empty, garbled or of unequal length')
-    below = wave[:-1] < level
-    above = wave[1:] >= level
-    index = np.nonzero(below & above)[0]
-    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
 
 
 def frequency(time, wave, level, settle, periods):

@@ -54,8 +54,9 @@ def test_rising_edges_of_a_sine():
     time = np.linspace(0, 8e-9, 8001)
     volts = 0.9 + 0.9 * np.sin(2 * np.pi * time / PERIOD)
     edges = rising_edges(time, volts, 0.9)
-    assert edges.size == 5
-    assert edges[1] == pytest.approx(PERIOD, abs=1e-14)
+    # the start at exactly the level is not an edge
+    assert edges.size == 4
+    assert edges[0] == pytest.approx(PERIOD, abs=1e-14)
     shifted = rising_edges(time, volts, 1.35)
     assert shifted[0] == pytest.approx(PERIOD / 12, abs=1e-13)
 
