@@ -217,3 +217,43 @@ that started 100 bits into a 300-bit sequence was rejected as ambiguous, since
 its image scored 173 against 200. The margin is now 16 bits. A true tie (a
 short stream inside a long periodic sequence) still raises and names both
 offsets, so that the caller can give a latency range.
+
+Lane
+----
+
+Ring codes chosen with the wrong load
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first closed lane at tt gave 35 % wrong bits. The recovered clock ran at 1.64 ns instead of
+1.60 ns and slipped against the data all through the run. The ring sweep had loaded each phase
+with a 1/2 um inverter and 5 fF, lighter than the real clock buffer with its wire, so the codes it
+chose left the lane's ring 1.3 % slow, beyond what the proportional path can hold. The sweep
+now loads the ring with the four real clock buffers, and the lane bench measures five DAC codes
+around the interpolated pick and keeps the nearest to 625 MHz. The lane then locked with zero
+errors.
+
+Current of a current source asked from ngspice
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+A 20-minute lane run ended with nothing written, because the list of saved vectors held
+``i(ibias_supply)`` and ngspice only gives branch currents of voltage sources. The bias source
+feeds from ``vdd``, so its current is in ``i(vdd_supply)`` already. The deck now saves only the
+vectors it needs with ``.save``, and the bench was checked on a 30-bit run before the long one.
+
+Device names of two drivers clashed
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The left aggressor's source resistor and the far-end load of the same pin were both named
+``rlp``, and ngspice stopped at parse time. The far-end loads are ``rload_*`` now.
+
+Operating point under KLU
+~~~~~~~~~~~~~~~~~~~~~~~~~
+A short deck of the ring, DAC, V-to-I and clock buffers found no operating point with
+``.option klu`` (gmin and source stepping both failed) and ran without it. The lane deck uses
+KLU, which saved about a quarter of its time, and its operating point converges; if it ever
+fails, the bench exits non-zero and the fix is to drop KLU from the deck.
+
+Slow-corner lane does not lock (first attempt)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+At ss_110C_1v71 the recovered clock drifts through the data over the whole run and ``v_int``
+wanders around 0.9 V without a trend, so the detector gives no net correction. The block
+benches show the likely cause: the slicer's clock-to-q there is 0.47-0.57 ns, while the detector
+resolves only up to 0.44 ns of slicer delay before its retiming flops close. Not fixed yet. The
+fix will either speed up the slicer's output stage or retime the detector later in the clock.

@@ -126,4 +126,9 @@ def plot_eye(eye, path, title=None):
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
+
+    # a palette keeps the many thin traces under 100 kB
+    from PIL import Image
+    with Image.open(path) as image:
+        image.convert("RGB").quantize(colors=64).save(path, optimize=True)
     return path

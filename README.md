@@ -22,7 +22,37 @@ hand-written SPICE.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from one run of `signoff run signoff/lane.toml` on 2026-12-20, with
+every block simulated from its schematic (transistors of the kit, junction areas and estimated
+wire loads). Nothing is drawn yet, so no figure is extracted, and the bit-by-bit model does not
+exist yet, so no figure comes from a model. The lane figures are from 360 simulated bits through
+the channel model with both aggressors switching; such a short run shows that the lane works,
+not a low error rate.
+
+| Row | Limit | tt_27C_1v80 | ss_110C_1v71 | ff_n40C_1v89 | Source |
+|---|---|---|---|---|---|
+| PRBS7 errors in the 40-bit words after 80 bits | 0 | 0 | no lock | 0 | schematic, lane |
+| Bits compared | at least 127 | 240 | no lock | 240 | schematic, lane |
+| Transitions of the quieter aggressor | at least 60 | 119 | no lock | 119 | schematic, lane |
+| Eye height at the slicer inputs | at least 70 mV at ss | 346.6 mV | no lock | 216.7 mV | schematic, lane |
+| Eye width at the slicer inputs | at least 0.45 UI at ss | 0.857 UI | no lock | 0.752 UI | schematic, lane |
+| Energy, whole lane with clock buffers | at most 40 pJ/bit at tt | 6.90 pJ/bit | | 8.00 pJ/bit | schematic, lane |
+| Recovered clock dither over the compared bits | (plan: 0.1 UIpp) | 0.126 UIpp | no lock | 0.189 UIpp | schematic, lane |
+| Channel loss at 625 MHz | 14-15 dB | 14.37 dB | | | channel model |
+| FEXT at 625 MHz, left and right | -30 to -29 dB | -29.49 dB | | | channel model |
+| Pulse against the inverse FFT of S21 | at most 5 % | 0.004 % | | | channel model |
+| Band margin around 625 MHz | at least 2 % | 8.39 % | 6.25 % | 6.11 % | schematic, ring |
+| DAC half span of that band | at least 4 % | 8.09 % | 6.33 % | 8.15 % | schematic, ring |
+
+Codes used by the lane (chosen at each corner by the lane bench itself until the logic and the
+model exist): CTLE 7 at every corner, band 9 and DAC 31 at tt, band 6 and DAC 26 at ss, band 15
+and DAC 22 at ff. The slow-corner lane does not lock, which is on the pending list with its
+likely cause. Block figures at all three corners are in the datasheet, `doc/datasheet.rst`.
+
+![Eye at the slicer inputs, typical corner](doc/eye_tt.png)
+
+![Channel insertion loss and far-end crosstalk](doc/channel_loss.png)
+
 
 ## Using it
 
@@ -34,8 +64,8 @@ make lane     # netlists, channel, then the transistor lane at the typical corne
 make check    # netlists, channel, the tests, then signoff run signoff/lane.toml
 ```
 
-Python packages are listed in `requirements.txt` (`python3 -m pip install -r requirements.txt`).
-`.ci/run` installs them and calls `make check`.
+Both install the Python packages of `requirements.txt` first.
+`.ci/run` checks the tools and calls `make check`.
 
 The project needs the `signoff` command of this machine image. It judges every row of the
 specification at the corners tt_27C_1v80, ss_110C_1v71 and ff_n40C_1v89. Only a last line of
