@@ -7,7 +7,7 @@ equalises the channel, four StrongARM slicers sample data and edges on the four 
 switch a proportional current into the ring's control node within a clock, and a charge pump
 integrates onto a MIM capacitor whose voltage a V-to-I turns into ring current. A 2:4:8 tree
 deserialises the two half-rate streams into 8-bit words, and SystemVerilog builds the 40-bit
-words. The leaf cells are xschem schematics on the kit's devices; the levels above them are
+words. The leaf cells are xschem schematics on the kit's devices, and the levels above them are
 hand-written SPICE.
 
 ```
@@ -26,7 +26,7 @@ The figures below come from one run of `signoff run signoff/lane.toml` on 2026-1
 every block simulated from its schematic (transistors of the kit, junction areas and estimated
 wire loads). Nothing is drawn yet, so no figure is extracted, and the bit-by-bit model does not
 exist yet, so no figure comes from a model. The lane figures are from 360 simulated bits through
-the channel model with both aggressors switching; such a short run shows that the lane works,
+the channel model with both aggressors switching. Such a short run shows that the lane works,
 not a low error rate.
 
 | Row | Limit | tt_27C_1v80 | ss_110C_1v71 | ff_n40C_1v89 | Source |
@@ -69,8 +69,9 @@ Both install the Python packages of `requirements.txt` first.
 
 The project needs the `signoff` command of this machine image. It judges every row of the
 specification at the corners tt_27C_1v80, ss_110C_1v71 and ff_n40C_1v89. Only a last line of
-`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure is on the pending list
-`signoff/pending`, which CI prints.
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list
+`signoff/pending`, which CI prints. The whole run took 18 minutes on 8 cores (83 CPU minutes),
+most of it the three transistor lanes side by side.
 
 ## Layout of the repository
 
