@@ -120,8 +120,9 @@ Second review
        its transition.
      - Binding row
      - ``dout`` changes on the falling edge of ``clk_word`` and is captured on the rising edge.
-     - ``deser`` bench checks the words on the rising edge. The flow's input delays from the
-       deserializer bench are pending with the flow.
+     - ``deser`` bench, rows ``dout_setup`` and ``dout_hold``: ``dout`` settled at least 1.6 ns
+       before and held at least 1.6 ns after the rising edge, three corners. The flow's input
+       delays from the deserializer bench are pending with the flow.
    * - 4
      - All drivers send the same 127-bit sequence, so each victim pattern always meets the
        same aggressor bits. A fixed start state can miss the worst pairing.
