@@ -71,7 +71,8 @@ The project needs the `signoff` command of this machine image. It judges every r
 specification at the corners tt_27C_1v80, ss_110C_1v71 and ff_n40C_1v89. Only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list
 `signoff/pending`, which CI prints. The whole run took 18 minutes on 8 cores (83 CPU minutes),
-most of it the three transistor lanes side by side.
+most of it the three transistor lanes side by side, and `.ci/run` on a clean clone about
+23 minutes.
 
 ## Layout of the repository
 
