@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from rxlane import drivers, prbs, spice  # noqa: E402
-from rxlane.capture import energy, sample_words  # noqa: E402
+from rxlane.capture import energy, sample_words, sent_bits_at  # noqa: E402
 from rxlane.inventory import describe, ideal_parts, inventory  # noqa: E402
 from rxlane.dither import dither_uipp, rising_edges  # noqa: E402
 from rxlane.eye import eye_opening, plot_eye  # noqa: E402
@@ -256,7 +256,9 @@ def main():
         f"mean data-clock spacing {np.mean(np.diff(in_window)) * 1e12:.1f} ps over the "
         f"compared bits, v_int {vint[0]:.3f} V to {vint[1]:.3f} V")
     differential = table["v(xlane.eqp)"] - table["v(xlane.eqn)"]
-    eye = eye_opening(table["time"], differential, in_window)
+    decisions = (np.interp(in_window, table["time"], differential) > 0).astype(int)
+    expected = sent_bits_at(in_window, decisions, victim, delay + (UI + drivers.EDGE) / 2, UI)
+    eye = eye_opening(table["time"], differential, in_window, bits=expected)
     plot_eye(eye, env["workdir"] / "eye.png",
              title=f"Slicer input, {env['corner']}, transistors, {result['bits']} bits")
     ring_edges = rising_edges(table["time"], table["v(xlane.ckb0)"], env["vdd"] / 2)

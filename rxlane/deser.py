@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from rxlane.wave import _wave, crossings  # noqa: F401
+from rxlane.wave import check_wave, crossings  # noqa: F401
 
 WORD_BITS = 8
 
@@ -40,7 +40,7 @@ def sample(time, clock, signals, threshold, after=0.0):
         raise ValueError("no rising clock edge to sample on")
     columns = []
     for signal in signals:
-        _, value = _wave(time, signal)
+        _, value = check_wave(time, signal)
         columns.append(np.interp(edges, np.asarray(time, dtype=float), value) > threshold)
     return np.column_stack(columns).astype(np.uint8)
 

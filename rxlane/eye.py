@@ -2,21 +2,9 @@
 
 import numpy as np
 
+from rxlane.wave import check_wave
+
 UI = 800e-12
-
-
-def _check_waveform(time, volts):
-    time = np.asarray(time, dtype=float)
-    volts = np.asarray(volts, dtype=float)
-    if time.ndim != 1 or volts.ndim != 1 or time.size != volts.size:
-        raise ValueError("time and volts must be 1-D arrays of one length")
-    if time.size < 2:
-        raise ValueError("the waveform needs two points at least")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(volts))):
-        raise ValueError("the waveform holds non-finite values")
-    if np.any(np.diff(time) <= 0):
-        raise ValueError("time must increase")
-    return time, volts
 
 
 def eye_opening(time, volts, sampling_times, bits=None, ui=UI, step=1e-12, min_samples=8):
@@ -34,7 +22,7 @@ def eye_opening(time, volts, sampling_times, bits=None, ui=UI, step=1e-12, min_s
     The returned dict also holds the folded traces and the inner envelope for
     plot_eye.
     """
-    time, volts = _check_waveform(time, volts)
+    time, volts = check_wave(time, volts)
     instants = np.asarray(sampling_times, dtype=float)
     if instants.ndim != 1 or not np.all(np.isfinite(instants)):
         raise ValueError("sampling times must be a 1-D array of finite values")

@@ -3,7 +3,7 @@
 import numpy as np
 
 
-def _wave(time, value):
+def check_wave(time, value):
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if time.ndim != 1 or time.shape != value.shape or time.size < 2:
@@ -20,7 +20,7 @@ def crossings(time, value, level, direction):
 
     `direction` is "rise", "fall" or "both".
     """
-    time, value = _wave(time, value)
+    time, value = check_wave(time, value)
     if direction not in ("rise", "fall", "both"):
         raise ValueError(f"direction must be rise, fall or both, got {direction!r}")
     above = value >= level

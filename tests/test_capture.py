@@ -60,3 +60,29 @@ def test_garbled_inputs_fail():
         sample_words(TIME, square(4e-9), [np.zeros(3)], 0.9)
     with pytest.raises(ValueError):
         sample_words(TIME, square(4e-9), [], 0.9)
+
+
+def test_sent_bits_follow_the_instants_and_keep_wrong_decisions_wrong():
+    from rxlane.capture import sent_bits_at
+    from rxlane.prbs import prbs7
+    sent = prbs7(100, 0x7F)
+    delay, ui = 1.1e-9, 800e-12
+    instants = delay + ui * np.arange(20, 80) + 0.3 * ui
+    decisions = sent[20:80].copy()
+    decisions[5] ^= 1
+    bits = sent_bits_at(instants, decisions, sent, delay - 2 * ui, ui)
+    assert np.array_equal(bits, sent[20:80])
+    assert np.count_nonzero(bits != decisions) == 1
+
+
+def test_sent_bits_refuse_garbled_or_unaligned_input():
+    from rxlane.capture import sent_bits_at
+    from rxlane.prbs import prbs7
+    sent = prbs7(100, 0x7F)
+    instants = 800e-12 * np.arange(20, 80)
+    with pytest.raises(ValueError):
+        sent_bits_at(instants, np.random.default_rng(1).integers(0, 2, 60), sent, 0, 800e-12)
+    with pytest.raises(ValueError):
+        sent_bits_at(instants, np.full(60, 2), sent, 0, 800e-12)
+    with pytest.raises(ValueError):
+        sent_bits_at(instants[:3], sent[:3], sent, 0, 800e-12)
