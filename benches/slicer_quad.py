@@ -1,0 +1,295 @@
+#!/usr/bin/env python3
+"""Four slicers on one 400 ohm source with the real clock buffers, detector and deserializer
+(command bench `slicer_quad`): retiming slack and kickback at the other sampling instants."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from rxlane.spice import SimulationError, read_table, run  # noqa: E402
+from rxlane.wave import crossings  # noqa: E402
+
+PERIOD = 1.6e-9
+CLOCK_RAMP = 250e-12         # 200 ps 10-90 at the ring phase
+CLOCK_START = 1e-9
+VCM = 1.35
+SOURCE_OHMS = 400
+INPUT_RAMP = 50e-12
+RESET_RELEASE = 3e-9
+STEP = 5e-12
+
+PHASES = ["ckb0", "ckb90", "ckb180", "ckb270"]
+OUTPUTS = ["d0", "e0", "d1", "e1"]
+
+# Samples in time order (d0 e0 d1 e1 d0 ...) in signed mV. Cycles 0-1 settle the
+# deserializer and the detector; cycles 2-9 put 5 mV on every slicer for the retiming slack;
+# cycles 10-17 put 1 mV on every slicer for the kickback. The victims then carry little kick of
+# their own, and a data slicer resolving slowly disturbs the edge slicers as well.
+SLACK_CYCLES = range(2, 10)
+KICK_CYCLES = range(10, 18)
+CYCLES = 18
+SLACK_MV = 5.0
+KICK_MV = 1.0
+SEED = 7
+
+# Retiming masters of the detector: (master output, clock input that closes it)
+MASTERS = [("xpd.late_a_mb", "ckb0"), ("xpd.early_a_mb", "ckb0"),
+           ("xpd.late_b_mb", "ckb180"), ("xpd.early_b_mb", "ckb180")]
+# A master is open for half a clock; crossings in its first 100 ps come from inputs that
+# settled before it opened.
+OPEN_WINDOW = 0.7e-9
+MIN_EVENTS = 8
+
+# The victim integrates for a few tens of ps after its clock crosses half vdd.
+APERTURE = (-10e-12, 40e-12)
+
+
+def sample_plan(seed=SEED):
+    """Level in mV (signed) of every sample, in time order."""
+    rng = np.random.default_rng(seed)
+    signs = rng.choice([-1.0, 1.0], size=4 * CYCLES)
+    levels = np.empty(4 * CYCLES)
+    for n in range(4 * CYCLES):
+        levels[n] = KICK_MV if n // 4 in KICK_CYCLES else SLACK_MV
+    return signs * levels
+
+
+def input_pwl(instants, levels_mv, ramp=INPUT_RAMP):
+    """(positive, negative) PWL text holding each level flat around its sampling instant and
+    changing half-way between instants."""
+    levels = np.asarray(levels_mv) * 1e-3
+    instants = np.asarray(instants)
+    if len(levels) != len(instants) or len(levels) < 2:
+        raise ValueError("one level per sampling instant, at least two")
+    if np.any(np.diff(instants) <= 2 * ramp):
+        raise ValueError("sampling instants closer than two input ramps")
+    points = [(0.0, levels[0])]
+    for n in range(1, len(levels)):
+        middle = (instants[n - 1] + instants[n]) / 2
+        points += [(middle - ramp / 2, levels[n - 1]), (middle + ramp / 2, levels[n])]
+    positive = " ".join(f"{t:.6e} {VCM + v / 2:.6f}" for t, v in points)
+    negative = " ".join(f"{t:.6e} {VCM - v / 2:.6f}" for t, v in points)
+    return positive, negative
+
+
+def retime_slack(time, master, clock, vdd, start, stop, window=OPEN_WINDOW):
+    """Slack of every capture of one master: the closing edge (clock rising through half
+    vdd) minus the last crossing of the master output through half vdd in the open half
+    clock before it. Captures with no crossing there are skipped."""
+    closes = crossings(time, clock, vdd / 2, "rise")
+    closes = closes[(closes > start) & (closes < stop)]
+    moves = crossings(time, master, vdd / 2, "both")
+    slack = []
+    for close in closes:
+        inside = moves[(moves > close - window) & (moves <= close)]
+        if inside.size:
+            slack.append(close - inside[-1])
+    return np.array(slack)
+
+
+def alexander(old, edge, new):
+    """(late, early) of one triplet of decisions."""
+    late = old != new and edge == new
+    early = old != new and edge == old
+    return late, early
+
+
+def captures(closes, instants, offset):
+    """(close, sample index) of each close of one clock, whose own samples have index =
+    offset modulo 4. The triplet captured there is samples index - 4, - 3 and - 2."""
+    found = []
+    for close in closes:
+        index = int(np.argmin(np.abs(instants - close)))
+        if abs(instants[index] - close) > 30e-12 or index % 4 != offset or index < 4:
+            raise ValueError(f"close at {close:.4e} is no sampling instant of its clock")
+        found.append((close, index))
+    return found
+
+
+def disturbance(time, eq_diff, source_diff, instants, aperture=APERTURE):
+    """Largest |(eqp - eqn) - (srcp - srcn)| in the aperture around each instant."""
+    time = np.asarray(time)
+    deviation = np.asarray(eq_diff) - np.asarray(source_diff)
+    worst = []
+    for instant in instants:
+        inside = (time >= instant + aperture[0]) & (time <= instant + aperture[1])
+        if not np.any(inside):
+            raise ValueError(f"no time point within the aperture at {instant:.4e}")
+        worst.append(np.max(np.abs(deviation[inside])))
+    return np.array(worst)
+
+
+def header(title):
+    return [title,
+            f".include {os.environ['SIGNOFF_HEADER']}",
+            f".include {os.environ['SIGNOFF_NETLIST']}",
+            f".include {ROOT / 'spice' / 'deser.sp'}",
+            ".option num_threads=1"]
+
+
+def fixture(source_p, source_n):
+    width = PERIOD / 2 - CLOCK_RAMP
+    lines = ["vsl vdd_sl 0 {vdd}", "vck vdd_ck 0 {vdd}", "vpd vdd_pd 0 {vdd}", "vds vdd_ds 0 {vdd}",
+             "vbench vdd 0 {vdd}"]
+
+    # ring phases behind 1 kohm into the clock buffers
+    for k, name in enumerate(PHASES):
+        delay = CLOCK_START + k * PERIOD / 4
+        lines += [f"vph{k} ph{k}s 0 pulse(0 {{vdd}} {delay:.4e} {CLOCK_RAMP:.4e} {CLOCK_RAMP:.4e} "
+                  f"{width:.4e} {PERIOD:.4e})",
+                  f"rph{k} ph{k}s ph{k} 1k",
+                  f"xbuf{k} ph{k} {name} vdd_ck 0 clkbuf"]
+
+    # CTLE-like source, 400 ohm per side
+    lines += [f"vsrcp srcp 0 pwl({source_p})", f"vsrcn srcn 0 pwl({source_n})",
+              f"rsp srcp eqp {SOURCE_OHMS}", f"rsn srcn eqn {SOURCE_OHMS}"]
+
+    # slicers as in the lane
+    for out, clock in zip(OUTPUTS, PHASES):
+        lines.append(f"x{out} eqp eqn {clock} {out} {out}b vdd_sl 0 strongarm")
+
+    # detector, pump and integrator, deserializer
+    douts = " ".join(f"dout{k}" for k in range(7, -1, -1))
+    lines += ["ven en_s 0 {vdd}", "ren en_s cdr_en 1k",
+              "vhold hold_s 0 0", "rhold hold_s int_hold 1k",
+              "vref vref_mid 0 0.9",
+              "xpd d0 e0 d1 e1 ckb0 ckb180 cdr_en early late early2 late2 vdd_pd 0 pd",
+              "xcp early late early2 late2 int_hold ictl v_int ib vdd 0 cp",
+              "xint int_hold vref_mid v_int vdd 0 integ",
+              "iib vdd ib 10u", "iring vdd ictl 300u",
+              "xdiode ictl ictl 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 "
+              "pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145",
+              f"xdes d0 d1 ckb0 ckb180 rst_n {douts} clk_word vdd_ds 0 deser",
+              f"vrst rsts 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 100e-12:.4e} {{vdd}})",
+              "rrst rsts rst_n 1k", "clw clk_word 0 2f"]
+    lines += [f"cl{k} dout{k} 0 2f" for k in range(8)]
+    return lines
+
+
+def transient(lines, stop, vectors, workdir, name):
+    deck = workdir / f"{name}.sp"
+    control = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+               f"tran {STEP:.3e} {stop:.4e} 0 {STEP:.3e}",
+               f"wrdata {name}.dat " + " ".join(vectors), ".endc", ".end"]
+    deck.write_text("\n".join(lines + control) + "\n")
+    run(deck, workdir)
+    table = read_table(workdir / f"{name}.dat")
+    missing = [v for v in vectors if v.lower() not in table]
+    if missing:
+        raise SimulationError(f"{name}.dat lacks {missing}")
+    return table
+
+
+def sampling_instants(workdir, vdd):
+    """Half-vdd rising crossings of the four slicer clocks, from a run with a quiet input."""
+    still = f"0 {VCM:.4f}"
+    lines = header("slicer clocks with the lane's loads") + fixture(still, still)
+    stop = CLOCK_START + 4 * PERIOD
+    table = transient(lines, stop, [f"v({c})" for c in PHASES], workdir, "clocks")
+    delays = []
+    for k, name in enumerate(PHASES):
+        edges = crossings(table["time"], table[f"v({name})"], vdd / 2, "rise")
+        nominal = CLOCK_START + CLOCK_RAMP / 2 + k * PERIOD / 4 + 2 * PERIOD
+        after = edges[edges > nominal]
+        if after.size == 0:
+            raise SimulationError(f"{name} has no rising edge after {nominal:.3e}")
+        delays.append(after[0] - nominal)
+    return np.array(delays)
+
+
+def main():
+    workdir = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    delays = sampling_instants(workdir, vdd)
+    count = 4 * CYCLES
+    phase = np.arange(count) % 4
+    instants = CLOCK_START + CLOCK_RAMP / 2 + np.arange(count) * PERIOD / 4 + delays[phase]
+    levels = sample_plan()
+    source_p, source_n = input_pwl(instants, levels)
+    lines = header("four slicers, detector and deserializer on one 400 ohm source") + \
+        fixture(source_p, source_n)
+    stop = CLOCK_START + (CYCLES + 1) * PERIOD
+    vectors = ["v(eqp)", "v(eqn)", "v(srcp)", "v(srcn)"] + [f"v({c})" for c in PHASES] + \
+        [f"v({o})" for o in OUTPUTS] + [f"v({m})" for m, _ in MASTERS]
+    table = transient(lines, stop, vectors, workdir, "quad")
+    time = table["time"]
+
+    # every slicer must have decided right at 5 mV, read just before its next clock
+    for n in range(4, count - 4):
+        if n // 4 not in SLACK_CYCLES:
+            continue
+        out = table[f"v({OUTPUTS[n % 4]})"]
+        level = np.interp(instants[n] + PERIOD - 0.1e-9, time, out)
+        if (level > vdd / 2) != (levels[n] > 0):
+            raise SimulationError(f"{OUTPUTS[n % 4]} decided wrong at {instants[n]:.4e} "
+                                  f"({levels[n]:+.1f} mV)")
+
+    # Retiming slack over the 5 mV cycles. A master closing at T takes its new bit from the
+    # slicer that sampled at T - PERIOD / 2, so the closes counted are those whose new bit
+    # was sampled in these cycles.
+    start = CLOCK_START + SLACK_CYCLES[0] * PERIOD
+    stop_slack = CLOCK_START + CLOCK_RAMP / 2 + delays.max() + (SLACK_CYCLES[-1] + 1) * PERIOD + \
+        PERIOD / 4
+    slack = []
+    for master, clock in MASTERS:
+        found = retime_slack(time, table[f"v({master})"], table[f"v({clock})"], vdd,
+                             start, stop_slack)
+        if found.size:
+            print(f"# {master}: {found.size} captures, least slack {found.min() * 1e12:.1f} ps")
+        slack.extend(found)
+    if len(slack) < MIN_EVENTS:
+        raise SimulationError(f"only {len(slack)} captures moved in the slack cycles")
+
+    # A new bit that comes after the close never moves the master in time, so every capture
+    # is also checked against the triplet the slicers were given.
+    for master, clock in MASTERS:
+        closes = crossings(time, table[f"v({clock})"], vdd / 2, "rise")
+        closes = closes[(closes > start) & (closes < stop_slack)]
+        for close, index in captures(closes, instants, PHASES.index(clock)):
+            old, edge, new = (levels[index - k] > 0 for k in (4, 3, 2))
+            late, early = alexander(old, edge, new)
+            want = late if "late" in master else early
+            held = np.interp(close + 0.2e-9, time, table[f"v({master})"]) > vdd / 2
+            if held != want:
+                raise SimulationError(f"{master} missed the capture closing at {close:.4e}")
+
+    # disturbance at the victims' instants after each 1 mV edge sample
+    source_diff = table["v(srcp)"] - table["v(srcn)"]
+    eq_diff = table["v(eqp)"] - table["v(eqn)"]
+    victims = [instants[n + k] for n in range(count - 3)
+               if n // 4 in KICK_CYCLES and n % 2 == 1 for k in (1, 2, 3)]
+    kick = disturbance(time, eq_diff, source_diff, victims)
+    wrong = 0
+    for n in range(4 * KICK_CYCLES[0], 4 * (KICK_CYCLES[-1] + 1)):
+        level = np.interp(instants[n] + PERIOD - 0.1e-9, time, table[f"v({OUTPUTS[n % 4]})"])
+        wrong += (level > vdd / 2) != (levels[n] > 0)
+    print(f"# {wrong} of {4 * len(KICK_CYCLES)} decisions wrong at {KICK_MV} mV")
+
+    # own decision time at 5 mV, for the record
+    tcq = []
+    for n in range(4 * SLACK_CYCLES[0], 4 * (SLACK_CYCLES[-1] + 1)):
+        moves = crossings(time, table[f"v({OUTPUTS[n % 4]})"], vdd / 2, "both")
+        moves = moves[(moves > instants[n]) & (moves < instants[n] + PERIOD / 2)]
+        if moves.size:
+            tcq.append(moves[0] - instants[n])
+
+    print(f"# clock buffer delays {', '.join(f'{d * 1e12:.0f}' for d in delays)} ps")
+    print(f"retime_slack_ps = {min(slack) * 1e12:.1f}")
+    print(f"# {len(slack)} captures moved in the 5 mV cycles")
+    print(f"kickback_at_sampling_mv = {kick.max() * 1e3:.3f}")
+    if tcq:
+        print(f"clk_to_d_5mv_ps = {max(tcq) * 1e12:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, ValueError, KeyError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
