@@ -1,7 +1,8 @@
 CTLE gain and peaking for every code with termination and four slicer loads
 * A bench driver behind 50 ohm per side feeds the terminated inputs, and
 * gain is taken from the CTLE input pins to its outputs. The slicers sit in
-* reset (clock low). Each code has its own copy so no source is altered.
+* reset (clock low). The CTLE takes its bias from the bias cell fed with 20 uA, as
+* in the lane. Each code has its own copy so no source is altered.
 
 .param vdd=1.8
 .param vref=0.2275
@@ -13,7 +14,8 @@ rsp srcp inp 50
 rsn srcn inn 50
 xterm inp inn vterm vss term
 vterm vterm vss 1.2
-iib vdd ib 10u
+iin vdd ibias 20u
+xbias ibias ib ib_dac ib_vtoi ib_cp ib_spare vdd vss bias
 vref vref_ir vss {vref}
 xctle inp inn outp outn c2 c1 c0 vref_ir ib vdd vss ctle
 xs1 outp outn vss q1 qb1 vdd vss strongarm

@@ -1,6 +1,7 @@
 CTLE operating point with four slicer loads at codes 0 and 7
 * Inputs rest at vterm through the termination, the slicers sit in reset
-* (clock low), and each code has its own copy so no source is altered.
+* (clock low), the bias comes from the bias cell fed with 20 uA as in the lane, and
+* each code has its own copy so no source is altered.
 
 .param vdd=1.8
 .param vref=0.2275
@@ -8,7 +9,8 @@ CTLE operating point with four slicer loads at codes 0 and 7
 .subckt front inp inn outp outn c2 c1 c0 vctle vdd vss
 xterm inp inn vterm vss term
 vterm vterm vss 1.2
-iib vdd ib 10u
+iin vdd ibias 20u
+xbias ibias ib ib_dac ib_vtoi ib_cp ib_spare vdd vss bias
 vref vref_ir vss {vref}
 xctle inp inn outp outn c2 c1 c0 vref_ir ib vctle vss ctle
 xs1 outp outn vss q1 qb1 vdd vss strongarm

@@ -1,46 +1,29 @@
-import numpy as np
 import pytest
 
-from rxlane.ctlepick import UI, peak_distortion_eye
+from rxlane.ctlepick import EDGE, UI, choose
 
-STEP = UI / 64
-
-
-def pulse(cursors, start=2e-9):
-    """Piecewise-linear pulse through the given cursor values, one UI apart."""
-    time = np.arange(0, start + (len(cursors) + 4) * UI, STEP)
-    knots = start + UI * np.arange(len(cursors))
-    return time, np.interp(time, knots, cursors, left=0.0, right=0.0)
+PAIRING = {"left_lag": 3, "left_offset_ui": 0.5, "right_lag": 70, "right_offset_ui": 0.125}
 
 
-def test_known_eye():
-    time, wave = pulse([0.0, 0.1, 0.5, 0.2, 0.05, 0.0])
-    eye, cursor = peak_distortion_eye(time, wave)
-    assert eye == pytest.approx(0.5 - 0.1 - 0.2 - 0.05, abs=1e-6)
-    assert cursor == pytest.approx(2e-9 + 2 * UI, abs=STEP)
+def eyes(heights, best_at=2e-9):
+    return {code: {"worst": {"height_v": height, "t_best_s": best_at + code * 1e-12,
+                             "height_pairing": dict(PAIRING, left_lag=code)}}
+            for code, height in heights.items()}
 
 
-def test_negative_cursors_count_by_magnitude():
-    time, wave = pulse([0.0, -0.1, 0.5, -0.2, 0.0])
-    eye, _ = peak_distortion_eye(time, wave)
-    assert eye == pytest.approx(0.2, abs=1e-6)
+def test_largest_worst_eye_wins_in_either_order():
+    assert choose(eyes({3: 0.20, 4: 0.25}))["code"] == 4
+    assert choose(eyes({3: 0.25, 4: 0.20}))["code"] == 3
 
 
-def test_more_isi_gives_a_smaller_eye_in_either_order():
-    small = pulse([0.0, 0.05, 0.5, 0.1, 0.0])
-    large = pulse([0.0, 0.1, 0.5, 0.2, 0.0])
-    eyes = [peak_distortion_eye(*case)[0] for case in (small, large)]
-    assert eyes[0] > eyes[1]
-    eyes = [peak_distortion_eye(*case)[0] for case in (large, small)]
-    assert eyes[0] < eyes[1]
+def test_delay_is_the_best_instant_after_the_bit_centre():
+    picked = choose(eyes({0: 0.1, 5: 0.3}))
+    assert picked["eye"] == 0.3
+    assert picked["delay"] == pytest.approx(2e-9 + 5e-12 - (UI + EDGE) / 2, abs=1e-18)
+    assert picked["pairing"]["left_lag"] == 5
+    assert set(picked["scores"]) == {0, 5}
 
 
-@pytest.mark.parametrize("time, wave", [
-    (np.arange(3.0), np.ones(3)),
-    (np.arange(10.0), -np.ones(10)),
-    (np.arange(10.0)[::-1], np.ones(10)),
-    (np.arange(10.0), np.ones(9)),
-])
-def test_garbled_pulse_fails(time, wave):
+def test_no_codes_fail():
     with pytest.raises(ValueError):
-        peak_distortion_eye(time, wave)
+        choose({})

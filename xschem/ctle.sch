@@ -222,11 +222,14 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 -650 0 0 {name=C1 model=cap_mim_m3_1 W=16
 C {devices/lab_pin.sym} 2000 -680 0 0 {name=l103 lab=vg}
 C {devices/lab_pin.sym} 2000 -620 0 0 {name=l104 lab=vss}
 T {0.5 pF on vg: dominant pole of the replica loop} 2020 -690 0 0 0.2 0.2 {}
-T {R_s = 2.0 k always, plus 29 k, 14.5 k, 7.3 k (switch included) switched in by
-the inverted code bits: 1.35 k at code 0, 2.0 k at code 7. C_s = 250 fF plus
-26, 52, 104 fF switched in by the code bits.} -900 100 0 0 0.2 0.2 {}
+T {R_s = 2.0 k always, plus branches of 16.7 k, 8.3 k and 4.2 k, each in series with a
+switch of about a tenth of that, switched in by the inverted code bits: about 1.1 k at
+code 0, 2.0 k at code 7.
+C_s = 150 fF plus 200, 400, 800 fF switched in by the code bits, 150 fF to 1.55 pF.
+The range is centred on the channel: the best eye with both aggressors is at
+code 3 at tt, 2 at ss and 4 to 5 at ff, so the middle of a passing range is near it.} -900 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} -400 300 0 0 {name=RS0
-L=3.13
+L=3.10
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
@@ -235,43 +238,43 @@ C {devices/lab_pin.sym} -400 330 0 0 {name=l106 lab=sb}
 C {devices/lab_pin.sym} -420 300 0 0 {name=l107 lab=vss}
 T {R_s floor, 2.0 k} -380 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} -100 300 0 0 {name=RS1
-L=59.1
+L=34.27
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} -100 270 0 0 {name=l108 lab=sa}
 C {devices/lab_pin.sym} -100 330 0 0 {name=l109 lab=ys0}
 C {devices/lab_pin.sym} -120 300 0 0 {name=l110 lab=vss}
-T {bit 0 branch, 29.1 k with its switch} -80 260 0 0 0.2 0.2 {}
+T {bit 0 branch, 16.7 k} -80 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -120 450 0 0 {name=MS0 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -100 420 0 0 {name=l111 lab=ys0}
 C {devices/lab_pin.sym} -100 480 0 0 {name=l112 lab=sb}
 C {devices/lab_pin.sym} -140 450 0 0 {name=l113 lab=cb0}
 C {devices/lab_pin.sym} -100 450 0 0 {name=l114 lab=vss}
-T {switch: on below 2 % of its branch} -80 410 0 0 0.2 0.2 {}
+T {switch: about a tenth of its branch} -80 410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 200 300 0 0 {name=RS2
-L=29.0
+L=16.57
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 200 270 0 0 {name=l115 lab=sa}
 C {devices/lab_pin.sym} 200 330 0 0 {name=l116 lab=ys1}
 C {devices/lab_pin.sym} 180 300 0 0 {name=l117 lab=vss}
-T {bit 1 branch, 14.5 k with its switch} 220 260 0 0 0.2 0.2 {}
+T {bit 1 branch, 8.3 k} 220 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 180 450 0 0 {name=MS1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 200 420 0 0 {name=l118 lab=ys1}
 C {devices/lab_pin.sym} 200 480 0 0 {name=l119 lab=sb}
 C {devices/lab_pin.sym} 160 450 0 0 {name=l120 lab=cb1}
 C {devices/lab_pin.sym} 200 450 0 0 {name=l121 lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} 500 300 0 0 {name=RS3
-L=13.9
+L=7.72
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 500 270 0 0 {name=l122 lab=sa}
 C {devices/lab_pin.sym} 500 330 0 0 {name=l123 lab=ys2}
 C {devices/lab_pin.sym} 480 300 0 0 {name=l124 lab=vss}
-T {bit 2 branch, 7.3 k with its switch} 520 260 0 0 0.2 0.2 {}
+T {bit 2 branch, 4.2 k} 520 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 480 450 0 0 {name=MS2 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 500 420 0 0 {name=l125 lab=ys2}
 C {devices/lab_pin.sym} 500 480 0 0 {name=l126 lab=sb}
@@ -308,34 +311,34 @@ C {devices/lab_pin.sym} 1520 370 0 0 {name=l149 lab=cb2}
 C {devices/lab_pin.sym} 1520 430 0 0 {name=l150 lab=vss}
 C {devices/lab_pin.sym} 1480 400 0 0 {name=l151 lab=ctle2}
 C {devices/lab_pin.sym} 1520 400 0 0 {name=l152 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -400 650 0 0 {name=CS0 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -400 650 0 0 {name=CS0 model=cap_mim_m3_1 W=8.52 L=8.52 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -400 620 0 0 {name=l153 lab=sa}
 C {devices/lab_pin.sym} -400 680 0 0 {name=l154 lab=sb}
-T {C_s floor, 250 fF} -380 610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -100 650 0 0 {name=CS1 model=cap_mim_m3_1 W=3.6 L=3.6 MF=1 spiceprefix=X}
+T {C_s floor, 150 fF} -380 610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -100 650 0 0 {name=CS1 model=cap_mim_m3_1 W=9.84 L=9.84 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -100 620 0 0 {name=l155 lab=sa}
 C {devices/lab_pin.sym} -100 680 0 0 {name=l156 lab=xs0}
-T {bit 0: 1 x 26 fF, sides alternate to balance parasitics} -80 610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -120 800 0 0 {name=MC0 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {bit 0: 1 x 200 fF, sides alternate to balance parasitics} -80 610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -120 800 0 0 {name=MC0 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -100 770 0 0 {name=l157 lab=xs0}
 C {devices/lab_pin.sym} -100 830 0 0 {name=l158 lab=sb}
 C {devices/lab_pin.sym} -140 800 0 0 {name=l159 lab=ctle0}
 C {devices/lab_pin.sym} -100 800 0 0 {name=l160 lab=vss}
-T {switch: RC under 20 ps} -80 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 650 0 0 {name=CS2 model=cap_mim_m3_1 W=3.6 L=3.6 MF=2 spiceprefix=X}
+T {switch: 8 um for each 200 fF, about 0.17 k on, RC near 40 ps} -80 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 650 0 0 {name=CS2 model=cap_mim_m3_1 W=9.84 L=9.84 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 200 620 0 0 {name=l161 lab=sb}
 C {devices/lab_pin.sym} 200 680 0 0 {name=l162 lab=xs1}
-T {bit 1: 2 x 26 fF, sides alternate to balance parasitics} 220 610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 180 800 0 0 {name=MC1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {bit 1: 2 x 200 fF, sides alternate to balance parasitics} 220 610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 180 800 0 0 {name=MC1 L=0.15 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 200 770 0 0 {name=l163 lab=xs1}
 C {devices/lab_pin.sym} 200 830 0 0 {name=l164 lab=sa}
 C {devices/lab_pin.sym} 160 800 0 0 {name=l165 lab=ctle1}
 C {devices/lab_pin.sym} 200 800 0 0 {name=l166 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 650 0 0 {name=CS3 model=cap_mim_m3_1 W=3.6 L=3.6 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 650 0 0 {name=CS3 model=cap_mim_m3_1 W=9.84 L=9.84 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 500 620 0 0 {name=l167 lab=sa}
 C {devices/lab_pin.sym} 500 680 0 0 {name=l168 lab=xs2}
-T {bit 2: 4 x 26 fF, sides alternate to balance parasitics} 520 610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 480 800 0 0 {name=MC2 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {bit 2: 4 x 200 fF, sides alternate to balance parasitics} 520 610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 480 800 0 0 {name=MC2 L=0.15 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 500 770 0 0 {name=l169 lab=xs2}
 C {devices/lab_pin.sym} 500 830 0 0 {name=l170 lab=sb}
 C {devices/lab_pin.sym} 460 800 0 0 {name=l171 lab=ctle2}
