@@ -10,6 +10,7 @@ from rxlane import ringsweep, spice  # noqa: E402
 
 PROP_UA = 4.0
 VINT_STEP = 0.1
+BIAS_STEP = 0.05
 MIN_CYCLES = 20
 
 
@@ -46,12 +47,16 @@ def main():
     points = [dict(band=band, dac=dac),
               dict(band=band, dac=dac, iprop=PROP_UA * 1e-6),
               dict(band=band, dac=dac, v_int=0.9 - VINT_STEP),
-              dict(band=band, dac=dac, v_int=0.9 + VINT_STEP)]
-    base, prop, low, high = ringsweep.measure_points(header, netlist, workdir / 'gains', vdd, points)
-    if any(point['freq'] is None for point in (base, prop, low, high)):
+              dict(band=band, dac=dac, v_int=0.9 + VINT_STEP),
+              dict(band=band, dac=dac, ibias=ringsweep.IBIAS * (1 - BIAS_STEP)),
+              dict(band=band, dac=dac, ibias=ringsweep.IBIAS * (1 + BIAS_STEP))]
+    gains = ringsweep.measure_points(header, netlist, workdir / 'gains', vdd, points)
+    if any(point['freq'] is None for point in gains):
         raise SystemExit('ring stopped at the chosen codes')
+    base, prop, low, high, weak, strong = gains
     prop_step = 100.0 * (prop['freq'] / base['freq'] - 1.0)
     k_int = 100.0 * (high['freq'] - low['freq']) / base['freq'] / (2 * VINT_STEP)
+    bias_gain = (strong['freq'] - weak['freq']) / base['freq'] / (2 * BIAS_STEP)
 
     # start-up from a supply ramp and from the latched state
     ramp_cycles, _ = startup(header, netlist, workdir, vdd, band, dac, 'ramp')
@@ -66,6 +71,7 @@ def main():
     print(f"band_step_pct = {ringsweep.band_step_pct(found['table']):.3f}")
     print(f"k_int_pct_per_v = {k_int:.3f}")
     print(f"prop_step_pct = {prop_step:.3f}")
+    print(f"bias_gain_pct_per_pct = {bias_gain:.3f}")
     print(f"freq_mhz = {base['freq'] / 1e6:.2f}")
     print(f"quad_phase_deg = {base['phase']:.3f}")
     print(f"supply_ma = {base['supply'] * 1e3:.3f}")

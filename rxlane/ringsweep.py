@@ -12,16 +12,28 @@ TARGET_HZ = 625e6
 DAC_POINTS = (0, 32, 63)
 BANDS = tuple(range(16))
 
-# ring, DAC and V-to-I with the bench's own sources, loaded by the four clock buffers and
-# about the slicer, detector and deserializer load behind them
+IBIAS = 20e-6
+
+# The ring's first period after reset runs about 1.5 % slow, so a short run waits 3 ns: at
+# 420 MHz that still leaves two whole periods after the first. The 20 ps step reads about
+# 0.02 % fast against the lane's 10 ps.
+SWEEP_RUN = {'tstop_ns': 10.5, 'settle_ns': 3.0, 'periods': 2, 'tmax_ps': 20.0}
+PUMP_STATES = {'idle': (0, 0, 0, 0), 'late': (0, 1, 0, 1), 'early': (1, 0, 1, 0)}
+
+# Ring, DAC and V-to-I fed by the bias cell from the lane's 20 uA, the pump on ictl where a
+# point asks for it, and the four clock buffers with about the slicer, detector and
+# deserializer load behind them (110 fF more there moves the ring by under 0.001 %). The CTLE
+# and spare copies of the bias cell stay open: the copies share only the pfet gate, so their
+# loads do not move the DAC and V-to-I copies.
 DECK = """* ring band and DAC sweep
 .include {header}
 .include {netlist}
 .option num_threads=1
 vdd vdd 0 {supply}
 vddl vddl 0 {{vdd}}
-iibd vdd ib_dac 10u
-iibv vdd ib_vtoi 10u
+vddb vddb 0 {supply}
+ibias vddb ibias {ibias}
+xbias ibias ib_ctle ib_dac ib_vtoi ib_cp ib_spare vddb 0 bias
 iprop vdd ictl dc 0
 vint v_int 0 dc {v_int}
 vrst rst_n 0 {reset}
@@ -29,6 +41,7 @@ vrst rst_n 0 {reset}
 xring ck0 ck90 ck180 ck270 ictl band3 band2 band1 band0 rst_n vdd 0 ring
 xdac ictl dac5 dac4 dac3 dac2 dac1 dac0 ib_dac vdd 0 dac
 xvtoi v_int ictl ib_vtoi vdd 0 vtoi
+{pump}
 xl0 ck0 ckb0 vddl 0 clkbuf
 xl1 ck90 ckb90 vddl 0 clkbuf
 xl2 ck180 ckb180 vddl 0 clkbuf
@@ -46,6 +59,18 @@ set wr_vecnames
 .end
 """
 
+# The pump's outputs reach ictl and v_int through zero-volt sources, so its currents are read
+# at the ring's own operating point.
+PUMP = """vpe pe 0 dc 0
+vpl pl 0 dc 0
+vpe2 pe2 0 dc 0
+vpl2 pl2 0 dc 0
+vhold int_hold 0 dc 0
+vpi ictl ictl_cp 0
+vpv v_int v_int_cp 0
+xcp pe pl pe2 pl2 int_hold ictl_cp v_int_cp ib_cp vddb 0 cp"""
+PUMP_SOURCES = ('vpe', 'vpl', 'vpe2', 'vpl2')
+
 
 def code_levels(prefix, width, code, vdd_name='vdd'):
     """Bench sources for one binary code, LSB first in the names."""
@@ -60,22 +85,37 @@ def alter_lines(levels, vdd):
     return '\n'.join(f'alter v{name} dc={vdd * level:.4f}' for name, level in sorted(levels.items()))
 
 
-def point_deck(header, netlist, vdd, points, tstop_ns, v_int=0.9, release_ns=0.3):
+def pump_lines(state, vdd):
+    if state not in PUMP_STATES:
+        raise ValueError(f'unknown pump state {state!r}')
+    return '\n'.join(f'alter {name} dc={vdd * level:.4f}'
+                     for name, level in zip(PUMP_SOURCES, PUMP_STATES[state]))
+
+
+def point_deck(header, netlist, vdd, points, tstop_ns, v_int=0.9, release_ns=0.3, pump=False,
+               tmax_ps=5.0):
     """A deck running one transient per point; each point writes its own table."""
     first = points[0]
     levels = {**code_levels('band', 4, first['band']), **code_levels('dac', 6, first['dac'])}
     reset = f'pwl(0 0 {release_ns}n 0 {release_ns + 0.05}n {{vdd}})'
+    probes = 'v(ck0) v(ck90) i(vdd)' + (' i(vpi) i(vpv)' if pump else '')
     runs = []
     for index, point in enumerate(points):
         levels = {**code_levels('band', 4, point['band']), **code_levels('dac', 6, point['dac'])}
         runs.append(alter_lines(levels, vdd))
         runs.append(f'alter iprop dc={point.get("iprop", 0.0):.4e}')
         runs.append(f'alter vint dc={point.get("v_int", v_int):.4f}')
-        runs.append(f'tran 5p {tstop_ns}n')
-        runs.append(f'wrdata point{index}.txt v(ck0) v(ck90) i(vdd)')
+        runs.append(f'alter ibias dc={point.get("ibias", IBIAS):.4e}')
+        if pump:
+            runs.append(pump_lines(point.get('pump', 'idle'), vdd))
+        elif point.get('pump', 'idle') != 'idle':
+            raise ValueError('a pump state needs the deck with the pump')
+        runs.append(f'tran {tmax_ps}p {tstop_ns}n 0 {tmax_ps}p')
+        runs.append(f'wrdata point{index}.txt {probes}')
         runs.append('destroy all')
     return DECK.format(header=header, netlist=netlist, v_int=v_int, reset=reset, supply='{vdd}',
-                       sources=source_lines(levels), extra='', runs='\n'.join(runs))
+                       ibias=f'dc {IBIAS}', sources=source_lines(levels),
+                       pump=PUMP if pump else '', extra='', runs='\n'.join(runs))
 
 
 def frequency(time, wave, level, settle, periods):
@@ -116,6 +156,7 @@ def startup_deck(header, netlist, vdd, band, dac, mode, release_ns, tstop_ns, ra
         reset = f'pwl(0 0 {release_ns}n 0 {release_ns + 0.05}n {{vdd}})'
         sources = '\n'.join(f'v{name} {name} 0 pwl(0 0 {ramp_ns}n {{vdd*{level}}})'
                              for name, level in sorted(levels.items()))
+        ibias = f'pwl(0 0 {ramp_ns}n {IBIAS})'
         extra = ''
     elif mode == 'latched':
         supply = '{vdd}'
@@ -123,6 +164,7 @@ def startup_deck(header, netlist, vdd, band, dac, mode, release_ns, tstop_ns, ra
         reset = (f'pwl(0 {{vdd}} {pulse}n {{vdd}} {pulse + 0.05}n 0 {release_ns}n 0 '
                  f'{release_ns + 0.05}n {{vdd}})')
         sources = source_lines(levels)
+        ibias = f'dc {IBIAS}'
         # every stage with both outputs equal, alternating from stage to stage
         extra = (f'.ic v(ck0)=0 v(ck180)=0 v(xring.na1)={vdd} v(xring.nb1)={vdd} '
                  f'v(ck90)=0 v(ck270)=0 v(xring.na3)={vdd} v(xring.nb3)={vdd}')
@@ -130,7 +172,7 @@ def startup_deck(header, netlist, vdd, band, dac, mode, release_ns, tstop_ns, ra
         raise ValueError(f'unknown start-up mode {mode!r}')
     runs = f'tran 20p {tstop_ns}n 0 0.2n\nwrdata startup.txt v(ck0) v(ck180) v(ck90)'
     return DECK.format(header=header, netlist=netlist, v_int=0.9, reset=reset, supply=supply,
-                       sources=sources, extra=extra, runs=runs)
+                       ibias=ibias, sources=sources, pump='', extra=extra, runs=runs)
 
 
 def check_table(table):
@@ -203,31 +245,46 @@ def band_step_pct(table):
     return max(steps)
 
 
+def window_mean(time, value, start):
+    """Time average of value from start to the end of the run."""
+    keep = time >= start
+    if np.count_nonzero(keep) < 2:
+        raise ValueError('nothing to average after the settling time')
+    return float(np.trapezoid(value[keep], time[keep]) / (time[keep][-1] - time[keep][0]))
+
+
 def measure_points(header, netlist, workdir, vdd, points, tstop_ns=8.0, settle_ns=2.0,
-                   periods=2, deck_name='ringsweep.sp'):
-    """Run the points in one ngspice call; frequency and ck0-to-ck90 phase of each."""
-    workdir = Path(workdir)
+                   periods=2, deck_name='ringsweep.sp', pump=False, tmax_ps=5.0):
+    """Run the points in one ngspice call; frequency and ck0-to-ck90 phase of each.
+
+    With the pump attached, each point also gets the pump's mean current into ictl and v_int.
+    """
+    workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     deck = workdir / deck_name
-    deck.write_text(point_deck(header, netlist, vdd, points, tstop_ns))
+    deck.write_text(point_deck(header, netlist, vdd, points, tstop_ns, pump=pump,
+                               tmax_ps=tmax_ps))
     spice.run(deck, workdir)
+    names = ['time', 'v(ck0)', 'v(ck90)', 'i(vdd)'] + (['i(vpi)', 'i(vpv)'] if pump else [])
     results = []
     for index in range(len(points)):
-        table = spice.read_table(workdir / f'point{index}.txt', ['time', 'v(ck0)', 'v(ck90)'])
+        table = spice.read_table(workdir / f'point{index}.txt', names)
         time, ck0, ck90 = table['time'], table['v(ck0)'], table['v(ck90)']
         settle = settle_ns * 1e-9
-        keep = time >= settle
-        results.append({'freq': frequency(time, ck0, vdd / 2, settle, periods),
-                        'phase': phase_deg(time, ck0, ck90, vdd / 2, settle),
-                        'supply': -float(np.trapezoid(table['i(vdd)'][keep], time[keep])
-                                         / (time[keep][-1] - time[keep][0]))})
+        result = {'freq': frequency(time, ck0, vdd / 2, settle, periods),
+                  'phase': phase_deg(time, ck0, ck90, vdd / 2, settle),
+                  'supply': -window_mean(time, table['i(vdd)'], settle)}
+        if pump:
+            result['pump_ictl'] = -window_mean(time, table['i(vpi)'], settle)
+            result['pump_vint'] = -window_mean(time, table['i(vpv)'], settle)
+        results.append(result)
     return results
 
 
 def sweep(header, netlist, workdir, vdd, target=TARGET_HZ, bands=BANDS):
     """Short sweep of every band at three DAC codes; returns the choice and the table."""
     points = [{'band': band, 'dac': code} for band in bands for code in DAC_POINTS]
-    found = measure_points(header, netlist, workdir, vdd, points)
+    found = measure_points(header, netlist, workdir, vdd, points, **SWEEP_RUN)
     table = {band: [None] * len(DAC_POINTS) for band in bands}
     for point, result in zip(points, found):
         table[point['band']][DAC_POINTS.index(point['dac'])] = result['freq']

@@ -14,8 +14,8 @@ class SimulationError(RuntimeError):
 
 def run(deck, workdir, log_name=None, timeout=3600):
     """Run one deck in batch with one thread; raise when ngspice fails."""
-    workdir = Path(workdir)
-    deck = Path(deck)
+    workdir = Path(workdir).resolve()
+    deck = Path(deck).resolve()
     log = workdir / (log_name or deck.with_suffix(".log").name)
     (workdir / ".spiceinit").write_text("set num_threads=1\n")
     with open(log, "w") as out:

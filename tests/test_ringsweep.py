@@ -109,3 +109,42 @@ def test_garbled_waveform_raises():
         ringsweep.rising_edges(time, np.zeros(5), 0.9)
     with pytest.raises(ValueError):
         ringsweep.rising_edges(time, np.full(11, np.nan), 0.9)
+
+
+def test_window_mean_known_answer():
+    time = np.linspace(0.0, 10e-9, 1001)
+    current = np.where(time < 4e-9, 5e-3, 2e-3)
+    assert ringsweep.window_mean(time, current, 4e-9) == pytest.approx(2e-3, rel=1e-3)
+    assert ringsweep.window_mean(time, current, 0.0) == pytest.approx(3.2e-3, rel=1e-2)
+    with pytest.raises(ValueError):
+        ringsweep.window_mean(time, current, 11e-9)
+
+
+def test_deck_takes_its_bias_from_the_bias_cell():
+    points = [{'band': 9, 'dac': 35}, {'band': 9, 'dac': 35, 'ibias': 19e-6}]
+    deck = ringsweep.point_deck('h.spice', 'n.spice', 1.8, points, 8.0)
+    assert 'xbias ibias ib_ctle ib_dac ib_vtoi ib_cp ib_spare' in deck
+    assert 'ib_dac vdd 0 dac' in deck and 'ib_vtoi vdd 0 vtoi' in deck
+    assert 'alter ibias dc=1.9000e-05' in deck and 'alter ibias dc=2.0000e-05' in deck
+    assert ' 10u' not in deck
+    assert 'xcp ' not in deck
+
+
+def test_pump_states_drive_both_pairs():
+    deck = ringsweep.point_deck('h.spice', 'n.spice', 1.8,
+                                [{'band': 0, 'dac': 0, 'pump': 'late'},
+                                 {'band': 0, 'dac': 0, 'pump': 'early'}], 8.0, pump=True)
+    runs = deck[deck.index('.control'):]
+    late, early = runs.split('tran')[:2]
+    assert 'alter vpl dc=1.8000' in late and 'alter vpl2 dc=1.8000' in late
+    assert 'alter vpe dc=0.0000' in late and 'alter vpe2 dc=0.0000' in late
+    assert 'alter vpe dc=1.8000' in early and 'alter vpl dc=0.0000' in early
+    assert 'xcp pe pl pe2 pl2 int_hold ictl_cp v_int_cp ib_cp' in deck
+
+
+def test_pump_state_without_the_pump_or_unknown_fails():
+    with pytest.raises(ValueError):
+        ringsweep.point_deck('h', 'n', 1.8, [{'band': 0, 'dac': 0, 'pump': 'late'}], 8.0)
+    with pytest.raises(ValueError):
+        ringsweep.point_deck('h', 'n', 1.8, [{'band': 0, 'dac': 0, 'pump': 'both'}], 8.0,
+                             pump=True)

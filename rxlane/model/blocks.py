@@ -1,0 +1,486 @@
+"""Block parameters of the lane model at one corner, from short transistor simulations."""
+
+import math
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from rxlane import ringsweep, spice
+from rxlane.wave import crossings
+
+UI_S = 800e-12
+CLOCK_S = 1.6e-9
+TARGET_HZ = ringsweep.TARGET_HZ
+DAC_POINTS = (0, 16, 32, 48, 63)
+MID_DAC = 32
+V_INT = 0.9
+V_INT_STEP = 0.1
+INTEGRATOR = {"c_int_f": 4e-12, "vref_mid_v": 0.9, "vref_hi_v": 1.1, "vref_lo_v": 0.7,
+              "v_min_v": 0.4, "v_max_v": 1.4}
+
+# A corner run has no mismatch, and the fixed-seed samples of the slicer's offset row are
+# taken at the typical corner only. We give the model that row's bound, so every slicer that
+# passes sign-off is covered at every corner.
+OFFSET_SIGMA_V = 5e-3
+
+# the table as the ring sweep, the gains and refined points with the lane's own time step
+TABLE_RUN = ringsweep.SWEEP_RUN
+GAINS_RUN = {"tstop_ns": 8.0, "settle_ns": 2.0, "periods": 2, "tmax_ps": 10.0}
+REFINE_RUN = {"tstop_ns": 16.0, "settle_ns": 6.0, "periods": 5, "tmax_ps": 10.0}
+
+# rough DAC slope, only to place the gains point near the target before the rows are known
+DAC_STEP_GUESS = 0.0027
+
+# slicer input: mV per cycle, the sign alternating; then +1 mV held for the kickback
+SLICER_LEVELS_MV = (50, 50, 5, 5, 5, 5, 2, 2, 1, 1, 0.5, 0.5, 0.25, 0.25)
+SLICER_HELD = 3
+SLICER_VCM = 1.35
+SLICER_FIRST_EDGE_S = 1.0e-9
+DELAY_CYCLES = (2, 3, 4, 5)
+
+# detector: triplets sampled from these edges step the ring current inside these windows
+LATENCY_EVENTS = ((4.2e-9, 5.7e-9, 7.0e-9, "rise"), (8.2e-9, 9.7e-9, 11.0e-9, "rise"),
+                  (10.6e-9, 12.1e-9, 13.4e-9, "fall"))
+# one pair's proportional step is about 2 uA
+MIN_STEP_A = 0.5e-6
+# The detector bench's inverters put its inputs this long after their delayed sources, so the
+# sources are delayed by the slicer's clock-to-output less this.
+DRIVER_DELAY_S = 80e-12
+
+
+# ring table
+
+def check_row(row, band):
+    if not isinstance(row, (list, tuple)) or len(row) != len(DAC_POINTS):
+        raise ValueError(f"band {band}: want {len(DAC_POINTS)} frequencies, got {row!r}")
+    for value in row:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not math.isfinite(value) or value <= 0:
+            raise ValueError(f"band {band}: bad frequency {value!r}")
+    if any(later <= earlier for earlier, later in zip(row, row[1:])):
+        raise ValueError(f"band {band}: frequency does not rise with the DAC code: {row}")
+
+
+def fill_table(mids, rows):
+    """Sixteen rows at DAC_POINTS from every band's mid-code frequency and a few whole rows.
+
+    A band without a row takes its shape, each point over its mid-code point, interpolated
+    linearly in band between the nearest whole rows on either side (the nearest one beyond
+    the ends), scaled to its own mid-code frequency.
+    """
+    mid_index = DAC_POINTS.index(MID_DAC)
+    if sorted(mids) != list(range(16)):
+        raise ValueError(f"mid-code frequencies for bands {sorted(mids)}, want 0 to 15")
+    if not rows:
+        raise ValueError("no whole row to take the DAC shape from")
+    for band, row in rows.items():
+        if band not in mids:
+            raise ValueError(f"row for unknown band {band!r}")
+        check_row(row, band)
+    for band, value in mids.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not math.isfinite(value) or value <= 0:
+            raise ValueError(f"band {band}: bad mid-code frequency {value!r}")
+        if band in rows and rows[band][mid_index] != value:
+            raise ValueError(f"band {band}: row and mid-code frequency differ")
+    shapes = {band: np.asarray(row, dtype=float) / row[mid_index] for band, row in rows.items()}
+    measured = sorted(shapes)
+    table = {}
+    for band in range(16):
+        if band in rows:
+            table[band] = [float(value) for value in rows[band]]
+            continue
+        below = [known for known in measured if known < band]
+        above = [known for known in measured if known > band]
+        if below and above:
+            low, high = below[-1], above[0]
+            weight = (band - low) / (high - low)
+            shape = (1 - weight) * shapes[low] + weight * shapes[high]
+        else:
+            shape = shapes[below[-1] if below else above[0]]
+        table[band] = [float(mids[band] * value) for value in shape]
+    return table
+
+
+def table_frequency(table, band, dac):
+    """Ring frequency at v_int 0.9 V, linear in the DAC code between the table's points."""
+    if not isinstance(dac, (int, np.integer)) or not 0 <= dac <= 63:
+        raise ValueError(f"dac {dac!r} is not a 6-bit code")
+    row = table[band]
+    check_row(row, band)
+    return float(np.interp(dac, DAC_POINTS, row))
+
+
+def nearest_dac(row, target=TARGET_HZ):
+    """DAC code whose interpolated frequency lies nearest the target."""
+    check_row(row, "given")
+    codes = np.arange(64)
+    freqs = np.interp(codes, DAC_POINTS, row)
+    return int(codes[np.argmin(np.abs(freqs - target))])
+
+
+def nearest_band(mids, target=TARGET_HZ):
+    """Band whose mid-code frequency lies nearest the target; ties go to the lower band."""
+    if not mids:
+        raise ValueError("no mid-code frequencies")
+    for band, value in mids.items():
+        if value is None or not math.isfinite(value) or value <= 0:
+            raise ValueError(f"band {band}: bad mid-code frequency {value!r}")
+    return min(sorted(mids), key=lambda band: abs(mids[band] - target))
+
+
+def guess_dac(mid_freq, target=TARGET_HZ):
+    code = MID_DAC + (target / mid_freq - 1) / DAC_STEP_GUESS
+    return int(min(max(round(code), 0), 63))
+
+
+# loop gains and pump currents
+
+def loop_gains(base, low, high, late, early, step=V_INT_STEP):
+    """k_int, prop_step and pump currents from the five gains points at one code.
+
+    low and high are at v_int 0.9 V -/+ step; late and early have both pump pairs on.
+    Currents are into ictl and v_int, as measured through the pump's series sources.
+    """
+    for name, point in (("base", base), ("low", low), ("high", high), ("late", late),
+                        ("early", early)):
+        if point is None or point.get("freq") is None:
+            raise ValueError(f"ring stopped at the {name} gains point")
+        for key in ("pump_ictl", "pump_vint"):
+            value = point.get(key)
+            if value is None or not math.isfinite(value):
+                raise ValueError(f"{name} gains point lacks {key}")
+    f0 = base["freq"]
+    k_int = (high["freq"] - low["freq"]) / f0 / (2 * step)
+    up = late["freq"] / f0 - 1
+    down = 1 - early["freq"] / f0
+    currents = {
+        "icp_up_a": late["pump_vint"] - base["pump_vint"],
+        "icp_dn_a": base["pump_vint"] - early["pump_vint"],
+        "ip_up_a": late["pump_ictl"] - base["pump_ictl"],
+        "ip_dn_a": base["pump_ictl"] - early["pump_ictl"],
+    }
+    if k_int <= 0:
+        raise ValueError(f"v_int slows the ring: k_int {k_int:.4f}/V")
+    if up <= 0 or down <= 0:
+        raise ValueError(f"proportional path moves the ring the wrong way: {up:+.4f}, {-down:+.4f}")
+    wrong = [name for name, value in currents.items() if value <= 0]
+    if wrong:
+        raise ValueError(f"pump current in the wrong direction: {', '.join(wrong)}")
+    return {"k_int_per_v": k_int, "prop_step": (up + down) / 2, "prop_up": up,
+            "prop_down": down, "cp": currents}
+
+
+# detector latency
+
+def step_time(time, value, start, stop, direction, least=MIN_STEP_A):
+    """Time the value crosses half way between its levels at start and stop."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError(f"window {start:.3e}-{stop:.3e} s lies outside the run")
+    before, after = np.interp([start, stop], time, value)
+    step = after - before if direction == "rise" else before - after
+    if step < least:
+        raise ValueError(f"no {direction} step between {start:.3e} and {stop:.3e} s")
+    keep = (time >= start) & (time <= stop)
+    found = crossings(time[keep], value[keep], (before + after) / 2, direction)
+    if found.size == 0:
+        raise ValueError(f"no {direction} step between {start:.3e} and {stop:.3e} s")
+    return float(found[0])
+
+
+def latency_clocks(time, current, events=LATENCY_EVENTS, clock=CLOCK_S):
+    """Worst delay from a triplet's first sampling edge to half its current step, in clocks."""
+    return max((step_time(time, current, start, stop, direction) - edge) / clock
+               for edge, start, stop, direction in events)
+
+
+# slicer
+
+def slicer_edges(time, clock, level, count):
+    edges = crossings(time, clock, level, "rise")
+    if edges.size < count:
+        raise ValueError(f"slicer clock has {edges.size} rising edges, want {count}")
+    return edges[:count]
+
+
+def decisions(time, q, qb, edges, level, clock=CLOCK_S):
+    """+1, -1 or 0 (undecided or changed) per cycle, read at the end of evaluation and again
+    just before the next clock."""
+    found = []
+    for edge in edges:
+        reads = np.interp([edge + 0.47 * clock, edge + 0.97 * clock], time, q), \
+            np.interp([edge + 0.47 * clock, edge + 0.97 * clock], time, qb)
+        high = all(reads[0] > level) and all(reads[1] < level)
+        low = all(reads[0] < level) and all(reads[1] > level)
+        found.append(1 if high else -1 if low else 0)
+    return found
+
+
+def sensitivity_v(levels_mv, signs, found):
+    """Smallest level at which that level and every larger one were decided right."""
+    if not (len(levels_mv) == len(signs) == len(found)) or not levels_mv:
+        raise ValueError("levels, signs and decisions differ in length")
+    right = {}
+    for level, sign, decision in zip(levels_mv, signs, found):
+        right[level] = right.get(level, True) and decision == sign
+    best = None
+    for level in sorted(right, reverse=True):
+        if not right[level]:
+            break
+        best = level
+    if best is None:
+        raise ValueError("the largest level was decided wrong")
+    return best * 1e-3
+
+
+def clock_to_output(time, q, qb, edges, cycles, signs, level, clock=CLOCK_S):
+    """Worst time from the clock edge to the later of q and qb crossing level."""
+    worst = 0.0
+    for cycle in cycles:
+        edge = edges[cycle]
+        rising_q = signs[cycle] > 0
+        later = 0.0
+        for wave, direction in ((q, "rise" if rising_q else "fall"),
+                                (qb, "fall" if rising_q else "rise")):
+            keep = (time >= edge) & (time <= edge + 0.5 * clock)
+            found = crossings(time[keep], wave[keep], level, direction)
+            if found.size == 0:
+                raise ValueError(f"no output edge in the evaluation of cycle {cycle}")
+            later = max(later, found[0] - edge)
+        worst = max(worst, later)
+    return worst
+
+
+def kickback_v(time, kick, start, stop):
+    """Largest differential disturbance at the inputs over the window."""
+    keep = (time >= start) & (time <= stop)
+    if np.count_nonzero(keep) < 2:
+        raise ValueError("kickback window holds no samples")
+    return float(np.max(np.abs(kick[keep])))
+
+
+# decks
+
+def bias_lines(supply="vddb"):
+    """The lane's bias cell on its 20 uA; the copies this deck does not load stay open."""
+    return (f"vddb {supply} 0 {{vdd}}\n"
+            f"ibias {supply} ibias dc {ringsweep.IBIAS}\n"
+            f"xbias ibias ib_ctle ib_dac ib_vtoi ib_cp ib_spare {supply} 0 bias")
+
+
+def slicer_deck(header, netlist, vdd):
+    """Data slicer clocked by a clock buffer, inputs behind 400 ohm, outputs on 10 fF.
+
+    The buffer also carries about the detector's and deserializer's clock load, as on ckb0.
+    """
+    cycles = len(SLICER_LEVELS_MV) + SLICER_HELD
+    signs = slicer_signs()
+    levels = [sign * level for sign, level in zip(signs, SLICER_LEVELS_MV)] + [1.0] * SLICER_HELD
+    # the input changes half way through the reset phase of the cycle before
+    plus = [f"0 {SLICER_VCM + levels[0] * 5e-4:.6f}"]
+    minus = [f"0 {SLICER_VCM - levels[0] * 5e-4:.6f}"]
+    for cycle in range(1, cycles):
+        at = SLICER_FIRST_EDGE_S + (cycle - 1) * CLOCK_S + 0.95e-9
+        for wave, sign in ((plus, 1), (minus, -1)):
+            wave.append(f"{at:.4e} {SLICER_VCM + sign * levels[cycle - 1] * 5e-4:.6f}")
+            wave.append(f"{at + 50e-12:.4e} {SLICER_VCM + sign * levels[cycle] * 5e-4:.6f}")
+    stop = SLICER_FIRST_EDGE_S + cycles * CLOCK_S
+    return f"""* slicer clock to output, sensitivity and kickback
+.include {header}
+.include {netlist}
+.option num_threads=1
+vdd vdd 0 {{vdd}}
+vddk vddk 0 {{vdd}}
+vck ck_src 0 pulse(0 {{vdd}} {SLICER_FIRST_EDGE_S - 0.2e-9:.4e} 100p 100p 0.7n 1.6n)
+rck ck_src ck 50
+xbuf ck clk vddk 0 clkbuf
+cclk clk 0 40f
+vsrcp srcp 0 pwl({' '.join(plus)})
+vsrcn srcn 0 pwl({' '.join(minus)})
+rsp srcp inp 400
+rsn srcn inn 400
+xdut inp inn clk q qb vdd 0 strongarm
+cq q 0 10f
+cqb qb 0 10f
+.control
+set wr_singlescale
+set wr_vecnames
+tran 5p {stop:.4e} 0 5p
+let kick = (v(inp) - v(srcp)) - (v(inn) - v(srcn))
+wrdata slicer.txt v(clk) v(q) v(qb) kick
+.endc
+.end
+"""
+
+
+def slicer_signs():
+    return [1 if cycle % 2 == 0 else -1 for cycle in range(len(SLICER_LEVELS_MV))]
+
+
+def latency_deck(header, netlist, vdd, input_delay_s):
+    """Detector and pump biased from the bias cell, on the detector bench's slicer pattern."""
+    source = Path(__file__).resolve().parents[2] / "benches" / "cdr.sp"
+    text = source.read_text()
+    start = text.index("vd0 d0_s 0 pwl")
+    stop = text.index("* logic inputs")
+    pattern = text[start:stop].replace("td={tq}", f"td={input_delay_s:.4e}")
+    return f"""* detector latency to the ring current
+.include {header}
+.include {netlist}
+.option num_threads=1
+vbench vdd 0 {{vdd}}
+{bias_lines()}
+vck0 ck0_s 0 pulse(0 {{vdd}} 0.97n 60p 60p 0.74n 1.6n)
+vck180 ck180_s 0 pulse({{vdd}} 0 0.97n 60p 60p 0.74n 1.6n)
+rck0 ck0_s ck0 50
+rck180 ck180_s ck180 50
+{pattern}
+ven cdr_en 0 {{vdd}}
+vhold int_hold_s 0 pwl(0 {{vdd}} 2.0n {{vdd}} 2.06n 0)
+rhold int_hold_s int_hold 50
+vref vref_mid 0 {V_INT}
+xpd d0 e0 d1 e1 ck0 ck180 cdr_en early late early2 late2 vdd 0 pd
+xcp early late early2 late2 int_hold ictl v_int ib_cp vdd 0 cp
+xint int_hold vref_mid v_int vdd 0 integ
+iring vdd ictl 300u
+vdiode ictl ictl_d 0
+xdiode ictl_d ictl_d 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145
+vmirror mirror_d 0 0.9
+xmirror mirror_d ictl 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145
+.control
+set wr_singlescale
+set wr_vecnames
+tran 20p 13.6n 0 20p
+let iring = -i(vmirror)
+wrdata latency.txt iring
+.endc
+.end
+"""
+
+
+def write_and_run(workdir, name, text):
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    deck = workdir / name
+    deck.write_text(text)
+    spice.run(deck, workdir)
+    return workdir
+
+
+def run_slicer(header, netlist, workdir, vdd):
+    workdir = write_and_run(workdir, "slicer.sp", slicer_deck(header, netlist, vdd))
+    table = spice.read_table(workdir / "slicer.txt", ["time", "v(clk)", "v(q)", "v(qb)", "kick"])
+    time = table["time"]
+    half = vdd / 2
+    cycles = len(SLICER_LEVELS_MV) + SLICER_HELD
+    edges = slicer_edges(time, table["v(clk)"], half, cycles)
+    signs = slicer_signs()
+    found = decisions(time, table["v(q)"], table["v(qb)"], edges[:len(signs)], half)
+    held = edges[len(signs)]
+    return {
+        "clk_to_q_s": clock_to_output(time, table["v(q)"], table["v(qb)"], edges, DELAY_CYCLES,
+                                      signs, half),
+        "sensitivity_v": sensitivity_v(list(SLICER_LEVELS_MV), signs, found),
+        "offset_sigma_v": OFFSET_SIGMA_V,
+        "kickback_v": kickback_v(time, table["kick"], held - 0.4e-9, time[-1]),
+    }
+
+
+def run_latency(header, netlist, workdir, vdd, clk_to_q_s):
+    delay = max(clk_to_q_s - DRIVER_DELAY_S, 0.0)
+    workdir = write_and_run(workdir, "latency.sp", latency_deck(header, netlist, vdd, delay))
+    table = spice.read_table(workdir / "latency.txt", ["time", "iring"])
+    return latency_clocks(table["time"], table["iring"])
+
+
+def ring_points(header, netlist, workdir, vdd, points, run, pump=False, deck_name="ring.sp"):
+    return ringsweep.measure_points(header, netlist, workdir, vdd, points, deck_name=deck_name,
+                                    pump=pump, **run)
+
+
+def frequencies(points, found, what):
+    result = {}
+    for point, value in zip(points, found):
+        if value["freq"] is None:
+            raise ValueError(f"ring stopped in the {what} at band {point['band']}, "
+                             f"dac {point['dac']}")
+        result[(point["band"], point["dac"])] = value["freq"]
+    return result
+
+
+def measure(header, netlist, workdir, vdd, corner):
+    """Every block parameter of the model except the pulses, at one corner.
+
+    Beside the shared keys, ring.measured_rows lists the bands simulated at every DAC point
+    (the others are filled in by fill_table) and ring.gains_code the code of k_int and prop_step.
+    prop_step and the pump currents are for both detector pairs firing together.
+    """
+    workdir = Path(workdir).resolve()
+    header, netlist = str(Path(header).resolve()), str(Path(netlist).resolve())
+    mid_points = [{"band": band, "dac": MID_DAC} for band in range(16)]
+
+    # mid codes and the slicer
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        mids_job = pool.submit(ring_points, header, netlist, workdir / "mids", vdd, mid_points,
+                               TABLE_RUN)
+        slicer_job = pool.submit(run_slicer, header, netlist, workdir / "slicer", vdd)
+        mids = {point["band"]: found["freq"] for point, found in
+                zip(mid_points, mids_job.result())}
+        slicer = slicer_job.result()
+    stopped = [band for band, value in mids.items() if value is None]
+    if stopped:
+        raise ValueError(f"ring stopped at mid code in bands {stopped}")
+
+    # whole rows near the target and at both ends, gains near the target, latency
+    near = nearest_band(mids)
+    row_bands = sorted({0, 15} | {band for band in (near - 1, near, near + 1) if 0 <= band <= 15})
+    row_points = [{"band": band, "dac": dac} for band in row_bands for dac in DAC_POINTS
+                  if dac != MID_DAC]
+    code = {"band": near, "dac": guess_dac(mids[near])}
+    gains_points = [dict(code), dict(code, v_int=V_INT - V_INT_STEP),
+                    dict(code, v_int=V_INT + V_INT_STEP), dict(code, pump="late"),
+                    dict(code, pump="early")]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        rows_job = pool.submit(ring_points, header, netlist, workdir / "rows", vdd, row_points,
+                               TABLE_RUN)
+        gains_job = pool.submit(ring_points, header, netlist, workdir / "gains", vdd,
+                                gains_points, GAINS_RUN, True)
+        found = frequencies(row_points, rows_job.result(), "table")
+        base, low, high, late, early = gains_job.result()
+    latency = run_latency(header, netlist, workdir / "latency", vdd, slicer["clk_to_q_s"])
+
+    rows = {band: [mids[band] if dac == MID_DAC else found[(band, dac)] for dac in DAC_POINTS]
+            for band in row_bands}
+    gains = loop_gains(base, low, high, late, early)
+    return {
+        "corner": corner,
+        "vdd": vdd,
+        "ui_s": UI_S,
+        "slicer": slicer,
+        "pd": {"latency_clocks": latency},
+        "cp": gains["cp"],
+        "integrator": dict(INTEGRATOR),
+        "ring": {
+            "dac_points": list(DAC_POINTS),
+            "bands": {str(band): row for band, row in fill_table(mids, rows).items()},
+            "measured_rows": row_bands,
+            "gains_code": code,
+            "k_int_per_v": gains["k_int_per_v"],
+            "prop_step": gains["prop_step"],
+        },
+    }
+
+
+def refine(header, netlist, workdir, vdd, band, dacs):
+    """Exact ring frequencies at one band and the given DAC codes, simulated as in the lane."""
+    if not isinstance(band, int) or not 0 <= band <= 15:
+        raise ValueError(f"band {band!r} is not a 4-bit code")
+    if not dacs or any(not isinstance(dac, int) or not 0 <= dac <= 63 for dac in dacs):
+        raise ValueError(f"dac codes {dacs!r} are not 6-bit codes")
+    points = [{"band": band, "dac": dac} for dac in dacs]
+    found = ring_points(str(Path(header).resolve()), str(Path(netlist).resolve()), workdir, vdd,
+                        points, REFINE_RUN, pump=True, deck_name="refine.sp")
+    return {dac: freq for (_, dac), freq in frequencies(points, found, "refined points").items()}

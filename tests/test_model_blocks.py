@@ -1,0 +1,255 @@
+import math
+
+import numpy as np
+import pytest
+
+from rxlane.model import blocks
+
+MHZ = 1e6
+
+
+def linear_row(mid, slope):
+    """Row at DAC_POINTS for a ring that moves slope (fraction) per code around dac 32."""
+    return [mid * (1 + slope * (dac - 32)) for dac in blocks.DAC_POINTS]
+
+
+def mids_falling():
+    return {band: (900.0 - 25.0 * band) * MHZ for band in range(16)}
+
+
+def test_whole_rows_are_kept_and_others_scaled():
+    mids = mids_falling()
+    rows = {0: linear_row(mids[0], 0.002), 15: linear_row(mids[15], 0.004)}
+    table = blocks.fill_table(mids, rows)
+    assert table[0] == pytest.approx(rows[0])
+    assert table[15] == pytest.approx(rows[15])
+    # band 5 lies a third of the way from band 0 to band 15
+    slope = 0.002 + (0.004 - 0.002) * 5 / 15
+    assert table[5] == pytest.approx(linear_row(mids[5], slope))
+    assert table[5][2] == pytest.approx(mids[5])
+
+
+def test_shape_beyond_the_last_row_is_the_nearest():
+    mids = mids_falling()
+    rows = {4: linear_row(mids[4], 0.003), 8: linear_row(mids[8], 0.005)}
+    table = blocks.fill_table(mids, rows)
+    assert table[0] == pytest.approx(linear_row(mids[0], 0.003))
+    assert table[15] == pytest.approx(linear_row(mids[15], 0.005))
+
+
+@pytest.mark.parametrize("change", [
+    lambda mids, rows: mids.pop(7),
+    lambda mids, rows: mids.update({3: math.nan}),
+    lambda mids, rows: mids.update({3: -1.0}),
+    lambda mids, rows: rows.update({0: rows[0][:4]}),
+    lambda mids, rows: rows.update({0: list(reversed(rows[0]))}),
+    lambda mids, rows: rows.update({16: rows[0]}),
+    lambda mids, rows: rows.clear(),
+])
+def test_garbled_table_inputs_fail(change):
+    mids = mids_falling()
+    rows = {0: linear_row(mids[0], 0.002)}
+    change(mids, rows)
+    with pytest.raises(ValueError):
+        blocks.fill_table(mids, rows)
+
+
+def test_row_whose_mid_point_disagrees_fails():
+    mids = mids_falling()
+    rows = {0: linear_row(mids[0] * 1.01, 0.002)}
+    with pytest.raises(ValueError):
+        blocks.fill_table(mids, rows)
+
+
+def test_table_interpolation_and_code_choice():
+    row = [600 * MHZ, 616 * MHZ, 632 * MHZ, 648 * MHZ, 663 * MHZ]
+    table = {9: row}
+    assert blocks.table_frequency(table, 9, 8) == pytest.approx(608 * MHZ)
+    assert blocks.table_frequency(table, 9, 63) == pytest.approx(663 * MHZ)
+    assert blocks.nearest_dac(row, 625 * MHZ) == 25
+    assert blocks.nearest_dac(row, 500 * MHZ) == 0
+    assert blocks.nearest_dac(row, 700 * MHZ) == 63
+    with pytest.raises(ValueError):
+        blocks.table_frequency(table, 9, 64)
+    with pytest.raises(ValueError):
+        blocks.table_frequency(table, 9, 3.5)
+
+
+def test_nearest_band_in_both_orders():
+    assert blocks.nearest_band({0: 700 * MHZ, 1: 630 * MHZ, 2: 560 * MHZ}) == 1
+    assert blocks.nearest_band({0: 640 * MHZ, 1: 615 * MHZ}) == 1
+    assert blocks.nearest_band({0: 618 * MHZ, 1: 600 * MHZ}) == 0
+    with pytest.raises(ValueError):
+        blocks.nearest_band({0: None})
+
+
+def test_dac_guess():
+    assert blocks.guess_dac(625 * MHZ) == 32
+    assert blocks.guess_dac(625 * MHZ / 1.027) == 42
+    assert blocks.guess_dac(625 * MHZ / 1.5) == 63
+    assert blocks.guess_dac(625 * MHZ / 0.5) == 0
+
+
+def point(freq, ictl=0.0, vint=0.0):
+    return {"freq": freq, "pump_ictl": ictl, "pump_vint": vint}
+
+
+def test_loop_gains_known_answer():
+    base = point(620 * MHZ, 2e-9, 1e-14)
+    gains = blocks.loop_gains(base, point(616.9 * MHZ, 2e-9), point(623.1 * MHZ, 2e-9),
+                              point(628.68 * MHZ, 4.02e-6, 4.9e-6),
+                              point(611.32 * MHZ, -3.96e-6, -5.0e-6))
+    assert gains["k_int_per_v"] == pytest.approx(6.2 / 620 / 0.2)
+    assert gains["prop_step"] == pytest.approx(0.014)
+    assert gains["cp"]["ip_up_a"] == pytest.approx(4.018e-6)
+    assert gains["cp"]["ip_dn_a"] == pytest.approx(3.962e-6)
+    assert gains["cp"]["icp_up_a"] == pytest.approx(4.9e-6)
+    assert gains["cp"]["icp_dn_a"] == pytest.approx(5.0e-6)
+
+
+def test_loop_gains_take_up_and_down_steps_apart():
+    base = point(600 * MHZ)
+    low, high = point(597 * MHZ), point(603 * MHZ)
+    one = blocks.loop_gains(base, low, high, point(612 * MHZ, 4e-6, 5e-6),
+                            point(594 * MHZ, -4e-6, -5e-6))
+    other = blocks.loop_gains(base, low, high, point(606 * MHZ, 4e-6, 5e-6),
+                              point(588 * MHZ, -4e-6, -5e-6))
+    assert (one["prop_up"], one["prop_down"]) == pytest.approx((0.02, 0.01))
+    assert (other["prop_up"], other["prop_down"]) == pytest.approx((0.01, 0.02))
+    assert one["prop_step"] == pytest.approx(other["prop_step"])
+
+
+@pytest.mark.parametrize("swap", ["v_int", "pump", "current", "stopped", "missing"])
+def test_loop_gains_with_a_wrong_sign_or_a_hole_fail(swap):
+    base, low, high = point(600 * MHZ), point(597 * MHZ), point(603 * MHZ)
+    late, early = point(606 * MHZ, 4e-6, 5e-6), point(594 * MHZ, -4e-6, -5e-6)
+    if swap == "v_int":
+        low, high = high, low
+    elif swap == "pump":
+        late, early = early, late
+    elif swap == "current":
+        late = point(606 * MHZ, -4e-6, 5e-6)
+    elif swap == "stopped":
+        late = point(None, 4e-6, 5e-6)
+    else:
+        del early["pump_vint"]
+    with pytest.raises(ValueError):
+        blocks.loop_gains(base, low, high, late, early)
+
+
+def current_steps(steps, rise=20e-12, dt=5e-12, stop=13.6e-9):
+    """Ring current stepping by 4 uA at each given time (sign per step), 300 uA before."""
+    time = np.arange(0.0, stop, dt)
+    current = np.full_like(time, 300e-6)
+    for at, sign in steps:
+        current += sign * 4e-6 * np.clip((time - at) / rise + 0.5, 0.0, 1.0)
+    return time, current
+
+
+def test_latency_known_answer_and_worst_of_three():
+    # steps 1.1, 1.3 and 1.2 clocks after their sampling edges
+    time, current = current_steps([(4.2e-9 + 1.1 * 1.6e-9, 1), (8.2e-9 + 1.3 * 1.6e-9, 1),
+                                   (10.6e-9 + 1.2 * 1.6e-9, -1)])
+    assert blocks.latency_clocks(time, current) == pytest.approx(1.3, abs=0.01)
+    time, current = current_steps([(4.2e-9 + 1.3 * 1.6e-9, 1), (8.2e-9 + 1.1 * 1.6e-9, 1),
+                                   (10.6e-9 + 1.2 * 1.6e-9, -1)])
+    assert blocks.latency_clocks(time, current) == pytest.approx(1.3, abs=0.01)
+
+
+def test_latency_with_a_missing_or_reversed_step_fails():
+    time, current = current_steps([(4.2e-9 + 1.1 * 1.6e-9, 1), (10.6e-9 + 1.2 * 1.6e-9, -1)])
+    with pytest.raises(ValueError):
+        blocks.latency_clocks(time, current)
+    time, current = current_steps([(4.2e-9 + 1.1 * 1.6e-9, -1), (8.2e-9 + 1.1 * 1.6e-9, 1),
+                                   (10.6e-9 + 1.2 * 1.6e-9, -1)])
+    with pytest.raises(ValueError):
+        blocks.latency_clocks(time, current)
+    with pytest.raises(ValueError):
+        blocks.latency_clocks(time[:1000], current[:1000])
+
+
+def slicer_waves(signs, delays, dt=2e-12, first=1e-9, vdd=1.8, edge=30e-12):
+    """Clock and latched outputs; cycle k settles its decision delays[k] after its edge."""
+    stop = first + len(signs) * 1.6e-9
+    time = np.arange(0.0, stop, dt)
+    clock = np.where(((time - first) % 1.6e-9 < 0.8e-9) & (time >= first), vdd, 0.0)
+    q = np.zeros_like(time)
+    level = 0.0
+    for cycle, (sign, delay) in enumerate(zip(signs, delays)):
+        at = first + cycle * 1.6e-9 + delay
+        start = at - edge / 2
+        target = vdd if sign > 0 else 0.0
+        ramp = np.clip((time - start) / edge, 0.0, 1.0)
+        window = time >= start
+        q = np.where(window, level + (target - level) * ramp, q)
+        level = target
+    return time, clock, q, vdd - q
+
+
+def test_slicer_delay_decisions_and_sensitivity():
+    signs = [1, -1, 1, -1, 1, -1]
+    delays = [200e-12, 210e-12, 400e-12, 350e-12, 300e-12, 300e-12]
+    time, clock, q, qb = slicer_waves(signs, delays)
+    edges = blocks.slicer_edges(time, clock, 0.9, 6)
+    assert edges[0] == pytest.approx(1e-9, abs=3e-12)
+    found = blocks.decisions(time, q, qb, edges, 0.9)
+    assert found == signs
+    assert blocks.clock_to_output(time, q, qb, edges, (2, 3), signs, 0.9) == \
+        pytest.approx(400e-12, abs=3e-12)
+    assert blocks.clock_to_output(time, q, qb, edges, (3, 2), signs, 0.9) == \
+        pytest.approx(400e-12, abs=3e-12)
+    levels = [50, 50, 5, 5, 1, 1]
+    assert blocks.sensitivity_v(levels, signs, found) == pytest.approx(1e-3)
+    assert blocks.sensitivity_v(levels, signs, [1, -1, 1, -1, 1, 1]) == pytest.approx(5e-3)
+    assert blocks.sensitivity_v(levels, signs, [1, -1, 1, 1, 1, -1]) == pytest.approx(50e-3)
+
+
+def test_slicer_with_no_decision_fails():
+    signs = [1, -1, 1, -1]
+    time, clock, q, qb = slicer_waves(signs, [200e-12] * 4)
+    edges = blocks.slicer_edges(time, clock, 0.9, 4)
+    flat = np.full_like(q, 1.8)
+    with pytest.raises(ValueError):
+        blocks.clock_to_output(time, flat, qb, edges, (2,), signs, 0.9)
+    with pytest.raises(ValueError):
+        blocks.slicer_edges(time, clock, 0.9, 9)
+    with pytest.raises(ValueError):
+        blocks.sensitivity_v([50, 5], signs[:2], [-1, -1])
+    with pytest.raises(ValueError):
+        blocks.sensitivity_v([50, 5], signs, [1, -1])
+
+
+def test_kickback_takes_the_larger_excursion_of_either_sign():
+    time = np.linspace(0.0, 10e-9, 1001)
+    kick = np.zeros_like(time)
+    kick[600] = 6e-3
+    kick[700] = -8e-3
+    assert blocks.kickback_v(time, kick, 5e-9, 10e-9) == pytest.approx(8e-3)
+    assert blocks.kickback_v(time, -kick, 5e-9, 10e-9) == pytest.approx(8e-3)
+    assert blocks.kickback_v(time, kick, 6.5e-9, 10e-9) == pytest.approx(8e-3)
+    with pytest.raises(ValueError):
+        blocks.kickback_v(time, kick, 11e-9, 12e-9)
+
+
+def test_refine_rejects_bad_codes(tmp_path):
+    with pytest.raises(ValueError):
+        blocks.refine("header", "netlist", tmp_path, 1.8, 16, [30])
+    with pytest.raises(ValueError):
+        blocks.refine("header", "netlist", tmp_path, 1.8, 9, [64])
+    with pytest.raises(ValueError):
+        blocks.refine("header", "netlist", tmp_path, 1.8, 9, [])
+
+
+def test_a_step_too_small_to_be_the_pump_fails():
+    time, current = current_steps([(4.2e-9 + 1.1 * 1.6e-9, 0.05), (8.2e-9 + 1.1 * 1.6e-9, 1),
+                                   (10.6e-9 + 1.2 * 1.6e-9, -1)])
+    with pytest.raises(ValueError):
+        blocks.latency_clocks(time, current)
+
+
+def test_stopped_ring_in_a_table_run_fails():
+    points = [{"band": 0, "dac": 0}, {"band": 0, "dac": 16}]
+    found = blocks.frequencies(points, [{"freq": 700 * MHZ}, {"freq": 740 * MHZ}], "table")
+    assert found == {(0, 0): 700 * MHZ, (0, 16): 740 * MHZ}
+    with pytest.raises(ValueError):
+        blocks.frequencies(points, [{"freq": 700 * MHZ}, {"freq": None}], "table")
