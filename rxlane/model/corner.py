@@ -1,0 +1,122 @@
+"""The model at one corner: block simulations, pulses, worst pairings and training."""
+
+import resource
+from pathlib import Path
+
+import numpy as np
+
+from rxlane.model import blocks, channel, eye, lane, loop
+
+UI = 800e-12
+EDGE = 100e-12
+# the transistor lane's far end runs at exactly 1.25 Gb/s
+LANE_PPM = 0.0
+SEED = 1
+
+
+def cpu_seconds():
+    return sum(usage.ru_utime + usage.ru_stime for usage in
+               (resource.getrusage(who) for who in (resource.RUSAGE_SELF,
+                                                    resource.RUSAGE_CHILDREN)))
+
+
+def measure(header, netlist, workdir, vdd, corner, log=print):
+    """Model parameters from this corner's block simulations and the channel's .ac run.
+
+    The ring table is simulated exactly around the codes that acquisition will keep, so
+    that the model's ring agrees with the lane's at those codes.
+    """
+    workdir = Path(workdir)
+    params = blocks.measure(header, netlist, workdir / "blocks", vdd=vdd, corner=corner)
+    params["pulses"] = channel.measure_pulses(header, netlist, workdir / "channel", vdd)
+    band, dac = loop.acquire_codes(params)
+    dacs = [code for code in range(dac - 1, dac + 3) if 0 <= code <= 63]
+    exact = blocks.refine(header, netlist, workdir / "refine", vdd, band, dacs)
+    params["ring"]["refined"] = {"band": band,
+                                 "dac": {str(code): freq for code, freq in exact.items()}}
+    log(f"block simulations, pulses and ring points at band {band}, dac {dacs[0]} to "
+        f"{dacs[-1]} done, {cpu_seconds():.0f} CPU s so far")
+    return params
+
+
+def worst_pairings(params, log=print):
+    """Each code's eyes on the model, and its worst aggressor pairings for height and width."""
+    eyes = eye.params_eyes(params)
+    pairings = {}
+    for code in sorted(eyes):
+        worst = eyes[code]["worst"]
+        pairings[code] = {"height": worst["height_pairing"], "width": worst["width_pairing"]}
+        log(f"ctle {code}: quiet eye {eyes[code]['quiet']['height_v'] * 1e3:.1f} mV, worst "
+            f"{worst['height_v'] * 1e3:.1f} mV and {worst['width_ui']:.3f} UI; height "
+            f"pairing {describe(worst['height_pairing'])} "
+            f"({worst['height_pairing_eye_v'] * 1e3:.1f} mV on its own)")
+    return eyes, pairings
+
+
+def describe(pairing):
+    return (f"lags {pairing['left_lag']}/{pairing['right_lag']} at "
+            f"{pairing['left_offset_ui']:.3f}/{pairing['right_offset_ui']:.3f} UI")
+
+
+def train(header, netlist, workdir, vdd, corner, log=print):
+    """Codes for the transistor lane from the C training on the model at this corner.
+
+    Returns the codes, the v_int at which the model's loop settles on them, the chosen
+    code's worst pairings, and the model's eye and ring for comparison with the lane.
+    """
+    from rxlane import training
+
+    params = measure(header, netlist, workdir, vdd, corner, log)
+    eyes, pairings = worst_pairings(params, log)
+    result = training.train_on_model(params, {code: value["height"]
+                                              for code, value in pairings.items()},
+                                     LANE_PPM, SEED)
+    if result["status"] != "ok":
+        raise RuntimeError(f"training on the model ended in {result['status']}")
+    for entry in result["per_code"]:
+        counted = (f"{entry['errors']} errors in {entry['bits']} bits" if entry["locked"]
+                   else "no relock")
+        log(f"training on the model, ctle {entry['code']}: {counted}")
+    codes = {"band": result["band"], "dac": result["dac"], "ctle": result["ctle"]}
+    chosen = pairings[codes["ctle"]]
+    settled = loop.settle(params, codes["band"], codes["dac"], codes["ctle"], LANE_PPM,
+                          chosen["height"], SEED)
+    kickback = eye.kickback_of(params)
+
+    dt, t0, waves = eye.code_pulses(params["pulses"], codes["ctle"])
+    peak = t0 + float(np.argmax(waves["victim"])) * dt
+    ring = params["ring"]
+    base = lane.ring_table(params, codes["band"], codes["dac"])
+
+    def model_eye_mv(pairing):
+        """The pairing's eye where the model's loop samples it, spread by its dither."""
+        found = eye.pairing_eye(params["pulses"], codes["ctle"], pairing, kickback, UI)
+        loop_run = loop.settle(params, codes["band"], codes["dac"], codes["ctle"], LANE_PPM,
+                               pairing, SEED)
+        edges = {"centre_ui": found["t_centre_s"] / UI}
+        offset = loop.sample_offset(loop_run["sample_phase_ui"], edges)
+        centre = found["t_centre_s"] + offset * UI
+        return eye.sampled_height(found, centre, loop_run["dither_uipp"] * UI) * 1e3
+
+    def ring_hz(v_int, slope_v_per_s=0.0):
+        """The model's ring at v_int, with the proportional path's mean while v_int moves.
+
+        In a bang-bang loop the pump's net current is C_int dv/dt, so early and late are
+        out of balance by C_int dv/dt / I_cp, and the proportional step acts by that share.
+        """
+        pump = 0.5 * (params["cp"]["icp_up_a"] + params["cp"]["icp_dn_a"])
+        share = params["integrator"]["c_int_f"] * slope_v_per_s / pump
+        return base * (1 + ring["k_int_per_v"] * (v_int - params["integrator"]["vref_mid_v"])) \
+            * (1 + ring["prop_step"] * share)
+
+    return {
+        "codes": codes,
+        "v_int": settled["v_int"],
+        "source": f"C training on the model, {corner}, seed {SEED}, far end at "
+                  f"{LANE_PPM:+.0f} ppm, status {result['status']}",
+        "pairings": chosen,
+        "delay_s": peak - (UI + EDGE) / 2,
+        "model_eye_mv": model_eye_mv,
+        "ring_hz": ring_hz,
+        "best_code": eye.best_code(eyes),
+    }
