@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist channel lane check test signoff clean
+.PHONY: all netlist channel lane check test signoff typical-params clean
 
 all: build/requirements.stamp netlist channel
 
@@ -42,6 +42,13 @@ LANE_RUN := build/signoff/lane.sim.lane/spec/lane/tt_27C_1v80
 lane: all
 	signoff sim signoff/lane.toml lane --corner tt_27C_1v80
 	cp $(LANE_RUN)/eye.png doc/eye_tt.png
+
+# the logic bench's typical parameter set, from the model bench at the typical corner
+TYPICAL_RUN := build/work/typical
+typical-params: all
+	signoff sim signoff/lane.toml model --corner tt_27C_1v80 --out $(TYPICAL_RUN)
+	$(PYTHON) -m rxlane.model.typical $(TYPICAL_RUN)/spec/model/tt_27C_1v80/params.json \
+	  rtl/cocotb/typical_params.json
 
 clean:
 	rm -rf build

@@ -1,15 +1,20 @@
 #!/usr/bin/env python3
-"""Transistor lane at one corner: PRBS7 from the far end to 40-bit words."""
+"""Transistor lane at one corner on the codes that training found on the model."""
 
 import os
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
-
-import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+
+# one thread a bench, numpy's BLAS included; ngspice runs get one thread each
+for name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(name, "1")
+
+import numpy as np  # noqa: E402
 
 from rxlane import drivers, prbs, spice  # noqa: E402
 from rxlane.capture import energy, sample_words, sent_bits_at  # noqa: E402
@@ -17,24 +22,17 @@ from rxlane.inventory import describe, ideal_parts, inventory  # noqa: E402
 from rxlane.dither import dither_uipp, rising_edges  # noqa: E402
 from rxlane.eye import eye_opening, plot_eye  # noqa: E402
 from rxlane.rtl import run_datapath  # noqa: E402
-from rxlane import ringsweep  # noqa: E402
-from rxlane.ctlepick import pick_ctle  # noqa: E402
+from rxlane.model import corner as model_corner  # noqa: E402
 
-BITS = 360
+BITS = 330
 UI = drivers.UI
 SETTLE_BITS = 80
 VTERM = 1.2
-VREF_MID = 0.9
 VREF_HI = 1.1
 VREF_LO = 0.7
 VREF_IR = 0.2275
 IBIAS = 20e-6
-
-# aggressor sequences are the victim's PRBS7 at these lags, launched half a UI late
-LAG_LEFT = 42
-LAG_RIGHT = 85
 VICTIM_STATE = 0x7F
-AGGRESSOR_OFFSET_UI = 0.5
 
 # control sequence
 T_RESET = 2e-9
@@ -72,12 +70,13 @@ def environment():
     }
 
 
-def sequences():
-    """Victim and aggressor bits; the aggressors are other shifts of the same PRBS7."""
+def sequences(pairing):
+    """Victim and aggressor bits; an aggressor at lag L sends the victim's period L bits on."""
     victim = prbs.prbs7(BITS, VICTIM_STATE)
-    period = prbs.prbs7(127 + BITS, VICTIM_STATE)
-    left = np.array([period[(index + LAG_LEFT) % 127] for index in range(BITS)])
-    right = np.array([period[(index + LAG_RIGHT) % 127] for index in range(BITS)])
+    period = prbs.prbs7(prbs.PERIOD, VICTIM_STATE)
+    index = np.arange(BITS)
+    left = period[(index + pairing["left_lag"]) % prbs.PERIOD]
+    right = period[(index + pairing["right_lag"]) % prbs.PERIOD]
     return victim, left, right
 
 
@@ -103,11 +102,10 @@ def step_source(name, node, vdd, at, rising=True):
     return f"{name} {node} 0 PWL(0 {low} {at:.3e} {low} {at + 100e-12:.3e} {high})"
 
 
-def write_deck(env, codes, victim, left, right):
+def write_deck(env, workdir, codes, v_preset, pairing):
     vdd = env["vdd"]
-    stop = BITS * UI
-    offset = AGGRESSOR_OFFSET_UI * UI
-    deck = env["workdir"] / "lane.sp"
+    victim, left, right = sequences(pairing)
+    deck = workdir / "lane.sp"
     text = f"""* receive lane, PRBS7 through channel and pads, {env['corner']}
 .include {env['header']}
 .include {env['netlist']}
@@ -117,10 +115,10 @@ def write_deck(env, codes, victim, left, right):
 .include {ROOT}/channel/channel.sp
 .option num_threads=1 klu
 
-* supplies and references
+* supplies and references; vref_mid presets v_int while int_hold is high
 vdd_supply vdd 0 {vdd}
 vterm_supply vterm 0 {VTERM}
-vmid_supply vref_mid 0 {VREF_MID}
+vmid_supply vref_mid 0 {v_preset:.4f}
 vhi_supply vref_hi 0 {VREF_HI}
 vlo_supply vref_lo 0 {VREF_LO}
 vir_supply vref_ir 0 {VREF_IR}
@@ -133,13 +131,13 @@ ibias_supply vdd ibias DC {IBIAS}
 {step_source('vrst', 'rst_n', vdd, T_RESET)}
 {step_source('vhold', 'int_hold', vdd, T_HOLD, rising=False)}
 {step_source('vcdr', 'cdr_en', vdd, T_HOLD)}
-vwin win_clk_src 0 PULSE(0 {vdd} 20n 200p 200p 15.8n 32n)
+vwin win_clk_src 0 PULSE(0 {vdd} 20n 200p 200p 63.8n 128n)
 rwin win_clk_src win_clk 100
 
 * far end and aggressors behind 50 ohm per side
 {driver_lines('v', victim, 0.0)}
-{driver_lines('l', left, offset)}
-{driver_lines('r', right, offset)}
+{driver_lines('l', left, pairing['left_offset_ui'] * UI)}
+{driver_lines('r', right, pairing['right_offset_ui'] * UI)}
 
 xch tx_lp tx_ln tx_vp tx_vn tx_rp tx_rn rx_lp rx_ln rx_vp rx_vn rx_rp rx_rn channel
 * aggressor far ends: matched loads
@@ -153,9 +151,9 @@ xlane rx_vp rx_vn ibias vterm vref_mid vref_hi vref_lo vref_ir ctle2 ctle1 ctle0
 + win_clk win_hi win_lo dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 clk_word
 + vdd 0 lane
 
-.ic v(xlane.v_int)={VREF_MID}
+.ic v(xlane.v_int)={v_preset:.4f}
 .save {' '.join(PROBES)}
-.tran 5p {stop:.4e} 0 10p
+.tran 5p {BITS * UI:.4e} 0 10p
 .control
 run
 linearize
@@ -166,45 +164,72 @@ wrdata lane.txt {' '.join(PROBES)}
 .end
 """
     deck.write_text(text)
-    return deck
+    return deck, victim, left, right
 
 
-def supply_powers(table, vdd):
+def supply_powers(table, vdd, v_preset):
     """Power drawn from every supply and reference of the lane; ibias is fed from vdd."""
     sources = {"vdd_supply": vdd, "vterm_supply": VTERM, "vir_supply": VREF_IR,
-               "vmid_supply": VREF_MID, "vhi_supply": VREF_HI, "vlo_supply": VREF_LO}
-    powers = [-table[f"i({name})"] * volts for name, volts in sources.items()]
-    return powers
+               "vmid_supply": v_preset, "vhi_supply": VREF_HI, "vlo_supply": VREF_LO}
+    return [-table[f"i({name})"] * volts for name, volts in sources.items()]
 
 
-def pick_codes(env, log):
-    """Band and DAC for 625 MHz: every band at mid code, then the nearest three in full."""
-    workdir = env["workdir"] / "ringsweep"
-    mids = [{"band": band, "dac": ringsweep.DAC_POINTS[1]} for band in ringsweep.BANDS]
-    found = ringsweep.measure_points(env["header"], env["netlist"], workdir, env["vdd"], mids,
-                                     deck_name="bands.sp")
-    nearest = min(range(len(mids)), key=lambda index: abs(found[index]["freq"] - ringsweep.TARGET_HZ))
-    bands = [band for band in (nearest - 1, nearest, nearest + 1) if band in ringsweep.BANDS]
-    result = ringsweep.sweep(env["header"], env["netlist"], workdir, env["vdd"], bands=bands)
-    for band in bands:
-        log(f"ring band {band}: " + ", ".join(
-            f"dac {code} {freq / 1e6:.1f} MHz" for code, freq in zip(ringsweep.DAC_POINTS,
-                                                                  result["table"][band])))
-    # the search's interpolated code can sit a step or two off: measure around it
-    band, guess = result["band"], result["dac"]
-    codes = [code for code in range(guess - 2, guess + 3) if 0 <= code <= 63]
-    points = [{"band": band, "dac": code} for code in codes]
-    found = ringsweep.measure_points(env["header"], env["netlist"], workdir, env["vdd"], points,
-                                     tstop_ns=16.0, settle_ns=6.0, periods=5, deck_name="refine.sp")
-    errors = {code: found[index]["freq"] / ringsweep.TARGET_HZ - 1
-              for index, code in enumerate(codes)}
-    dac = min(errors, key=lambda code: abs(errors[code]))
-    log("ring band {}: ".format(band) + ", ".join(
-        f"dac {code} {100 * errors[code]:+.2f} %" for code in codes))
-    figures = result["figures"]
-    log(f"ring: band {band} dac {dac}, {100 * errors[dac]:+.2f} % from 625 MHz, band margin "
-        f"{figures['margin_pct']:.2f} %, range {figures['range_pct']:.2f} %")
-    return {"band": band, "dac": dac}
+def simulate(env, name, codes, v_preset, pairing):
+    workdir = env["workdir"] / name
+    workdir.mkdir(parents=True, exist_ok=True)
+    deck, victim, left, right = write_deck(env, workdir, codes, v_preset, pairing)
+    spice.run(deck, workdir)
+    table = spice.read_table(workdir / "lane.txt", ["time"] + PROBES)
+    return {"name": name, "workdir": workdir, "table": table, "victim": victim,
+            "left": left, "right": right, "pairing": pairing}
+
+
+def measure(env, run, delay, v_preset, log):
+    """Words, errors and eye of one transistor run."""
+    table, vdd = run["table"], env["vdd"]
+    edges, words = sample_words(table["time"], table["v(clk_word)"],
+                                [table[f"v(dout{bit})"] for bit in range(8)], vdd / 2)
+    words40 = run_datapath(words, run["workdir"] / "rtl")
+    result = prbs.compare_words(words40, run["victim"], first_bit=SETTLE_BITS)
+    log(f"{run['name']}: alignment {result}")
+
+    first, last = result["first_sent_bit"], result["last_sent_bit"]
+    start, stop = first * UI + delay, (last + 1) * UI + delay
+    data_clock = np.sort(np.concatenate([
+        rising_edges(table["time"], table["v(xlane.ckb0)"], vdd / 2),
+        rising_edges(table["time"], table["v(xlane.ckb180)"], vdd / 2)]))
+    in_window = data_clock[(data_clock >= start) & (data_clock <= stop)]
+    vint = np.interp([start, stop], table["time"], table["v(xlane.v_int)"])
+    keep = (table["time"] >= start) & (table["time"] <= stop)
+    vint_mean = float(np.mean(table["v(xlane.v_int)"][keep]))
+    differential = table["v(xlane.eqp)"] - table["v(xlane.eqn)"]
+    decisions = (np.interp(in_window, table["time"], differential) > 0).astype(int)
+    expected = sent_bits_at(in_window, decisions, run["victim"],
+                            delay + (UI + drivers.EDGE) / 2, UI)
+    eye = eye_opening(table["time"], differential, in_window, bits=expected)
+    plot_eye(eye, run["workdir"] / "eye.png",
+             title=f"Slicer input, {env['corner']}, transistors, {result['bits']} bits")
+    ring_edges = rising_edges(table["time"], table["v(xlane.ckb0)"], vdd / 2)
+    ring_edges = ring_edges[(ring_edges >= start) & (ring_edges <= stop)]
+    period = float(np.mean(np.diff(ring_edges)))
+    joules = energy(table["time"], supply_powers(table, vdd, v_preset), start, stop)
+    quiet = min(drivers.transitions(run["left"][first:last + 1]),
+                drivers.transitions(run["right"][first:last + 1]))
+    centre = 0.5 * (eye["left_s"] + eye["right_s"])
+    log(f"{run['name']}: eye {eye['height_mv']:.1f} mV, {eye['width_ui']:.3f} UI, "
+        f"opening {eye['left_s'] / UI:+.3f} to {eye['right_s'] / UI:+.3f} UI around the "
+        f"sampling instant; ring period {period * 1e12:.1f} ps over the compared bits, "
+        f"v_int {vint[0]:.3f} V to {vint[1]:.3f} V (mean {vint_mean:.3f} V)")
+    return {
+        "errors": result["errors"], "bits": result["bits"], "transitions": quiet,
+        "height_mv": eye["height_mv"], "width_ui": eye["width_ui"],
+        "sample_offset_ui": -centre / UI if eye["width_ui"] > 0 else float("nan"),
+        "energy_pj": joules / ((stop - start) / UI) * 1e12,
+        "dither_uipp": dither_uipp(ring_edges),
+        "vint_drift_mv": (vint[1] - vint[0]) * 1e3, "vint_mean": vint_mean,
+        "vint_slope": (vint[1] - vint[0]) / (stop - start),
+        "ring_hz": 1.0 / period, "eye_path": run["workdir"] / "eye.png",
+    }
 
 
 def main():
@@ -221,63 +246,64 @@ def main():
     if ideal:
         raise ValueError(f"ideal or behavioural parts in the lane: {ideal}")
 
-    ring = pick_codes(env, log)
-    ctle = pick_ctle(env["header"], env["netlist"], env["workdir"] / "ctlepick", env["vdd"],
-                     VREF_IR, log=log)
-    codes = {"band": ring["band"], "dac": ring["dac"], "ctle": ctle["code"]}
-    log(f"codes: band {codes['band']} and dac {codes['dac']} from a ring sweep at this "
-        f"corner, ctle {codes['ctle']} from the channel and CTLE responses; "
-        f"v_int preset to {VREF_MID} V by int_hold until {T_HOLD * 1e9:.0f} ns")
+    # block simulations, model and training on the model at this corner
+    found = model_corner.train(env["header"], env["netlist"], env["workdir"] / "model",
+                               env["vdd"], env["corner"], log=log)
+    codes = found["codes"]
+    v_preset = found["v_int"]
+    log(f"codes from the C training on the model at this corner ({found['source']}): "
+        f"band {codes['band']}, dac {codes['dac']}, ctle {codes['ctle']}; "
+        f"v_int preset to {v_preset:.3f} V, where the model's loop settles, "
+        f"by int_hold until {T_HOLD * 1e9:.0f} ns")
 
-    victim, left, right = sequences()
-    log(f"drivers: 1.0 Vppd behind 50 ohm per side, 100 ps edges; victim PRBS7 from state "
-        f"0x{VICTIM_STATE:02X}, aggressors the same sequence {LAG_LEFT} and {LAG_RIGHT} bits on, "
-        f"launched {AGGRESSOR_OFFSET_UI} UI after the victim")
-    deck = write_deck(env, codes, victim, left, right)
-    spice.run(deck, env["workdir"])
-    table = spice.read_table(env["workdir"] / "lane.txt", ["time"] + PROBES)
-    log(f"transistor lane: {BITS} bits simulated")
+    # aggressor pairings the model found worst for the chosen code
+    runs = [("height", found["pairings"]["height"])]
+    if env["corner"].startswith("ss") and found["pairings"]["width"] != runs[0][1]:
+        runs.append(("width", found["pairings"]["width"]))
+    for name, pairing in runs:
+        log(f"run {name}: victim PRBS7 from 0x{VICTIM_STATE:02X}; aggressors at lags "
+            f"{pairing['left_lag']} and {pairing['right_lag']} bits, launched "
+            f"{pairing['left_offset_ui']:.3f} and {pairing['right_offset_ui']:.3f} UI after "
+            f"the victim (worst eye {name} for ctle {codes['ctle']} on the model)")
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        jobs = [pool.submit(simulate, env, name, codes, v_preset, pairing)
+                for name, pairing in runs]
+        done = [job.result() for job in jobs]
+    log(f"transistor lane: {len(done)} run(s) of {BITS} bits")
 
-    edges, words = sample_words(table["time"], table["v(clk_word)"],
-                                [table[f"v(dout{bit})"] for bit in range(8)], env["vdd"] / 2)
-    words40 = run_datapath(words, env["workdir"] / "rtl")
-    result = prbs.compare_words(words40, victim, first_bit=SETTLE_BITS)
-    log(f"alignment: {result}")
+    results = []
+    for run in done:
+        figures = measure(env, run, found["delay_s"], v_preset, log)
+        figures["model_height_mv"] = found["model_eye_mv"](run["pairing"])
+        figures["model_ring_hz"] = found["ring_hz"](figures["vint_mean"], figures["vint_slope"])
+        results.append(figures)
+        log(f"{run['name']}: model eye {figures['model_height_mv']:.1f} mV at the same codes "
+            f"and pairing, sampled by its loop with its dither; model ring "
+            f"{figures['model_ring_hz'] / 1e6:.3f} MHz at the mean v_int and slope against "
+            f"{figures['ring_hz'] / 1e6:.3f} MHz in the lane")
+    worst = min(results, key=lambda item: item["height_mv"])
+    narrow = min(results, key=lambda item: item["width_ui"])
+    agreement = max(abs(item["model_height_mv"] - item["height_mv"]) / abs(item["height_mv"])
+                    * 100.0 for item in results)
+    ring_error = max(abs(item["model_ring_hz"] / item["ring_hz"] - 1.0) * 100.0
+                     for item in results)
+    os.replace(worst["eye_path"], env["workdir"] / "eye.png")
 
-    delay = ctle["delay"]
-    first, last = result["first_sent_bit"], result["last_sent_bit"]
-    start, stop = first * UI + delay, (last + 1) * UI + delay
-    data_clock = np.sort(np.concatenate([
-        rising_edges(table["time"], table["v(xlane.ckb0)"], env["vdd"] / 2),
-        rising_edges(table["time"], table["v(xlane.ckb180)"], env["vdd"] / 2)]))
-    in_window = data_clock[(data_clock >= start) & (data_clock <= stop)]
-    vint = np.interp([start, stop], table["time"], table["v(xlane.v_int)"])
-    log(f"recovered clock: the slicers are clocked by the ring through the clock buffers; "
-        f"mean data-clock spacing {np.mean(np.diff(in_window)) * 1e12:.1f} ps over the "
-        f"compared bits, v_int {vint[0]:.3f} V to {vint[1]:.3f} V")
-    differential = table["v(xlane.eqp)"] - table["v(xlane.eqn)"]
-    decisions = (np.interp(in_window, table["time"], differential) > 0).astype(int)
-    expected = sent_bits_at(in_window, decisions, victim, delay + (UI + drivers.EDGE) / 2, UI)
-    eye = eye_opening(table["time"], differential, in_window, bits=expected)
-    plot_eye(eye, env["workdir"] / "eye.png",
-             title=f"Slicer input, {env['corner']}, transistors, {result['bits']} bits")
-    ring_edges = rising_edges(table["time"], table["v(xlane.ckb0)"], env["vdd"] / 2)
-    ring_edges = ring_edges[(ring_edges >= start) & (ring_edges <= stop)]
-    joules = energy(table["time"], supply_powers(table, env["vdd"]), start, stop)
-    bits_in_window = (stop - start) / UI
-
-    quiet = min(drivers.transitions(left[first:last + 1]),
-                drivers.transitions(right[first:last + 1]))
     used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    log(f"CPU {sum(usage.ru_utime + usage.ru_stime for usage in used):.0f} s, simulations included")
+    log(f"CPU {sum(usage.ru_utime + usage.ru_stime for usage in used):.0f} s, simulations "
+        f"included")
 
-    print(f"errors = {result['errors']}")
-    print(f"bits_compared = {result['bits']}")
-    print(f"aggressor_transitions = {quiet}")
-    print(f"eye_height_mv = {eye['height_mv']:.1f}")
-    print(f"eye_width_ui = {eye['width_ui']:.3f}")
-    print(f"energy_pj_per_bit = {joules / bits_in_window * 1e12:.2f}")
-    print(f"dither_uipp = {dither_uipp(ring_edges):.3f}")
+    print(f"errors = {max(item['errors'] for item in results)}")
+    print(f"bits_compared = {min(item['bits'] for item in results)}")
+    print(f"aggressor_transitions = {min(item['transitions'] for item in results)}")
+    print(f"eye_height_mv = {worst['height_mv']:.1f}")
+    print(f"eye_width_ui = {narrow['width_ui']:.3f}")
+    print(f"eye_agreement_pct = {agreement:.1f}")
+    print(f"energy_pj_per_bit = {max(item['energy_pj'] for item in results):.2f}")
+    print(f"dither_uipp = {max(item['dither_uipp'] for item in results):.3f}")
+    print(f"vint_drift_mv = {max(abs(item['vint_drift_mv']) for item in results):.1f}")
+    print(f"sample_offset_ui = {worst['sample_offset_ui']:.3f}")
+    print(f"ring_model_error_pct = {ring_error:.3f}")
     print(f"ctle_code = {codes['ctle']}")
     print(f"band_code = {codes['band']}")
     print(f"dac_code = {codes['dac']}")
@@ -286,6 +312,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, ValueError, RuntimeError, OSError) as error:
+    except (spice.SimulationError, ValueError, RuntimeError, OSError, KeyError) as error:
         print(f"lane: {error}", file=sys.stderr)
         sys.exit(1)

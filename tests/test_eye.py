@@ -131,3 +131,19 @@ def test_eye_without_transitions_fails():
     instants = (np.arange(1, bits.size - 1, 4) + 1.5) * UI
     with pytest.raises(ValueError, match="close"):
         eye_opening(time, volts, instants)
+
+
+def test_one_wrong_bit_closes_the_eye_and_counts_one_error():
+    from rxlane.capture import sent_bits_at
+    from rxlane.prbs import prbs7
+    sent = prbs7(80, 0x7F)
+    received = sent.copy()
+    received[37] ^= 1
+    time, volts = nrz(np.where(received, 0.2, -0.2))
+    instants = centres(sent.size)
+    decisions = (np.interp(instants, time, volts) > 0).astype(int)
+    expected = sent_bits_at(instants, decisions, sent, 0.5 * UI, UI)
+    assert np.count_nonzero(expected != decisions) == 1
+    eye = eye_opening(time, volts, instants, bits=expected)
+    assert eye["height_mv"] <= 0
+    assert eye["width_ui"] == 0
