@@ -17,6 +17,7 @@ for name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
 import numpy as np  # noqa: E402
 
 from rxlane import drivers, prbs, spice  # noqa: E402
+from rxlane.bench import Log, environment  # noqa: E402
 from rxlane.capture import energy, sample_words, sent_bits_at  # noqa: E402
 from rxlane.inventory import describe, ideal_parts, inventory  # noqa: E402
 from rxlane.dither import dither_uipp, rising_edges  # noqa: E402
@@ -42,32 +43,6 @@ PROBES = ["v(xlane.eqp)", "v(xlane.eqn)", "v(xlane.ckb0)", "v(xlane.ckb180)",
           "v(clk_word)"] + [f"v(dout{bit})" for bit in range(8)] + [
           "v(xlane.v_int)", "i(vdd_supply)", "i(vterm_supply)", "i(vir_supply)",
           "i(vmid_supply)", "i(vhi_supply)", "i(vlo_supply)"]
-
-
-class Log:
-    def __init__(self, path):
-        self.handle = open(path, "w")
-
-    def __call__(self, text):
-        self.handle.write(text + "\n")
-        self.handle.flush()
-        sys.stderr.write(text + "\n")
-
-
-def environment():
-    need = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST"]
-    missing = [name for name in need if not os.environ.get(name)]
-    if missing:
-        raise SystemExit(f"lane: {', '.join(missing)} not set")
-    workdir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "runs" / "lane")
-    workdir.mkdir(parents=True, exist_ok=True)
-    return {
-        "header": Path(os.environ["SIGNOFF_HEADER"]),
-        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
-        "workdir": workdir,
-        "corner": os.environ.get("SIGNOFF_CORNER", "tt_27C_1v80"),
-        "vdd": float(os.environ.get("SIGNOFF_VDD", "1.8")),
-    }
 
 
 def sequences(pairing):
@@ -233,7 +208,7 @@ def measure(env, run, delay, v_preset, log):
 
 
 def main():
-    env = environment()
+    env = environment("lane")
     log = Log(env["workdir"] / "lane_summary.log")
     log(f"corner {env['corner']}, vdd {env['vdd']} V, header {env['header']}")
     lane_text = "\n".join([env["netlist"].read_text()] + [

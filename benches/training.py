@@ -13,38 +13,13 @@ for name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
     os.environ.setdefault(name, "1")
 
 from rxlane import spice, training  # noqa: E402
+from rxlane.bench import Log, environment  # noqa: E402
 from rxlane.logicsim import LogicSimError  # noqa: E402
 from rxlane.model import corner, eye  # noqa: E402
 from rxlane.model.corner import cpu_seconds  # noqa: E402
 
 PPM = 1000.0
 SEED = 1
-
-
-class Log:
-    def __init__(self, path):
-        self.handle = open(path, "w")
-
-    def __call__(self, text):
-        self.handle.write(text + "\n")
-        self.handle.flush()
-        sys.stderr.write(text + "\n")
-
-
-def environment():
-    need = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST"]
-    missing = [name for name in need if not os.environ.get(name)]
-    if missing:
-        raise SystemExit(f"training: {', '.join(missing)} not set")
-    workdir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "work" / "training")
-    workdir.mkdir(parents=True, exist_ok=True)
-    return {
-        "header": Path(os.environ["SIGNOFF_HEADER"]),
-        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
-        "workdir": workdir,
-        "corner": os.environ.get("SIGNOFF_CORNER", "tt_27C_1v80"),
-        "vdd": float(os.environ.get("SIGNOFF_VDD", "1.8")),
-    }
 
 
 def corner_params(env, log):
@@ -113,7 +88,7 @@ def run_training(params, pairings, workdir, log):
 
 
 def main():
-    env = environment()
+    env = environment("training")
     log = Log(env["workdir"] / "training.log")
     log(f"corner {env['corner']}, vdd {env['vdd']} V; far end {PPM:+.0f} ppm, seed {SEED}")
     params = corner_params(env, log)

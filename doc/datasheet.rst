@@ -1,12 +1,16 @@
 Receive lane datasheet
 ======================
 
-The lane receives 1.25 Gb/s NRZ from a short twinax channel and delivers 8-bit words on a
-156.25 MHz clock to the logic, which builds 40-bit words. It runs from 1.8 V +-5 % on SKY130.
-Every figure below names the run that made it and says whether it comes from the schematic
-(transistors of the kit with junction areas and estimated wire loads), the model or an
-extracted layout. No figure is extracted yet, because nothing is drawn, and the bit-by-bit
-model does not exist yet.
+The lane receives 1.25 Gb/s NRZ from a short twinax channel and delivers 40-bit words on a
+31.25 MHz clock. It runs from 1.8 V +-5 % on SKY130, from -40 to 110 C. Every figure below
+names the run that made it and says whether it comes from the schematic (transistors of the
+kit with junction areas and estimated wire loads), the model (the bit-by-bit Python model with
+parameters from block simulations at the same corner) or an extracted layout. Nothing is drawn
+yet, so no figure is extracted.
+
+Unless a table says otherwise, the run is ``signoff run signoff/lane.toml`` on 2026-12-20, which
+ended in SIGNOFF OPEN with 75 of 80 rows met. The five rows left open are the quadrature bench
+and the four flow rows, which are not built yet.
 
 Operation
 ---------
@@ -27,11 +31,24 @@ once on its own clock edge, and drives half of the pump currents with each. The 
 moves ``v_int`` by about 1 mV a decision. The window comparators tell the logic when ``v_int``
 leaves 0.7-1.1 V, so that the DAC can take over slow drift.
 
-Bring-up at the lane's ports is: hold ``rst_n`` low while the supply comes up (the ring is
-held in a complementary state and the dividers in reset), set ``band`` and ``dac``, hold
-``int_hold`` high so that ``v_int`` sits at ``vref_mid``, release ``rst_n``, then release
-``int_hold`` and set ``cdr_en``. ``dout`` changes on the falling edge of ``clk_word`` and is
-captured on the rising edge. Bit 0 of ``dout`` is the oldest bit.
+The logic brings the lane up. A write of START releases ``rst_n`` of the lane (the ring was
+held in a complementary state and the dividers in reset), holds ``v_int`` at ``vref_mid`` with
+``int_hold``, and finds ``band`` and ``dac`` by counting ``clk_word`` over 128 periods of the
+31.25 MHz reference (640 counts at 625 MHz). It then releases ``int_hold``, sets ``cdr_en``
+and waits for 1024 error-free PRBS7 bits. In tracking the centring loop steps ``dac`` by one
+code when ``win_hi`` or ``win_lo`` is seen in four successive ``win_clk`` periods, so that the
+DAC takes over slow drift from the integrator. ``dout`` changes on the falling edge of
+``clk_word`` and is captured on the rising edge. Bit 0 of ``dout`` is the oldest bit.
+
+The bias current's tolerance is taken up by acquisition, which counts the real ring. The ring
+moves 0.59-0.73 % for each 1 % of bias current (ring bench, ``ibias`` +-5 %), and the DAC's
+half span of 6.3-8.0 % covers about +-10 % of bias at the chosen band; at ff the chosen band is
+already band 15, so about 9 % more bias is the limit there. After acquisition at most one DAC
+step (0.23-0.27 %) and the far end's 0.1 % are left. At ss the proportional path holds about
+0.56 % on average (half its 1.13 % step), so about 0.2 % of hold-in is left before the
+integrator takes the rest at K_int = 1.80 %/V.
+
+
 
 Ports
 -----
@@ -79,12 +96,169 @@ Ports
 Lane results
 ------------
 
-Run: ``signoff run signoff/lane.toml`` on 2026-12-20, bench ``lane``, schematic. The lane bench
-simulates 360 bits of PRBS7 from the far-end driver through the channel model, the pads and
-the whole receiver with both aggressors switching half a UI after the victim, feeds the 8-bit
-words to the data path RTL in Icarus and compares the 40-bit words with the sent bits from the
-first word boundary at or after bit 80. A run of this length shows that the lane works, and
-says nothing about its error rate.
+Bench ``lane``, schematic. At each corner the bench runs the block simulations, the model and
+the C training code on the model, and takes the codes that training chose. It presets ``v_int``
+to the voltage at which the model's loop settles on those codes, and then simulates 330 bits of
+PRBS7 from the far-end driver through the channel model, the pads and the whole receiver, with
+both aggressors at the pairing that the model found worst for eye height with the chosen code
+(at ss_110C_1v71 also the pairing worst for width, in a second run side by side). The 8-bit
+words go through the data path RTL in Icarus, and the 40-bit words are compared with the sent
+bits from the first word boundary at or after bit 80. A run of this length shows that the lane
+works, and says nothing about its error rate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt_27C_1v80
+     - ss_110C_1v71
+     - ff_n40C_1v89
+   * - Errors / bits compared
+     - 0 / at least 127
+     - 0 / 200
+     - 0 / 200
+     - 0 / 200
+   * - Transitions of the quieter aggressor
+     - at least 60
+     - 101
+     - 100
+     - 97
+   * - Eye height at the slicer inputs (mV)
+     - at least 70 at ss
+     - 340.0
+     - 343.7
+     - 286.1
+   * - Eye width at the slicer inputs (UI)
+     - at least 0.45 at ss
+     - 0.656
+     - 0.632
+     - 0.761
+   * - Model eye against the transistors (%)
+     - at most 20
+     - 8.5
+     - 10.0
+     - 6.1
+   * - Model ring against the ring in the lane (%)
+     - at most 0.1
+     - 0.011
+     - 0.016
+     - 0.033
+   * - Energy (pJ/bit, every supply and reference)
+     - at most 40 at tt
+     - 7.01
+     - 6.19
+     - 8.20
+   * - Recovered clock dither (UIpp)
+     - (plan: 0.1)
+     - 0.120
+     - 0.119
+     - 0.121
+   * - ``v_int`` drift over the compared bits (mV)
+     -
+     - 9.6
+     - 9.7
+     - 10.2
+   * - Sampling instant from the eye's centre (UI)
+     -
+     - +0.014
+     - -0.013
+     - +0.013
+   * - Codes: CTLE, band, DAC (trained on the model)
+     -
+     - 4, 8, 23
+     - 3, 6, 30
+     - 4, 15, 25
+   * - ``v_int`` preset (V)
+     -
+     - 0.932
+     - 0.924
+     - 0.929
+   * - Aggressor lags and launch offset, height run
+     -
+     - 57, 57 at 0.75 UI
+     - 57, 57 at 0.75 UI
+     - 34, 34 at 0.75 UI
+
+The second slow-corner run (lags 112 and 112 at 0 UI, the worst for width) gave 549.0 mV and
+0.632 UI, so the width row is set by it. The model's eye in the agreement row is the exact eye
+of the same pairing where the model's loop samples it, spread by the model's dither. The ring
+row compares the model's ring at the lane's codes and mean ``v_int`` with the lane's mean ring
+frequency over the compared bits; the proportional path's mean share, which follows from the
+slope of ``v_int``, is included. The sampling instants lie within 0.02 UI of the eye's centre,
+so the edge sampling is not skewed.
+
+.. image:: eye_ss.png
+
+Model results
+-------------
+
+Bench ``model``, model, with parameters from the corner's block simulations (slicer, detector,
+pump, ring table with its exact points around the acquired codes, and the channel with the
+termination and CTLE from ``.ac``). Its lock time comes from the RTL around the model in
+cocotb. Rates are estimates: they assume 5 ps rms random jitter with the dual-Dirac model,
+transition density 0.5, the worst eye of both aggressors for the best code, and the model's own
+dither; the model has no other noise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt_27C_1v80
+     - ss_110C_1v71
+     - ff_n40C_1v89
+   * - Lock from reset, +-1000 ppm, worst sign (us)
+     - at most 150
+     - 55.38
+     - 55.38
+     - 55.38
+   * - Jitter tolerance at 1 MHz, estimate at 1e-12 (UIpp)
+     - at least 0.35
+     - 2.5
+     - 2.25
+     - 2.5
+   * - Eye with aggressors over the quiet eye (%)
+     - stretch: at least 55
+     - 55.3
+     - 56.2
+     - 53.3
+   * - Horizontal margin at 1e-12 (UI)
+     - stretch: at least 0.2
+     - 0.404
+     - 0.438
+     - 0.301
+   * - Dither after lock (UIpp)
+     - stretch: at most 0.2
+     - 0.138
+     - 0.111
+     - 0.156
+   * - Pull-in from half a UI (UI)
+     - stretch: at most 60
+     - 100
+     - 138
+     - 111
+   * - ``v_int`` settled, far end +1000 / -1000 ppm (V)
+     - 0.7-1.1
+     - 0.971 / 0.894
+     - 0.980 / 0.868
+     - 0.880 / 0.815
+   * - Best CTLE code by worst eye (bench ``ctle_pick``)
+     - 2-5, 3-4 at tt
+     - 3
+     - 2
+     - 5
+
+.. image:: bathtub_tt.png
+
+Training results
+----------------
+
+Bench ``training``: the C training code resets the lane, waits for lock, counts errors over
+2^15 bits at each CTLE code with the aggressors at that code's worst pairing, and sets the
+middle of the longest passing range. It runs once against the model (a behavioural copy of
+the registers and sequencer) and once through cocotb against the RTL around the model, both
+at +1000 ppm.
 
 .. list-table::
    :header-rows: 1
@@ -93,43 +267,96 @@ says nothing about its error rate.
      - tt_27C_1v80
      - ss_110C_1v71
      - ff_n40C_1v89
-   * - Errors / bits compared
-     - 0 / 240
-     - does not lock
-     - 0 / 240
-   * - Eye height at the slicer inputs (mV)
-     - 346.6
-     - 
-     - 216.7
-   * - Eye width at the slicer inputs (UI)
-     - 0.857
-     - 
-     - 0.752
-   * - Recovered clock dither (UIpp)
-     - 0.126
-     - 
-     - 0.189
-   * - Energy (pJ/bit, every supply and reference)
-     - 6.90
-     - 
-     - 8.00
-   * - Codes: CTLE, band, DAC
-     - 7, 9, 31
-     - 7, 6, 26
-     - 7, 15, 22
+   * - Code chosen on the model / on the RTL
+     - 4 / 4
+     - 3 / 3
+     - 4 / 4
+   * - Code mismatches (limit 0)
+     - 0
+     - 0
+     - 0
+   * - ``v_int`` at the chosen code, model / RTL (V)
+     - 0.971 / 0.971
+     - 0.979 / 0.979
+     - 0.961 / 0.961
 
-The codes come from the lane bench itself at each corner: the band and DAC from a short ring
-sweep with the real clock-buffer loads (every band at mid code, the nearest three bands at three
-codes, then five codes around the pick), and the CTLE code from the peak-distortion eye of the
-channel, termination and CTLE responses. At the slow corner the loop does not lock. The
-slicer's clock-to-q there (0.47-0.57 ns) is longer than the 0.44 ns the phase detector was
-shown to tolerate, which is the likely cause and is not fixed yet.
+At tt and ff code 0 does not relock and every other code counts no error, so the passing range
+is 1-7 and its middle is code 4. At ss every code passes and the middle of 0-7 is code 3. The
+model's slicers have fixed-seed offsets and a sensitivity floor but no thermal noise, so a code
+with a thin but open eye counts no error. The training trace at tt:
 
+.. image:: training_tt.png
+
+Logic results
+-------------
+
+Bench ``logic``, RTL of ``rx_logic`` in Icarus with cocotb around the model and its typical
+parameter set (``rtl/cocotb/typical_params.json``, made by ``make typical-params``). 39 cases,
+no failure: lock at +1000 and -1000 ppm (55.3 us), the target moved across one DAC step in 16
+positions at both signs (residuals -0.27 % to +0.20 %), a ring that cannot reach 625 MHz (error
+state, result 2), drift past each window threshold (the DAC steps the right way and ``v_int``
+returns), a CTLE code whose eye is closed in the middle of a sweep (that code alone times out,
+the acquired DAC code stays), and reset during the sweep. The Icarus reset test finds no unknown
+output after reset.
+
+Registers
+~~~~~~~~~
+
+The register bus runs on ``ref_clk``. A write takes effect on the rising edge with
+``reg_write`` high, and ``reg_rdata`` follows ``reg_addr`` combinationally. Unknown addresses
+read 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Access
+     - Fields
+   * - 0
+     - CONTROL
+     - rw
+     - bit 0 START, bit 1 RELOCK, bit 2 CLEAR (each reads 0), bit 3 CENTRE_EN (reset 1)
+   * - 1
+     - STATUS
+     - ro
+     - [3:0] state, [7:4] result, bit 8 LOCKED (the checker's live lock), bit 9 ERROR,
+       bit 10 BUSY, bits 11 and 12 ``win_hi`` and ``win_lo`` seen, bit 13 RELOCK_FAILED
+   * - 2
+     - CTLE
+     - rw
+     - [2:0], reset 4
+   * - 3, 4
+     - BAND, DAC
+     - ro
+     - codes in use
+   * - 5
+     - ACQ_DAC
+     - ro
+     - DAC code kept by acquisition, restored by RELOCK
+   * - 6
+     - FREQ_COUNT
+     - ro
+     - last ``clk_word`` count over 128 ``ref_clk`` periods
+   * - 7, 8
+     - ERRORS, BITS
+     - ro
+     - PRBS7 errors and compared bits since CLEAR or START, saturating at 65535
+   * - 9
+     - STEPS
+     - ro
+     - [7:0] centring steps up, [15:8] steps down
+
+States are IDLE, START, ACQ_BAND, ACQ_DAC, ACQ_FINAL, LOCK_WAIT, TRACK, RELOCK, HOLD and
+ERROR (0-9). Results are 1 locked, 2 acquisition failed (kept count more than 2 from 640),
+3 lock time-out, 4 no clock, 5 relock time-out (HOLD, not an error). The lock and relock
+time-outs are 40 us each. The PRBS7 checker synchronises itself, so one flipped bit counts as
+three errors, and an all-zero word counts as 40.
 
 Block results
 -------------
 
-Run: ``signoff run signoff/lane.toml`` on 2026-12-20, every figure from the schematic.
+Every figure from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -150,10 +377,10 @@ Run: ``signoff run signoff/lane.toml`` on 2026-12-20, every figure from the sche
      - 1.259
      - 1.441
    * - CTLE peaking, code 0 / code 7 (dB)
-     - 3-12
-     - 4.77 / 10.26
-     - 6.23 / 11.43
-     - 3.33 / 8.53
+     - 1-5 / 13-17
+     - 2.34 / 15.09
+     - 3.46 / 14.86
+     - 1.43 / 14.66
    * - Bias copies (uA)
      - 9.5-10.5
      - 9.82-9.88
@@ -166,19 +393,29 @@ Run: ``signoff run signoff/lane.toml`` on 2026-12-20, every figure from the sche
      - 0.5
    * - Slicer clock to q at 5 mV (ps)
      - at most 800
-     - 433
-     - 569
-     - 335
+     - 252
+     - 322
+     - 193
    * - Slicer differential kickback (mV)
      - at most 10
-     - 6.4
-     - 5.5
-     - 6.4
+     - 4.9
+     - 4.5
+     - 5.7
    * - Slicer offset sigma, 10 fixed-seed samples (mV)
      - at most 5
-     - 4.3
-     - 
-     - 
+     - 4.6
+     -
+     -
+   * - Slack from a 5 mV slicer decision to the close of the detector's retiming (ps)
+     - at least 100
+     - 272
+     - 106
+     - 401
+   * - Kickback at the other slicers' sampling instants, edge slicer at 1 mV (mV)
+     - at most 3
+     - 2.16
+     - 2.94
+     - 0.93
    * - Window comparator trip error, hi / lo (mV)
      - at most 20
      - 0.04 / 0.11
@@ -216,14 +453,19 @@ Run: ``signoff run signoff/lane.toml`` on 2026-12-20, every figure from the sche
      - 3.11
    * - DAC step (%)
      - at most 0.28
-     - 0.273
-     - 0.226
-     - 0.269
+     - 0.274
+     - 0.229
+     - 0.260
    * - Band step (%)
      - at most 6
      - 4.16
-     - 4.37
-     - 3.69
+     - 4.31
+     - 3.80
+   * - Band margin / DAC half span of the best band (%)
+     - at least 2 / 4
+     - 7.30 / 8.00
+     - 6.57 / 6.26
+     - 6.43 / 7.91
    * - Ring start from a supply ramp and from the latched state
      - both start
      - yes
@@ -246,20 +488,20 @@ Run: ``signoff run signoff/lane.toml`` on 2026-12-20, every figure from the sche
      - 38.9 / 1.4
 
 Supply current at tt from the block benches of the same run: CTLE 1.30 mA, four slicers
-0.33 mA, ring with DAC and V-to-I 1.97 mA, four clock buffers 0.82 mA, deserializer and dividers
-0.39 mA, detector and charge pump 0.12 mA. The lane bench's 6.90 pJ/bit at tt is 8.6 mW from every supply.
+0.38 mA, ring with DAC and V-to-I 1.95 mA, four clock buffers 0.82 mA, deserializer and dividers
+0.39 mA. The lane bench's 7.01 pJ/bit at tt is 8.8 mW from every supply.
 
-Known limits of this first cut
-------------------------------
+Known limits
+------------
 
-- The slow-corner lane does not lock (see above).
-- The slicer's single-ended kickback is 27-49 mV through 400 ohm, mostly common mode. The
-  differential kick is within budget.
-- The recovered clock's dither is 0.13 UIpp at tt and 0.19 UIpp at ff, above the plan's
-  0.1 UIpp.
-- Over the typical run ``v_int`` climbs from 0.90 V to about 1.04 V, so the ring in the lane runs
-  about 0.4 % slower than in the sweep. The centring loop of the logic is meant to take this
-  drift over, and it is not built yet.
+- The ring is not drawn, so the ring rows and the slow-corner eye rows are judged on the
+  schematic ring, and there is no quadrature mismatch run.
+- The slicer's single-ended kickback is 78-109 mV through 400 ohm, mostly common mode, and gone
+  within about 100 ps. The differential kick and the kick at the sampling instants are within
+  budget.
+- The recovered clock's dither is 0.12 UIpp in the lane at every corner, above the plan's
+  0.1 UIpp, and the model pulls in from half a UI in 100-138 UI against the plan's 60 UI.
+- The eye with aggressors is 53.3 % of the quiet eye at ff on the model, below the 55 % stretch
+  row.
 - The band capacitors load only the four output nodes of the ring, so its inner nodes are not at
-  45 degrees. The outputs are in quadrature by symmetry, and no mismatch run was done.
-
+  45 degrees. The outputs are in quadrature by symmetry.

@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan of the lane was reviewed twice before design work, once by reading it against the
-specification and the locked rows, and once more against the plan alone. Each fault below was
+specification and the locked rows, and once more against the plan alone. After the first lane
+the changed parts of the plan were reviewed again, and the first lane's waveforms gave three
+more cases. Each fault below was
 shown by a worked case. The table keeps the case, its severity, the fix taken into the plan or
 the design, and the bench or test that covers it now. "Not covered yet" means no run of this
 project shows the fix, and the part stays on the pending list.
@@ -28,7 +30,8 @@ First review
        ring current is at most 1.3 clocks. The proportional step is 1.25 % (4 uA into the
        ring's control node).
      - ``cdr`` bench prints ``latency_clocks`` at three corners. The ``lane`` bench prints
-       ``dither_uipp`` over the compared bits. The model's pull-in sweep is not built yet.
+       ``dither_uipp`` over the compared bits, and the ``model`` bench prints the model's
+       dither and its worst pull-in from start phases up to 0.5 UI.
    * - 2
      - Two aggressors each reach the slicers at 0.158 of the victim, so at a half-UI launch
        offset they take up to 32 % of the 1010 eye. At 0 UI they move the crossings by about
@@ -36,8 +39,9 @@ First review
      - Margin
      - Quiet-eye target of 150 mV at the slow corner. The model sweeps the launch offset and
        the lane runs the worst offsets for height and width.
-     - Not covered yet. The transistor lane runs at the typical corner with the aggressors at
-       half a UI. The model and its offset sweep are pending.
+     - ``model`` and ``ctle_pick`` benches: worst eye over lags and offsets for every code at
+       three corners. The ``lane`` bench runs the worst pairings for height (and for width at
+       ss_110C_1v71) of the trained code.
    * - 3
      - The locked FEXT row bounded only the weaker neighbour.
      - Margin
@@ -63,15 +67,17 @@ First review
      - Binding row
      - The logic measures the kept code and the next one up and keeps the nearer. DAC half span
        of 8-9 %, a step of at most 1.8 counts.
-     - DAC step by the ``ring`` bench at three corners. The acquisition logic and its bench are
-       not built yet.
+     - DAC step by the ``ring`` bench at three corners. ``logic`` bench: the target moved across
+       one DAC step in 16 positions at +1000 and -1000 ppm, every case locks with a residual of
+       at most 0.4 %, and the ring that cannot reach 625 MHz ends in the error state.
    * - 7
      - A PMOS-input StrongARM comparing ``v_int`` with 1.1 V works in weak inversion and
        decides far too slowly, so the upper side of the centring loop is dead.
      - Margin
      - NMOS-input StrongARM for ``vref_hi`` and pfet_01v8_lvt-input StrongARM for ``vref_lo``.
      - ``wincmp`` bench: ``v_int`` ramped +-30 mV around each threshold on the integrator at
-       the window clock, three corners. The logic case with drift is not built yet.
+       the window clock, three corners. ``logic`` bench: drift past each threshold, and the
+       centring loop steps the DAC the right way.
    * - 8
      - The plan called +-0.5 % of window at least two DAC steps, which is false.
      - Cosmetic
@@ -114,7 +120,8 @@ Second review
      - For each code the training restores the acquired DAC code, presets ``v_int``, restarts
        the CDR and waits for lock with a time-out before counting. The sweep starts after
        frequency acquisition.
-     - Not covered yet. The logic and the training code are pending.
+     - ``logic`` bench case ``ctle_sweep_closed_eye`` and the ``training`` bench at three
+       corners, on the model and on the RTL around it.
    * - 3
      - No edge is agreed for ``dout``, so clock-tree delay in the logic can capture it during
        its transition.
@@ -129,5 +136,95 @@ Second review
      - Margin
      - The model combines the victim's ISI with each aggressor's crosstalk independently over
        whole-bit lags and fractional offsets, and the transistor lane runs the worst pair.
-     - Not covered yet. The lane runs the aggressors at lags of 42 and 85 bits and half a UI.
-       The model is pending.
+     - The model's worst eye over lags 0-126 and offsets 0 to 7/8 UI for every code
+       (``model`` and ``ctle_pick`` benches). The ``lane`` bench runs the chosen code's worst
+       pairings and names them in its log.
+
+Review of the corner, model and training plan
+---------------------------------------------
+
+The changed plan (slow-corner timing, relock in training, the model's aggressor search, lock
+time from the RTL, benches and CPU) was read against the specification and the first lane's
+measured figures. Nothing was simulated for this review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 26 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A relock time-out before a CTLE code ended in the error state, so a closed code ended
+       training, and a reset in between could keep another DAC code.
+     - Blocks training
+     - A relock time-out in the sweep fails that code alone (state HOLD, result 5), asserts
+       ``int_hold``, drops ``cdr_en``, and the sweep goes on against the same acquisition.
+     - ``logic`` bench case ``ctle_sweep_closed_eye``: the closed code fails, later codes lock
+       with zero errors and ``ACQ_DAC`` stays. ``training`` tests with a closed code on the
+       model and on the RTL.
+   * - 2
+     - The (2D+1) rule gives 0.093 UIpp, but the first lane measured 0.126-0.189 UIpp while
+       ``v_int`` pulled in during the compared bits.
+     - Margin
+     - The width budget takes the measured dither, and the lane presets ``v_int`` where the
+       model's loop settles for its codes.
+     - ``lane`` bench prints ``dither_uipp`` and ``vint_drift_mv`` at three corners; the lane log
+       gives the preset.
+   * - 3
+     - An edge slicer resolving a small input at ss regenerates after the next data clock edge,
+       and its kickback reaches the other slicers' sampling instants.
+     - Eye height and agreement
+     - Kickback at the other slicers' sampling instants at most 3 mV; the model's slicer takes
+       the kickback.
+     - ``slicer_quad`` bench, row ``slicer_kickback_at_sampling`` at three corners.
+   * - 4
+     - The worst pairing was searched before the code was chosen, so training and the lane could
+       judge a code on another code's pairing.
+     - Margin
+     - The model finds the worst pairing of each code, training counts each code at its own, and
+       the lane runs the chosen code's.
+     - ``training`` and ``lane`` logs name each code's pairing.
+   * - 5
+     - A lane run cost about 3.1 CPU s a bit, and the slow-corner bench ran its two runs in series
+       after the model, about 21 minutes.
+     - CI time
+     - Lane runs of 330 bits, the two slow-corner runs side by side, lane benches listed first.
+     - CPU seconds of each bench in the closing record of the run; ``lane_cpu_time`` stays on the
+       pending list.
+
+Findings from the first lane's waveforms
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 26 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The ring in the lane ran 0.87-0.92 % slower than the sweep put its code, because the sweep
+       fed the DAC and V-to-I from ideal 10 uA sources. At ss this was beyond the proportional
+       hold-in and the lane did not lock.
+     - Blocks every ss row
+     - Every ring simulation that feeds codes or the model takes its bias from the bias cell
+       with the lane's loads; the slicer was made faster as a margin item.
+     - Row ``lane_ring_model_error`` (at most 0.1 %) at three corners; rows
+       ``slicer_retime_slack`` and ``slicer_kickback_at_sampling``; the lane's PRBS rows at ss.
+   * - 2
+     - The best eye was at CTLE code 7 at every corner, while training takes the middle of the
+       passing range.
+     - About a third of the eye
+     - Boost range moved: best code 3 at tt, 2 at ss and 5 at ff.
+     - Rows ``ctle_best_code`` and ``ctle_best_code_typical``; training trace.
+   * - 3
+     - The data slicers sampled about 0.15 UI after the eye's centre in the first typical lane.
+     - Eye width and jitter tolerance margin
+     - Measured again on the trained codes with the faster slicer: the sampling instant lies
+       within 0.02 UI of the centre at three corners, so no skew was added.
+     - ``lane`` bench prints ``sample_offset_ui``, the ``model`` bench its own.

@@ -60,6 +60,19 @@ by about 2.7 dB between the slow and fast corners. The code range was
 narrowed (R_s 1.35-2.0 kohm, C_s 250-430 fF) so that code 0 stays above
 3 dB at ff and code 7 below 12 dB at ss.
 
+**Best eye at CTLE code 7 at every corner.** The range of the first cut (R_s
+1.35-2.0 kohm, C_s 250-432 fF) peaked at most 11.4 dB, and the channel wants about
+9-12 dB with the zero near 150 MHz, so the best worst-case eye sat at code 7 with
+the eye still rising. Training takes the middle of the passing range, which would
+have set an under-equalised code. C_s is now 150 fF to 1.55 pF in 200 fF steps and
+R_s 1.1-2.0 kohm, and the best code is 3 at tt, 2 at ss and 5 at ff. The entry above
+on code 0 at ff describes the old range.
+
+**Enlarged capacitors on their old switches.** The first try of the new range kept
+the 1-4 um capacitor switches, about 1 kohm in series with 200-800 fF, which put
+poles near 0.5-1 GHz and cut the best typical eye from 357 to 269 mV. Each switch
+now scales with its capacitor (8 um for each 200 fF, RC near 40 ps).
+
 Slicers and window comparators
 ------------------------------
 
@@ -86,6 +99,24 @@ Current-limited StrongARM tail
    current of the regeneration flows through the tail, so the 5 mV decision missed the half
    period at ss. The tail is 1 um / 0.15 um, and the common-mode kick (about 40 mV single-ended
    through 400 ohm, 6 mV differential) is reported as an open item.
+
+Ratioed output latch too slow at the slow corner
+   The set and reset pull-downs fought 1.5 um keeper pfets, so q took about 200 ps at
+   ss_110C_1v71 after the isolation inverter, and clock to q at 5 mV was 0.57 ns. The first
+   lane's detector closes its retiming about 0.44 ns after the slicer's clock. The output
+   stage is now push-pull (pull-down from set or reset, pull-up through a second inverter)
+   with minimum keepers, and the tail is 5/0.15 um. Clock to q at 5 mV is 252, 322 and
+   193 ps at tt, ss and ff, and the slack to the detector's retiming is 106 ps at ss.
+
+Kick at the clock's fall from a small x-node precharge
+   At 0.42 um the winning side's x node recharged through its latch nfet before the losing
+   side's, which gave about 6 mV of differential kick when the clock fell, right at the
+   opposite slicer's sampling instant. The x-node precharge is 1.5 um now (0.5 mV).
+
+Sizes judged in a bench without the real loads
+   Clock buffer edges and the detector and deserializer loads add 30-40 ps at ss to what the
+   single-slicer bench shows, so the sizes are now judged in the four-slicer bench with the
+   real clock buffers, detector and deserializer.
 
 Window comparator kickback through the reference
    With short tails both window comparators tripped 17-25 mV from their references. When the
@@ -142,6 +173,18 @@ The DAC base leg drawn as wide 8/1 devices gave a third of its nominal current, 
 1/1 reference units sit near threshold, where width changes the current density. Every leg now
 uses the same 1/1 unit, and the series switches are PMOS, since NMOS switches passing a node
 near 1 V starved the largest bits.
+
+Short runs read slow rings low
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first period after reset runs about 1.5 % slow, and with 8 ns runs and a 2 ns wait the
+rings below about 520 MHz were measured on that period. The band table had steps of up to
+0.6 % in its shape at low DAC codes. Sweep points now run 10.5 ns, wait 3 ns and use a 20 ps
+step, which reads 0.02 % fast against a 10 ps step.
+
+Codes changed inside one transient
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The DAC's internal nodes are still 1 % off 10 ns after a code change, so points measured in
+one transient with stepped codes were wrong. Every point restarts from its own operating point.
 
 Phase detector and charge pump
 ------------------------------
@@ -218,6 +261,66 @@ its image scored 173 against 200. The margin is now 16 bits. A true tie (a
 short stream inside a long periodic sequence) still raises and names both
 offsets, so that the caller can give a latency range.
 
+Instance named ``checker``
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+``checker`` is a SystemVerilog keyword, so slang and Icarus rejected the top level. The
+PRBS checker instance is ``prbs_checker``.
+
+Reset from time zero is no reset
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The flops reset asynchronously on the falling edge of their reset, and ``clk_word`` is
+stopped while the lane is in reset, so a bench that held ``rst_n`` low from time zero left the
+recovered domain unknown and lock timed out. The benches now lower ``rst_n`` after time zero.
+
+Relock time-out read as a lost lane
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first training code took TRACK with LOCKED clear as a garbled status. LOCKED is the
+checker's live lock, which drops on any bit error, so a marginal code would have ended
+training. A code counts as relocked when the sequencer is in TRACK.
+
+Two harnesses in one cocotb test
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+A second harness started in the same test left the first one's clock coroutines running, so
+two drivers fought over ``clk_word`` and the -1000 ppm case read wrong. Each test has one
+harness now, and ``begin(model)`` swaps the model and pulses reset.
+
+A ring scaled to 0.7 still reached 625 MHz
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The case where calibration cannot succeed first scaled the typical ring by 0.7, but its fastest
+code runs at 920 MHz, and band 0 with DAC 27 locked. The scale is now the smaller of 0.7 and the
+one that leaves the fastest code 3 % short of 625 MHz.
+
+Model
+-----
+
+Pull-in slower than the plan
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The model pulls in from half a UI in 77-144 UI against the plan's 60 UI (own stretch row).
+From exactly 0.5 UI the edge slicers sit in the eye's centre and the detector has no preferred
+direction, so the loop first leaves by random walk; from 0.4 UI it takes 49-60 UI. The plan's
+figure also assumed a full step every clock, while decisions come only at transitions and each
+triplet drives half the current. Not fixed; the row is a stretch row.
+
+BLAS threads in the eye search
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The eye search of every code took about 16 CPU s with numpy's eight BLAS threads and about
+1 s with one, and a matrix product took 24 s across threads where an FFT circular
+convolution takes 1 s. The benches set one BLAS thread before numpy loads, and the search
+uses the FFT.
+
+The worst eye is a bound
+~~~~~~~~~~~~~~~~~~~~~~~~
+Each side of the worst eye (lowest one, highest zero) takes its own worst victim bit and each
+aggressor's worst lag and offset, and the pairing returned reaches the bound on one side only.
+Its own exact eye is larger (386 against 350 mV at tt, code 3), so the lane is compared with
+the exact eye of the pairing it runs, never with the bound.
+
+Training under-equalised at every corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the first CTLE range every code passed 2^15 bits at every corner, so training took code
+3, the middle of 0-7, while the best eye was at code 7 (5 at ss). The fix is the new CTLE
+range (front end, above), not a change to training.
+
 Lane
 ----
 
@@ -257,3 +360,34 @@ wanders around 0.9 V without a trend, so the detector gives no net correction. T
 benches show the likely cause: the slicer's clock-to-q there is 0.47-0.57 ns, while the detector
 resolves only up to 0.44 ns of slicer delay before its retiming flops close. Not fixed yet. The
 fix will either speed up the slicer's output stage or retime the detector later in the clock.
+
+Slow-corner lane does not lock (second attempt)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first attempt blamed the slicer, but the lane's own waveforms showed another cause. With
+``cdr_en`` held low the ring in the lane ran 0.87 % (tt) and 0.92 % (ss) slower than the sweep
+put its code, because the sweep fed the DAC and V-to-I from ideal 10 uA sources while the lane
+feeds them from the bias cell's 9.82-9.88 uA copies. The ring moves about 0.6-0.75 % for each
+1 % of bias current. At ss the proportional path corrects about half of its 1.13 % step on
+average, so 0.92 % was beyond hold-in and the data slipped through the whole UI. Every ring
+simulation that feeds codes or the model now takes its bias from the bias cell with the lane's
+loads, the codes come from acquisition on that model, and the model's ring at the chosen codes
+is simulated exactly. The slicer was made faster as well (slicers, above), as a margin item.
+With these the ss lane locks on the trained codes (band 6, DAC 30, CTLE 3): 0 errors in
+200 compared bits, 343.7 mV and 0.632 UI at the two worst pairings, ``signoff sim`` of the
+``lane`` bench. After acquisition at most one DAC step (0.23 % at ss) and the far end's
+0.1 % are left, and the proportional path holds about 0.56 % at ss on average, which leaves
+about 0.2 % of hold-in before the integrator takes over.
+
+Model eye compared at its best instant
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first comparison of the model with the transistor lane took the model's eye at its best
+sampling instant, while the lane's eye is read at the recovered clock's own instants, dither
+included. The model read 6-20 % high (19.7 % at ff). The model's eye is now read where its own
+loop samples, over the span of its own dither, and agrees within 6-10 % at the three corners.
+
+Ring comparison with the proportional path in it
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+While ``v_int`` moves, early and late are out of balance by C_int dv/dt over the pump current,
+and the proportional path adds that share of its step to the ring's mean frequency. Compared
+without it, the model's ring read 0.105 % slow at ff against the lane. The model's ring now
+includes that share from the measured slope of ``v_int``, and agrees within 0.011-0.033 %.

@@ -1,0 +1,36 @@
+"""What a command bench gets from signoff, and its log."""
+
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+class Log:
+    """Lines to a file in the run folder and to stderr."""
+
+    def __init__(self, path):
+        self.handle = open(path, "w")
+
+    def __call__(self, text):
+        self.handle.write(text + "\n")
+        self.handle.flush()
+        sys.stderr.write(text + "\n")
+
+
+def environment(name):
+    """Header, netlist, run folder, corner and supply of a command bench run."""
+    need = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST"]
+    missing = [key for key in need if not os.environ.get(key)]
+    if missing:
+        raise SystemExit(f"{name}: {', '.join(missing)} not set")
+    workdir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "work" / name).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    return {
+        "header": Path(os.environ["SIGNOFF_HEADER"]),
+        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+        "workdir": workdir,
+        "corner": os.environ.get("SIGNOFF_CORNER", "tt_27C_1v80"),
+        "vdd": float(os.environ.get("SIGNOFF_VDD", "1.8")),
+    }
