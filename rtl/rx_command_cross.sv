@@ -19,18 +19,20 @@ module rx_command_cross (
   logic request;
   logic releasing;
   logic pending;
-  logic ack;
   logic ack_sync;
-  logic request_sync;
 
-  // reference side
-  rx_sync ack_synchroniser (
-      .clk  (ref_clk),
-      .rst_n(ref_rst_n),
-      .d    (ack),
-      .q    (ack_sync)
+  rx_handshake handshake (
+      .ref_clk     (ref_clk),
+      .ref_rst_n   (ref_rst_n),
+      .request     (request),
+      .ack_sync    (ack_sync),
+      .clk_word    (clk_word),
+      .word_rst_n  (word_rst_n),
+      .request_sync(),
+      .first       (fire)
   );
 
+  // reference side
   always_ff @(posedge ref_clk or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
       request   <= 1'b0;
@@ -61,22 +63,5 @@ module rx_command_cross (
   end
 
   assign busy = pending | request | releasing;
-
-  // recovered side
-  rx_sync request_synchroniser (
-      .clk  (clk_word),
-      .rst_n(word_rst_n),
-      .d    (request),
-      .q    (request_sync)
-  );
-
-  always_ff @(posedge clk_word or negedge word_rst_n) begin
-    if (!word_rst_n)
-      ack <= 1'b0;
-    else
-      ack <= request_sync;
-  end
-
-  assign fire = request_sync & ~ack;
 
 endmodule

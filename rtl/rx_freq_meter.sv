@@ -34,19 +34,23 @@ module rx_freq_meter #(
   logic        seen;
   logic [15:0] gate_count;
   logic [15:0] elapsed;
-  logic        ack;
   logic        ack_sync;
   logic        gate_sync;
+  logic        gate_opened;
   logic [15:0] word_count;
 
-  // reference side
-  rx_sync ack_synchroniser (
-      .clk  (ref_clk),
-      .rst_n(ref_rst_n),
-      .d    (ack),
-      .q    (ack_sync)
+  rx_handshake handshake (
+      .ref_clk     (ref_clk),
+      .ref_rst_n   (ref_rst_n),
+      .request     (gate),
+      .ack_sync    (ack_sync),
+      .clk_word    (clk_word),
+      .word_rst_n  (word_rst_n),
+      .request_sync(gate_sync),
+      .first       (gate_opened)
   );
 
+  // reference side
   always_ff @(posedge ref_clk or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
       phase      <= IDLE;
@@ -121,25 +125,14 @@ module rx_freq_meter #(
     end
   end
 
-  // recovered side
-  rx_sync gate_synchroniser (
-      .clk  (clk_word),
-      .rst_n(word_rst_n),
-      .d    (gate),
-      .q    (gate_sync)
-  );
-
+  // recovered side: count while the gate is seen open
   always_ff @(posedge clk_word or negedge word_rst_n) begin
-    if (!word_rst_n) begin
-      ack        <= 1'b0;
+    if (!word_rst_n)
       word_count <= '0;
-    end else begin
-      ack <= gate_sync;
-      if (gate_sync && !ack)
-        word_count <= 16'd1;
-      else if (gate_sync && word_count != 16'hFFFF)
-        word_count <= word_count + 16'd1;
-    end
+    else if (gate_opened)
+      word_count <= 16'd1;
+    else if (gate_sync && word_count != 16'hFFFF)
+      word_count <= word_count + 16'd1;
   end
 
 endmodule

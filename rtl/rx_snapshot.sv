@@ -21,19 +21,23 @@ module rx_snapshot #(
 
   logic             request;
   logic             stale;
-  logic             ack;
   logic             ack_sync;
   logic             request_sync;
+  logic             first;
   logic [WIDTH-1:0] held;
 
-  // reference side
-  rx_sync ack_synchroniser (
-      .clk  (ref_clk),
-      .rst_n(ref_rst_n),
-      .d    (ack),
-      .q    (ack_sync)
+  rx_handshake handshake (
+      .ref_clk     (ref_clk),
+      .ref_rst_n   (ref_rst_n),
+      .request     (request),
+      .ack_sync    (ack_sync),
+      .clk_word    (clk_word),
+      .word_rst_n  (word_rst_n),
+      .request_sync(request_sync),
+      .first       (first)
   );
 
+  // reference side
   always_ff @(posedge ref_clk or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
       request <= 1'b0;
@@ -58,23 +62,12 @@ module rx_snapshot #(
     end
   end
 
-  // recovered side
-  rx_sync request_synchroniser (
-      .clk  (clk_word),
-      .rst_n(word_rst_n),
-      .d    (request),
-      .q    (request_sync)
-  );
-
+  // recovered side: the snapshot is taken as the request arrives
   always_ff @(posedge clk_word or negedge word_rst_n) begin
-    if (!word_rst_n) begin
-      ack  <= 1'b0;
+    if (!word_rst_n)
       held <= '0;
-    end else begin
-      ack <= request_sync;
-      if (request_sync && !ack)
-        held <= value;
-    end
+    else if (first)
+      held <= value;
   end
 
 endmodule

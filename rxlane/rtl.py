@@ -13,7 +13,7 @@ SOURCES = [ROOT / "rtl" / name for name in
 TESTBENCH = ROOT / "rtl" / "tb" / "tb_rx_datapath.sv"
 TOP = "tb_rx_datapath"
 LOGIC_SOURCES = SOURCES + [ROOT / "rtl" / name for name in (
-    "rx_sync.sv", "rx_reset_sync.sv", "rx_command_cross.sv", "rx_snapshot.sv",
+    "rx_sync.sv", "rx_reset_sync.sv", "rx_handshake.sv", "rx_command_cross.sv", "rx_snapshot.sv",
     "rx_freq_meter.sv", "rx_prbs_check.sv", "rx_centre.sv", "rx_sequencer.sv", "rx_regs.sv",
     "rx_logic.sv")]
 RESET_TESTBENCH = ROOT / "rtl" / "tb" / "tb_reset.sv"
