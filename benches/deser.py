@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from rxlane import deser as measure  # noqa: E402
 from rxlane.prbs import prbs7  # noqa: E402
-from rxlane.spice import read_table, run  # noqa: E402
+from rxlane.spice import transient  # noqa: E402
 
 PERIOD = 1.6e-9
 CLOCK_RAMP = 250e-12         # 200 ps 10-90 at the ring phase
@@ -87,16 +87,6 @@ def pwl(changes, vdd, ramp):
             continue
         points += [(time - ramp / 2, old), (time + ramp / 2, level)]
     return " ".join(f"{t:.5e} {v * vdd:.3f}" for t, v in points)
-
-
-def transient(lines, stop, step, vectors, workdir, name):
-    deck = workdir / f"{name}.sp"
-    control = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-               f"tran {step:.3e} {stop:.4e} 0 {step:.3e}",
-               f"wrdata {name}.dat " + " ".join(vectors), ".endc", ".end"]
-    deck.write_text("\n".join(lines + control) + "\n")
-    run(deck, workdir)
-    return read_table(workdir / f"{name}.dat")
 
 
 def column(table, vector):

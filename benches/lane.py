@@ -2,7 +2,6 @@
 """Transistor lane at one corner on the codes that training found on the model."""
 
 import os
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -264,9 +263,7 @@ def main():
                      for item in results)
     os.replace(worst["eye_path"], env["workdir"] / "eye.png")
 
-    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    log(f"CPU {sum(usage.ru_utime + usage.ru_stime for usage in used):.0f} s, simulations "
-        f"included")
+    log(f"CPU {model_corner.cpu_seconds():.0f} s, simulations included")
 
     print(f"errors = {max(item['errors'] for item in results)}")
     print(f"bits_compared = {min(item['bits'] for item in results)}")

@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from rxlane.spice import SimulationError, read_table, run  # noqa: E402
+from rxlane.spice import SimulationError, transient  # noqa: E402
 from rxlane.wave import crossings  # noqa: E402
 
 PERIOD = 1.6e-9
@@ -171,26 +171,12 @@ def fixture(source_p, source_n):
     return lines
 
 
-def transient(lines, stop, vectors, workdir, name):
-    deck = workdir / f"{name}.sp"
-    control = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-               f"tran {STEP:.3e} {stop:.4e} 0 {STEP:.3e}",
-               f"wrdata {name}.dat " + " ".join(vectors), ".endc", ".end"]
-    deck.write_text("\n".join(lines + control) + "\n")
-    run(deck, workdir)
-    table = read_table(workdir / f"{name}.dat")
-    missing = [v for v in vectors if v.lower() not in table]
-    if missing:
-        raise SimulationError(f"{name}.dat lacks {missing}")
-    return table
-
-
 def sampling_instants(workdir, vdd):
     """Half-vdd rising crossings of the four slicer clocks, from a run with a quiet input."""
     still = f"0 {VCM:.4f}"
     lines = header("slicer clocks with the lane's loads") + fixture(still, still)
     stop = CLOCK_START + 4 * PERIOD
-    table = transient(lines, stop, [f"v({c})" for c in PHASES], workdir, "clocks")
+    table = transient(lines, stop, STEP, [f"v({c})" for c in PHASES], workdir, "clocks")
     delays = []
     for k, name in enumerate(PHASES):
         edges = crossings(table["time"], table[f"v({name})"], vdd / 2, "rise")
@@ -217,7 +203,7 @@ def main():
     stop = CLOCK_START + (CYCLES + 1) * PERIOD
     vectors = ["v(eqp)", "v(eqn)", "v(srcp)", "v(srcn)"] + [f"v({c})" for c in PHASES] + \
         [f"v({o})" for o in OUTPUTS] + [f"v({m})" for m, _ in MASTERS]
-    table = transient(lines, stop, vectors, workdir, "quad")
+    table = transient(lines, stop, STEP, vectors, workdir, "quad")
     time = table["time"]
 
     # every slicer must have decided right at 5 mV, read just before its next clock

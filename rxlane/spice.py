@@ -48,3 +48,15 @@ def read_table(path, names=None):
         if name.lower() not in table:
             raise SimulationError(f"{path} lacks {name}")
     return table
+
+
+def transient(lines, stop, step, vectors, workdir, name):
+    """Run the deck lines with one transient and read the vectors it wrote."""
+    workdir = Path(workdir)
+    deck = workdir / f"{name}.sp"
+    control = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+               f"tran {step:.3e} {stop:.4e} 0 {step:.3e}",
+               f"wrdata {name}.dat " + " ".join(vectors), ".endc", ".end"]
+    deck.write_text("\n".join(list(lines) + control) + "\n")
+    run(deck, workdir)
+    return read_table(workdir / f"{name}.dat", vectors)
