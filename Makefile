@@ -5,16 +5,20 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist channel lane check test signoff typical-params clean
+.PHONY: all netlist layout channel lane check test signoff typical-params clean
 
-all: build/requirements.stamp netlist channel
+all: build/requirements.stamp netlist build/layout/ring.gds channel
 
 build/requirements.stamp: requirements.txt
 	@mkdir -p build
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	@touch $@
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/netlist/ring_lvs.spice
+
+# the drawn ring's LVS reference holds its stage too
+build/netlist/ring_lvs.spice: build/netlist/ring.spice build/netlist/ring_stage.spice
+	cat $^ > $@
 
 # xschem exits 1 without a netlist when HOME has no .xschem
 build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
@@ -24,6 +28,20 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	  -o $(CURDIR)/build/netlist $*.sch >/dev/null
 	@test -s $@
 
+# the drawn ring, by Magic's device generators; the GDS stays in build/
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+layout: build/layout/ring.gds doc/ring_layout.png
+
+build/layout/ring.gds: layout/ring.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ring.tcl > build/layout/magic.log
+	@test -s $@
+
+doc/ring_layout.png: build/layout/ring.gds doc/plot_layout.py
+	$(LAYOUT_PYTHON) doc/plot_layout.py $< $@
+
 channel: channel/channel.sp
 
 channel/channel.sp: channel/rlgc.csv channel/gen_channel.py
@@ -32,8 +50,9 @@ channel/channel.sp: channel/rlgc.csv channel/gen_channel.py
 test: all
 	$(PYTHON) -m pytest -q tests
 
+# both configurations run even when the first one fails
 signoff: all
-	signoff run signoff/lane.toml
+	signoff run signoff/ring.toml; ring=$$?; signoff run signoff/lane.toml && exit $$ring
 
 check: test signoff
 

@@ -18,8 +18,6 @@ for name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
 
 from rxlane.model import eye, jitter, lane, loop  # noqa: E402
 
-CELLS = ["term", "ctle", "bias", "strongarm", "wincmp_n", "wincmp_p", "pd", "cp", "integ",
-         "ring_stage", "ring", "dac", "vtoi", "clkbuf", "latch", "msff", "div2"]
 PPMS = (-1000.0, 0.0, +1000.0)
 SEED = 1
 

@@ -57,7 +57,7 @@ def kind_of(words):
             raise ValueError(f"instance {words[0]} names no subcircuit")
         return model.lower()
     if letter == "c":
-        return "wire estimate capacitor"
+        return "wiring capacitor"
     if letter == "r":
         return "ideal resistor"
     if letter == "m":

@@ -15,14 +15,15 @@ BANDS = tuple(range(16))
 IBIAS = 20e-6
 
 # The ring's first period after reset runs about 1.5 % slow, so a short run waits 3 ns: at
-# 420 MHz that still leaves two whole periods after the first. The 20 ps step reads about
-# 0.02 % fast against the lane's 10 ps.
-SWEEP_RUN = {'tstop_ns': 10.5, 'settle_ns': 3.0, 'periods': 2, 'tmax_ps': 20.0}
+# 340 MHz (the extracted ring's band 15 at DAC 0 and ss) that still leaves two whole periods
+# after the first. The 20 ps step reads about 0.02 % fast against the lane's 10 ps.
+SWEEP_RUN = {'tstop_ns': 12.5, 'settle_ns': 3.0, 'periods': 2, 'tmax_ps': 20.0}
 PUMP_STATES = {'idle': (0, 0, 0, 0), 'late': (0, 1, 0, 1), 'early': (1, 0, 1, 0)}
 
 # Ring, DAC and V-to-I fed by the bias cell from the lane's 20 uA, the pump on ictl where a
 # point asks for it, and the four clock buffers with about the slicer, detector and
-# deserializer load behind them (110 fF more there moves the ring by under 0.001 %). The CTLE
+# deserializer load behind them (110 fF more there moves the ring by under 0.001 %), and the
+# lane's wire estimates between the drawn ring and those blocks. The CTLE
 # and spare copies of the bias cell stay open: the copies share only the pfet gate, so their
 # loads do not move the DAC and V-to-I copies.
 DECK = """* ring band and DAC sweep
@@ -42,6 +43,11 @@ xring ck0 ck90 ck180 ck270 ictl band3 band2 band1 band0 rst_n vdd 0 ring
 xdac ictl dac5 dac4 dac3 dac2 dac1 dac0 ib_dac vdd 0 dac
 xvtoi v_int ictl ib_vtoi vdd 0 vtoi
 {pump}
+cw0 ck0 0 10f
+cw90 ck90 0 10f
+cw180 ck180 0 10f
+cw270 ck270 0 10f
+cwictl ictl 0 10f
 xl0 ck0 ckb0 vddl 0 clkbuf
 xl1 ck90 ckb90 vddl 0 clkbuf
 xl2 ck180 ckb180 vddl 0 clkbuf

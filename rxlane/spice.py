@@ -17,7 +17,8 @@ def run(deck, workdir, log_name=None, timeout=3600):
     workdir = Path(workdir).resolve()
     deck = Path(deck).resolve()
     log = workdir / (log_name or deck.with_suffix(".log").name)
-    (workdir / ".spiceinit").write_text("set num_threads=1\n")
+    # hsa as in the kit's own start-up file, so multi-finger devices take the bin of their finger
+    (workdir / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
     with open(log, "w") as out:
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, stdout=out,
                                 stderr=subprocess.STDOUT, timeout=timeout)

@@ -21,7 +21,7 @@ def test_counts_by_kind():
     blocks = inventory(CELLS)
     assert blocks["inv"]["sky130_fd_pr__nfet_01v8"] == 1
     assert blocks["inv"]["sky130_fd_pr__pfet_01v8"] == 1
-    assert blocks["inv"]["wire estimate capacitor"] == 1
+    assert blocks["inv"]["wiring capacitor"] == 1
     assert blocks["buf"]["inv"] == 2
     assert ideal_parts(blocks) == []
     assert describe(blocks)[0].startswith("buf: 2 inv")

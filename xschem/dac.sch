@@ -7,14 +7,14 @@ E {}
 T {ib diode: 10 uA, long for matching} -560 -320 0 0 0.2 0.2 {}
 T {1:1 into the p reference} -560 -120 0 0 0.2 0.2 {}
 T {p reference: 26 units of 1/1 um, 0.385 uA a unit} -560 -520 0 0 0.2 0.2 {}
-T {bit 0: 2 units, 0.769 uA} -260 -520 0 0 0.2 0.2 {}
+T {bit 0: 2 units of 1/1.05 um, 0.72 uA; 6 % under the base unit keeps the extracted ring's step under 0.28 % at ff (a narrower unit bins to the same current there)} -260 -520 0 0 0.2 0.2 {}
 T {switch: p, since ictl sits near 1 V} -260 -270 0 0 0.2 0.2 {}
 T {bit inverter} -260 -20 0 0 0.2 0.2 {}
-T {bit 1: 4 units, 1.54 uA} 40 -520 0 0 0.2 0.2 {}
-T {bit 2: 8 units, 3.08 uA} 340 -520 0 0 0.2 0.2 {}
-T {bit 3: 16 units, 6.15 uA} 640 -520 0 0 0.2 0.2 {}
-T {bit 4: 32 units, 12.3 uA} 940 -520 0 0 0.2 0.2 {}
-T {bit 5: 64 units, 24.6 uA} 1240 -520 0 0 0.2 0.2 {}
+T {bit 1: 4 units, 1.44 uA} 40 -520 0 0 0.2 0.2 {}
+T {bit 2: 8 units, 2.89 uA} 340 -520 0 0 0.2 0.2 {}
+T {bit 3: 16 units, 5.78 uA} 640 -520 0 0 0.2 0.2 {}
+T {bit 4: 32 units, 11.6 uA} 940 -520 0 0 0.2 0.2 {}
+T {bit 5: 64 units, 23.1 uA} 1240 -520 0 0 0.2 0.2 {}
 T {base: 490 units, 188.5 uA; same unit as the bits for matching} 1640 -520 0 0 0.2 0.2 {}
 T {always-on switch: gives the base leg the same structure as the bit legs} 1640 -270 0 0 0.2 0.2 {}
 T {wire estimates: 25 um to the ring, 25 um to the logic, 50 um to the bias cell} -900 620 0 0 0.2 0.2 {}
@@ -43,7 +43,7 @@ C {devices/lab_pin.sym} -580 -530 0 0 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} -580 -470 0 0 {name=l10 lab=pref}
 C {devices/lab_pin.sym} -620 -500 0 0 {name=l11 lab=pref}
 C {devices/lab_pin.sym} -580 -500 0 0 {name=l12 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} -300 -500 0 0 {name=M10 L=1 W=1 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -300 -500 0 0 {name=M10 L=1.05 W=1 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -280 -530 0 0 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} -280 -470 0 0 {name=l14 lab=d0}
 C {devices/lab_pin.sym} -320 -500 0 0 {name=l15 lab=pref}
@@ -63,7 +63,7 @@ C {devices/lab_pin.sym} -280 170 0 0 {name=l25 lab=b0}
 C {devices/lab_pin.sym} -280 230 0 0 {name=l26 lab=vss}
 C {devices/lab_pin.sym} -320 200 0 0 {name=l27 lab=dac0}
 C {devices/lab_pin.sym} -280 200 0 0 {name=l28 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -500 0 0 {name=M14 L=1 W=1 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -500 0 0 {name=M14 L=1.05 W=1 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -530 0 0 {name=l29 lab=vdd}
 C {devices/lab_pin.sym} 20 -470 0 0 {name=l30 lab=d1}
 C {devices/lab_pin.sym} -20 -500 0 0 {name=l31 lab=pref}
@@ -83,7 +83,7 @@ C {devices/lab_pin.sym} 20 170 0 0 {name=l41 lab=b1}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l42 lab=vss}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l43 lab=dac1}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l44 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -500 0 0 {name=M18 L=1 W=1 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -500 0 0 {name=M18 L=1.05 W=1 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -530 0 0 {name=l45 lab=vdd}
 C {devices/lab_pin.sym} 320 -470 0 0 {name=l46 lab=d2}
 C {devices/lab_pin.sym} 280 -500 0 0 {name=l47 lab=pref}
@@ -103,7 +103,7 @@ C {devices/lab_pin.sym} 320 170 0 0 {name=l57 lab=b2}
 C {devices/lab_pin.sym} 320 230 0 0 {name=l58 lab=vss}
 C {devices/lab_pin.sym} 280 200 0 0 {name=l59 lab=dac2}
 C {devices/lab_pin.sym} 320 200 0 0 {name=l60 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -500 0 0 {name=M22 L=1 W=1 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -500 0 0 {name=M22 L=1.05 W=1 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -530 0 0 {name=l61 lab=vdd}
 C {devices/lab_pin.sym} 620 -470 0 0 {name=l62 lab=d3}
 C {devices/lab_pin.sym} 580 -500 0 0 {name=l63 lab=pref}
@@ -123,7 +123,7 @@ C {devices/lab_pin.sym} 620 170 0 0 {name=l73 lab=b3}
 C {devices/lab_pin.sym} 620 230 0 0 {name=l74 lab=vss}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l75 lab=dac3}
 C {devices/lab_pin.sym} 620 200 0 0 {name=l76 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -500 0 0 {name=M26 L=1 W=1 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -500 0 0 {name=M26 L=1.05 W=1 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 -530 0 0 {name=l77 lab=vdd}
 C {devices/lab_pin.sym} 920 -470 0 0 {name=l78 lab=d4}
 C {devices/lab_pin.sym} 880 -500 0 0 {name=l79 lab=pref}
@@ -143,7 +143,7 @@ C {devices/lab_pin.sym} 920 170 0 0 {name=l89 lab=b4}
 C {devices/lab_pin.sym} 920 230 0 0 {name=l90 lab=vss}
 C {devices/lab_pin.sym} 880 200 0 0 {name=l91 lab=dac4}
 C {devices/lab_pin.sym} 920 200 0 0 {name=l92 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -500 0 0 {name=M30 L=1 W=1 nf=1 mult=64 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -500 0 0 {name=M30 L=1.05 W=1 nf=1 mult=64 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -530 0 0 {name=l93 lab=vdd}
 C {devices/lab_pin.sym} 1220 -470 0 0 {name=l94 lab=d5}
 C {devices/lab_pin.sym} 1180 -500 0 0 {name=l95 lab=pref}

@@ -11,13 +11,12 @@ T {rst inverter} -260 -520 0 0 0.2 0.2 {}
 T {run: rebuffered rst_n, so footers and headers switch together} -260 -120 0 0 0.2 0.2 {}
 T {crossover: stage 0 takes nb3 on its A input and na3 on its B input} 0 -700 0 0 0.2 0.2 {}
 T {reset: stages 0 and 3 gated, ck0 and nb3 preset high, ck180 and na3 low} 0 -740 0 0 0.2 0.2 {}
-T {fixed 34 fF: keeps the band-0 step under 6 %} -570 280 0 0 0.2 0.2 {}
+T {no fixed capacitor: the drawn wiring, about 55 fF a clock node when extracted, keeps the band-0 step under 6 %} -570 280 0 0 0.2 0.2 {}
 T {band bit 0: 1 x 2x2 um (minimum drawn MIM)} -570 480 0 0 0.2 0.2 {}
 T {switch: R.C under 20 ps, W scales with the bit} -410 510 0 0 0.2 0.2 {}
 T {band bit 1: 2 x 2x2 um (minimum drawn MIM)} -570 680 0 0 0.2 0.2 {}
 T {band bit 2: 4 x 2x2 um (minimum drawn MIM)} -570 880 0 0 0.2 0.2 {}
 T {band bit 3: 8 x 2x2 um (minimum drawn MIM)} -570 1080 0 0 0.2 0.2 {}
-T {wire estimates: 50 um to the clock buffers, DAC, V-to-I and charge pump} -900 1420 0 0 0.2 0.2 {}
 C {devices/opin.sym} -900 -900 0 0 {name=p1 lab=ck0}
 C {devices/opin.sym} -900 -860 0 0 {name=p2 lab=ck90}
 C {devices/opin.sym} -900 -820 0 0 {name=p3 lab=ck180}
@@ -125,9 +124,6 @@ C {devices/lab_pin.sym} 860 -500 0 0 {name=l81 lab=rst_n}
 C {devices/lab_pin.sym} 860 -490 0 0 {name=l82 lab=vss}
 C {devices/lab_pin.sym} 860 -480 0 0 {name=l83 lab=vdd}
 C {devices/lab_pin.sym} 860 -470 0 0 {name=l84 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -600 300 0 0 {name=C1 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} -600 270 0 0 {name=l85 lab=ck0}
-C {devices/lab_pin.sym} -600 330 0 0 {name=l86 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -600 500 0 0 {name=C2 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -600 470 0 0 {name=l87 lab=ck0}
 C {devices/lab_pin.sym} -600 530 0 0 {name=l88 lab=m00}
@@ -160,9 +156,6 @@ C {devices/lab_pin.sym} -430 1100 0 0 {name=l107 lab=m03}
 C {devices/lab_pin.sym} -430 1160 0 0 {name=l108 lab=vss}
 C {devices/lab_pin.sym} -470 1130 0 0 {name=l109 lab=band3}
 C {devices/lab_pin.sym} -430 1130 0 0 {name=l110 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -100 300 0 0 {name=C11 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} -100 270 0 0 {name=l111 lab=ck90}
-C {devices/lab_pin.sym} -100 330 0 0 {name=l112 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -100 500 0 0 {name=C12 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -100 470 0 0 {name=l113 lab=ck90}
 C {devices/lab_pin.sym} -100 530 0 0 {name=l114 lab=m10}
@@ -195,9 +188,6 @@ C {devices/lab_pin.sym} 70 1100 0 0 {name=l133 lab=m13}
 C {devices/lab_pin.sym} 70 1160 0 0 {name=l134 lab=vss}
 C {devices/lab_pin.sym} 30 1130 0 0 {name=l135 lab=band3}
 C {devices/lab_pin.sym} 70 1130 0 0 {name=l136 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 300 0 0 {name=C21 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 400 270 0 0 {name=l137 lab=ck180}
-C {devices/lab_pin.sym} 400 330 0 0 {name=l138 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 500 0 0 {name=C22 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 470 0 0 {name=l139 lab=ck180}
 C {devices/lab_pin.sym} 400 530 0 0 {name=l140 lab=m20}
@@ -230,9 +220,6 @@ C {devices/lab_pin.sym} 570 1100 0 0 {name=l159 lab=m23}
 C {devices/lab_pin.sym} 570 1160 0 0 {name=l160 lab=vss}
 C {devices/lab_pin.sym} 530 1130 0 0 {name=l161 lab=band3}
 C {devices/lab_pin.sym} 570 1130 0 0 {name=l162 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 300 0 0 {name=C31 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 900 270 0 0 {name=l163 lab=ck270}
-C {devices/lab_pin.sym} 900 330 0 0 {name=l164 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 500 0 0 {name=C32 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 470 0 0 {name=l165 lab=ck270}
 C {devices/lab_pin.sym} 900 530 0 0 {name=l166 lab=m30}
@@ -265,33 +252,3 @@ C {devices/lab_pin.sym} 1070 1100 0 0 {name=l185 lab=m33}
 C {devices/lab_pin.sym} 1070 1160 0 0 {name=l186 lab=vss}
 C {devices/lab_pin.sym} 1030 1130 0 0 {name=l187 lab=band3}
 C {devices/lab_pin.sym} 1070 1130 0 0 {name=l188 lab=vss}
-C {devices/capa.sym} -900 1500 0 0 {name=Cw1 m=1 value=10f}
-C {devices/lab_pin.sym} -900 1470 0 0 {name=l189 lab=ck0}
-C {devices/lab_pin.sym} -900 1530 0 0 {name=l190 lab=vss}
-C {devices/capa.sym} -800 1500 0 0 {name=Cw2 m=1 value=10f}
-C {devices/lab_pin.sym} -800 1470 0 0 {name=l191 lab=ck90}
-C {devices/lab_pin.sym} -800 1530 0 0 {name=l192 lab=vss}
-C {devices/capa.sym} -700 1500 0 0 {name=Cw3 m=1 value=10f}
-C {devices/lab_pin.sym} -700 1470 0 0 {name=l193 lab=ck180}
-C {devices/lab_pin.sym} -700 1530 0 0 {name=l194 lab=vss}
-C {devices/capa.sym} -600 1500 0 0 {name=Cw4 m=1 value=10f}
-C {devices/lab_pin.sym} -600 1470 0 0 {name=l195 lab=ck270}
-C {devices/lab_pin.sym} -600 1530 0 0 {name=l196 lab=vss}
-C {devices/capa.sym} -500 1500 0 0 {name=Cw5 m=1 value=10f}
-C {devices/lab_pin.sym} -500 1470 0 0 {name=l197 lab=ictl}
-C {devices/lab_pin.sym} -500 1530 0 0 {name=l198 lab=vss}
-C {devices/capa.sym} -400 1500 0 0 {name=Cw6 m=1 value=10f}
-C {devices/lab_pin.sym} -400 1470 0 0 {name=l199 lab=band3}
-C {devices/lab_pin.sym} -400 1530 0 0 {name=l200 lab=vss}
-C {devices/capa.sym} -300 1500 0 0 {name=Cw7 m=1 value=10f}
-C {devices/lab_pin.sym} -300 1470 0 0 {name=l201 lab=band2}
-C {devices/lab_pin.sym} -300 1530 0 0 {name=l202 lab=vss}
-C {devices/capa.sym} -200 1500 0 0 {name=Cw8 m=1 value=10f}
-C {devices/lab_pin.sym} -200 1470 0 0 {name=l203 lab=band1}
-C {devices/lab_pin.sym} -200 1530 0 0 {name=l204 lab=vss}
-C {devices/capa.sym} -100 1500 0 0 {name=Cw9 m=1 value=10f}
-C {devices/lab_pin.sym} -100 1470 0 0 {name=l205 lab=band0}
-C {devices/lab_pin.sym} -100 1530 0 0 {name=l206 lab=vss}
-C {devices/capa.sym} 0 1500 0 0 {name=Cw10 m=1 value=10f}
-C {devices/lab_pin.sym} 0 1470 0 0 {name=l207 lab=rst_n}
-C {devices/lab_pin.sym} 0 1530 0 0 {name=l208 lab=vss}

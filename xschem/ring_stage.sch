@@ -13,7 +13,7 @@ T {core n: several times its tail, so the tail sets the slew at ss too} -160 80 
 T {core p, B half} 140 -220 0 0 0.2 0.2 {}
 T {core n, B half} 140 80 0 0 0.2 0.2 {}
 T {latch p tail: 3/8 of the main tail} 440 -420 0 0 0.2 0.2 {}
-T {latch n tail: 3/8 of the main tail} 440 280 0 0 0.2 0.2 {}
+T {latch n tail: 9/16 of the main tail, since 3/8 let the extracted ring fall into the common-mode latch at band 0, DAC 63 and ss} 440 280 0 0 0.2 0.2 {}
 T {latch: 1/4 of the core, keeps the halves in antiphase at every band} 740 -220 0 0 0.2 0.2 {}
 T {latch n, A side} 740 80 0 0 0.2 0.2 {}
 T {latch p, B side} 1040 -220 0 0 0.2 0.2 {}
@@ -22,7 +22,6 @@ T {reset pull-up: drives a gated stage only, so minimum size} 1340 -420 0 0 0.2 
 T {reset pull-down, minimum} 1340 -120 0 0 0.2 0.2 {}
 T {reset pull-up, minimum} 1340 180 0 0 0.2 0.2 {}
 T {reset pull-down, minimum} 1340 480 0 0 0.2 0.2 {}
-T {wire estimates: stage-to-stage net 10 um split over both ends, bias rails 10 um a stage} -900 620 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -900 -900 0 0 {name=p1 lab=in_a}
 C {devices/ipin.sym} -900 -860 0 0 {name=p2 lab=in_b}
 C {devices/opin.sym} -900 -820 0 0 {name=p3 lab=out_a}
@@ -82,7 +81,7 @@ C {devices/lab_pin.sym} 420 -430 0 0 {name=l33 lab=sp}
 C {devices/lab_pin.sym} 420 -370 0 0 {name=l34 lab=lp}
 C {devices/lab_pin.sym} 380 -400 0 0 {name=l35 lab=pbias}
 C {devices/lab_pin.sym} 420 -400 0 0 {name=l36 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=M10 L=0.2 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=M10 L=0.2 W=9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 270 0 0 {name=l37 lab=ln}
 C {devices/lab_pin.sym} 420 330 0 0 {name=l38 lab=sn}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l39 lab=nbias}
@@ -127,39 +126,3 @@ C {devices/lab_pin.sym} 1320 470 0 0 {name=l69 lab=out_b}
 C {devices/lab_pin.sym} 1320 530 0 0 {name=l70 lab=vss}
 C {devices/lab_pin.sym} 1280 500 0 0 {name=l71 lab=clr_b}
 C {devices/lab_pin.sym} 1320 500 0 0 {name=l72 lab=vss}
-C {devices/capa.sym} -900 700 0 0 {name=Cw1 m=1 value=1f}
-C {devices/lab_pin.sym} -900 670 0 0 {name=l73 lab=in_a}
-C {devices/lab_pin.sym} -900 730 0 0 {name=l74 lab=vss}
-C {devices/capa.sym} -800 700 0 0 {name=Cw2 m=1 value=1f}
-C {devices/lab_pin.sym} -800 670 0 0 {name=l75 lab=in_b}
-C {devices/lab_pin.sym} -800 730 0 0 {name=l76 lab=vss}
-C {devices/capa.sym} -700 700 0 0 {name=Cw3 m=1 value=1f}
-C {devices/lab_pin.sym} -700 670 0 0 {name=l77 lab=out_a}
-C {devices/lab_pin.sym} -700 730 0 0 {name=l78 lab=vss}
-C {devices/capa.sym} -600 700 0 0 {name=Cw4 m=1 value=1f}
-C {devices/lab_pin.sym} -600 670 0 0 {name=l79 lab=out_b}
-C {devices/lab_pin.sym} -600 730 0 0 {name=l80 lab=vss}
-C {devices/capa.sym} -500 700 0 0 {name=Cw5 m=1 value=2f}
-C {devices/lab_pin.sym} -500 670 0 0 {name=l81 lab=nbias}
-C {devices/lab_pin.sym} -500 730 0 0 {name=l82 lab=vss}
-C {devices/capa.sym} -400 700 0 0 {name=Cw6 m=1 value=2f}
-C {devices/lab_pin.sym} -400 670 0 0 {name=l83 lab=pbias}
-C {devices/lab_pin.sym} -400 730 0 0 {name=l84 lab=vss}
-C {devices/capa.sym} -300 700 0 0 {name=Cw7 m=1 value=1f}
-C {devices/lab_pin.sym} -300 670 0 0 {name=l85 lab=en}
-C {devices/lab_pin.sym} -300 730 0 0 {name=l86 lab=vss}
-C {devices/capa.sym} -200 700 0 0 {name=Cw8 m=1 value=1f}
-C {devices/lab_pin.sym} -200 670 0 0 {name=l87 lab=en_n}
-C {devices/lab_pin.sym} -200 730 0 0 {name=l88 lab=vss}
-C {devices/capa.sym} -100 700 0 0 {name=Cw9 m=1 value=1f}
-C {devices/lab_pin.sym} -100 670 0 0 {name=l89 lab=set_a}
-C {devices/lab_pin.sym} -100 730 0 0 {name=l90 lab=vss}
-C {devices/capa.sym} 0 700 0 0 {name=Cw10 m=1 value=1f}
-C {devices/lab_pin.sym} 0 670 0 0 {name=l91 lab=clr_a}
-C {devices/lab_pin.sym} 0 730 0 0 {name=l92 lab=vss}
-C {devices/capa.sym} 100 700 0 0 {name=Cw11 m=1 value=1f}
-C {devices/lab_pin.sym} 100 670 0 0 {name=l93 lab=set_b}
-C {devices/lab_pin.sym} 100 730 0 0 {name=l94 lab=vss}
-C {devices/capa.sym} 200 700 0 0 {name=Cw12 m=1 value=1f}
-C {devices/lab_pin.sym} 200 670 0 0 {name=l95 lab=clr_b}
-C {devices/lab_pin.sym} 200 730 0 0 {name=l96 lab=vss}

@@ -1,0 +1,140 @@
+#!/usr/bin/env python3
+"""Quadrature of the slicer clocks behind the ring and its clock buffers (command bench `quad`)."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from rxlane import quadrature, ringsweep, spice  # noqa: E402
+
+# the middle band, and the lowest and highest band the lane chose at the three corners
+BANDS = (1, 5, 8)
+DAC = 32
+V_INT = 0.9
+RELEASE_NS = 0.3
+
+# Steps of 10 ps read the phases within 0.01 deg of 5 ps steps (schematic ring, tt, band 8).
+# The phases hold to 0.02 deg after the first two periods from the release, and an even count
+# of periods averages out the divider's alternate loading.
+TMAX_PS = 10.0
+SETTLE_PERIODS = 2
+PERIODS = 4
+
+# The run length is set for this slowest ring and checked against the counted periods.
+SLOWEST_HZ = 400e6
+
+VCM = 1.35
+DIFFERENTIAL = 0.01
+SOURCE_OHMS = 400
+
+PHASES = ('ckb0', 'ckb90', 'ckb180', 'ckb270')
+
+# The slicers, detector and first divider stand on the buffered clocks as in the lane. Their
+# outputs carry the next gates and wires as capacitors: d0 and d1 the detector and two
+# flip-flop inputs with 5 fF of wire, e0 and e1 the detector alone, the detector outputs the
+# pump's input inverters and the divider outputs the second divider and three flip-flop clocks.
+# The lane's dummy gates on ckb90 and ckb270 balance the detector and divider inputs.
+LOADS = f""".option klu
+vcmp srcp 0 {VCM + DIFFERENTIAL / 2:.4f}
+vcmn srcn 0 {VCM - DIFFERENTIAL / 2:.4f}
+rsp srcp eqp {SOURCE_OHMS}
+rsn srcn eqn {SOURCE_OHMS}
+xd0 eqp eqn ckb0 d0 d0b vddl 0 strongarm
+xe0 eqp eqn ckb90 e0 e0b vddl 0 strongarm
+xd1 eqp eqn ckb180 d1 d1b vddl 0 strongarm
+xe1 eqp eqn ckb270 e1 e1b vddl 0 strongarm
+cd0 d0 0 12f
+cd1 d1 0 12f
+ce0 e0 0 5f
+ce1 e1 0 5f
+ven cdr_en 0 {{vdd}}
+xpd d0 e0 d1 e1 ckb0 ckb180 cdr_en early late early2 late2 vddl 0 pd
+cearly early 0 5f
+clate late 0 5f
+cearly2 early2 0 5f
+clate2 late2 0 5f
+xdiv ckb0 ckb180 rst_n ck2i ck2ib ck2q ck2qb vddl 0 div2
+cck2i ck2i 0 20f
+cck2ib ck2ib 0 20f
+cck2q ck2q 0 20f
+cck2qb ck2qb 0 20f
+xdn90 0 ckb90 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdp90 vddl ckb90 vddl vddl sky130_fd_pr__pfet_01v8 l=0.15 w=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xdn270 0 ckb270 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdp270 vddl ckb270 vddl vddl sky130_fd_pr__pfet_01v8 l=0.15 w=12 ad=3.48 as=3.48 pd=24.58 ps=24.58"""
+
+# stand-in clock loads of the sweep deck, replaced by the real ones above
+STAND_INS = [f'cl{k} {name} 0 40f' for k, name in enumerate(PHASES)]
+
+
+def deck_text(header, netlist, vdd, bands, tstop_ns):
+    """The sweep deck with the lane's loads, one transient per band."""
+    first = {**ringsweep.code_levels('band', 4, bands[0]),
+             **ringsweep.code_levels('dac', 6, DAC)}
+    reset = f'pwl(0 0 {RELEASE_NS}n 0 {RELEASE_NS + 0.05}n {{vdd}})'
+    runs = ['option numdgt=9']
+    for index, band in enumerate(bands):
+        runs.append(ringsweep.alter_lines(ringsweep.code_levels('band', 4, band), vdd))
+        runs.append(f'tran {TMAX_PS}p {tstop_ns}n 0 {TMAX_PS}p')
+        runs.append(f'wrdata band{index}.txt ' + ' '.join(f'v({name})' for name in PHASES))
+        runs.append('destroy all')
+    text = ringsweep.DECK.format(header=header, netlist=netlist, v_int=V_INT, reset=reset,
+                                 supply='{vdd}', ibias=f'dc {ringsweep.IBIAS}',
+                                 sources=ringsweep.source_lines(first), pump='', extra=LOADS,
+                                 runs='\n'.join(runs))
+    lines = text.splitlines()
+    lines[0] = '* slicer clock quadrature at three bands'
+    for stand_in in STAND_INS:
+        if stand_in not in lines:
+            raise ValueError(f'sweep deck no longer holds "{stand_in}"')
+        lines.remove(stand_in)
+    return '\n'.join(lines) + '\n'
+
+
+def main():
+    header = os.environ['SIGNOFF_HEADER']
+    netlist = os.environ['SIGNOFF_NETLIST']
+    workdir = Path(os.environ.get('SIGNOFF_DIR', '.')).resolve()
+    vdd = float(os.environ['SIGNOFF_VDD'])
+
+    # long enough for the counted periods at the slowest band and corner
+    tstop_ns = RELEASE_NS + (SETTLE_PERIODS + PERIODS + 3) / SLOWEST_HZ * 1e9
+    deck = workdir / 'quad.sp'
+    deck.write_text(deck_text(header, netlist, vdd, BANDS, tstop_ns))
+    spice.run(deck, workdir)
+
+    names = ['time'] + [f'v({name})' for name in PHASES]
+    worst = None
+    for index, band in enumerate(BANDS):
+        table = spice.read_table(workdir / f'band{index}.txt', names)
+        waves = [table[f'v({name})'] for name in PHASES]
+        try:
+            phases = quadrature.phases_deg(table['time'], waves, vdd / 2, RELEASE_NS * 1e-9,
+                                           SETTLE_PERIODS, PERIODS)
+        except ValueError as error:
+            raise ValueError(f'band {band}: {error}') from error
+        error, edge, pair = quadrature.quadrature_error(phases)
+        for edge_name in quadrature.EDGES:
+            listed = ', '.join(f'{value:.2f}' for value in phases[edge_name])
+            print(f'# band {band} {edge_name}: {listed} deg')
+        print(f'error_deg_band{band} = {error:.3f}')
+        print(f'freq_mhz_band{band} = {1e-6 / phases["period"]:.2f}')
+        print(f'# band {band} worst pair {pair} on {edge} edges')
+        if worst is None or error > worst[0]:
+            worst = (error, band, edge, pair)
+
+    error, band, edge, pair = worst
+    print(f'# worst: band {band}, pair {pair}, {edge} edges')
+    print(f'error_deg = {error:.3f}')
+    print(f'worst_band = {band}')
+    print(f'worst_pair_from_deg = {quadrature.PAIRS.index(pair) * 90}')
+
+
+if __name__ == '__main__':
+    try:
+        main()
+    except (spice.SimulationError, ValueError, KeyError) as error:
+        print(f'quad bench failed: {error}', file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,70 @@
+"""Phases of the four recovered clocks and their quadrature error."""
+
+import numpy as np
+
+from rxlane.wave import crossings
+
+EDGES = ("rise", "fall")
+PAIRS = ("0-90", "90-180", "180-270", "270-360")
+
+
+def phases_deg(time, waves, level, start, settle, periods):
+    """Mean phase of each wave after the first, in degrees, for rising and falling edges.
+
+    The first wave is the reference. Its first `settle` periods after `start` are skipped and
+    the next `periods` are averaged. Each wave k is read at its edge nearest k quarter periods
+    after every reference edge of the same direction. Returns {edge: [phase, ...]} with the
+    reference at 0, and the mean period under 'period'.
+    """
+    if len(waves) < 2:
+        raise ValueError("need a reference and at least one more wave")
+    if settle < 0 or periods < 1:
+        raise ValueError("settle must be 0 or more and periods at least 1")
+    count = len(waves)
+    found = {}
+    period = None
+    for edge in EDGES:
+        references = crossings(time, waves[0], level, edge)
+        references = references[references > start]
+        if references.size < settle + periods + 1:
+            raise ValueError(f"reference has {references.size} {edge} edges after the start, "
+                             f"needs {settle + periods + 1}")
+        references = references[settle:settle + periods + 1]
+        spacing = np.diff(references)
+        if edge == "rise":
+            period = float(np.mean(spacing))
+        phases = [0.0]
+        for k, wave in enumerate(waves[1:], start=1):
+            edges = crossings(time, wave, level, edge)
+            if edges.size == 0:
+                raise ValueError(f"wave {k} has no {edge} edge")
+            delays = []
+            for reference, local in zip(references[:-1], spacing):
+                expected = reference + k * local / count
+                nearest = edges[np.argmin(np.abs(edges - expected))]
+                if abs(nearest - expected) > local / 2:
+                    raise ValueError(f"wave {k} has no {edge} edge within half a period of "
+                                     f"{expected:.4e}")
+                delays.append((nearest - reference) / local * 360.0)
+            phases.append(float(np.mean(delays)))
+        found[edge] = phases
+    found["period"] = period
+    return found
+
+
+def quadrature_error(phases):
+    """Largest |step - 90| between neighbouring phases of four, over both edge directions.
+
+    Takes the output of phases_deg and returns (error in degrees, edge, pair name).
+    """
+    worst = None
+    for edge in EDGES:
+        values = list(phases[edge])
+        if len(values) != 4 or not all(np.isfinite(values)):
+            raise ValueError(f"{edge} phases must be four finite numbers, got {values!r}")
+        closed = values + [values[0] + 360.0]
+        for pair, (first, second) in zip(PAIRS, zip(closed, closed[1:])):
+            error = abs(second - first - 90.0)
+            if worst is None or error > worst[0]:
+                worst = (error, edge, pair)
+    return worst
