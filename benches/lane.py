@@ -24,9 +24,11 @@ from rxlane.eye import eye_opening, plot_eye  # noqa: E402
 from rxlane.rtl import run_datapath  # noqa: E402
 from rxlane.model import corner as model_corner  # noqa: E402
 
-BITS = 330
+# Comparison starts after the loop's pull-in. From half a UI the extracted ring's lane took
+# until bit 184 at ss_110C_1v71, and the model's worst pull-in is 138 UI after cdr_en.
+BITS = 400
 UI = drivers.UI
-SETTLE_BITS = 80
+SETTLE_BITS = 190
 VTERM = 1.2
 VREF_HI = 1.1
 VREF_LO = 0.7

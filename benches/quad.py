@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from rxlane import quadrature, ringsweep, spice  # noqa: E402
 
 # the middle band, and the lowest and highest band the lane chose at the three corners
-BANDS = (1, 5, 8)
+BANDS = (0, 6, 8)
 DAC = 32
 V_INT = 0.9
 RELEASE_NS = 0.3

@@ -1,7 +1,8 @@
 * ring alone: band 8, 220 uA into ictl, four clock-buffer inputs as its load
 vdd vdd 0 {vdd}
-vrst rst_n 0 pwl(0 0 0.3n 0 0.35n {vdd})
-* band code 8 from logic drivers of about 1 kohm
+* reset and band code 8 from logic drivers of about 1 kohm
+vrst rst_d 0 pwl(0 0 0.3n 0 0.35n {vdd})
+rrst rst_d rst_n 1k
 vb3 b3 0 {vdd}
 vb2 b2 0 0
 vb1 b1 0 0

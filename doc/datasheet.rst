@@ -5,8 +5,10 @@ The lane receives 1.25 Gb/s NRZ from a short twinax channel and delivers 40-bit 
 31.25 MHz clock. It runs from 1.8 V +-5 % on SKY130, from -40 to 110 C. Every figure below
 names the run that made it and says whether it comes from the schematic (transistors of the
 kit with junction areas and estimated wire loads), the model (the bit-by-bit Python model with
-parameters from block simulations at the same corner) or an extracted layout. Nothing is drawn
-yet, so no figure is extracted.
+parameters from block simulations at the same corner) or an extracted layout. The ring
+oscillator with its band capacitors is drawn, and every bench that contains it simulates its
+extracted netlist, so every ring, clock and lane figure below is extracted; the other blocks are
+still schematics.
 
 Unless a table says otherwise, the run is ``signoff run signoff/lane.toml`` on 2026-12-20, which
 ended in SIGNOFF OPEN with 75 of 80 rows met. The five rows left open are the quadrature bench
@@ -356,7 +358,10 @@ three errors, and an all-zero word counts as 40.
 Block results
 -------------
 
-Every figure from the schematic.
+Every figure from the schematic, except the ring rows, which are from the extracted ring. The
+ring rows come from ``signoff sim signoff/lane.toml ring`` at each corner and the ring-alone row
+from ``signoff sim signoff/ring.toml ring_alone``, both on the final layout; the other rows from
+the signoff run named at the top.
 
 .. list-table::
    :header-rows: 1
@@ -441,36 +446,46 @@ Every figure from the schematic.
      - 4.10 / 3.97
      - 4.08 / 3.98
      - 4.13 / 3.96
-   * - Ring frequency step for 4 uA into ictl (%)
+   * - Ring frequency step for 4 uA into ictl (%, extracted ring)
      - 1.0-1.5
-     - 1.39
-     - 1.13
-     - 1.38
-   * - K_int through the V-to-I (%/V)
+     - 1.40
+     - 1.08
+     - 1.50
+   * - K_int through the V-to-I (%/V, extracted ring)
      - 1.5-4
-     - 2.60
-     - 1.80
-     - 3.11
-   * - DAC step (%)
+     - 2.62
+     - 1.72
+     - 3.37
+   * - DAC step (%, extracted ring)
      - at most 0.28
-     - 0.274
-     - 0.229
-     - 0.260
-   * - Band step (%)
+     - 0.251
+     - 0.205
+     - 0.269
+   * - Band step (%, extracted ring)
      - at most 6
-     - 4.16
-     - 4.31
-     - 3.80
-   * - Band margin / DAC half span of the best band (%)
+     - 3.62
+     - 3.95
+     - 3.20
+   * - Band margin / DAC half span of the best band (%, extracted ring)
      - at least 2 / 4
-     - 7.30 / 8.00
-     - 6.57 / 6.26
-     - 6.43 / 7.91
-   * - Ring start from a supply ramp and from the latched state
+     - 6.98 / 7.34
+     - 5.21 / 5.63
+     - 8.01 / 8.15
+   * - Best band and DAC code (extracted ring)
+     -
+     - 2, 27
+     - 0, 25
+     - 6, 30
+   * - Ring start from a supply ramp and from the latched state (extracted ring)
      - both start
      - yes
      - yes
      - yes
+   * - Ring alone, band 8 at 220 uA into four clock-buffer inputs (MHz, extracted)
+     - 469-781
+     - 547.2
+     - 501.6
+     - 620.4
    * - Deserializer errors over two divider start phases
      - 0
      - 0
@@ -491,11 +506,49 @@ Supply current at tt from the block benches of the same run: CTLE 1.30 mA, four 
 0.38 mA, ring with DAC and V-to-I 1.95 mA, four clock buffers 0.82 mA, deserializer and dividers
 0.39 mA. The lane bench's 7.01 pJ/bit at tt is 8.8 mW from every supply.
 
+Ring layout
+-----------
+
+The ring is drawn by one Magic script (``layout/ring.tcl``, built by ``make layout``) that
+places the kit's device generators and draws every wire. It is 88.4 um by 80.1 um (7,081 um2),
+with zero DRC errors in Magic's full rules and in the KLayout deck and an LVS match against the
+ring's schematic with its stage (``signoff run signoff/ring.toml``). The extraction is
+capacitance only.
+
+The stage is drawn once and placed four times in one row, in the same orientation, in the order
+x0, x1, x3, x2, so that the ring folds back on itself. Every stage-to-stage wire climbs on
+metal 3, runs on its own metal 4 track over the stages and drops to the next input. The longest
+one, from x3 back to x0, sets the length of all eight (42.6 um), and the shorter ones get metal 3
+detours over their track. The band capacitors are one bank cell placed four times in the same
+orientation, one under each clock output, and each clock output reaches its bank and its port
+through 55.9 um of the same shape. The bias diodes and the reset buffers sit between the two
+pairs of banks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nets
+     - Extracted wiring (fF)
+     - Schematic estimate before drawing (fF)
+   * - ck0, ck90, ck180, ck270
+     - 55.5, 55.3, 56.4, 54.3
+     - 11
+   * - na1, nb1, na3, nb3 (inner nodes)
+     - 37.2, 37.4, 35.9, 35.2
+     - 2
+   * - ictl, pbias
+     - 49.0, 72.1
+     - 10, 2
+
+The wiring cost about a quarter of the ring's speed, so the fixed 4x4 um MIM that each clock
+node had in the schematic is now one 2x2 um unit. The wiring keeps the band-0 step under 6 %,
+and the unit keeps band 0 at full DAC current out of the common-mode latch at ss.
+
+.. image:: ring_layout.png
+
 Known limits
 ------------
 
-- The ring is not drawn, so the ring rows and the slow-corner eye rows are judged on the
-  schematic ring, and there is no quadrature mismatch run.
 - The slicer's single-ended kickback is 78-109 mV through 400 ohm, mostly common mode, and gone
   within about 100 ps. The differential kick and the kick at the sampling instants are within
   budget.

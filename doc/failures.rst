@@ -108,6 +108,17 @@ Ratioed output latch too slow at the slow corner
    with minimum keepers, and the tail is 5/0.15 um. Clock to q at 5 mV is 252, 322 and
    193 ps at tt, ss and ff, and the slack to the detector's retiming is 106 ps at ss.
 
+Common-mode kick from the tail turning on (second attempt)
+   The input pair draws about 17 fC from each input as the tail turns on and returns it at
+   precharge, which gives 78-109 mV single-ended through 400 ohm. We fed that charge back
+   through a 10 fF MIM capacitor on each input, driven by a copy of the clock delayed through
+   two 1 kohm sections around 20 fF. In ``signoff sim`` of the slicer benches (schematic) the
+   kick fell to 35, 28 and 40 mV at tt, ss and ff with every met row still met, but the
+   retiming slack at ss fell from 105.7 to 101.2 ps against 100 ps, and each input carried
+   10 fF more for the CTLE. Capacitors straight on the clock, transistor dummies and a single
+   RC section put the charge in 30-60 ps before the tail falls and did less (40-84 mV). The
+   change was not kept, because it still misses 10 mV and leaves 1.2 ps on a binding row.
+
 Kick at the clock's fall from a small x-node precharge
    At 0.42 um the winning side's x node recharged through its latch nfet before the losing
    side's, which gave about 6 mV of differential kick when the clock fell, right at the
@@ -186,6 +197,49 @@ Codes changed inside one transient
 The DAC's internal nodes are still 1 % off 10 ns after a code change, so points measured in
 one transient with stepped codes were wrong. Every point restarts from its own operating point.
 
+Extracted ring 28 % slower than its schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first extraction of the drawn ring put 55-58 fF of wiring on each clock node and 35-37 fF
+on each inner node, where the schematic had estimated 11 fF and 2 fF. At band 8 with 220 uA
+in ``ictl`` the ring fell from 670 to 480 MHz at tt (``ring_alone`` deck), and the ``ring``
+bench at ss_110C_1v71 found no band that reached 625 MHz (band 0 at DAC 63 gave 583 MHz,
+band margin -6.4 %). Most of the wiring is the equal-length hops and the buses that join the
+sixteen MIM top plates of each bank. The fixed 4x4 um MIM on each clock node was there to keep
+the band-0 step under 6 %, which the wiring now does, so it was removed from the schematic and
+the layout. The ss corner then reached 625 MHz on band 1 with a margin of 4.0 %. A 2x2 um
+fixed unit came back later (next entry).
+
+Extracted ring latched in common mode at the top of its range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Without any fixed capacitor, the model's ring table at ss_110C_1v71 stopped at band 0 and
+DAC 63: after one period both halves of every stage settled to the same level (ck0 and ck180
+at 1.50 V, na1 and nb1 at 0.10 V), the static state of eight inverters in a loop. The ring
+bench had passed, because it skips a band that does not run at all three DAC points. A latch n
+tail of 9/16 of the main tail instead of 3/8, or a p latch tail 1.5 times wider, kept the ring
+running there, but both raised the ring's gain from current at ff_n40C_1v89 (4 uA gave 1.66 %
+and 1.56 % against 1.49 %, over the 1.5 % of ``ring_prop_step``) and the DAC step with it. One
+2x2 um MIM (about 9.5 fF) on each clock node keeps band 0 at DAC 63 and ss running at 637 MHz
+in the same deck and leaves the gains as they were, so the fixed capacitor is one band unit now.
+
+Extracted ring at the fast end of its bands at ss
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the 2x2 um fixed unit, the ``ring`` bench at ss_110C_1v71 found 625 MHz only on band 0 at
+DAC 53, with a band margin of 1.95 % against 2 % and a proportional step of 0.99 % against
+1.0 %, because that DAC code puts more current in ``ictl`` and the 4 uA step is a smaller share
+of it. A narrower ``ictl`` diode mirrors more current into the stage tails for the same
+``ictl`` and moves every band up. At 2.2 um (tails at 7.3 times ``ictl``) band 0 at DAC 63 fell
+into the common-mode latch at ss again, so the diode is 2.4 um (6.7 times), with which that
+code runs at 669 MHz in the deck of the previous entry.
+
+DAC step over the limit on the extracted ring at ff
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With wiring that does not scale with current, the extracted ring moves 0.78 % for 1 % of
+current at ff_n40C_1v89 (0.56 % at ss), and one DAC code moved it 0.285 % against 0.28 %.
+Narrowing the bit units to 0.95/1 um lowered the step at tt by 2 % but not at all at ff,
+because that width takes another model bin with the same current there (a DC deck of 64 units
+gave 24.5 uA for both widths). The bit units are now 1/1.05 um, 6 % under the base unit at ff,
+while the proportional step and K_int, which are set by the total current, stay as they were.
+
 Phase detector and charge pump
 ------------------------------
 
@@ -229,6 +283,16 @@ phases (0 and 3 clocks, which put each divider in both of its states), left the 
 and ckb270 buffers out of the long runs and coarsened the msff setup and hold sweep to 25 ps.
 The bench now takes about 5 minutes a corner.
 
+Deserializer testbench still over its CPU budget (second attempt)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+We timed each ngspice run of the testbench at tt_27C_1v80 (schematic). The two data runs
+spend about 100 CPU s each evaluating some 530 transistors, so they alone are over the 150 s
+budget. Splitting the flip-flop sweep into four decks cut its subcircuit expansion from 65 s to
+28 s, but the flops share a clock node driven through 10 ohm, so fewer flops per deck sharpened
+the clock and moved the hold time by one 25 ps step. Device bypass saved 18 % at tt but moved
+the slacks by 16-24 ps at ss_110C_1v71. Neither was kept, and the bench still takes about
+315-330 CPU s a corner on a loaded machine.
+
 Clock buffer edges too slow for the slow corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -237,6 +301,25 @@ into its 90 fF load, with rising edges 30 % slower than falling ones. It was not
 slow corner, but the usual loss of drive there puts it near 90 ps, over the 80 ps limit. The
 final stage is now 10/30 um with stages of 1.5/4 and 4/10 um before it, which gives 60 ps at
 ss_110C_1v71.
+
+Clock buffer mismatch broke quadrature
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first ``quad`` runs (schematic ring, tt_27C_1v80) gave 2.5 degrees without mismatch and
+7.3-7.8 degrees in two mismatch samples, against 4 degrees. The ring's own outputs were within
+1.3 degrees. The rest came from the clock buffers: the 0.64 um input nfet's threshold mismatch
+against the slow rising edge of the ring moved each rising output edge by up to 30 ps, and the
+detector and first divider made the ckb0 and ckb180 buffers 8.5 ps slower than the other two.
+The input stage is now 3/2 um, and dummy gates on ckb90 and ckb270 as wide as twice the
+detector and divider clock gates (sized in the ``quad`` bench, because those inputs also carry
+their wiring and Miller charge) bring the nominal error to 0.7 degrees and four mismatch
+samples to 2.1-3.4 degrees (schematic ring).
+
+Command benches binned multi-finger devices by total width
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Our ngspice runs wrote a start-up file with only ``num_threads``, while the kit's own start-up
+file and signoff's decks set ``ngbehavior=hsa``. Without it a 30 um pfet of six fingers took the
+model bin of a 30 um device instead of a 5 um one. The start-up file now sets ``hsa`` too, so
+the command benches simulate what the deck benches do.
 
 Logic data path
 ---------------
@@ -301,6 +384,16 @@ direction, so the loop first leaves by random walk; from 0.4 UI it takes 49-60 U
 figure also assumed a full step every clock, while decisions come only at transitions and each
 triplet drives half the current. Not fixed; the row is a stretch row.
 
+Pull-in slower than the plan (second attempt)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The pull-in rate of a bang-bang loop is its proportional step times the transition density,
+so we tried the step on the typical model (``rtl/cocotb/typical_params.json``, band 8, DAC 24,
+CTLE code 3, no aggressors, +-1000 ppm), with the proportional step scaled by hand. At the
+ring's 1.39 % it takes 75 UI from half a UI, at 1.5 % (the top of ``ring_prop_step``) 71 UI,
+at 2 % 58 UI and at 3 % 46 UI. The 60 UI of the plan needs about 2 %, which breaks the
+``ring_prop_step`` row and raises the model's dither from 0.11 to 0.14 UIpp. Not changed; the
+stretch row stays unmet.
+
 BLAS threads in the eye search
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The eye search of every code took about 16 CPU s with numpy's eight BLAS threads and about
@@ -320,6 +413,36 @@ Training under-equalised at every corner
 With the first CTLE range every code passed 2^15 bits at every corner, so training took code
 3, the middle of 0-7, while the best eye was at code 7 (5 at ss). The fix is the new CTLE
 range (front end, above), not a change to training.
+
+Layout
+------
+
+Rules met while drawing the ring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Magic's full rules and the KLayout deck found these in the first drafts of the layout script,
+each fixed in the script:
+
+- gate bars of the header row 0.13 um from the vdd rail (met1.2); the rails moved out to 0.18 um,
+- the lone gate contact pad of a single-finger device under the metal 1 minimum area (met1.6);
+  such pads are painted to 0.4 x 0.23 um,
+- single-finger devices have their diffusion strips 0.44 um apart, not the 0.48 um of the
+  multi-finger pitch, which put side-by-side metal 2 pads 0.12 um apart (met2.2),
+- MIM capacitors of abutted banks closer than 1.34 um to the other bank's metal 3 (capm.11);
+  the bank cell is 17.2 um wide,
+- a drawn n-well that stopped short of a generator's own well (nwell.2a).
+
+Magic names a cell saved with a path after that path, which reached the extracted netlist, so
+the script works inside ``build/layout`` and saves by name. ``port NAME makeall`` on a new label
+fails with "not a port"; ``port make INDEX`` works.
+
+End of a transient on ideal band sources
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The ``ring_alone`` deck ran to its stop time on the extracted ring and then failed with
+"timestep too small" on the branch of a 0 V band source, at every corner, while the schematic
+ran. The extraction couples the band lines to each other and to the clock nodes. With the band
+codes through 1 kohm, as from a logic driver, the deck ran, until a later version of the ring
+failed the same way on the reset source at tt. The reset now comes through 1 kohm as well, and
+the deck runs at every corner; we did not find why ideal sources fail only at the stop time.
 
 Lane
 ----

@@ -179,7 +179,7 @@ proc stage {} {
     set y3 12.235
     fet m6 nfet 5 0.15 2 [expr {$c - 6.44}] $y3
     fet m12 nfet 2.5 0.15 1 [expr {$c - 3.23}] $y3
-    fet m10 nfet 4.5 0.2 2 $c $y3
+    fet m10 nfet 3 0.2 2 $c $y3
     fet m14 nfet 2.5 0.15 1 [expr {$c + 3.23}] $y3
     fet m8 nfet 5 0.15 2 [expr {$c + 6.44}] $y3
 
@@ -371,7 +371,7 @@ proc cap {name w l ny cx cy} {
 
 # Top plates face the clock: bus T on top, where the clock enters at the centre, and bus B at the
 # bottom, which is the port; the spine on the right joins them. Bottom plates drop in m3 to the switches
-# in the middle row. The 8 and 4 units stand in the upper tier, the 2 and 1 in the lower.
+# in the middle row. The 8 and 4 units stand in the upper tier, the 2, 1 and fixed ones in the lower.
 set Wb 17.2
 set bands {14.0 14.6 15.2 15.8}
 set ybv 9.575
@@ -387,12 +387,14 @@ proc bank {} {
     cap c4 2 2 4 12.05 23.8
     cap c2 2 2 2 1.93 4.8
     cap c1 2 2 1 6.99 7.2
+    cap cf 2 2 1 13.05 6.2
     rect m4 0.3 0.2 16.9 0.8
     rect m4 0.3 31.4 16.9 32.0
     rect m4 16.3 0.2 16.9 32.0
     foreach x {1.93 6.99 12.05} { rect m4 [expr {$x - 0.99}] 30.9 [expr {$x - 0.47}] 31.5 }
     rect m4 0.94 0.7 1.46 1.3
     rect m4 6.0 0.7 6.52 6.5
+    rect m4 12.79 0.7 13.31 6.2
 
     # switches, sources on the vss line
     fet s1 nfet 1 0.15 1 1.3 10.885 viagb 100
@@ -416,6 +418,8 @@ proc bank {} {
     }
     set y [sd s3 0 -0.5]
     wire m2 0.3 [strip s3 0] $y [strip s3 0] $ybv
+    v12 13.5 $ybv
+    wire m3 0.4 13.5 6.2 13.5 $ybv
 
     # gates up to the band lines
     foreach y $bands { rect m2 0 [expr {$y - 0.15}] $Wb [expr {$y + 0.15}] }
@@ -451,7 +455,7 @@ proc xpos {stage} { global order S; return [expr {[lsearch $order $stage] * $S}]
 proc support {} {
     global Ys ybv upper_lines lower_lines
     set line [dict create pbias 33.7 rst_n 34.4 rst 35.1 ictl 35.8 run 36.5 vdd 37.2 vss 37.9]
-    fet t1 nfet 2.6 0.2 1 29.0 7.515 viagt 100
+    fet t1 nfet 2.4 0.2 1 29.0 7.515 viagt 100
     fet t2 nfet 1.3 0.2 1 31.5 8.165 viagt 100
     fet t5 nfet 0.84 0.15 1 39.5 8.395 viagt 100
     fet t7 nfet 0.84 0.15 1 42.0 8.395 viagt 100
@@ -476,6 +480,8 @@ proc support {} {
     # ictl diode and pbias mirror
     lassign [gpad t1 bot] x y
     v1 $x $y h
+    wire m2 0.3 $x $y $x 5.94
+    set y 5.94
     wire m2 0.3 [strip t1 0] $y [dict get $line ictl] $y
     set yd [sd t1 0 0]
     wire m2 0.3 [strip t1 0] $yd [strip t1 0] $y

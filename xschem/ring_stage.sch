@@ -13,7 +13,7 @@ T {core n: several times its tail, so the tail sets the slew at ss too} -160 80 
 T {core p, B half} 140 -220 0 0 0.2 0.2 {}
 T {core n, B half} 140 80 0 0 0.2 0.2 {}
 T {latch p tail: 3/8 of the main tail} 440 -420 0 0 0.2 0.2 {}
-T {latch n tail: 9/16 of the main tail, since 3/8 let the extracted ring fall into the common-mode latch at band 0, DAC 63 and ss} 440 280 0 0 0.2 0.2 {}
+T {latch n tail: 3/8 of the main tail} 440 280 0 0 0.2 0.2 {}
 T {latch: 1/4 of the core, keeps the halves in antiphase at every band} 740 -220 0 0 0.2 0.2 {}
 T {latch n, A side} 740 80 0 0 0.2 0.2 {}
 T {latch p, B side} 1040 -220 0 0 0.2 0.2 {}
@@ -81,7 +81,7 @@ C {devices/lab_pin.sym} 420 -430 0 0 {name=l33 lab=sp}
 C {devices/lab_pin.sym} 420 -370 0 0 {name=l34 lab=lp}
 C {devices/lab_pin.sym} 380 -400 0 0 {name=l35 lab=pbias}
 C {devices/lab_pin.sym} 420 -400 0 0 {name=l36 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=M10 L=0.2 W=9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=M10 L=0.2 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 270 0 0 {name=l37 lab=ln}
 C {devices/lab_pin.sym} 420 330 0 0 {name=l38 lab=sn}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l39 lab=nbias}

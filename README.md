@@ -9,8 +9,10 @@ integrates onto a MIM capacitor whose voltage a V-to-I turns into ring current. 
 deserialises the two half-rate streams into 8-bit words, and SystemVerilog builds the 40-bit
 words, finds the ring's band and DAC codes, keeps the integrator centred and sequences
 bring-up. C training code picks the CTLE code, on a bit-by-bit Python model and on the RTL
-around that model, and the transistor lane runs on the codes it found. The leaf cells are xschem schematics on the kit's devices, and the levels above them are
-hand-written SPICE.
+around that model, and the transistor lane runs on the codes it found. The leaf cells are
+xschem schematics on the kit's devices, and the levels above them are hand-written SPICE. The
+ring oscillator with its band capacitors is drawn in Magic by a Tcl script, and every bench that
+contains it simulates its extracted netlist.
 
 ```
  rxp/rxn - pads - term - CTLE -+- slicer D0 (ckb0) ---+- deser 2:4:8 - dout[7:0], clk_word -> logic
@@ -69,11 +71,12 @@ cases are in the datasheet, `doc/datasheet.rst`.
 ## Using it
 
 Two commands do everything on a fresh machine with the kit and tools of this project's machine
-image (ngspice, xschem, Icarus Verilog, gcc, the SKY130 PDK under `$PDK_ROOT`, and `signoff`):
+image (ngspice, xschem, Magic, Icarus Verilog, gcc, the SKY130 PDK under `$PDK_ROOT`, and
+`signoff`):
 
 ```
-make lane     # netlists, channel, then the model, training and transistor lane at the typical corner
-make check    # netlists, channel, the tests, then signoff run signoff/lane.toml
+make lane     # netlists, ring layout, channel, then the model, training and transistor lane at the typical corner
+make check    # the same build, the tests, then signoff run on signoff/ring.toml and signoff/lane.toml
 ```
 
 Both install the Python packages of `requirements.txt` first (numpy, scipy, matplotlib, pytest
@@ -94,11 +97,12 @@ included).
 |---|---|
 | `xschem/` | leaf cells, one block a file |
 | `spice/` | levels above the cells: `cdr.sp`, `deser.sp`, `lane.sp` |
+| `layout/` | the ring's Magic script; `make layout` builds its GDS under `build/` and the PNG in `doc/` |
 | `channel/` | per-metre table, generator and generated ladder of the three coupled pairs |
 | `benches/` | ngspice decks and command benches, one for each block and the lane |
 | `rtl/` | SystemVerilog logic: data path, PRBS7 checker, acquisition, centring, sequencer, registers; `rtl/cocotb/` closes it around the model |
 | `rxlane/` | Python measurements and helpers used by the benches; `rxlane/model/` is the bit-by-bit model |
 | `training/` | C training code, reaching the lane only through `lane_read()` and `lane_write()` |
-| `signoff/` | configuration, locked limits, the project's own rows and the pending list |
+| `signoff/` | configurations (`lane.toml`, and `ring.toml` for the drawn ring), locked limits, the project's own rows and the pending list |
 | `doc/` | datasheet, design review, design failures and plots |
 | `tests/` | pytest tests; inputs we write are in `tests/cases/` |
