@@ -18,10 +18,10 @@ rictl vdd ictl 200k
 
 xring ck0 ck90 ck180 ck270 ictl band3 band2 band1 band0 rst_n vdd 0 ring
 
-* clock-buffer first stages (3/2 um) behind the lane's 50 um wire estimates
+* clock-buffer first stages (3.5/1.5 um) behind the lane's 50 um wire estimates
 .subckt ckload in vdd vss
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xn out in vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=3.5 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xn out in vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 cin in vss 15f
 cout out vss 10f
 .ends

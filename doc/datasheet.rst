@@ -7,8 +7,8 @@ names the run that made it and says whether it comes from the schematic (transis
 kit with junction areas and estimated wire loads), the model (the bit-by-bit Python model with
 parameters from block simulations at the same corner) or an extracted layout. The ring
 oscillator with its band capacitors is drawn, and every bench that contains it simulates its
-extracted netlist, so every ring, clock and lane figure below is extracted; the other blocks are
-still schematics.
+extracted netlist. Ring, quadrature, model and lane figures therefore include the extracted
+ring, while the other blocks in them are still schematics.
 
 Unless a table says otherwise, the run is ``signoff run signoff/lane.toml`` on 2026-12-20, which
 ended in SIGNOFF OPEN with 75 of 80 rows met. The five rows left open are the quadrature bench
@@ -42,13 +42,14 @@ code when ``win_hi`` or ``win_lo`` is seen in four successive ``win_clk`` period
 DAC takes over slow drift from the integrator. ``dout`` changes on the falling edge of
 ``clk_word`` and is captured on the rising edge. Bit 0 of ``dout`` is the oldest bit.
 
-The bias current's tolerance is taken up by acquisition, which counts the real ring. The ring
-moves 0.59-0.73 % for each 1 % of bias current (ring bench, ``ibias`` +-5 %), and the DAC's
-half span of 6.3-8.0 % covers about +-10 % of bias at the chosen band; at ff the chosen band is
-already band 15, so about 9 % more bias is the limit there. After acquisition at most one DAC
-step (0.23-0.27 %) and the far end's 0.1 % are left. At ss the proportional path holds about
-0.56 % on average (half its 1.13 % step), so about 0.2 % of hold-in is left before the
-integrator takes the rest at K_int = 1.80 %/V.
+The bias current's tolerance is taken up by acquisition, which counts the real ring. The
+extracted ring moves 0.55-0.78 % for each 1 % of bias current (ring bench, ``ibias`` +-5 %), and
+the DAC's half span of 5.6-8.1 % covers about +-10 % of bias at the chosen band. At ss the chosen
+band is band 0, the fastest, at DAC 25, so the 38 codes above it (about 7.8 %) are what covers a
+low bias there, about 14 % of it. After acquisition at most one DAC step (0.20-0.27 %) and the
+far end's 0.1 % are left. At ss the proportional path holds about 0.54 % on average (half its
+1.08 % step), so about 0.2 % of hold-in is left before the integrator takes the rest at
+K_int = 1.72 %/V.
 
 
 
@@ -98,15 +99,18 @@ Ports
 Lane results
 ------------
 
-Bench ``lane``, schematic. At each corner the bench runs the block simulations, the model and
-the C training code on the model, and takes the codes that training chose. It presets ``v_int``
-to the voltage at which the model's loop settles on those codes, and then simulates 330 bits of
-PRBS7 from the far-end driver through the channel model, the pads and the whole receiver, with
-both aggressors at the pairing that the model found worst for eye height with the chosen code
-(at ss_110C_1v71 also the pairing worst for width, in a second run side by side). The 8-bit
-words go through the data path RTL in Icarus, and the 40-bit words are compared with the sent
-bits from the first word boundary at or after bit 80. A run of this length shows that the lane
-works, and says nothing about its error rate.
+Bench ``lane``, every block as schematic except the ring, which is extracted. At each corner
+the bench runs the block simulations, the model and the C training code on the model, and takes
+the codes that training chose. It presets ``v_int`` to the voltage at which the model's loop
+settles on those codes, and then simulates 400 bits of PRBS7 from the far-end driver through
+the channel model, the pads and the whole receiver, with both aggressors at the pairing that
+the model found worst for eye height with the chosen code (at ss_110C_1v71 also the pairing
+worst for width, in a second run side by side). The 8-bit
+words go through the data path RTL in Icarus, and the 40-bit words are compared with
+the sent bits from the first word boundary at or after bit 190, once the loop has pulled in
+from its start phase (the slow corner's width run started half a UI from its lock point and
+took until bit 184). A run of this length shows that the lane works, and says nothing about its
+error rate.
 
 .. list-table::
    :header-rows: 1
@@ -118,76 +122,76 @@ works, and says nothing about its error rate.
      - ff_n40C_1v89
    * - Errors / bits compared
      - 0 / at least 127
-     - 0 / 200
-     - 0 / 200
-     - 0 / 200
+     - 0 / 160
+     - 0 / 160
+     - 0 / 160
    * - Transitions of the quieter aggressor
      - at least 60
-     - 101
-     - 100
-     - 97
+     - 82
+     - 82
+     - 75
    * - Eye height at the slicer inputs (mV)
      - at least 70 at ss
-     - 340.0
-     - 343.7
-     - 286.1
+     - 327.3
+     - 331.7
+     - 293.7
    * - Eye width at the slicer inputs (UI)
      - at least 0.45 at ss
-     - 0.656
-     - 0.632
-     - 0.761
+     - 0.669
+     - 0.639
+     - 0.751
    * - Model eye against the transistors (%)
      - at most 20
-     - 8.5
-     - 10.0
-     - 6.1
+     - 4.2
+     - 7.6
+     - 1.6
    * - Model ring against the ring in the lane (%)
      - at most 0.1
-     - 0.011
-     - 0.016
-     - 0.033
+     - 0.005
+     - 0.031
+     - 0.010
    * - Energy (pJ/bit, every supply and reference)
      - at most 40 at tt
-     - 7.01
-     - 6.19
-     - 8.20
+     - 7.27
+     - 6.32
+     - 8.48
    * - Recovered clock dither (UIpp)
      - (plan: 0.1)
-     - 0.120
+     - 0.103
      - 0.119
      - 0.121
    * - ``v_int`` drift over the compared bits (mV)
      -
-     - 9.6
-     - 9.7
-     - 10.2
+     - 6.6
+     - 5.4
+     - 4.4
    * - Sampling instant from the eye's centre (UI)
      -
-     - +0.014
-     - -0.013
-     - +0.013
+     - -0.004
+     - -0.021
+     - +0.007
    * - Codes: CTLE, band, DAC (trained on the model)
      -
-     - 4, 8, 23
-     - 3, 6, 30
-     - 4, 15, 25
+     - 4, 2, 27
+     - 3, 0, 24
+     - 4, 6, 29
    * - ``v_int`` preset (V)
      -
-     - 0.932
-     - 0.924
-     - 0.929
+     - 0.914
+     - 0.940
+     - 0.945
    * - Aggressor lags and launch offset, height run
      -
      - 57, 57 at 0.75 UI
      - 57, 57 at 0.75 UI
      - 34, 34 at 0.75 UI
 
-The second slow-corner run (lags 112 and 112 at 0 UI, the worst for width) gave 549.0 mV and
-0.632 UI, so the width row is set by it. The model's eye in the agreement row is the exact eye
+The second slow-corner run (lags 112 and 112 at 0 UI, the worst for width) gave 533.7 mV and
+0.639 UI, so the width row is set by it. The model's eye in the agreement row is the exact eye
 of the same pairing where the model's loop samples it, spread by the model's dither. The ring
 row compares the model's ring at the lane's codes and mean ``v_int`` with the lane's mean ring
 frequency over the compared bits; the proportional path's mean share, which follows from the
-slope of ``v_int``, is included. The sampling instants lie within 0.02 UI of the eye's centre,
+slope of ``v_int``, is included. The sampling instants lie within about 0.02 UI of the eye's centre,
 so the edge sampling is not skewed.
 
 .. image:: eye_ss.png
@@ -196,11 +200,11 @@ Model results
 -------------
 
 Bench ``model``, model, with parameters from the corner's block simulations (slicer, detector,
-pump, ring table with its exact points around the acquired codes, and the channel with the
-termination and CTLE from ``.ac``). Its lock time comes from the RTL around the model in
-cocotb. Rates are estimates: they assume 5 ps rms random jitter with the dual-Dirac model,
-transition density 0.5, the worst eye of both aggressors for the best code, and the model's own
-dither; the model has no other noise.
+pump, ring table of the extracted ring with its exact points around the acquired codes, and the
+channel with the termination and CTLE from ``.ac``). Its lock time comes from the RTL around
+the model in cocotb. Rates are estimates: they assume 5 ps rms random jitter with the
+dual-Dirac model, transition density 0.5, the worst eye of both aggressors for the best code,
+and the model's own dither; the model has no other noise.
 
 .. list-table::
    :header-rows: 1
@@ -213,38 +217,38 @@ dither; the model has no other noise.
    * - Lock from reset, +-1000 ppm, worst sign (us)
      - at most 150
      - 55.38
-     - 55.38
+     - 55.31
      - 55.38
    * - Jitter tolerance at 1 MHz, estimate at 1e-12 (UIpp)
      - at least 0.35
-     - 2.5
-     - 2.25
-     - 2.5
+     - 2.75
+     - 2.0
+     - 2.75
    * - Eye with aggressors over the quiet eye (%)
      - stretch: at least 55
-     - 55.3
+     - 55.4
      - 56.2
      - 53.3
    * - Horizontal margin at 1e-12 (UI)
      - stretch: at least 0.2
-     - 0.404
-     - 0.438
-     - 0.301
+     - 0.406
+     - 0.445
+     - 0.302
    * - Dither after lock (UIpp)
      - stretch: at most 0.2
      - 0.138
-     - 0.111
-     - 0.156
+     - 0.104
+     - 0.161
    * - Pull-in from half a UI (UI)
      - stretch: at most 60
      - 100
-     - 138
-     - 111
+     - 149
+     - 74
    * - ``v_int`` settled, far end +1000 / -1000 ppm (V)
      - 0.7-1.1
-     - 0.971 / 0.894
-     - 0.980 / 0.868
-     - 0.880 / 0.815
+     - 0.953 / 0.876
+     - 0.880 / 0.762
+     - 0.895 / 0.836
    * - Best CTLE code by worst eye (bench ``ctle_pick``)
      - 2-5, 3-4 at tt
      - 3
@@ -278,9 +282,9 @@ at +1000 ppm.
      - 0
      - 0
    * - ``v_int`` at the chosen code, model / RTL (V)
-     - 0.971 / 0.971
-     - 0.979 / 0.979
-     - 0.961 / 0.961
+     - 0.952 / 0.952
+     - 0.999 / 0.999
+     - 0.975 / 0.975
 
 At tt and ff code 0 does not relock and every other code counts no error, so the passing range
 is 1-7 and its middle is code 4. At ss every code passes and the middle of 0-7 is code 3. The

@@ -309,10 +309,14 @@ The first ``quad`` runs (schematic ring, tt_27C_1v80) gave 2.5 degrees without m
 1.3 degrees. The rest came from the clock buffers: the 0.64 um input nfet's threshold mismatch
 against the slow rising edge of the ring moved each rising output edge by up to 30 ps, and the
 detector and first divider made the ckb0 and ckb180 buffers 8.5 ps slower than the other two.
-The input stage is now 3/2 um, and dummy gates on ckb90 and ckb270 as wide as twice the
+The input stage became 3/2 um, and dummy gates on ckb90 and ckb270 as wide as twice the
 detector and divider clock gates (sized in the ``quad`` bench, because those inputs also carry
-their wiring and Miller charge) bring the nominal error to 0.7 degrees and four mismatch
-samples to 2.1-3.4 degrees (schematic ring).
+their wiring and Miller charge) brought the nominal error to 0.7 degrees and four mismatch
+samples to 2.1-3.4 degrees (schematic ring). The stronger input nfet lowered the buffer's
+threshold, and the changed duty cycle cost the slicer's retiming slack 5.4 ps at ss (99.2 ps
+against 100 in the first signoff run with it). The input stage is now 3.5/1.5 um, the old
+p to n ratio on about the same gate area: 103.3 ps of slack at ss and 1.2-3.1 degrees over the
+ten mismatch samples with the extracted ring.
 
 Command benches binned multi-finger devices by total width
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {input p 3 um: about 7 fF on the ring phase} -260 -220 0 0 0.2 0.2 {}
-T {input n 2 um: its threshold mismatch against the slow ring edge sets the quadrature spread} -260 -80 0 0 0.2 0.2 {}
-T {taper 1.5x} 140 -220 0 0 0.2 0.2 {}
+T {input p 3.5 um: about 7 fF on the ring phase, p/n as before so the threshold and duty cycle stay} -260 -220 0 0 0.2 0.2 {}
+T {input n 1.5 um: its threshold mismatch against the slow ring edge sets the quadrature spread} -260 -80 0 0 0.2 0.2 {}
+T {taper 1.1x} 140 -220 0 0 0.2 0.2 {}
 T {n at 1/2.5-1/3 of p} 140 -80 0 0 0.2 0.2 {}
 T {taper 2.5x} 540 -220 0 0 0.2 0.2 {}
 T {n at 1/2.5-1/3 of p} 540 -80 0 0 0.2 0.2 {}
@@ -17,12 +17,12 @@ C {devices/ipin.sym} -600 -400 0 0 {name=p1 lab=in}
 C {devices/opin.sym} -600 -360 0 0 {name=p2 lab=out}
 C {devices/iopin.sym} -600 -320 0 0 {name=p3 lab=vdd}
 C {devices/iopin.sym} -600 -280 0 0 {name=p4 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} -300 -200 0 0 {name=M1 L=0.15 W=3.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -300 -200 0 0 {name=M1 L=0.15 W=3.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -280 -230 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -280 -170 0 0 {name=l2 lab=a}
 C {devices/lab_pin.sym} -320 -200 0 0 {name=l3 lab=in}
 C {devices/lab_pin.sym} -280 -200 0 0 {name=l4 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} -300 -60 0 0 {name=M2 L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -300 -60 0 0 {name=M2 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -280 -90 0 0 {name=l5 lab=a}
 C {devices/lab_pin.sym} -280 -30 0 0 {name=l6 lab=vss}
 C {devices/lab_pin.sym} -320 -60 0 0 {name=l7 lab=in}
