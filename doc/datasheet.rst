@@ -10,9 +10,11 @@ oscillator with its band capacitors is drawn, and every bench that contains it s
 extracted netlist. Ring, quadrature, model and lane figures therefore include the extracted
 ring, while the other blocks in them are still schematics.
 
-Unless a table says otherwise, the run is ``signoff run signoff/lane.toml`` on 2026-12-20, which
-ended in SIGNOFF OPEN with 75 of 80 rows met. The five rows left open are the quadrature bench
-and the four flow rows, which are not built yet.
+Unless a table says otherwise, the run is the CI run of ``signoff run signoff/lane.toml`` on
+2026-12-20 on a fresh clone, which ended in SIGNOFF FAIL with 75 of 80 rows met. Four of the
+rows left open are the flow rows, which are not built yet. The fifth is ``ring_prop_step`` at
+ff_n40C_1v89 (1.503 % against 1.5 %), which went on the pending list after that run.
+``signoff run signoff/ring.toml`` in the same CI run ended in SIGNOFF PASS.
 
 Operation
 ---------
@@ -105,12 +107,11 @@ the codes that training chose. It presets ``v_int`` to the voltage at which the 
 settles on those codes, and then simulates 400 bits of PRBS7 from the far-end driver through
 the channel model, the pads and the whole receiver, with both aggressors at the pairing that
 the model found worst for eye height with the chosen code (at ss_110C_1v71 also the pairing
-worst for width, in a second run side by side). The 8-bit
-words go through the data path RTL in Icarus, and the 40-bit words are compared with
-the sent bits from the first word boundary at or after bit 190, once the loop has pulled in
-from its start phase (the slow corner's width run started half a UI from its lock point and
-took until bit 184). A run of this length shows that the lane works, and says nothing about its
-error rate.
+worst for width, in a second run side by side). The 8-bit words go through the data path RTL in
+Icarus, and the 40-bit words are compared with the sent bits from the first word boundary at or
+after bit 190, once the loop has pulled in from its start phase (the slow corner's width run
+started half a UI from its lock point and took until bit 184). A run of this length shows that
+the lane works, and says nothing about its error rate.
 
 .. list-table::
    :header-rows: 1
@@ -132,44 +133,44 @@ error rate.
      - 75
    * - Eye height at the slicer inputs (mV)
      - at least 70 at ss
-     - 327.3
-     - 331.7
-     - 293.7
+     - 327.5
+     - 326.2
+     - 297.4
    * - Eye width at the slicer inputs (UI)
      - at least 0.45 at ss
      - 0.669
-     - 0.639
-     - 0.751
+     - 0.642
+     - 0.771
    * - Model eye against the transistors (%)
      - at most 20
-     - 4.2
-     - 7.6
-     - 1.6
+     - 4.3
+     - 7.3
+     - 2.8
    * - Model ring against the ring in the lane (%)
      - at most 0.1
-     - 0.005
-     - 0.031
+     - 0.006
+     - 0.019
      - 0.010
    * - Energy (pJ/bit, every supply and reference)
      - at most 40 at tt
-     - 7.27
+     - 7.26
      - 6.32
      - 8.48
    * - Recovered clock dither (UIpp)
      - (plan: 0.1)
-     - 0.103
+     - 0.105
      - 0.119
-     - 0.121
+     - 0.109
    * - ``v_int`` drift over the compared bits (mV)
      -
-     - 6.6
      - 5.4
-     - 4.4
+     - 6.5
+     - 5.9
    * - Sampling instant from the eye's centre (UI)
      -
-     - -0.004
-     - -0.021
-     - +0.007
+     - +0.011
+     - -0.030
+     - -0.007
    * - Codes: CTLE, band, DAC (trained on the model)
      -
      - 4, 2, 27
@@ -186,13 +187,13 @@ error rate.
      - 57, 57 at 0.75 UI
      - 34, 34 at 0.75 UI
 
-The second slow-corner run (lags 112 and 112 at 0 UI, the worst for width) gave 533.7 mV and
-0.639 UI, so the width row is set by it. The model's eye in the agreement row is the exact eye
+The second slow-corner run (lags 112 and 112 at 0 UI, the worst for width) gave 532.5 mV and
+0.642 UI, so the width row is set by it. The model's eye in the agreement row is the exact eye
 of the same pairing where the model's loop samples it, spread by the model's dither. The ring
 row compares the model's ring at the lane's codes and mean ``v_int`` with the lane's mean ring
 frequency over the compared bits; the proportional path's mean share, which follows from the
-slope of ``v_int``, is included. The sampling instants lie within about 0.02 UI of the eye's centre,
-so the edge sampling is not skewed.
+slope of ``v_int``, is included. The sampling instants lie within about 0.02 UI of the eye's
+centre, so the edge sampling is not skewed.
 
 .. image:: eye_ss.png
 
@@ -216,13 +217,13 @@ and the model's own dither; the model has no other noise.
      - ff_n40C_1v89
    * - Lock from reset, +-1000 ppm, worst sign (us)
      - at most 150
-     - 55.38
      - 55.31
      - 55.38
+     - 55.31
    * - Jitter tolerance at 1 MHz, estimate at 1e-12 (UIpp)
      - at least 0.35
      - 2.75
-     - 2.0
+     - 2.00
      - 2.75
    * - Eye with aggressors over the quiet eye (%)
      - stretch: at least 55
@@ -231,24 +232,24 @@ and the model's own dither; the model has no other noise.
      - 53.3
    * - Horizontal margin at 1e-12 (UI)
      - stretch: at least 0.2
-     - 0.406
+     - 0.405
      - 0.445
      - 0.302
    * - Dither after lock (UIpp)
      - stretch: at most 0.2
      - 0.138
      - 0.104
-     - 0.161
+     - 0.162
    * - Pull-in from half a UI (UI)
      - stretch: at most 60
      - 100
      - 149
-     - 74
+     - 103
    * - ``v_int`` settled, far end +1000 / -1000 ppm (V)
      - 0.7-1.1
-     - 0.953 / 0.876
-     - 0.880 / 0.762
-     - 0.895 / 0.836
+     - 0.922 / 0.846
+     - 0.958 / 0.839
+     - 0.947 / 0.888
    * - Best CTLE code by worst eye (bench ``ctle_pick``)
      - 2-5, 3-4 at tt
      - 3
@@ -282,9 +283,9 @@ at +1000 ppm.
      - 0
      - 0
    * - ``v_int`` at the chosen code, model / RTL (V)
-     - 0.952 / 0.952
-     - 0.999 / 0.999
-     - 0.975 / 0.975
+     - 0.922 / 0.922
+     - 0.958 / 0.958
+     - 0.947 / 0.947
 
 At tt and ff code 0 does not relock and every other code counts no error, so the passing range
 is 1-7 and its middle is code 4. At ss every code passes and the middle of 0-7 is code 3. The
@@ -362,10 +363,9 @@ three errors, and an all-zero word counts as 40.
 Block results
 -------------
 
-Every figure from the schematic, except the ring rows, which are from the extracted ring. The
-ring rows come from ``signoff sim signoff/lane.toml ring`` at each corner and the ring-alone row
-from ``signoff sim signoff/ring.toml ring_alone``, both on the final layout; the other rows from
-the signoff run named at the top.
+Every figure from the schematic, except the ring rows, which are from the extracted ring, and
+from the CI run named at the top; the ring-alone row is from ``signoff run signoff/ring.toml``
+in the same CI run.
 
 .. list-table::
    :header-rows: 1
@@ -417,14 +417,14 @@ the signoff run named at the top.
      -
    * - Slack from a 5 mV slicer decision to the close of the detector's retiming (ps)
      - at least 100
-     - 272
-     - 106
-     - 401
+     - 271
+     - 103
+     - 402
    * - Kickback at the other slicers' sampling instants, edge slicer at 1 mV (mV)
      - at most 3
-     - 2.16
-     - 2.94
-     - 0.93
+     - 1.04
+     - 1.87
+     - 1.01
    * - Window comparator trip error, hi / lo (mV)
      - at most 20
      - 0.04 / 0.11
@@ -452,19 +452,19 @@ the signoff run named at the top.
      - 4.13 / 3.96
    * - Ring frequency step for 4 uA into ictl (%, extracted ring)
      - 1.0-1.5
-     - 1.40
-     - 1.08
-     - 1.50
+     - 1.398
+     - 1.075
+     - 1.503
    * - K_int through the V-to-I (%/V, extracted ring)
      - 1.5-4
      - 2.62
      - 1.72
-     - 3.37
+     - 3.38
    * - DAC step (%, extracted ring)
      - at most 0.28
      - 0.251
-     - 0.205
-     - 0.269
+     - 0.204
+     - 0.268
    * - Band step (%, extracted ring)
      - at most 6
      - 3.62
@@ -472,14 +472,14 @@ the signoff run named at the top.
      - 3.20
    * - Band margin / DAC half span of the best band (%, extracted ring)
      - at least 2 / 4
-     - 6.98 / 7.34
-     - 5.21 / 5.63
-     - 8.01 / 8.15
+     - 6.90 / 7.35
+     - 5.14 / 5.64
+     - 7.92 / 8.16
    * - Best band and DAC code (extracted ring)
      -
      - 2, 27
      - 0, 25
-     - 6, 30
+     - 6, 29
    * - Ring start from a supply ramp and from the latched state (extracted ring)
      - both start
      - yes
@@ -487,9 +487,9 @@ the signoff run named at the top.
      - yes
    * - Ring alone, band 8 at 220 uA into four clock-buffer inputs (MHz, extracted)
      - 469-781
-     - 547.2
-     - 501.6
-     - 620.4
+     - 547.5
+     - 501.8
+     - 620.9
    * - Deserializer errors over two divider start phases
      - 0
      - 0
@@ -497,18 +497,18 @@ the signoff run named at the top.
      - 0
    * - Deserializer setup / hold margin (ps)
      - at least 150
-     - 670 / 625
-     - 608 / 534
-     - 658 / 703
+     - 668 / 615
+     - 610 / 548
+     - 670 / 704
    * - Clock buffer edge / skew (ps)
      - at most 80 / 10
-     - 48.9 / 1.9
-     - 59.9 / 2.5
-     - 38.9 / 1.4
+     - 49.0 / 2.0
+     - 59.4 / 2.6
+     - 40.1 / 1.6
 
 Supply current at tt from the block benches of the same run: CTLE 1.30 mA, four slicers
-0.38 mA, ring with DAC and V-to-I 1.95 mA, four clock buffers 0.82 mA, deserializer and dividers
-0.39 mA. The lane bench's 7.01 pJ/bit at tt is 8.8 mW from every supply.
+0.38 mA, extracted ring with DAC and V-to-I 1.99 mA, four clock buffers 0.83 mA, deserializer
+and dividers 0.39 mA. The lane bench's 7.27 pJ/bit at tt is 9.1 mW from every supply.
 
 Ring layout
 -----------
@@ -548,6 +548,14 @@ The wiring cost about a quarter of the ring's speed, so the fixed 4x4 um MIM tha
 node had in the schematic is now one 2x2 um unit. The wiring keeps the band-0 step under 6 %,
 and the unit keeps band 0 at full DAC current out of the common-mode latch at ss.
 
+Bench ``quad`` measures the quadrature at the slicer clock pins, behind the extracted ring and
+its four clock buffers with the slicers, the detector and the first divider as loads, at the
+middle band 8 and at bands 0 and 6 (the ends that the lane uses at the corners). Over the ten
+fixed-seed mismatch samples at tt the largest deviation from 90 degrees is 1.2-3.1 degrees
+(limit 4). The planted layout fault, ck0 drawn with a 400 um spur, raises it past the limit.
+
+The picture is drawn from the built GDS by ``doc/plot_layout.py`` (``make layout``).
+
 .. image:: ring_layout.png
 
 Known limits
@@ -556,9 +564,20 @@ Known limits
 - The slicer's single-ended kickback is 78-109 mV through 400 ohm, mostly common mode, and gone
   within about 100 ps. The differential kick and the kick at the sampling instants are within
   budget.
-- The recovered clock's dither is 0.12 UIpp in the lane at every corner, above the plan's
-  0.1 UIpp, and the model pulls in from half a UI in 100-138 UI against the plan's 60 UI.
+- The recovered clock's dither is 0.10-0.12 UIpp in the lane (0.103 at tt, 0.119 at ss and
+  0.121 at ff), above the plan's 0.1 UIpp at ss and ff, and the model pulls in from half a UI in
+  74-149 UI against the plan's 60 UI. The lane therefore compares from bit 190.
 - The eye with aggressors is 53.3 % of the quiet eye at ff on the model, below the 55 % stretch
   row.
 - The band capacitors load only the four output nodes of the ring, so its inner nodes are not at
   45 degrees. The outputs are in quadrature by symmetry.
+- The extracted ring reaches 625 MHz on band 0, its fastest band, at the slow corner, so low
+  bias current there is covered by the DAC alone (about 14 %), and bands 7-15 are not used at
+  any corner. Band 0 at DAC 63 runs at ss with a 2.4 um ``ictl`` diode; at 2.2 um it fell into the
+  common-mode latch, so that margin is thin.
+- A transistor lane run now takes about 1,400-1,600 CPU s with the extracted ring (the lane
+  bench 2,000-3,300 CPU s a corner with its block simulations), and the model's block
+  simulations 450-650 CPU s.
+- The ring's proportional step at ff is 1.503 %, just over the 1.5 % of ``ring_prop_step``,
+  since the clock buffers' larger input stage loads the extracted ring. It is on the pending
+  list.

@@ -318,6 +318,15 @@ against 100 in the first signoff run with it). The input stage is now 3.5/1.5 um
 p to n ratio on about the same gate area: 103.3 ps of slack at ss and 1.2-3.1 degrees over the
 ten mismatch samples with the extracted ring.
 
+Proportional step just over its limit at ff (first attempt)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the extracted ring the proportional step spans 1.08 % at ss to 1.50 % at ff, because the
+ring's gain from current grows from 0.55 to 0.78 %/% while the 4 uA step stays a fixed share of
+``ictl``. The 3.5/1.5 um clock-buffer input stage moved ff to 1.503 % in the CI run on a fresh
+clone (1.500 % with the 3/2 um stage before it). Not fixed yet: the window of 1.0-1.5 % leaves
+under 1 % of room at both ends, so the fix has to narrow the spread of the gain over corners,
+not move the step.
+
 Command benches binned multi-finger devices by total width
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 Our ngspice runs wrote a start-up file with only ``num_threads``, while the kit's own start-up
