@@ -564,8 +564,8 @@ Known limits
 - The slicer's single-ended kickback is 78-109 mV through 400 ohm, mostly common mode, and gone
   within about 100 ps. The differential kick and the kick at the sampling instants are within
   budget.
-- The recovered clock's dither is 0.10-0.12 UIpp in the lane (0.103 at tt, 0.119 at ss and
-  0.121 at ff), above the plan's 0.1 UIpp at ss and ff, and the model pulls in from half a UI in
+- The recovered clock's dither is 0.10-0.12 UIpp in the lane (0.105 at tt, 0.119 at ss and
+  0.109 at ff), above the plan's 0.1 UIpp, and the model pulls in from half a UI in
   74-149 UI against the plan's 60 UI. The lane therefore compares from bit 190.
 - The eye with aggressors is 53.3 % of the quiet eye at ff on the model, below the 55 % stretch
   row.
