@@ -5,13 +5,13 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist layout channel lane check test signoff typical-params clean
+.PHONY: all netlist layout channel lane flow check test signoff typical-params clean
 
 all: build/requirements.stamp netlist build/layout/ring.gds channel
 
 build/requirements.stamp: requirements.txt
 	@mkdir -p build
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 	@touch $@
 
 netlist: $(NETLISTS) build/netlist/ring_lvs.spice
@@ -61,6 +61,10 @@ LANE_RUN := build/signoff/lane.sim.lane/spec/lane/tt_27C_1v80
 lane: all
 	signoff sim signoff/lane.toml lane --corner tt_27C_1v80
 	cp $(LANE_RUN)/eye.png doc/eye_tt.png
+
+# the logic through the stock OpenROAD flow, products under build/flow
+flow:
+	flow/run_flow.sh
 
 # the logic bench's typical parameter set, from the model bench at the typical corner
 TYPICAL_RUN := build/work/typical

@@ -20,7 +20,7 @@ CLOCK_START = 1e-9
 DATA_RAMP = 100e-12          # 80 ps 10-90 from the slicer's SR latch
 SLICER_DELAY = (150e-12, 250e-12)
 WORD = 4 * PERIOD
-SETTLE = 16e-9               # two words of pipeline after the reset is released
+SETTLE = 1.5 * WORD          # the first word after the reset is released still holds reset zeros
 MIN_BITS = 120
 SEED = 1234
 
@@ -89,6 +89,11 @@ def pwl(changes, vdd, ramp):
     return " ".join(f"{t:.5e} {v * vdd:.3f}" for t, v in points)
 
 
+def simulate(lines, stop, step, vectors, workdir, name):
+    """Transient run that saves only the vectors read back."""
+    return transient(list(lines) + [".save " + " ".join(vectors)], stop, step, vectors, workdir, name)
+
+
 def column(table, vector):
     key = vector.lower()
     if key not in table:
@@ -103,10 +108,12 @@ def clock_run(workdir, vdd):
     lines += deserializer(hold, hold, 3e-9)
     vectors = [f"v(ph{k})" for k in range(4)] + [f"v({n})" for n in PHASES] + \
               [f"v(xdut.{n})" for n in CLOCKS] + ["i(vck)"]
-    table = transient(lines, 22.4e-9, 10e-12, vectors, workdir, "clocks")
+    # ck4q makes one whole rise and fall between 12 ns and the stop
+    stop = 12 * PERIOD
+    table = simulate(lines, stop, 10e-12, vectors, workdir, "clocks")
     time = table["time"]
 
-    start = 22.4e-9 - 5 * PERIOD
+    start = stop - 5 * PERIOD
     edge = 0.0
     delays = {"rise": [], "fall": []}
     for k, name in enumerate(PHASES):
@@ -163,7 +170,7 @@ def constraint_run(workdir, vdd, clock_edge):
                           f"cqc{k} qc{k} 0 5f"]
                 cases.append((kind, level, k))
     vectors = ["v(cl)"] + [f"v(dc{k})" for *_, k in cases] + [f"v(qc{k})" for *_, k in cases]
-    table = transient(lines, 3.2e-9, 5e-12, vectors, workdir, "constraint")
+    table = simulate(lines, 3.2e-9, 5e-12, vectors, workdir, "constraint")
     time = table["time"]
     clock = measure.crossings(time, table["v(cl)"], vdd / 2, "rise")
     edge = clock[clock > middle][0]
@@ -201,7 +208,7 @@ def data_run(workdir, vdd, clocks, phase):
     """One start phase: PRBS7 into d0 and d1, words checked, slack of every flop."""
     rng = np.random.default_rng(SEED + phase)
     release = CLOCK_START + CLOCK_RAMP / 2 + clocks["delay0"] + (1 + phase) * PERIOD + PERIOD / 4
-    stop = release + SETTLE + (MIN_BITS // 8 + 1) * WORD
+    stop = release + SETTLE + (MIN_BITS // 8) * WORD
     sent = prbs7(int(stop / PERIOD) * 2)
     rise0 = CLOCK_START + CLOCK_RAMP / 2 + clocks["delay0"]
     rise180 = rise0 + PERIOD / 2 + clocks["delay180"] - clocks["delay0"]
@@ -220,7 +227,7 @@ def data_run(workdir, vdd, clocks, phase):
     nets = ["d0", "d1", "clk_word"] + [f"dout{k}" for k in range(8)] + \
            [f"xdut.{n}" for n in CLOCKS + STREAMS + ["e0", "o0", "p0", "p1", "p2", "p3"]]
     vectors = [f"v({n})" for n in nets] + ["i(vds)"]
-    table = transient(lines, stop, 40e-12, vectors, workdir, f"data{phase}")
+    table = simulate(lines, stop, 40e-12, vectors, workdir, f"data{phase}")
     time = table["time"]
 
     after = release + SETTLE

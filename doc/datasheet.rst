@@ -360,6 +360,77 @@ ERROR (0-9). Results are 1 locked, 2 acquisition failed (kept count more than 2 
 time-outs are 40 us each. The PRBS7 checker synchronises itself, so one flipped bit counts as
 three errors, and an all-zero word counts as 40.
 
+Logic through the flow
+----------------------
+
+The whole logic (``rx_logic`` and every module below it) goes through the kit's stock
+OpenROAD flow scripts on sky130hd, started by ``flow/run_flow.sh`` (``make flow``, products
+under ``build/flow``) with our ``flow/config.mk`` and ``flow/constraint.sdc``. Yosys reads the
+SystemVerilog through its slang front end. The flow repairs and reports at two Liberty corners
+of the kit's cells, ss_100C_1v60 and ff_n40C_1v95, which lie outside the lane's slow and fast
+corners in supply, with a 5 % derate on every delay, early and late, and hold repaired 50 ps
+past zero. The flow's own LVS target is not run. Bench ``flow`` runs the script and reads the
+worst slack at each corner after routing and the flow's own extraction (OpenRCX).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock or port
+     - Constraint
+   * - ``clk_word``
+     - 156.25 MHz
+   * - ``ref_clk``
+     - 31.25 MHz, asynchronous to ``clk_word``
+   * - ``word_clk``
+     - generated at its port, ``clk_word`` / 5, high for two cycles
+   * - ``win_clk``
+     - generated at its port, ``ref_clk`` / 4
+   * - ``dout[7:0]``
+     - input delay 3.372 ns (min) to 3.609 ns (max) after the rising edge of ``clk_word``
+   * - ``word[39:0]``, ``word_valid``
+     - output delay +3 / -1 ns against ``word_clk``, with the two cycles of setup and three of
+       hold that the word register gives
+   * - ``win_hi``, ``win_lo``
+     - input delay 0.5-20 ns after ``win_clk`` rises, read two ``ref_clk`` cycles later
+   * - register bus
+     - 30 % of the ``ref_clk`` period on each side
+   * - codes and controls to the lane
+     - half a ``ref_clk`` period
+
+The input delays of ``dout`` come from the deserializer bench (``signoff sim`` of ``deser`` at
+each corner, schematic). ``dout`` was settled 2915, 2791 and 2998 ps before the rising edge of
+``clk_word`` at tt, ss and ff and held 3439, 3528 and 3372 ps after it, and the constraint takes
+the smallest of each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Slow (ss_100C_1v60)
+     - Fast (ff_n40C_1v95)
+   * - Worst setup slack (ns)
+     - at least 0
+     - 0.488
+     - 2.771
+   * - Worst hold slack (ns)
+     - at least 0
+     - 0.272
+     - 0.119
+   * - Derate, early and late (%)
+     - at least 5
+     - 5
+     - 5
+   * - Detailed-route violations
+     - 0
+     - 0
+     -
+
+The routed logic has 3,164 standard cells without fill and tap cells (32,268 um2 of cell
+area) on a die of 84,649 um2, at 35 % core utilisation. Half the cell area is registers. The
+critical path at the slow corner is the PRBS checker's error total, which is added a byte at
+a time because a word arrives only every fifth ``clk_word`` cycle.
+
 Block results
 -------------
 

@@ -119,6 +119,53 @@ Common-mode kick from the tail turning on (second attempt)
    RC section put the charge in 30-60 ps before the tail falls and did less (40-84 mV). The
    change was not kept, because it still misses 10 mV and leaves 1.2 ps on a binding row.
 
+Common-mode kick from the tail turning on (third attempt)
+   This time we tried to keep the pair's channel charge off the inputs instead of feeding it
+   back. Most variants were run in the deck of the ``slicer`` bench with the schematic's
+   transistor netlist edited by hand (ngspice, schematic level), where the unchanged slicer
+   gives 94.1 mV and 251.8 ps clock to q at 5 mV at tt_27C_1v80 and 77.8 mV and 321.9 ps at
+   ss_110C_1v71.
+
+   Keeping the channel formed through precharge removes most of the kick. With no tail device,
+   the pair's sources on vss and clocked 3-12 um switches between the x nodes and the pair's
+   drains, the kick was 16.5-18.5 mV at tt (16.4 mV at ss and 20.6 mV at ff with 8 um). The
+   pair then works in triode during integration and the first stage has little gain, so clock
+   to q at 5 mV rose to 268-281 ps at tt and 335.5 ps at ss, and the offset bench gave 17.0 and
+   -3.9 mV on seeds 1 and 2 (-0.8 and 4.2 mV before), and 8.6, -0.5 and -22.5 mV on seeds 1, 2
+   and 7 with 16 um switches. Keeping the clocked tail under the pair as well left its drains
+   near vss, and gave 46-60 mV and 304-309 ps.
+
+   Series PMOS track switches gated by the clock isolate the gates during evaluation. On the
+   always-on pair above they gave 5.0, 9.4 and 17.3 mV with 1, 2 and 4 um switches, with the
+   same offset problem (with 1 um, 21.4, -5.8, 11.3 and 6.4 mV on four seeds, the other six
+   outside the 25 mV ramp). On the present core the isolated gate must supply the pair's
+   channel charge. Without a hold capacitor clock to q at 5 mV was 421 ps. With 50 fF on each
+   gate it was 253 ps, but the kick was 16 mV, made of the switch's own channel charge at the
+   rising edge (+10 mV) and a refill of the gate in precharge (-11 to -16 mV), because the
+   switch closes before the tail has risen and given the charge back. Hvt switches open earlier
+   and close later. With hvt switches of 1.2 um and 4.6 um square MIM hold capacitors,
+   ``signoff sim`` of the ``slicer`` bench (schematic) gave 7.74, 7.12 and 8.66 mV at tt, ss
+   and ff, clock to q at 5 mV of 262.8, 337.3 and 200.4 ps, 88.8, 90.9 and 87.6 uA, and the
+   ``slicer_offset`` bench 4.17 mV sigma at tt. The differential kick fell to 0.17-0.22 mV,
+   which signoff reports as not measured for the ``slicer_kickback`` row. The ``slicer_quad``
+   bench at tt failed outright (e1 decided wrong on +5 mV at 5.71 ns), because the gate follows
+   the input with a time constant of a few hundred ps. In the ``slicer`` deck a 2 um hvt switch
+   with 30 fF reached 92 % of a step 630 ps old and a 1 um switch 69 %. A PMOS switch's on
+   resistance times its channel charge is fixed by its length, so a switch fast enough for the
+   200 ps that the four-slicer bench leaves puts more than 10 mV of its own charge on the
+   input. Dummy switches of 1-1.5 um on an internal inverted clock (13.5-14.7 mV), and an ideal
+   late-closing gate signal from behavioral sources with or without an ideal inverted dummy
+   (11.3-16.6 mV), did not change that. The dummy turns on at a different point of the clock
+   swing than the switch turns off, because the inputs sit at 1.35 V and not at mid-rail. A
+   skewed inverter pair for a late closing gave 15.8 mV at 99.7 uA, or did not track at all.
+
+   Neutralising dummies as large as the pair, whose channel node was charged from the clock
+   through a diode and discharged by a pull-down gated by the tail or the x nodes, gave 62-85
+   mV, because that node could not follow the tail and loaded the clock. A 5/0.3 um pair gave
+   67 mV and 5.92 mV offset sigma over the ten samples at tt, and a 3.5/0.4 um pair 69.8 mV.
+
+   Nothing was kept. The schematic is unchanged and the stretch row stays unmet.
+
 Kick at the clock's fall from a small x-node precharge
    At 0.42 um the winning side's x node recharged through its latch nfet before the losing
    side's, which gave about 6 mV of differential kick when the clock fell, right at the
@@ -270,6 +317,65 @@ Bench expected codes garbled by negative numbers
    came out three entries short and every check after the first early case was misaligned.
    The bench now codes early as 2 and late as 1.
 
+Recovered clock dither over the plan's rule (first attempt)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The lane measured 0.105, 0.119 and 0.109 UIpp at tt, ss and ff against the 0.1 UIpp of the
+(2D+1) rule. The detector's latency is 1.147, 1.184 and 1.124 clocks (``signoff sim`` of the
+``cdr`` bench at each corner, schematic). The rule allows D up to 1.295 clocks at tt's
+1.393 % step, 1.83 at ss's 1.075 % and 1.21 at ff's 1.46 %, and with the measured D it predicts
+0.092, 0.072 and 0.095 UIpp, so latency is not what exceeds the rule. We shortened D in the
+model, with the typical set and the runs of the pull-in record above. At the typical step the
+dither is 0.138-0.142 UIpp at D 1.3 clocks, 0.138-0.140 at 1.188, 0.137 at 1.0, 0.131-0.132 at
+0.9, 0.127-0.128 at 0.75 and 0.130-0.131 at 0.6. Without aggressors it is 0.107-0.108 at 1.141
+and 0.083-0.092 at 0.6, against 0.091 and 0.061 by the rule. Most of the dither is the loop
+walking across the edges' spread from ISI and crosstalk, and that walk scales with the step
+but hardly with D. Even at 0.6 clocks, less than the detector can reach, the typical step stays
+at 0.13 UIpp. At the slow corner's step, D 0.6 gives 0.101-0.102 UIpp, still just over the
+limit. The detector itself cannot go much lower. Triplet a's newest bit is sampled half a
+clock after its first, and the slicer adds about 0.155 clock (248 ps) before it settles. The
+next edge the detector has is ck0 at one clock, because it gets only ck0 and ck180. Only the
+flop and the pump switch, about 0.12-0.18 clock, could be cut, and D 1.0 gives 0.137 UIpp in
+the model. Retiming on ck270 would need a new port, and it would leave only about 150 ps after
+a typical slicer decision at tt, before the mux delay and the slower decisions at ss, against
+the 100 ps the plan asks for. Nothing was changed in ``pd.sch``.
+
+Recovered clock dither over the plan's rule (second attempt)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Next we tried a smaller proportional step, in the model with the runs above. The dither at D
+1.141 clocks is 0.105-0.106 UIpp at 1.0 %, 0.109-0.112 at 1.075 %, 0.117-0.118 at 1.15 %,
+0.126-0.128 at 1.25 %, 0.131-0.132 at 1.3 % and 0.138-0.139 at 1.393 %, while pull-in grows
+from 100-103 to 141-150 UI. A 0.95 % step with D 0.6 or 0.9 gives 0.090-0.095 UIpp, and a
+0.9 % step with D 1.188 gives 0.094-0.098 UIpp (158 UI pull-in). The slow-corner setting
+(1.075 %, D 1.188) gives 0.111-0.112 UIpp, and the fast-corner setting (1.46 %, D 1.125) gives
+0.142-0.144 UIpp. Between 1.0 and 1.5 % the dither rises by about 0.084 UIpp per % of step.
+The ring can give up only 7 % of its step, because the slow corner sits at 1.075 % against the
+1.0 % minimum. Scaled by the step, the lane's 0.119 UIpp at ss comes to about 0.111-0.113,
+which is an estimate and not a run. The loop's step is the ring's gain times ``I_p``, and the
+pump's ``cdr_ip_up`` and ``cdr_ip_down`` rows allow 3.4 uA against the present 3.96-4.13 uA
+(``cdr`` bench, three corners, schematic). That gives a second lever of up to 15 %. At 3.4 uA
+the model gives 0.121-0.122 UIpp and 112-130 UI at tt. Scaled, the lane at ss would read about
+0.100-0.104 UIpp (again an estimate). It would also lose hold-in at ss, where the proportional
+path now holds about 0.56 % against a residual near 0.33 % and would hold about 0.48 %. That is
+no clear pass, each corner's lane run takes 2,000-3,300 CPU s, and the slow corner runs two
+lanes side by side, so ``cp.sch`` was not changed. A step small enough to meet 0.1 UIpp with
+margin is below what ``ring_prop_step`` and the ``I_p`` rows allow.
+
+Recovered clock dither over the plan's rule (third attempt)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The last variant drives the proportional path from a majority of early and late over two UI,
+meaning the two triplets of one clock, in the model with the runs above and the typical step.
+In the first form the path moves the full step for one clock only when both triplets agree,
+and otherwise it is idle. With no added latency this gives 0.122-0.140 UIpp and 196-231 UI of
+pull-in. With the half clock that combining the ck0 and ck180 triplets would add, it gives
+0.123-0.143 UIpp and 161-198 UI. The result moves with the seed, and the pull-in doubles
+because near lock the two triplets of a clock seldom agree. In the second form the sign of the
+two votes drives the full step. It gives 0.231-0.241 UIpp (46-78 UI) with no added latency and
+0.245-0.250 UIpp (72-79 UI) with the half clock, because a single transition now moves the
+whole step. Neither form meets 0.1 UIpp, and both need new gates in the detector, so neither
+was built. Taken with the first two attempts, the limit comes from the edges' spread times the
+step. The 0.1 UIpp of the rule needs a tracking step near 0.9 % at the slow corner, and the
+plan's 60 UI then needs a gear shift on top of it.
+
 Clocking and deserializer
 -------------------------
 
@@ -292,6 +398,32 @@ budget. Splitting the flip-flop sweep into four decks cut its subcircuit expansi
 the clock and moved the hold time by one 25 ps step. Device bypass saved 18 % at tt but moved
 the slacks by 16-24 ps at ss_110C_1v71. Neither was kept, and the bench still takes about
 315-330 CPU s a corner on a loaded machine.
+
+Deserializer testbench still over its CPU budget (third attempt)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+We reran each ngspice deck of the unchanged testbench at tt_27C_1v80 (schematic) with its
+statistics printed. The clock run took 39 CPU s in 8,736 Newton iterations, the msff sweep 25 s
+in 2,027, and the two data runs about 91 s and 95 s in 25,500 and 26,356. Subcircuit expansion
+was only 2-5 s a deck, and the device load took three quarters of every run, so the cost follows
+the iterations. A uniformly coarser step did not hold the figures: with a 200 ps step limit
+instead of 40 ps, data run 0 took 28 % less CPU, but its worst setup slack fell from 819.5 ps to
+790.6 ps and the ck2i and ck4q edges moved by up to 18 ps. We then cut only simulated time that
+no check reads. The word at the first clk_word edge after the reset is released still holds
+reset zeros, and the second is already right, so the data runs now start checking 1.5 words
+after the release instead of 16 ns and stop after 15 words (120 bits) instead of 16. This took
+10.5 % of the iterations out of each data run (22,801 and 23,636). The clock run ends at 19.2 ns
+instead of 22.4 ns (7,460 iterations). Its figures computed from the old waveforms cut at
+19.2 ns agreed within 0.01 ps at tt and ss. Every deck now saves only the vectors that the bench
+reads back. In the clock deck this gave identical output and took about 2 s off a 30 s run. With
+these changes ``signoff sim`` gave setup and hold margins of 668.4 / 615.1 ps at tt (unchanged)
+and 611.0 / 548.2 ps at ss_110C_1v71 (610.3 / 548.2 from the unchanged bench). dout setup and
+hold were 2917 / 3439 ps at tt (2915 / 3439 before) and 2791 / 3528 ps at ss (unchanged), with
+no errors and 120 bits in each start phase. At ff_n40C_1v89 the margins were 669.5 / 704.2 ps
+(669.9 / 704.2 from the unchanged bench) and dout 2998 / 3372 ps (unchanged). The whole bench
+took 226 CPU s at tt (255 s before), 206 s at ss and 296 s at ff. The machine was more heavily
+loaded during these runs (load average 5-7 against 2-4), so the roughly 11 % fewer iterations is
+the fairer measure of the saving. The changes are kept, but the bench is still well over its
+150 s budget.
 
 Clock buffer edges too slow for the slow corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -326,6 +458,25 @@ ring's gain from current grows from 0.55 to 0.78 %/% while the 4 uA step stays a
 clone (1.500 % with the 3/2 um stage before it). Not fixed yet: the window of 1.0-1.5 % leaves
 under 1 % of room at both ends, so the fix has to narrow the spread of the gain over corners,
 not move the step.
+
+Proportional step just over its limit at ff (second attempt)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the extracted ring the last CI run gave a proportional step of 1.398 % at tt, 1.075 % at
+ss and 1.503 % at ff, so ff was over the 1.5 % limit. The step is about the ring's gain from
+current times 4 uA over the current in ``ictl`` (about 205 uA at the chosen codes), and the
+gain grows from 0.55 %/% at ss to 0.78 %/% at ff. We moved the whole step down instead of
+narrowing its spread. The ``ictl`` diode in the ring went from 2.4 to 2.5 um (drawn and in the
+schematic, same model bin), so the tails mirror 6.4x instead of 6.7x. The DAC's p reference went
+from 26 to 25 units, which raises every DAC output by 4 %, and the V-to-I output went from 4 to
+4.16 um against its 4 um diode (same bin). The same tail current now needs 4 % more in ``ictl``,
+and the fixed 4 uA becomes a smaller share of it. The ring configuration run passed DRC and LVS,
+and ring alone at 220 uA fell to 529.6 MHz at tt, 487.8 MHz at ss and 600.5 MHz at ff
+(extracted), inside 469-781 MHz. The fall is expected because that deck's current is fixed. The
+ring bench (extracted ring, schematic bias, DAC, V-to-I and clock buffers) met every row at all
+three corners. This change is kept. The quad and lane benches were not run. The step is now 1.339 % at tt, 1.030 % at ss and 1.443 % at ff (``signoff sim`` of the ``ring`` bench at each corner, extracted ring), with band margins of 7.3, 5.6 and 8.2 % and K_int of 2.59, 1.70 and 3.35 %/V.
+The ss step keeps only 0.03 % of room above 1.0 %, and ff keeps 0.057 % below 1.5 %. A ratio
+nearer 3.7 % would split the room more evenly, but the step's spread over corners is still
+about 0.41 %. It takes up most of the 0.5 % window, as noted in the first attempt.
 
 Command benches binned multi-finger devices by total width
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -386,6 +537,20 @@ The case where calibration cannot succeed first scaled the typical ring by 0.7, 
 code runs at 920 MHz, and band 0 with DAC 27 locked. The scale is now the smaller of 0.7 and the
 one that leaves the fastest code 3 % short of 625 MHz.
 
+Error count too slow for the slow corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first run of the logic through the OpenROAD flow had -7.03 ns of setup slack at the slow
+Liberty corner (ss_100C_1v60) after global routing. The PRBS checker counted the 40 mismatch
+bits of a word and added them to its 16-bit total within one 6.4 ns ``clk_word`` cycle, and the
+flow mapped every adder to a ripple chain of the kit's full-adder cells at about 1.1 ns a sum.
+A word arrives only every fifth cycle, so the count now takes four steps (ones in each byte,
+sums of byte pairs, the word's sum, then the totals a byte at a time with the carry a cycle
+later), and the flow leaves adders to ABC. On the way, the kit's adders with the byte counts left
+-2.06 ns after the clock tree, ABC's adders with the byte counts 0.05 ns, and a 16-bit total in
+one cycle 0.03 ns after global routing. With all four steps the routed logic has 0.488 ns of
+setup slack at the slow corner after the flow's extraction (``signoff sim`` of the ``flow``
+bench).
+
 Model
 -----
 
@@ -407,6 +572,44 @@ at 2 % 58 UI and at 3 % 46 UI. The 60 UI of the plan needs about 2 %, which brea
 ``ring_prop_step`` row and raises the model's dither from 0.11 to 0.14 UIpp. Not changed; the
 stretch row stays unmet.
 
+Pull-in slower than the plan (third attempt)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Every run below is the model's own settling and pull-in, done the way the model bench's loop
+figures do them, on the typical parameter set (``rtl/cocotb/typical_params.json``). The codes
+are band 8, DAC 23 and CTLE code 3, and the aggressors sit at code 3's worst pairing for width
+(both at lag 45, offset 0 UI). Each case runs at -1000, 0 and +1000 ppm with seeds 1-3. Pull-in
+is the worst of the 11 start phases from -0.5 to +0.5 UI with ``v_int`` preset. Dither is taken
+over 16384 bits after 20000 settling cycles. Variants of the proportional path were run in a
+copy of the model's cycle loop. The project's model was not changed. The present loop
+(proportional step 1.393 %, D 1.141 clocks) pulls in within 100-103 UI with 0.138-0.139 UIpp of
+dither. With no aggressors it takes 75 UI, as in the second attempt. From 0.4 UI it takes 49-52
+UI (seed 1), so most of the figure is spent leaving the exact half-UI start.
+
+A fixed step cannot give 60 UI. At 1.0, 1.5, 2.0, 2.5 and 3.0 % the loop takes 147-150, 94-98,
+80, 60-74 and 56-70 UI, while the dither grows to 0.105, 0.146-0.148, 0.200-0.209, 0.213-0.252
+and 0.256-0.288 UIpp. Above about 2 % the settled dither itself reaches the 0.1 UI tolerance.
+Latency barely matters here (94-99 UI at D 0.6 clocks). We then tried a gear shift, which
+multiplies the proportional step for a while after ``cdr_en`` and then drops back to the normal
+step. Tripling the step for the first 128 UI pulls in within 33-48 UI at the typical step
+(seeds 1-5), 37-52 UI at 1.075 % with D 1.188 (the slow corner's ring step and latency) and
+32 UI at 1.46 % with D 1.125 (fast corner). The settled dither is the same as without the gear
+at each step. The step drops back after 32, 64 or 128 transitions, or after 128 UI, and each
+gives the same figures. A gear of 1.5, 2 or 2.5 times gives 79, 41-72 and 36-50 UI. At a
+1.0 % step three times takes up to 70 UI and four times 33-49 UI. In the lane the gear would
+need new transistors in the pump, namely a second proportional branch of two to three times
+``I_p`` and a one-shot of about 100 ns started when ``int_hold`` falls (it falls with
+``cdr_en``, so no new port). It was not built. It meets the pull-in row only, does nothing for
+the dither, and its figures come from the model alone.
+
+Both targets cannot be met with one fixed step inside the ``ring_prop_step`` window. Pull-in
+falls and dither rises with the step, so the model gives 94-150 UI and 0.105-0.148 UIpp across
+1.0-1.5 %, and no single step gives 60 UI and 0.1 UIpp together. With a gear the pull-in no
+longer depends on the tracking step. A gear of three times meets 60 UI from 1.075 to 1.46 %,
+and four times does so at 0.9 and 1.0 %. The dither then depends on the tracking step alone,
+and 0.1 UIpp needs that step near 0.95 % in the model (see the dither records below). For the
+lane's slow corner it needs about 0.90 %. Both lie below the 1.0 % that ``ring_prop_step``
+allows.
+
 BLAS threads in the eye search
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The eye search of every code took about 16 CPU s with numpy's eight BLAS threads and about
@@ -426,6 +629,79 @@ Training under-equalised at every corner
 With the first CTLE range every code passed 2^15 bits at every corner, so training took code
 3, the middle of 0-7, while the best eye was at code 7 (5 at ss). The fix is the new CTLE
 range (front end, above), not a change to training.
+
+Eye with aggressors under the stretch row at ff (first attempt)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The ``model`` bench at ff_n40C_1v89 (``signoff sim signoff/lane.toml model --corner
+ff_n40C_1v89 --out build/work/xtalk_ff``, schematic cells with the extracted ring, 582 CPU s,
+566 s of them block simulations) gave 53.3 % (model): 315.5 mV with both aggressors against a
+quiet eye of 592.1 mV at CTLE code 5, the code with the largest worst eye. The bench leaves its
+parameters in ``params.json`` of its run folder, and ``python3 benches/model.py --params``
+reruns the model alone on them. The cause is the code. From code 3 to 5 the quiet eye grows by
+83 mV but the eye with aggressors by only 36 mV, because the extra peaking lifts the crosstalk
+from 1 to 3 GHz (-21 to -26 dB at the CTLE output against -11 to -31 dB for the victim).
+Training on the model with the same parameters passes codes 1 to 7 and takes code 4 (4.5 CPU
+s). We reran the bench with its figures at the trained code instead of the best one
+(``benches/model.py`` changed for this run only, 17 CPU s). At code 4 the ratio is 54.8 %
+(309.0 against 563.8 mV). The quiet eye loses 28 mV and the eye with aggressors 6.5 mV, and the
+loop figures improve: eye width 0.625 against 0.550 UI, horizontal margin 0.423 against 0.302
+UI, dither 0.116 against 0.162 UIpp, pull-in 70 against 103 UI, jitter tolerance 3.25 against
+2.75 UIpp, lock time unchanged at 55.38 us. Code 3 gives 55.0 % (279.9 against 508.9 mV), but
+training has no reason to take it, and it gives up 29 mV of the eye with aggressors against
+code 4 for 0.2 points of ratio. The row is still missed at the trained code, so the bench
+change was undone.
+
+Eye with aggressors under the stretch row at ff (second attempt)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The crosstalk that the peaking lifts lies mostly above the victim's useful band, so we tried a
+lower CTLE bandwidth, as a load capacitor on ``eqp`` and ``eqn``. This was not built. An ideal
+first-order pole applied to the ff ``.ac`` gains of the first attempt's run (model, about 20
+CPU s) raised the ratio to 55.2 % with the pole at 2 GHz (code 5) and 58.6 % at 1.5 GHz (code
+4). We then copied the bench's ``.ac`` deck of channel, termination, bias, CTLE and four
+slicers and added one cap_mim_m3_1 from each CTLE output to ground (schematic ``.ac``, about 60
+CPU s a run, eyes from the model's eye search with the ff slicer kickback). The copies without
+the capacitor gave 55.3 % at tt and 56.1 % at ss, within 0.1 point of the CI run. With 6 x 6 um
+the best code at ff stays 5 and the ratio is 53.9 % (55.9 % at code 4). With 8 x 8 um (115 fF
+at ff and 152 fF at ss in a one-device ``.ac``) the best code at ff moves to 4 and the ratio is
+56.8 % (287.1 against 505.8 mV, width 0.642 UI), 57.3 % at tt (code 3) and 57.4 % at ss (code
+2). The cost is eye height: the best eye with aggressors drops by 9 % at ff (315.5 to 287.1
+mV), 12 % at tt (339.2 to 298.0 mV) and 20 % at ss (348.4 to 280.1 mV), and at ss the training
+code 3 keeps 267 mV of exact pairing eye (349 mV now). Because the load resistors and the MIM
+both rise at ss, the pole sits lowest at the corner of the binding eye rows and costs most
+there. The change belongs to the CTLE schematic and is recorded for the front end, not made.
+
+Eye with aggressors under the stretch row at ff (third attempt)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+We checked whether the figure follows the row. The bench divides the worst eye at its best
+instant (1.539 UI after launch at code 5) by the quiet eye at its own best instant (1.516 UI).
+We reran the bench on the ff parameters with the quiet eye taken at the worst eye's instant
+(``benches/model.py`` changed for this run only, 23 CPU s), which gave 53.6 % (588.2 mV quiet)
+with every other figure unchanged. The best instant for the ratio alone gives 53.9 % at code 5
+and 55.6 % at code 4, but the loop does not sample there. The loop samples near the centre of
+the width pairing's eye (about 1.44 UI), where the ratio is 51.5 % at code 5 and 53.0 % at code
+4. The eye with aggressors is the bound of the worst victim pattern with each aggressor's worst
+lag and offset, and no single pairing reaches it on both sides. The height pairing at code 5
+has 346 mV of its own eye, but its highest zero sits at -157.6 mV, within 0.2 mV of half the
+315.5 mV bound. Against the slicer's fixed threshold the bound is the margin, so it is the
+right figure. The search also takes launch offsets in 1/8 UI steps. With 1/32 UI steps (no
+change at 1/64) the bound at ff falls to 309.4 mV at code 5 (52.3 %), 302.6 mV at code 4 (53.7
+%) and 271.6 mV at code 3 (53.4 %), so the 1/8 UI grid misses the peak of the sharp crosstalk
+pulse at the fast corner. With the 8 x 8 um load of the second attempt the finer grid changes
+nothing (56.8 % at code 4). Without the load it gives 54.9 % at tt (code 3) and 56.0 % at ss
+(code 2) (scratch ``.ac`` runs, model). None of these changes was kept. The same-instant ratio
+only moves the figure, and the finer grid is more accurate but lowers it at every corner and
+departs from the search that the plan sets.
+
+The FEXT is locked at -29.5 dB at 625 MHz, and the 100 ps edges carry the aggressors' coupling
+up to 3 GHz, where this CTLE still has gain. With the present CTLE no code reaches 55 % at ff
+once the launch offsets are searched finely. On the 1/8 UI grid the largest ratio is 55.0 % at
+code 3, with 36 mV less eye than code 5. On the 1/32 UI grid it is 53.7 % at code 4. The
+trained code gives 54.8 % and the code with the best eye 53.3 %. The figure follows the row,
+and taking the quiet eye at the same instant moves it by 0.3 points only. The only lever found
+is the CTLE's bandwidth. About 115 fF (8 x 8 um MIM) on each output gives 56.8 % at ff (57.3 %
+at tt, 57.4 % at ss), and at ff it holds on the finer grid, at 9-20 % of the eye height. So 55
+% at ff is out of reach of the CTLE as it is and in reach of a band-limited CTLE, which is a
+front-end change. Nothing was changed in the model or the benches.
 
 Layout
 ------
@@ -527,3 +803,46 @@ While ``v_int`` moves, early and late are out of balance by C_int dv/dt over the
 and the proportional path adds that share of its step to the ring's mean frequency. Compared
 without it, the model's ring read 0.105 % slow at ff against the lane. The model's ring now
 includes that share from the measured slope of ``v_int``, and agrees within 0.011-0.033 %.
+
+Transistor lane over its CPU budget (first attempt)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+We timed the lane deck on its own for 40 bits at tt_27C_1v80 (schematic blocks with the
+extracted ring, codes 4, 2 and 27, lags 57 and 57 at 0.75 UI, v_int preset 0.914 V, block
+netlists as signoff built them at 09:50 with the present clock buffer). With the 10 ps step
+limit it took 3,449 time points, 13,449 Newton iterations and 141-155 CPU s in three runs of the
+same deck on the shared machine. About three quarters of the analysis is device evaluation, and
+the mean step of 9.3 ps shows that the step limit, not the truncation error, sets the step
+almost everywhere. Raising the limit cut the work as expected: 20 ps took 8,773 iterations (97
+CPU s), 15 ps 9,997 (78 s) and 12 ps 11,616 (133 s). The waveforms stayed accurate, since at the
+sampling instants of the 10 ps run the eye of the 20 ps run was 117.3 mV against 117.5 mV and
+v_int agreed within 0.03 mV. The free-running ring, however, ran slower with a longer step, by
+0.018 % at 20 ps, 0.013 % at 15 ps and 0.005 % at 12 ps, so after 30 ns its edges lay 6.3, 4.2
+and 1.4 ps late. On its own sampling instants the eye read 123.1, 123.2 and 119.8 mV against
+117.5 mV, and at 20 ps the first word, captured before cdr_en, read 0 instead of 64. The 30
+later decisions and v_int agreed at every limit. To see whether the locked loop hides the slower
+ring we ran the whole 400-bit lane at tt_27C_1v80 with the 20 ps limit and the unchanged deck
+(same codes, pairing and 0.884 V preset). The lane transient took 1,060 CPU s against 1,520 s,
+and both compared 160 bits with no error, but the eye fell from 327.5 mV and 0.669 UI to 315.5
+mV and 0.683 UI, the mean v_int rose from 0.867 V to 0.871 V, its drift from 5.4 to 7.2 mV, and
+the ring row read 0.018 % against 0.006 % in the CI run at tt, whose eye, width, drift and
+dither the unchanged run repeated. The model's ring table is measured with the 10 ps limit, so
+the slower lane ring shows in that row. Not kept: 15 and 20 ps move the eye by more than 5 mV
+(12 mV on the whole lane at 20 ps), and 12 ps saves about 14 % of the iterations, which leaves a
+400-bit run near 1,300 CPU s, over the 1,000 s budget. Even 20 ps stays just over that budget.
+
+Transistor lane over its CPU budget (second attempt)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+We tried device bypass (``.option bypass=1``) on the same 40-bit run with the 10 ps limit. It
+took 117 CPU s against 141 s for the unchanged deck, with the same 3,449 time points and 13,583
+iterations, so the saving comes from skipped device evaluations. Skipping them changed the
+result: the ring's edges lay 85 ps late after 30 ns, 3 of 30 decisions and one word changed, the
+eye on the lane's own sampling instants closed to -79 mV, and v_int ended 3.7 mV higher. Not
+kept.
+
+Transistor lane over its CPU budget (third attempt)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+At about four Newton iterations a time point we tried looser convergence tolerances on the same
+40-bit run, abstol 1e-10 A and vntol 10 uV instead of 1 pA and 1 uV, with reltol kept at 1e-3.
+The result was unchanged for our purposes (edges within 0.2 ps, the same decisions and words,
+eye 117.1 mV against 117.5 mV, v_int within 1 uV), but the iterations fell only from 13,449 to
+13,131, and the run took 159 CPU s on a loaded machine. Not kept.

@@ -1,4 +1,5 @@
 # Ring oscillator layout, drawn from the kit's device generators; coordinates in um
+units internal
 snap internal
 file mkdir build/layout
 cd build/layout
@@ -455,7 +456,7 @@ proc xpos {stage} { global order S; return [expr {[lsearch $order $stage] * $S}]
 proc support {} {
     global Ys ybv upper_lines lower_lines
     set line [dict create pbias 33.7 rst_n 34.4 rst 35.1 ictl 35.8 run 36.5 vdd 37.2 vss 37.9]
-    fet t1 nfet 2.4 0.2 1 29.0 7.515 viagt 100
+    fet t1 nfet 2.5 0.2 1 29.0 7.515 viagt 100
     fet t2 nfet 1.3 0.2 1 31.5 8.165 viagt 100
     fet t5 nfet 0.84 0.15 1 39.5 8.395 viagt 100
     fet t7 nfet 0.84 0.15 1 42.0 8.395 viagt 100

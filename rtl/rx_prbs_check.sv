@@ -26,17 +26,24 @@ module rx_prbs_check #(
   logic [39:0] predicted;
   logic [39:0] mismatch;
   logic        compared;
+  logic [4:0][3:0] byte_errors;
+  logic        counted;
+  logic [2:0][4:0] pair_errors;
+  logic        paired;
   logic [5:0]  word_errors;
   logic        scored;
   logic [15:0] run;
-  logic [16:0] errors_sum;
-  logic [16:0] bits_sum;
+  logic [8:0]  errors_low;
+  logic [8:0]  bits_low;
+  logic [8:0]  errors_high;
+  logic [8:0]  bits_high;
+  logic        summed;
 
-  function automatic logic [5:0] ones(input logic [39:0] value);
-    logic [5:0] total;
+  function automatic logic [3:0] ones(input logic [7:0] value);
+    logic [3:0] total;
     total = '0;
-    for (int i = 0; i < 40; i++)
-      total = total + 6'(value[i]);
+    for (int i = 0; i < 8; i++)
+      total = total + 4'(value[i]);
     return total;
   endfunction
 
@@ -71,34 +78,62 @@ module rx_prbs_check #(
   end
 
   // error count per word
+  // A 40-bit count does not fit one clk_word cycle at the slow corner, so the bytes are
+  // counted first, then summed in pairs and then in all; a word comes every fifth cycle.
   always_ff @(posedge clk_word or negedge rst_n) begin
     if (!rst_n) begin
+      byte_errors <= '0;
+      counted     <= 1'b0;
+      pair_errors <= '0;
+      paired      <= 1'b0;
       word_errors <= '0;
       scored      <= 1'b0;
     end else begin
-      scored <= compared;
+      counted <= compared;
+      paired  <= counted;
+      scored  <= paired;
       if (compared)
-        word_errors <= ones(mismatch);
+        for (int k = 0; k < 5; k++)
+          byte_errors[k] <= ones(mismatch[8*k +: 8]);
+      if (counted) begin
+        pair_errors[0] <= 5'(byte_errors[0]) + 5'(byte_errors[1]);
+        pair_errors[1] <= 5'(byte_errors[2]) + 5'(byte_errors[3]);
+        pair_errors[2] <= 5'(byte_errors[4]);
+      end
+      if (paired)
+        word_errors <= 6'(pair_errors[0]) + 6'(pair_errors[1]) + 6'(pair_errors[2]);
     end
   end
 
   // totals and lock
-  assign errors_sum = {1'b0, errors} + 17'(word_errors);
-  assign bits_sum   = {1'b0, bits} + 17'd40;
+  // The totals are added a byte at a time, the low byte as a word is scored and the high
+  // byte with its carry a cycle later, since a 16-bit add with saturation does not fit one
+  // clk_word cycle at the slow corner. A clear in the cycle that scores a word drops it.
+  assign errors_high = {1'b0, errors[15:8]} + 9'(errors_low[8]);
+  assign bits_high   = {1'b0, bits[15:8]} + 9'(bits_low[8]);
 
   always_ff @(posedge clk_word or negedge rst_n) begin
     if (!rst_n) begin
-      errors <= '0;
-      bits   <= '0;
-      run    <= '0;
-      locked <= 1'b0;
+      errors_low <= '0;
+      bits_low   <= '0;
+      summed     <= 1'b0;
+      errors     <= '0;
+      bits       <= '0;
+      run        <= '0;
+      locked     <= 1'b0;
     end else begin
+      summed <= scored && !clear;
+      if (scored) begin
+        errors_low <= {1'b0, errors[7:0]} + 9'(word_errors);
+        bits_low   <= {1'b0, bits[7:0]} + 9'd40;
+      end
+
       if (clear) begin
         errors <= '0;
         bits   <= '0;
-      end else if (scored) begin
-        errors <= errors_sum[16] ? 16'hFFFF : errors_sum[15:0];
-        bits   <= bits_sum[16] ? 16'hFFFF : bits_sum[15:0];
+      end else if (summed) begin
+        errors <= errors_high[8] ? 16'hFFFF : {errors_high[7:0], errors_low[7:0]};
+        bits   <= bits_high[8] ? 16'hFFFF : {bits_high[7:0], bits_low[7:0]};
       end
 
       if (restart || (word_strobe && !word_valid)) begin

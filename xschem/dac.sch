@@ -6,16 +6,16 @@ S {}
 E {}
 T {ib diode: 10 uA, long for matching} -560 -320 0 0 0.2 0.2 {}
 T {1:1 into the p reference} -560 -120 0 0 0.2 0.2 {}
-T {p reference: 26 units of 1/1 um, 0.385 uA a unit} -560 -520 0 0 0.2 0.2 {}
-T {bit 0: 2 units of 1/1.05 um, 0.72 uA; 6 % under the base unit keeps the extracted ring's step under 0.28 % at ff (a narrower unit bins to the same current there)} -260 -520 0 0 0.2 0.2 {}
+T {p reference: 25 units of 1/1 um, 0.4 uA a unit; 25 rather than 26 follows the wider ictl diode in the ring} -560 -520 0 0 0.2 0.2 {}
+T {bit 0: 2 units of 1/1.05 um, 0.75 uA; 6 % under the base unit keeps the extracted ring's step under 0.28 % at ff (a narrower unit bins to the same current there)} -260 -520 0 0 0.2 0.2 {}
 T {switch: p, since ictl sits near 1 V} -260 -270 0 0 0.2 0.2 {}
 T {bit inverter} -260 -20 0 0 0.2 0.2 {}
-T {bit 1: 4 units, 1.44 uA} 40 -520 0 0 0.2 0.2 {}
-T {bit 2: 8 units, 2.89 uA} 340 -520 0 0 0.2 0.2 {}
-T {bit 3: 16 units, 5.78 uA} 640 -520 0 0 0.2 0.2 {}
-T {bit 4: 32 units, 11.6 uA} 940 -520 0 0 0.2 0.2 {}
-T {bit 5: 64 units, 23.1 uA} 1240 -520 0 0 0.2 0.2 {}
-T {base: 490 units, 188.5 uA; same unit as the bits for matching} 1640 -520 0 0 0.2 0.2 {}
+T {bit 1: 4 units, 1.5 uA} 40 -520 0 0 0.2 0.2 {}
+T {bit 2: 8 units, 3.0 uA} 340 -520 0 0 0.2 0.2 {}
+T {bit 3: 16 units, 6.0 uA} 640 -520 0 0 0.2 0.2 {}
+T {bit 4: 32 units, 12.0 uA} 940 -520 0 0 0.2 0.2 {}
+T {bit 5: 64 units, 24.0 uA} 1240 -520 0 0 0.2 0.2 {}
+T {base: 490 units, 196 uA; same unit as the bits for matching} 1640 -520 0 0 0.2 0.2 {}
 T {always-on switch: gives the base leg the same structure as the bit legs} 1640 -270 0 0 0.2 0.2 {}
 T {wire estimates: 25 um to the ring, 25 um to the logic, 50 um to the bias cell} -900 620 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -900 -900 0 0 {name=p1 lab=ictl}
@@ -38,7 +38,7 @@ C {devices/lab_pin.sym} -580 -130 0 0 {name=l5 lab=pref}
 C {devices/lab_pin.sym} -580 -70 0 0 {name=l6 lab=vss}
 C {devices/lab_pin.sym} -620 -100 0 0 {name=l7 lab=ib}
 C {devices/lab_pin.sym} -580 -100 0 0 {name=l8 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} -600 -500 0 0 {name=M3 L=1 W=1 nf=1 mult=26 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -600 -500 0 0 {name=M3 L=1 W=1 nf=1 mult=25 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -580 -530 0 0 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} -580 -470 0 0 {name=l10 lab=pref}
 C {devices/lab_pin.sym} -620 -500 0 0 {name=l11 lab=pref}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {ictl diode: sums DAC, V-to-I and charge pump; 2.4 um, so the tails mirror 6.7x and the extracted ring's bands sit lower at ss; at 2.2 um band 0 at DAC 63 fell into the common-mode latch at ss} -560 -320 0 0 0.2 0.2 {}
+T {ictl diode: sums DAC, V-to-I and charge pump; 2.5 um, so the tails mirror 6.4x and ictl carries 4 % more than at 2.4 um, which makes the fixed proportional step a smaller share; at 2.2 um band 0 at DAC 63 fell into the common-mode latch at ss} -560 -320 0 0 0.2 0.2 {}
 T {pbias branch at half the ictl current} -560 -120 0 0 0.2 0.2 {}
 T {pbias diode: p tails are 12x it, so both tails carry the same 1.3 mA} -560 -520 0 0 0.2 0.2 {}
 T {rst inverter} -260 -520 0 0 0.2 0.2 {}
@@ -29,7 +29,7 @@ C {devices/ipin.sym} -900 -580 0 0 {name=p9 lab=band0}
 C {devices/ipin.sym} -900 -540 0 0 {name=p10 lab=rst_n}
 C {devices/iopin.sym} -900 -500 0 0 {name=p11 lab=vdd}
 C {devices/iopin.sym} -900 -460 0 0 {name=p12 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -600 -300 0 0 {name=M1 L=0.2 W=2.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -600 -300 0 0 {name=M1 L=0.2 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -580 -330 0 0 {name=l1 lab=ictl}
 C {devices/lab_pin.sym} -580 -270 0 0 {name=l2 lab=vss}
 C {devices/lab_pin.sym} -620 -300 0 0 {name=l3 lab=ictl}

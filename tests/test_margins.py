@@ -1,0 +1,57 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+SPEC = importlib.util.spec_from_file_location(
+    "margins", Path(__file__).resolve().parents[1] / "doc" / "margins.py")
+margins = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(margins)
+
+
+def test_margin_against_each_kind_of_limit():
+    assert margins.margin_pct(326.2, 70, None) == pytest.approx(366.0)
+    assert margins.margin_pct(1.443, None, 1.5) == pytest.approx(3.8)
+    assert margins.margin_pct(1.03, 1.0, 1.5) == pytest.approx(3.0)
+    assert margins.margin_pct(1.6, 1.0, 1.5) == pytest.approx(-6.6667, abs=1e-3)
+    assert margins.margin_pct(0, None, 0) is None
+
+
+def test_worst_corner_in_either_order():
+    values = [("tt_27C_1v80", 1.339, ""), ("ss_110C_1v71", 1.030, ""), ("ff_n40C_1v89", 1.443, "")]
+    assert margins.worst(values, 1.0, 1.5)[0] == "ss_110C_1v71"
+    assert margins.worst(values[::-1], 1.0, 1.5)[0] == "ss_110C_1v71"
+    assert margins.worst(values, None, 1.5)[0] == "ff_n40C_1v89"
+    errors = [("tt_27C_1v80", 0, ""), ("ss_110C_1v71", 2, "")]
+    assert margins.worst(errors, None, 0)[0] == "ss_110C_1v71"
+    assert margins.worst(errors[::-1], None, 0)[0] == "ss_110C_1v71"
+
+
+def test_table_from_values(tmp_path):
+    config = tmp_path / "block.toml"
+    config.write_text('[[spec]]\nname = "step"\nfigure = "b.step"\nmin = 1.0\nmax = 1.5\n'
+                      'unit = "%"\n')
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\nstep,tt_27C_1v80,1.339,%,layout\n"
+                      "step,ss_110C_1v71,1.03,%,layout\n")
+    text = margins.table([(config, values)])
+    assert "1 to 1.5 %" in text and "ss_110C_1v71" in text and "3.0" in text
+
+
+def test_garbled_or_unknown_values_fail(tmp_path):
+    config = tmp_path / "block.toml"
+    config.write_text('[[spec]]\nname = "step"\nfigure = "b.step"\nmax = 1.5\nunit = "%"\n')
+    garbled = tmp_path / "garbled.csv"
+    garbled.write_text("row,where,value\nstep,tt_27C_1v80,fast\n")
+    with pytest.raises(margins.MarginError):
+        margins.table([(config, garbled)])
+    headless = tmp_path / "headless.csv"
+    headless.write_text("step;tt;1.3\n")
+    with pytest.raises(margins.MarginError):
+        margins.table([(config, headless)])
+    unknown = tmp_path / "unknown.csv"
+    unknown.write_text("row,where,value\nother,tt_27C_1v80,1.0\n")
+    with pytest.raises(margins.MarginError):
+        margins.table([(config, unknown)])
+    with pytest.raises(FileNotFoundError):
+        margins.table([(config, tmp_path / "absent.csv")])

@@ -91,9 +91,19 @@ make check    # the same build, the tests, then signoff run on signoff/ring.toml
 ```
 
 Both install the Python packages of `requirements.txt` first (numpy, scipy, matplotlib, pytest
-and cocotb). `make typical-params` remakes the logic bench's typical parameter set from the model
-bench at the typical corner.
-`.ci/run` checks the tools and calls `make check`.
+and cocotb) into the `python3` on the path. `make lane` takes about 37 minutes of one core and
+prints nothing until its figures at the end (errors, eye height and width, energy, the model's
+agreement and the trained codes, then one line for each row). Its progress goes to
+`build/signoff/lane.sim.lane/spec/lane/tt_27C_1v80/lane_summary.log`, the rows' table to
+`build/signoff/lane.sim.lane/spec/table.md`, and the eye to `doc/eye_tt.png`. Its rows say "met
+on the schematic" and it ends with "Not a sign-off", which is what `signoff sim` prints for a
+run of one bench at one corner while most blocks are schematics. The rows' descriptions speak of
+80 settling bits, the least that a run may allow; the bench compares from bit 190, once the loop
+has pulled in.
+
+`make flow` runs the logic through the OpenROAD flow (about 25 minutes of one core).
+`make typical-params` remakes the logic bench's typical parameter set from the model bench at
+the typical corner. `.ci/run` checks the tools and calls `make check`.
 
 The project needs the `signoff` command of this machine image. It judges every row of the
 specification at the corners tt_27C_1v80, ss_110C_1v71 and ff_n40C_1v89. Only a last line of
