@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist layout channel lane flow check test signoff typical-params clean
+.PHONY: all netlist layout channel lane flow crossed check test signoff typical-params clean
 
 all: build/requirements.stamp netlist build/layout/ring.gds channel
 
@@ -65,6 +65,12 @@ lane: all
 # the logic through the stock OpenROAD flow, products under build/flow
 flow:
 	flow/run_flow.sh
+
+# each block's shortest bench at the crossed corners, outside CI
+CROSSED := ss_n40C_1v71,ff_110C_1v71,ss_110C_1v71_rc_low,ff_n40C_1v89_rc_high
+crossed: all
+	signoff sim corners/crossed.toml term ctle_op ctle_ac bias slicer wincmp cdr slicer_quad ring deser \
+	  --corner $(CROSSED) --out build/crossed
 
 # the logic bench's typical parameter set, from the model bench at the typical corner
 TYPICAL_RUN := build/work/typical

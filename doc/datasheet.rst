@@ -11,10 +11,11 @@ extracted netlist. Ring, quadrature, model and lane figures therefore include th
 ring, while the other blocks in them are still schematics.
 
 Unless a table says otherwise, the run is the CI run of ``signoff run signoff/lane.toml`` on
-2026-12-20 on a fresh clone, which ended in SIGNOFF FAIL with 75 of 80 rows met. Four of the
-rows left open are the flow rows, which are not built yet. The fifth is ``ring_prop_step`` at
-ff_n40C_1v89 (1.503 % against 1.5 %), which went on the pending list after that run.
-``signoff run signoff/ring.toml`` in the same CI run ended in SIGNOFF PASS.
+2026-12-20 on a fresh clone of the commit that brought the logic through the OpenROAD flow,
+which ended in SIGNOFF FAIL with 79 of 80 rows met. The row left open is
+``training_agreement`` at tt_27C_1v80, where the model and the RTL acquired neighbouring DAC
+codes; it went on the pending list after that run. ``signoff run signoff/ring.toml`` in the same
+CI run ended in SIGNOFF PASS.
 
 Operation
 ---------
@@ -47,11 +48,11 @@ DAC takes over slow drift from the integrator. ``dout`` changes on the falling e
 The bias current's tolerance is taken up by acquisition, which counts the real ring. The
 extracted ring moves 0.55-0.78 % for each 1 % of bias current (ring bench, ``ibias`` +-5 %), and
 the DAC's half span of 5.6-8.1 % covers about +-10 % of bias at the chosen band. At ss the chosen
-band is band 0, the fastest, at DAC 25, so the 38 codes above it (about 7.8 %) are what covers a
-low bias there, about 14 % of it. After acquisition at most one DAC step (0.20-0.27 %) and the
-far end's 0.1 % are left. At ss the proportional path holds about 0.54 % on average (half its
-1.08 % step), so about 0.2 % of hold-in is left before the integrator takes the rest at
-K_int = 1.72 %/V.
+band is band 0, the fastest, at DAC 27, so the 36 codes above it (about 7.4 %) are what covers a
+low bias there, about 13 % of it. After acquisition at most one DAC step (0.21-0.27 %) and the
+far end's 0.1 % are left. At ss the proportional path holds about 0.52 % on average (half its
+1.03 % step), so about 0.2 % of hold-in is left before the integrator takes the rest at
+K_int = 1.70 %/V.
 
 
 
@@ -133,62 +134,62 @@ the lane works, and says nothing about its error rate.
      - 75
    * - Eye height at the slicer inputs (mV)
      - at least 70 at ss
-     - 327.5
-     - 326.2
-     - 297.4
+     - 325.2
+     - 327.1
+     - 298.0
    * - Eye width at the slicer inputs (UI)
      - at least 0.45 at ss
-     - 0.669
-     - 0.642
-     - 0.771
+     - 0.683
+     - 0.633
+     - 0.761
    * - Model eye against the transistors (%)
      - at most 20
-     - 4.3
-     - 7.3
-     - 2.8
+     - 3.7
+     - 7.4
+     - 3.0
    * - Model ring against the ring in the lane (%)
      - at most 0.1
      - 0.006
-     - 0.019
-     - 0.010
+     - 0.022
+     - 0.025
    * - Energy (pJ/bit, every supply and reference)
      - at most 40 at tt
-     - 7.26
-     - 6.32
-     - 8.48
+     - 7.28
+     - 6.33
+     - 8.49
    * - Recovered clock dither (UIpp)
      - (plan: 0.1)
-     - 0.105
-     - 0.119
-     - 0.109
+     - 0.078
+     - 0.111
+     - 0.113
    * - ``v_int`` drift over the compared bits (mV)
      -
-     - 5.4
-     - 6.5
-     - 5.9
+     - 8.1
+     - 6.4
+     - 11.1
    * - Sampling instant from the eye's centre (UI)
      -
-     - +0.011
+     - -0.010
      - -0.030
-     - -0.007
+     - +0.012
    * - Codes: CTLE, band, DAC (trained on the model)
      -
-     - 4, 2, 27
-     - 3, 0, 24
-     - 4, 6, 29
+     - 4, 2, 29
+     - 3, 0, 26
+     - 4, 6, 30
    * - ``v_int`` preset (V)
      -
-     - 0.914
-     - 0.940
-     - 0.945
+     - 0.853
+     - 0.900
+     - 0.921
    * - Aggressor lags and launch offset, height run
      -
      - 57, 57 at 0.75 UI
      - 57, 57 at 0.75 UI
      - 34, 34 at 0.75 UI
 
-The second slow-corner run (lags 112 and 112 at 0 UI, the worst for width) gave 532.5 mV and
-0.642 UI, so the width row is set by it. The model's eye in the agreement row is the exact eye
+The second slow-corner run (lags 112 and 112 at 0 UI, the worst for width) gave 535.2 mV and
+0.633 UI, so the width row is set by it. The model's eye in the agreement row is the exact eye
 of the same pairing where the model's loop samples it, spread by the model's dither. The ring
 row compares the model's ring at the lane's codes and mean ``v_int`` with the lane's mean ring
 frequency over the compared bits; the proportional path's mean share, which follows from the
@@ -219,12 +220,12 @@ and the model's own dither; the model has no other noise.
      - at most 150
      - 55.31
      - 55.38
-     - 55.31
+     - 55.38
    * - Jitter tolerance at 1 MHz, estimate at 1e-12 (UIpp)
      - at least 0.35
-     - 2.75
+     - 2.50
      - 2.00
-     - 2.75
+     - 2.50
    * - Eye with aggressors over the quiet eye (%)
      - stretch: at least 55
      - 55.4
@@ -232,24 +233,24 @@ and the model's own dither; the model has no other noise.
      - 53.3
    * - Horizontal margin at 1e-12 (UI)
      - stretch: at least 0.2
-     - 0.405
-     - 0.445
-     - 0.302
+     - 0.411
+     - 0.451
+     - 0.303
    * - Dither after lock (UIpp)
      - stretch: at most 0.2
-     - 0.138
-     - 0.104
-     - 0.162
+     - 0.133
+     - 0.098
+     - 0.160
    * - Pull-in from half a UI (UI)
      - stretch: at most 60
-     - 100
-     - 149
-     - 103
+     - 104
+     - 151
+     - 102
    * - ``v_int`` settled, far end +1000 / -1000 ppm (V)
      - 0.7-1.1
-     - 0.922 / 0.846
-     - 0.958 / 0.839
-     - 0.947 / 0.888
+     - 0.892 / 0.815
+     - 0.959 / 0.841
+     - 0.950 / 0.891
    * - Best CTLE code by worst eye (bench ``ctle_pick``)
      - 2-5, 3-4 at tt
      - 3
@@ -278,17 +279,25 @@ at +1000 ppm.
      - 4 / 4
      - 3 / 3
      - 4 / 4
+   * - Band and acquired DAC, model / RTL
+     - 2, 29 / 2, 28
+     - 0, 26 / 0, 26
+     - 6, 30 / 6, 30
    * - Code mismatches (limit 0)
-     - 0
+     - 1
      - 0
      - 0
    * - ``v_int`` at the chosen code, model / RTL (V)
-     - 0.922 / 0.922
-     - 0.958 / 0.958
-     - 0.947 / 0.947
+     - 0.892 / 0.989
+     - 0.959 / 0.959
+     - 0.950 / 0.950
 
 At tt and ff code 0 does not relock and every other code counts no error, so the passing range
-is 1-7 and its middle is code 4. At ss every code passes and the middle of 0-7 is code 3. The
+is 1-7 and its middle is code 4. At ss every code passes and the middle of 0-7 is code 3. At
+tt the model and the RTL acquired neighbouring DAC codes: the model's ring gives 639.14 and
+640.74 expected counts on DAC 28 and 29, and the ring's phase at each gate, which differs
+between the two runs, decides whether a count falls to the integer below or above. The
+mismatch is on the pending list. The
 model's slicers have fixed-seed offsets and a sensitivity floor but no thermal noise, so a code
 with a thin but open eye counts no error. The training trace at tt:
 
@@ -523,19 +532,19 @@ in the same CI run.
      - 4.13 / 3.96
    * - Ring frequency step for 4 uA into ictl (%, extracted ring)
      - 1.0-1.5
-     - 1.398
-     - 1.075
-     - 1.503
+     - 1.339
+     - 1.030
+     - 1.443
    * - K_int through the V-to-I (%/V, extracted ring)
      - 1.5-4
-     - 2.62
-     - 1.72
-     - 3.38
+     - 2.59
+     - 1.70
+     - 3.35
    * - DAC step (%, extracted ring)
      - at most 0.28
-     - 0.251
-     - 0.204
-     - 0.268
+     - 0.253
+     - 0.206
+     - 0.269
    * - Band step (%, extracted ring)
      - at most 6
      - 3.62
@@ -543,14 +552,14 @@ in the same CI run.
      - 3.20
    * - Band margin / DAC half span of the best band (%, extracted ring)
      - at least 2 / 4
-     - 6.90 / 7.35
-     - 5.14 / 5.64
-     - 7.92 / 8.16
+     - 7.32 / 7.37
+     - 5.56 / 5.68
+     - 8.20 / 8.17
    * - Best band and DAC code (extracted ring)
      -
-     - 2, 27
-     - 0, 25
-     - 6, 29
+     - 2, 29
+     - 0, 27
+     - 6, 30
    * - Ring start from a supply ramp and from the latched state (extracted ring)
      - both start
      - yes
@@ -558,9 +567,9 @@ in the same CI run.
      - yes
    * - Ring alone, band 8 at 220 uA into four clock-buffer inputs (MHz, extracted)
      - 469-781
-     - 547.5
-     - 501.8
-     - 620.9
+     - 529.6
+     - 487.8
+     - 600.5
    * - Deserializer errors over two divider start phases
      - 0
      - 0
@@ -569,7 +578,7 @@ in the same CI run.
    * - Deserializer setup / hold margin (ps)
      - at least 150
      - 668 / 615
-     - 610 / 548
+     - 611 / 548
      - 670 / 704
    * - Clock buffer edge / skew (ps)
      - at most 80 / 10
@@ -629,26 +638,79 @@ The picture is drawn from the built GDS by ``doc/plot_layout.py`` (``make layout
 
 .. image:: ring_layout.png
 
+Crossed corners
+---------------
+
+``make crossed`` runs each block's shortest bench once, outside CI, at four corners that the
+specification's ranges allow besides the locked three: slow transistors cold (ss_n40C_1v71),
+fast transistors hot at low supply (ff_110C_1v71), and the passives against the transistors
+(ss_110C_1v71 with R and C low, ff_n40C_1v89 with R and C high). The run of 2026-12-20 took
+4,852 CPU s (``signoff sim corners/crossed.toml`` with the benches below, ring extracted, the
+rest schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Benches
+     - Result
+   * - ``term``, ``ctle_op``, ``ctle_ac``, ``bias``, ``slicer``, ``wincmp``, ``cdr``, ``deser``
+     - every row met at all four corners (nearest: CTLE common mode 1.258 V against 1.25 V at
+       ss_n40C_1v71, code 7 peaking 13.27 dB against 13 dB at ss_110C_1v71 with R and C low)
+   * - ``ring``
+     - at ss_n40C_1v71 the fastest code runs at 571 MHz, band margin -8.57 % against 2 %, so the
+       lane cannot lock there; every row met at the other three (proportional step 1.039 % at
+       ss_110C_1v71 with R and C low)
+   * - ``slicer_quad``
+     - retiming slack 58.3 ps against 100 ps at ss_n40C_1v71 (captures still right), kickback at
+       the sampling instants 3.33 mV against 3 mV at ff_110C_1v71; met at the other two
+
+The ring and the retiming path are slow when cold at ss because the thresholds of both device
+types rise until together they exceed the 1.71 V supply. The three misses are on the pending
+list and in the design failures document.
+
+Margins
+-------
+
+Every row of both configurations in the CI run, at the corner nearest its limit, with the room
+to the limit in % of the limit (blank where the limit is zero). The table is made by
+``doc/margins.py`` from the values that ``signoff run`` wrote for each row.
+
+.. include:: margins.rst
+
 Known limits
 ------------
 
+The first four items are on the pending list, each with three recorded attempts in the design
+failures document. The next two are on it with their first record.
+
 - The slicer's single-ended kickback is 78-109 mV through 400 ohm, mostly common mode, and gone
   within about 100 ps. The differential kick and the kick at the sampling instants are within
-  budget.
-- The recovered clock's dither is 0.10-0.12 UIpp in the lane (0.105 at tt, 0.119 at ss and
-  0.109 at ff), above the plan's 0.1 UIpp, and the model pulls in from half a UI in
-  74-149 UI against the plan's 60 UI. The lane therefore compares from bit 190.
-- The eye with aggressors is 53.3 % of the quiet eye at ff on the model, below the 55 % stretch
-  row.
+  budget. Input switches that open during the decision brought it to 7-9 mV but could not follow
+  the input in the four-slicer bench.
+- The recovered clock's dither is 0.08-0.11 UIpp (0.078 at tt, 0.111 at ss and 0.113 at ff) in
+  the lane, above the plan's 0.1 UIpp at ss and ff. In the model it needs a tracking step near
+  0.9-0.95 %, below the 1.0 % of ``ring_prop_step``. The model pulls in from half a UI in
+  102-151 UI against the plan's 60 UI, and a gear shift (three times the step for the first 128
+  UI) would meet it in the model but needs a new pump branch. The lane therefore compares from
+  bit 190.
+- The eye with aggressors is 53.3 % of the quiet eye at ff on the model, below the 55 %
+  stretch row. Only a band-limited CTLE (about 115 fF on each output) reached 56.8 % in the
+  model, at 9-20 % of the eye height. The model's aggressor search steps launch offsets by
+  1/8 UI, which reads this ratio about a point high at ff.
+- A transistor lane run takes about 1,400-1,600 CPU s with the extracted ring (the lane
+  bench 2,000-3,300 CPU s a corner with its block simulations), over the plan's 1,000 s, and
+  the block benches take up to 300 CPU s (deserializer) and 450-650 CPU s (the model's block
+  simulations) against 150 s.
+- Training on the model and on the RTL can acquire neighbouring DAC codes where two codes lie
+  almost equally far from 625 MHz, because each frequency count is exact only to one cycle and
+  the two runs open their gates at different phases of the ring (DAC 29 against 28 at tt).
+- At the crossed corner ss_n40C_1v71 the ring's fastest code runs at 571 MHz, so the lane cannot
+  lock there, and the detector's retiming slack is 58 ps. See "Crossed corners" above.
 - The band capacitors load only the four output nodes of the ring, so its inner nodes are not at
   45 degrees. The outputs are in quadrature by symmetry.
 - The extracted ring reaches 625 MHz on band 0, its fastest band, at the slow corner, so low
-  bias current there is covered by the DAC alone (about 14 %), and bands 7-15 are not used at
-  any corner. Band 0 at DAC 63 runs at ss with a 2.4 um ``ictl`` diode; at 2.2 um it fell into the
-  common-mode latch, so that margin is thin.
-- A transistor lane run now takes about 1,400-1,600 CPU s with the extracted ring (the lane
-  bench 2,000-3,300 CPU s a corner with its block simulations), and the model's block
-  simulations 450-650 CPU s.
-- The ring's proportional step at ff is 1.503 %, just over the 1.5 % of ``ring_prop_step``,
-  since the clock buffers' larger input stage loads the extracted ring. It is on the pending
-  list.
+  bias current there is covered by the DAC alone (about 13 %), and bands 7-15 are not used at
+  any corner. Band 0 at DAC 63 runs at ss with a 2.5 um ``ictl`` diode; at 2.2 um it fell into the
+  common-mode latch.
+- The ring's proportional step is 1.339, 1.030 and 1.443 % at tt, ss and ff, inside 1.0-1.5 % with 3 % of room at ss. Its
+  spread over corners (0.41 %) takes most of the window.

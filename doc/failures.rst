@@ -473,7 +473,7 @@ and the fixed 4 uA becomes a smaller share of it. The ring configuration run pas
 and ring alone at 220 uA fell to 529.6 MHz at tt, 487.8 MHz at ss and 600.5 MHz at ff
 (extracted), inside 469-781 MHz. The fall is expected because that deck's current is fixed. The
 ring bench (extracted ring, schematic bias, DAC, V-to-I and clock buffers) met every row at all
-three corners. This change is kept. The quad and lane benches were not run. The step is now 1.339 % at tt, 1.030 % at ss and 1.443 % at ff (``signoff sim`` of the ``ring`` bench at each corner, extracted ring), with band margins of 7.3, 5.6 and 8.2 % and K_int of 2.59, 1.70 and 3.35 %/V.
+three corners. This change is kept. In the CI run that followed, the quad and lane rows held at every corner (quadrature 3.00 degrees worst of ten samples, eye 327.1 mV and 0.633 UI at ss), and training at tt split on a near tie of two DAC codes (logic data path, below). The step is now 1.339 % at tt, 1.030 % at ss and 1.443 % at ff (``signoff sim`` of the ``ring`` bench at each corner, extracted ring), with band margins of 7.3, 5.6 and 8.2 % and K_int of 2.59, 1.70 and 3.35 %/V.
 The ss step keeps only 0.03 % of room above 1.0 %, and ff keeps 0.057 % below 1.5 %. A ratio
 nearer 3.7 % would split the room more evenly, but the step's spread over corners is still
 about 0.41 %. It takes up most of the 0.5 % window, as noted in the first attempt.
@@ -536,6 +536,21 @@ A ring scaled to 0.7 still reached 625 MHz
 The case where calibration cannot succeed first scaled the typical ring by 0.7, but its fastest
 code runs at 920 MHz, and band 0 with DAC 27 locked. The scale is now the smaller of 0.7 and the
 one that leaves the fastest code 3 % short of 625 MHz.
+
+Model and RTL acquisition split by one count
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+In the CI run after the ring's ``ictl`` mirror changed, training at tt_27C_1v80 acquired band 2
+and DAC 29 on the model and band 2 and DAC 28 on the RTL (CTLE code 4 on both), so
+``training_agreement`` read one code. The model's ring runs at 624.16 and 625.72 MHz on DAC 28
+and 29, which gives 639.14 and 640.74 counts in the 128-period gate. Each count is exact to one
+cycle and falls to the integer below or above with the ring's phase at the gate's opening. The
+model saw 639 and 640 and kept DAC 29; the RTL saw 639 and 641, a tie that keeps the lower code.
+The model's sequencer follows the RTL's bus timing only roughly (the model's training ran
+335 us of simulated time, the RTL's 305 us), so the ring's phase at each gate differs and any
+near tie can split the two. Both codes lock, since ``v_int`` takes up the rest. Not fixed: a
+longer gate only narrows the window of phases that split them (DAC 28 and 29 lie 0.84 and
+0.72 MHz from 625 MHz, so even an eight times longer gate leaves a split possible), and the
+fix is a cycle-exact timeline in the model's sequencer.
 
 Error count too slow for the slow corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -846,3 +861,37 @@ At about four Newton iterations a time point we tried looser convergence toleran
 The result was unchanged for our purposes (edges within 0.2 ps, the same decisions and words,
 eye 117.1 mV against 117.5 mV, v_int within 1 uV), but the iterations fell only from 13,449 to
 13,131, and the run took 159 CPU s on a loaded machine. Not kept.
+
+Crossed corners
+---------------
+
+Ring too slow at ss when cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+``make crossed`` (each block's shortest bench at four crossed corners, outside CI) showed that at
+ss_n40C_1v71 the ring's fastest code, band 0 at DAC 63, runs at 571 MHz (``ring`` bench,
+extracted ring, band margin -8.57 % against 2 %), so the loop cannot reach 625 MHz there. The
+same point runs at 668 MHz at 110 C. The control current is only about 5 % lower when cold, but
+the stage's thresholds rise from 0.65 to 0.78 V (nfet) and 0.67 to 0.99 V (pfet), together above
+the 1.71 V supply. The locked slow corner is hot, so CI does not see this case. About 42 uA
+(18 %) more into ``ictl`` would reach 637.5 MHz. Not mended yet: lvt devices in the stage cores
+(with the bands centred again and the layout extracted again), or a DAC base current that rises
+when cold, are the candidates. A plain 18 % more current would push ``ring_prop_step`` under
+1.0 % at the hot slow corners unless the proportional current follows it.
+
+Retiming slack at ss when cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+At ss_n40C_1v71 the ``slicer_quad`` bench gave 58.3 ps of retiming slack against 100 ps
+(schematic). Every capture still held the right triplet. Of the 800 ps from sampling to the
+detector's master closing, the slicer took 353 ps and the path into the master 389 ps, against
+317-335 and 356-376 ps at ss_110C_1v71 with R and C low. The loss is split about evenly between
+the slicer and the detector's input gates, for the same threshold reason as the ring. Not
+mended yet: about 50 ps has to come off this path.
+
+Kickback at the sampling instants at ff when hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+At ff_110C_1v71 the ``slicer_quad`` bench gave 3.33 mV against 3 mV. The worst disturbance falls
+on an edge slicer as the other edge slicer's clock falls and its x nodes precharge, 6 ps after
+the victim's instant at this corner against 18-25 ps at the others, so more of the precharge
+kick lands inside the -10/+40 ps window. Not mended yet: a more symmetric precharge (an
+equaliser across the x nodes) or a slightly later falling clock edge, each to be checked at
+this corner and the locked ones.

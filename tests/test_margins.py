@@ -36,6 +36,9 @@ def test_table_from_values(tmp_path):
                       "step,ss_110C_1v71,1.03,%,layout\n")
     text = margins.table([(config, values)])
     assert "1 to 1.5 %" in text and "ss_110C_1v71" in text and "3.0" in text
+    assert "missed" not in text
+    values.write_text("row,where,value,unit,netlist\nstep,tt_27C_1v80,1.6,%,layout\n")
+    assert "missed" in margins.table([(config, values)])
 
 
 def test_garbled_or_unknown_values_fail(tmp_path):

@@ -26,42 +26,47 @@ contains it simulates its extracted netlist.
 
 ## Results
 
-The figures below come from one CI run of `signoff run` on 2026-12-20: `signoff/ring.toml`, the
-drawn ring alone, ended in SIGNOFF PASS (zero DRC errors, LVS match, its own frequency row), and
-`signoff/lane.toml` in SIGNOFF FAIL with 75 of 80 rows met: the four flow rows, which are not
-built yet, and the ring's own proportional-step row at ff (1.503 % against 1.5 %), which went on
-the pending list after that run. The ring is simulated as its extracted layout (capacitance only) in
-every bench that contains it, and the other blocks as schematics with junction areas and
-estimated wire loads. The lane figures are from 400 simulated bits through the channel model
-with both aggressors at the pairing the model found worst for the trained code, 160 of them
-compared after the loop has pulled in; such a short run shows that the lane works, not a low
-error rate. Model rates are estimates with 5 ps rms random jitter.
+The figures below come from one CI run of `signoff run` on 2026-12-20 on a fresh clone:
+`signoff/ring.toml`, the drawn ring alone, ended in SIGNOFF PASS (zero DRC errors, LVS match, its
+own frequency row), and `signoff/lane.toml` in SIGNOFF FAIL with 79 of 80 rows met. The row left
+is `training_agreement` at tt, where training on the model and on the RTL acquired neighbouring
+DAC codes (29 and 28) from a near tie in the frequency count; it went on the pending list after
+that run. The ring is simulated as its extracted layout (capacitance only) in every bench that
+contains it, and the other blocks as schematics with junction areas and estimated wire loads.
+The lane figures are from 400 simulated bits through the channel model with both aggressors at
+the pairing the model found worst for the trained code, 160 of them compared after the loop has
+pulled in; such a short run shows that the lane works, not a low error rate. Model rates are
+estimates with 5 ps rms random jitter.
 
 | Row | Limit | tt_27C_1v80 | ss_110C_1v71 | ff_n40C_1v89 | Source |
 |---|---|---|---|---|---|
 | PRBS7 errors in the 40-bit words after bit 190 | 0 | 0 | 0 | 0 | lane, extracted ring |
 | Bits compared | at least 127 | 160 | 160 | 160 | lane, extracted ring |
 | Transitions of the quieter aggressor | at least 60 | 82 | 82 | 75 | lane, extracted ring |
-| Eye height at the slicer inputs | at least 70 mV at ss | 327.5 mV | 326.2 mV | 297.4 mV | lane, extracted ring |
-| Eye width at the slicer inputs | at least 0.45 UI at ss | 0.669 UI | 0.642 UI | 0.771 UI | lane, extracted ring |
-| Energy, whole lane with clock buffers | at most 40 pJ/bit at tt | 7.26 pJ/bit | 6.32 pJ/bit | 8.48 pJ/bit | lane, extracted ring |
-| Model eye against the transistors | at most 20 % | 4.3 % | 7.3 % | 2.8 % | model and lane |
-| Lock from reset at +-1000 ppm | at most 150 us | 55.3 us | 55.4 us | 55.3 us | model with the RTL |
-| Jitter tolerance at 1 MHz, 1e-12 | at least 0.35 UIpp | 2.75 UIpp | 2.00 UIpp | 2.75 UIpp | model, estimate |
+| Eye height at the slicer inputs | at least 70 mV at ss | 325.2 mV | 327.1 mV | 298.0 mV | lane, extracted ring |
+| Eye width at the slicer inputs | at least 0.45 UI at ss | 0.683 UI | 0.633 UI | 0.761 UI | lane, extracted ring |
+| Energy, whole lane with clock buffers | at most 40 pJ/bit at tt | 7.28 pJ/bit | 6.33 pJ/bit | 8.49 pJ/bit | lane, extracted ring |
+| Model eye against the transistors | at most 20 % | 3.7 % | 7.4 % | 3.0 % | model and lane |
+| Lock from reset at +-1000 ppm | at most 150 us | 55.3 us | 55.4 us | 55.4 us | model with the RTL |
+| Jitter tolerance at 1 MHz, 1e-12 | at least 0.35 UIpp | 2.50 UIpp | 2.00 UIpp | 2.50 UIpp | model, estimate |
 | Eye with aggressors over the quiet eye | stretch: at least 55 % | 55.4 % | 56.2 % | 53.3 % | model |
-| Horizontal margin at 1e-12 | stretch: at least 0.2 UI | 0.405 UI | 0.445 UI | 0.302 UI | model, estimate |
-| Training codes, model against RTL | 0 mismatches | 0 (code 4) | 0 (code 3) | 0 (code 4) | model and RTL |
+| Horizontal margin at 1e-12 | stretch: at least 0.2 UI | 0.411 UI | 0.451 UI | 0.303 UI | model, estimate |
+| Training codes, model against RTL | 0 mismatches | 1 (DAC 29 against 28) | 0 (code 3) | 0 (code 4) | model and RTL |
 | Logic bench around the model | 0 failures | 0 of 39 | | | RTL |
-| Band margin around 625 MHz | at least 2 % | 6.90 % | 5.14 % | 7.92 % | extracted ring |
-| DAC half span of that band | at least 4 % | 7.35 % | 5.64 % | 8.16 % | extracted ring |
-| Quadrature error, 10 fixed-seed mismatch samples | at most 4 deg | 3.06 deg (worst) | | | extracted ring, clock buffers |
-| Ring alone, band 8 at 220 uA | 469-781 MHz | 547.5 MHz | 501.8 MHz | 620.9 MHz | extracted ring |
+| Logic through the OpenROAD flow: worst setup / hold slack | at least 0 ns | 0.488 ns (slow) / 0.119 ns (fast) | | | routed logic, flow's extraction |
+| Derate in the flow, early and late | at least 5 % | 5 % | | | flow |
+| Detailed-route violations | 0 | 0 | | | flow |
+| Band margin around 625 MHz | at least 2 % | 7.32 % | 5.56 % | 8.20 % | extracted ring |
+| DAC half span of that band | at least 4 % | 7.37 % | 5.68 % | 8.17 % | extracted ring |
+| Proportional step for 4 uA into ictl | 1.0-1.5 % | 1.339 % | 1.030 % | 1.443 % | extracted ring |
+| Quadrature error, 10 fixed-seed mismatch samples | at most 4 deg | 3.00 deg (worst) | | | extracted ring, clock buffers |
+| Ring alone, band 8 at 220 uA | 469-781 MHz | 529.6 MHz | 487.8 MHz | 600.5 MHz | extracted ring |
 | Channel loss at 625 MHz | 14-15 dB | 14.37 dB | | | channel model |
 | FEXT at 625 MHz, left and right | -30 to -29 dB | -29.48 dB | | | channel model |
 | Pulse against the inverse FFT of S21 | at most 5 % | 0.004 % | | | channel model |
 
 Each lane run takes its codes from the C training code run on the model at its own corner
-(CTLE, band and DAC 4, 2, 27 at tt; 3, 0, 24 at ss; 4, 6, 29 at ff) and presets `v_int` to where the
+(CTLE, band and DAC 4, 2, 29 at tt; 3, 0, 26 at ss; 4, 6, 30 at ff) and presets `v_int` to where the
 model's loop settles. Block figures at all three corners, the registers and the logic bench's
 cases are in the datasheet, `doc/datasheet.rst`.
 
@@ -102,6 +107,8 @@ run of one bench at one corner while most blocks are schematics. The rows' descr
 has pulled in.
 
 `make flow` runs the logic through the OpenROAD flow (about 25 minutes of one core).
+`make crossed` runs each block's shortest bench at four crossed corners outside CI (about 80
+CPU minutes); its last results are in the datasheet.
 `make typical-params` remakes the logic bench's typical parameter set from the model bench at
 the typical corner. `.ci/run` checks the tools and calls `make check`.
 
@@ -109,9 +116,10 @@ The project needs the `signoff` command of this machine image. It judges every r
 specification at the corners tt_27C_1v80, ss_110C_1v71 and ff_n40C_1v89. Only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list
 `signoff/pending`, which CI prints. The ring's run takes under a minute. The lane's run took
-about 52 minutes on 8 cores, 40 of them for the benches, most of it the three lane benches side
-by side (33-35 minutes each with block simulations, model and training, since the extracted ring
-has about 250 transistor fingers and 600 capacitors), and 12 for the four planted faults.
+about 64 minutes on 8 cores, 52 of them for the benches, most of it the three lane benches side
+by side (2,000-3,200 CPU s each with block simulations, model and training, since the extracted
+ring has about 250 transistor fingers and 600 capacitors) and the flow bench after them, and 11
+for the four planted faults. The whole of `.ci/run` took 66 minutes.
 
 ## Layout of the repository
 
@@ -122,6 +130,8 @@ has about 250 transistor fingers and 600 capacitors), and 12 for the four plante
 | `layout/` | the ring's Magic script; `make layout` builds its GDS under `build/` and the PNG in `doc/` |
 | `channel/` | per-metre table, generator and generated ladder of the three coupled pairs |
 | `benches/` | ngspice decks and command benches, one for each block and the lane |
+| `flow/` | the OpenROAD flow's configuration, constraints and the script that runs it |
+| `corners/` | the crossed-corner configuration run by `make crossed` |
 | `rtl/` | SystemVerilog logic: data path, PRBS7 checker, acquisition, centring, sequencer, registers; `rtl/cocotb/` closes it around the model |
 | `rxlane/` | Python measurements and helpers used by the benches; `rxlane/model/` is the bit-by-bit model |
 | `training/` | C training code, reaching the lane only through `lane_read()` and `lane_write()` |
