@@ -293,13 +293,11 @@ at +1000 ppm.
      - 0.950 / 0.950
 
 At tt and ff code 0 does not relock and every other code counts no error, so the passing range
-is 1-7 and its middle is code 4. At ss every code passes and the middle of 0-7 is code 3. At
-tt the model and the RTL acquired neighbouring DAC codes: the model's ring gives 639.14 and
-640.74 expected counts on DAC 28 and 29, and the ring's phase at each gate, which differs
-between the two runs, decides whether a count falls to the integer below or above. The
-mismatch is on the pending list. The
-model's slicers have fixed-seed offsets and a sensitivity floor but no thermal noise, so a code
-with a thin but open eye counts no error. The training trace at tt:
+is 1-7 and its middle is code 4. At ss every code passes and the middle of 0-7 is code 3. In
+the CI run before the last, the two trainings acquired DAC 29 and 28 at tt: the model's ring
+gives 639.14 and 640.74 expected counts on DAC 28 and 29, and the model opened its gates at
+another phase of the ring than the RTL. The model's acquisition now follows the RTL's timing
+exactly.
 
 .. image:: training_tt.png
 
@@ -681,7 +679,7 @@ Known limits
 ------------
 
 The first four items are on the pending list, each with three recorded attempts in the design
-failures document. The next two are on it with their first record.
+failures document. The crossed-corner item is on it with its first record.
 
 - The slicer's single-ended kickback is 78-109 mV through 400 ohm, mostly common mode, and gone
   within about 100 ps. The differential kick and the kick at the sampling instants are within
@@ -701,9 +699,6 @@ failures document. The next two are on it with their first record.
   bench 2,000-3,300 CPU s a corner with its block simulations), over the plan's 1,000 s, and
   the block benches take up to 300 CPU s (deserializer) and 450-650 CPU s (the model's block
   simulations) against 150 s.
-- Training on the model and on the RTL can acquire neighbouring DAC codes where two codes lie
-  almost equally far from 625 MHz, because each frequency count is exact only to one cycle and
-  the two runs open their gates at different phases of the ring (DAC 29 against 28 at tt).
 - At the crossed corner ss_n40C_1v71 the ring's fastest code runs at 571 MHz, so the lane cannot
   lock there, and the detector's retiming slack is 58 ps. See "Crossed corners" above.
 - The band capacitors load only the four output nodes of the ring, so its inner nodes are not at

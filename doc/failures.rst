@@ -473,7 +473,7 @@ and the fixed 4 uA becomes a smaller share of it. The ring configuration run pas
 and ring alone at 220 uA fell to 529.6 MHz at tt, 487.8 MHz at ss and 600.5 MHz at ff
 (extracted), inside 469-781 MHz. The fall is expected because that deck's current is fixed. The
 ring bench (extracted ring, schematic bias, DAC, V-to-I and clock buffers) met every row at all
-three corners. This change is kept. In the CI run that followed, the quad and lane rows held at every corner (quadrature 3.00 degrees worst of ten samples, eye 327.1 mV and 0.633 UI at ss), and training at tt split on a near tie of two DAC codes (logic data path, below). The step is now 1.339 % at tt, 1.030 % at ss and 1.443 % at ff (``signoff sim`` of the ``ring`` bench at each corner, extracted ring), with band margins of 7.3, 5.6 and 8.2 % and K_int of 2.59, 1.70 and 3.35 %/V.
+three corners. This change is kept. In the CI run that followed, the quad and lane rows held at every corner (quadrature 3.00 degrees worst of ten samples, eye 327.1 mV and 0.633 UI at ss), and training at tt split on a near tie of two DAC codes until the model's acquisition was made cycle-exact (logic data path, below). The step is now 1.339 % at tt, 1.030 % at ss and 1.443 % at ff (``signoff sim`` of the ``ring`` bench at each corner, extracted ring), with band margins of 7.3, 5.6 and 8.2 % and K_int of 2.59, 1.70 and 3.35 %/V.
 The ss step keeps only 0.03 % of room above 1.0 %, and ff keeps 0.057 % below 1.5 %. A ratio
 nearer 3.7 % would split the room more evenly, but the step's spread over corners is still
 about 0.41 %. It takes up most of the 0.5 % window, as noted in the first attempt.
@@ -543,14 +543,15 @@ In the CI run after the ring's ``ictl`` mirror changed, training at tt_27C_1v80 
 and DAC 29 on the model and band 2 and DAC 28 on the RTL (CTLE code 4 on both), so
 ``training_agreement`` read one code. The model's ring runs at 624.16 and 625.72 MHz on DAC 28
 and 29, which gives 639.14 and 640.74 counts in the 128-period gate. Each count is exact to one
-cycle and falls to the integer below or above with the ring's phase at the gate's opening. The
-model saw 639 and 640 and kept DAC 29; the RTL saw 639 and 641, a tie that keeps the lower code.
-The model's sequencer follows the RTL's bus timing only roughly (the model's training ran
-335 us of simulated time, the RTL's 305 us), so the ring's phase at each gate differs and any
-near tie can split the two. Both codes lock, since ``v_int`` takes up the rest. Not fixed: a
-longer gate only narrows the window of phases that split them (DAC 28 and 29 lie 0.84 and
-0.72 MHz from 625 MHz, so even an eight times longer gate leaves a split possible), and the
-fix is a cycle-exact timeline in the model's sequencer.
+cycle and falls to the integer below or above with the ring's phase at the gate's opening. We
+logged every count of both trainings on the tt parameters of that run: 4 of the 12 differed by
+one, and the last pair read 639 and 640 on the model and 639 and 641 on the RTL, a tie that keeps
+the lower code. Two things put the gates at different ring phases. The model measured every 144
+reference periods and the RTL every 138, and the cocotb harness started the ring at its first
+8 ns poll after ``lane_rst_n`` rose, while the model starts it on the release. The model now
+opens its first gate 38 periods after the release and measures every 138, as the RTL does, and
+the harness starts the ring on the edge of ``lane_rst_n``. All twelve counts then agree at tt, ss
+and ff on the parameters of that run, and both trainings acquire the same codes.
 
 Error count too slow for the slow corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

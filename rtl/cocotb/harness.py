@@ -160,8 +160,9 @@ class Lane:
         exact = None
         while True:
             if not self._feed():
+                # the ring starts on the release itself, as in the model's own logic
                 exact = None
-                await Timer(REF_PERIOD_NS // 4, "ns")
+                await RisingEdge(dut.lane_rst_n)
                 continue
             byte, period = self.model.word()
             if period is None:

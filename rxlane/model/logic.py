@@ -21,8 +21,11 @@ NONE, LOCKED, ACQ_FAILED, LOCK_TIMEOUT, NO_CLOCK, RELOCK_TIMEOUT = range(6)
 RESET_CLOCKS = 8
 SETTLE_CLOCKS = 32
 GATE_CLOCKS = 128
-MEASURE_SETTLE_CLOCKS = 4
-HANDSHAKE_CLOCKS = 12
+# The RTL opens its first gate 38 periods after releasing the lane and measures every 138
+# periods; the count is exact only to one cycle, so the gate must open at the same ring phase
+# as on the RTL or a near tie can pick another DAC code.
+MEASURE_SETTLE_CLOCKS = 6
+HANDSHAKE_CLOCKS = 4
 PRESET_CLOCKS = 32
 LOCK_TIMEOUT_CLOCKS = 1250
 LOCK_BITS = 1024
