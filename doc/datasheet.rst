@@ -11,11 +11,10 @@ extracted netlist. Ring, quadrature, model and lane figures therefore include th
 ring, while the other blocks in them are still schematics.
 
 Unless a table says otherwise, the run is the CI run of ``signoff run signoff/lane.toml`` on
-2026-12-20 on a fresh clone of the commit that brought the logic through the OpenROAD flow,
-which ended in SIGNOFF FAIL with 79 of 80 rows met. The row left open is
-``training_agreement`` at tt_27C_1v80, where the model and the RTL acquired neighbouring DAC
-codes; it went on the pending list after that run. ``signoff run signoff/ring.toml`` in the same
-CI run ended in SIGNOFF PASS.
+2026-12-20 on a fresh clone of the commit that made the model's frequency acquisition
+cycle-exact with the RTL. It ended in SIGNOFF PASS with all 80 rows met and the four planted
+faults caught, and ``signoff run signoff/ring.toml`` in the same CI run ended in SIGNOFF PASS.
+Stretch rows are printed and gate nothing.
 
 Operation
 ---------
@@ -134,22 +133,22 @@ the lane works, and says nothing about its error rate.
      - 75
    * - Eye height at the slicer inputs (mV)
      - at least 70 at ss
-     - 325.2
+     - 326.9
      - 327.1
      - 298.0
    * - Eye width at the slicer inputs (UI)
      - at least 0.45 at ss
-     - 0.683
+     - 0.671
      - 0.633
      - 0.761
    * - Model eye against the transistors (%)
      - at most 20
-     - 3.7
+     - 4.2
      - 7.4
      - 3.0
    * - Model ring against the ring in the lane (%)
      - at most 0.1
-     - 0.006
+     - 0.024
      - 0.022
      - 0.025
    * - Energy (pJ/bit, every supply and reference)
@@ -159,27 +158,27 @@ the lane works, and says nothing about its error rate.
      - 8.49
    * - Recovered clock dither (UIpp)
      - (plan: 0.1)
-     - 0.078
+     - 0.100
      - 0.111
      - 0.113
    * - ``v_int`` drift over the compared bits (mV)
      -
-     - 8.1
+     - 5.5
      - 6.4
      - 11.1
    * - Sampling instant from the eye's centre (UI)
      -
-     - -0.010
+     - +0.009
      - -0.030
      - +0.012
    * - Codes: CTLE, band, DAC (trained on the model)
      -
-     - 4, 2, 29
+     - 4, 2, 28
      - 3, 0, 26
      - 4, 6, 30
    * - ``v_int`` preset (V)
      -
-     - 0.853
+     - 0.950
      - 0.900
      - 0.921
    * - Aggressor lags and launch offset, height run
@@ -193,7 +192,7 @@ The second slow-corner run (lags 112 and 112 at 0 UI, the worst for width) gave 
 of the same pairing where the model's loop samples it, spread by the model's dither. The ring
 row compares the model's ring at the lane's codes and mean ``v_int`` with the lane's mean ring
 frequency over the compared bits; the proportional path's mean share, which follows from the
-slope of ``v_int``, is included. The sampling instants lie within about 0.02 UI of the eye's
+slope of ``v_int``, is included. The sampling instants lie within 0.03 UI of the eye's
 centre, so the edge sampling is not skewed.
 
 .. image:: eye_ss.png
@@ -218,7 +217,7 @@ and the model's own dither; the model has no other noise.
      - ff_n40C_1v89
    * - Lock from reset, +-1000 ppm, worst sign (us)
      - at most 150
-     - 55.31
+     - 55.38
      - 55.38
      - 55.38
    * - Jitter tolerance at 1 MHz, estimate at 1e-12 (UIpp)
@@ -280,15 +279,15 @@ at +1000 ppm.
      - 3 / 3
      - 4 / 4
    * - Band and acquired DAC, model / RTL
-     - 2, 29 / 2, 28
+     - 2, 28 / 2, 28
      - 0, 26 / 0, 26
      - 6, 30 / 6, 30
    * - Code mismatches (limit 0)
-     - 1
+     - 0
      - 0
      - 0
    * - ``v_int`` at the chosen code, model / RTL (V)
-     - 0.892 / 0.989
+     - 0.989 / 0.989
      - 0.959 / 0.959
      - 0.950 / 0.950
 
@@ -685,7 +684,7 @@ failures document. The crossed-corner item is on it with its first record.
   within about 100 ps. The differential kick and the kick at the sampling instants are within
   budget. Input switches that open during the decision brought it to 7-9 mV but could not follow
   the input in the four-slicer bench.
-- The recovered clock's dither is 0.08-0.11 UIpp (0.078 at tt, 0.111 at ss and 0.113 at ff) in
+- The recovered clock's dither is 0.10-0.11 UIpp (0.100 at tt, 0.111 at ss and 0.113 at ff) in
   the lane, above the plan's 0.1 UIpp at ss and ff. In the model it needs a tracking step near
   0.9-0.95 %, below the 1.0 % of ``ring_prop_step``. The model pulls in from half a UI in
   102-151 UI against the plan's 60 UI, and a gear shift (three times the step for the first 128

@@ -26,12 +26,11 @@ contains it simulates its extracted netlist.
 
 ## Results
 
-The figures below come from one CI run of `signoff run` on 2026-12-20 on a fresh clone:
-`signoff/ring.toml`, the drawn ring alone, ended in SIGNOFF PASS (zero DRC errors, LVS match, its
-own frequency row), and `signoff/lane.toml` in SIGNOFF FAIL with 79 of 80 rows met. The row left
-is `training_agreement` at tt, where training on the model and on the RTL acquired neighbouring
-DAC codes (29 and 28) from a near tie in the frequency count; it went on the pending list after
-that run. The ring is simulated as its extracted layout (capacitance only) in every bench that
+The figures below come from the CI run of `.ci/run` on 2026-12-20 on a fresh clone of the
+commit that made the model's frequency acquisition cycle-exact with the RTL: `signoff/ring.toml`,
+the drawn ring alone, ended in SIGNOFF PASS (zero DRC errors, LVS match, its own frequency row),
+and `signoff/lane.toml` in SIGNOFF PASS with all 80 rows met and the four planted faults caught.
+Stretch rows are printed and gate nothing; three of them are missed (see the datasheet). The ring is simulated as its extracted layout (capacitance only) in every bench that
 contains it, and the other blocks as schematics with junction areas and estimated wire loads.
 The lane figures are from 400 simulated bits through the channel model with both aggressors at
 the pairing the model found worst for the trained code, 160 of them compared after the loop has
@@ -43,15 +42,15 @@ estimates with 5 ps rms random jitter.
 | PRBS7 errors in the 40-bit words after bit 190 | 0 | 0 | 0 | 0 | lane, extracted ring |
 | Bits compared | at least 127 | 160 | 160 | 160 | lane, extracted ring |
 | Transitions of the quieter aggressor | at least 60 | 82 | 82 | 75 | lane, extracted ring |
-| Eye height at the slicer inputs | at least 70 mV at ss | 325.2 mV | 327.1 mV | 298.0 mV | lane, extracted ring |
-| Eye width at the slicer inputs | at least 0.45 UI at ss | 0.683 UI | 0.633 UI | 0.761 UI | lane, extracted ring |
+| Eye height at the slicer inputs | at least 70 mV at ss | 326.9 mV | 327.1 mV | 298.0 mV | lane, extracted ring |
+| Eye width at the slicer inputs | at least 0.45 UI at ss | 0.671 UI | 0.633 UI | 0.761 UI | lane, extracted ring |
 | Energy, whole lane with clock buffers | at most 40 pJ/bit at tt | 7.28 pJ/bit | 6.33 pJ/bit | 8.49 pJ/bit | lane, extracted ring |
-| Model eye against the transistors | at most 20 % | 3.7 % | 7.4 % | 3.0 % | model and lane |
-| Lock from reset at +-1000 ppm | at most 150 us | 55.3 us | 55.4 us | 55.4 us | model with the RTL |
+| Model eye against the transistors | at most 20 % | 4.2 % | 7.4 % | 3.0 % | model and lane |
+| Lock from reset at +-1000 ppm | at most 150 us | 55.4 us | 55.4 us | 55.4 us | model with the RTL |
 | Jitter tolerance at 1 MHz, 1e-12 | at least 0.35 UIpp | 2.50 UIpp | 2.00 UIpp | 2.50 UIpp | model, estimate |
 | Eye with aggressors over the quiet eye | stretch: at least 55 % | 55.4 % | 56.2 % | 53.3 % | model |
 | Horizontal margin at 1e-12 | stretch: at least 0.2 UI | 0.411 UI | 0.451 UI | 0.303 UI | model, estimate |
-| Training codes, model against RTL | 0 mismatches | 1 (DAC 29 against 28) | 0 (code 3) | 0 (code 4) | model and RTL |
+| Training codes, model against RTL | 0 mismatches | 0 (code 4) | 0 (code 3) | 0 (code 4) | model and RTL |
 | Logic bench around the model | 0 failures | 0 of 39 | | | RTL |
 | Logic through the OpenROAD flow: worst setup / hold slack | at least 0 ns | 0.488 ns (slow) / 0.119 ns (fast) | | | routed logic, flow's extraction |
 | Derate in the flow, early and late | at least 5 % | 5 % | | | flow |
@@ -66,7 +65,7 @@ estimates with 5 ps rms random jitter.
 | Pulse against the inverse FFT of S21 | at most 5 % | 0.004 % | | | channel model |
 
 Each lane run takes its codes from the C training code run on the model at its own corner
-(CTLE, band and DAC 4, 2, 29 at tt; 3, 0, 26 at ss; 4, 6, 30 at ff) and presets `v_int` to where the
+(CTLE, band and DAC 4, 2, 28 at tt; 3, 0, 26 at ss; 4, 6, 30 at ff) and presets `v_int` to where the
 model's loop settles. Block figures at all three corners, the registers and the logic bench's
 cases are in the datasheet, `doc/datasheet.rst`.
 
@@ -116,10 +115,10 @@ The project needs the `signoff` command of this machine image. It judges every r
 specification at the corners tt_27C_1v80, ss_110C_1v71 and ff_n40C_1v89. Only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list
 `signoff/pending`, which CI prints. The ring's run takes under a minute. The lane's run took
-about 64 minutes on 8 cores, 52 of them for the benches, most of it the three lane benches side
-by side (2,000-3,200 CPU s each with block simulations, model and training, since the extracted
-ring has about 250 transistor fingers and 600 capacitors) and the flow bench after them, and 11
-for the four planted faults. The whole of `.ci/run` took 66 minutes.
+about 51 minutes on 8 cores, 40 of them for the benches, most of it the three lane benches side
+by side (1,900-3,100 CPU s each with block simulations, model and training, since the extracted
+ring has about 250 transistor fingers and 600 capacitors) with the flow bench beside them, and
+10 for the four planted faults. The whole of `.ci/run` took 54 minutes.
 
 ## Layout of the repository
 
