@@ -30,8 +30,9 @@ The figures below come from the CI run of `.ci/run` on 2026-12-20 on a fresh clo
 commit that made the model's frequency acquisition cycle-exact with the RTL: `signoff/ring.toml`,
 the drawn ring alone, ended in SIGNOFF PASS (zero DRC errors, LVS match, its own frequency row),
 and `signoff/lane.toml` in SIGNOFF PASS with all 80 rows met and the four planted faults caught.
-Stretch rows are printed and gate nothing; three of them are missed (see the datasheet). The ring is simulated as its extracted layout (capacitance only) in every bench that
-contains it, and the other blocks as schematics with junction areas and estimated wire loads.
+Stretch rows are printed and gate nothing; three of them are missed (see the datasheet). The
+ring is simulated as its extracted layout (capacitance only) in every bench that contains it,
+and the other blocks as schematics with junction areas and estimated wire loads.
 The lane figures are from 400 simulated bits through the channel model with both aggressors at
 the pairing the model found worst for the trained code, 160 of them compared after the loop has
 pulled in; such a short run shows that the lane works, not a low error rate. Model rates are
@@ -86,8 +87,8 @@ to its port.
 ## Using it
 
 Two commands do everything on a fresh machine with the kit and tools of this project's machine
-image (ngspice, xschem, Magic, Icarus Verilog, gcc, the SKY130 PDK under `$PDK_ROOT`, and
-`signoff`):
+image (ngspice, xschem, Magic, KLayout, Icarus Verilog, gcc, Yosys and OpenROAD with the
+OpenROAD flow scripts under `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT`, and `signoff`):
 
 ```
 make lane     # netlists, ring layout, channel, then the model, training and transistor lane at the typical corner
