@@ -15,15 +15,21 @@ from rxlane.model import channel, eye  # noqa: E402
 
 
 def environment():
-    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
+    need = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD")
+    missing = [name for name in need if not os.environ.get(name)]
     if missing:
         raise SystemExit(f"ctle_pick: {', '.join(missing)} not set")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except ValueError:
+        raise SystemExit(f"ctle_pick: SIGNOFF_VDD is not a number: "
+                         f"{os.environ['SIGNOFF_VDD']!r}") from None
     workdir = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="ctle_pick_"))
     workdir.mkdir(parents=True, exist_ok=True)
     return {"header": Path(os.environ["SIGNOFF_HEADER"]),
             "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
-            "vdd": float(os.environ.get("SIGNOFF_VDD", "1.8")),
-            "corner": os.environ.get("SIGNOFF_CORNER", "tt_27C_1v80"),
+            "vdd": vdd,
+            "corner": os.environ["SIGNOFF_CORNER"],
             "workdir": workdir}
 
 

@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 from rxlane import deser as measure  # noqa: E402
 from rxlane.prbs import prbs7  # noqa: E402
 from rxlane.spice import transient  # noqa: E402
+from rxlane.worst import worst, worst_value  # noqa: E402
 
 PERIOD = 1.6e-9
 CLOCK_RAMP = 250e-12         # 200 ps 10-90 at the ring phase
@@ -114,12 +115,11 @@ def clock_run(workdir, vdd):
     time = table["time"]
 
     start = stop - 5 * PERIOD
-    edge = 0.0
+    edges = []
     delays = {"rise": [], "fall": []}
     for k, name in enumerate(PHASES):
         out = column(table, f"v({name})")
-        edges = measure.edge_times(time, out, 0.0, vdd, after=start)
-        edge = max(edge, edges["rise"].max(), edges["fall"].max())
+        edges.append(measure.edge_times(time, out, 0.0, vdd, after=start))
         source = column(table, f"v(ph{k})")
         for direction in ("rise", "fall"):
             into = measure.crossings(time, source, vdd / 2, direction)
@@ -127,16 +127,15 @@ def clock_run(workdir, vdd):
             leave = measure.crossings(time, out, vdd / 2, direction)
             delay = [leave[leave > t][0] - t for t in into if np.any(leave > t)]
             delays[direction].append(np.mean(delay))
-    skew = max(np.ptp(delays["rise"]), np.ptp(delays["fall"]))
+    skew = measure.skew(delays)
     window = time >= start
     current = -np.trapezoid(column(table, "i(vck)")[window], time[window]) / (time[-1] - start)
 
-    inner = 0.0
-    for name in CLOCKS:
-        edges = measure.edge_times(time, column(table, f"v(xdut.{name})"), 0.0, vdd, after=12e-9)
-        inner = max(inner, edges["rise"].max(), edges["fall"].max())
+    inner = measure.slowest_edge([measure.edge_times(time, column(table, f"v(xdut.{name})"),
+                                                     0.0, vdd, after=12e-9) for name in CLOCKS])
     # slicer outputs move after the rising edges of ckb0 and ckb180
-    return {"edge": edge, "skew": skew, "current": current, "inner_edge": inner,
+    return {"edge": measure.slowest_edge(edges), "skew": skew, "current": current,
+            "inner_edge": inner,
             "delay0": delays["rise"][0], "delay180": delays["rise"][2]}
 
 
@@ -177,7 +176,7 @@ def constraint_run(workdir, vdd, clock_edge):
 
     result = {}
     for kind in ("setup", "hold"):
-        worst = -np.inf
+        times = []
         for level in (0, 1):
             found, delays, passed = [], [], []
             for case_kind, case_level, k in cases:
@@ -199,8 +198,8 @@ def constraint_run(workdir, vdd, clock_edge):
             delays = np.asarray(delays)
             reference = delays[np.argmax(found)]
             passed = np.asarray(passed) & (delays <= 1.1 * reference)
-            worst = max(worst, measure.constraint(found, passed))
-        result[kind] = worst
+            times.append(measure.constraint(found, passed))
+        result[kind] = measure.worst_constraint(times)
     return result
 
 
@@ -235,27 +234,45 @@ def data_run(workdir, vdd, clocks, phase):
                            [column(table, f"v(dout{k})") for k in range(8)], vdd / 2, after=after)
     errors, checked, offset = measure.align(measure.words_to_stream(words), sent, MIN_BITS)
 
-    setup, hold = (np.inf, ""), (np.inf, "")
+    slacks = {}
     for name, data, clock in flops():
         s, h = measure.slack(time, column(table, f"v({data})"), column(table, f"v({clock})"),
                              vdd / 2, after=release + SETTLE)
         if not (np.isfinite(s) and np.isfinite(h)):
             raise RuntimeError(f"{name} saw no data move around its clock edges")
-        setup = min(setup, (s, name))
-        hold = min(hold, (h, name))
+        slacks[name] = (s, h)
+    setup, hold = measure.tightest(slacks)
 
     # room the logic gets around the rising edge of clk_word
-    word = (np.inf, np.inf)
+    outputs = {}
     for k in range(8):
         s, h = measure.slack(time, column(table, f"v(dout{k})"), column(table, "v(clk_word)"),
                              vdd / 2, after=after)
-        word = (min(word[0], s), min(word[1], h))
+        if not (np.isfinite(s) and np.isfinite(h)):
+            raise RuntimeError(f"dout{k} saw no data move around the edges of clk_word")
+        outputs[f"dout{k}"] = (s, h)
+    (word_setup, _), (word_hold, _) = measure.tightest(outputs)
+    word = (word_setup, word_hold)
 
     window = time >= after
     span = time[-1] - after
     current = -np.trapezoid(column(table, "i(vds)")[window], time[window]) / span
     return {"errors": errors, "bits": checked, "offset": offset, "setup": setup, "hold": hold,
             "word": word, "current": current}
+
+
+def worst_runs(runs):
+    """The worst of the start phases: slack, bits checked, current and word margins.
+
+    Setup and hold come with their flop, as (slack, name). Errors add up over the runs.
+    """
+    return {"errors": sum(run["errors"] for run in runs),
+            "bits": worst_value([run["bits"] for run in runs], bad="low"),
+            "setup": worst([run["setup"] for run in runs], key=lambda pair: pair[0], bad="low"),
+            "hold": worst([run["hold"] for run in runs], key=lambda pair: pair[0], bad="low"),
+            "current": worst_value([run["current"] for run in runs], bad="high"),
+            "word_setup": worst_value([run["word"][0] for run in runs], bad="low"),
+            "word_hold": worst_value([run["word"][1] for run in runs], bad="low")}
 
 
 def main():
@@ -266,22 +283,22 @@ def main():
     # phase 3 starts both dividers in the other state from phase 0
     runs = [data_run(workdir, vdd, clocks, phase) for phase in (0, 3)]
 
-    setup = min(r["setup"] for r in runs)
-    hold = min(r["hold"] for r in runs)
+    found = worst_runs(runs)
+    setup, hold = found["setup"], found["hold"]
     for phase, r in zip((0, 3), runs):
         print(f"# start phase {phase}: {r['errors']} errors in {r['bits']} bits, offset {r['offset']}, "
               f"setup slack {r['setup'][0] * 1e12:.0f} ps at {r['setup'][1]}, "
               f"hold slack {r['hold'][0] * 1e12:.0f} ps at {r['hold'][1]}")
     print(f"# msff setup {limits['setup'] * 1e12:.0f} ps, hold {limits['hold'] * 1e12:.0f} ps "
           f"with {clocks['inner_edge'] * 1e12:.0f} ps clock edges")
-    print(f"errors = {sum(r['errors'] for r in runs)}")
-    print(f"bits_checked = {min(r['bits'] for r in runs)}")
+    print(f"errors = {found['errors']}")
+    print(f"bits_checked = {found['bits']}")
     print(f"setup_margin_ps = {(setup[0] - limits['setup']) * 1e12:.1f}")
     print(f"hold_margin_ps = {(hold[0] - limits['hold']) * 1e12:.1f}")
-    print(f"deser_ma = {max(r['current'] for r in runs) * 1e3:.3f}")
+    print(f"deser_ma = {found['current'] * 1e3:.3f}")
     print(f"clkbuf_ma = {clocks['current'] * 1e3:.3f}")
-    print(f"dout_setup_ps = {min(r['word'][0] for r in runs) * 1e12:.0f}")
-    print(f"dout_hold_ps = {min(r['word'][1] for r in runs) * 1e12:.0f}")
+    print(f"dout_setup_ps = {found['word_setup'] * 1e12:.0f}")
+    print(f"dout_hold_ps = {found['word_hold'] * 1e12:.0f}")
     print(f"clkbuf_edge_ps = {clocks['edge'] * 1e12:.1f}")
     print(f"clkbuf_skew_ps = {clocks['skew'] * 1e12:.2f}")
 

@@ -17,6 +17,8 @@ for name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
     os.environ.setdefault(name, "1")
 
 from rxlane.model import eye, jitter, lane, loop  # noqa: E402
+from rxlane.worst import largest_magnitude, worst_value  # noqa: E402
+from rxlane.worst import worst as worst_item  # noqa: E402
 
 PPMS = (-1000.0, 0.0, +1000.0)
 SEED = 1
@@ -24,8 +26,6 @@ SEED = 1
 
 def arguments(argv):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--params", type=Path,
-                        help="run on this parameter file instead of the block simulations")
     parser.add_argument("--out", type=Path, help="run folder (default $SIGNOFF_DIR)")
     options = parser.parse_args(argv)
     folder = options.out or Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "work"
@@ -37,14 +37,18 @@ def arguments(argv):
 
 def corner_params(workdir):
     """The model's parameters from block and channel simulations at this corner."""
-    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
+    need = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD")
+    missing = [name for name in need if not os.environ.get(name)]
     if missing:
-        raise RuntimeError(f"{', '.join(missing)} not set; give --params to run on a file")
+        raise RuntimeError(f"{', '.join(missing)} not set")
     header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
     header.read_text()
     netlist.read_text()
-    corner = os.environ.get("SIGNOFF_CORNER", "tt_27C_1v80")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    corner = os.environ["SIGNOFF_CORNER"]
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except ValueError:
+        raise ValueError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}") from None
 
     from rxlane.model import corner as model_corner
     params = model_corner.measure(header, netlist, workdir, vdd, corner, log=lambda text: None)
@@ -82,6 +86,31 @@ def edges_ui(result, ui):
             "centre_ui": result["t_centre_s"] / ui, "width_ui": result["width_ui"]}
 
 
+def worst_dither(settled):
+    """Largest peak-to-peak dither over the ppm runs."""
+    return worst_value([result["dither_uipp"] for result in settled.values()], bad="high")
+
+
+def worst_sample_offset(offsets):
+    """Sampling offset farthest from the eye centre, either side."""
+    return largest_magnitude(offsets)
+
+
+def worst_pull_in(pulls):
+    """Most bits to pull in, over every ppm and start phase."""
+    return worst_value([count for bits in pulls.values() for count in bits.values()], bad="high")
+
+
+def worst_tolerance(tolerances):
+    """The ppm run with the least jitter tolerance."""
+    return worst_item(tolerances.values(), key=lambda result: result["jtol_uipp"], bad="low")
+
+
+def worst_lock_time(times):
+    """Longest lock time over the ppm runs."""
+    return worst_value(times, bad="high")
+
+
 def loop_figures(params, eyes, code, folder, log):
     """Settling, dither, sampling offset, pull-in, jitter tolerance and bathtub at one code."""
     ui = params["ui_s"]
@@ -109,11 +138,11 @@ def loop_figures(params, eyes, code, folder, log):
     print(f"settled_v_int = {settled[0.0]['v_int']:.4f}")
     print(f"settled_v_int_p1000 = {settled[1000.0]['v_int']:.4f}")
     print(f"settled_v_int_n1000 = {settled[-1000.0]['v_int']:.4f}")
-    dither = max(result["dither_uipp"] for result in settled.values())
+    dither = worst_dither(settled)
     print(f"dither_uipp = {dither:.4f}")
     offsets = [loop.sample_offset(result["sample_phase_ui"], pair_eye)
                for result in settled.values()]
-    offset = max(offsets, key=abs)
+    offset = worst_sample_offset(offsets)
     print(f"sample_offset_ui = {offset:.4f}")
 
     pulls = {ppm: loop.pull_in(params, band, dac, code, ppm, settled[ppm]["v_int"],
@@ -121,14 +150,14 @@ def loop_figures(params, eyes, code, folder, log):
     for ppm, bits in pulls.items():
         log(f"pull-in at {ppm:+.0f} ppm, bits from each start phase: "
             + ", ".join(f"{start:+.1f} UI {count}" for start, count in bits.items()))
-    print(f"pull_in_ui = {max(max(bits.values()) for bits in pulls.values())}")
+    print(f"pull_in_ui = {worst_pull_in(pulls)}")
 
     # tolerance against the bound of both aggressors at their worst, at the worse ppm sign
     tolerances = {}
     for ppm in (-1000.0, +1000.0):
         tolerances[ppm] = jitter.tolerance(params, band, dac, code, ppm, pairing, bound,
                                            settled[ppm]["sample_phase_ui"], SEED, log=log)
-    result = min(tolerances.values(), key=lambda item: item["jtol_uipp"])
+    result = worst_tolerance(tolerances)
     log(f"jtol assumptions: SJ at {jitter.SJ_HZ / 1e6:g} MHz over 3 periods after one of "
         f"settling, {jitter.RJ_RMS_S * 1e12:g} ps rms random jitter in the loop and "
         f"Q(1e-12) = {jitter.q_inverse(jitter.BER):.3f} times it on each side, eye edges of "
@@ -160,7 +189,25 @@ def lock_time(params_path, folder, log):
         return
     times = [logicsim.lock_time_us(params_path, ppm, workdir=folder / f"logic_{ppm:+.0f}ppm")
              for ppm in (-1000.0, +1000.0)]
-    print(f"lock_time_us = {max(times):.2f}")
+    print(f"lock_time_us = {worst_lock_time(times):.2f}")
+
+
+def model_figures(params, folder, log):
+    """Eye and loop figures of the model on these parameters; the parameter file it wrote."""
+    lane.check_params(params)
+    params_path = folder / "params.json"
+    params_path.write_text(json.dumps(params) + "\n")
+
+    start = time.process_time()
+    eyes, best = eye_figures(params, log)
+    chosen, quiet = eyes[best]["worst"], eyes[best]["quiet"]
+    print(f"eye_height_mv = {chosen['height_v'] * 1e3:.1f}")
+    print(f"eye_width_ui = {chosen['width_ui']:.3f}")
+    print(f"quiet_eye_height_mv = {quiet['height_v'] * 1e3:.1f}")
+    print(f"xtalk_eye_ratio_pct = {100 * chosen['height_v'] / quiet['height_v']:.1f}")
+    loop_figures(params, eyes, best, folder, log)
+    print(f"model_cpu_s = {time.process_time() - start:.1f}")
+    return params_path
 
 
 def main(argv=None):
@@ -170,25 +217,8 @@ def main(argv=None):
         print(f"# {text}", file=sys.stderr if error else sys.stdout, flush=True)
 
     try:
-        if options.params:
-            params = json.loads(options.params.read_text())
-            log(f"parameters from {options.params}, not from block simulations")
-        else:
-            params = corner_params(options.out)
-        lane.check_params(params)
-        params_path = options.out / "params.json"
-        params_path.write_text(json.dumps(params) + "\n")
-
-        start = time.process_time()
-        eyes, best = eye_figures(params, log)
-        worst, quiet = eyes[best]["worst"], eyes[best]["quiet"]
-        print(f"eye_height_mv = {worst['height_v'] * 1e3:.1f}")
-        print(f"eye_width_ui = {worst['width_ui']:.3f}")
-        print(f"quiet_eye_height_mv = {quiet['height_v'] * 1e3:.1f}")
-        print(f"xtalk_eye_ratio_pct = {100 * worst['height_v'] / quiet['height_v']:.1f}")
-        loop_figures(params, eyes, best, options.out, log)
-        print(f"model_cpu_s = {time.process_time() - start:.1f}")
-
+        params = corner_params(options.out)
+        params_path = model_figures(params, options.out, log)
         lock_time(params_path, options.out, log)
     except (RuntimeError, ValueError, KeyError, OSError, ImportError) as failure:
         print(f"model bench failed: {type(failure).__name__}: {failure}", file=sys.stderr)

@@ -106,7 +106,7 @@ def main():
     spice.run(deck, workdir)
 
     names = ['time'] + [f'v({name})' for name in PHASES]
-    worst = None
+    errors = {}
     for index, band in enumerate(BANDS):
         table = spice.read_table(workdir / f'band{index}.txt', names)
         waves = [table[f'v({name})'] for name in PHASES]
@@ -115,17 +115,16 @@ def main():
                                            SETTLE_PERIODS, PERIODS)
         except ValueError as error:
             raise ValueError(f'band {band}: {error}') from error
-        error, edge, pair = quadrature.quadrature_error(phases)
+        errors[band] = quadrature.quadrature_error(phases)
+        error, edge, pair = errors[band]
         for edge_name in quadrature.EDGES:
             listed = ', '.join(f'{value:.2f}' for value in phases[edge_name])
             print(f'# band {band} {edge_name}: {listed} deg')
         print(f'error_deg_band{band} = {error:.3f}')
         print(f'freq_mhz_band{band} = {1e-6 / phases["period"]:.2f}')
         print(f'# band {band} worst pair {pair} on {edge} edges')
-        if worst is None or error > worst[0]:
-            worst = (error, band, edge, pair)
 
-    error, band, edge, pair = worst
+    error, band, edge, pair = quadrature.worst_band(errors)
     print(f'# worst: band {band}, pair {pair}, {edge} edges')
     print(f'error_deg = {error:.3f}')
     print(f'worst_band = {band}')

@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from rxlane.spice import SimulationError, transient  # noqa: E402
 from rxlane.wave import crossings  # noqa: E402
+from rxlane.worst import worst_value  # noqa: E402
 
 PERIOD = 1.6e-9
 CLOCK_RAMP = 250e-12         # 200 ps 10-90 at the ring phase
@@ -120,8 +121,31 @@ def disturbance(time, eq_diff, source_diff, instants, aperture=APERTURE):
         inside = (time >= instant + aperture[0]) & (time <= instant + aperture[1])
         if not np.any(inside):
             raise ValueError(f"no time point within the aperture at {instant:.4e}")
-        worst.append(np.max(np.abs(deviation[inside])))
+        worst.append(worst_value(np.abs(deviation[inside]), bad="high"))
     return np.array(worst)
+
+
+def slack_window(delays):
+    """Start and end of the retiming slack count, from the four clock buffer delays.
+
+    The end waits for the latest buffer, a quarter period after the last 5 mV cycle.
+    """
+    start = CLOCK_START + SLACK_CYCLES[0] * PERIOD
+    stop = CLOCK_START + CLOCK_RAMP / 2 + worst_value(delays, bad="high") + \
+        (SLACK_CYCLES[-1] + 1) * PERIOD + PERIOD / 4
+    return start, stop
+
+
+def least_slack(slacks):
+    """Least slack of each master with a capture, from {master: slacks}."""
+    return {master: worst_value(found, bad="low") for master, found in slacks.items()
+            if len(found)}
+
+
+def worst_figures(slack, kick, tcq):
+    """Least retiming slack, largest kickback and slowest decision (None without one)."""
+    return {"slack": worst_value(slack, bad="low"), "kick": worst_value(kick, bad="high"),
+            "tcq": worst_value(tcq, bad="high") if len(tcq) else None}
 
 
 def header(title):
@@ -219,16 +243,12 @@ def main():
     # Retiming slack over the 5 mV cycles. A master closing at T takes its new bit from the
     # slicer that sampled at T - PERIOD / 2, so the closes counted are those whose new bit
     # was sampled in these cycles.
-    start = CLOCK_START + SLACK_CYCLES[0] * PERIOD
-    stop_slack = CLOCK_START + CLOCK_RAMP / 2 + delays.max() + (SLACK_CYCLES[-1] + 1) * PERIOD + \
-        PERIOD / 4
-    slack = []
-    for master, clock in MASTERS:
-        found = retime_slack(time, table[f"v({master})"], table[f"v({clock})"], vdd,
-                             start, stop_slack)
-        if found.size:
-            print(f"# {master}: {found.size} captures, least slack {found.min() * 1e12:.1f} ps")
-        slack.extend(found)
+    start, stop_slack = slack_window(delays)
+    slacks = {master: retime_slack(time, table[f"v({master})"], table[f"v({clock})"], vdd,
+                                   start, stop_slack) for master, clock in MASTERS}
+    for master, least in least_slack(slacks).items():
+        print(f"# {master}: {slacks[master].size} captures, least slack {least * 1e12:.1f} ps")
+    slack = np.concatenate(list(slacks.values()))
     if len(slack) < MIN_EVENTS:
         raise SimulationError(f"only {len(slack)} captures moved in the slack cycles")
 
@@ -265,12 +285,13 @@ def main():
         if moves.size:
             tcq.append(moves[0] - instants[n])
 
+    figures = worst_figures(slack, kick, tcq)
     print(f"# clock buffer delays {', '.join(f'{d * 1e12:.0f}' for d in delays)} ps")
-    print(f"retime_slack_ps = {min(slack) * 1e12:.1f}")
+    print(f"retime_slack_ps = {figures['slack'] * 1e12:.1f}")
     print(f"# {len(slack)} captures moved in the 5 mV cycles")
-    print(f"kickback_at_sampling_mv = {kick.max() * 1e3:.3f}")
-    if tcq:
-        print(f"clk_to_d_5mv_ps = {max(tcq) * 1e12:.1f}")
+    print(f"kickback_at_sampling_mv = {figures['kick'] * 1e3:.3f}")
+    if figures["tcq"] is not None:
+        print(f"clk_to_d_5mv_ps = {figures['tcq'] * 1e12:.1f}")
 
 
 if __name__ == "__main__":

@@ -653,8 +653,8 @@ The ``model`` bench at ff_n40C_1v89 (``signoff sim signoff/lane.toml model --cor
 ff_n40C_1v89 --out build/work/xtalk_ff``, schematic cells with the extracted ring, 582 CPU s,
 566 s of them block simulations) gave 53.3 % (model): 315.5 mV with both aggressors against a
 quiet eye of 592.1 mV at CTLE code 5, the code with the largest worst eye. The bench leaves its
-parameters in ``params.json`` of its run folder, and ``python3 benches/model.py --params``
-reruns the model alone on them. The cause is the code. From code 3 to 5 the quiet eye grows by
+parameters in ``params.json`` of its run folder, and the bench's ``--params`` option, which
+the tests' ``model_figures`` call has since replaced, reran the model alone on them. The cause is the code. From code 3 to 5 the quiet eye grows by
 83 mV but the eye with aggressors by only 36 mV, because the extra peaking lifts the crosstalk
 from 1 to 3 GHz (-21 to -26 dB at the CTLE output against -11 to -31 dB for the victim).
 Training on the model with the same parameters passes codes 1 to 7 and takes code 4 (4.5 CPU

@@ -21,16 +21,21 @@ class Log:
 
 def environment(name):
     """Header, netlist, run folder, corner and supply of a command bench run."""
-    need = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST"]
+    need = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD"]
     missing = [key for key in need if not os.environ.get(key)]
     if missing:
         raise SystemExit(f"{name}: {', '.join(missing)} not set")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except ValueError:
+        raise SystemExit(f"{name}: SIGNOFF_VDD is not a number: "
+                         f"{os.environ['SIGNOFF_VDD']!r}") from None
     workdir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "work" / name).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     return {
         "header": Path(os.environ["SIGNOFF_HEADER"]),
         "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
         "workdir": workdir,
-        "corner": os.environ.get("SIGNOFF_CORNER", "tt_27C_1v80"),
-        "vdd": float(os.environ.get("SIGNOFF_VDD", "1.8")),
+        "corner": os.environ["SIGNOFF_CORNER"],
+        "vdd": vdd,
     }

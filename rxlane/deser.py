@@ -3,6 +3,7 @@
 import numpy as np
 
 from rxlane.wave import check_wave, crossings  # noqa: F401
+from rxlane.worst import worst, worst_value
 
 WORD_BITS = 8
 
@@ -94,15 +95,49 @@ def slack(time, data, clock, threshold, after=0.0):
     if edges.size == 0:
         raise ValueError("no rising clock edge after the settling time")
     moves = crossings(time, data, threshold, "both")
-    setup, hold = np.inf, np.inf
+    setups, holds = [], []
     for edge in edges:
         before = moves[moves <= edge]
         later = moves[moves > edge]
         if before.size and before[-1] > after:
-            setup = min(setup, edge - before[-1])
+            setups.append(edge - before[-1])
         if later.size:
-            hold = min(hold, later[0] - edge)
+            holds.append(later[0] - edge)
+    setup = worst_value(setups, bad="low") if setups else np.inf
+    hold = worst_value(holds, bad="low") if holds else np.inf
     return setup, hold
+
+
+def tightest(slacks):
+    """Least setup and least hold slack over flops, each with its flop.
+
+    Takes {name: (setup, hold)} and returns ((setup, name), (hold, name)). Ties go to the
+    name first in sort order.
+    """
+    names = sorted(slacks)
+    setup = worst(names, key=lambda name: slacks[name][0], bad="low")
+    hold = worst(names, key=lambda name: slacks[name][1], bad="low")
+    return (slacks[setup][0], setup), (slacks[hold][1], hold)
+
+
+def slowest_edge(edges):
+    """Longest rise or fall time over several results of edge_times."""
+    return worst_value([duration for result in edges for direction in ("rise", "fall")
+                        for duration in result[direction]], bad="high")
+
+
+def skew(delays):
+    """Spread of the buffer delays, the larger of rising and falling.
+
+    Takes {"rise": [delay, ...], "fall": [delay, ...]}, one delay a buffer.
+    """
+    spreads = []
+    for direction in ("rise", "fall"):
+        values = np.asarray(delays[direction], dtype=float)
+        if values.size < 2:
+            raise ValueError(f"{direction} skew needs two buffers or more")
+        spreads.append(np.ptp(values))
+    return worst_value(spreads, bad="high")
 
 
 def constraint(offsets, passed):
@@ -128,3 +163,8 @@ def constraint(offsets, passed):
             break
         result = offsets[index]
     return float(result)
+
+
+def worst_constraint(times):
+    """The longest of several setup or hold times (one a data level)."""
+    return worst_value(times, bad="high")

@@ -3,6 +3,7 @@
 import numpy as np
 
 from rxlane.wave import crossings
+from rxlane.worst import worst
 
 EDGES = ("rise", "fall")
 PAIRS = ("0-90", "90-180", "180-270", "270-360")
@@ -57,14 +58,23 @@ def quadrature_error(phases):
 
     Takes the output of phases_deg and returns (error in degrees, edge, pair name).
     """
-    worst = None
+    errors = []
     for edge in EDGES:
         values = list(phases[edge])
         if len(values) != 4 or not all(np.isfinite(values)):
             raise ValueError(f"{edge} phases must be four finite numbers, got {values!r}")
         closed = values + [values[0] + 360.0]
         for pair, (first, second) in zip(PAIRS, zip(closed, closed[1:])):
-            error = abs(second - first - 90.0)
-            if worst is None or error > worst[0]:
-                worst = (error, edge, pair)
-    return worst
+            errors.append((abs(second - first - 90.0), edge, pair))
+    return worst(errors, key=lambda error: error[0], bad="high")
+
+
+def worst_band(errors):
+    """The band with the largest quadrature error.
+
+    Takes {band: (error, edge, pair)} from quadrature_error and returns (error, band, edge,
+    pair).
+    """
+    band = worst(errors, key=lambda band: errors[band][0], bad="high")
+    error, edge, pair = errors[band]
+    return error, band, edge, pair

@@ -126,3 +126,100 @@ def test_garbled_waveforms_raise():
         deser.edge_times(time, np.zeros(11), 0.0, 1.8)
     with pytest.raises(ValueError):
         deser.words_to_stream(np.zeros((3, 7)))
+
+
+@pytest.mark.parametrize("names", [("xe0", "xo1", "xp2"), ("xp2", "xo1", "xe0")])
+def test_tightest_flop_in_either_order(names):
+    found = {"xe0": (310 * PS, 95 * PS), "xo1": (140 * PS, 420 * PS), "xp2": (260 * PS, 180 * PS)}
+    slacks = {name: found[name] for name in names}
+    assert deser.tightest(slacks) == ((140 * PS, "xo1"), (95 * PS, "xe0"))
+
+
+def test_tightest_tie_goes_to_the_first_name():
+    slacks = {"xr1": (200 * PS, 300 * PS), "xn0": (200 * PS, 300 * PS)}
+    assert deser.tightest(slacks) == ((200 * PS, "xn0"), (300 * PS, "xn0"))
+
+
+def test_tightest_garbled_fails():
+    with pytest.raises(ValueError):
+        deser.tightest({})
+    with pytest.raises(ValueError):
+        deser.tightest({"xe0": (np.nan, 95 * PS), "xo1": (140 * PS, 420 * PS)})
+    with pytest.raises(ValueError):
+        deser.tightest({"xe0": (np.inf, 95 * PS)})
+
+
+def test_slowest_edge_over_outputs_in_either_order():
+    time, fast = trapezoid([(1e-9, 100 * PS, 1), (3e-9, 200 * PS, 0)])
+    _, slow = trapezoid([(1e-9, 300 * PS, 1), (3e-9, 100 * PS, 0)])
+    fast_edges = deser.edge_times(time, fast, 0.0, 1.8)
+    slow_edges = deser.edge_times(time, slow, 0.0, 1.8)
+    for edges in ([fast_edges, slow_edges], [slow_edges, fast_edges]):
+        assert deser.slowest_edge(edges) == pytest.approx(240 * PS, abs=1 * PS)
+
+
+def test_slowest_edge_garbled_fails():
+    with pytest.raises(ValueError):
+        deser.slowest_edge([])
+    with pytest.raises(ValueError):
+        deser.slowest_edge([{"rise": np.array([80 * PS]), "fall": np.array([np.nan])}])
+    with pytest.raises(KeyError):
+        deser.slowest_edge([{"rise": np.array([80 * PS])}])
+
+
+@pytest.mark.parametrize("rise, fall", [
+    ([100, 130, 110, 120], [100, 150, 105, 110]),
+    ([100, 150, 105, 110], [100, 130, 110, 120])])
+def test_skew_is_the_larger_spread(rise, fall):
+    delays = {"rise": np.array(rise) * PS, "fall": np.array(fall) * PS}
+    assert deser.skew(delays) == pytest.approx(50 * PS)
+
+
+def test_skew_garbled_fails():
+    with pytest.raises(ValueError):
+        deser.skew({"rise": [100 * PS, np.nan, 110 * PS], "fall": [100 * PS, 120 * PS]})
+    with pytest.raises(ValueError):
+        deser.skew({"rise": [100 * PS], "fall": [100 * PS, 120 * PS]})
+    with pytest.raises(KeyError):
+        deser.skew({"rise": [100 * PS, 120 * PS]})
+
+
+@pytest.mark.parametrize("times", [[50 * PS, 75 * PS], [75 * PS, 50 * PS]])
+def test_constraint_is_the_longer_of_the_levels(times):
+    assert deser.worst_constraint(times) == 75 * PS
+
+
+def test_constraint_of_garbled_levels_fails():
+    with pytest.raises(ValueError):
+        deser.worst_constraint([])
+    with pytest.raises(ValueError):
+        deser.worst_constraint([50 * PS, np.nan])
+
+
+def deser_run(errors, bits, setup, hold, current, word):
+    return {"errors": errors, "bits": bits, "offset": 0, "setup": setup, "hold": hold,
+            "current": current, "word": word}
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_of_the_start_phases(order):
+    from benches import deser as bench
+
+    runs = [deser_run(0, 128, (410 * PS, "xp0"), (95 * PS, "xe1"), 1.2e-3, (650 * PS, 700 * PS)),
+            deser_run(2, 120, (380 * PS, "xr3"), (180 * PS, "xo0"), 1.5e-3, (720 * PS, 610 * PS))]
+    found = bench.worst_runs([runs[index] for index in order])
+    assert found == {"errors": 2, "bits": 120, "setup": (380 * PS, "xr3"),
+                     "hold": (95 * PS, "xe1"), "current": 1.5e-3,
+                     "word_setup": 650 * PS, "word_hold": 610 * PS}
+
+
+def test_worst_of_garbled_start_phases_fails():
+    from benches import deser as bench
+
+    good = deser_run(0, 128, (410 * PS, "xp0"), (95 * PS, "xe1"), 1.2e-3, (650 * PS, 700 * PS))
+    with pytest.raises(ValueError):
+        bench.worst_runs([])
+    with pytest.raises(ValueError):
+        bench.worst_runs([good, dict(good, current=np.nan)])
+    with pytest.raises(KeyError):
+        bench.worst_runs([good, {key: value for key, value in good.items() if key != "bits"}])

@@ -79,3 +79,29 @@ def test_garbled_input_fails():
                                      'fall': [0, 90, 180, 270]})
     with pytest.raises(KeyError):
         quadrature.quadrature_error({'rise': [0, 90, 180, 270]})
+
+
+@pytest.mark.parametrize('bands', [(0, 6, 8), (8, 6, 0), (6, 0, 8)])
+def test_worst_band_in_any_order(bands):
+    found = {0: (1.25, 'rise', '0-90'), 6: (3.5, 'fall', '180-270'), 8: (1.75, 'rise', '270-360')}
+    errors = {band: found[band] for band in bands}
+    assert quadrature.worst_band(errors) == (3.5, 6, 'fall', '180-270')
+
+
+def test_worst_band_from_measured_phases():
+    errors = {0: quadrature.quadrature_error({'rise': [0, 91, 180, 270],
+                                              'fall': [0, 90, 180, 270]}),
+              8: quadrature.quadrature_error({'rise': [0, 90, 180, 270],
+                                              'fall': [0, 90, 184, 270]})}
+    error, band, edge, pair = quadrature.worst_band(errors)
+    assert error == pytest.approx(4)
+    assert (band, edge, pair) == (8, 'fall', '90-180')
+
+
+def test_worst_band_garbled_fails():
+    with pytest.raises(ValueError):
+        quadrature.worst_band({})
+    with pytest.raises(ValueError):
+        quadrature.worst_band({0: (float('nan'), 'rise', '0-90'), 6: (1.0, 'rise', '0-90')})
+    with pytest.raises(ValueError):
+        quadrature.worst_band({0: (None, 'rise', '0-90')})

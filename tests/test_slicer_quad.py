@@ -126,3 +126,69 @@ def test_captures_pair_each_close_with_its_sample():
         quad.captures(closes, instants, 2)
     with pytest.raises(ValueError):
         quad.captures(closes + 0.1e-9, instants, 0)
+
+
+@pytest.mark.parametrize("delays", [[120, 135, 128, 131], [135, 131, 128, 120]])
+def test_slack_window_waits_for_the_latest_buffer(delays):
+    start, stop = quad.slack_window(np.array(delays) * PS)
+    assert start == pytest.approx(quad.CLOCK_START + 2 * quad.PERIOD)
+    # 1 ns + 125 ps + 135 ps + 10 periods + a quarter period
+    assert stop == pytest.approx(1e-9 + 125 * PS + 135 * PS + 16e-9 + 400 * PS, abs=0.01 * PS)
+
+
+def test_slack_window_garbled_fails():
+    with pytest.raises(ValueError):
+        quad.slack_window(np.array([120, np.nan, 128, 131]) * PS)
+    with pytest.raises(ValueError):
+        quad.slack_window([])
+
+
+@pytest.mark.parametrize("first, second", [([250, 180, 300], [420, 390]),
+                                           ([300, 250, 180], [390, 420])])
+def test_least_slack_of_each_master(first, second):
+    slacks = {"xpd.late_a_mb": np.array(first) * PS, "xpd.early_a_mb": np.array([]),
+              "xpd.late_b_mb": np.array(second) * PS}
+    least = quad.least_slack(slacks)
+    assert list(least) == ["xpd.late_a_mb", "xpd.late_b_mb"]
+    assert least["xpd.late_a_mb"] == pytest.approx(180 * PS)
+    assert least["xpd.late_b_mb"] == pytest.approx(390 * PS)
+
+
+def test_least_slack_garbled_fails():
+    with pytest.raises(ValueError):
+        quad.least_slack({"xpd.late_a_mb": np.array([250 * PS, np.nan])})
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worst_figures_in_either_order(reverse):
+    slack = np.array([250, 180, 310]) * PS
+    kick = np.array([0.21, 0.64, 0.35]) * 1e-3
+    tcq = [95 * PS, 142 * PS, 118 * PS]
+    if reverse:
+        slack, kick, tcq = slack[::-1], kick[::-1], tcq[::-1]
+    figures = quad.worst_figures(slack, kick, tcq)
+    assert figures["slack"] == pytest.approx(180 * PS)
+    assert figures["kick"] == pytest.approx(0.64e-3)
+    assert figures["tcq"] == pytest.approx(142 * PS)
+
+
+def test_worst_figures_without_a_decision_time():
+    figures = quad.worst_figures(np.array([250 * PS]), np.array([0.2e-3]), [])
+    assert figures["tcq"] is None
+
+
+def test_worst_figures_garbled_fails():
+    with pytest.raises(ValueError):
+        quad.worst_figures(np.array([]), np.array([0.2e-3]), [])
+    with pytest.raises(ValueError):
+        quad.worst_figures(np.array([250 * PS]), np.array([np.nan, 0.2e-3]), [])
+    with pytest.raises(ValueError):
+        quad.worst_figures(np.array([250 * PS]), np.array([0.2e-3]), [95 * PS, None])
+
+
+def test_disturbance_garbled_wave_fails():
+    time = np.arange(0, 2e-9, 1 * PS)
+    garbled = np.zeros_like(time)
+    garbled[1005] = np.nan
+    with pytest.raises(ValueError):
+        quad.disturbance(time, garbled, np.zeros_like(time), [1e-9])
