@@ -72,12 +72,15 @@ crossed: all
 	signoff sim corners/crossed.toml term ctle_op ctle_ac bias slicer wincmp cdr slicer_quad ring deser \
 	  --corner $(CROSSED) --out build/crossed
 
-# the logic bench's typical parameter set, from the model bench at the typical corner
+# the logic bench's typical parameter set, from the model bench at the typical corner;
+# the source digest is taken before the run, whose folder is emptied first
 TYPICAL_RUN := build/work/typical
 typical-params: all
+	@mkdir -p $(dir $(TYPICAL_RUN))
+	$(PYTHON) -m rxlane.sources > $(TYPICAL_RUN).digest
 	signoff sim signoff/lane.toml model --corner tt_27C_1v80 --out $(TYPICAL_RUN)
 	$(PYTHON) -m rxlane.model.typical $(TYPICAL_RUN)/spec/model/tt_27C_1v80/params.json \
-	  rtl/cocotb/typical_params.json
+	  rtl/cocotb/typical_params.json --sources-before $$(cat $(TYPICAL_RUN).digest)
 
 clean:
 	rm -rf build

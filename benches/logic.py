@@ -16,6 +16,12 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
 
     try:
+        params = logicsim.fresh_typical_params()
+    except logicsim.LogicSimError as error:
+        print(f"logic bench refused: {error}", file=sys.stderr)
+        return 1
+
+    try:
         reset = rtl.run_reset_test(workdir=work / "reset")
     except rtl.RtlError as error:
         print(f"reset test failed: {error}", file=sys.stderr)
@@ -24,8 +30,7 @@ def main():
         print(f"unknown after reset: {name}")
 
     try:
-        results = logicsim.run(list(logicsim.CASES), logicsim.TYPICAL_PARAMS,
-                               workdir=work / "cocotb")
+        results = logicsim.run(list(logicsim.CASES), params, workdir=work / "cocotb")
         values = logicsim.figures(results, reset["unknown_outputs"])
     except logicsim.LogicSimError as error:
         print(f"logic simulation failed: {error}", file=sys.stderr)

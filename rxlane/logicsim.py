@@ -1,5 +1,6 @@
 """Icarus and cocotb runs of rx_logic around the lane model."""
 
+import json
 import re
 import shutil
 import sys
@@ -7,7 +8,7 @@ import tempfile
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
-from rxlane import rtl
+from rxlane import rtl, sources
 
 ROOT = Path(__file__).resolve().parents[1]
 COCOTB_DIR = ROOT / "rtl" / "cocotb"
@@ -86,6 +87,24 @@ def figures(results, reset_unknown_outputs):
     return values
 
 
+def fresh_typical_params(path=None, root=None):
+    """The typical parameter set's path, once its source digest matches the tree's.
+
+    A set made before a source changed would judge the logic on a superseded lane, so a
+    stale set, or one that records no digest, raises LogicSimError.
+    """
+    path = Path(path or TYPICAL_PARAMS)
+    try:
+        params = json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise LogicSimError(f"cannot read the typical parameter set {path}: {error}") from None
+    try:
+        sources.check(params, root or ROOT, name=f"typical parameter set {path}")
+    except sources.StaleSources as error:
+        raise LogicSimError(str(error)) from None
+    return path
+
+
 def failed_tests(results_xml):
     """Names of cocotb tests that failed or errored in a results file."""
     path = Path(results_xml)
@@ -134,7 +153,7 @@ def run(tests, params_path, workdir=None, env=None, sources=None, toplevel=TOPLE
         log = folder / "sim.log"
 
         # the runner hands sys.path to the simulator's Python
-        for entry in (str(module_dir), str(ROOT)):
+        for entry in (str(module_dir), str(COCOTB_DIR), str(ROOT)):
             if entry not in sys.path:
                 sys.path.insert(0, entry)
 

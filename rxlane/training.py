@@ -215,18 +215,13 @@ def train_model(model, pairings, library=None):
     return result
 
 
-def train_on_model(params, pairings, ppm=1000.0, seed=1, library=None, closed=()):
-    """Codes chosen on the lane model at one corner: band, dac, ctle, v_int, per_code.
-
-    `closed` lists codes whose eye the model closes, for tests.
-    """
-    model = LaneModel(params, ppm=ppm, seed=seed)
-    for code in closed:
-        model.close_eye(code)
-    return train_model(model, pairings, library)
+def train_on_model(params, pairings, ppm=1000.0, seed=1, library=None):
+    """Codes chosen on the lane model at one corner: band, dac, ctle, v_int, per_code."""
+    return train_model(LaneModel(params, ppm=ppm, seed=seed), pairings, library)
 
 
-def train_on_rtl(params, pairings, workdir, ppm=1000.0, seed=1, library=None, closed=()):
+def train_on_rtl(params, pairings, workdir, ppm=1000.0, seed=1, library=None,
+                 module="test_training", module_dir=logicsim.COCOTB_DIR):
     """The same training on rx_logic around the lane model, through cocotb.
 
     Returns the same fields as train_on_model, with v_int per code as seen on the RTL.
@@ -240,12 +235,11 @@ def train_on_rtl(params, pairings, workdir, ppm=1000.0, seed=1, library=None, cl
                                          pairing_map(pairings).items()}))
     library = Path(library._name if isinstance(library, ctypes.CDLL) else library or build())
     results = logicsim.run(
-        ["training_on_rtl"], params_path, workdir=workdir / "sim", module="test_training",
-        expected=["training"],
+        ["training_on_rtl"], params_path, workdir=workdir / "sim", module=module,
+        module_dir=module_dir, expected=["training"],
         env={"RXLANE_TRAINING_PAIRINGS": str(pairings_path),
              "RXLANE_TRAINING_PPM": repr(float(ppm)), "RXLANE_TRAINING_SEED": str(int(seed)),
-             "RXLANE_TRAINING_LIBRARY": str(library.resolve()),
-             "RXLANE_TRAINING_CLOSED": ",".join(str(int(code)) for code in closed)})
+             "RXLANE_TRAINING_LIBRARY": str(library.resolve())})
     return parse_rtl(results["training"][1], pairing_map(pairings))
 
 

@@ -5,10 +5,11 @@ from pathlib import Path
 import pytest
 
 from rxlane import training
-from rxlane.model.lane import DEFAULT_PAIRING
+from rxlane.model.lane import DEFAULT_PAIRING, LaneModel
 
 ROOT = Path(__file__).resolve().parents[1]
 PARAMS = ROOT / "rtl" / "cocotb" / "typical_params.json"
+CASES = ROOT / "tests" / "cases"
 PAIRINGS = {code: DEFAULT_PAIRING for code in range(8)}
 LINE = {"status": "ok", "lane_result": "1", "ctle": "4", "range": "3-6", "band": "9",
         "dac": "31", "acq_dac": "31", "errors": "x,x,x,0,0,0,0,x",
@@ -57,8 +58,11 @@ def test_model_and_rtl_choose_alike_with_a_closed_code(tmp_path):
     params = json.loads(PARAMS.read_text())
     library = training.build(tmp_path / "libtrain.so")
     open_eyes = training.train_on_model(params, PAIRINGS, library=library)
-    model = training.train_on_model(params, PAIRINGS, library=library, closed=[5])
-    rtl = training.train_on_rtl(params, PAIRINGS, tmp_path / "rtl", library=library, closed=[5])
+    closed = LaneModel(params, ppm=1000.0, seed=1)
+    closed.close_eye(5)
+    model = training.train_model(closed, PAIRINGS, library)
+    rtl = training.train_on_rtl(params, PAIRINGS, tmp_path / "rtl", library=library,
+                                module="training_closed", module_dir=CASES)
 
     assert open_eyes["per_code"][5]["pass"] and open_eyes["per_code"][6]["pass"]
     for result in (model, rtl):

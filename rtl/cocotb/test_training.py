@@ -56,16 +56,23 @@ def field(values):
                     for value in values)
 
 
-@cocotb.test()
-async def training_on_rtl(dut):
+def lane_model():
+    """The lane model with each code's aggressor pairing, as the bench's drivers set them."""
     params = load_params()
     pairings = training.pairing_map(
         json.loads(Path(os.environ["RXLANE_TRAINING_PAIRINGS"]).read_text()))
     model = LaneModel(params, ppm=float(os.environ.get("RXLANE_TRAINING_PPM", "1000")),
                       seed=int(os.environ.get("RXLANE_TRAINING_SEED", "1")))
     model.pairings = dict(pairings)
-    for code in filter(None, os.environ.get("RXLANE_TRAINING_CLOSED", "").split(",")):
-        model.close_eye(int(code))
+    return model
+
+
+@cocotb.test()
+async def training_on_rtl(dut):
+    await train(dut, lane_model())
+
+
+async def train(dut, model):
     library = training.load(os.environ.get("RXLANE_TRAINING_LIBRARY") or None)
 
     lane = Lane(dut, model)
