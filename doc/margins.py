@@ -4,6 +4,7 @@
     python3 doc/margins.py CONFIG.toml:VALUES.csv [...] > doc/margins.rst
 """
 import csv
+import math
 import sys
 import tomllib
 from pathlib import Path
@@ -36,6 +37,8 @@ def read_values(path):
                 value = float(line["value"])
             except (TypeError, ValueError):
                 raise MarginError(f"{path}: value {line['value']!r} of {line['row']}") from None
+            if not math.isfinite(value):
+                raise MarginError(f"{path}: value {line['value']!r} of {line['row']}")
             values.setdefault(line["row"], []).append((line["where"], value, line.get("netlist", "")))
     return values
 
@@ -54,15 +57,20 @@ def margin_pct(value, low, high):
     return min(known) if known else None
 
 
+def within(value, low, high):
+    return (low is None or value >= low) and (high is None or value <= high)
+
+
 def worst(values, low, high):
     """The entry nearest a limit, or furthest past it."""
     def room(entry):
         value = entry[1]
         margin = margin_pct(value, low, high)
-        if margin is not None:
-            return margin
-        return min(([value - low] if low is not None else [])
-                   + ([high - value] if high is not None else []))
+        if margin is None:
+            margin = min(([value - low] if low is not None else [])
+                         + ([high - value] if high is not None else []))
+        # a missed entry first, even where a zero limit leaves its margin unscaled
+        return within(value, low, high), margin
     return min(values, key=room)
 
 
@@ -85,6 +93,9 @@ def table(pairs):
     for config, values_path in pairs:
         rows = rows_of(config)
         values = read_values(values_path)
+        # a row whose bench failed has no line in values.csv
+        if unmeasured := sorted(set(rows) - set(values)):
+            raise MarginError(f"{values_path}: no value for {', '.join(unmeasured)}")
         for name in sorted(values):
             if name not in rows:
                 raise MarginError(f"{values_path}: {name} is no row of {config}")
@@ -92,7 +103,7 @@ def table(pairs):
             low, high = row.get("min"), row.get("max")
             where, value, _ = worst(values[name], low, high)
             margin = margin_pct(value, low, high)
-            met = (low is None or value >= low) and (high is None or value <= high)
+            met = within(value, low, high)
             label = name + (" (stretch)" if row.get("stretch") else "")
             lines += [f"   * - {label}", f"     - {limit_text(row)}", f"     - {value:.4g}",
                       f"     - {where}", "     - " + ("" if margin is None else f"{margin:.1f}"),
@@ -109,7 +120,11 @@ def main(arguments):
         pairs.append((config, values))
     if not pairs:
         raise SystemExit(__doc__)
-    sys.stdout.write(table(pairs))
+    try:
+        text = table(pairs)
+    except (MarginError, OSError, tomllib.TOMLDecodeError) as error:
+        raise SystemExit(f"margins: {error}") from None
+    sys.stdout.write(text)
 
 
 if __name__ == "__main__":

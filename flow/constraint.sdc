@@ -25,14 +25,10 @@ set_clock_groups -asynchronous -group {clk_word word_clk} -group {ref_clk win_cl
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# dout[7:0] changes on the falling edge of clk_word. The deserializer bench measured how long
-# before and after the rising edge of clk_word it is settled, at tt, ss and ff
-# (transistors, deser bench of `signoff sim` at each corner on the schematic):
-#   settled before the edge: 2915 / 2791 / 2998 ps, held after it: 3439 / 3528 / 3372 ps.
-# The input delays take the smallest of each, so dout may move from 3.372 ns to 3.609 ns
-# after a rising edge of clk_word.
-set dout_setup_min 2.791
-set dout_hold_min  3.372
+# dout[7:0] changes on the falling edge of clk_word. The bounds are those the rows dout_setup
+# and dout_hold guarantee, so any deserializer that meets them keeps the slacks here.
+set dout_setup_min 1.6
+set dout_hold_min  1.6
 set_input_delay -clock clk_word -max [expr {$word_period - $dout_setup_min}] [get_ports {dout[*]}]
 set_input_delay -clock clk_word -min $dout_hold_min [get_ports {dout[*]}]
 

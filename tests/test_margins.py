@@ -25,6 +25,28 @@ def test_worst_corner_in_either_order():
     errors = [("tt_27C_1v80", 0, ""), ("ss_110C_1v71", 2, "")]
     assert margins.worst(errors, None, 0)[0] == "ss_110C_1v71"
     assert margins.worst(errors[::-1], None, 0)[0] == "ss_110C_1v71"
+    # past the zero limit outranks 2 % from the other
+    straddle = [("tt_27C_1v80", 4.9, ""), ("ss_110C_1v71", -0.1, "")]
+    assert margins.worst(straddle, 0, 5)[0] == "ss_110C_1v71"
+    assert margins.worst(straddle[::-1], 0, 5)[0] == "ss_110C_1v71"
+
+
+def status_of(tmp_path, limits, value):
+    config = tmp_path / "edge.toml"
+    config.write_text(f'[[spec]]\nname = "step"\nfigure = "b.step"\n{limits}\nunit = "%"\n')
+    values = tmp_path / "edge.csv"
+    values.write_text(f"row,where,value,unit,netlist\nstep,ss_110C_1v71,{value},%,layout\n")
+    return margins.table([(config, values)]).rstrip().rsplit("- ", 1)[1]
+
+
+@pytest.mark.parametrize("limits, value, status", [
+    ("min = 1.0", 1.001, "met"), ("min = 1.0", 0.999, "missed"), ("min = 1.0", 1.0, "met"),
+    ("max = 1.5", 1.499, "met"), ("max = 1.5", 1.501, "missed"), ("max = 0", 0, "met"),
+    ("max = 0", 1, "missed"), ("min = 1.0\nmax = 1.5", 0.999, "missed"),
+    ("min = 1.0\nmax = 1.5", 1.501, "missed"),
+])
+def test_status_just_inside_and_outside(tmp_path, limits, value, status):
+    assert status_of(tmp_path, limits, value) == status
 
 
 def test_table_from_values(tmp_path):
@@ -39,6 +61,18 @@ def test_table_from_values(tmp_path):
     assert "missed" not in text
     values.write_text("row,where,value,unit,netlist\nstep,tt_27C_1v80,1.6,%,layout\n")
     assert "missed" in margins.table([(config, values)])
+
+
+def test_rows_through_includes_and_stretch(tmp_path, monkeypatch):
+    monkeypatch.setattr(margins, "ROOT", tmp_path)
+    (tmp_path / "rows.toml").write_text('[[spec]]\nname = "pull_in"\nfigure = "m.ui"\nmax = 60\n'
+                                        'unit = "UI"\nstretch = true\n')
+    config = tmp_path / "lane.toml"
+    config.write_text('include = ["rows.toml"]\n')
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value\npull_in,tt_27C_1v80,59\npull_in,ff_n40C_1v89,61\n")
+    text = margins.table([(config, values)])
+    assert "pull_in (stretch)" in text and "ff_n40C_1v89" in text and "missed" in text
 
 
 def test_garbled_or_unknown_values_fail(tmp_path):
@@ -58,3 +92,36 @@ def test_garbled_or_unknown_values_fail(tmp_path):
         margins.table([(config, unknown)])
     with pytest.raises(FileNotFoundError):
         margins.table([(config, tmp_path / "absent.csv")])
+    not_a_number = tmp_path / "nan.csv"
+    not_a_number.write_text("row,where,value\nstep,tt_27C_1v80,nan\n")
+    with pytest.raises(margins.MarginError):
+        margins.table([(config, not_a_number)])
+    empty = tmp_path / "empty.csv"
+    empty.write_text("row,where,value\n")
+    with pytest.raises(margins.MarginError):
+        margins.table([(config, empty)])
+
+
+def test_row_without_value_fails(tmp_path):
+    config = tmp_path / "block.toml"
+    config.write_text('[[spec]]\nname = "step"\nfigure = "b.step"\nmax = 1.5\n'
+                      '[[spec]]\nname = "band"\nfigure = "b.band"\nmin = 5\n')
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value\nstep,tt_27C_1v80,1.3\n")
+    with pytest.raises(margins.MarginError, match="band"):
+        margins.table([(config, values)])
+
+
+def test_command_exits_non_zero(tmp_path):
+    config = tmp_path / "block.toml"
+    config.write_text('[[spec]]\nname = "step"\nfigure = "b.step"\nmax = 1.5\n')
+    with pytest.raises(SystemExit) as stop:
+        margins.main([f"{config}:{tmp_path / 'absent.csv'}"])
+    assert stop.value.code not in (0, None)
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[[spec]\nname = step\n")
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value\nstep,tt_27C_1v80,1.3\n")
+    with pytest.raises(SystemExit) as stop:
+        margins.main([f"{garbled}:{values}"])
+    assert stop.value.code not in (0, None)
