@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Transistor lane at one corner on the codes that training found on the model."""
+"""Transistor lane at one corner on the codes that training on the RTL around the model chose."""
 
 import os
 import sys
@@ -21,14 +21,20 @@ from rxlane.capture import energy, sample_words, sent_bits_at  # noqa: E402
 from rxlane.inventory import describe, ideal_parts, inventory  # noqa: E402
 from rxlane.dither import dither_uipp, rising_edges  # noqa: E402
 from rxlane.eye import eye_opening, plot_eye  # noqa: E402
+from rxlane.pullin import pull_in  # noqa: E402
 from rxlane.rtl import run_datapath  # noqa: E402
 from rxlane.model import corner as model_corner  # noqa: E402
+from rxlane.worst import largest_magnitude, worst, worst_value  # noqa: E402
 
-# Comparison starts after the loop's pull-in. From half a UI the extracted ring's lane took
-# until bit 184 at ss_110C_1v71, and the model's worst pull-in is 138 UI after cdr_en.
-BITS = 400
+# Errors count from the first word boundary at or after bit 80, which may lie up to a word
+# later, over four whole words. The last bit of a word reaches the 40-bit words at most 17
+# bits after it left the far end (channel, slicer and deserializer), so we keep 20 for that.
 UI = drivers.UI
-SETTLE_BITS = 190
+FIRST_BIT = 80
+COMPARED_WORDS = 4
+LATENCY_BITS = 20
+BITS = FIRST_BIT + prbs.WORD_BITS - 1 + COMPARED_WORDS * prbs.WORD_BITS + LATENCY_BITS
+EYE_BITS = prbs.PERIOD
 VTERM = 1.2
 VREF_HI = 1.1
 VREF_LO = 0.7
@@ -166,44 +172,62 @@ def measure(env, run, delay, v_preset, log):
     edges, words = sample_words(table["time"], table["v(clk_word)"],
                                 [table[f"v(dout{bit})"] for bit in range(8)], vdd / 2)
     words40 = run_datapath(words, run["workdir"] / "rtl")
-    result = prbs.compare_words(words40, run["victim"], first_bit=SETTLE_BITS)
-    log(f"{run['name']}: alignment {result}")
-
+    result = prbs.compare_words(words40, run["victim"], first_bit=FIRST_BIT,
+                                min_bits=prbs.PERIOD)
     first, last = result["first_sent_bit"], result["last_sent_bit"]
-    start, stop = first * UI + delay, (last + 1) * UI + delay
+    log(f"{run['name']}: {result['errors']} errors in {result['bits']} bits compared, sent "
+        f"bits {first} to {last} (first word boundary at or after bit {FIRST_BIT}); "
+        f"alignment {result}")
+
+    # pull-in of the data clock after cdr_en
+    origin = delay + (UI + drivers.EDGE) / 2
     data_clock = np.sort(np.concatenate([
         rising_edges(table["time"], table["v(xlane.ckb0)"], vdd / 2),
         rising_edges(table["time"], table["v(xlane.ckb180)"], vdd / 2)]))
-    in_window = data_clock[(data_clock >= start) & (data_clock <= stop)]
-    vint = np.interp([start, stop], table["time"], table["v(xlane.v_int)"])
-    keep = (table["time"] >= start) & (table["time"] <= stop)
+    data_clock = data_clock[data_clock >= T_HOLD]
+    pulled = pull_in(data_clock, origin, UI)
+    eye_first = max(pulled["bit"], first)
+    if last - eye_first + 1 < EYE_BITS:
+        raise RuntimeError(f"{run['name']}: the loop pulled in at bit {pulled['bit']}, which "
+                           f"leaves {last - eye_first + 1} compared bits for the eye, fewer "
+                           f"than {EYE_BITS}")
+    log(f"{run['name']}: data clock within 0.1 UI of its lock point "
+        f"({pulled['lock_ui']:+.3f} UI from the nominal instant) from bit {pulled['bit']}; "
+        f"eye, dither and ring period over sent bits {eye_first} to {last} "
+        f"({last - eye_first + 1} bits)")
+
+    start, stop = first * UI + delay, (last + 1) * UI + delay
+    eye_start = eye_first * UI + delay
+    in_window = data_clock[(data_clock >= eye_start) & (data_clock <= stop)]
+    vint = np.interp([eye_start, stop], table["time"], table["v(xlane.v_int)"])
+    keep = (table["time"] >= eye_start) & (table["time"] <= stop)
     vint_mean = float(np.mean(table["v(xlane.v_int)"][keep]))
     differential = table["v(xlane.eqp)"] - table["v(xlane.eqn)"]
     decisions = (np.interp(in_window, table["time"], differential) > 0).astype(int)
-    expected = sent_bits_at(in_window, decisions, run["victim"],
-                            delay + (UI + drivers.EDGE) / 2, UI)
+    expected = sent_bits_at(in_window, decisions, run["victim"], origin, UI)
     eye = eye_opening(table["time"], differential, in_window, bits=expected)
     plot_eye(eye, run["workdir"] / "eye.png",
-             title=f"Slicer input, {env['corner']}, transistors, {result['bits']} bits")
+             title=f"Slicer input, {env['corner']}, transistors, {in_window.size} bits")
     ring_edges = rising_edges(table["time"], table["v(xlane.ckb0)"], vdd / 2)
-    ring_edges = ring_edges[(ring_edges >= start) & (ring_edges <= stop)]
+    ring_edges = ring_edges[(ring_edges >= eye_start) & (ring_edges <= stop)]
     period = float(np.mean(np.diff(ring_edges)))
     joules = energy(table["time"], supply_powers(table, vdd, v_preset), start, stop)
-    quiet = min(drivers.transitions(run["left"][first:last + 1]),
-                drivers.transitions(run["right"][first:last + 1]))
+    quiet = worst_value([drivers.transitions(run["left"][first:last + 1]),
+                         drivers.transitions(run["right"][first:last + 1])], bad="low")
     centre = 0.5 * (eye["left_s"] + eye["right_s"])
     log(f"{run['name']}: eye {eye['height_mv']:.1f} mV, {eye['width_ui']:.3f} UI, "
         f"opening {eye['left_s'] / UI:+.3f} to {eye['right_s'] / UI:+.3f} UI around the "
-        f"sampling instant; ring period {period * 1e12:.1f} ps over the compared bits, "
+        f"sampling instant; ring period {period * 1e12:.1f} ps, "
         f"v_int {vint[0]:.3f} V to {vint[1]:.3f} V (mean {vint_mean:.3f} V)")
     return {
         "errors": result["errors"], "bits": result["bits"], "transitions": quiet,
+        "pull_in_bit": pulled["bit"], "eye_bits": last - eye_first + 1,
         "height_mv": eye["height_mv"], "width_ui": eye["width_ui"],
         "sample_offset_ui": -centre / UI if eye["width_ui"] > 0 else float("nan"),
         "energy_pj": joules / ((stop - start) / UI) * 1e12,
         "dither_uipp": dither_uipp(ring_edges),
         "vint_drift_mv": (vint[1] - vint[0]) * 1e3, "vint_mean": vint_mean,
-        "vint_slope": (vint[1] - vint[0]) / (stop - start),
+        "vint_slope": (vint[1] - vint[0]) / (stop - eye_start),
         "ring_hz": 1.0 / period, "eye_path": run["workdir"] / "eye.png",
     }
 
@@ -227,10 +251,11 @@ def main():
                                env["vdd"], env["corner"], log=log)
     codes = found["codes"]
     v_preset = found["v_int"]
-    log(f"codes from the C training on the model at this corner ({found['source']}): "
+    log(f"codes from {found['source']}: "
         f"band {codes['band']}, dac {codes['dac']}, ctle {codes['ctle']}; "
         f"v_int preset to {v_preset:.3f} V, where the model's loop settles, "
-        f"by int_hold until {T_HOLD * 1e9:.0f} ns")
+        f"by int_hold until {T_HOLD * 1e9:.0f} ns; far end to slicer input "
+        f"{found['delay_s'] * 1e12:.0f} ps on the model")
 
     # aggressor pairings the model found worst for the chosen code
     runs = [("height", found["pairings"]["height"])]
@@ -257,26 +282,33 @@ def main():
             f"and pairing, sampled by its loop with its dither; model ring "
             f"{figures['model_ring_hz'] / 1e6:.3f} MHz at the mean v_int and slope against "
             f"{figures['ring_hz'] / 1e6:.3f} MHz in the lane")
-    worst = min(results, key=lambda item: item["height_mv"])
-    narrow = min(results, key=lambda item: item["width_ui"])
-    agreement = max(abs(item["model_height_mv"] - item["height_mv"]) / abs(item["height_mv"])
-                    * 100.0 for item in results)
-    ring_error = max(abs(item["model_ring_hz"] / item["ring_hz"] - 1.0) * 100.0
-                     for item in results)
-    os.replace(worst["eye_path"], env["workdir"] / "eye.png")
+    low = worst(results, key=lambda item: item["height_mv"], bad="low")
+    narrow = worst(results, key=lambda item: item["width_ui"], bad="low")
+    agreement = worst_value([abs(item["model_height_mv"] - item["height_mv"])
+                             / abs(item["height_mv"]) * 100.0 for item in results], bad="high")
+    ring_error = worst_value([abs(item["model_ring_hz"] / item["ring_hz"] - 1.0) * 100.0
+                              for item in results], bad="high")
+    os.replace(low["eye_path"], env["workdir"] / "eye.png")
 
     log(f"CPU {model_corner.cpu_seconds():.0f} s, simulations included")
 
-    print(f"errors = {max(item['errors'] for item in results)}")
-    print(f"bits_compared = {min(item['bits'] for item in results)}")
-    print(f"aggressor_transitions = {min(item['transitions'] for item in results)}")
-    print(f"eye_height_mv = {worst['height_mv']:.1f}")
+    def each(key, bad):
+        return worst_value([item[key] for item in results], bad=bad)
+
+    print(f"errors = {each('errors', 'high')}")
+    print(f"bits_compared = {each('bits', 'low')}")
+    print(f"first_compared_bit = {FIRST_BIT}")
+    print(f"pull_in_bit = {each('pull_in_bit', 'high')}")
+    print(f"eye_bits = {each('eye_bits', 'low')}")
+    print(f"aggressor_transitions = {each('transitions', 'low')}")
+    print(f"eye_height_mv = {low['height_mv']:.1f}")
     print(f"eye_width_ui = {narrow['width_ui']:.3f}")
     print(f"eye_agreement_pct = {agreement:.1f}")
-    print(f"energy_pj_per_bit = {max(item['energy_pj'] for item in results):.2f}")
-    print(f"dither_uipp = {max(item['dither_uipp'] for item in results):.3f}")
-    print(f"vint_drift_mv = {max(abs(item['vint_drift_mv']) for item in results):.1f}")
-    print(f"sample_offset_ui = {worst['sample_offset_ui']:.3f}")
+    print(f"energy_pj_per_bit = {each('energy_pj', 'high'):.2f}")
+    print(f"dither_uipp = {each('dither_uipp', 'high'):.3f}")
+    print(f"vint_drift_mv = "
+          f"{abs(largest_magnitude([item['vint_drift_mv'] for item in results])):.1f}")
+    print(f"sample_offset_ui = {low['sample_offset_ui']:.3f}")
     print(f"ring_model_error_pct = {ring_error:.3f}")
     print(f"ctle_code = {codes['ctle']}")
     print(f"band_code = {codes['band']}")

@@ -102,16 +102,20 @@ Lane results
 ------------
 
 Bench ``lane``, every block as schematic except the ring, which is extracted. At each corner
-the bench runs the block simulations, the model and the C training code on the model, and takes
-the codes that training chose. It presets ``v_int`` to the voltage at which the model's loop
-settles on those codes, and then simulates 400 bits of PRBS7 from the far-end driver through
-the channel model, the pads and the whole receiver, with both aggressors at the pairing that
-the model found worst for eye height with the chosen code (at ss_110C_1v71 also the pairing
-worst for width, in a second run side by side). The 8-bit words go through the data path RTL in
-Icarus, and the 40-bit words are compared with the sent bits from the first word boundary at or
-after bit 190, once the loop has pulled in from its start phase (the slow corner's width run
-started half a UI from its lock point and took until bit 184). A run of this length shows that
-the lane works, and says nothing about its error rate.
+the bench runs the block simulations and the model, then the C training code on ``rx_logic``
+around the model in Icarus (through cocotb's bridge and resume calls) and on the Python copy of
+the logic, and takes the codes that the RTL run chose; it fails when the two runs disagree. It
+presets ``v_int`` to the voltage at which the model's loop settles on those codes, and then
+simulates 299 bits of PRBS7 from the far-end driver through the channel model, the pads and
+the whole receiver, with both aggressors at the pairing that the model found worst for eye
+height with the chosen code (at ss_110C_1v71 also the pairing worst for width, in a second run
+side by side). The 8-bit words go through the data path RTL in Icarus, and the 40-bit words are
+compared with the sent bits from the first word boundary at or after bit 80, so that any error
+during phase pull-in counts. The run is long enough for four whole words after that boundary.
+The eye, the dither and the ring frequency are taken over the compared bits after the data
+clock has come within 0.1 UI of its lock point for good, and the bench fails when fewer than
+127 bits are left for them. A run of this length shows that the lane works, and says nothing
+about its error rate.
 
 .. list-table::
    :header-rows: 1
@@ -161,7 +165,7 @@ the lane works, and says nothing about its error rate.
      - 0.100
      - 0.111
      - 0.113
-   * - ``v_int`` drift over the compared bits (mV)
+   * - ``v_int`` drift over the eye's bits (mV)
      -
      - 5.5
      - 6.4
@@ -171,7 +175,7 @@ the lane works, and says nothing about its error rate.
      - +0.009
      - -0.030
      - +0.012
-   * - Codes: CTLE, band, DAC (trained on the model)
+   * - Codes: CTLE, band, DAC (trained on the RTL around the model)
      -
      - 4, 2, 28
      - 3, 0, 26
@@ -688,8 +692,8 @@ failures document. The crossed-corner item is on it with its first record.
   the lane, above the plan's 0.1 UIpp at ss and ff. In the model it needs a tracking step near
   0.9-0.95 %, below the 1.0 % of ``ring_prop_step``. The model pulls in from half a UI in
   102-151 UI against the plan's 60 UI, and a gear shift (three times the step for the first 128
-  UI) would meet it in the model but needs a new pump branch. The lane therefore compares from
-  bit 190.
+  UI) would meet it in the model but needs a new pump branch. No lane run yet starts half a UI
+  from its lock point, the worst start for pull-in.
 - The eye with aggressors is 53.3 % of the quiet eye at ff on the model, below the 55 %
   stretch row. Only a band-limited CTLE (about 115 fF on each output) reached 56.8 % in the
   model, at 9-20 % of the eye height. The model's aggressor search steps launch offsets by

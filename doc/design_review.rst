@@ -228,3 +228,116 @@ Findings from the first lane's waveforms
      - Measured again on the trained codes with the faster slicer: the sampling instant lies
        within 0.02 UI of the centre at three corners, so no skew was added.
      - ``lane`` bench prints ``sample_offset_ui``, the ``model`` bench its own.
+
+Review of the signed-off lane
+-----------------------------
+
+After the lane was signed off at the three locked corners, its rows were read against the
+specification, its netlists were read, and its ring, DAC and loop nodes were simulated at points
+of the specified range that CI does not run. The changed plan was then read once more. Cases 1
+to 6 and the eye window of case 12 are closed. The others are open until the ring is redesigned
+for the whole range and the loop is measured on its own nodes, and stay on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 26 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The PRBS rows count errors after 80 settling bits, but the lane compared from bit 190,
+       so errors during pull-in were never counted.
+     - Eases a binding row
+     - Every lane run compares from the first word boundary at or after bit 80.
+     - ``lane`` bench prints ``first_compared_bit`` and ``bits_compared``, and each run's log
+       names the compared bits, at three corners.
+   * - 2
+     - The logic bench ran around a parameter set made before the ring was drawn, and nothing
+       noticed.
+     - Voids four logic rows
+     - The set is remade from the model bench at tt and records a digest of the schematics,
+       SPICE levels, layout script, channel and model sources. The logic bench refuses a set
+       whose digest does not match the tree.
+     - Tests: an unchanged tree passes, a changed schematic or a set without a digest fails.
+   * - 3
+     - The lane took its codes from training on the Python copy of the logic; the RTL's codes
+       were compared only in the training bench.
+     - Cosmetic
+     - The lane bench runs the C training on ``rx_logic`` around the model and takes its codes.
+       It fails when training on the Python copy chose other codes.
+     - ``lane`` log names the RTL run and both runs' codes at three corners.
+   * - 4
+     - No test covered the worst-picks of the benches, so a ``min`` changed to ``max`` passed.
+     - Trust in every worst-corner row
+     - One helper picks every worst, tested with unequal values in both orders.
+     - ``tests/test_worst.py`` and the tests of each bench's measurement.
+   * - 5
+     - The model's integrator capacitance was a fixed 4 pF and its slicer offset spread the
+       row's 5 mV, while the datasheet said every parameter is simulated.
+     - Cosmetic
+     - The integrator capacitance is simulated at each corner. The offset spread stays the
+       slicer row's bound, and the datasheet says so.
+     - ``model`` bench's parameters; datasheet, "Model results".
+   * - 6
+     - The flow's input delays copied one deserializer run, so the slack rows would not follow
+       a changed deserializer that still meets its rows.
+     - Margin on the logic
+     - Input delays from the bounds of rows ``dout_setup`` and ``dout_hold``.
+     - ``flow`` bench.
+   * - 7
+     - At ss, -40 C and 1.71 V the ring's fastest code runs at 571 MHz.
+     - Blocks the band and PRBS rows inside the range
+     - One ring that reaches every point of the range.
+     - Not covered yet.
+   * - 8
+     - At fixed codes the ring moves 582-669 MHz between -40 and 110 C, beyond the DAC span,
+       and nothing re-selects the band in tracking.
+     - Blocks lock over the range
+     - A ring whose drift fits the DAC codes left after acquisition; relock with a new band
+       search when the DAC reaches an end.
+     - Not covered yet.
+   * - 9
+     - A DAC step while running leads the phase 0.18-0.25 UI within 6 ns, because the switching
+       drains pull the shared gate low.
+     - Horizontal margin at each centring step
+     - Current-steering DAC cells with a dump node and a stiff gate.
+     - Not covered yet.
+   * - 10
+     - The latency row and the model's loop delay come from a pump loaded by an ideal source
+       into a diode; on the ring's own ``ictl`` the latency reads about 0.45 clock longer.
+     - Hides a budget miss
+     - Latency measured on the ring's ``ictl`` with the ring running; the model takes it.
+     - Not covered yet.
+   * - 11
+     - The ring pushes 41 %/V at typical and every bench has an ideal supply.
+     - Margin
+     - Pushing printed at every corner; the lane run with supply ripple outside CI.
+     - Not covered yet.
+   * - 12
+     - Pull-in from half a UI can take 184 bits, and a short run measured the eye over fewer
+       than 127 bits after pull-in.
+     - PRBS rows at the worst start; eye can read high
+     - The eye is measured over at least 127 bits after the data clock has pulled in, and the
+       bench fails when fewer follow. A worst-start run and an acquisition gear are still to
+       come.
+     - Eye window: ``lane`` bench prints ``pull_in_bit`` and ``eye_bits`` and logs the window
+       at three corners. Worst start and gear: not covered yet.
+   * - 13
+     - The band search at mid-DAC can stop a whole band step from 625 MHz.
+     - Margin; can block acquisition
+     - Count the neighbouring band on the other side of the target and keep the nearer.
+     - Not covered yet.
+   * - 14
+     - With K_int of 1.70 %/V at ss the window holds less than the residual acquisition may
+       leave, so the centring loop steps the DAC right after lock.
+     - Margin
+     - K_int of at least 2.1 %/V, or a tighter acceptance.
+     - Not covered yet.
+   * - 15
+     - A fixed 4 uA proportional current gives 1.03 % at ss and 1.44 % at ff.
+     - Margin
+     - Proportional current a fixed fraction of a replica of the ring's starving current.
+     - Not covered yet.

@@ -102,15 +102,18 @@ agreement and the trained codes, then one line for each row). Its progress goes 
 `build/signoff/lane.sim.lane/spec/lane/tt_27C_1v80/lane_summary.log`, the rows' table to
 `build/signoff/lane.sim.lane/spec/table.md`, and the eye to `doc/eye_tt.png`. Its rows say "met
 on the schematic" and it ends with "Not a sign-off", which is what `signoff sim` prints for a
-run of one bench at one corner while most blocks are schematics. The rows' descriptions speak of
-80 settling bits, the least that a run may allow; the bench compares from bit 190, once the loop
-has pulled in.
+run of one bench at one corner while most blocks are schematics. Errors are counted from the
+first word boundary at or after bit 80, as the rows say, and the log names the compared bits,
+the bit from which the data clock stays within 0.1 UI of its lock point and the eye's window.
 
 `make flow` runs the logic through the OpenROAD flow (about 25 minutes of one core).
 `make crossed` runs each block's shortest bench at four crossed corners outside CI (about 80
 CPU minutes); its last results are in the datasheet.
 `make typical-params` remakes the logic bench's typical parameter set from the model bench at
-the typical corner. `.ci/run` checks the tools and calls `make check`.
+the typical corner. The set records a digest of the schematics, SPICE levels, layout script,
+channel and model sources it came from (`python3 -m rxlane.sources` prints the tree's), and
+the logic bench refuses to run on a set whose digest no longer matches, so any change to
+those files needs `make typical-params` before the logic rows can be judged. `.ci/run` checks the tools and calls `make check`.
 
 The project needs the `signoff` command of this machine image. It judges every row of the
 specification at the corners tt_27C_1v80, ss_110C_1v71 and ff_n40C_1v89. Only a last line of
@@ -120,6 +123,16 @@ about 51 minutes on 8 cores, 40 of them for the benches, most of it the three la
 by side (1,900-3,100 CPU s each with block simulations, model and training, since the extracted
 ring has about 250 transistor fingers and 600 capacitors) with the flow bench beside them, and
 10 for the four planted faults. The whole of `.ci/run` took 54 minutes.
+
+## Known limits
+
+The lane is signed off at the three locked corners only. The specification's range is every
+process at 1.71-1.89 V and -40 to 110 C, and the ring does not yet cover it: at ss, -40 C and
+1.71 V its fastest code runs at 571 MHz (`make crossed`), so the lane cannot lock there, and at
+fixed codes the ring moves from 582 to 669 MHz between -40 and 110 C at typical, more than the
+DAC can follow after lock. Until the ring is redesigned for the whole range, the lane holds
+only near the three corners. The open items are printed by CI from `signoff/pending`, and the
+datasheet's "Known limits" gives the rest.
 
 ## Layout of the repository
 
