@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from rxlane.model import blocks
+from rxlane.model import blocks, loop
 
 MHZ = 1e6
 
@@ -253,3 +253,101 @@ def test_stopped_ring_in_a_table_run_fails():
     assert found == {(0, 0): 700 * MHZ, (0, 16): 740 * MHZ}
     with pytest.raises(ValueError):
         blocks.frequencies(points, [{"freq": 700 * MHZ}, {"freq": None}], "table")
+
+
+# integrator capacitance
+
+INTEGRATOR_HZ = np.array(blocks.INTEGRATOR_HZ)
+
+
+def admittance(capacitance, conductance=1e-9, series_ohm=0.0, freq=INTEGRATOR_HZ):
+    """G + jB of a capacitor with a leak across it and a resistance in series."""
+    omega = 2 * np.pi * freq
+    value = conductance + 1 / (series_ohm + 1 / (1j * omega * capacitance))
+    return freq, value.real, value.imag
+
+
+def test_capacitance_known_answer():
+    found = blocks.capacitance_f(*admittance(3.7e-12))
+    assert found == pytest.approx(3.7e-12, rel=1e-6)
+    assert blocks.capacitance_f(*admittance(8e-12)) == pytest.approx(8e-12, rel=1e-6)
+
+
+@pytest.mark.parametrize("garble", ["inductor", "resistor", "series", "nan", "short", "one",
+                                    "order"])
+def test_garbled_admittance_fails(garble):
+    freq, conductance, susceptance = admittance(4e-12)
+    if garble == "inductor":
+        susceptance = -1 / (2 * np.pi * freq * 1e-6)
+    elif garble == "resistor":
+        conductance = np.full(freq.size, 1e-3)
+    elif garble == "series":
+        # 1 kohm in series: B over omega falls by a third at 100 MHz
+        freq, conductance, susceptance = admittance(4e-12, series_ohm=1e3)
+        conductance = np.zeros(freq.size)
+    elif garble == "nan":
+        susceptance = susceptance.copy()
+        susceptance[1] = np.nan
+    elif garble == "short":
+        susceptance = susceptance[:2]
+    elif garble == "one":
+        freq, conductance, susceptance = freq[:1], conductance[:1], susceptance[:1]
+    else:
+        freq = freq[::-1]
+    with pytest.raises(ValueError):
+        blocks.capacitance_f(freq, conductance, susceptance)
+
+
+def test_integrator_deck_holds_the_switches_open():
+    deck = blocks.integrator_deck("header.spice", "cells.spice")
+    assert "xint int_hold vref_mid v_int vdd 0 integ" in deck
+    assert "vhold int_hold 0 0\n" in deck
+    assert "vint v_int 0 dc 0.9 ac 1" in deck
+    assert "num_threads=1" in deck
+    assert "ac dec 1 1e+06 1e+08" in deck
+
+
+# band search and the mid codes it leaves out
+
+def test_search_reads_four_bands_and_keeps_the_last_fast_one():
+    for shift in np.linspace(-0.9, 15.9, 85):
+        mids = {band: 625e6 * 1.025 ** (shift - band) for band in range(16)}
+        read = []
+
+        def mid_of(band):
+            read.append(band)
+            return mids[band]
+
+        band = blocks.search_band(mid_of)
+        table = {"ring": {"dac_points": list(blocks.DAC_POINTS),
+                          "bands": {str(key): [value] * 5 for key, value in mids.items()}}}
+        assert band == loop.acquire_codes(table)[0]
+        assert len(read) == 4
+        # the band nearest the target is the kept one or the next, and both were read
+        assert band in read or band == 0
+        if band < 15:
+            assert band + 1 in read
+        assert blocks.nearest_band({key: mids[key] for key in read + [0, 15]}) == \
+            blocks.nearest_band(mids)
+
+
+def test_fill_mids_interpolates_geometrically_between_simulated_bands():
+    measured = {0: 800e6, 4: 700e6, 15: 500e6}
+    filled = blocks.fill_mids(measured)
+    assert sorted(filled) == list(range(16))
+    assert filled[4] == 700e6
+    assert filled[2] == pytest.approx(math.sqrt(800e6 * 700e6))
+    assert filled[10] == pytest.approx(700e6 * (500 / 700) ** (6 / 11))
+
+
+@pytest.mark.parametrize("measured", [
+    {0: 800e6, 7: 600e6},
+    {4: 700e6, 15: 500e6},
+    {0: 800e6, 7: math.nan, 15: 500e6},
+    {0: 800e6, 7: -1.0, 15: 500e6},
+    {0: 800e6, 16: 450e6, 15: 500e6},
+    [800e6, 500e6],
+])
+def test_garbled_mids_fail(measured):
+    with pytest.raises(ValueError):
+        blocks.fill_mids(measured)

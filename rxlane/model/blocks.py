@@ -1,12 +1,16 @@
 """Block parameters of the lane model at one corner, from short transistor simulations."""
 
+import heapq
+import itertools
 import math
-from concurrent.futures import ThreadPoolExecutor
+import threading
+from concurrent.futures import Future
 from pathlib import Path
 
 import numpy as np
 
 from rxlane import ringsweep, spice
+from rxlane.model import loop
 from rxlane.wave import crossings
 
 UI_S = 800e-12
@@ -16,8 +20,13 @@ DAC_POINTS = (0, 16, 32, 48, 63)
 MID_DAC = 32
 V_INT = 0.9
 V_INT_STEP = 0.1
-INTEGRATOR = {"c_int_f": 4e-12, "vref_mid_v": 0.9, "vref_hi_v": 1.1, "vref_lo_v": 0.7,
-              "v_min_v": 0.4, "v_max_v": 1.4}
+# integrator levels; c_int_f is measured at the corner
+INTEGRATOR = {"vref_mid_v": 0.9, "vref_hi_v": 1.1, "vref_lo_v": 0.7, "v_min_v": 0.4,
+              "v_max_v": 1.4}
+# integrator admittance: one frequency a decade, agreement between them, least Q
+INTEGRATOR_HZ = (1e6, 1e7, 1e8)
+INTEGRATOR_SPREAD = 0.01
+INTEGRATOR_LEAST_Q = 10.0
 
 # A corner run has no mismatch, and the fixed-seed samples of the slicer's offset row are
 # taken at the typical corner only. We give the model that row's bound, so every slicer that
@@ -133,6 +142,50 @@ def nearest_band(mids, target=TARGET_HZ):
 def guess_dac(mid_freq, target=TARGET_HZ):
     code = MID_DAC + (target / mid_freq - 1) / DAC_STEP_GUESS
     return int(min(max(round(code), 0), 63))
+
+
+def fill_mids(measured):
+    """Mid-code frequencies of all sixteen bands from the bands simulated.
+
+    A band between two simulated ones is interpolated linearly in log frequency. Bands 0
+    and 15 must be simulated, so no band is extrapolated.
+    """
+    if not isinstance(measured, dict) or 0 not in measured or 15 not in measured:
+        raise ValueError(f"mid-code frequencies for bands {sorted(measured)}, want 0 and 15 "
+                         f"among them")
+    for band, value in measured.items():
+        if isinstance(band, bool) or not isinstance(band, int) or not 0 <= band <= 15:
+            raise ValueError(f"band {band!r} is not a 4-bit code")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not math.isfinite(value) or value <= 0:
+            raise ValueError(f"band {band}: bad mid-code frequency {value!r}")
+    known = sorted(measured)
+    logs = np.log([measured[band] for band in known])
+    return {band: float(measured[band]) if band in measured
+            else float(np.exp(np.interp(band, known, logs))) for band in range(16)}
+
+
+# band search
+
+SEARCH_BITS = (8, 4, 2, 1)
+
+
+def faster_than_target(freq):
+    """The acquisition's test at one band: more clk_word cycles in the gate than the target."""
+    return int(freq / 4 * loop.GATE_S) > loop.TARGET_COUNT
+
+
+def search_band(mid_of):
+    """Band the acquisition's search keeps: a bit stays while the ring there is still fast.
+
+    mid_of(band) gives a band's mid-code frequency, and is asked only for the bands the
+    search reads, one after the other.
+    """
+    band = 0
+    for bit in SEARCH_BITS:
+        if faster_than_target(mid_of(band | bit)):
+            band |= bit
+    return band
 
 
 # loop gains and pump currents
@@ -260,6 +313,60 @@ def kickback_v(time, kick, start, stop):
     if np.count_nonzero(keep) < 2:
         raise ValueError("kickback window holds no samples")
     return float(np.max(np.abs(kick[keep])))
+
+
+# integrator
+
+def capacitance_f(frequency, conductance, susceptance, spread=INTEGRATOR_SPREAD,
+                  least_q=INTEGRATOR_LEAST_Q):
+    """Capacitance of a node from its admittance G + jB at a few frequencies.
+
+    The node must look like one capacitor: B positive, B over G at least least_q, and B
+    over omega the same at every frequency within spread. Returns the mean of B over omega.
+    """
+    arrays = [np.asarray(values, dtype=float) for values in (frequency, conductance,
+                                                              susceptance)]
+    frequency, conductance, susceptance = arrays
+    if any(array.ndim != 1 for array in arrays) or len({array.size for array in arrays}) != 1 \
+            or frequency.size < 2:
+        raise ValueError("want frequency, conductance and susceptance at two frequencies or "
+                         "more, one value each")
+    if not all(np.all(np.isfinite(array)) for array in arrays):
+        raise ValueError("admittance holds NaN or infinity")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise ValueError("frequencies must be positive and rise")
+    if np.any(susceptance <= 0):
+        raise ValueError("the node is not capacitive: susceptance not positive")
+    if np.any(susceptance < least_q * np.abs(conductance)):
+        raise ValueError(f"the node is lossy: Q under {least_q:g}")
+    values = susceptance / (2 * np.pi * frequency)
+    mean = float(np.mean(values))
+    if np.max(np.abs(values / mean - 1)) > spread:
+        raise ValueError(f"capacitance changes with frequency: {values}")
+    return mean
+
+
+def integrator_deck(header, netlist):
+    """The integrator with int_hold low, as in tracking, driven on v_int with 1 V ac."""
+    return f"""* integrator capacitance with its switches open
+.include {header}
+.include {netlist}
+.option num_threads=1
+vdd vdd 0 {{vdd}}
+vhold int_hold 0 0
+vref vref_mid 0 {V_INT}
+vint v_int 0 dc {V_INT} ac 1
+xint int_hold vref_mid v_int vdd 0 integ
+.control
+set wr_singlescale
+set wr_vecnames
+ac dec 1 {INTEGRATOR_HZ[0]:g} {INTEGRATOR_HZ[-1]:g}
+let conductance = -real(i(vint))
+let susceptance = -imag(i(vint))
+wrdata integ.txt conductance susceptance
+.endc
+.end
+"""
 
 
 # decks
@@ -396,6 +503,16 @@ def run_latency(header, netlist, workdir, vdd, clk_to_q_s):
     return latency_clocks(table["time"], table["iring"])
 
 
+def run_integrator(header, netlist, workdir):
+    workdir = write_and_run(workdir, "integ.sp", integrator_deck(header, netlist))
+    table = spice.read_table(workdir / "integ.txt", ["frequency", "conductance", "susceptance"])
+    if table["frequency"].size != len(INTEGRATOR_HZ) or \
+            not np.allclose(table["frequency"], INTEGRATOR_HZ, rtol=1e-6):
+        raise ValueError(f"integrator admittance at {table['frequency']} Hz, want "
+                         f"{INTEGRATOR_HZ}")
+    return capacitance_f(table["frequency"], table["conductance"], table["susceptance"])
+
+
 def ring_points(header, netlist, workdir, vdd, points, run, pump=False, deck_name="ring.sp"):
     return ringsweep.measure_points(header, netlist, workdir, vdd, points, deck_name=deck_name,
                                     pump=pump, **run)
@@ -411,76 +528,257 @@ def frequencies(points, found, what):
     return result
 
 
-def measure(header, netlist, workdir, vdd, corner):
+# running
+
+WORKERS = 4
+# urgency: on the way to the refined points, the channel, the other block runs
+URGENT, SOON, LATER = 0, 1, 2
+
+
+class Runner:
+    """Simulations on a few threads, one ngspice each, the most urgent first.
+
+    Runs are not cut short, so until release() jobs below URGENT leave `reserve` threads
+    to the urgent ones still to come. The threads start on start(), so the first
+    jobs are taken by urgency and not in the order they came. Jobs must not wait on other
+    jobs; a function that does runs beside them on a thread of its own. Leaving the block
+    on a failure cancels the jobs not yet begun and waits for those running.
+    """
+
+    def __init__(self, workers=WORKERS, reserve=1):
+        if not 0 <= reserve < workers:
+            raise ValueError(f"reserve {reserve} of {workers} workers")
+        self.workers = workers
+        self.reserve = reserve
+        self.heap = []
+        self.order = itertools.count()
+        self.changed = threading.Condition()
+        self.threads = [threading.Thread(target=self.work, daemon=True) for _ in range(workers)]
+        self.side = []
+        self.running_below = 0
+        self.started = False
+        self.closed = False
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, trace):
+        self.close(cancel=kind is not None)
+        return False
+
+    def start(self):
+        with self.changed:
+            if self.started:
+                return
+            self.started = True
+        for thread in self.threads:
+            thread.start()
+
+    def release(self):
+        with self.changed:
+            self.reserve = 0
+            self.changed.notify_all()
+
+    def submit(self, urgency, function, *args, **keywords):
+        future = Future()
+        with self.changed:
+            if self.closed:
+                raise RuntimeError("simulation runner already closed")
+            heapq.heappush(self.heap, (urgency, next(self.order), future, function, args,
+                                       keywords))
+            self.changed.notify_all()
+        return future
+
+    def beside(self, function, *args, **keywords):
+        future = Future()
+        thread = threading.Thread(target=settle, args=(future, function, args, keywords),
+                                  daemon=True)
+        self.side.append(thread)
+        thread.start()
+        return future
+
+    def take(self):
+        """The next job this thread may run, or None once closed and drained."""
+        with self.changed:
+            while True:
+                if self.heap and (self.heap[0][0] == URGENT or
+                                  self.running_below < self.workers - self.reserve):
+                    job = heapq.heappop(self.heap)
+                    if job[0] != URGENT:
+                        self.running_below += 1
+                    return job
+                if self.closed and not self.heap:
+                    return None
+                self.changed.wait()
+
+    def work(self):
+        while True:
+            job = self.take()
+            if job is None:
+                return
+            urgency, _, future, function, args, keywords = job
+            settle(future, function, args, keywords)
+            if urgency != URGENT:
+                with self.changed:
+                    self.running_below -= 1
+                    self.changed.notify_all()
+
+    def close(self, cancel=False):
+        with self.changed:
+            self.closed = True
+            self.reserve = 0
+            if cancel:
+                for job in self.heap:
+                    job[2].cancel()
+                self.heap.clear()
+            self.changed.notify_all()
+        self.start()
+        for thread in self.threads + self.side:
+            thread.join()
+
+
+def settle(future, function, args, keywords):
+    if not future.set_running_or_notify_cancel():
+        return
+    try:
+        future.set_result(function(*args, **keywords))
+    except BaseException as failure:
+        future.set_exception(failure)
+
+
+def measure(header, netlist, workdir, vdd, corner, runner=None, refine_at=None):
     """Every block parameter of the model except the pulses, at one corner.
 
-    Beside the shared keys, ring.measured_rows lists the bands simulated at every DAC point
-    (the others are filled in by fill_table) and ring.gains_code the code of k_int and prop_step.
-    prop_step and the pump currents are for both detector pairs firing together.
+    The mid codes simulated are those the acquisition's band search reads, and bands 0 and
+    15; the whole rows are those of band 0 and of the band the search keeps. Beside the
+    shared keys, ring.measured_mids and ring.measured_rows list them (fill_mids and
+    fill_table fill in the others), and ring.gains_code gives the code of k_int and
+    prop_step. prop_step and the pump currents are for both detector pairs firing together.
+
+    refine_at, if given, takes a parameter set holding the ring table so far and returns a
+    band and DAC codes; ring.refined then holds those codes simulated as in the lane.
     """
+    if runner is None:
+        with Runner() as own:
+            return measure(header, netlist, workdir, vdd, corner, own, refine_at)
     workdir = Path(workdir).resolve()
     header, netlist = str(Path(header).resolve()), str(Path(netlist).resolve())
-    mid_points = [{"band": band, "dac": MID_DAC} for band in range(16)]
 
-    # mid codes and the slicer
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        mids_job = pool.submit(ring_points, header, netlist, workdir / "mids", vdd, mid_points,
-                               TABLE_RUN)
-        slicer_job = pool.submit(run_slicer, header, netlist, workdir / "slicer", vdd)
-        mids = {point["band"]: found["freq"] for point, found in
-                zip(mid_points, mids_job.result())}
-        slicer = slicer_job.result()
-    stopped = [band for band, value in mids.items() if value is None]
-    if stopped:
-        raise ValueError(f"ring stopped at mid code in bands {stopped}")
+    def point_job(urgency, name, point, run=TABLE_RUN, pump=False):
+        return point, runner.submit(urgency, ring_points, header, netlist, workdir / name, vdd,
+                                    [point], run, pump)
 
-    # whole rows near the target and at both ends, gains near the target, latency
+    def frequency_of(job, what):
+        point, future = job
+        return frequencies([point], future.result(), what)[(point["band"], point["dac"])]
+
+    # the search's first band and both ends of the table, then the short runs
+    mid_jobs = {band: point_job(URGENT, f"mid{band:02d}", {"band": band, "dac": MID_DAC})
+                for band in (SEARCH_BITS[0], 0, 15)}
+    slicer_job = runner.submit(LATER, run_slicer, header, netlist, workdir / "slicer", vdd)
+    integrator_job = runner.submit(LATER, run_integrator, header, netlist,
+                                   workdir / "integrator")
+    row_jobs = {0: {dac: point_job(LATER, f"row00_{dac:02d}", {"band": 0, "dac": dac})
+                    for dac in DAC_POINTS if dac != MID_DAC}}
+    runner.start()
+
+    # the band search, one mid code at a time
+    def mid_of(band):
+        if band not in mid_jobs:
+            mid_jobs[band] = point_job(URGENT, f"mid{band:02d}", {"band": band, "dac": MID_DAC})
+        return frequency_of(mid_jobs[band], "mid codes")
+
+    band = search_band(mid_of)
+    mids = {key: mid_of(key) for key in sorted(mid_jobs)}
+    latency_job = runner.submit(LATER, run_latency, header, netlist, workdir / "latency", vdd,
+                                slicer_job.result()["clk_to_q_s"])
+
+    # the kept band's row, and gains near the target
+    if band not in row_jobs:
+        row_jobs[band] = {dac: point_job(URGENT, f"row{band:02d}_{dac:02d}",
+                                         {"band": band, "dac": dac})
+                          for dac in DAC_POINTS if dac != MID_DAC}
     near = nearest_band(mids)
-    row_bands = sorted({0, 15} | {band for band in (near - 1, near, near + 1) if 0 <= band <= 15})
-    row_points = [{"band": band, "dac": dac} for band in row_bands for dac in DAC_POINTS
-                  if dac != MID_DAC]
     code = {"band": near, "dac": guess_dac(mids[near])}
     gains_points = [dict(code), dict(code, v_int=V_INT - V_INT_STEP),
                     dict(code, v_int=V_INT + V_INT_STEP), dict(code, pump="late"),
                     dict(code, pump="early")]
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        rows_job = pool.submit(ring_points, header, netlist, workdir / "rows", vdd, row_points,
-                               TABLE_RUN)
-        gains_job = pool.submit(ring_points, header, netlist, workdir / "gains", vdd,
-                                gains_points, GAINS_RUN, True)
-        found = frequencies(row_points, rows_job.result(), "table")
-        base, low, high, late, early = gains_job.result()
-    latency = run_latency(header, netlist, workdir / "latency", vdd, slicer["clk_to_q_s"])
+    gains_jobs = [runner.submit(LATER, ring_points, header, netlist, workdir / f"gains{index}",
+                                vdd, [point], GAINS_RUN, True)
+                  for index, point in enumerate(gains_points)]
 
-    rows = {band: [mids[band] if dac == MID_DAC else found[(band, dac)] for dac in DAC_POINTS]
-            for band in row_bands}
+    def row_of(row_band):
+        return [mids[row_band] if dac == MID_DAC else
+                frequency_of(row_jobs[row_band][dac], "table") for dac in DAC_POINTS]
+
+    def ring_section(rows):
+        return {"dac_points": list(DAC_POINTS),
+                "bands": {str(key): row for key, row in fill_table(fill_mids(mids), rows).items()}}
+
+    rows = {band: row_of(band)}
+    if refine_at is not None:
+        chosen = refine_at({"ring": ring_section(rows)})
+        if chosen[0] != band:
+            raise ValueError(f"refined points asked at band {chosen[0]}, the search kept "
+                             f"band {band}")
+        refine_jobs = refine_submit(runner, header, netlist, workdir / "refine", vdd, *chosen)
+    runner.release()
+    exact = refine_collect(refine_jobs) if refine_at is not None else None
+
+    rows[0] = row_of(0)
+    base, low, high, late, early = [job.result()[0] for job in gains_jobs]
     gains = loop_gains(base, low, high, late, early)
+    ring = dict(ring_section(rows), measured_mids=sorted(mids), measured_rows=sorted(rows),
+                gains_code=code, k_int_per_v=gains["k_int_per_v"],
+                prop_step=gains["prop_step"])
+    if refine_at is not None:
+        if refine_at({"ring": ring}) != chosen:
+            raise ValueError("the whole ring table moves the refined points")
+        ring["refined"] = {"band": chosen[0],
+                           "dac": {str(dac): freq for dac, freq in exact.items()}}
     return {
         "corner": corner,
         "vdd": vdd,
         "ui_s": UI_S,
-        "slicer": slicer,
-        "pd": {"latency_clocks": latency},
+        "slicer": slicer_job.result(),
+        "pd": {"latency_clocks": latency_job.result()},
         "cp": gains["cp"],
-        "integrator": dict(INTEGRATOR),
-        "ring": {
-            "dac_points": list(DAC_POINTS),
-            "bands": {str(band): row for band, row in fill_table(mids, rows).items()},
-            "measured_rows": row_bands,
-            "gains_code": code,
-            "k_int_per_v": gains["k_int_per_v"],
-            "prop_step": gains["prop_step"],
-        },
+        "integrator": dict(INTEGRATOR, c_int_f=integrator_job.result()),
+        "ring": ring,
     }
 
 
-def refine(header, netlist, workdir, vdd, band, dacs):
+def refine(header, netlist, workdir, vdd, band, dacs, runner=None):
     """Exact ring frequencies at one band and the given DAC codes, simulated as in the lane."""
-    if not isinstance(band, int) or not 0 <= band <= 15:
+    check_codes(band, dacs)
+    if runner is None:
+        with Runner() as own:
+            return refine(header, netlist, workdir, vdd, band, dacs, own)
+    runner.start()
+    return refine_collect(refine_submit(runner, header, netlist, workdir, vdd, band, dacs))
+
+
+def check_codes(band, dacs):
+    if isinstance(band, bool) or not isinstance(band, int) or not 0 <= band <= 15:
         raise ValueError(f"band {band!r} is not a 4-bit code")
-    if not dacs or any(not isinstance(dac, int) or not 0 <= dac <= 63 for dac in dacs):
+    if not dacs or any(isinstance(dac, bool) or not isinstance(dac, int) or not 0 <= dac <= 63
+                       for dac in dacs):
         raise ValueError(f"dac codes {dacs!r} are not 6-bit codes")
-    points = [{"band": band, "dac": dac} for dac in dacs]
-    found = ring_points(str(Path(header).resolve()), str(Path(netlist).resolve()), workdir, vdd,
-                        points, REFINE_RUN, pump=True, deck_name="refine.sp")
-    return {dac: freq for (_, dac), freq in frequencies(points, found, "refined points").items()}
+
+
+def refine_submit(runner, header, netlist, workdir, vdd, band, dacs):
+    """One urgent run for each refined point."""
+    check_codes(band, dacs)
+    workdir = Path(workdir).resolve()
+    header, netlist = str(Path(header).resolve()), str(Path(netlist).resolve())
+    return [({"band": band, "dac": dac},
+             runner.submit(URGENT, ring_points, header, netlist, workdir / f"dac{dac:02d}", vdd,
+                           [{"band": band, "dac": dac}], REFINE_RUN, True, "refine.sp"))
+            for dac in dacs]
+
+
+def refine_collect(jobs):
+    found = {}
+    for point, job in jobs:
+        found.update(frequencies([point], job.result(), "refined points"))
+    return {dac: freq for (_, dac), freq in found.items()}

@@ -16,6 +16,8 @@ VTERM = 1.2
 VREF_IR = 0.2275
 IBIAS = 20e-6
 CODES = range(8)
+# codes a deck, so that the groups can run side by side
+CODE_GROUPS = ((0, 1), (2, 3), (4, 5), (6, 7))
 DRIVERS = ("victim", "left", "right")
 SOURCES = {"left": ("lp", "ln"), "victim": ("vp", "vn"), "right": ("rp", "rn")}
 
@@ -46,10 +48,11 @@ def front_subckt():
     return lines
 
 
-def ac_deck(header, netlist, workdir, vdd, vref_ir=VREF_IR, ibias=IBIAS):
+def ac_deck(header, netlist, workdir, vdd, vref_ir=VREF_IR, ibias=IBIAS, codes=CODES):
     """One copy of the front end for each driver, the other two drivers quiet."""
     lines = [
-        "* channel, termination, bias and CTLE with four slicers, .ac for every code",
+        "* channel, termination, bias and CTLE with four slicers, .ac for codes "
+        + " ".join(str(code) for code in codes),
         f".include {header}",
         f".include {netlist}",
         f".include {CHANNEL}",
@@ -81,7 +84,7 @@ def ac_deck(header, netlist, workdir, vdd, vref_ir=VREF_IR, ibias=IBIAS):
     vectors = " ".join(f"real(v(eq{side}_{drive})) imag(v(eq{side}_{drive}))"
                        for drive in DRIVERS for side in "pn")
     lines += [".control", "set wr_singlescale", "set wr_vecnames"]
-    for code in CODES:
+    for code in codes:
         for bit in range(3):
             lines.append(f"alter vc{bit} dc = {vdd if (code >> bit) & 1 else 0}")
         lines += [f"ac lin {points} 0 {FREQ_STOP:.6g}",
@@ -125,22 +128,39 @@ def pulse_from_gain(freq, gain, dt=DT, length_ui=PULSE_UI):
     return wave[:count]
 
 
-def measure_pulses(header, netlist, workdir, vdd, vref_ir=VREF_IR, ibias=IBIAS):
+def group_pulses(header, netlist, workdir, vdd, vref_ir, ibias, codes):
+    """Pulses of a few codes from one .ac deck in its own folder."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    spice.run(ac_deck(header, netlist, workdir, vdd, vref_ir, ibias, codes), workdir)
+    found = {}
+    for code in codes:
+        freq, gains = read_gains(workdir / f"pulses_ac_{code}.txt")
+        found[str(code)] = {drive: pulse_from_gain(freq, gains[drive]).tolist()
+                            for drive in DRIVERS}
+    return found
+
+
+def measure_pulses(header, netlist, workdir, vdd, vref_ir=VREF_IR, ibias=IBIAS, submit=None):
     """Pulses of the victim and both aggressors at eqp - eqn for every code.
 
     Each pulse is the response to one bit of a 1.0 Vppd driver against all
-    zeros, so a bit stream b[k] gives sum (b[k] - 1/2) p(t - k UI).
+    zeros, so a bit stream b[k] gives sum (b[k] - 1/2) p(t - k UI). submit, if given,
+    takes a function and its arguments and returns a future, so that the groups of codes
+    can run side by side; without it they run one after the other.
     """
     workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    spice.run(ac_deck(header, netlist, workdir, vdd, vref_ir, ibias), workdir)
-
+    if sorted(code for group in CODE_GROUPS for code in group) != list(CODES):
+        raise ValueError(f"code groups {CODE_GROUPS} do not hold every code once")
+    jobs = []
+    for group in CODE_GROUPS:
+        arguments = (header, netlist, workdir / f"codes_{group[0]}_{group[-1]}", vdd, vref_ir,
+                     ibias, group)
+        jobs.append(submit(group_pulses, *arguments) if submit else group_pulses(*arguments))
     codes = {}
-    for code in CODES:
-        freq, gains = read_gains(workdir / f"pulses_ac_{code}.txt")
-        codes[str(code)] = {drive: pulse_from_gain(freq, gains[drive]).tolist()
-                            for drive in DRIVERS}
-    return {"dt_s": DT, "t0_s": 0.0, "codes": codes}
+    for job in jobs:
+        codes.update(job.result() if submit else job)
+    return {"dt_s": DT, "t0_s": 0.0, "codes": {str(code): codes[str(code)] for code in CODES}}
 
 
 def check_pulses(pulses):

@@ -24,18 +24,26 @@ def measure(header, netlist, workdir, vdd, corner, log=print):
     """Model parameters from this corner's block simulations and the channel's .ac run.
 
     The ring table is simulated exactly around the codes that acquisition will keep, so
-    that the model's ring agrees with the lane's at those codes.
+    that the model's ring agrees with the lane's at those codes. The block and channel runs
+    share blocks.WORKERS ngspice processes.
     """
     workdir = Path(workdir)
-    params = blocks.measure(header, netlist, workdir / "blocks", vdd=vdd, corner=corner)
-    params["pulses"] = channel.measure_pulses(header, netlist, workdir / "channel", vdd)
-    band, dac = loop.acquire_codes(params)
-    dacs = [code for code in range(dac - 1, dac + 3) if 0 <= code <= 63]
-    exact = blocks.refine(header, netlist, workdir / "refine", vdd, band, dacs)
-    params["ring"]["refined"] = {"band": band,
-                                 "dac": {str(code): freq for code, freq in exact.items()}}
-    log(f"block simulations, pulses and ring points at band {band}, dac {dacs[0]} to "
-        f"{dacs[-1]} done, {cpu_seconds():.0f} CPU s so far")
+
+    def refine_at(table):
+        band, dac = loop.acquire_codes(table)
+        return band, [code for code in range(dac - 1, dac + 3) if 0 <= code <= 63]
+
+    # channel runs beside the block runs
+    with blocks.Runner() as runner:
+        pulses = runner.beside(channel.measure_pulses, header, netlist, workdir / "channel",
+                               vdd, submit=lambda *job: runner.submit(blocks.SOON, *job))
+        params = blocks.measure(header, netlist, workdir / "blocks", vdd=vdd, corner=corner,
+                                runner=runner, refine_at=refine_at)
+        params["pulses"] = pulses.result()
+    refined = params["ring"]["refined"]
+    dacs = sorted(int(code) for code in refined["dac"])
+    log(f"block simulations, pulses and ring points at band {refined['band']}, dac {dacs[0]} "
+        f"to {dacs[-1]} done, {cpu_seconds():.0f} CPU s so far")
     return params
 
 
@@ -59,24 +67,36 @@ def describe(pairing):
 
 
 def train(header, netlist, workdir, vdd, corner, log=print):
-    """Codes for the transistor lane from the C training on the model at this corner.
+    """Codes for the transistor lane from the C training on rx_logic around the model.
 
-    Returns the codes, the v_int at which the model's loop settles on them, the chosen
-    code's worst pairings, and the model's eye and ring for comparison with the lane.
+    The same training on the Python copy of the logic must choose the same codes. Returns
+    the codes, the v_int at which the model's loop settles on them, the chosen code's worst
+    pairings, and the model's eye and ring for comparison with the lane.
     """
     from rxlane import training
 
+    workdir = Path(workdir)
     params = measure(header, netlist, workdir, vdd, corner, log)
     eyes, pairings = worst_pairings(params, log)
-    result = training.train_on_model(params, {code: value["height"]
-                                              for code, value in pairings.items()},
-                                     LANE_PPM, SEED)
-    if result["status"] != "ok":
-        raise RuntimeError(f"training on the model ended in {result['status']}")
-    for entry in result["per_code"]:
-        counted = (f"{entry['errors']} errors in {entry['bits']} bits" if entry["locked"]
-                   else "no relock")
-        log(f"training on the model, ctle {entry['code']}: {counted}")
+    heights = {code: value["height"] for code, value in pairings.items()}
+    library = training.build(workdir / "train.so")
+    runs = {"model": training.train_on_model(params, heights, LANE_PPM, SEED, library),
+            "rtl": training.train_on_rtl(params, heights, workdir / "rtl", LANE_PPM, SEED,
+                                         library)}
+    for name, run in runs.items():
+        if run["status"] != "ok":
+            raise RuntimeError(f"training on the {name} ended in {run['status']}")
+        for entry in run["per_code"]:
+            counted = (f"{entry['errors']} errors in {entry['bits']} bits" if entry["locked"]
+                       else "no relock")
+            log(f"training on the {name}, ctle {entry['code']}: {counted}")
+        log(f"training on the {name}: band {run['band']}, acquired dac {run['acq_dac']}, "
+            f"dac {run['dac']}, ctle {run['ctle']}")
+    if training.code_mismatches(runs["model"], runs["rtl"]) or \
+            runs["model"]["dac"] != runs["rtl"]["dac"]:
+        raise RuntimeError("training on rx_logic and on the Python copy of the logic chose "
+                           "different codes")
+    result = runs["rtl"]
     codes = {"band": result["band"], "dac": result["dac"], "ctle": result["ctle"]}
     chosen = pairings[codes["ctle"]]
     settled = loop.settle(params, codes["band"], codes["dac"], codes["ctle"], LANE_PPM,
@@ -112,8 +132,9 @@ def train(header, netlist, workdir, vdd, corner, log=print):
     return {
         "codes": codes,
         "v_int": settled["v_int"],
-        "source": f"C training on the model, {corner}, seed {SEED}, far end at "
-                  f"{LANE_PPM:+.0f} ppm, status {result['status']}",
+        "source": f"C training on rx_logic around the model in Icarus through cocotb, "
+                  f"{corner}, seed {SEED}, far end at {LANE_PPM:+.0f} ppm, status "
+                  f"{result['status']}, the same codes as on the Python copy of the logic",
         "pairings": chosen,
         "delay_s": peak - (UI + EDGE) / 2,
         "model_eye_mv": model_eye_mv,
