@@ -396,7 +396,7 @@ worst slack at each corner after routing and the flow's own extraction (OpenRCX)
    * - ``win_clk``
      - generated at its port, ``ref_clk`` / 4
    * - ``dout[7:0]``
-     - input delay 3.372 ns (min) to 3.609 ns (max) after the rising edge of ``clk_word``
+     - input delay 1.6 ns (min) to 4.8 ns (max) after the rising edge of ``clk_word``
    * - ``word[39:0]``, ``word_valid``
      - output delay +3 / -1 ns against ``word_clk``, with the two cycles of setup and three of
        hold that the word register gives
@@ -407,10 +407,10 @@ worst slack at each corner after routing and the flow's own extraction (OpenRCX)
    * - codes and controls to the lane
      - half a ``ref_clk`` period
 
-The input delays of ``dout`` come from the deserializer bench (``signoff sim`` of ``deser`` at
-each corner, schematic). ``dout`` was settled 2915, 2791 and 2998 ps before the rising edge of
-``clk_word`` at tt, ss and ff and held 3439, 3528 and 3372 ps after it, and the constraint takes
-the smallest of each.
+The input delays of ``dout`` are the bounds that rows ``dout_setup`` and ``dout_hold`` guarantee:
+``dout`` is settled at least 1.6 ns before the rising edge of ``clk_word`` and held at least
+1.6 ns after it, so the slack rows hold for any deserializer that meets those rows. The
+deserializer bench itself gives about 2.8-3.0 ns and 3.4-3.5 ns.
 
 .. list-table::
    :header-rows: 1
