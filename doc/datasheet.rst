@@ -211,6 +211,15 @@ the model in cocotb. Rates are estimates: they assume 5 ps rms random jitter wit
 dual-Dirac model, transition density 0.5, the worst eye of both aggressors for the best code,
 and the model's own dither; the model has no other noise.
 
+Every parameter is simulated at the corner except one. The integrator capacitance comes from an
+``.ac`` run of the ``integ`` cell at the corner's cap (3.59 pF at ff_n40C_1v89 and 4.58 pF at
+ss_110C_1v71 against 4 pF drawn). The slicer offset spread is fixed at 5 mV, the bound of the
+slicer's offset row: a corner run has no mismatch, and the row's fixed-seed samples run at the
+typical corner only, so the model takes the bound that every slicer passing sign-off meets. The
+ring table is simulated at the bands that the band search reads, band 0 and the acquired band,
+with the exact points around the acquired codes; the other bands are interpolated and are
+never used at that corner.
+
 .. list-table::
    :header-rows: 1
 
