@@ -11,8 +11,8 @@ extracted netlist. Ring, quadrature, model and lane figures therefore include th
 ring, while the other blocks in them are still schematics.
 
 Unless a table says otherwise, the run is the CI run of ``signoff run signoff/lane.toml`` on
-2026-12-20 on a fresh clone of the commit that made the model's frequency acquisition
-cycle-exact with the RTL. It ended in SIGNOFF PASS with all 80 rows met and the four planted
+2026-12-20 on a fresh clone of ``1633c79``, the commit that remade the logic bench's typical
+parameter set on the drawn ring. It ended in SIGNOFF PASS with all 80 rows met and the four planted
 faults caught, and ``signoff run signoff/ring.toml`` in the same CI run ended in SIGNOFF PASS.
 Stretch rows are printed and gate nothing.
 
@@ -130,51 +130,61 @@ about its error rate.
      - 0 / 160
      - 0 / 160
      - 0 / 160
+   * - Compared sent bits
+     - from bit 80
+     - 92-251
+     - 92-251
+     - 92-251
+   * - Data clock within 0.1 UI of its lock point from bit
+     - before the eye's bits
+     - 73
+     - 89 (height run), 85 (width run)
+     - 72
    * - Transitions of the quieter aggressor
      - at least 60
-     - 82
-     - 82
-     - 75
+     - 80
+     - 80
+     - 77
    * - Eye height at the slicer inputs (mV)
      - at least 70 at ss
-     - 326.9
-     - 327.1
-     - 298.0
+     - 328.8
+     - 322.4
+     - 298.9
    * - Eye width at the slicer inputs (UI)
      - at least 0.45 at ss
-     - 0.671
-     - 0.633
-     - 0.761
+     - 0.690
+     - 0.596
+     - 0.755
    * - Model eye against the transistors (%)
      - at most 20
-     - 4.2
-     - 7.4
-     - 3.0
+     - 4.7
+     - 4.7
+     - 3.3
    * - Model ring against the ring in the lane (%)
      - at most 0.1
-     - 0.024
-     - 0.022
+     - 0.014
      - 0.025
+     - 0.009
    * - Energy (pJ/bit, every supply and reference)
      - at most 40 at tt
-     - 7.28
-     - 6.33
+     - 7.27
+     - 6.32
      - 8.49
-   * - Recovered clock dither (UIpp)
+   * - Recovered clock dither over the eye's bits (UIpp)
      - (plan: 0.1)
-     - 0.100
-     - 0.111
-     - 0.113
+     - 0.097
+     - 0.142
+     - 0.132
    * - ``v_int`` drift over the eye's bits (mV)
      -
-     - 5.5
-     - 6.4
-     - 11.1
+     - 6.8
+     - 3.4
+     - 17.7
    * - Sampling instant from the eye's centre (UI)
      -
-     - +0.009
-     - -0.030
-     - +0.012
+     - -0.005
+     - -0.023
+     - +0.013
    * - Codes: CTLE, band, DAC (trained on the RTL around the model)
      -
      - 4, 2, 28
@@ -191,13 +201,16 @@ about its error rate.
      - 57, 57 at 0.75 UI
      - 34, 34 at 0.75 UI
 
-The second slow-corner run (lags 112 and 112 at 0 UI, the worst for width) gave 535.2 mV and
-0.633 UI, so the width row is set by it. The model's eye in the agreement row is the exact eye
-of the same pairing where the model's loop samples it, spread by the model's dither. The ring
-row compares the model's ring at the lane's codes and mean ``v_int`` with the lane's mean ring
-frequency over the compared bits; the proportional path's mean share, which follows from the
-slope of ``v_int``, is included. The sampling instants lie within 0.03 UI of the eye's
-centre, so the edge sampling is not skewed.
+These figures are from the CI run of ``1633c79`` (transistors, extracted ring). The second
+slow-corner run (lags 112 and 112 at 0 UI, the worst for width) gave 474.2 mV and 0.596 UI, so
+the width row is set by it. The model's eye in the agreement row is the exact eye of the same
+pairing where the model's loop samples it, spread by the model's dither. The ring row compares
+the model's ring at the lane's codes and mean ``v_int`` with the lane's mean ring frequency over
+the eye's bits; the proportional path's mean share, which follows from the slope of ``v_int``,
+is included. The dither is now taken from the first compared bit, a few bits after pull-in,
+where the earlier runs took it from bit 212, so it includes the last of the settling
+(0.100-0.113 UIpp over bits 212-371 in the runs of 400 bits). The sampling instants lie within
+0.03 UI of the eye's centre, so the edge sampling is not skewed.
 
 .. image:: eye_ss.png
 
@@ -237,7 +250,7 @@ never used at that corner.
      - at least 0.35
      - 2.50
      - 2.00
-     - 2.50
+     - 2.75
    * - Eye with aggressors over the quiet eye (%)
      - stretch: at least 55
      - 55.4
@@ -245,9 +258,9 @@ never used at that corner.
      - 53.3
    * - Horizontal margin at 1e-12 (UI)
      - stretch: at least 0.2
-     - 0.411
+     - 0.410
      - 0.451
-     - 0.303
+     - 0.304
    * - Dither after lock (UIpp)
      - stretch: at most 0.2
      - 0.133
@@ -257,7 +270,7 @@ never used at that corner.
      - stretch: at most 60
      - 104
      - 151
-     - 102
+     - 108
    * - ``v_int`` settled, far end +1000 / -1000 ppm (V)
      - 0.7-1.1
      - 0.892 / 0.815
@@ -306,7 +319,7 @@ at +1000 ppm.
 
 At tt and ff code 0 does not relock and every other code counts no error, so the passing range
 is 1-7 and its middle is code 4. At ss every code passes and the middle of 0-7 is code 3. In
-the CI run before the last, the two trainings acquired DAC 29 and 28 at tt: the model's ring
+an earlier CI run, the two trainings acquired DAC 29 and 28 at tt: the model's ring
 gives 639.14 and 640.74 expected counts on DAC 28 and 29, and the model opened its gates at
 another phase of the ring than the RTL. The model's acquisition now follows the RTL's timing
 exactly.
@@ -430,12 +443,12 @@ deserializer bench itself gives about 2.8-3.0 ns and 3.4-3.5 ns.
      - Fast (ff_n40C_1v95)
    * - Worst setup slack (ns)
      - at least 0
-     - 0.488
-     - 2.771
+     - 0.418
+     - 1.587
    * - Worst hold slack (ns)
      - at least 0
-     - 0.272
-     - 0.119
+     - 0.231
+     - 0.121
    * - Derate, early and late (%)
      - at least 5
      - 5
@@ -445,10 +458,11 @@ deserializer bench itself gives about 2.8-3.0 ns and 3.4-3.5 ns.
      - 0
      -
 
-The routed logic has 3,164 standard cells without fill and tap cells (32,268 um2 of cell
+The routed logic has 3,159 standard cells without fill and tap cells (32,207 um2 of cell
 area) on a die of 84,649 um2, at 35 % core utilisation. Half the cell area is registers. The
-critical path at the slow corner is the PRBS checker's error total, which is added a byte at
-a time because a word arrives only every fifth ``clk_word`` cycle.
+PRBS checker adds its error total a byte at a time, because a word arrives only every fifth
+``clk_word`` cycle and a 40-bit sum in one cycle does not close at the slow corner. The figures
+are from the flow bench of the CI run of ``1633c79``.
 
 Block results
 -------------
@@ -697,20 +711,22 @@ failures document. The crossed-corner item is on it with its first record.
   within about 100 ps. The differential kick and the kick at the sampling instants are within
   budget. Input switches that open during the decision brought it to 7-9 mV but could not follow
   the input in the four-slicer bench.
-- The recovered clock's dither is 0.10-0.11 UIpp (0.100 at tt, 0.111 at ss and 0.113 at ff) in
-  the lane, above the plan's 0.1 UIpp at ss and ff. In the model it needs a tracking step near
+- The recovered clock's dither in the lane is 0.097, 0.142 and 0.132 UIpp at tt, ss and ff
+  over the compared bits from bit 92, and was 0.100-0.113 UIpp over bits 212-371 in runs of 400
+  bits, above the plan's 0.1 UIpp at ss and ff. In the model it needs a tracking step near
   0.9-0.95 %, below the 1.0 % of ``ring_prop_step``. The model pulls in from half a UI in
-  102-151 UI against the plan's 60 UI, and a gear shift (three times the step for the first 128
+  104-151 UI against the plan's 60 UI, and a gear shift (three times the step for the first 128
   UI) would meet it in the model but needs a new pump branch. No lane run yet starts half a UI
   from its lock point, the worst start for pull-in.
 - The eye with aggressors is 53.3 % of the quiet eye at ff on the model, below the 55 %
   stretch row. Only a band-limited CTLE (about 115 fF on each output) reached 56.8 % in the
   model, at 9-20 % of the eye height. The model's aggressor search steps launch offsets by
   1/8 UI, which reads this ratio about a point high at ff.
-- A transistor lane run takes about 1,400-1,600 CPU s with the extracted ring (the lane
-  bench 2,000-3,300 CPU s a corner with its block simulations), over the plan's 1,000 s, and
-  the block benches take up to 300 CPU s (deserializer) and 450-650 CPU s (the model's block
-  simulations) against 150 s.
+- A transistor lane run of 299 bits takes about 950-1,050 CPU s with the extracted ring (the
+  lane bench 1,460-2,350 CPU s a corner with its block simulations, model and training), against
+  the plan's 400 s aim, and the block benches take up to 300 CPU s (deserializer) and 355-460
+  CPU s (the model's block simulations, now on four processes) against 150 s. CI took 47
+  minutes against an aim of 30.
 - At the crossed corner ss_n40C_1v71 the ring's fastest code runs at 571 MHz, so the lane cannot
   lock there, and the detector's retiming slack is 58 ps. See "Crossed corners" above.
 - The band capacitors load only the four output nodes of the ring, so its inner nodes are not at

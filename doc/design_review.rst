@@ -4,7 +4,7 @@ Design review
 The plan of the lane was reviewed twice before design work, once by reading it against the
 specification and the locked rows, and once more against the plan alone. After the first lane
 the changed parts of the plan were reviewed again, and the first lane's waveforms gave three
-more cases. Each fault below was
+more cases. The signed-off lane was reviewed once more against the whole specified range. Each fault below was
 shown by a worked case. The table keeps the case, its severity, the fix taken into the plan or
 the design, and the bench or test that covers it now. "Not covered yet" means no run of this
 project shows the fix, and the part stays on the pending list.

@@ -27,33 +27,35 @@ contains it simulates its extracted netlist.
 ## Results
 
 The figures below come from the CI run of `.ci/run` on 2026-12-20 on a fresh clone of the
-commit that made the model's frequency acquisition cycle-exact with the RTL: `signoff/ring.toml`,
-the drawn ring alone, ended in SIGNOFF PASS (zero DRC errors, LVS match, its own frequency row),
-and `signoff/lane.toml` in SIGNOFF PASS with all 80 rows met and the four planted faults caught.
-Stretch rows are printed and gate nothing; three of them are missed (see the datasheet). The
-ring is simulated as its extracted layout (capacitance only) in every bench that contains it,
-and the other blocks as schematics with junction areas and estimated wire loads.
-The lane figures are from 400 simulated bits through the channel model with both aggressors at
-the pairing the model found worst for the trained code, 160 of them compared after the loop has
-pulled in; such a short run shows that the lane works, not a low error rate. Model rates are
-estimates with 5 ps rms random jitter.
+commit that remade the logic bench's typical parameter set on the drawn ring (`1633c79`):
+`signoff/ring.toml`, the drawn ring alone, ended in SIGNOFF PASS (zero DRC errors, LVS match,
+its own frequency row), and `signoff/lane.toml` in SIGNOFF PASS with all 80 rows met and the
+four planted faults caught. Stretch rows are printed and gate nothing; three of them are missed
+(see the datasheet). The ring is simulated as its extracted layout (capacitance only) in every
+bench that contains it, and the other blocks as schematics with junction areas and estimated
+wire loads. The lane figures are from 299 simulated bits through the channel model with both
+aggressors at the pairing the model found worst for the trained code. Errors are counted from
+the first word boundary at or after bit 80 (bit 92 in every run), over 160 bits, and the eye is
+taken over the same bits, all of which follow the data clock's pull-in (bit 72-89). Such a short
+run shows that the lane works, not a low error rate. Model rates are estimates with 5 ps rms
+random jitter.
 
 | Row | Limit | tt_27C_1v80 | ss_110C_1v71 | ff_n40C_1v89 | Source |
 |---|---|---|---|---|---|
-| PRBS7 errors in the 40-bit words after bit 190 | 0 | 0 | 0 | 0 | lane, extracted ring |
+| PRBS7 errors in the 40-bit words after 80 settling bits | 0 | 0 | 0 | 0 | lane, extracted ring |
 | Bits compared | at least 127 | 160 | 160 | 160 | lane, extracted ring |
-| Transitions of the quieter aggressor | at least 60 | 82 | 82 | 75 | lane, extracted ring |
-| Eye height at the slicer inputs | at least 70 mV at ss | 326.9 mV | 327.1 mV | 298.0 mV | lane, extracted ring |
-| Eye width at the slicer inputs | at least 0.45 UI at ss | 0.671 UI | 0.633 UI | 0.761 UI | lane, extracted ring |
-| Energy, whole lane with clock buffers | at most 40 pJ/bit at tt | 7.28 pJ/bit | 6.33 pJ/bit | 8.49 pJ/bit | lane, extracted ring |
-| Model eye against the transistors | at most 20 % | 4.2 % | 7.4 % | 3.0 % | model and lane |
+| Transitions of the quieter aggressor | at least 60 | 80 | 80 | 77 | lane, extracted ring |
+| Eye height at the slicer inputs | at least 70 mV at ss | 328.8 mV | 322.4 mV | 298.9 mV | lane, extracted ring |
+| Eye width at the slicer inputs | at least 0.45 UI at ss | 0.690 UI | 0.596 UI | 0.755 UI | lane, extracted ring |
+| Energy, whole lane with clock buffers | at most 40 pJ/bit at tt | 7.27 pJ/bit | 6.32 pJ/bit | 8.49 pJ/bit | lane, extracted ring |
+| Model eye against the transistors | at most 20 % | 4.7 % | 4.7 % | 3.3 % | model and lane |
 | Lock from reset at +-1000 ppm | at most 150 us | 55.4 us | 55.4 us | 55.4 us | model with the RTL |
-| Jitter tolerance at 1 MHz, 1e-12 | at least 0.35 UIpp | 2.50 UIpp | 2.00 UIpp | 2.50 UIpp | model, estimate |
+| Jitter tolerance at 1 MHz, 1e-12 | at least 0.35 UIpp | 2.50 UIpp | 2.00 UIpp | 2.75 UIpp | model, estimate |
 | Eye with aggressors over the quiet eye | stretch: at least 55 % | 55.4 % | 56.2 % | 53.3 % | model |
-| Horizontal margin at 1e-12 | stretch: at least 0.2 UI | 0.411 UI | 0.451 UI | 0.303 UI | model, estimate |
+| Horizontal margin at 1e-12 | stretch: at least 0.2 UI | 0.410 UI | 0.451 UI | 0.304 UI | model, estimate |
 | Training codes, model against RTL | 0 mismatches | 0 (code 4) | 0 (code 3) | 0 (code 4) | model and RTL |
 | Logic bench around the model | 0 failures | 0 of 39 | | | RTL |
-| Logic through the OpenROAD flow: worst setup / hold slack | at least 0 ns | 0.488 ns (slow) / 0.119 ns (fast) | | | routed logic, flow's extraction |
+| Logic through the OpenROAD flow: worst setup / hold slack | at least 0 ns | 0.418 ns (slow) / 0.121 ns (fast) | | | routed logic, flow's extraction |
 | Derate in the flow, early and late | at least 5 % | 5 % | | | flow |
 | Detailed-route violations | 0 | 0 | | | flow |
 | Band margin around 625 MHz | at least 2 % | 7.32 % | 5.56 % | 8.20 % | extracted ring |
@@ -65,8 +67,9 @@ estimates with 5 ps rms random jitter.
 | FEXT at 625 MHz, left and right | -30 to -29 dB | -29.48 dB | | | channel model |
 | Pulse against the inverse FFT of S21 | at most 5 % | 0.004 % | | | channel model |
 
-Each lane run takes its codes from the C training code run on the model at its own corner
-(CTLE, band and DAC 4, 2, 28 at tt; 3, 0, 26 at ss; 4, 6, 30 at ff) and presets `v_int` to where the
+Each lane run takes its codes from the C training code run on the RTL around the model at its
+own corner, which must agree with the same training on the Python copy of the logic (CTLE, band
+and DAC 4, 2, 28 at tt; 3, 0, 26 at ss; 4, 6, 30 at ff), and presets `v_int` to where the
 model's loop settles. Block figures at all three corners, the registers and the logic bench's
 cases are in the datasheet, `doc/datasheet.rst`.
 
@@ -96,9 +99,10 @@ make check    # the same build, the tests, then signoff run on signoff/ring.toml
 ```
 
 Both install the Python packages of `requirements.txt` first (numpy, scipy, matplotlib, pytest
-and cocotb) into the `python3` on the path. `make lane` takes about 37 minutes of one core and
-prints nothing until its figures at the end (errors, eye height and width, energy, the model's
-agreement and the trained codes, then one line for each row). Its progress goes to
+and cocotb) into the `python3` on the path. `make lane` takes about 25 CPU minutes (its block
+simulations run on up to four cores) and prints nothing until its figures at the end (errors,
+eye height and width, energy, the model's agreement and the trained codes, then one line for
+each row). Its progress goes to
 `build/signoff/lane.sim.lane/spec/lane/tt_27C_1v80/lane_summary.log`, the rows' table to
 `build/signoff/lane.sim.lane/spec/table.md`, and the eye to `doc/eye_tt.png`. Its rows say "met
 on the schematic" and it ends with "Not a sign-off", which is what `signoff sim` prints for a
@@ -119,10 +123,11 @@ The project needs the `signoff` command of this machine image. It judges every r
 specification at the corners tt_27C_1v80, ss_110C_1v71 and ff_n40C_1v89. Only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list
 `signoff/pending`, which CI prints. The ring's run takes under a minute. The lane's run took
-about 51 minutes on 8 cores, 40 of them for the benches, most of it the three lane benches side
-by side (1,900-3,100 CPU s each with block simulations, model and training, since the extracted
-ring has about 250 transistor fingers and 600 capacitors) with the flow bench beside them, and
-10 for the four planted faults. The whole of `.ci/run` took 54 minutes.
+about 44 minutes on 8 cores, 35 of them for the benches, most of it the three lane benches side
+by side (1,460-2,350 CPU s each with block simulations, model and training on the RTL, since
+the extracted ring has about 250 transistor fingers and 600 capacitors) with the ring, quad
+and flow benches beside them, and 9 for the four planted faults. The whole of `.ci/run` took
+47 minutes, against an aim of 30.
 
 ## Known limits
 
