@@ -75,31 +75,27 @@ def test_rows_through_includes_and_stretch(tmp_path, monkeypatch):
     assert "pull_in (stretch)" in text and "ff_n40C_1v89" in text and "missed" in text
 
 
-def test_garbled_or_unknown_values_fail(tmp_path):
+@pytest.mark.parametrize("text", [
+    "row,where,value\nstep,tt_27C_1v80,fast\n",
+    "step;tt;1.3\n",
+    "row,where,value\nother,tt_27C_1v80,1.0\n",
+    "row,where,value\nstep,tt_27C_1v80,nan\n",
+    "row,where,value\n",
+])
+def test_garbled_or_unknown_values_fail(tmp_path, text):
     config = tmp_path / "block.toml"
     config.write_text('[[spec]]\nname = "step"\nfigure = "b.step"\nmax = 1.5\nunit = "%"\n')
-    garbled = tmp_path / "garbled.csv"
-    garbled.write_text("row,where,value\nstep,tt_27C_1v80,fast\n")
+    values = tmp_path / "values.csv"
+    values.write_text(text)
     with pytest.raises(margins.MarginError):
-        margins.table([(config, garbled)])
-    headless = tmp_path / "headless.csv"
-    headless.write_text("step;tt;1.3\n")
-    with pytest.raises(margins.MarginError):
-        margins.table([(config, headless)])
-    unknown = tmp_path / "unknown.csv"
-    unknown.write_text("row,where,value\nother,tt_27C_1v80,1.0\n")
-    with pytest.raises(margins.MarginError):
-        margins.table([(config, unknown)])
+        margins.table([(config, values)])
+
+
+def test_absent_values_fail(tmp_path):
+    config = tmp_path / "block.toml"
+    config.write_text('[[spec]]\nname = "step"\nfigure = "b.step"\nmax = 1.5\nunit = "%"\n')
     with pytest.raises(FileNotFoundError):
         margins.table([(config, tmp_path / "absent.csv")])
-    not_a_number = tmp_path / "nan.csv"
-    not_a_number.write_text("row,where,value\nstep,tt_27C_1v80,nan\n")
-    with pytest.raises(margins.MarginError):
-        margins.table([(config, not_a_number)])
-    empty = tmp_path / "empty.csv"
-    empty.write_text("row,where,value\n")
-    with pytest.raises(margins.MarginError):
-        margins.table([(config, empty)])
 
 
 def test_row_without_value_fails(tmp_path):

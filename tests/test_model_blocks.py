@@ -318,7 +318,7 @@ def test_search_reads_four_bands_and_keeps_the_last_fast_one():
             read.append(band)
             return mids[band]
 
-        band = blocks.search_band(mid_of)
+        band = loop.search_band(mid_of)
         table = {"ring": {"dac_points": list(blocks.DAC_POINTS),
                           "bands": {str(key): [value] * 5 for key, value in mids.items()}}}
         assert band == loop.acquire_codes(table)[0]

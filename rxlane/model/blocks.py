@@ -165,29 +165,6 @@ def fill_mids(measured):
             else float(np.exp(np.interp(band, known, logs))) for band in range(16)}
 
 
-# band search
-
-SEARCH_BITS = (8, 4, 2, 1)
-
-
-def faster_than_target(freq):
-    """The acquisition's test at one band: more clk_word cycles in the gate than the target."""
-    return int(freq / 4 * loop.GATE_S) > loop.TARGET_COUNT
-
-
-def search_band(mid_of):
-    """Band the acquisition's search keeps: a bit stays while the ring there is still fast.
-
-    mid_of(band) gives a band's mid-code frequency, and is asked only for the bands the
-    search reads, one after the other.
-    """
-    band = 0
-    for bit in SEARCH_BITS:
-        if faster_than_target(mid_of(band | bit)):
-            band |= bit
-    return band
-
-
 # loop gains and pump currents
 
 def loop_gains(base, low, high, late, early, step=V_INT_STEP):
@@ -674,7 +651,7 @@ def measure(header, netlist, workdir, vdd, corner, runner=None, refine_at=None):
 
     # the search's first band and both ends of the table, then the short runs
     mid_jobs = {band: point_job(URGENT, f"mid{band:02d}", {"band": band, "dac": MID_DAC})
-                for band in (SEARCH_BITS[0], 0, 15)}
+                for band in (loop.SEARCH_BITS[0], 0, 15)}
     slicer_job = runner.submit(LATER, run_slicer, header, netlist, workdir / "slicer", vdd)
     integrator_job = runner.submit(LATER, run_integrator, header, netlist,
                                    workdir / "integrator")
@@ -688,7 +665,7 @@ def measure(header, netlist, workdir, vdd, corner, runner=None, refine_at=None):
             mid_jobs[band] = point_job(URGENT, f"mid{band:02d}", {"band": band, "dac": MID_DAC})
         return frequency_of(mid_jobs[band], "mid codes")
 
-    band = search_band(mid_of)
+    band = loop.search_band(mid_of)
     mids = {key: mid_of(key) for key in sorted(mid_jobs)}
     latency_job = runner.submit(LATER, run_latency, header, netlist, workdir / "latency", vdd,
                                 slicer_job.result()["clk_to_q_s"])

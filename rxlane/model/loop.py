@@ -10,6 +10,7 @@ WINDOW_CYCLES = 8192
 PULL_IN_TOLERANCE_UI = 0.1
 GATE_S = 128 * 32e-9
 TARGET_COUNT = 640
+SEARCH_BITS = (8, 4, 2, 1)
 
 
 def count(params, band, dac, gate_s=GATE_S):
@@ -17,17 +18,26 @@ def count(params, band, dac, gate_s=GATE_S):
     return int(lane.ring_table(params, band, dac) / 4 * gate_s)
 
 
+def search_band(mid_of, target=TARGET_COUNT, gate_s=GATE_S):
+    """Band the acquisition's search keeps: a bit stays while the count at that band's
+    mid-DAC frequency, mid_of(band), is still above the target (a higher band is slower).
+
+    mid_of is asked only for the bands the search reads, one after the other.
+    """
+    band = 0
+    for bit in SEARCH_BITS:
+        if int(mid_of(band | bit) / 4 * gate_s) > target:
+            band |= bit
+    return band
+
+
 def acquire_codes(params, target=TARGET_COUNT):
     """Band and DAC as the logic's frequency acquisition leaves them.
 
-    Band bits are kept while the count at DAC 32 is above the target (a higher band is
-    slower), then DAC bits while it is below; the kept DAC and the next one up are
-    measured and the nearer kept.
+    The band search runs at DAC 32, then DAC bits are kept while the count is below the
+    target; the kept DAC and the next one up are measured and the nearer kept.
     """
-    band = 0
-    for bit in (8, 4, 2, 1):
-        if count(params, band | bit, 32) > target:
-            band |= bit
+    band = search_band(lambda band: lane.ring_table(params, band, 32), target)
     dac = 0
     for bit in (32, 16, 8, 4, 2, 1):
         if count(params, band, dac | bit) < target:
