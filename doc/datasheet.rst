@@ -360,7 +360,9 @@ read 0.
      - STATUS
      - ro
      - [3:0] state, [7:4] result, bit 8 LOCKED (the checker's live lock), bit 9 ERROR,
-       bit 10 BUSY, bits 11 and 12 ``win_hi`` and ``win_lo`` seen, bit 13 RELOCK_FAILED
+       bit 10 BUSY, bits 11 and 12 ``win_hi`` and ``win_lo`` seen, bit 13 RELOCK_FAILED,
+       bit 14 DAC_LIMIT (the centring loop asked for a step past DAC code 0 or 63 in
+       tracking and a new band search began; cleared by START)
    * - 2
      - CTLE
      - rw
@@ -387,7 +389,10 @@ read 0.
      - [7:0] centring steps up, [15:8] steps down
 
 States are IDLE, START, ACQ_BAND, ACQ_DAC, ACQ_FINAL, LOCK_WAIT, TRACK, RELOCK, HOLD and
-ERROR (0-9). Results are 1 locked, 2 acquisition failed (kept count more than 2 from 640),
+ERROR (0-9). The band search at DAC 32 keeps the nearer to 640 of the two bands whose
+counts lie either side of 640, and counts band 0 when every band it read was slow. At the
+DAC limit in tracking the sequencer passes through START with the lane running (``int_hold``
+set, ``cdr_en`` low, band 8 and DAC 32) and acquires and locks as after reset. Results are 1 locked, 2 acquisition failed (kept count more than 2 from 640),
 3 lock time-out, 4 no clock, 5 relock time-out (HOLD, not an error). The lock and relock
 time-outs are 40 us each. The PRBS7 checker synchronises itself, so one flipped bit counts as
 three errors, and an all-zero word counts as 40.

@@ -1,7 +1,8 @@
 // Centring loop. It clocks the window comparator at ref_clk / 4 and asks for one DAC step
 // up after win_hi in RUN_PERIODS (default 4) successive win_clk periods, or one step down
 // after as many of win_lo: v_int high means the integrator is pulling the ring up, so the
-// DAC takes that over. Steps that the DAC can still take are counted, saturating at 255.
+// DAC takes that over. Steps that the DAC can still take are counted, saturating at 255; a
+// step asked past code 0 or 63 gives an at_limit pulse instead.
 `timescale 1ns / 1ps
 
 module rx_centre #(
@@ -19,6 +20,7 @@ module rx_centre #(
     output logic       lo_seen,
     output logic       step_up,
     output logic       step_down,
+    output logic       at_limit,
     output logic [7:0] steps_up,
     output logic [7:0] steps_down
 );
@@ -62,11 +64,13 @@ module rx_centre #(
       lo_run     <= '0;
       step_up    <= 1'b0;
       step_down  <= 1'b0;
+      at_limit   <= 1'b0;
       steps_up   <= '0;
       steps_down <= '0;
     end else begin
       step_up   <= 1'b0;
       step_down <= 1'b0;
+      at_limit  <= 1'b0;
 
       if (!enable) begin
         hi_run <= '0;
@@ -80,6 +84,8 @@ module rx_centre #(
             step_up <= 1'b1;
             if (steps_up != 8'hFF)
               steps_up <= steps_up + 8'd1;
+          end else begin
+            at_limit <= 1'b1;
           end
         end else if (lo_seen && lo_run == 4'(RUN_PERIODS - 1)) begin
           lo_run <= '0;
@@ -87,6 +93,8 @@ module rx_centre #(
             step_down <= 1'b1;
             if (steps_down != 8'hFF)
               steps_down <= steps_down + 8'd1;
+          end else begin
+            at_limit <= 1'b1;
           end
         end
       end

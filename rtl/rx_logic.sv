@@ -58,6 +58,7 @@ module rx_logic #(
   logic [3:0]  state;
   logic [3:0]  result;
   logic        relock_failed;
+  logic        dac_limit;
   logic        busy;
   logic        tracking;
   logic [5:0]  acq_dac;
@@ -78,6 +79,7 @@ module rx_logic #(
   logic        lo_seen;
   logic        step_up;
   logic        step_down;
+  logic        at_limit;
   logic [7:0]  steps_up;
   logic [7:0]  steps_down;
 
@@ -224,6 +226,7 @@ module rx_logic #(
       .hi_seen      (hi_seen),
       .lo_seen      (lo_seen),
       .relock_failed(relock_failed),
+      .dac_limit    (dac_limit),
       .band         (band),
       .dac          (dac),
       .acq_dac      (acq_dac),
@@ -258,9 +261,11 @@ module rx_logic #(
       .restart_done (restart_done),
       .step_up      (step_up),
       .step_down    (step_down),
+      .at_limit     (at_limit),
       .state        (state),
       .result       (result),
       .relock_failed(relock_failed),
+      .dac_limit    (dac_limit),
       .busy         (busy),
       .tracking     (tracking),
       .lane_rst_n   (lane_rst_n),
@@ -286,6 +291,7 @@ module rx_logic #(
       .lo_seen   (lo_seen),
       .step_up   (step_up),
       .step_down (step_down),
+      .at_limit  (at_limit),
       .steps_up  (steps_up),
       .steps_down(steps_down)
   );

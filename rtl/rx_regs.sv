@@ -24,6 +24,7 @@ module rx_regs (
     input  logic        hi_seen,
     input  logic        lo_seen,
     input  logic        relock_failed,
+    input  logic        dac_limit,
     input  logic [3:0]  band,
     input  logic [5:0]  dac,
     input  logic [5:0]  acq_dac,
@@ -71,7 +72,7 @@ module rx_regs (
   always_comb begin
     case (reg_addr)
       CONTROL:    reg_rdata = {12'b0, centre_en, 3'b0};
-      STATUS:     reg_rdata = {2'b0, relock_failed, lo_seen, hi_seen, busy,
+      STATUS:     reg_rdata = {1'b0, dac_limit, relock_failed, lo_seen, hi_seen, busy,
                                state == ERROR_STATE, locked, result, state};
       CTLE:       reg_rdata = {13'b0, ctle};
       BAND:       reg_rdata = {12'b0, band};

@@ -1,8 +1,10 @@
 // Bring-up sequencer in the reference domain. START resets the lane, searches band (at dac
-// 32) and then dac by successive approximation on the ring frequency, measures the kept dac
-// and the next one up and keeps the nearer to TARGET_COUNT, then closes the CDR and waits
-// for the PRBS checker's lock before tracking. RELOCK restores the acquired dac, presets
-// v_int with int_hold and closes the CDR again; its time-out ends in HOLD, not ERROR.
+// 32) by successive approximation on the ring frequency and keeps the nearer to TARGET_COUNT
+// of the bands on either side of it, searches dac, measures the kept dac and the next one up
+// and keeps the nearer, then closes the CDR and waits for the PRBS checker's lock before
+// tracking. RELOCK restores the acquired dac, presets v_int with int_hold and closes the CDR
+// again; its time-out ends in HOLD, not ERROR. When the centring loop asks for a step past
+// dac 0 or 63 in tracking, dac_limit is set (until START) and the band search starts again.
 //
 // Defaults at 31.25 MHz: lane reset 8 cycles (256 ns), settle 32 (1 us), 4 cycles (128 ns)
 // of settling after every code change, integrator preset 32 (1 us), lock and relock
@@ -36,10 +38,12 @@ module rx_sequencer #(
 
     input  logic        step_up,
     input  logic        step_down,
+    input  logic        at_limit,
 
     output logic [3:0]  state,
     output logic [3:0]  result,
     output logic        relock_failed,
+    output logic        dac_limit,
     output logic        busy,
     output logic        tracking,
     output logic        lane_rst_n,
@@ -91,6 +95,17 @@ module rx_sequencer #(
   logic [15:0] timeout;
   logic        timed_out;
   logic        measuring;
+  logic        above;
+  logic        fast_seen;
+  logic        slow_seen;
+  logic [15:0] fast_away;
+  logic [15:0] slow_away;
+  logic        fast_now;
+  logic        slow_now;
+  logic [15:0] fast_now_away;
+  logic [15:0] slow_now_away;
+  logic [3:0]  searched;
+  logic        take_slower;
 
   function automatic logic [15:0] away(input logic [15:0] value);
     return (value > 16'(TARGET_COUNT)) ? value - 16'(TARGET_COUNT)
@@ -98,6 +113,18 @@ module rx_sequencer #(
   endfunction
 
   assign distance  = away(count);
+  assign above     = count > 16'(TARGET_COUNT);
+
+  // The band search keeps the slowest band that read above the target, and the last band it
+  // read at or below the target is always the next one up, so the two straddle the target;
+  // the nearer is kept, the faster on a tie. The counts include the one just read.
+  assign fast_now      = above || fast_seen;
+  assign slow_now      = !above || slow_seen;
+  assign fast_now_away = above ? distance : fast_away;
+  assign slow_now_away = above ? slow_away : distance;
+  // a higher band is slower, so the bit stays while the ring is still fast
+  assign searched      = (above ? band : band & ~trial[3:0]) | trial[4:1];
+  assign take_slower   = fast_now && slow_now && slow_now_away < fast_now_away;
 
   // the nearer of the two final codes, the lower one on a tie
   assign take_lower = final_step && distance >= kept_distance;
@@ -115,11 +142,16 @@ module rx_sequencer #(
       state         <= IDLE;
       result        <= NONE;
       relock_failed <= 1'b0;
+      dac_limit     <= 1'b0;
       step          <= '0;
       timer         <= '0;
       trial         <= '0;
       final_step    <= 1'b0;
       kept_distance <= '0;
+      fast_seen     <= 1'b0;
+      slow_seen     <= 1'b0;
+      fast_away     <= '0;
+      slow_away     <= '0;
       acquired      <= 1'b0;
       measure       <= 1'b0;
       restart       <= 1'b0;
@@ -143,10 +175,12 @@ module rx_sequencer #(
             step       <= 2'd1;
             timer      <= '0;
           end else if (step == 2'd1 && timer == 16'(SETTLE_CYCLES - 1)) begin
-            state <= ACQ_BAND;
-            step  <= SETTLE;
-            timer <= '0;
-            trial <= 6'b001000;
+            state     <= ACQ_BAND;
+            step      <= SETTLE;
+            timer     <= '0;
+            trial     <= 6'b001000;
+            fast_seen <= 1'b0;
+            slow_seen <= 1'b0;
           end
         end
 
@@ -164,13 +198,24 @@ module rx_sequencer #(
               state    <= ERROR;
               result   <= NO_CLOCK;
             end else if (state == ACQ_BAND) begin
-              // a higher band is slower, so keep the bit while the ring is still fast
-              band <= ((count > 16'(TARGET_COUNT)) ? band : band & ~trial[3:0]) | trial[4:1];
-              if (trial[0]) begin
+              if (above) begin
+                fast_seen <= 1'b1;
+                fast_away <= distance;
+              end else begin
+                slow_seen <= 1'b1;
+                slow_away <= distance;
+              end
+              if (trial[0] && !fast_now) begin
+                // every band read slow, so band 0 is counted too (trial 0)
+                band  <= 4'd0;
+                trial <= 6'd0;
+              end else if (trial[0] || trial == 6'd0) begin
+                band  <= take_slower ? searched + 4'd1 : searched;
                 state <= ACQ_DAC;
                 trial <= 6'b100000;
                 dac   <= 6'd32;
               end else begin
+                band  <= searched;
                 trial <= trial >> 1;
               end
             end else if (state == ACQ_DAC) begin
@@ -239,11 +284,25 @@ module rx_sequencer #(
           end
         end
 
+        // A step asked past either end of the dac starts a new band search after the
+        // settling of START, with the lane running.
         TRACK: begin
-          if (step_up && dac != 6'd63)
+          if (at_limit) begin
+            state     <= START;
+            result    <= NONE;
+            dac_limit <= 1'b1;
+            step      <= 2'd1;
+            timer     <= '0;
+            acquired  <= 1'b0;
+            cdr_en    <= 1'b0;
+            int_hold  <= 1'b1;
+            band      <= 4'd8;
+            dac       <= 6'd32;
+          end else if (step_up && dac != 6'd63) begin
             dac <= dac + 6'd1;
-          else if (step_down && dac != 6'd0)
+          end else if (step_down && dac != 6'd0) begin
             dac <= dac - 6'd1;
+          end
         end
 
         HOLD, ERROR: begin
@@ -259,6 +318,7 @@ module rx_sequencer #(
         state         <= START;
         result        <= NONE;
         relock_failed <= 1'b0;
+        dac_limit     <= 1'b0;
         step          <= 2'd0;
         timer         <= '0;
         acquired      <= 1'b0;

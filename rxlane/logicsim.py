@@ -18,6 +18,7 @@ TYPICAL_PARAMS = COCOTB_DIR / "typical_params.json"
 WORK = ROOT / "build" / "work" / "logicsim"
 
 POSITIONS = 16
+BOUNDARY_POSITIONS = 8
 CASES = {
     "normal_lock": ["lock_plus_1000ppm", "lock_minus_1000ppm"],
     "target_across_dac_step": [f"target_{sign}_k{k:02d}" for sign in ("plus", "minus")
@@ -26,6 +27,10 @@ CASES = {
     "drift": ["drift_to_vref_hi", "drift_to_vref_lo"],
     "ctle_sweep_closed_eye": ["ctle_sweep_closed_eye"],
     "reset_during_sweep": ["reset_during_sweep"],
+    "target_across_band_boundary": [f"boundary_{sign}_p{k}" for sign in ("plus", "minus")
+                                    for k in range(BOUNDARY_POSITIONS)],
+    "temperature_ramp": ["temperature_ramp"],
+    "dac_limit": ["dac_limit_high", "dac_limit_low"],
 }
 
 LOCK_CASES = ("lock_plus_1000ppm", "lock_minus_1000ppm")

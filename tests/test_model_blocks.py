@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from rxlane.model import blocks, loop
+from rxlane.model import blocks, lane, loop
 
 MHZ = 1e6
 
@@ -309,7 +309,7 @@ def test_integrator_deck_holds_the_switches_open():
 
 # band search and the mid codes it leaves out
 
-def test_search_reads_four_bands_and_keeps_the_last_fast_one():
+def test_search_reads_four_bands_and_keeps_the_nearer_of_the_two_around_the_target():
     for shift in np.linspace(-0.9, 15.9, 85):
         mids = {band: 625e6 * 1.025 ** (shift - band) for band in range(16)}
         read = []
@@ -322,13 +322,34 @@ def test_search_reads_four_bands_and_keeps_the_last_fast_one():
         table = {"ring": {"dac_points": list(blocks.DAC_POINTS),
                           "bands": {str(key): [value] * 5 for key, value in mids.items()}}}
         assert band == loop.acquire_codes(table)[0]
-        assert len(read) == 4
-        # the band nearest the target is the kept one or the next, and both were read
-        assert band in read or band == 0
-        if band < 15:
-            assert band + 1 in read
+        counts = {key: int(value / 4 * loop.GATE_S) for key, value in mids.items()}
+        # band 0 is read last only when every band the search read was slow
+        if all(counts[key] <= 640 for key in read[:4]):
+            assert read[4:] == [0]
+        else:
+            assert len(read) == 4
+        # the nearest band by count, the faster on a tie, and it was read
+        assert band == min(range(16), key=lambda key: (abs(counts[key] - 640), key))
+        assert band in read
         assert blocks.nearest_band({key: mids[key] for key in read + [0, 15]}) == \
             blocks.nearest_band(mids)
+
+
+def test_search_keeps_the_slower_band_only_when_nearer():
+    # counts 660 and 630 around the target: the slower band is nearer
+    mids = {band: 4 * (720 - 30 * band + 0.5) / loop.GATE_S for band in range(16)}
+    assert loop.search_band(mids.get) == 3
+    # counts 650 and 620: the faster one
+    mids = {band: 4 * (710 - 30 * band + 0.5) / loop.GATE_S for band in range(16)}
+    assert loop.search_band(mids.get) == 2
+    # a tie (655 and 625) keeps the faster band
+    mids = {band: 4 * (715 - 30 * band + 0.5) / loop.GATE_S for band in range(16)}
+    assert loop.search_band(mids.get) == 2
+    # every band fast: the slowest; every band slow: band 0, read last
+    assert loop.search_band(lambda band: 700e6 - band * 1e6) == 15
+    read = []
+    assert loop.search_band(lambda band: read.append(band) or 500e6 - band * 1e6) == 0
+    assert read == [8, 4, 2, 1, 0]
 
 
 def test_fill_mids_interpolates_geometrically_between_simulated_bands():
@@ -351,3 +372,61 @@ def test_fill_mids_interpolates_geometrically_between_simulated_bands():
 def test_garbled_mids_fail(measured):
     with pytest.raises(ValueError):
         blocks.fill_mids(measured)
+
+
+# ring temperature
+
+def temperature_params():
+    """A ring 10 % faster at -40 C and 5 % slower at 110 C at dac 0, half that at dac 63."""
+    section = blocks.temperature_section(
+        2, 27.0, [600e6, 610e6, 625e6, 640e6, 650e6],
+        {-40.0: [660e6, 640.5e6, 666.25e6], 110.0: [570e6, 609.375e6, 633.75e6]})
+    return {"ring": {"dac_points": list(blocks.DAC_POINTS),
+                     "bands": {str(band): [600e6, 610e6, 625e6, 640e6, 650e6]
+                               for band in range(16)},
+                     "temperature": section}}
+
+
+def test_temperature_ratio_known_answer():
+    params = temperature_params()
+    assert params["ring"]["temperature"]["temps_c"] == [-40.0, 27.0, 110.0]
+    assert lane.temperature_ratio(params, 0, -40.0) == pytest.approx(1.10)
+    assert lane.temperature_ratio(params, 0, 110.0) == pytest.approx(0.95)
+    assert lane.temperature_ratio(params, 63, -40.0) == pytest.approx(1.025)
+    # half way from 27 to 110 C, and held beyond the simulated range
+    assert lane.temperature_ratio(params, 0, 68.5) == pytest.approx(0.975)
+    assert lane.temperature_ratio(params, 0, 150.0) == pytest.approx(0.95)
+    # dac 32 lies on the simulated code: 2.5 % slower at 110 C
+    assert lane.ring_table(params, 7, 32, 110.0) == pytest.approx(625e6 * 0.975)
+    assert lane.ring_table(params, 7, 32, 27.0) == lane.ring_table(params, 7, 32)
+
+
+@pytest.mark.parametrize("garble", ["unsorted", "no_own", "short_row", "negative", "missing"])
+def test_garbled_temperature_section_fails(garble):
+    section = temperature_params()["ring"]["temperature"]
+    if garble == "unsorted":
+        section["temps_c"] = [27.0, -40.0, 110.0]
+    elif garble == "no_own":
+        section["own_temp_c"] = 25.0
+    elif garble == "short_row":
+        section["hz"][0] = section["hz"][0][:2]
+    elif garble == "negative":
+        section["hz"][2][1] = -1.0
+    else:
+        del section["hz"]
+    with pytest.raises(ValueError):
+        lane.check_temperature(section)
+
+
+def test_temperature_section_rejects_a_bad_row():
+    with pytest.raises(ValueError):
+        blocks.temperature_section(2, 27.0, [600e6] * 5, {-40.0: [1.0, math.nan, 2.0]})
+    with pytest.raises(ValueError):
+        blocks.temperature_section(2, 27.0, [600e6] * 5, {27.0: [1.0, 1.0, 2.0]})
+
+
+def test_a_ratio_without_a_temperature_section_fails():
+    params = temperature_params()
+    del params["ring"]["temperature"]
+    with pytest.raises(ValueError):
+        lane.ring_table(params, 2, 32, -40.0)

@@ -1,9 +1,10 @@
 import threading
 import time
+from pathlib import Path
 
 import pytest
 
-from rxlane.model import blocks, channel, loop
+from rxlane.model import blocks, channel, lane, loop
 
 MHZ = 1e6
 
@@ -20,16 +21,19 @@ class FakeRing:
         self.delay = delay
 
     @staticmethod
-    def frequency(point):
+    def frequency(point, temp=27.0):
+        """The ring slows 0.1 % a degree at dac 0 and 0.05 % at dac 63."""
         pump = {"idle": 1.0, "late": 1.007, "early": 0.993}[point.get("pump", "idle")]
+        heat = 1 - (0.001 - 0.0005 * point["dac"] / 63) * (temp - 27.0)
         return (900 * MHZ * 0.97 ** point["band"] * (1 + 0.0027 * (point["dac"] - 32))
-                * (1 + 0.034 * (point.get("v_int", 0.9) - 0.9)) * pump)
+                * (1 + 0.034 * (point.get("v_int", 0.9) - 0.9)) * pump * heat)
 
     def __call__(self, header, netlist, workdir, vdd, points, run, pump=False,
                  deck_name="ring.sp"):
+        temp = blocks.header_temp_c(Path(header).read_text())
         with self.lock:
             self.calls.append((tuple((point["band"], point["dac"]) for point in points),
-                               run["tstop_ns"], pump))
+                               run["tstop_ns"], pump, temp))
             self.running += 1
             self.most = max(self.most, self.running)
         time.sleep(self.delay)
@@ -40,7 +44,8 @@ class FakeRing:
         for point in points:
             stopped = self.stopped and (point["band"], point["dac"]) == self.stopped
             ictl, vint = currents[point.get("pump", "idle")]
-            found.append({"freq": None if stopped else self.frequency(point), "phase": 90.0,
+            found.append({"freq": None if stopped else self.frequency(point, temp),
+                          "phase": 90.0,
                           "supply": 1e-3, "pump_ictl": ictl, "pump_vint": vint})
         return found
 
@@ -57,46 +62,92 @@ def fake(monkeypatch):
     return ring
 
 
+@pytest.fixture
+def header(tmp_path):
+    path = tmp_path / "header.spice"
+    path.write_text("* tt_27C_1v80\n.option seed=1\n.temp 27\n.param vdd=1.8\n")
+    return path
+
+
 def refine_at(table):
     band, dac = loop.acquire_codes(table)
     return band, [code for code in range(dac - 1, dac + 3) if 0 <= code <= 63]
 
 
-def test_measure_simulates_the_search_path_and_the_kept_row(fake, tmp_path):
-    params = blocks.measure("header", "netlist", tmp_path, 1.8, "tt", refine_at=refine_at)
+def test_measure_simulates_the_search_path_and_the_kept_row(fake, tmp_path, header):
+    params = blocks.measure(header, "netlist", tmp_path, 1.8, "tt", refine_at=refine_at)
     ring = params["ring"]
-    # 900 MHz x 0.97^band at dac 32 passes 625 MHz between bands 11 and 12
+    # 900 MHz x 0.97^band at dac 32 passes 625 MHz between bands 11 (count 659) and 12
+    # (count 639), and the nearer band 12 is kept
     assert ring["measured_mids"] == [0, 8, 10, 11, 12, 15]
-    assert ring["measured_rows"] == [0, 11]
+    assert ring["measured_rows"] == [0, 12]
     assert ring["gains_code"]["band"] == 12
-    for dac, value in zip(blocks.DAC_POINTS, ring["bands"]["11"]):
-        assert value == pytest.approx(FakeRing.frequency({"band": 11, "dac": dac}))
+    for dac, value in zip(blocks.DAC_POINTS, ring["bands"]["12"]):
+        assert value == pytest.approx(FakeRing.frequency({"band": 12, "dac": dac}))
     band, dac = loop.acquire_codes({"ring": {key: value for key, value in ring.items()
                                              if key != "refined"}})
-    assert ring["refined"]["band"] == band == 11
+    assert ring["refined"]["band"] == band == 12
     assert sorted(ring["refined"]["dac"]) == [str(code) for code in range(dac - 1, dac + 3)]
     assert params["integrator"]["c_int_f"] == 3.9e-12
     assert params["integrator"]["vref_mid_v"] == 0.9
     assert ring["k_int_per_v"] == pytest.approx(0.034, rel=1e-9)
     assert ring["prop_step"] == pytest.approx(0.007, rel=1e-9)
 
-    table_points = [point for points, stop, pump in fake.calls
+    table_points = [(point, temp) for points, stop, pump, temp in fake.calls
                     if stop == blocks.TABLE_RUN["tstop_ns"] for point in points]
-    assert len(table_points) == len(set(table_points)) == 6 + 2 * 4
+    assert len(table_points) == len(set(table_points)) == 6 + 2 * 4 + 2 * 3
     assert fake.most <= blocks.WORKERS
 
+    # the kept band at dac 0, 32 and 63 at -40, 27 and 110 C
+    temperature = ring["temperature"]
+    assert temperature["band"] == 12 and temperature["own_temp_c"] == 27.0
+    assert temperature["temps_c"] == [-40.0, 27.0, 110.0]
+    assert temperature["dac_points"] == [0, 32, 63]
+    for temp, row in zip(temperature["temps_c"], temperature["hz"]):
+        assert row == pytest.approx([FakeRing.frequency({"band": 12, "dac": dac}, temp)
+                                     for dac in (0, 32, 63)])
+    # 0.1 % a degree at dac 0: 6.7 % faster at -40 C, 8.3 % slower at 110 C
+    assert lane.temperature_ratio(params, 0, -40.0) == pytest.approx(1.067)
+    assert lane.temperature_ratio(params, 0, 110.0) == pytest.approx(0.917)
+    assert lane.temperature_ratio(params, 63, 110.0) == pytest.approx(0.9585)
+    assert lane.temperature_ratio(params, 0, 27.0) == 1.0
 
-def test_stopped_ring_fails_and_leaves_no_thread(fake, tmp_path):
-    fake.stopped = (11, 48)
+
+def test_a_corner_at_an_end_of_the_range_simulates_only_the_other(fake, tmp_path, header):
+    header.write_text(header.read_text().replace(".temp 27", ".temp -40"))
+    params = blocks.measure(header, "netlist", tmp_path, 1.8, "ff", refine_at=refine_at)
+    temperature = params["ring"]["temperature"]
+    assert temperature["temps_c"] == [-40.0, 110.0] and temperature["own_temp_c"] == -40.0
+    assert [temp for *_, temp in fake.calls].count(110.0) == 3
+    # the corner's own row is taken at -40 C (6.7 % above 27 C at dac 0), 110 C is 8.3 % below
+    assert lane.temperature_ratio(params, 0, 110.0) == pytest.approx(0.917 / 1.067)
+
+
+def test_a_header_without_one_temperature_fails(fake, tmp_path, header):
+    for text in ("* no temperature\n", ".temp 27\n.temp 110\n", ".temp hot\n"):
+        header.write_text(text)
+        with pytest.raises(ValueError, match="temp"):
+            blocks.measure(header, "netlist", tmp_path, 1.8, "tt", refine_at=refine_at)
+
+
+def test_header_at_another_temperature(header, tmp_path):
+    moved = blocks.header_at(header, -40.0, tmp_path / "cold")
+    text = moved.read_text()
+    assert blocks.header_temp_c(text) == -40.0
+    assert text.replace(".temp -40", ".temp 27") == header.read_text()
+
+
+def test_stopped_ring_fails_and_leaves_no_thread(fake, tmp_path, header):
+    fake.stopped = (12, 48)
     before = threading.active_count()
     with pytest.raises(ValueError, match="ring stopped"):
-        blocks.measure("header", "netlist", tmp_path, 1.8, "tt", refine_at=refine_at)
+        blocks.measure(header, "netlist", tmp_path, 1.8, "tt", refine_at=refine_at)
     assert threading.active_count() == before
 
 
-def test_refine_at_another_band_fails(fake, tmp_path):
+def test_refine_at_another_band_fails(fake, tmp_path, header):
     with pytest.raises(ValueError, match="band"):
-        blocks.measure("header", "netlist", tmp_path, 1.8, "tt",
+        blocks.measure(header, "netlist", tmp_path, 1.8, "tt",
                        refine_at=lambda table: (3, [30]))
 
 

@@ -83,8 +83,9 @@ def test_bench_passes_every_check(bench):
 
 def test_bench_figures(bench):
     figures = bench["figures"]
-    # the testbench ring reaches 156.25 MHz at band 7 between dac 19 and 20
-    assert (figures["band"], figures["acq_dac"]) == (7, 19)
+    # The testbench ring runs 3.5 % fast at band 7 and 1 % slow at band 8 at dac 32, so the
+    # nearer band 8 is kept, and it reaches 156.25 MHz between dac 35 and 36.
+    assert (figures["band"], figures["acq_dac"]) == (8, 36)
     assert abs(figures["residual_pct"]) < 0.25
     assert 50 < figures["bringup_us"] < 65
     # 20 us at 1.25 Gb/s

@@ -100,6 +100,93 @@ def test_acquisition_finds_the_nearest_code():
     assert bus.acq_dac == 31
 
 
+def start_and_wait(bus, polls=2000):
+    bus.write(logic.CONTROL, logic.START | logic.CENTRE_EN)
+    for _ in range(polls):
+        if bus.state in (logic.TRACK, logic.ERROR):
+            break
+        bus.read(logic.STATUS)
+
+
+def mid_count(lane, band):
+    """clk_word cycles in the acquisition's gate at this band and dac 32."""
+    saved = lane.band, lane.dac
+    lane.band, lane.dac = band, 32
+    count = lane.frequency() / 4 * logic.GATE_CLOCKS * logic.REF_PERIOD_S
+    lane.band, lane.dac = saved
+    return count
+
+
+@pytest.mark.parametrize("position", range(8))
+def test_acquisition_keeps_the_nearer_band_across_a_boundary(position):
+    # the target lies between band 5 and band 6 at dac 32, at eight positions
+    lane = IdealLane(best_band=5 + (position + 0.5) / 8, best_dac=32.0)
+    away_faster = mid_count(lane, 5) - 640
+    away_slower = 640 - mid_count(lane, 6)
+    assert away_faster > 0 and away_slower > 0
+    nearer = 5 if away_faster <= away_slower else 6
+    bus = logic.LaneLogic(lane)
+    start_and_wait(bus)
+    assert bus.state == logic.TRACK and bus.result == logic.LOCKED
+    assert bus.band == nearer or abs(away_faster - away_slower) < 2
+    assert abs(bus.freq_count - 640) <= 2
+
+
+def test_acquisition_counts_band_0_when_every_band_reads_slow():
+    lane = IdealLane(best_band=-0.3)
+    assert mid_count(lane, 0) < 640
+    bus = logic.LaneLogic(lane)
+    start_and_wait(bus)
+    assert bus.state == logic.TRACK and bus.band == 0
+    assert abs(bus.freq_count - 640) <= 2
+    # one count more than the twelve of a search that found a fast band
+    reference = logic.LaneLogic(IdealLane())
+    start_and_wait(reference)
+    measure = logic.MEASURE_SETTLE_CLOCKS + logic.GATE_CLOCKS + logic.HANDSHAKE_CLOCKS
+    assert bus.time_s - reference.time_s == pytest.approx(measure * logic.REF_PERIOD_S,
+                                                          abs=8 * logic.REF_PERIOD_S)
+
+
+@pytest.mark.parametrize("end", ["high", "low"])
+def test_dac_at_its_end_flags_and_searches_the_band_again(end):
+    lane = IdealLane(best_dac=30.3)
+    bus = logic.LaneLogic(lane)
+    start_and_wait(bus)
+    assert bus.state == logic.TRACK and bus.band == 5
+    assert not bus.register(logic.STATUS) & 0x4000
+
+    # the window stays on one side, so the centring loop walks the DAC to its end
+    if end == "high":
+        lane.win_hi = True
+    else:
+        lane.win_lo = True
+    codes = set()
+    for _ in range(4000):
+        bus.run(4)
+        codes.add(bus.dac)
+        if bus.state != logic.TRACK:
+            break
+    assert (63 if end == "high" else 0) in codes
+    status = bus.register(logic.STATUS)
+    assert status & 0x4000 and status & 0xF == logic.STATE_START and status & 0x400
+    assert (bus.band, bus.dac, bus.cdr_en, bus.int_hold) == (8, 32, 0, 1)
+
+    # the ring has drifted a band's worth: the new search keeps the next band over
+    lane.win_hi = lane.win_lo = False
+    lane.best_band = 4 if end == "high" else 6
+    for _ in range(2000):
+        if bus.state in (logic.TRACK, logic.ERROR):
+            break
+        bus.read(logic.STATUS)
+    status = bus.register(logic.STATUS)
+    assert bus.state == logic.TRACK and bus.result == logic.LOCKED
+    assert status & 0x4000
+    assert bus.band == lane.best_band and bus.acq_dac == 30
+    # START clears the flag
+    start_and_wait(bus)
+    assert not bus.register(logic.STATUS) & 0x4000
+
+
 def test_acquisition_out_of_range_ends_in_error():
     lane = IdealLane(best_band=20)
     bus = logic.LaneLogic(lane)

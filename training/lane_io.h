@@ -31,7 +31,8 @@
 #define STATUS_WIN_HI        0x0800u
 #define STATUS_WIN_LO        0x1000u
 #define STATUS_RELOCK_FAILED 0x2000u
-#define STATUS_UNUSED        0xC000u
+#define STATUS_DAC_LIMIT     0x4000u
+#define STATUS_UNUSED        0x8000u
 
 /* sequencer states */
 enum lane_state {

@@ -41,6 +41,7 @@ class Status:
         self.error = bool(value >> 9 & 1)
         self.busy = bool(value >> 10 & 1)
         self.relock_failed = bool(value >> 13 & 1)
+        self.dac_limit = bool(value >> 14 & 1)
 
     def __repr__(self):
         return f"Status(state={self.state}, result={self.result}, 0x{self.value:04x})"

@@ -1,14 +1,16 @@
 """Cases of the logic bench: rx_logic around the lane model."""
 
+import math
 import os
 
 import cocotb
-from cocotb.triggers import RisingEdge
+from cocotb.triggers import RisingEdge, Timer
 
 import harness
-from harness import (ACQ_DAC, ACQ_FAILED, BAND, CTLE, DAC, ERROR, HOLD, IDLE, LOCKED,
-                     RELOCK, RELOCK_TIMEOUT, STATUS, STEPS, TRACK, Lane, LimitReached, Status,
-                     load_params, now_us, report, value_or)
+from harness import (ACQ_DAC, ACQ_FAILED, BAND, CLEAR, CTLE, DAC, ERROR, ERRORS, HOLD, IDLE,
+                     LOCKED, RELOCK, RELOCK_TIMEOUT, STATUS, STEPS, TRACK, Lane, LimitReached,
+                     Status, ended, load_params, now_us, report, value_or)
+from rxlane.model import lane as model_lane
 from rxlane.model.lane import LaneModel
 
 PPM = 1000.0
@@ -25,6 +27,20 @@ DRIFT_PER_S = 100.0          # fractional ring frequency change per second
 DRIFT_LIMIT_US = 400.0
 RETURN_US = 3.0
 LOCK_LIMIT_US = 200.0
+GATE_S = 128 * 32e-9
+TARGET_COUNT = 640
+BOUNDARY_POSITIONS = 8
+# each count is exact to one cycle, so bands nearer by less than this are both right
+METER_COUNTS = 2
+# The model's ring drifts by one DAC step in this time during a temperature ramp, 20 times
+# the centring loop's 4 win_clk periods and the integrator's return, so the ramp is slow
+# compared with the loop; a drift that drives the DAC to an end goes twice as fast.
+TEMP_STEP_US = 10.0
+LIMIT_STEP_US = 5.0
+UPDATE_NS = 100
+POLL_US = 2.0
+LIMIT_DRIFT_US = 800.0
+LIMIT_MARGIN = 8             # codes a new acquisition leaves from either end of the DAC
 
 
 def lane_model(params, **options):
@@ -54,6 +70,12 @@ def search_codes(params):
         else:
             high = middle
     return band, low
+
+
+def dac_step(params, band):
+    """Mean fractional frequency step of one DAC code at this band."""
+    return ((ring_hz(params, band, 63) - ring_hz(params, band, 0)) / 63
+            / ring_hz(params, band, 32))
 
 
 def controls(lane):
@@ -324,3 +346,194 @@ async def reset_during_sweep(dut):
     report(name, not faults, faults=",".join(faults) or "none",
            differ=",".join(differ) or "none", unknown=",".join(unknown) or "none",
            lock_time_us=took)
+
+
+# target moved across a band boundary
+
+def boundary_bands(params):
+    """The slowest band whose mid-DAC frequency lies above the target (the band search's
+    own, at scale 1), and the mid-DAC frequencies of it and of the next band up."""
+    mids = [ring_hz(params, band, 32) for band in range(16)]
+    fast = [band for band in range(15) if mids[band] > TARGET_HZ]
+    band = fast[-1] if fast else 0
+    return band, mids[band], mids[band + 1]
+
+
+@cocotb.test()
+async def target_across_band_boundary(dut):
+    """The ring scaled so the target lies at 8 positions between two bands' mid-DAC
+    frequencies; acquisition keeps the band whose count lies nearer 640."""
+    params = load_params()
+    band, faster, slower = boundary_bands(params)
+    cocotb.log.info(f"target between band {band} ({faster:.6g} Hz) and band {band + 1} "
+                    f"({slower:.6g} Hz) at dac 32")
+    lane = Lane(dut, None)
+    for ppm in (PPM, -PPM):
+        for position in range(BOUNDARY_POSITIONS):
+            name = f"boundary_{sign_name(ppm)}_p{position}"
+            share = (position + 0.5) / BOUNDARY_POSITIONS
+            scale = TARGET_HZ / (faster + share * (slower - faster))
+            away_faster = faster * scale * GATE_S / 4 - TARGET_COUNT
+            away_slower = TARGET_COUNT - slower * scale * GATE_S / 4
+            nearer = band if away_faster <= away_slower else band + 1
+            either = abs(away_faster - away_slower) < METER_COUNTS
+            await lane.begin(lane_model(params, ppm=ppm, ring_scale=scale))
+            try:
+                status, took = await lane.start_and_wait(LOCK_LIMIT_US)
+            except LimitReached as error:
+                report(name, False, ring_scale=scale, reason=error)
+                continue
+            kept_band, kept_dac = await lane.read(BAND), await lane.read(ACQ_DAC)
+            residual = ring_hz(params, kept_band, kept_dac, scale) / far_end_ring_hz(ppm) - 1
+            right_band = kept_band == nearer or (either and kept_band in (band, band + 1))
+            passed = (status.state == TRACK and status.result == LOCKED and right_band
+                      and abs(residual) <= RESIDUAL_LIMIT)
+            report(name, passed, ring_scale=scale, nearer=nearer, band=kept_band,
+                   dac=kept_dac, away_faster=away_faster, away_slower=away_slower,
+                   state=status.state, result=status.result, residual_pct=100 * residual,
+                   lock_time_us=took)
+
+
+# ring drifts after lock: temperature ramp, and the DAC driven to an end
+
+async def ramp(model, name, path, per_us, update_ns=UPDATE_NS):
+    """Move the model's attribute `name` along the points of `path` at per_us units a
+    microsecond, in steps every update_ns."""
+    for start, stop in zip(path, path[1:]):
+        steps = max(1, math.ceil(abs(stop - start) / per_us / (update_ns * 1e-3)))
+        for step in range(1, steps + 1):
+            await Timer(update_ns, "ns")
+            setattr(model, name, start + (stop - start) * step / steps)
+
+
+async def watch(lane, task, poll_us=POLL_US):
+    """Poll STATUS and the codes until the task ends; the faults seen and the DAC's span."""
+    dut = lane.dut
+    band = await lane.read(BAND)
+    faults, low, high = set(), 63, 0
+    while not task.done():
+        await lane.wait_us(poll_us)
+        status = await lane.status()
+        dac = value_or(dut.dac, -1)
+        low, high = min(low, dac), max(high, dac)
+        if status.state != TRACK:
+            faults.add("left_track")
+        if not status.locked:
+            faults.add("lock_lost")
+        if status.dac_limit:
+            faults.add("dac_limit")
+        if value_or(dut.band, -1) != band:
+            faults.add("band_changed")
+    return faults, low, high
+
+
+def ramp_rate_c_per_us(params, band):
+    """Temperature rate at which the ring's steepest drift takes TEMP_STEP_US a DAC step."""
+    section = params["ring"]["temperature"]
+    temps = section["temps_c"]
+    slope = max(abs(model_lane.temperature_ratio(params, dac, later)
+                    - model_lane.temperature_ratio(params, dac, earlier)) / (later - earlier)
+                for dac in section["dac_points"] for earlier, later in zip(temps, temps[1:]))
+    return dac_step(params, band) / slope / TEMP_STEP_US
+
+
+@cocotb.test()
+async def temperature_ramp(dut):
+    """Lock at the corner's own temperature, then ramp the model's ring to the coldest end
+    of the range, to the hottest and back; the centring loop keeps lock on the DAC alone."""
+    name = "temperature_ramp"
+    params = load_params()
+    section = params["ring"]["temperature"]
+    own = section["own_temp_c"]
+    path = [own, min(section["temps_c"]), max(section["temps_c"]), own]
+    model = lane_model(params, temp_c=own)
+    lane = Lane(dut, model)
+    await lane.start()
+    try:
+        status, _ = await lane.start_and_wait(LOCK_LIMIT_US)
+    except LimitReached as error:
+        report(name, False, reason=error)
+        return
+    if status.state != TRACK:
+        report(name, False, reason="no_lock", state=status.state, result=status.result)
+        return
+    band = await lane.read(BAND)
+    rate = ramp_rate_c_per_us(params, band)
+    await lane.control(CLEAR)
+    began = now_us()
+    task = cocotb.start_soon(ramp(model, "temp_c", path, rate))
+    faults, low, high = await watch(lane, task)
+    errors = await lane.read(ERRORS)
+    counts = await lane.read(STEPS)
+    up, down = counts & 0xFF, counts >> 8
+    if errors:
+        faults.add("errors")
+    if not (up and down):
+        faults.add("dac_did_not_follow")
+    report(name, not faults, faults=",".join(sorted(faults)) or "none", band=band,
+           path_c="/".join(f"{temp:g}" for temp in path), rate_c_per_us=rate,
+           ramp_us=now_us() - began, dac_min=low, dac_max=high, steps_up=up,
+           steps_down=down, errors=errors)
+
+
+async def dac_limit_case(lane, name, end):
+    """Drift the ring after lock until the centring loop asks for a step past the DAC's end;
+    the sequencer must flag it and lock again in another band, away from the end."""
+    params = load_params()
+    model = lane_model(params)
+    await lane.begin(model)
+    dut = lane.dut
+    try:
+        status, _ = await lane.start_and_wait(LOCK_LIMIT_US)
+    except LimitReached as error:
+        report(name, False, reason=error)
+        return
+    if status.state != TRACK or status.dac_limit:
+        report(name, False, reason="no_lock", state=status.state, result=status.result)
+        return
+    band = await lane.read(BAND)
+    # a slower ring makes the centring loop step the DAC up
+    per_us = dac_step(params, band) / LIMIT_STEP_US
+    target = 1 - per_us * LIMIT_DRIFT_US if end == "high" else 1 + per_us * LIMIT_DRIFT_US
+    task = cocotb.start_soon(ramp(model, "ring_scale", [1.0, target], per_us))
+    began, reached = now_us(), -1
+    while not task.done():
+        await lane.wait_us(0.5)
+        dac = value_or(dut.dac, -1)
+        if dac in (0, 63):
+            reached = dac
+        if (await lane.status()).dac_limit:
+            break
+    task.cancel()
+    flagged_us = now_us() - began
+    try:
+        status = await lane.wait_status(lambda s: ended(s) and not s.busy, LOCK_LIMIT_US)
+    except LimitReached as error:
+        report(name, False, reason=error, reached=reached)
+        return
+    new_band, new_dac = await lane.read(BAND), await lane.read(ACQ_DAC)
+    residual = ring_hz(params, new_band, new_dac, model.ring_scale) / far_end_ring_hz(PPM) - 1
+    faults = []
+    if reached != (63 if end == "high" else 0):
+        faults.append("end_not_reached")
+    if not status.dac_limit:
+        faults.append("not_flagged")
+    if not (status.state == TRACK and status.result == LOCKED):
+        faults.append("no_relock")
+    if not (new_band < band if end == "high" else new_band > band):
+        faults.append("band_not_moved")
+    if not LIMIT_MARGIN <= new_dac <= 63 - LIMIT_MARGIN:
+        faults.append("dac_near_end")
+    if abs(residual) > RESIDUAL_LIMIT:
+        faults.append("residual")
+    report(name, not faults, faults=",".join(faults) or "none", reached=reached,
+           flagged_us=flagged_us, ring_scale=model.ring_scale, band=band, new_band=new_band,
+           new_dac=new_dac, state=status.state, result=status.result,
+           residual_pct=100 * residual)
+
+
+@cocotb.test()
+async def dac_limit(dut):
+    lane = Lane(dut, None)
+    await dac_limit_case(lane, "dac_limit_high", "high")
+    await dac_limit_case(lane, "dac_limit_low", "low")

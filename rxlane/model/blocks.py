@@ -3,6 +3,7 @@
 import heapq
 import itertools
 import math
+import re
 import threading
 from concurrent.futures import Future
 from pathlib import Path
@@ -37,6 +38,12 @@ OFFSET_SIGMA_V = 5e-3
 TABLE_RUN = ringsweep.SWEEP_RUN
 GAINS_RUN = {"tstop_ns": 8.0, "settle_ns": 2.0, "periods": 2, "tmax_ps": 10.0}
 REFINE_RUN = {"tstop_ns": 16.0, "settle_ns": 6.0, "periods": 5, "tmax_ps": 10.0}
+
+# The kept band at these codes is simulated at both ends of the specified temperature range
+# as well as at the corner's own, so the model's ring can follow temperature after lock.
+TEMPS_C = (-40.0, 110.0)
+TEMP_DACS = (0, MID_DAC, 63)
+TEMP_LINE = re.compile(r"^\.temp\s+(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
 
 # rough DAC slope, only to place the gains point near the target before the rows are known
 DAC_STEP_GUESS = 0.0027
@@ -163,6 +170,53 @@ def fill_mids(measured):
     logs = np.log([measured[band] for band in known])
     return {band: float(measured[band]) if band in measured
             else float(np.exp(np.interp(band, known, logs))) for band in range(16)}
+
+
+# temperature
+
+def header_temp_c(text):
+    """The temperature a corner header sets with its one .temp line."""
+    found = TEMP_LINE.findall(text)
+    if len(found) != 1:
+        raise ValueError(f"the header holds {len(found)} .temp lines, want one")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise ValueError(f"the header's temperature {found[0]!r} is not a number") from None
+    if not math.isfinite(value):
+        raise ValueError(f"the header's temperature {found[0]!r} is not finite")
+    return value
+
+
+def header_at(header, temp_c, workdir):
+    """A copy of the corner header with its .temp line set to temp_c, for the decks that
+    run the same process and supply at another temperature."""
+    text = Path(header).read_text()
+    header_temp_c(text)
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    path = workdir / "header.spice"
+    path.write_text(TEMP_LINE.sub(f".temp {temp_c:g}", text))
+    return path
+
+
+def temperature_section(band, own_temp_c, own_row, others):
+    """ring.temperature: the kept band's frequencies at TEMP_DACS at every temperature,
+    the corner's own taken from its row at DAC_POINTS; others maps a temperature to its
+    frequencies at TEMP_DACS."""
+    rows = {own_temp_c: [own_row[DAC_POINTS.index(dac)] for dac in TEMP_DACS]}
+    for temp, row in others.items():
+        if temp in rows:
+            raise ValueError(f"temperature {temp} given twice")
+        rows[temp] = list(row)
+    for temp, row in rows.items():
+        if len(row) != len(TEMP_DACS) or any(
+                isinstance(value, bool) or not isinstance(value, (int, float))
+                or not math.isfinite(value) or value <= 0 for value in row):
+            raise ValueError(f"bad ring frequencies at {temp} C: {row!r}")
+    temps = sorted(rows)
+    return {"band": band, "own_temp_c": own_temp_c, "dac_points": list(TEMP_DACS),
+            "temps_c": temps, "hz": [[float(value) for value in rows[temp]] for temp in temps]}
 
 
 # loop gains and pump currents
@@ -631,6 +685,8 @@ def measure(header, netlist, workdir, vdd, corner, runner=None, refine_at=None):
     shared keys, ring.measured_mids and ring.measured_rows list them (fill_mids and
     fill_table fill in the others), and ring.gains_code gives the code of k_int and
     prop_step. prop_step and the pump currents are for both detector pairs firing together.
+    ring.temperature holds the kept band at TEMP_DACS at TEMPS_C and at the header's own
+    temperature (temperature_section).
 
     refine_at, if given, takes a parameter set holding the ring table so far and returns a
     band and DAC codes; ring.refined then holds those codes simulated as in the lane.
@@ -640,10 +696,11 @@ def measure(header, netlist, workdir, vdd, corner, runner=None, refine_at=None):
             return measure(header, netlist, workdir, vdd, corner, own, refine_at)
     workdir = Path(workdir).resolve()
     header, netlist = str(Path(header).resolve()), str(Path(netlist).resolve())
+    own_temp = header_temp_c(Path(header).read_text())
 
-    def point_job(urgency, name, point, run=TABLE_RUN, pump=False):
-        return point, runner.submit(urgency, ring_points, header, netlist, workdir / name, vdd,
-                                    [point], run, pump)
+    def point_job(urgency, name, point, run=TABLE_RUN, pump=False, deck_header=header):
+        return point, runner.submit(urgency, ring_points, str(deck_header), netlist,
+                                    workdir / name, vdd, [point], run, pump)
 
     def frequency_of(job, what):
         point, future = job
@@ -669,6 +726,16 @@ def measure(header, netlist, workdir, vdd, corner, runner=None, refine_at=None):
     mids = {key: mid_of(key) for key in sorted(mid_jobs)}
     latency_job = runner.submit(LATER, run_latency, header, netlist, workdir / "latency", vdd,
                                 slicer_job.result()["clk_to_q_s"])
+
+    # the kept band at both ends of the temperature range
+    temp_jobs = {}
+    for temp in TEMPS_C:
+        if temp == own_temp:
+            continue
+        name = f"temp{temp:+.0f}".replace("+", "p").replace("-", "m")
+        at = header_at(header, temp, workdir / name)
+        temp_jobs[temp] = [point_job(LATER, f"{name}/dac{dac:02d}", {"band": band, "dac": dac},
+                                     deck_header=at) for dac in TEMP_DACS]
 
     # the kept band's row, and gains near the target
     if band not in row_jobs:
@@ -705,9 +772,13 @@ def measure(header, netlist, workdir, vdd, corner, runner=None, refine_at=None):
     rows[0] = row_of(0)
     base, low, high, late, early = [job.result()[0] for job in gains_jobs]
     gains = loop_gains(base, low, high, late, early)
+    temperature = temperature_section(
+        band, own_temp, rows[band],
+        {temp: [frequency_of(job, f"{temp:g} C points") for job in jobs]
+         for temp, jobs in temp_jobs.items()})
     ring = dict(ring_section(rows), measured_mids=sorted(mids), measured_rows=sorted(rows),
                 gains_code=code, k_int_per_v=gains["k_int_per_v"],
-                prop_step=gains["prop_step"])
+                prop_step=gains["prop_step"], temperature=temperature)
     if refine_at is not None:
         if refine_at({"ring": ring}) != chosen:
             raise ValueError("the whole ring table moves the refined points")

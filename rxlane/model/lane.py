@@ -103,7 +103,53 @@ def check_params(params):
         for dac, hertz in refined["dac"].items():
             _number(int(dac), "ring.refined.dac code", minimum=0)
             _number(hertz, f"ring.refined.dac.{dac}", positive=True)
+    temperature = ring.get("temperature")
+    if temperature is not None:
+        check_temperature(temperature)
     return params
+
+
+def check_temperature(temperature):
+    """Raise ValueError unless ring.temperature is a usable section."""
+    if not isinstance(temperature, dict):
+        raise ValueError("ring.temperature must be a dict")
+    dacs = _series(temperature.get("dac_points"), "ring.temperature.dac_points")
+    temps = _series(temperature.get("temps_c"), "ring.temperature.temps_c")
+    own = _number(temperature.get("own_temp_c"), "ring.temperature.own_temp_c")
+    if np.any(np.diff(dacs) <= 0) or dacs[0] > 0 or dacs[-1] < 63:
+        raise ValueError("ring.temperature.dac_points must rise and span 0 to 63")
+    if np.any(np.diff(temps) <= 0) or own not in temps:
+        raise ValueError("ring.temperature.temps_c must rise and hold own_temp_c")
+    rows = temperature.get("hz")
+    if not isinstance(rows, list) or len(rows) != temps.size:
+        raise ValueError("ring.temperature.hz must hold one row a temperature")
+    for temp, row in zip(temps, rows):
+        if np.any(_series(row, f"ring.temperature.hz at {temp:g} C", dacs.size) <= 0):
+            raise ValueError(f"ring.temperature.hz at {temp:g} C holds a frequency that is "
+                             f"not positive")
+    return temperature
+
+
+def temperature_ratio(params, dac, temp_c):
+    """Ring frequency at temp_c over that at the corner's own temperature T0, at this code.
+
+    With f_i(d) the kept band's frequency simulated at temperature T_i, linear in the DAC
+    code d between the simulated codes,
+
+        r(T, d) = f_i(d) / f_0(d) + (T - T_i) / (T_{i+1} - T_i)
+                  * (f_{i+1}(d) / f_0(d) - f_i(d) / f_0(d)),   T_i <= T <= T_{i+1},
+
+    piecewise linear in T through r(T0, d) = 1 and held at its end values beyond the
+    simulated range. The ratio was simulated at the kept band only and serves every band.
+    """
+    section = params["ring"].get("temperature")
+    if section is None:
+        raise ValueError("the parameter set holds no ring.temperature section")
+    temp = _number(temp_c, "temp_c")
+    temps = section["temps_c"]
+    at_code = [float(np.interp(dac, section["dac_points"], row)) for row in section["hz"]]
+    own = at_code[temps.index(section["own_temp_c"])]
+    return float(np.interp(temp, temps, [value / own for value in at_code]))
 
 
 def check_pairing(pairing):
@@ -174,26 +220,33 @@ def slicer_wave(params, code, pairing=None, aggressors=True):
     return wave
 
 
-def ring_table(params, band, dac):
-    """Ring frequency at v_int = vref_mid with no proportional current."""
+def ring_table(params, band, dac, temp_c=None):
+    """Ring frequency at v_int = vref_mid with no proportional current, at the corner's own
+    temperature or, given temp_c, scaled by temperature_ratio."""
     ring = params["ring"]
     refined = ring.get("refined")
     if refined and int(refined["band"]) == band and str(dac) in refined["dac"]:
-        return float(refined["dac"][str(dac)])
-    return float(np.interp(dac, ring["dac_points"], ring["bands"][str(band)]))
+        hertz = float(refined["dac"][str(dac)])
+    else:
+        hertz = float(np.interp(dac, ring["dac_points"], ring["bands"][str(band)]))
+    if temp_c is None:
+        return hertz
+    return hertz * temperature_ratio(params, dac, temp_c)
 
 
 class LaneModel:
     """The lane at one corner, advanced one clk_word cycle at a time."""
 
     def __init__(self, params, ppm=+1000.0, pairing=None, seed=1, ring_scale=1.0,
-                 drift_per_s=0.0):
+                 drift_per_s=0.0, temp_c=None):
         self.params = check_params(params)
         self.ppm = _number(ppm, "ppm")
         self.pairing = None if pairing is None else check_pairing(pairing)
         self.pairings = {}
         self.ring_scale = _number(ring_scale, "ring_scale", positive=True)
         self.drift_per_s = _number(drift_per_s, "drift_per_s")
+        # ring temperature; None is the corner's own, and it may be changed between words
+        self.temp_c = temp_c
         self.rng = np.random.default_rng(seed)
 
         self.ui = params["ui_s"]
@@ -283,7 +336,7 @@ class LaneModel:
 
     def ring_hz(self):
         """Ring frequency at the present codes, v_int and drift, no proportional current."""
-        return (ring_table(self.params, self.band, self.dac) * self.ring_scale
+        return (ring_table(self.params, self.band, self.dac, self.temp_c) * self.ring_scale
                 * (1 + self.k_int * (self.v_int - self.vref_mid))
                 * (1 + self.drift_per_s * self.time))
 
@@ -311,7 +364,7 @@ class LaneModel:
         closed = self.ctle in self.closed
         steps = STEPS_PER_UI
         rate = (1 + self.ppm * 1e-6) / self.ui
-        base = ring_table(self.params, self.band, self.dac) * self.ring_scale * 4
+        base = ring_table(self.params, self.band, self.dac, self.temp_c) * self.ring_scale * 4
         origin = self.t0 / self.ui
         sj_peak = 0.5 * self.sj_uipp * self.ui
         sj_omega = 2 * math.pi * self.sj_hz

@@ -111,6 +111,7 @@ class LaneLogic:
         self.result = NONE
         self.checking = False
         self.relock_failed = 0
+        self.dac_limit = 0
         self.cdr_en = 0
         self.int_hold = 1
         self.lane_rst_n = 0
@@ -170,7 +171,7 @@ class LaneLogic:
             return (self.state | self.result << 4 | locked << 8
                     | (self.state == ERROR) << 9 | busy << 10
                     | int(bool(self.model.win_hi)) << 11 | int(bool(self.model.win_lo)) << 12
-                    | self.relock_failed << 13)
+                    | self.relock_failed << 13 | self.dac_limit << 14)
         values = {CTLE: self.ctle, BAND: self.band, DAC: self.dac, ACQ_DAC: self.acq_dac,
                   FREQ_COUNT: self.freq_count, ERRORS: self.errors, BITS: self.bits,
                   STEPS: self.steps_down << 8 | self.steps_up}
@@ -230,11 +231,15 @@ class LaneLogic:
             if self.dac < 63:
                 self._set(dac=self.dac + 1)
                 self.steps_up = min(255, self.steps_up + 1)
+            else:
+                self._begin(self._limit())
         elif self.win_lo_run >= CENTRE_PERIODS:
             self.win_lo_run = 0
             if self.dac > 0:
                 self._set(dac=self.dac - 1)
                 self.steps_down = min(255, self.steps_down + 1)
+            else:
+                self._begin(self._limit())
 
     # sequencer
     def _begin(self, sequence):
@@ -251,10 +256,25 @@ class LaneLogic:
         self.checking = False
         self.acquired = False
         self.relock_failed = 0
+        self.dac_limit = 0
         self.state = STATE_START
         self._set(band=8, dac=32, cdr_en=0, int_hold=1, lane_rst_n=0)
         yield RESET_CLOCKS
         self._set(lane_rst_n=1)
+        yield SETTLE_CLOCKS
+        found = yield from self._acquire()
+        if found:
+            yield from self._lock(LOCK_WAIT, ERROR, LOCK_TIMEOUT)
+
+    def _limit(self):
+        """A step asked past either end of the DAC in tracking: flag it and search again
+        from the band, with the lane running."""
+        self.checking = False
+        self.acquired = False
+        self.dac_limit = 1
+        self.state = STATE_START
+        self.result = NONE
+        self._set(band=8, dac=32, cdr_en=0, int_hold=1)
         yield SETTLE_CLOCKS
         found = yield from self._acquire()
         if found:
@@ -271,7 +291,11 @@ class LaneLogic:
 
     def _acquire(self):
         self.state = ACQ_BAND
+        # The search keeps the slowest band that reads above the target, and the last band
+        # it reads at or below the target is the next one up; the nearer of the two is kept,
+        # the faster on a tie. When no band reads fast, band 0 is counted as well.
         band = 0
+        fast = slow = None
         for bit in (8, 4, 2, 1):
             count = yield from self._measure(band | bit, 32)
             if count == 0:
@@ -279,6 +303,20 @@ class LaneLogic:
                 return False
             if count > TARGET_COUNT:
                 band |= bit
+                fast = count - TARGET_COUNT
+            else:
+                slow = TARGET_COUNT - count
+        if fast is None:
+            count = yield from self._measure(0, 32)
+            if count == 0:
+                self._end(ERROR, NO_CLOCK)
+                return False
+            if count > TARGET_COUNT:
+                fast = count - TARGET_COUNT
+            else:
+                slow = TARGET_COUNT - count
+        if fast is not None and slow is not None and slow < fast:
+            band += 1
 
         self.state = ACQ_DAC_SEARCH
         dac = 0

@@ -19,23 +19,44 @@ def count(params, band, dac, gate_s=GATE_S):
 
 
 def search_band(mid_of, target=TARGET_COUNT, gate_s=GATE_S):
-    """Band the acquisition's search keeps: a bit stays while the count at that band's
-    mid-DAC frequency, mid_of(band), is still above the target (a higher band is slower).
+    """Band the acquisition keeps: a bit stays while the count at that band's mid-DAC
+    frequency, mid_of(band), is still above the target (a higher band is slower).
 
-    mid_of is asked only for the bands the search reads, one after the other.
+    The search ends at the slowest band read above the target, and the last band it read
+    at or below the target is always the next one up, so the two straddle the target; the
+    one whose count lies nearer the target is kept, the faster on a tie. When no band reads
+    above the target, band 0 is counted as well. mid_of is asked only for the bands the
+    logic reads, one after the other.
     """
+    def count_of(band):
+        return int(mid_of(band) / 4 * gate_s)
+
     band = 0
+    fast = slow = None
     for bit in SEARCH_BITS:
-        if int(mid_of(band | bit) / 4 * gate_s) > target:
+        count = count_of(band | bit)
+        if count > target:
             band |= bit
+            fast = count - target
+        else:
+            slow = target - count
+    if fast is None:
+        count = count_of(0)
+        if count > target:
+            fast = count - target
+        else:
+            slow = target - count
+    if fast is not None and slow is not None and slow < fast:
+        band += 1
     return band
 
 
 def acquire_codes(params, target=TARGET_COUNT):
     """Band and DAC as the logic's frequency acquisition leaves them.
 
-    The band search runs at DAC 32, then DAC bits are kept while the count is below the
-    target; the kept DAC and the next one up are measured and the nearer kept.
+    The band search runs at DAC 32 and keeps the nearer of the bands on either side of the
+    target (search_band), then DAC bits are kept while the count is below the target; the
+    kept DAC and the next one up are measured and the nearer kept.
     """
     band = search_band(lambda band: lane.ring_table(params, band, 32), target)
     dac = 0
