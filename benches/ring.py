@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
-"""Ring oscillator bench: band and DAC sweep, loop gains and start-up at one corner."""
+"""Ring oscillator bench: band and DAC sweep, loop gains, start-up and drift at one point."""
+import argparse
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -11,74 +13,119 @@ from rxlane import ringsweep, spice  # noqa: E402
 PROP_UA = 4.0
 VINT_STEP = 0.1
 BIAS_STEP = 0.05
-MIN_CYCLES = 20
 
 
-def startup(header, netlist, workdir, vdd, band, dac, mode):
-    """Cycles of ck0 seen after rst_n is released, and whether the ring stayed latched before."""
-    # The DAC mirrors take about a microsecond to come up from a supply ramp.
-    release = 2500.0 if mode == 'ramp' else 8.0
-    workdir = Path(workdir) / mode
-    workdir.mkdir(parents=True, exist_ok=True)
-    deck = workdir / 'startup.sp'
-    deck.write_text(ringsweep.startup_deck(header, netlist, vdd, band, dac, mode,
-                                           release_ns=release, tstop_ns=release + 40.0))
-    spice.run(deck, workdir)
-    table = spice.read_table(workdir / 'startup.txt', ['time', 'v(ck0)', 'v(ck180)'])
-    time = table['time']
-    cycles = ringsweep.count_cycles(time, table['v(ck0)'], vdd / 2, release * 1e-9)
-    before = ringsweep.count_cycles(time[time < (release - 3.0) * 1e-9],
-                                    table['v(ck0)'][time < (release - 3.0) * 1e-9], vdd / 2, 0.0)
-    return cycles, before
-
-
-def main():
-    header = os.environ['SIGNOFF_HEADER']
-    netlist = os.environ['SIGNOFF_NETLIST']
-    workdir = Path(os.environ.get('SIGNOFF_DIR', '.'))
-    vdd = float(os.environ['SIGNOFF_VDD'])
-
-    # band and DAC sweep
-    found = ringsweep.sweep(header, netlist, workdir / 'sweep', vdd)
-    band, dac = found['band'], found['dac']
-    figures = found['figures']
-
-    # loop gains at the chosen codes
+def gain_points(band, dac, light):
     points = [dict(band=band, dac=dac),
               dict(band=band, dac=dac, iprop=PROP_UA * 1e-6),
               dict(band=band, dac=dac, v_int=0.9 - VINT_STEP),
-              dict(band=band, dac=dac, v_int=0.9 + VINT_STEP),
-              dict(band=band, dac=dac, ibias=ringsweep.IBIAS * (1 - BIAS_STEP)),
-              dict(band=band, dac=dac, ibias=ringsweep.IBIAS * (1 + BIAS_STEP))]
-    gains = ringsweep.measure_points(header, netlist, workdir / 'gains', vdd, points)
+              dict(band=band, dac=dac, v_int=0.9 + VINT_STEP)]
+    if not light:
+        points += [dict(band=band, dac=dac, ibias=ringsweep.IBIAS * (1 - BIAS_STEP)),
+                   dict(band=band, dac=dac, ibias=ringsweep.IBIAS * (1 + BIAS_STEP))]
+    return points
+
+
+def gain_figures(gains):
+    """Proportional step, K_int and, when measured, the bias gain, from gain_points' results."""
     if any(point['freq'] is None for point in gains):
         raise SystemExit('ring stopped at the chosen codes')
-    base, prop, low, high, weak, strong = gains
-    prop_step = 100.0 * (prop['freq'] / base['freq'] - 1.0)
-    k_int = 100.0 * (high['freq'] - low['freq']) / base['freq'] / (2 * VINT_STEP)
-    bias_gain = (strong['freq'] - weak['freq']) / base['freq'] / (2 * BIAS_STEP)
+    base, prop, low, high = gains[:4]
+    figures = {'prop_step_pct': 100.0 * (prop['freq'] / base['freq'] - 1.0),
+               'k_int_pct_per_v': 100.0 * (high['freq'] - low['freq']) / base['freq']
+               / (2 * VINT_STEP)}
+    if len(gains) == 6:
+        weak, strong = gains[4:]
+        figures['bias_gain_pct_per_pct'] = (strong['freq'] - weak['freq']) / base['freq'] \
+            / (2 * BIAS_STEP)
+    return figures
 
-    # start-up from a supply ramp and from the latched state
-    ramp_cycles, _ = startup(header, netlist, workdir, vdd, band, dac, 'ramp')
-    latched_cycles, latched_before = startup(header, netlist, workdir, vdd, band, dac, 'latched')
-    start_ok = int(ramp_cycles >= MIN_CYCLES and latched_cycles >= MIN_CYCLES)
 
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument('--range', action='store_true',
+                        help='light bench for the supply and temperature points: every band at '
+                             'mid DAC code and the ends only in the bands nearest 625 MHz')
+    light = parser.parse_args().range
+
+    header = os.environ['SIGNOFF_HEADER']
+    netlist = os.environ['SIGNOFF_NETLIST']
+    workdir = Path(os.environ.get('SIGNOFF_DIR', '.')).resolve()
+    vdd = float(os.environ['SIGNOFF_VDD'])
+    temp = ringsweep.header_temp(header)
+
+    # band and DAC sweep; the light one starts every band beside its second step
+    if light:
+        found = ringsweep.light_sweep(
+            header, netlist, workdir / 'sweep', vdd,
+            side_tasks=lambda table: ringsweep.startup_tasks(
+                header, netlist, workdir / 'start', vdd,
+                [run for run in ringsweep.startup_runs(table) if run['window_ns'] is not None]))
+        started = [result for part in found['side'] for result in part]
+    else:
+        found = ringsweep.sweep(header, netlist, workdir / 'sweep', vdd,
+                                workers=ringsweep.WORKERS)
+        started = []
+    band, dac, table = found['band'], found['dac'], found['table']
+    figures = found['figures']
+
+    # gains, drift and, in the full bench, start-up side by side
+    runs = ringsweep.startup_runs(table, () if light else [(band, dac, table[band][1])])
+    skipped = [run for run in runs if run['window_ns'] is None]
+    others = [point for point in ringsweep.DRIFT_TEMPS if abs(point - temp) > 0.01]
+    tasks = [lambda: ringsweep.measure_points(header, netlist, workdir / 'gains', vdd,
+                                              gain_points(band, dac, light))]
+    tasks += ringsweep.drift_tasks(header, netlist, workdir / 'drift', vdd, band, dac, others)
+    if not light:
+        tasks += ringsweep.startup_tasks(header, netlist, workdir / 'start', vdd,
+                                         [run for run in runs if run['window_ns'] is not None])
+    done = ringsweep.parallel(tasks)
+    gains = done[0]
+    drift_found = {'bench': gains[0]['freq']}
+    for part in done[1:1 + len(others)]:
+        drift_found.update(part)
+    for part in done[1 + len(others):]:
+        started += part
+    loop = gain_figures(gains)
+    start = ringsweep.startup_summary(started, skipped)
+
+    # At the bench's own temperature the drift is nil and the room is the sweep's own row; the
+    # gains' 5 ps step reads about 0.02 % below the 20 ps of the other temperature's runs.
+    base = gains[0]['freq']
+    for point in ringsweep.DRIFT_TEMPS:
+        drift_found.setdefault(point, (table[band], base))
+    drift = ringsweep.drift_figures(drift_found)
+
+    worst = start['worst']
     print(f"band_margin_pct = {figures['margin_pct']:.3f}")
     print(f"dac_range_pct = {figures['range_pct']:.3f}")
     print(f"band = {band}")
     print(f"dac = {dac}")
     print(f"dac_step_pct = {figures['step_pct']:.4f}")
-    print(f"band_step_pct = {ringsweep.band_step_pct(found['table']):.3f}")
-    print(f"k_int_pct_per_v = {k_int:.3f}")
-    print(f"prop_step_pct = {prop_step:.3f}")
-    print(f"bias_gain_pct_per_pct = {bias_gain:.3f}")
-    print(f"freq_mhz = {base['freq'] / 1e6:.2f}")
-    print(f"quad_phase_deg = {base['phase']:.3f}")
-    print(f"supply_ma = {base['supply'] * 1e3:.3f}")
-    print(f"start_ramp_cycles = {ramp_cycles}")
-    print(f"start_latched_cycles = {latched_cycles}")
-    print(f"latched_cycles_before_reset = {latched_before}")
-    print(f"start_ok = {start_ok}")
+    print(f"band_step_pct = {ringsweep.band_step_pct(table):.3f}")
+    print(f"k_int_pct_per_v = {loop['k_int_pct_per_v']:.3f}")
+    print(f"prop_step_pct = {loop['prop_step_pct']:.3f}")
+    if 'bias_gain_pct_per_pct' in loop:
+        print(f"bias_gain_pct_per_pct = {loop['bias_gain_pct_per_pct']:.3f}")
+    print(f"freq_mhz = {base / 1e6:.2f}")
+    if not light:
+        print(f"quad_phase_deg = {gains[0]['phase']:.3f}")
+        print(f"supply_ma = {gains[0]['supply'] * 1e3:.3f}")
+    print(f"start_ramp_cycles = {start['by_mode']['ramp']['cycles']}")
+    print(f"start_latched_cycles = {start['by_mode']['latched']['cycles']}")
+    print(f"start_worst_band = {worst['band']}")
+    print(f"start_worst_dac = {worst['dac']}")
+    print(f"start_worst_cycles = {worst['cycles']}")
+    held = [result['before'] for result in started if result['mode'] == 'latched']
+    print(f"latched_cycles_before_reset = {max(held, default=0)}")
+    print(f"start_ok = {start['start_ok']}")
+    print(f"drift_cold_code = {drift['codes'][ringsweep.DRIFT_TEMPS[0]]:.2f}")
+    print(f"drift_hot_code = {drift['codes'][ringsweep.DRIFT_TEMPS[1]]:.2f}")
+    print(f"drift_cold_pct = {drift['drift_pct'][ringsweep.DRIFT_TEMPS[0]]:.3f}")
+    print(f"drift_hot_pct = {drift['drift_pct'][ringsweep.DRIFT_TEMPS[1]]:.3f}")
+    print(f"drift_room_codes = {drift['room']:.2f}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"spice_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
 
 
 if __name__ == '__main__':

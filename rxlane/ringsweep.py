@@ -1,12 +1,15 @@
-"""Band and DAC selection for the ring oscillator from a short transistor sweep."""
+"""Band and DAC selection, start-up and drift of the ring oscillator from short transistor runs."""
 
 import math
+import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 from rxlane import spice
-from rxlane.wave import rising_edges
+from rxlane.wave import check_wave, rising_edges
+from rxlane.worst import worst
 
 TARGET_HZ = 625e6
 DAC_POINTS = (0, 32, 63)
@@ -19,6 +22,34 @@ IBIAS = 20e-6
 # after the first. The 20 ps step reads about 0.02 % fast against the lane's 10 ps.
 SWEEP_RUN = {'tstop_ns': 12.5, 'settle_ns': 3.0, 'periods': 2, 'tmax_ps': 20.0}
 PUMP_STATES = {'idle': (0, 0, 0, 0), 'late': (0, 1, 0, 1), 'early': (1, 0, 1, 0)}
+
+# At most four ngspice processes at once, one thread each
+WORKERS = 4
+
+# Start-up. From the supply ramp the bias, DAC and V-to-I settle within 0.3 mV about 510 ns
+# after the ramp at ss, -40 C and 1.71 V, so rst_n is held for twice that. The latched run
+# holds the equal-node state for 3 ns and then pulses rst_n for the sequencer's shortest lane
+# reset, 8 periods of the 31.25 MHz reference: a 3 ns pulse leaves band 15 at ss, -40 C and
+# 1.71 V only partly preset, and it falls back into the latched state. The ring must then make
+# at least START_CYCLES full-swing cycles within START_PERIODS of its free-running period, so a
+# ring that starts and collapses again after a few cycles fails too.
+# The reset phases are quiet, so the step is limited only by the truncation error there.
+RAMP_NS = 5.0
+RAMP_HOLD_NS = 1000.0
+LATCH_HOLD_NS = 3.0
+LATCH_PULSE_NS = 256.0
+START_PERIODS = 24
+START_CYCLES = 20
+START_TMAX_NS = 50.0
+START_SWING = (0.2, 0.8)
+START_MODES = ('ramp', 'latched')
+
+# Every stage output pair pulled to one level, alternating from stage to stage
+LATCHED_NETS = (('ck0', 0), ('ck180', 0), ('xring.na1', 1), ('xring.nb1', 1),
+                ('ck90', 0), ('ck270', 0), ('xring.na3', 1), ('xring.nb3', 1))
+
+# Ends of the specified temperature range
+DRIFT_TEMPS = (-40.0, 110.0)
 
 # Ring, DAC and V-to-I fed by the bias cell from the lane's 20 uA, the pump on ictl where a
 # point asks for it, and the four clock buffers with about the slicer, detector and
@@ -105,9 +136,13 @@ def point_deck(header, netlist, vdd, points, tstop_ns, v_int=0.9, release_ns=0.3
     levels = {**code_levels('band', 4, first['band']), **code_levels('dac', 6, first['dac'])}
     reset = f'pwl(0 0 {release_ns}n 0 {release_ns + 0.05}n {{vdd}})'
     probes = 'v(ck0) v(ck90) i(vdd)' + (' i(vpi) i(vpv)' if pump else '')
+    if len({'temp' in point for point in points}) > 1:
+        raise ValueError('either every point of a deck sets its temperature or none does')
     runs = []
     for index, point in enumerate(points):
         levels = {**code_levels('band', 4, point['band']), **code_levels('dac', 6, point['dac'])}
+        if 'temp' in point:
+            runs.append(f'option temp={float(point["temp"]):g}')
         runs.append(alter_lines(levels, vdd))
         runs.append(f'alter iprop dc={point.get("iprop", 0.0):.4e}')
         runs.append(f'alter vint dc={point.get("v_int", v_int):.4f}')
@@ -154,31 +189,176 @@ def count_cycles(time, wave, level, after):
     return int(np.count_nonzero(rising_edges(time, wave, level) > after))
 
 
-def startup_deck(header, netlist, vdd, band, dac, mode, release_ns, tstop_ns, ramp_ns=5.0):
-    """Supply ramp with rst_n held low, or the latched equal-node state with a reset pulse."""
-    levels = {**code_levels('band', 4, band), **code_levels('dac', 6, dac)}
+def swing_cycles(time, wave, vdd, after):
+    """Full-swing cycles after a given time, each a fall below 20 % of vdd and a rise above 80 %."""
+    time, wave = check_wave(time, wave)
+    low, high = (fraction * vdd for fraction in START_SWING)
+    keep = time > after
+    cycles, armed = 0, False
+    for value in wave[keep]:
+        if value < low:
+            armed = True
+        elif value > high and armed:
+            cycles += 1
+            armed = False
+    return cycles
+
+
+def code_followers(levels):
+    """Code inputs that follow vdd up its ramp, so a run can change them with alter."""
+    return '\n'.join(f'e{name} {name} 0 vdd 0 {level}' for name, level in sorted(levels.items()))
+
+
+def latched_nets(netlist, vdd):
+    """The .ic line of the equal-node state; fails when the ring lacks the nets it names."""
+    text = Path(netlist).read_text()
+    body = re.search(r'^\.subckt\s+ring\s.*?^\.ends', text, re.M | re.S | re.I)
+    if body is None:
+        raise ValueError(f'{netlist} holds no ring subcircuit')
+    for net, _ in LATCHED_NETS:
+        name = net.split('.')[-1]
+        if not re.search(rf'(?<![\w.])({re.escape(name)})(?![\w.])', body.group(0)):
+            raise ValueError(f'the ring has no net {name} for the latched state')
+    return '.ic ' + ' '.join(f'v({net})={vdd * level:g}' for net, level in LATCHED_NETS)
+
+
+def startup_release_ns(mode):
     if mode == 'ramp':
-        supply = f'pwl(0 0 {ramp_ns}n {{vdd}})'
-        reset = f'pwl(0 0 {release_ns}n 0 {release_ns + 0.05}n {{vdd}})'
-        sources = '\n'.join(f'v{name} {name} 0 pwl(0 0 {ramp_ns}n {{vdd*{level}}})'
-                             for name, level in sorted(levels.items()))
-        ibias = f'pwl(0 0 {ramp_ns}n {IBIAS})'
+        return RAMP_HOLD_NS
+    if mode == 'latched':
+        return LATCH_HOLD_NS + LATCH_PULSE_NS
+    raise ValueError(f'unknown start-up mode {mode!r}')
+
+
+def startup_deck(header, netlist, vdd, runs, mode):
+    """One start-up transient per run ({band, dac, window_ns}), all in one mode.
+
+    'ramp' brings the supply and bias up with rst_n low; 'latched' starts from the equal-node
+    state with the ring enabled and then pulses rst_n.
+    """
+    if not runs:
+        raise ValueError('no start-up runs')
+    release = startup_release_ns(mode)
+    first = {**code_levels('band', 4, runs[0]['band']), **code_levels('dac', 6, runs[0]['dac'])}
+    if mode == 'ramp':
+        supply = f'pwl(0 0 {RAMP_NS}n {{vdd}})'
+        reset = f'pwl(0 0 {release}n 0 {release + 0.05}n {{vdd}})'
+        ibias = f'pwl(0 0 {RAMP_NS}n {IBIAS})'
         extra = ''
-    elif mode == 'latched':
-        supply = '{vdd}'
-        pulse = release_ns - 3.0
-        reset = (f'pwl(0 {{vdd}} {pulse}n {{vdd}} {pulse + 0.05}n 0 {release_ns}n 0 '
-                 f'{release_ns + 0.05}n {{vdd}})')
-        sources = source_lines(levels)
-        ibias = f'dc {IBIAS}'
-        # every stage with both outputs equal, alternating from stage to stage
-        extra = (f'.ic v(ck0)=0 v(ck180)=0 v(xring.na1)={vdd} v(xring.nb1)={vdd} '
-                 f'v(ck90)=0 v(ck270)=0 v(xring.na3)={vdd} v(xring.nb3)={vdd}')
     else:
-        raise ValueError(f'unknown start-up mode {mode!r}')
-    runs = f'tran 20p {tstop_ns}n 0 0.2n\nwrdata startup.txt v(ck0) v(ck180) v(ck90)'
+        supply = '{vdd}'
+        pulse = LATCH_HOLD_NS
+        reset = (f'pwl(0 {{vdd}} {pulse}n {{vdd}} {pulse + 0.05}n 0 {release}n 0 '
+                 f'{release + 0.05}n {{vdd}})')
+        ibias = f'dc {IBIAS}'
+        extra = latched_nets(netlist, vdd)
+    lines = []
+    for index, run in enumerate(runs):
+        if run.get('window_ns') is None or not run['window_ns'] > 0:
+            raise ValueError(f'start-up window {run.get("window_ns")!r} ns')
+        levels = {**code_levels('band', 4, run['band']), **code_levels('dac', 6, run['dac'])}
+        lines += [f'alter e{name} gain={level}' for name, level in sorted(levels.items())]
+        lines.append(f'tran 20p {release + run["window_ns"]:.3f}n 0 {START_TMAX_NS}n')
+        lines.append(f'wrdata start{index}.txt v(ck0) v(ck180)')
+        lines.append('destroy all')
     return DECK.format(header=header, netlist=netlist, v_int=0.9, reset=reset, supply=supply,
-                       ibias=ibias, sources=sources, pump='', extra=extra, runs=runs)
+                       ibias=ibias, sources=code_followers(first), pump='', extra=extra,
+                       runs='\n'.join(lines))
+
+
+def startup_result(table, vdd, mode, run):
+    """Full-swing cycles after release, the fewer of ck0 and ck180, and in the latched run the
+    cycles of ck0 before the reset pulse."""
+    release = startup_release_ns(mode) * 1e-9
+    time = table['time']
+    cycles = min(swing_cycles(time, table['v(ck0)'], vdd, release),
+                 swing_cycles(time, table['v(ck180)'], vdd, release))
+    held = 0
+    if mode == 'latched':
+        before = time < LATCH_HOLD_NS * 1e-9
+        held = swing_cycles(time[before], table['v(ck0)'][before], vdd, 0.0)
+    return dict(run, mode=mode, cycles=cycles, before=held)
+
+
+def startup_tasks(header, netlist, workdir, vdd, runs, decks_per_mode=2):
+    """Callables that each run one start-up deck and return its results, for parallel()."""
+    workdir = Path(workdir).resolve()
+    tasks = []
+    for mode in START_MODES:
+        for number, chunk in enumerate(split(runs, decks_per_mode)):
+            folder = workdir / f'{mode}{number}'
+
+            def task(folder=folder, chunk=chunk, mode=mode):
+                folder.mkdir(parents=True, exist_ok=True)
+                deck = folder / 'startup.sp'
+                deck.write_text(startup_deck(header, netlist, vdd, chunk, mode))
+                spice.run(deck, folder)
+                return [startup_result(spice.read_table(folder / f'start{index}.txt',
+                                                        ['time', 'v(ck0)', 'v(ck180)']),
+                                       vdd, mode, run)
+                        for index, run in enumerate(chunk)]
+            tasks.append(task)
+    return tasks
+
+
+def startup_runs(table, extra=()):
+    """Every band at mid DAC code, and any extra (band, dac, freq), each with its window.
+
+    A run whose ring did not run in the sweep gets no window; startup_summary counts it as
+    failed from both states."""
+    runs = []
+    for band in sorted(table):
+        row = table[band]
+        freq = None if row is None else row[DAC_POINTS.index(32)]
+        runs.append(dict(band=band, dac=32, freq=freq))
+    runs += [dict(band=band, dac=dac, freq=freq) for band, dac, freq in extra]
+    for run in runs:
+        run['window_ns'] = None if run['freq'] is None else START_PERIODS / run['freq'] * 1e9
+    return runs
+
+
+def startup_summary(results, skipped=()):
+    """start_ok and the worst run; a run the sweep found stopped counts as no cycles."""
+    entries = list(results) + [dict(run, mode=mode, cycles=0, before=0)
+                               for run in skipped for mode in START_MODES]
+    if not entries:
+        raise ValueError('no start-up results')
+    for mode in START_MODES:
+        if not any(entry['mode'] == mode for entry in entries):
+            raise ValueError(f'no start-up result from the {mode} state')
+    worst_entry = worst(entries, key=lambda entry: entry['cycles'], bad='low')
+    by_mode = {mode: worst([entry for entry in entries if entry['mode'] == mode],
+                           key=lambda entry: entry['cycles'], bad='low')
+               for mode in START_MODES}
+    return {'start_ok': int(worst_entry['cycles'] >= START_CYCLES),
+            'worst': worst_entry, 'by_mode': by_mode}
+
+
+def split(items, parts):
+    """Deal items round-robin into at most `parts` non-empty lists."""
+    if parts < 1:
+        raise ValueError('at least one part')
+    return [items[index::parts] for index in range(parts) if items[index::parts]]
+
+
+def merge(parts):
+    """Undo split: the results of each part back in the order of the items."""
+    merged = [None] * sum(len(part) for part in parts)
+    for number, part in enumerate(parts):
+        if len(merged[number::len(parts)]) != len(part):
+            raise ValueError('parts of unequal length do not come from split')
+        merged[number::len(parts)] = part
+    return merged
+
+
+def parallel(tasks, workers=WORKERS):
+    """Run zero-argument callables, each one ngspice process, at most `workers` at once."""
+    tasks = list(tasks)
+    if not tasks:
+        return []
+    with ThreadPoolExecutor(max_workers=min(workers, len(tasks))) as pool:
+        futures = [pool.submit(task) for task in tasks]
+        return [future.result() for future in futures]
 
 
 def check_table(table):
@@ -213,14 +393,46 @@ def band_figures(row, target=TARGET_HZ):
     }
 
 
-def dac_code(row, target=TARGET_HZ):
-    """DAC code whose interpolated frequency lies nearest the target, clipped to 0..63."""
+def target_code(row, target=TARGET_HZ):
+    """Fractional DAC code at which the band reaches target, interpolated between the three
+    points and extrapolated beyond 0 and 63."""
     low, mid, high = row
     if target <= mid:
-        code = DAC_POINTS[0] + (target - low) / (mid - low) * (DAC_POINTS[1] - DAC_POINTS[0])
-    else:
-        code = DAC_POINTS[1] + (target - mid) / (high - mid) * (DAC_POINTS[2] - DAC_POINTS[1])
-    return int(min(max(round(code), DAC_POINTS[0]), DAC_POINTS[2]))
+        return DAC_POINTS[0] + (target - low) / (mid - low) * (DAC_POINTS[1] - DAC_POINTS[0])
+    return DAC_POINTS[1] + (target - mid) / (high - mid) * (DAC_POINTS[2] - DAC_POINTS[1])
+
+
+def dac_code(row, target=TARGET_HZ):
+    """DAC code whose interpolated frequency lies nearest the target, clipped to 0..63."""
+    return int(min(max(round(target_code(row, target)), DAC_POINTS[0]), DAC_POINTS[2]))
+
+
+def code_room(row, target=TARGET_HZ):
+    """DAC codes left on the nearer side once the band is at target; negative out of reach."""
+    if row is None or len(row) != len(DAC_POINTS) or any(value is None for value in row):
+        raise ValueError(f'the ring stopped at a DAC point or the row is short: {row}')
+    check_table({0: row})
+    band_figures(row, target)
+    code = target_code(row, target)
+    return min(code - DAC_POINTS[0], DAC_POINTS[2] - code), code
+
+
+def drift_room(rows, target=TARGET_HZ):
+    """Worst code room over temperatures, from {temp: (f_dac0, f_dac32, f_dac63)}."""
+    if not rows:
+        raise ValueError('no temperatures for the drift room')
+    rooms = {temp: code_room(row, target) for temp, row in rows.items()}
+    temp = worst(sorted(rooms), key=lambda temp: rooms[temp][0], bad='low')
+    return {'room': rooms[temp][0], 'temp': temp,
+            'codes': {temp: code for temp, (_, code) in rooms.items()}}
+
+
+def header_temp(header):
+    """The .temp of a signoff header."""
+    found = re.findall(r'^\s*\.temp\s+(\S+)', Path(header).read_text(), re.M | re.I)
+    if len(found) != 1:
+        raise ValueError(f'{header} holds {len(found)} .temp lines, wants one')
+    return float(found[0])
 
 
 def choose(table, target=TARGET_HZ):
@@ -260,12 +472,19 @@ def window_mean(time, value, start):
 
 
 def measure_points(header, netlist, workdir, vdd, points, tstop_ns=8.0, settle_ns=2.0,
-                   periods=2, deck_name='ringsweep.sp', pump=False, tmax_ps=5.0):
+                   periods=2, deck_name='ringsweep.sp', pump=False, tmax_ps=5.0, workers=1):
     """Run the points in one ngspice call; frequency and ck0-to-ck90 phase of each.
 
     With the pump attached, each point also gets the pump's mean current into ictl and v_int.
+    With workers above one, the points are split over that many decks run side by side.
     """
     workdir = Path(workdir).resolve()
+    settings = dict(tstop_ns=tstop_ns, settle_ns=settle_ns, periods=periods,
+                    deck_name=deck_name, pump=pump, tmax_ps=tmax_ps)
+    if workers > 1 and len(points) > 1:
+        return merge(parallel([lambda number=number, chunk=chunk: measure_points(
+            header, netlist, workdir / f'part{number}', vdd, chunk, **settings)
+            for number, chunk in enumerate(split(points, workers))], workers))
     workdir.mkdir(parents=True, exist_ok=True)
     deck = workdir / deck_name
     deck.write_text(point_deck(header, netlist, vdd, points, tstop_ns, pump=pump,
@@ -287,13 +506,94 @@ def measure_points(header, netlist, workdir, vdd, points, tstop_ns=8.0, settle_n
     return results
 
 
-def sweep(header, netlist, workdir, vdd, target=TARGET_HZ, bands=BANDS):
+def sweep_points(bands=BANDS, codes=DAC_POINTS):
+    """Sweep points for the given bands and DAC codes."""
+    for code in codes:
+        if code not in DAC_POINTS:
+            raise ValueError(f'DAC code {code} is not a sweep point')
+    return [{'band': band, 'dac': code} for band in bands for code in codes]
+
+
+def fill_table(table, points, results):
+    """Put swept frequencies into {band: [f_dac0, f_dac32, f_dac63]}, None where not run."""
+    if len(points) != len(results):
+        raise ValueError('one result per point')
+    for point, result in zip(points, results):
+        row = table.setdefault(point['band'], [None] * len(DAC_POINTS))
+        row[DAC_POINTS.index(point['dac'])] = result['freq']
+    return table
+
+
+def near_bands(table, target=TARGET_HZ):
+    """The bands whose mid-code frequencies lie nearest target on either side."""
+    mids = {band: row[1] for band, row in table.items() if row is not None and row[1] is not None}
+    if not mids:
+        raise ValueError('no band ran at mid DAC code')
+    above = [band for band in mids if mids[band] >= target]
+    below = [band for band in mids if mids[band] < target]
+    near = []
+    if above:
+        near.append(worst(above, key=lambda band: mids[band], bad='low'))
+    if below:
+        near.append(worst(below, key=lambda band: mids[band], bad='high'))
+    return sorted(near)
+
+
+def sweep(header, netlist, workdir, vdd, target=TARGET_HZ, bands=BANDS, workers=1):
     """Short sweep of every band at three DAC codes; returns the choice and the table."""
-    points = [{'band': band, 'dac': code} for band in bands for code in DAC_POINTS]
-    found = measure_points(header, netlist, workdir, vdd, points, **SWEEP_RUN)
-    table = {band: [None] * len(DAC_POINTS) for band in bands}
-    for point, result in zip(points, found):
-        table[point['band']][DAC_POINTS.index(point['dac'])] = result['freq']
-    table = {band: tuple(row) for band, row in table.items()}
+    points = sweep_points(bands)
+    found = measure_points(header, netlist, workdir, vdd, points, workers=workers, **SWEEP_RUN)
+    table = {band: tuple(row) for band, row in fill_table({}, points, found).items()}
     choice = choose(table, target)
     return {'band': choice['band'], 'dac': choice['dac'], 'figures': choice, 'table': table}
+
+
+def light_sweep(header, netlist, workdir, vdd, target=TARGET_HZ, bands=BANDS, workers=WORKERS,
+                side_tasks=None):
+    """Every band at mid DAC code, then DAC 0 and 63 only in the bands nearest target.
+
+    The margin is taken over those bands only, so it never reads above the full sweep's.
+    side_tasks(table) gives further callables to run beside the second step.
+    """
+    workdir = Path(workdir).resolve()
+    mid = sweep_points(bands, codes=(32,))
+    table = fill_table({}, mid, measure_points(header, netlist, workdir / 'mid', vdd, mid,
+                                               workers=workers, **SWEEP_RUN))
+    ends = sweep_points(near_bands(table, target), codes=(0, 63))
+    side = list(side_tasks(table)) if side_tasks else []
+    found = parallel([lambda: measure_points(header, netlist, workdir / 'ends', vdd, ends,
+                                             **SWEEP_RUN)] + side, workers)
+    table = {band: tuple(row) for band, row in fill_table(table, ends, found[0]).items()}
+    choice = choose(table, target)
+    return {'band': choice['band'], 'dac': choice['dac'], 'figures': choice, 'table': table,
+            'side': found[1:]}
+
+
+def drift_tasks(header, netlist, workdir, vdd, band, dac, temps=DRIFT_TEMPS):
+    """Callables, one a temperature, each giving the band's DAC row and the frequency at the
+    acquired code there: {temp: (row, freq)}."""
+    workdir = Path(workdir).resolve()
+    tasks = []
+    for temp in temps:
+        points = [{'band': band, 'dac': code, 'temp': temp} for code in DAC_POINTS + (dac,)]
+
+        def task(temp=temp, points=points):
+            found = measure_points(header, netlist, workdir / f'temp{temp:g}', vdd, points,
+                                   **SWEEP_RUN)
+            return {temp: (tuple(result['freq'] for result in found[:-1]), found[-1]['freq'])}
+        tasks.append(task)
+    return tasks
+
+
+def drift_figures(found, target=TARGET_HZ):
+    """Code room and drift at the acquired codes, from {temp: (row, freq)} and the bench's
+    own {'freq': f} at its temperature under the key 'bench'."""
+    bench = found['bench']
+    temps = {temp: value for temp, value in found.items() if temp != 'bench'}
+    room = drift_room({temp: row for temp, (row, _) in temps.items()}, target)
+    drift = {}
+    for temp, (_, freq) in temps.items():
+        if freq is None or bench is None:
+            raise ValueError(f'the ring stopped at the acquired codes at {temp} C')
+        drift[temp] = 100.0 * (freq / bench - 1.0)
+    return dict(room, drift_pct=drift)

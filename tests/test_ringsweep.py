@@ -9,7 +9,7 @@ MHZ = 1e6
 
 
 def table_of(rows):
-    return {band: tuple(f * MHZ for f in row) for band, row in rows.items()}
+    return {band: tuple(None if f is None else f * MHZ for f in row) for band, row in rows.items()}
 
 
 # band 1 holds 625 MHz near its centre, band 0 only near its lower end
@@ -148,3 +148,233 @@ def test_pump_state_without_the_pump_or_unknown_fails():
     with pytest.raises(ValueError):
         ringsweep.point_deck('h', 'n', 1.8, [{'band': 0, 'dac': 0, 'pump': 'both'}], 8.0,
                              pump=True)
+
+
+# drift room
+
+def test_target_code_interpolates_and_extrapolates():
+    row = (600 * MHZ, 650 * MHZ, 700 * MHZ)
+    assert ringsweep.target_code(row) == pytest.approx(16.0)
+    assert ringsweep.target_code(row, target=675 * MHZ) == pytest.approx(32 + 31 / 2)
+    assert ringsweep.target_code(row, target=590 * MHZ) == pytest.approx(-32 / 5)
+    assert ringsweep.target_code(row, target=710 * MHZ) == pytest.approx(63 + 31 / 5)
+
+
+def test_code_room_takes_the_nearer_end():
+    low_side, low_code = ringsweep.code_room((600 * MHZ, 650 * MHZ, 700 * MHZ))
+    high_side, high_code = ringsweep.code_room((560 * MHZ, 610 * MHZ, 641 * MHZ))
+    assert (low_side, low_code) == (pytest.approx(16.0), pytest.approx(16.0))
+    assert high_code == pytest.approx(32 + 15)
+    assert high_side == pytest.approx(63 - 47)
+
+
+@pytest.mark.parametrize('row, room', [
+    ((625 * MHZ, 650 * MHZ, 700 * MHZ), 0.0),
+    ((575 * MHZ, 600 * MHZ, 625 * MHZ), 0.0),
+    ((630 * MHZ, 660 * MHZ, 700 * MHZ), -32 * 5 / 30),
+    ((560 * MHZ, 590 * MHZ, 621 * MHZ), -4.0),
+])
+def test_code_room_at_the_ends_and_out_of_reach(row, room):
+    assert ringsweep.code_room(row)[0] == pytest.approx(room)
+
+
+def test_drift_room_is_the_worse_temperature_in_both_orders():
+    cold = (560 * MHZ, 610 * MHZ, 641 * MHZ)
+    hot = (600 * MHZ, 650 * MHZ, 700 * MHZ)
+    tight_cold = (560 * MHZ, 600 * MHZ, 630 * MHZ)
+    first = ringsweep.drift_room({-40.0: cold, 110.0: hot})
+    second = ringsweep.drift_room({-40.0: hot, 110.0: tight_cold})
+    assert first['room'] == pytest.approx(16.0)
+    assert second['room'] == pytest.approx(63 - (32 + 31 * 25 / 30))
+    assert second['temp'] == 110.0
+    third = ringsweep.drift_room({-40.0: tight_cold, 110.0: hot})
+    assert third['temp'] == -40.0 and third['room'] == pytest.approx(second['room'])
+    assert first['codes'] == {-40.0: pytest.approx(47.0), 110.0: pytest.approx(16.0)}
+
+
+def test_drift_room_goes_negative_when_625_is_out_of_reach():
+    slow = (520 * MHZ, 550 * MHZ, 571 * MHZ)
+    room = ringsweep.drift_room({-40.0: slow, 110.0: (600 * MHZ, 650 * MHZ, 700 * MHZ)})
+    assert room['room'] == pytest.approx(63 - (32 + 31 * 75 / 21))
+    assert room['room'] < -70
+
+
+@pytest.mark.parametrize('rows', [
+    {},
+    {-40.0: None},
+    {-40.0: (600 * MHZ, None, 700 * MHZ)},
+    {-40.0: (600 * MHZ, 650 * MHZ)},
+    {-40.0: (600 * MHZ, math.nan, 700 * MHZ)},
+    {-40.0: (700 * MHZ, 650 * MHZ, 600 * MHZ)},
+])
+def test_drift_room_refuses_garbled_rows(rows):
+    with pytest.raises(ValueError):
+        ringsweep.drift_room(rows)
+
+
+def test_drift_figures_known_answer():
+    found = {'bench': 625 * MHZ,
+             -40.0: ((560 * MHZ, 610 * MHZ, 641 * MHZ), 600 * MHZ),
+             110.0: ((600 * MHZ, 650 * MHZ, 700 * MHZ), 650 * MHZ)}
+    figures = ringsweep.drift_figures(found)
+    assert figures['drift_pct'][-40.0] == pytest.approx(-4.0)
+    assert figures['drift_pct'][110.0] == pytest.approx(4.0)
+    assert figures['room'] == pytest.approx(16.0)
+    with pytest.raises(ValueError):
+        ringsweep.drift_figures({**found, 110.0: (found[110.0][0], None)})
+    with pytest.raises(KeyError):
+        ringsweep.drift_figures({-40.0: found[-40.0]})
+
+
+def test_header_temperature(tmp_path):
+    header = tmp_path / 'header.spice'
+    header.write_text('* ss\n.option seed=1\n.temp -40\n.param vdd=1.71\n')
+    assert ringsweep.header_temp(header) == -40.0
+    header.write_text('* ss\n.param vdd=1.71\n')
+    with pytest.raises(ValueError):
+        ringsweep.header_temp(header)
+    header.write_text('.temp 27\n.temp 110\n')
+    with pytest.raises(ValueError):
+        ringsweep.header_temp(header)
+
+
+def test_deck_sets_the_temperature_of_every_point_or_none():
+    points = [{'band': 2, 'dac': code, 'temp': -40.0} for code in (0, 63)]
+    deck = ringsweep.point_deck('h', 'n', 1.8, points, 12.5)
+    runs = deck[deck.index('.control'):].split('tran')
+    assert 'option temp=-40' in runs[0] and 'option temp=-40' in runs[1]
+    assert 'option temp' not in ringsweep.point_deck('h', 'n', 1.8, [{'band': 2, 'dac': 0}], 8.0)
+    with pytest.raises(ValueError):
+        ringsweep.point_deck('h', 'n', 1.8, [points[0], {'band': 2, 'dac': 0}], 8.0)
+
+
+# light sweep
+
+def test_near_bands_bracket_the_target():
+    table = table_of({0: (None, 700.0, None), 1: (None, 660.0, None), 2: (None, 615.0, None),
+                      3: (None, 590.0, None)})
+    assert ringsweep.near_bands(table) == [1, 2]
+    assert ringsweep.near_bands({band: table[band] for band in (3, 0, 2, 1)}) == [1, 2]
+    assert ringsweep.near_bands(table_of({0: (None, 571.0, None), 1: (None, 540.0, None)})) == [0]
+    assert ringsweep.near_bands(table_of({14: (None, 700.0, None), 15: (None, 650.0, None)})) \
+        == [15]
+    with pytest.raises(ValueError):
+        ringsweep.near_bands({0: (None, None, None)})
+
+
+def test_fill_table_places_codes_and_refuses_a_short_result():
+    points = ringsweep.sweep_points(bands=(3,), codes=(0, 63))
+    table = ringsweep.fill_table({3: [None, 620 * MHZ, None]}, points,
+                                 [{'freq': 590 * MHZ}, {'freq': 660 * MHZ}])
+    assert table[3] == [590 * MHZ, 620 * MHZ, 660 * MHZ]
+    with pytest.raises(ValueError):
+        ringsweep.fill_table({}, points, [{'freq': 590 * MHZ}])
+    with pytest.raises(ValueError):
+        ringsweep.sweep_points(bands=(3,), codes=(16,))
+
+
+def test_split_and_merge_keep_the_order():
+    for count in range(1, 10):
+        for parts in range(1, 6):
+            items = list(range(count))
+            chunks = ringsweep.split(items, parts)
+            assert len(chunks) == min(count, parts) and all(chunks)
+            assert ringsweep.merge(chunks) == items
+    with pytest.raises(ValueError):
+        ringsweep.merge([[1], [2, 3]])
+
+
+# start-up
+
+def test_swing_cycles_counts_full_swings_only():
+    time, wave = square(500 * MHZ, 10e-9)
+    # rises at 2, 4, 6 and 8 ns; the one at zero has no fall before it
+    assert ringsweep.swing_cycles(time, wave, 1.8, 0.0) == 4
+    assert ringsweep.swing_cycles(time, wave, 1.8, 4.1e-9) == 2
+    small = 0.9 + 0.3 * np.sin(2 * np.pi * 500 * MHZ * time)
+    assert ringsweep.swing_cycles(time, small, 1.8, 0.0) == 0
+    with pytest.raises(ValueError):
+        ringsweep.swing_cycles(time, wave[:-1], 1.8, 0.0)
+
+
+def startup_entry(band, mode, cycles):
+    return {'band': band, 'dac': 32, 'mode': mode, 'cycles': cycles, 'before': 0}
+
+
+def test_startup_picks_the_worst_band_in_both_orders():
+    need = ringsweep.START_CYCLES
+    results = [startup_entry(3, 'ramp', need + 2), startup_entry(3, 'latched', need + 1),
+               startup_entry(9, 'ramp', need - 2), startup_entry(9, 'latched', need + 2)]
+    for order in (results, results[::-1]):
+        summary = ringsweep.startup_summary(order)
+        assert summary['worst']['band'] == 9 and summary['worst']['cycles'] == need - 2
+        assert summary['by_mode']['latched']['band'] == 3
+        assert summary['start_ok'] == 0
+    good = [dict(entry, cycles=entry['cycles'] + 2) for entry in results]
+    assert ringsweep.startup_summary(good)['start_ok'] == 1
+    assert ringsweep.startup_summary(good)['worst']['cycles'] == ringsweep.START_CYCLES
+
+
+def test_startup_counts_a_stopped_band_as_failed():
+    results = [startup_entry(0, 'ramp', 6), startup_entry(0, 'latched', 6)]
+    summary = ringsweep.startup_summary(results, skipped=[{'band': 15, 'dac': 32}])
+    assert summary['start_ok'] == 0 and summary['worst']['band'] == 15
+
+
+def test_startup_without_a_mode_or_with_garbled_cycles_fails():
+    with pytest.raises(ValueError):
+        ringsweep.startup_summary([])
+    with pytest.raises(ValueError):
+        ringsweep.startup_summary([startup_entry(0, 'ramp', 6)])
+    with pytest.raises(ValueError):
+        ringsweep.startup_summary([startup_entry(0, 'ramp', None), startup_entry(0, 'latched', 6)])
+
+
+def test_startup_runs_take_windows_from_the_sweep():
+    table = table_of({0: (None, 700.0, None), 1: (None, None, None)})
+    runs = ringsweep.startup_runs(table, [(0, 40, 625 * MHZ)])
+    assert [(run['band'], run['dac']) for run in runs] == [(0, 32), (1, 32), (0, 40)]
+    assert runs[0]['window_ns'] == pytest.approx(ringsweep.START_PERIODS / 0.7)
+    assert runs[1]['window_ns'] is None
+
+
+def test_startup_result_reads_the_window_after_release():
+    time, wave = square(500 * MHZ, 1.02e-6, step=10e-12)
+    release = ringsweep.RAMP_HOLD_NS * 1e-9
+    held = np.where(time < release, 1.8, wave)
+    table = {'time': time, 'v(ck0)': held, 'v(ck180)': 1.8 - held}
+    result = ringsweep.startup_result(table, 1.8, 'ramp', {'band': 4, 'dac': 32})
+    assert result['cycles'] == 9 and result['band'] == 4
+    stopped = dict(table, **{'v(ck180)': np.full_like(time, 0.05)})
+    assert ringsweep.startup_result(stopped, 1.8, 'ramp', {'band': 4, 'dac': 32})['cycles'] == 0
+
+
+RING = """.subckt ring ck0 ck90 ck180 ck270 ictl band3 band2 band1 band0 rst_n vdd vss
+x1 ck0 ck180 na1 nb1 ictl pbias vdd vss vdd vss vdd vss vdd vss ring_stage
+x3 ck90 ck270 na3 nb3 ictl pbias run rst vdd rst rst_n vss vdd vss ring_stage
+.ends
+"""
+
+
+def test_startup_decks(tmp_path):
+    netlist = tmp_path / 'cells.spice'
+    netlist.write_text(RING)
+    runs = [{'band': 5, 'dac': 32, 'window_ns': 10.0}, {'band': 12, 'dac': 32, 'window_ns': 20.0}]
+    ramp = ringsweep.startup_deck('h', netlist, 1.71, runs, 'ramp')
+    assert 'eband0 band0 0 vdd 0 1' in ramp and 'edac5 dac5 0 vdd 0 1' in ramp
+    second = ramp[ramp.index('destroy all'):]
+    assert 'alter eband2 gain=1' in second and 'alter eband0 gain=0' in second
+    assert 'alter eband3 gain=1' in second
+    assert f'tran 20p {ringsweep.RAMP_HOLD_NS + 20:.3f}n' in second
+    assert '.ic' not in ramp
+    latched = ringsweep.startup_deck('h', netlist, 1.71, runs, 'latched')
+    assert '.ic v(ck0)=0 v(ck180)=0 v(xring.na1)=1.71 v(xring.nb1)=1.71' in latched
+    release = ringsweep.LATCH_HOLD_NS + ringsweep.LATCH_PULSE_NS
+    assert f'{release}n 0 {release + 0.05}n {{vdd}}' in latched
+    netlist.write_text(RING.replace('na3', 'nx3'))
+    with pytest.raises(ValueError):
+        ringsweep.startup_deck('h', netlist, 1.71, runs, 'latched')
+    with pytest.raises(ValueError):
+        ringsweep.startup_deck('h', netlist, 1.71, runs, 'warm')
+    with pytest.raises(ValueError):
+        ringsweep.startup_deck('h', netlist, 1.71, [dict(runs[0], window_ns=None)], 'ramp')
