@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist layout channel lane flow crossed check test signoff typical-params clean
+.PHONY: all netlist layout channel lane flow crossed crossed-lane check test signoff typical-params clean
 
 all: build/requirements.stamp netlist build/layout/ring.gds channel
 
@@ -71,6 +71,12 @@ CROSSED := ss_n40C_1v71,ff_110C_1v71,ss_110C_1v71_rc_low,ff_n40C_1v89_rc_high
 crossed: all
 	signoff sim corners/crossed.toml term ctle_op ctle_ac bias slicer wincmp cdr slicer_quad ring deser \
 	  --corner $(CROSSED) --out build/crossed
+	$(MAKE) crossed-lane
+
+# the whole transistor lane at the range's two extremes, outside CI
+CROSSED_LANE := ss_n40C_1v71,ff_110C_1v89
+crossed-lane: all
+	signoff sim corners/crossed.toml lane --corner $(CROSSED_LANE) --out build/crossed_lane
 
 # the logic bench's typical parameter set, from the model bench at the typical corner;
 # the source digest is taken before the run, whose folder is emptied first
