@@ -330,13 +330,17 @@ Logic results
 -------------
 
 Bench ``logic``, RTL of ``rx_logic`` in Icarus with cocotb around the model and its typical
-parameter set (``rtl/cocotb/typical_params.json``, made by ``make typical-params``). 39 cases,
-no failure: lock at +1000 and -1000 ppm (55.3 us), the target moved across one DAC step in 16
-positions at both signs (residuals -0.27 % to +0.20 %), a ring that cannot reach 625 MHz (error
-state, result 2), drift past each window threshold (the DAC steps the right way and ``v_int``
-returns), a CTLE code whose eye is closed in the middle of a sweep (that code alone times out,
-the acquired DAC code stays), and reset during the sweep. The Icarus reset test finds no unknown
-output after reset.
+parameter set (``rtl/cocotb/typical_params.json``, made by ``make typical-params``). 58 cases:
+lock at +1000 and -1000 ppm (55.3 us), the target moved across one DAC step in 16 positions at
+both signs, the target moved across a band boundary in 8 positions at both signs (the band
+search keeps the nearer of the two bands around 625 MHz), a ring that cannot reach 625 MHz
+(error state, result 2), drift past each window threshold (the DAC steps the right way and
+``v_int`` returns), the model's ring temperature ramped 27 to -40 to 110 to 27 C after lock (the
+centring loop follows with the DAC alone, no relock), a drift that drives the DAC to code 63 and
+to code 0 in tracking (status bit ``DAC_LIMIT`` set and a relock with a new band search), a CTLE
+code whose eye is closed in the middle of a sweep (that code alone times out, the acquired DAC
+code stays), and reset during the sweep. The Icarus reset test finds no unknown output after
+reset. Results of the CI run are in "Margins".
 
 Registers
 ~~~~~~~~~

@@ -897,3 +897,90 @@ the victim's instant at this corner against 18-25 ps at the others, so more of t
 kick lands inside the -10/+40 ps window. Not mended yet: a more symmetric precharge (an
 equaliser across the x nodes) or a slightly later falling clock edge, each to be checked at
 this corner and the locked ones.
+
+The ring over the supply and temperature range
+----------------------------------------------
+
+Start-up reset pulse too short for the heaviest band
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Running the latched start-up in every band (``ring_range`` bench, extracted ring of d60a979, ss
+with -40 C and 1.71 V) with a 3 ns ``rst_n`` pulse left ``ck0`` of band 15 at DAC 32 at only
+0.37 V when ``rst_n`` rose, and the ring fell back into the equal-node state. The sequencer
+never resets the lane for less than 8 reference periods (256 ns), so the bench now pulses
+``rst_n`` for that long; every band then starts.
+
+Start-up window too short for the slow bands
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The start-up check counted 20 cycles in a fixed 40 ns, which band 15 at about 300-330 MHz
+cannot reach at any corner; it had only ever been run at the chosen codes. The window is now
+counted in periods of each band's own swept frequency (20 full-swing cycles on ``ck0`` and
+``ck180`` within 24 periods), so the count of 20 is kept for every band.
+
+Start-up ramp hold was the costly part
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The supply-ramp start held ``rst_n`` for 2.5 us at a 0.2 ns step, about 57 CPU s at tt for one
+band alone. At ss, -40 C and 1.71 V the bias, DAC and V-to-I settle within 0.3 mV about 510 ns
+after the ramp, so the hold is now 1 us and the step in the quiet reset phase is left to the
+simulator's truncation error.
+
+Typical set refused while a ring source moved
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+``make typical-params`` refused its own result ("sources changed during the model run") because
+``rxlane/ringsweep.py``, which the digest covers through the model's block simulations, was
+edited during the run. The set was made again from an unchanged tree; the refusal is the digest
+check doing its work.
+
+Block benches over the range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The short block benches (``slicer_quad``, ``slicer``, ``cdr``, ``wincmp``, ``ctle_op``,
+``ctle_ac``, ``term``, ``bias``, ``deser``) were run at the 12 range points and the crossed
+corners (``signoff sim`` with ``--at``, schematic, 120 runs). Three rows miss at points that the
+locked corners do not reach, and each now has its own row at its worst point:
+
+- Retiming slack 58.3 ps against 100 ps at ss, -40 C, 1.71 V. The slicer takes about 340 ps and
+  the detector's input gates and retiming master about 390 ps of the 800 ps; slow pfets against
+  1.71 V cost both. Attempts: isolation pfets 1.5 to 3 um with output pull-ups 3.5 to 7 um gave
+  87.1 ps but 127.5 uA of slicer current at ss_110C_1v71; lvt isolation pfets gave a 14 ps
+  faster decision at 115 uA; output pull-ups of 5 um alone gave about 5 ps. None kept: the
+  slicer current row has 4.5 % of room at ss_110C_1v71, so the detector's retiming path is the
+  lever left. Mended there: the path from the new bit into the master took 389 ps, most of it in
+  the mux and master switch (two switches in series from a 0.84 um nand) driving a
+  1.68/0.84 um master inverter. Low-threshold nfets on that path (input inverters, mux, master
+  switch) and the master inverter at half size give 142.5 ps at ss, -40 C, 1.71 V and 166.6 ps
+  at ss_110C_1v71 (``slicer_quad``, schematic), with the detector's input load unchanged; the
+  detector's latency in the ``cdr`` bench rises by 0.012-0.030 clocks (1.226 at ss, -40 C,
+  1.71 V against 1.3).
+- Kickback at the sampling instants up to 3.85 mV against 3 mV at ff, 110 C, 1.89 V (3.24 mV at
+  tt 110 C 1.89 V, 3.33 mV at ff 110 C 1.71 V). An edge slicer's precharge starts as the other
+  edge slicer samples. Attempts: an equaliser across the x nodes gave 3.29 mV; a clock buffer
+  falling edge 25-45 ps later (third-stage pfet 10 to 6 um, or second-stage nfet 1.5 to 1 um)
+  gave 1.11-1.27 mV but cost the locked ss corner's retiming slack (98.2-98.6 ps against
+  100 ps); adding 5 um output pull-ups gave 97.3 ps. None kept.
+- Slicer supply current 108.0 uA against 100 uA at ff, 110 C, 1.89 V (106.5 at tt, 104.7 at ss
+  at 110 C and 1.89 V). The current follows the supply. Attempts: latch nfets 2 to 1.5 um gave
+  103.9 uA; with smaller precharge devices 103.1 uA; with output pull-ups of 2.5 um 102.1 uA
+  and a 14 ps slower decision. None kept, since the slower decision costs the retiming slack.
+
+Ring for the whole range: what did not work
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The ring was redesigned with low-threshold devices for the 15 points of the range (schematic with
+the present extraction's wiring added as lumped capacitors, which reads band 8 within 0.5 % of
+the extracted ring). Variants that failed on the way:
+
+- lvt n cores alone: 11 % faster, but the fixed-code drift stayed 13 % from -40 to 110 C. The
+  standard p core's threshold (about 1 V at ss when cold) still limits.
+- lvt n tails and ``ictl`` diode: about 1 % faster and no change in drift; the n tails were not
+  the limit.
+- lvt p cores with a standard p latch: band 15 ran faster than band 8 at tt, -40 C, and with lvt
+  n cores too it stopped at tt and ss at -40 C. The standard latch is too weak against lvt cores
+  when cold; an lvt p latch mends it.
+- p core 33/0.35 with standard tails: stopped in some bands when cold, and the DAC span shrank to
+  -2.8/+3.4 %.
+- Enable switches four times wider: the ring did not run at 5 of 6 points; not pursued.
+- Weak cores (p 15/0.35 or 11/0.35, n 10): reach and drift met, but at ss 110 C the DAC half
+  span was 3.3-3.8 % against 4 % and the proportional step 0.70 %: part of the delay no longer
+  follows the current. p 22/0.35 and n 14/0.15 mend it.
+- lvt p tail 48/0.35 (today's footprint): band 0 at DAC 63 reached only 598-605 MHz at ss 110 C
+  1.71 V, proportional step 0.83-0.98 %. Tail headroom at ss hot; the tail is 84/0.35.
+- More tail current for speed (``ictl`` diode 2.1-2.3 um): reach improved, but the proportional
+  step at ss 110 C fell to 0.74-0.91 %: more tail current against the same cores lowers the gain.
