@@ -328,8 +328,12 @@ for the whole range and the loop is measured on its own nodes, and stay on the p
    * - 13
      - The band search at mid-DAC can stop a whole band step from 625 MHz.
      - Margin; can block acquisition
-     - Count the neighbouring band on the other side of the target and keep the nearer.
-     - Not covered yet.
+     - After the binary search the band next to the kept one on the other side of the target
+       has always been counted at mid-DAC already; the logic keeps whichever count lies nearer
+       640 (RTL and the model's copy), and counts band 0 too when every band reads slow.
+     - ``logic`` bench cases ``boundary_plus_p0`` to ``boundary_minus_p7`` (the target moved
+       across a band boundary in 8 positions at both signs); training agreement in the
+       ``training`` and ``lane`` benches.
    * - 14
      - With K_int of 1.70 %/V at ss the window holds less than the residual acquisition may
        leave, so the centring loop steps the DAC right after lock.
