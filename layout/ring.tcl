@@ -65,17 +65,19 @@ proc pin {name layer x y {index ""}} {
 
 # devices
 
-# place a kit transistor with its guard ring centred on (cx, cy)
+# place a kit transistor with its guard ring centred on (cx, cy); type pfet, nfet, pfet_lvt or nfet_lvt
 proc fet {name type w l nf cx cy args} {
     global D
+    set flavour [expr {[string match *_lvt $type] ? "_lvt" : ""}]
+    set type [string range $type 0 3]
     box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name w $w l $l nf $nf guard 1 {*}$args
+    magic::gencell sky130::sky130_fd_pr__${type}_01v8$flavour $name w $w l $l nf $nf guard 1 {*}$args
     select cell $name
     lassign [box values] x0 y0 x1 y1
     move [expr {[u $cx] - ($x0 + $x1) / 2}] [expr {[u $cy] - ($y0 + $y1) / 2}]
     select clear
     set D($name) [dict create type $type w $w l $l nf $nf cx $cx cy $cy \
-        pitch [expr {$nf == 1 ? $l + 0.29 : ($l > 0.18 ? 0.49 : 0.48)}] \
+        pitch [expr {$nf == 1 ? $l + 0.29 : max($l + 0.29, 0.48)}] \
         gy [expr {$w / 2.0 + ($type eq "pfet" ? 0.32 : 0.275)}] \
         hx [expr {($x1 - $x0) / 400.0 - 0.265}] hy [expr {($y1 - $y0) / 400.0 - 0.265}]]
     # a lone contact pad is under the m1 minimum area
@@ -122,7 +124,8 @@ proc gpad {name where} {
     return [list $x $y]
 }
 
-# join the alternating gate contacts of a multi-finger device with an m1 C on one side
+# join the gate contacts of a multi-finger device with an m1 C on one side; short gates have
+# their contacts alternating top and bottom, long ones (pitch over 0.6 um) have both on every finger
 proc gate {name side} {
     set nf [dv $name nf]
     if {$nf < 2} return
@@ -132,6 +135,7 @@ proc gate {name side} {
     set xs [expr {$side eq "w" ? $cx - $edge : $cx + $edge}]
     foreach where {top bot} parity {1 0} {
         set j [expr {$side eq "e" ? $parity : $nf - 1 - ($nf - 1 - $parity) % 2}]
+        if {$p > 0.6} { set j [expr {$side eq "e" ? 0 : $nf - 1}] }
         set x [expr {$cx + ($j + 0.5 - $nf / 2.0) * $p}]
         set y [lindex [gpad $name $where] 1]
         wire m1 0.26 $xs $y $x $y
@@ -147,42 +151,46 @@ proc gate {name side} {
 # Rows from the bottom: footer and reset nfets, core nfets, core pfets, header and set pfets.
 # Straps run across in m2 and nets climb between rows in m3. The bias and control stubs are m3
 # pieces under the two m4 bands that the ring lays over the stage, tied there by the top cell.
-set S 18.0
-set c [expr {$S / 2}]
-set Hs 34.7
+# The centre line sits left of the middle: the header row's p tail reaches further right than
+# the core rows do on either side.
+set S 22.2
+set c 10.25
+set Hs 36.0
+set yr [expr {$Hs - 0.7}]
 set pin [dict create in_a [expr {$c - 2.7}] out_a [expr {$c - 1.9}] out_b [expr {$c + 1.9}] in_b [expr {$c + 2.7}]]
-set upper [dict create en_n [expr {$c - 7.5}] set_a [expr {$c - 1.105}] set_b [expr {$c + 1.105}] pbias [expr {$c + 3.8}]]
+set upper [dict create en_n [expr {$c - 6.5}] set_a [expr {$c - 1.105}] set_b [expr {$c + 1.105}] pbias [expr {$c + 3.8}]]
 set lower [dict create en [expr {$c - 4.9}] clr_a [expr {$c - 1.105}] clr_b [expr {$c + 1.105}] nbias [expr {$c + 4.5}]]
 set upper_span {27.6 32.4}
 set lower_span {1.0 5.8}
 
 proc stage {} {
-    global S c Hs pin upper lower upper_span lower_span
+    global S c Hs yr pin upper lower upper_span lower_span
     cellname create ring_stage
     load ring_stage
 
-    # header row, ring tops on the vdd rail
-    set yt 34.2
-    fet m1 pfet 5 0.15 10 [expr {$c - 5.495}] [expr {$yt - 3.33}] viagt 100
+    # header row, ring tops on the vdd rail; the low-threshold p tail takes 7 um fingers
+    set yt [expr {$Hs - 0.5}]
+    fet m1 pfet 6.25 0.15 8 [expr {$c - 5.015}] [expr {$yt - 4.02}] viagt 100
     fet m15 pfet 0.84 0.15 1 [expr {$c - 1.105}] [expr {$yt - 1.25}] viagt 100
     fet m17 pfet 0.84 0.15 1 [expr {$c + 1.105}] [expr {$yt - 1.25}] viagt 100
-    fet m3 pfet 4.8 0.2 10 [expr {$c + 5.545}] [expr {$yt - 3.23}] viagt 100
+    fet m3 pfet_lvt 7 0.35 12 [expr {$c + 6.935}] [expr {$yt - 4.395}] viagt 100
 
-    # core pfets
+    # core pfets, guard rings abutting; the latch columns sit at xl either side of the centre
     set y2 22.23
-    fet m5 pfet 5.5 0.15 4 [expr {$c - 6.44}] $y2
-    fet m11 pfet 2.5 0.15 2 [expr {$c - 3.23}] $y2
-    fet m9 pfet 4.5 0.2 4 $c $y2
-    fet m13 pfet 2.5 0.15 2 [expr {$c + 3.23}] $y2
-    fet m7 pfet 5.5 0.15 4 [expr {$c + 6.44}] $y2
+    set xl 4.23
+    fet m5 pfet_lvt 5.5 0.35 4 [expr {$c - 7.82}] $y2
+    fet m11 pfet_lvt 2.5 0.35 2 [expr {$c - $xl}] $y2
+    fet m9 pfet_lvt 5.25 0.35 6 $c $y2
+    fet m13 pfet_lvt 2.5 0.35 2 [expr {$c + $xl}] $y2
+    fet m7 pfet_lvt 5.5 0.35 4 [expr {$c + 7.82}] $y2
 
     # core nfets
     set y3 12.235
-    fet m6 nfet 5 0.15 2 [expr {$c - 6.44}] $y3
-    fet m12 nfet 2.5 0.15 1 [expr {$c - 3.23}] $y3
+    fet m6 nfet_lvt 3.5 0.15 4 [expr {$c - 7.6}] $y3
+    fet m12 nfet_lvt 2.5 0.15 1 [expr {$c - $xl}] $y3
     fet m10 nfet 3 0.2 2 $c $y3
-    fet m14 nfet 2.5 0.15 1 [expr {$c + 3.23}] $y3
-    fet m8 nfet 5 0.15 2 [expr {$c + 6.44}] $y3
+    fet m14 nfet_lvt 2.5 0.15 1 [expr {$c + $xl}] $y3
+    fet m8 nfet_lvt 3.5 0.15 4 [expr {$c + 7.6}] $y3
 
     # footer row, ring bottoms on the vss rail
     set yb 0.25
@@ -193,7 +201,7 @@ proc stage {} {
 
     # one well for all pfets, rails shared with the neighbouring stages
     rect nwell 0 18.385 $S $Hs
-    foreach y0 {0 34.0} {
+    foreach y0 [list 0 $yr] {
         rect m1 0 $y0 $S [expr {$y0 + 0.45}]
         rect m2 0 $y0 $S [expr {$y0 + 0.45}]
         for {set x 0.5} {$x < $S} {set x [expr {$x + 1.0}]} { v1 $x [expr {$y0 + 0.225}] h }
@@ -203,8 +211,8 @@ proc stage {} {
     set xa [dict get $pin out_a]
     set xb [dict get $pin out_b]
     set y [sd m1 0 1.6]
-    rect m2 [expr {[strip m1 0] - 0.16}] [expr {$y - 0.15}] [expr {[strip m1 10] + 0.16}] 34.45
-    set ysp [sd m1 1 -0.2 [strip m3 10]]
+    rect m2 [expr {[strip m1 0] - 0.16}] [expr {$y - 0.15}] [expr {[strip m1 [dv m1 nf]] + 0.16}] [expr {$yr + 0.45}]
+    set ysp [sd m1 1 -0.2 [strip m3 0]]
     sd m3 0 [expr {$ysp - [dv m3 cy]}]
     set ytp [sd m3 1 -1.77]
     foreach m {m15 m17} drain {0 1} x [list $xa $xb] {
@@ -217,8 +225,8 @@ proc stage {} {
     # core rows
     sd m5 0 2.0 [strip m7 4]
     sd m7 0 2.0
-    sd m6 0 2.0 [strip m8 2]
-    sd m8 0 2.0
+    sd m6 0 1.4 [strip m8 4]
+    sd m8 0 1.4
     set yo2 [sd m5 1 0.7 $xa]
     sd m11 1 0.7
     sd m7 1 0.7 $xb
@@ -264,7 +272,7 @@ proc stage {} {
     wire m3 0.4 $xc $ysn $xc $ysn3
     set xt [expr {$c + 6.0}]
     set ytp2 [expr {$y2 + 2.0}]
-    set ytn3 [expr {$y3 + 2.0}]
+    set ytn3 [expr {$y3 + 1.4}]
     foreach {y0 y1} [list $ytp $ytp2 $ytn $ytn3] {
         v2 $xt $y0
         v2 $xt $y1
@@ -276,17 +284,18 @@ proc stage {} {
     set yg3 [expr {$y3 + [dv m6 gy]}]
     set yl2 [expr {$y2 - [dv m11 gy]}]
     set yl3 [expr {$y3 + [dv m12 gy]}]
+    set hp [expr {[dv m11 pitch] / 2.0}]
     foreach s {-1 1} {
-        set xj [expr {$c + $s * 6.2}]
+        set xj [expr {$c + $s * 7.0}]
         wire m1 0.26 $xj $yg2 $xj $yg3
-        set xl [expr {$c + $s * 3.23}]
-        wire m1 0.26 [expr {$xl - $s * 0.24}] $yl2 $xl $yl2 $xl $yl3
+        set x [expr {$c + $s * $xl}]
+        wire m1 0.26 [expr {$x - $s * $hp}] $yl2 $x $yl2 $x $yl3
     }
     set t1 16.35
     set t2 17.05
     set t3 17.75
     foreach s {-1 1} in {in_a in_b} {
-        set xj [expr {$c + $s * 6.2}]
+        set xj [expr {$c + $s * 7.0}]
         set xi [dict get $pin $in]
         v1 $xj $t1
         wire m2 0.3 $xj $t1 $xi $t1
@@ -295,7 +304,7 @@ proc stage {} {
     }
     foreach from {out_a out_b} to {1 -1} t [list $t2 $t3] {
         set x0 [dict get $pin $from]
-        set x1 [expr {$c + $to * 3.23}]
+        set x1 [expr {$c + $to * $xl}]
         v2 $x0 $t
         wire m2 0.3 $x0 $t $x1 $t
         v1 $x1 $t
@@ -355,7 +364,7 @@ proc stage {} {
     pin clr_a m3 [dict get $lower clr_a] 3.0 [incr i]
     pin set_b m3 [dict get $upper set_b] 30.0 [incr i]
     pin clr_b m3 [dict get $lower clr_b] 3.0 [incr i]
-    pin vdd m2 1.0 34.225 [incr i]
+    pin vdd m2 1.0 [expr {$yr + 0.225}] [incr i]
     pin vss m2 1.0 0.225 [incr i]
 }
 
@@ -372,7 +381,7 @@ proc cap {name w l ny cx cy} {
 
 # Top plates face the clock: bus T on top, where the clock enters at the centre, and bus B at the
 # bottom, which is the port; the spine on the right joins them. Bottom plates drop in m3 to the switches
-# in the middle row. The 8 and 4 units stand in the upper tier, the 2, 1 and fixed ones in the lower.
+# in the middle row. The 8 and 4 units stand in the upper tier, the 2 and 1 in the lower.
 set Wb 17.2
 set bands {14.0 14.6 15.2 15.8}
 set ybv 9.575
@@ -388,14 +397,12 @@ proc bank {} {
     cap c4 2 2 4 12.05 23.8
     cap c2 2 2 2 1.93 4.8
     cap c1 2 2 1 6.99 7.2
-    cap cf 2 2 1 13.05 6.2
     rect m4 0.3 0.2 16.9 0.8
     rect m4 0.3 31.4 16.9 32.0
     rect m4 16.3 0.2 16.9 32.0
     foreach x {1.93 6.99 12.05} { rect m4 [expr {$x - 0.99}] 30.9 [expr {$x - 0.47}] 31.5 }
     rect m4 0.94 0.7 1.46 1.3
     rect m4 6.0 0.7 6.52 6.5
-    rect m4 12.79 0.7 13.31 6.2
 
     # switches, sources on the vss line
     fet s1 nfet 1 0.15 1 1.3 10.885 viagb 100
@@ -419,8 +426,6 @@ proc bank {} {
     }
     set y [sd s3 0 -0.5]
     wire m2 0.3 [strip s3 0] $y [strip s3 0] $ybv
-    v12 13.5 $ybv
-    wire m3 0.4 13.5 6.2 13.5 $ybv
 
     # gates up to the band lines
     foreach y $bands { rect m2 0 [expr {$y - 0.15}] $Wb [expr {$y + 0.15}] }
@@ -433,6 +438,8 @@ proc bank {} {
 
 # top
 
+# ictl diode width (um): the n tails mirror it, so it sets where the bands sit for a given ictl
+set ictl_w 2.3
 set Ys 33.8
 set order {x0 x1 x3 x2}
 set upper_lines {vdd 28.0 vss 29.0 rst 30.0 rst_n 31.0 pbias 32.0}
@@ -454,19 +461,21 @@ proc xpos {stage} { global order S; return [expr {[lsearch $order $stage] * $S}]
 
 # bias and reset devices between the two bank pairs, wired to m3 lines that climb between x1 and x3
 proc support {} {
-    global Ys ybv upper_lines lower_lines
-    set line [dict create pbias 33.7 rst_n 34.4 rst 35.1 ictl 35.8 run 36.5 vdd 37.2 vss 37.9]
-    fet t1 nfet 2.5 0.2 1 29.0 7.515 viagt 100
-    fet t2 nfet 1.3 0.2 1 31.5 8.165 viagt 100
-    fet t5 nfet 0.84 0.15 1 39.5 8.395 viagt 100
-    fet t7 nfet 0.84 0.15 1 42.0 8.395 viagt 100
-    fet t3 pfet 1.3 0.2 3 30.0 1.98 viagb 100
-    fet t4 pfet 1.68 0.15 1 39.5 2.17 viagb 100
-    fet t6 pfet 1.68 0.15 1 42.0 2.17 viagb 100
-    rect nwell 27.6 0 44.2 4.2
-    rect m1 27.6 0.275 44.2 0.725
-    rect m2 27.6 0.275 44.2 0.725
-    for {set x 28.0} {$x < 44} {set x [expr {$x + 1.0}]} { v1 $x 0.5 h }
+    global Ys ybv upper_lines lower_lines S ictl_w
+    set dx [expr {2 * $S - 36.0}]
+    set line {}
+    foreach {net x} {pbias 33.7 rst_n 34.4 rst 35.1 ictl 35.8 run 36.5 vdd 37.2 vss 37.9} { dict set line $net [expr {$x + $dx}] }
+    fet t1 nfet $ictl_w 0.2 1 [expr {29.0 + $dx}] [expr {9.815 - ($ictl_w + 2.1) / 2.0}] viagt 100
+    fet t2 nfet 1.5 0.2 1 [expr {31.5 + $dx}] 8.065 viagt 100
+    fet t5 nfet 0.84 0.15 1 [expr {39.5 + $dx}] 8.395 viagt 100
+    fet t7 nfet 0.84 0.15 1 [expr {42.0 + $dx}] 8.395 viagt 100
+    fet t3 pfet_lvt 1.7 0.35 4 [expr {30.0 + $dx}] 2.18 viagb 100
+    fet t4 pfet 1.68 0.15 1 [expr {39.5 + $dx}] 2.17 viagb 100
+    fet t6 pfet 1.68 0.15 1 [expr {42.0 + $dx}] 2.17 viagb 100
+    rect nwell [expr {27.6 + $dx}] 0 [expr {44.2 + $dx}] 4.2
+    rect m1 [expr {27.6 + $dx}] 0.275 [expr {44.2 + $dx}] 0.725
+    rect m2 [expr {27.6 + $dx}] 0.275 [expr {44.2 + $dx}] 0.725
+    for {set x [expr {28.0 + $dx}]} {$x < 44 + $dx} {set x [expr {$x + 1.0}]} { v1 $x 0.5 h }
 
     # vertical lines up to the bands, vdd and vss to the lower one
     foreach {net y0} [list pbias 2.18 rst_n 5.2 rst 6.4 ictl 5.94 run 4.4 vdd 0.5 vss $ybv] {
@@ -531,7 +540,7 @@ proc support {} {
 }
 
 proc top {} {
-    global S c Hs Ys Wb bands ybv pin upper lower upper_span lower_span upper_lines lower_lines ties order
+    global S c Hs yr Ys Wb bands ybv pin upper lower upper_span lower_span upper_lines lower_lines ties order
     cellname create ring
     load ring
 
@@ -568,8 +577,8 @@ proc top {} {
     }
 
     # rails to bands at the left end
-    foreach y {0 34.0} { rect m1 -2.2 [expr {$Ys + $y}] 0 [expr {$Ys + $y + 0.45}]; rect m2 -2.2 [expr {$Ys + $y}] 0 [expr {$Ys + $y + 0.45}] }
-    foreach {net x rail} {vdd -1.0 34.225 vss -1.7 0.225} {
+    foreach y [list 0 $yr] { rect m1 -2.2 [expr {$Ys + $y}] 0 [expr {$Ys + $y + 0.45}]; rect m2 -2.2 [expr {$Ys + $y}] 0 [expr {$Ys + $y + 0.45}] }
+    foreach {net x rail} [list vdd -1.0 [expr {$yr + 0.225}] vss -1.7 0.225] {
         set y0 [expr {$Ys + [dict get $lower_lines $net]}]
         set y1 [expr {$Ys + [dict get $upper_lines $net]}]
         set yr [expr {$Ys + $rail}]

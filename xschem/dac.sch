@@ -15,7 +15,7 @@ T {bit 2: 8 units, 3.0 uA} 340 -520 0 0 0.2 0.2 {}
 T {bit 3: 16 units, 6.0 uA} 640 -520 0 0 0.2 0.2 {}
 T {bit 4: 32 units, 12.0 uA} 940 -520 0 0 0.2 0.2 {}
 T {bit 5: 64 units, 24.0 uA} 1240 -520 0 0 0.2 0.2 {}
-T {base: 490 units, 196 uA; same unit as the bits for matching} 1640 -520 0 0 0.2 0.2 {}
+T {base: 453 units, 181 uA: a small base makes the proportional path's fixed 4 uA a large share of ictl, and with the ring's 2.3 um ictl diode and 1.5 um pbias mirror the typical band is 6; same unit as the bits for matching} 1640 -520 0 0 0.2 0.2 {}
 T {always-on switch: gives the base leg the same structure as the bit legs} 1640 -270 0 0 0.2 0.2 {}
 T {wire estimates: 25 um to the ring, 25 um to the logic, 50 um to the bias cell} -900 620 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -900 -900 0 0 {name=p1 lab=ictl}
@@ -163,7 +163,7 @@ C {devices/lab_pin.sym} 1220 170 0 0 {name=l105 lab=b5}
 C {devices/lab_pin.sym} 1220 230 0 0 {name=l106 lab=vss}
 C {devices/lab_pin.sym} 1180 200 0 0 {name=l107 lab=dac5}
 C {devices/lab_pin.sym} 1220 200 0 0 {name=l108 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -500 0 0 {name=M40 L=1 W=1 nf=1 mult=490 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -500 0 0 {name=M40 L=1 W=1 nf=1 mult=453 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -530 0 0 {name=l109 lab=vdd}
 C {devices/lab_pin.sym} 1620 -470 0 0 {name=l110 lab=db}
 C {devices/lab_pin.sym} 1580 -500 0 0 {name=l111 lab=pref}

@@ -4,14 +4,13 @@ K {}
 V {}
 S {}
 E {}
-T {ictl diode: sums DAC, V-to-I and charge pump; 2.5 um, so the tails mirror 6.4x and ictl carries 4 % more than at 2.4 um, which makes the fixed proportional step a smaller share; at 2.2 um band 0 at DAC 63 fell into the common-mode latch at ss} -560 -320 0 0 0.2 0.2 {}
-T {pbias branch at half the ictl current} -560 -120 0 0 0.2 0.2 {}
-T {pbias diode: p tails are 12x it, so both tails carry the same 1.3 mA} -560 -520 0 0 0.2 0.2 {}
+T {ictl diode: sums DAC, V-to-I and charge pump; the n tails mirror it 7.0x at 2.3 um, which puts the typical corner in band 5 to 6 with margin at ss cold and ff cold (W is the centring knob)} -560 -320 0 0 0.2 0.2 {}
+T {pbias branch at 0.65x the ictl current, so the p tails carry about 15 % more than the n tails: the p side limits the ring at ss and 110 C} -560 -120 0 0 0.2 0.2 {}
+T {pbias diode: low threshold at 0.35 um like the p tails, which are 12.35x it} -560 -520 0 0 0.2 0.2 {}
 T {rst inverter} -260 -520 0 0 0.2 0.2 {}
 T {run: rebuffered rst_n, so footers and headers switch together} -260 -120 0 0 0.2 0.2 {}
 T {crossover: stage 0 takes nb3 on its A input and na3 on its B input} 0 -700 0 0 0.2 0.2 {}
 T {reset: stages 0 and 3 gated, ck0 and nb3 preset high, ck180 and na3 low} 0 -740 0 0 0.2 0.2 {}
-T {fixed 1 x 2x2 um: with about 55 fF of drawn wiring it keeps the band-0 step under 6 %, and keeps band 0 at full current out of the common-mode latch at ss} -570 280 0 0 0.2 0.2 {}
 T {band bit 0: 1 x 2x2 um (minimum drawn MIM)} -570 480 0 0 0.2 0.2 {}
 T {switch: R.C under 20 ps, W scales with the bit} -410 510 0 0 0.2 0.2 {}
 T {band bit 1: 2 x 2x2 um (minimum drawn MIM)} -570 680 0 0 0.2 0.2 {}
@@ -29,17 +28,17 @@ C {devices/ipin.sym} -900 -580 0 0 {name=p9 lab=band0}
 C {devices/ipin.sym} -900 -540 0 0 {name=p10 lab=rst_n}
 C {devices/iopin.sym} -900 -500 0 0 {name=p11 lab=vdd}
 C {devices/iopin.sym} -900 -460 0 0 {name=p12 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -600 -300 0 0 {name=M1 L=0.2 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -600 -300 0 0 {name=M1 L=0.2 W=2.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -580 -330 0 0 {name=l1 lab=ictl}
 C {devices/lab_pin.sym} -580 -270 0 0 {name=l2 lab=vss}
 C {devices/lab_pin.sym} -620 -300 0 0 {name=l3 lab=ictl}
 C {devices/lab_pin.sym} -580 -300 0 0 {name=l4 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -600 -100 0 0 {name=M2 L=0.2 W=1.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -600 -100 0 0 {name=M2 L=0.2 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -580 -130 0 0 {name=l5 lab=pbias}
 C {devices/lab_pin.sym} -580 -70 0 0 {name=l6 lab=vss}
 C {devices/lab_pin.sym} -620 -100 0 0 {name=l7 lab=ictl}
 C {devices/lab_pin.sym} -580 -100 0 0 {name=l8 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} -600 -500 0 0 {name=M3 L=0.2 W=3.9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -600 -500 0 0 {name=M3 L=0.35 W=6.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -580 -530 0 0 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} -580 -470 0 0 {name=l10 lab=pbias}
 C {devices/lab_pin.sym} -620 -500 0 0 {name=l11 lab=pbias}
@@ -124,18 +123,6 @@ C {devices/lab_pin.sym} 860 -500 0 0 {name=l81 lab=rst_n}
 C {devices/lab_pin.sym} 860 -490 0 0 {name=l82 lab=vss}
 C {devices/lab_pin.sym} 860 -480 0 0 {name=l83 lab=vdd}
 C {devices/lab_pin.sym} 860 -470 0 0 {name=l84 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -600 300 0 0 {name=C1 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} -600 270 0 0 {name=l85 lab=ck0}
-C {devices/lab_pin.sym} -600 330 0 0 {name=l86 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -100 300 0 0 {name=C11 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} -100 270 0 0 {name=l111 lab=ck90}
-C {devices/lab_pin.sym} -100 330 0 0 {name=l112 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 300 0 0 {name=C21 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 400 270 0 0 {name=l137 lab=ck180}
-C {devices/lab_pin.sym} 400 330 0 0 {name=l138 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 300 0 0 {name=C31 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 900 270 0 0 {name=l163 lab=ck270}
-C {devices/lab_pin.sym} 900 330 0 0 {name=l164 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -600 500 0 0 {name=C2 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -600 470 0 0 {name=l87 lab=ck0}
 C {devices/lab_pin.sym} -600 530 0 0 {name=l88 lab=m00}

@@ -6,15 +6,15 @@ S {}
 E {}
 T {header: about 70 mV at the 1.3 mA tail peak; off in reset} -460 -620 0 0 0.2 0.2 {}
 T {footer: about 30 mV at the 1.3 mA tail peak; off in reset} -460 480 0 0 0.2 0.2 {}
-T {p tail: 12x the pbias diode, 1.3 mA at 220 uA of ictl} -460 -420 0 0 0.2 0.2 {}
-T {n tail: 6x the ictl diode, 1.3 mA, saturated down to 0.4 V} -460 280 0 0 0.2 0.2 {}
-T {core p: several times its tail, so the tail sets the slew at ss too} -160 -220 0 0 0.2 0.2 {}
-T {core n: several times its tail, so the tail sets the slew at ss too} -160 80 0 0 0.2 0.2 {}
+T {p tail: low threshold at 0.35 um, 12.35x the pbias diode, 1.3 mA at 220 uA of ictl; 84 um keeps it saturated with the cores at ss 110 C} -460 -420 0 0 0.2 0.2 {}
+T {n tail: 6.7x the ictl diode, 1.3 mA, saturated down to 0.4 V} -460 280 0 0 0.2 0.2 {}
+T {core p: low threshold so the ss cold reach holds (a standard p threshold is about 1 V there); 0.35 um evens its drift with temperature} -160 -220 0 0 0.2 0.2 {}
+T {core n: low threshold, 14 um, so the cores keep their current gain at ss 110 C} -160 80 0 0 0.2 0.2 {}
 T {core p, B half} 140 -220 0 0 0.2 0.2 {}
 T {core n, B half} 140 80 0 0 0.2 0.2 {}
-T {latch p tail: 3/8 of the main tail} 440 -420 0 0 0.2 0.2 {}
+T {latch p tail: low threshold, 3/8 of the main tail, so no band latches in common mode} 440 -420 0 0 0.2 0.2 {}
 T {latch n tail: 3/8 of the main tail} 440 280 0 0 0.2 0.2 {}
-T {latch: 1/4 of the core, keeps the halves in antiphase at every band} 740 -220 0 0 0.2 0.2 {}
+T {latch: low threshold like the cores, a fifth to a quarter of their width, so it holds the halves in antiphase at every band and corner} 740 -220 0 0 0.2 0.2 {}
 T {latch n, A side} 740 80 0 0 0.2 0.2 {}
 T {latch p, B side} 1040 -220 0 0 0.2 0.2 {}
 T {latch n, B side} 1040 80 0 0 0.2 0.2 {}
@@ -46,7 +46,7 @@ C {devices/lab_pin.sym} -480 470 0 0 {name=l5 lab=sn}
 C {devices/lab_pin.sym} -480 530 0 0 {name=l6 lab=vss}
 C {devices/lab_pin.sym} -520 500 0 0 {name=l7 lab=en}
 C {devices/lab_pin.sym} -480 500 0 0 {name=l8 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} -500 -400 0 0 {name=M3 L=0.2 W=48 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -500 -400 0 0 {name=M3 L=0.35 W=84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -480 -430 0 0 {name=l9 lab=sp}
 C {devices/lab_pin.sym} -480 -370 0 0 {name=l10 lab=tp}
 C {devices/lab_pin.sym} -520 -400 0 0 {name=l11 lab=pbias}
@@ -56,27 +56,27 @@ C {devices/lab_pin.sym} -480 270 0 0 {name=l13 lab=tn}
 C {devices/lab_pin.sym} -480 330 0 0 {name=l14 lab=sn}
 C {devices/lab_pin.sym} -520 300 0 0 {name=l15 lab=nbias}
 C {devices/lab_pin.sym} -480 300 0 0 {name=l16 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} -200 -200 0 0 {name=M5 L=0.15 W=22 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -200 0 0 {name=M5 L=0.35 W=22 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -180 -230 0 0 {name=l17 lab=tp}
 C {devices/lab_pin.sym} -180 -170 0 0 {name=l18 lab=out_a}
 C {devices/lab_pin.sym} -220 -200 0 0 {name=l19 lab=in_a}
 C {devices/lab_pin.sym} -180 -200 0 0 {name=l20 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} -200 100 0 0 {name=M6 L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -200 100 0 0 {name=M6 L=0.15 W=14 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -180 70 0 0 {name=l21 lab=out_a}
 C {devices/lab_pin.sym} -180 130 0 0 {name=l22 lab=tn}
 C {devices/lab_pin.sym} -220 100 0 0 {name=l23 lab=in_a}
 C {devices/lab_pin.sym} -180 100 0 0 {name=l24 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -200 0 0 {name=M7 L=0.15 W=22 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -200 0 0 {name=M7 L=0.35 W=22 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 -230 0 0 {name=l25 lab=tp}
 C {devices/lab_pin.sym} 120 -170 0 0 {name=l26 lab=out_b}
 C {devices/lab_pin.sym} 80 -200 0 0 {name=l27 lab=in_b}
 C {devices/lab_pin.sym} 120 -200 0 0 {name=l28 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 100 100 0 0 {name=M8 L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 100 0 0 {name=M8 L=0.15 W=14 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 70 0 0 {name=l29 lab=out_b}
 C {devices/lab_pin.sym} 120 130 0 0 {name=l30 lab=tn}
 C {devices/lab_pin.sym} 80 100 0 0 {name=l31 lab=in_b}
 C {devices/lab_pin.sym} 120 100 0 0 {name=l32 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -400 0 0 {name=M9 L=0.2 W=18 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -400 0 0 {name=M9 L=0.35 W=31.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -430 0 0 {name=l33 lab=sp}
 C {devices/lab_pin.sym} 420 -370 0 0 {name=l34 lab=lp}
 C {devices/lab_pin.sym} 380 -400 0 0 {name=l35 lab=pbias}
@@ -86,22 +86,22 @@ C {devices/lab_pin.sym} 420 270 0 0 {name=l37 lab=ln}
 C {devices/lab_pin.sym} 420 330 0 0 {name=l38 lab=sn}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l39 lab=nbias}
 C {devices/lab_pin.sym} 420 300 0 0 {name=l40 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -200 0 0 {name=M11 L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -200 0 0 {name=M11 L=0.35 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 -230 0 0 {name=l41 lab=lp}
 C {devices/lab_pin.sym} 720 -170 0 0 {name=l42 lab=out_a}
 C {devices/lab_pin.sym} 680 -200 0 0 {name=l43 lab=out_b}
 C {devices/lab_pin.sym} 720 -200 0 0 {name=l44 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 700 100 0 0 {name=M12 L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 100 0 0 {name=M12 L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 70 0 0 {name=l45 lab=out_a}
 C {devices/lab_pin.sym} 720 130 0 0 {name=l46 lab=ln}
 C {devices/lab_pin.sym} 680 100 0 0 {name=l47 lab=out_b}
 C {devices/lab_pin.sym} 720 100 0 0 {name=l48 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -200 0 0 {name=M13 L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -200 0 0 {name=M13 L=0.35 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -230 0 0 {name=l49 lab=lp}
 C {devices/lab_pin.sym} 1020 -170 0 0 {name=l50 lab=out_b}
 C {devices/lab_pin.sym} 980 -200 0 0 {name=l51 lab=out_a}
 C {devices/lab_pin.sym} 1020 -200 0 0 {name=l52 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 100 0 0 {name=M14 L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 100 0 0 {name=M14 L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 70 0 0 {name=l53 lab=out_b}
 C {devices/lab_pin.sym} 1020 130 0 0 {name=l54 lab=ln}
 C {devices/lab_pin.sym} 980 100 0 0 {name=l55 lab=out_a}

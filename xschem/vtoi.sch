@@ -12,7 +12,7 @@ T {lvt input, reference side} 140 -20 0 0 0.2 0.2 {}
 T {degeneration: 1/(R + 2/gm) = 8 uA/V} -70 130 0 0 0.2 0.2 {}
 T {lvt load diode: low drop keeps the input pair saturated to v_int = 1.3 V} -260 -270 0 0 0.2 0.2 {}
 T {matching load} 140 -270 0 0 0.2 0.2 {}
-T {output: 4.16 um against its 4 um diode, 5.2 uA at v_int = vref, rises with v_int; the 4 % follows the wider ictl diode in the ring} 440 -270 0 0 0.2 0.2 {}
+T {output: 4.6 um against its 4 um diode, 5.75 uA at v_int = vref, rises with v_int; the 15 % gain keeps K_int at least 1.5 %/V at ss and 110 C and at most 4 %/V at ff and -40 C} 440 -270 0 0 0.2 0.2 {}
 T {vref = vdd/2, 9 uA} 730 -270 0 0 0.2 0.2 {}
 T {wire estimates: 50 um to the integrator and bias cell, 25 um to the ring} -900 620 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -900 -900 0 0 {name=p1 lab=v_int}
@@ -59,7 +59,7 @@ C {devices/lab_pin.sym} 120 -280 0 0 {name=l28 lab=vdd}
 C {devices/lab_pin.sym} 120 -220 0 0 {name=l29 lab=db}
 C {devices/lab_pin.sym} 80 -250 0 0 {name=l30 lab=db}
 C {devices/lab_pin.sym} 120 -250 0 0 {name=l31 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -250 0 0 {name=M8 L=0.5 W=4.16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -250 0 0 {name=M8 L=0.5 W=4.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -280 0 0 {name=l32 lab=vdd}
 C {devices/lab_pin.sym} 420 -220 0 0 {name=l33 lab=ictl}
 C {devices/lab_pin.sym} 380 -250 0 0 {name=l34 lab=da}
