@@ -9,8 +9,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from rxlane import quadrature, ringsweep, spice  # noqa: E402
 
-# the middle band, and the lowest and highest band the lane chose at the three corners
-BANDS = (0, 6, 8)
+# the middle band, and the lowest and highest band the ring chose over the range (ring and
+# ring_range benches: band 0 at ss, -40 C, 1.71 V, band 11 at ff with 1.89 V)
+BANDS = (0, 8, 11)
 DAC = 32
 V_INT = 0.9
 RELEASE_NS = 0.3

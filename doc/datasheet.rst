@@ -627,79 +627,216 @@ Ring layout
 -----------
 
 The ring is drawn by one Magic script (``layout/ring.tcl``, built by ``make layout``) that
-places the kit's device generators and draws every wire. It is 88.4 um by 80.1 um (7,081 um2),
+places the kit's device generators and draws every wire. It is 101.0 um by 81.4 um (8,221 um2),
 with zero DRC errors in Magic's full rules and in the KLayout deck and an LVS match against the
-ring's schematic with its stage (``signoff run signoff/ring.toml``). The extraction is
-capacitance only.
+ring's schematic with its stage (``signoff run signoff/ring.toml`` on the redesigned ring). The
+extraction is capacitance only.
 
-The stage is drawn once and placed four times in one row, in the same orientation, in the order
-x0, x1, x3, x2, so that the ring folds back on itself. Every stage-to-stage wire climbs on
-metal 3, runs on its own metal 4 track over the stages and drops to the next input. The longest
-one, from x3 back to x0, sets the length of all eight (42.6 um), and the shorter ones get metal 3
-detours over their track. The band capacitors are one bank cell placed four times in the same
-orientation, one under each clock output, and each clock output reaches its bank and its port
-through 55.9 um of the same shape. The bias diodes and the reset buffers sit between the two
-pairs of banks.
+The stage is drawn once (22.2 um by 36.0 um, with the low-threshold p devices at L = 0.35 um)
+and placed four times in one row, in the same orientation, in the order x0, x1, x3, x2, so that
+the ring folds back on itself. Every stage-to-stage wire climbs on metal 3, runs on its own
+metal 4 track over the stages and drops to the next input; all eight are drawn 51.0 um long,
+the shorter ones with metal 3 detours. The band capacitors are one bank cell placed four times
+in the same orientation, one under each clock output, and each clock output reaches its bank
+and its port through 8.7 um of the same shape. The bias diodes and the reset buffers sit
+between the two pairs of banks.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Nets
-     - Extracted wiring (fF)
-     - Schematic estimate before drawing (fF)
-   * - ck0, ck90, ck180, ck270
-     - 55.5, 55.3, 56.4, 54.3
-     - 11
-   * - na1, nb1, na3, nb3 (inner nodes)
-     - 37.2, 37.4, 35.9, 35.2
-     - 2
-   * - ictl, pbias
-     - 49.0, 72.1
-     - 10, 2
-
-The wiring cost about a quarter of the ring's speed, so the fixed 4x4 um MIM that each clock
-node had in the schematic is now one 2x2 um unit. The wiring keeps the band-0 step under 6 %,
-and the unit keeps band 0 at full DAC current out of the common-mode latch at ss.
+The extracted clock nodes carry 58-60 fF of wiring and the inner nodes 39-42 fF (the first
+schematic estimate for this stage was 55 and 36 fF); this wiring, not a fixed capacitor, is the
+ring's fixed load, and the band bank adds to it.
 
 Bench ``quad`` measures the quadrature at the slicer clock pins, behind the extracted ring and
 its four clock buffers with the slicers, the detector and the first divider as loads, at the
-middle band 8 and at bands 0 and 6 (the ends that the lane uses at the corners). Over the ten
-fixed-seed mismatch samples at tt the largest deviation from 90 degrees is 1.2-3.1 degrees
-(limit 4). The planted layout fault, ck0 drawn with a 400 um spur, raises it past the limit.
+middle band 8 and at bands 0 and 11 (the ends that the ring chooses over the range). Over the
+ten fixed-seed mismatch samples at tt the largest deviation from 90 degrees is given in
+"Margins" (limit 4); on the standard-threshold ring it was 1.2-3.1 degrees. The planted layout fault, ck0 drawn with a 400 um spur, raises it past the limit.
 
 The picture is drawn from the built GDS by ``doc/plot_layout.py`` (``make layout``).
 
 .. image:: ring_layout.png
 
-Crossed corners
----------------
+Supply and temperature range
+----------------------------
 
-``make crossed`` runs each block's shortest bench once, outside CI, at four corners that the
-specification's ranges allow besides the locked three: slow transistors cold (ss_n40C_1v71),
-fast transistors hot at low supply (ff_110C_1v71), and the passives against the transistors
-(ss_110C_1v71 with R and C low, ff_n40C_1v89 with R and C high). The run of 2026-12-20 took
-4,852 CPU s (``signoff sim corners/crossed.toml`` with the benches below, ring extracted, the
-rest schematic).
+The specification's range is every process at 1.71-1.89 V and -40 to 110 C. CI runs every
+row at the three locked corners, and the rows below also at other points of the range: the
+ring's at all 12 combinations of -40/110 C and 1.71/1.89 V at each locked process, the other
+short benches at the point where each of their figures is worst.
+
+Ring over the range
+~~~~~~~~~~~~~~~~~~~
+
+Bench ``ring_range`` (extracted ring; bias, DAC, V-to-I and clock buffers schematic), run with
+``signoff sim signoff/lane.toml ring_range`` at the 12 points on the final ring before the CI
+run. Band margin, DAC half span and the proportional step are at the band and DAC code chosen
+at that point; drift room is the DAC codes left once the DAC has brought that band back to
+625 MHz at the other end of the temperature range (acquired at -40 C, the ring is taken to
+110 C and the other way round). Every band starts from a supply ramp and from the latched
+state at every point (at least 22 full-swing cycles within 24 periods, 20 needed).
 
 .. list-table::
    :header-rows: 1
 
-   * - Benches
-     - Result
-   * - ``term``, ``ctle_op``, ``ctle_ac``, ``bias``, ``slicer``, ``wincmp``, ``cdr``, ``deser``
-     - every row met at all four corners (nearest: CTLE common mode 1.258 V against 1.25 V at
-       ss_n40C_1v71, code 7 peaking 13.27 dB against 13 dB at ss_110C_1v71 with R and C low)
-   * - ``ring``
-     - at ss_n40C_1v71 the fastest code runs at 571 MHz, band margin -8.57 % against 2 %, so the
-       lane cannot lock there; every row met at the other three (proportional step 1.039 % at
-       ss_110C_1v71 with R and C low)
-   * - ``slicer_quad``
-     - retiming slack 58.3 ps against 100 ps at ss_n40C_1v71 (captures still right), kickback at
-       the sampling instants 3.33 mV against 3 mV at ff_110C_1v71; met at the other two
+   * - Point
+     - Band / DAC
+     - Band margin %
+     - DAC half span %
+     - Band step %
+     - DAC step %
+     - Prop. step %
+     - K_int %/V
+     - Drift %
+     - Drift room (codes)
+   * - tt -40 C 1.71 V
+     - 4 / 36
+     - 6.56
+     - 7.69
+     - 3.21
+     - 0.260
+     - 1.404
+     - 2.92
+     - +1.85
+     - 26.7
+   * - tt -40 C 1.89 V
+     - 5 / 29
+     - 7.82
+     - 7.95
+     - 3.26
+     - 0.265
+     - 1.424
+     - 3.16
+     - +2.11
+     - 20.6
+   * - tt 110 C 1.71 V
+     - 4 / 28
+     - 5.98
+     - 5.91
+     - 2.77
+     - 0.212
+     - 1.100
+     - 2.18
+     - -1.73
+     - 26.7
+   * - tt 110 C 1.89 V
+     - 6 / 30
+     - 7.10
+     - 6.71
+     - 2.85
+     - 0.233
+     - 1.182
+     - 2.45
+     - -2.07
+     - 23.5
+   * - ss -40 C 1.71 V
+     - 0 / 33
+     - 7.35
+     - 7.58
+     - 3.79
+     - 0.258
+     - 1.417
+     - 2.67
+     - +2.93
+     - 21.6
+   * - ss -40 C 1.89 V
+     - 2 / 36
+     - 6.76
+     - 7.99
+     - 3.85
+     - 0.269
+     - 1.405
+     - 2.81
+     - +3.00
+     - 24.6
+   * - ss 110 C 1.71 V
+     - 1 / 35
+     - 4.92
+     - 5.47
+     - 3.34
+     - 0.200
+     - **0.988**
+     - 1.77
+     - -2.00
+     - 16.9
+   * - ss 110 C 1.89 V
+     - 2 / 25
+     - 5.62
+     - 6.35
+     - 3.40
+     - 0.225
+     - 1.160
+     - 2.18
+     - -2.66
+     - 24.6
+   * - ff -40 C 1.71 V
+     - 9 / 32
+     - 7.73
+     - 7.65
+     - 2.68
+     - 0.256
+     - 1.408
+     - 3.33
+     - -0.05
+     - 30.9
+   * - ff -40 C 1.89 V
+     - 11 / 32
+     - 7.76
+     - 7.75
+     - 2.69
+     - 0.258
+     - 1.369
+     - 3.45
+     - -0.41
+     - 29.2
+   * - ff 110 C 1.71 V
+     - 9 / 32
+     - 6.25
+     - 6.28
+     - 2.29
+     - 0.219
+     - 1.129
+     - 2.54
+     - +0.43
+     - 30.9
+   * - ff 110 C 1.89 V
+     - 11 / 34
+     - 6.38
+     - 6.80
+     - 2.35
+     - 0.232
+     - 1.169
+     - 2.76
+     - +0.73
+     - 29.2
 
-The ring and the retiming path are slow when cold at ss because the thresholds of both device
-types rise until together they exceed the 1.71 V supply. The three misses are on the pending
-list and in the design failures document.
+Drift is the frequency change at the acquired codes to the other end of the temperature range.
+At tt 27 C 1.8 V the model's acquisition on this ring chose band 5 at DAC 30 (``make
+typical-params``, model bench at tt); the locked corners' ``ring`` figures are in "Margins".
+The old standard-threshold ring moved 582 / 626 / 669 MHz at -40 / 27 / 110 C at fixed typical
+codes and reached only 571 MHz at ss -40 C 1.71 V. The
+proportional step misses 1.0 % at ss, 110 C, 1.71 V (the locked slow corner's own point) by
+0.012 %; it is on the pending list with its attempts. The bench takes 680-1,010 CPU s a point
+on a loaded machine (``spice_cpu_s``), most of it the 32 start-up runs.
+
+Other blocks over the range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The short block benches were run at the 12 range points and the crossed corners (120 runs,
+``signoff sim`` with ``--at``, schematic), and each row got an own row at the point where its
+figure is worst (``signoff/rows``): the retiming slack at ss -40 C 1.71 V (142.5 ps after the
+detector's low-threshold retiming path, against 58.3 ps before), the detector latency and pump
+compliance there, the pump mismatch at ff -40 C 1.71 V, the CTLE common mode at ff 110 C 1.89 V
+and ss -40 C 1.71 V, the code-7 peaking at ff 110 C 1.71 V, the bias currents at both ends, and
+the slicer's current and kickback at ff 110 C 1.89 V. Three slicer figures miss at hot, high-
+supply points and are on the pending list with three attempts each: the kickback at the
+sampling instants (3.85 mV against 3 mV at ff 110 C 1.89 V; 3.24 at tt, 3.33 at ff 110 C
+1.71 V) and the slicer current (108.0 uA against 100 uA at ff 110 C 1.89 V; 106.5 at tt, 104.7
+at ss). The deserializer and window comparator keep at least 3.5 times their limits
+everywhere, so they have no extra rows.
+
+The lane at the range's extremes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+LANE_EXTREMES_PLACEHOLDER
 
 Margins
 -------
@@ -713,8 +850,8 @@ to the limit in % of the limit (blank where the limit is zero). The table is mad
 Known limits
 ------------
 
-The first four items are on the pending list, each with three recorded attempts in the design
-failures document. The crossed-corner item is on it with its first record.
+The first four items and the range item are on the pending list, each with three recorded
+attempts in the design failures document.
 
 - The slicer's single-ended kickback is 78-109 mV through 400 ohm, mostly common mode, and gone
   within about 100 ps. The differential kick and the kick at the sampling instants are within
@@ -736,13 +873,15 @@ failures document. The crossed-corner item is on it with its first record.
   the plan's 400 s aim, and the block benches take up to 300 CPU s (deserializer) and 355-460
   CPU s (the model's block simulations, now on four processes) against 150 s. CI took 47
   minutes against an aim of 30.
-- At the crossed corner ss_n40C_1v71 the ring's fastest code runs at 571 MHz, so the lane cannot
-  lock there, and the detector's retiming slack is 58 ps. See "Crossed corners" above.
+- Over the range, the proportional step misses 1.0 % by 0.012 % at ss 110 C 1.71 V, and the
+  slicer's kickback at the sampling instants and its supply current miss at 110 C and 1.89 V.
+  See "Supply and temperature range" above.
 - The band capacitors load only the four output nodes of the ring, so its inner nodes are not at
   45 degrees. The outputs are in quadrature by symmetry.
-- The extracted ring reaches 625 MHz on band 0, its fastest band, at the slow corner, so low
-  bias current there is covered by the DAC alone (about 13 %), and bands 7-15 are not used at
-  any corner. Band 0 at DAC 63 runs at ss with a 2.5 um ``ictl`` diode; at 2.2 um it fell into the
-  common-mode latch.
-- The ring's proportional step is 1.339, 1.030 and 1.443 % at tt, ss and ff, inside 1.0-1.5 % with 3 % of room at ss. Its
-  spread over corners (0.41 %) takes most of the window.
+- The redesigned ring reaches 625 MHz on band 0 or 1 at ss with 110 C and 1.71 V (band margin
+  4.9 %), so the slowest process and temperature use the fast end of the bank, and bands 12-15
+  are not used at any point of the range.
+- The ring's proportional step spreads 0.988-1.424 % over the range for the fixed 4 uA, since
+  the ring's frequency follows its current with a gain of about 0.49 at ss hot and 0.76 at ff
+  cold. The design review proposes a proportional current that is a fixed fraction of a
+  replica of the starving current; it is not built yet.

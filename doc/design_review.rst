@@ -235,8 +235,8 @@ Review of the signed-off lane
 After the lane was signed off at the three locked corners, its rows were read against the
 specification, its netlists were read, and its ring, DAC and loop nodes were simulated at points
 of the specified range that CI does not run. The changed plan was then read once more. Cases 1
-to 6 and the eye window of case 12 are closed. The others are open until the ring is redesigned
-for the whole range and the loop is measured on its own nodes, and stay on the pending list.
+to 8, 13 and the eye window of case 12 are closed. The others are open until the loop is
+measured on its own nodes, and stay on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -290,15 +290,20 @@ for the whole range and the loop is measured on its own nodes, and stay on the p
    * - 7
      - At ss, -40 C and 1.71 V the ring's fastest code runs at 571 MHz.
      - Blocks the band and PRBS rows inside the range
-     - One ring that reaches every point of the range.
-     - Not covered yet.
+     - One ring for the whole range: low-threshold cores, latch and p tails, redrawn and
+       extracted; its band rows hold at all 15 points.
+     - ``ring_range`` rows with ``at`` over -40/110 C and 1.71/1.89 V at each process, besides
+       the ``ring`` bench's rows at the locked corners; ``make crossed-lane`` runs the lane at
+       ss_n40C_1v71 and ff_110C_1v89 (datasheet, "Supply and temperature range").
    * - 8
      - At fixed codes the ring moves 582-669 MHz between -40 and 110 C, beyond the DAC span,
        and nothing re-selects the band in tracking.
      - Blocks lock over the range
      - A ring whose drift fits the DAC codes left after acquisition; relock with a new band
        search when the DAC reaches an end.
-     - Not covered yet.
+     - Rows ``ring_drift_room`` and ``ring_range_drift_room`` (DAC codes left after the DAC has
+       brought the acquired band back to 625 MHz at -40 and 110 C); ``logic`` cases
+       ``temperature_ramp``, ``dac_limit_high`` and ``dac_limit_low``.
    * - 9
      - A DAC step while running leads the phase 0.18-0.25 UI within 6 ns, because the switching
        drains pull the shared gate low.

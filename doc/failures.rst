@@ -984,3 +984,45 @@ the extracted ring). Variants that failed on the way:
   1.71 V, proportional step 0.83-0.98 %. Tail headroom at ss hot; the tail is 84/0.35.
 - More tail current for speed (``ictl`` diode 2.1-2.3 um): reach improved, but the proportional
   step at ss 110 C fell to 0.74-0.91 %: more tail current against the same cores lowers the gain.
+- The first drawn lvt ring (``ictl`` diode 2.4 um, DAC base 490 units) needed 7-8 more DAC codes
+  than its schematic with the wiring estimate: the extracted clock nodes carry 58-60 fF against
+  55 fF estimated, the inner nodes 39-42 fF against 36 fF. At ss, -40 C, 1.71 V its band margin
+  was 1.28 % against 2 % (``ring_range``, extracted). The ``ictl`` diode at 2.3 um, a 1.5 um
+  pbias mirror (the p side limits the ring at ss and 110 C) and a DAC base of 453 units move the
+  bank up and make the proportional path's 4 uA a larger share of ``ictl``.
+- Judging the proportional step at fixed codes misled: a smaller ``ictl`` diode or a wider pbias
+  mirror lowered it at fixed codes but raise it at the codes acquired, where the ring sits at
+  625 MHz. A weaker latch tail raised the frequency 2 % at ss hot but 10.5 % at ff cold; a
+  stronger one widened the proportional step's spread over the range. Neither was kept.
+
+Drawing the lvt stage
+~~~~~~~~~~~~~~~~~~~~~
+Moving the p devices to L = 0.35 um gave metal-1 minimum-area and spacing errors in the stage:
+at a finger pitch of 0.64 um the kit's generator contacts every gate finger at top and bottom,
+while the script's gate joiner assumed alternate contacts, which left an isolated end pad and a
+pad 0.035 um from the latch gate's jog. For pitches over 0.6 um both contact rows now run over
+every finger (a first test of ``>= 0.64`` missed, because 0.35 + 0.29 evaluates just under
+0.64). The stage grew from 18.0 x 34.7 um to 22.2 x 36.0 um; the 84/0.35 um p tail does not fit
+the old 5 um header row.
+
+Proportional step at ss when hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+On the lvt ring the step for 4 uA more into ``ictl`` is lowest at ss, 110 C, 1.71 V, where the
+ring's frequency follows its current with a gain of only about 0.49 (0.76 at ff cold). Three
+recorded attempts to bring it to 1.0 % while keeping 1.5 % at the cold points:
+
+1. k4 (the first lvt ring, ``ictl`` diode 2.4 um, DAC base 490 units, V-to-I output 4.16 um):
+   0.835 % at ss hot (schematic with the wiring estimate).
+2. A stronger p side (``ictl`` diode 2.3 um, pbias mirror 1.7 um, DAC base 424 units, V-to-I
+   output 4.6 um): 0.990 % at ss hot but 1.503 % at ff, -40 C, 1.71 V and a DAC step of
+   0.278 %/code (schematic with the wiring estimate).
+3. The kept ring (``ictl`` diode 2.3 um, pbias mirror 1.5 um, DAC base 453 units, V-to-I output
+   4.6 um): 0.988 % at ss hot and 1.424 % at tt, -40 C, 1.89 V (``ring_range``, extracted).
+   An ``ictl`` diode of 2.25 um with a DAC base of 443 units would raise the step about 2 %, but
+   its drawn diode broke metal-2 spacing and the DAC step at ss, -40 C, 1.89 V would reach about
+   0.275 %/code against 0.28; not pursued.
+
+The spread over the range, about 1.44 at best, leaves almost no room in the 1.0-1.5 % window
+for a fixed current. The design review's fix, a proportional current that is a fixed fraction
+of a replica of the ring's starving current, belongs to the loop's redesign and is not built
+yet.

@@ -131,13 +131,14 @@ and flow benches beside them, and 9 for the four planted faults. The whole of `.
 
 ## Known limits
 
-The lane is signed off at the three locked corners only. The specification's range is every
-process at 1.71-1.89 V and -40 to 110 C, and the ring does not yet cover it: at ss, -40 C and
-1.71 V its fastest code runs at 571 MHz (`make crossed`), so the lane cannot lock there, and at
-fixed codes the ring moves from 582 to 669 MHz between -40 and 110 C at typical, more than the
-DAC can follow after lock. Until the ring is redesigned for the whole range, the lane holds
-only near the three corners. The open items are printed by CI from `signoff/pending`, and the
-datasheet's "Known limits" gives the rest.
+CI runs every row at the three locked corners, the ring's rows also at all 12 combinations of
+-40/110 C and 1.71/1.89 V at each locked process (``ring_range``), and the other short benches'
+rows also at the point of the specified range where each is worst. The redesigned ring holds
+its band rows at all 15 points; its proportional step misses 1.0 % by 0.012 % at ss with
+110 C and 1.71 V, and the slicer's kickback at the sampling instants and its supply current
+miss at 110 C and 1.89 V. The whole lane runs at the range's two extremes outside CI (``make
+crossed-lane``). The open items are printed by CI from `signoff/pending`, and the datasheet's
+"Supply and temperature range" and "Known limits" give the figures.
 
 ## Layout of the repository
 
