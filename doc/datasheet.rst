@@ -836,7 +836,47 @@ everywhere, so they have no extra rows.
 The lane at the range's extremes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-LANE_EXTREMES_PLACEHOLDER
+``make crossed-lane`` runs the whole lane bench (transistors, extracted ring, codes from the C
+training on the RTL around the model) at the two extremes of the range, outside CI. Run of
+2026-12-21 on the ring above (commit 4ad3bb9), both corners with their passives at the same
+extreme:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_n40C_1v71 (R, C high)
+     - ff_110C_1v89 (R, C low)
+   * - Errors from bit 80 (bits compared)
+     - 0 (200)
+     - 0 (200)
+   * - Data clock pulled in by bit
+     - 53
+     - 47
+   * - Eye height / width at the data slicers
+     - 380.6 mV / 0.655 UI
+     - 272.0 mV / 0.777 UI
+   * - Codes: ctle, band, dac
+     - 3, 0, 32
+     - 4, 11, 34
+   * - Energy (pJ/bit)
+     - 6.70
+     - 10.36
+   * - Eye agreement with the model
+     - 2.3 %
+     - 3.9 %
+   * - Ring against the model
+     - 0.036 %
+     - 0.014 %
+   * - Recovered clock dither (UIpp)
+     - 0.150
+     - 0.077
+   * - Lane bench CPU s
+     - 2,289
+     - 1,374
+
+Every lane row is met at both points. The dither at ss cold is above the plan's 0.1 UIpp, as at
+the locked slow corner (on the pending list).
 
 Margins
 -------
