@@ -1026,3 +1026,13 @@ The spread over the range, about 1.44 at best, leaves almost no room in the 1.0-
 for a fixed current. The design review's fix, a proportional current that is a fixed fraction
 of a replica of the ring's starving current, belongs to the loop's redesign and is not built
 yet.
+
+Lane at ff cold pulls in late on the lvt ring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+In the CI run of 4ad3bb9 the lane bench at ff_n40C_1v89 (band 11, DAC 32, ctle 4 from the C
+training on the RTL, ``v_int`` preset to 0.896 V) compared 200 bits from bit 91 with 0 errors,
+but its data clock stayed more than 0.1 UI from its lock point until bit 183, which leaves 108
+bits for the eye against the 127 the bench needs, so the bench failed at that corner. The same
+ring pulled in by bit 47-53 at ss_n40C_1v71 and ff_110C_1v89 (``make crossed-lane``). The cause
+is not found yet; K_int at this corner is 3.45 %/V, the highest of the range, and the preset
+comes from the model's settled ``v_int``. Not mended; the rows it feeds are on the pending list.
