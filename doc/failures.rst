@@ -1033,6 +1033,10 @@ In the CI run of 4ad3bb9 the lane bench at ff_n40C_1v89 (band 11, DAC 32, ctle 4
 training on the RTL, ``v_int`` preset to 0.896 V) compared 200 bits from bit 91 with 0 errors,
 but its data clock stayed more than 0.1 UI from its lock point until bit 183, which leaves 108
 bits for the eye against the 127 the bench needs, so the bench failed at that corner. The same
-ring pulled in by bit 47-53 at ss_n40C_1v71 and ff_110C_1v89 (``make crossed-lane``). The cause
-is not found yet; K_int at this corner is 3.45 %/V, the highest of the range, and the preset
-comes from the model's settled ``v_int``. Not mended; the rows it feeds are on the pending list.
+ring pulled in by bit 47-53 at ss_n40C_1v71 and ff_110C_1v89 (``make crossed-lane``). Reading
+the run's ``ck0`` edges afterwards: the clock reaches its lock point (about -0.2 UI from its
+start) by bit 64, then wanders about it by up to 0.08 UI (-0.12 UI at bit 176, -0.23 UI at bit
+128) while ``v_int`` moves between 0.904 and 0.914 V, so the 0.1 UI pull-in tolerance is last
+crossed at bit 183. The loop's wander, already on the pending list as the dither item, is
+larger at this corner, where K_int is 3.45 %/V, the highest of the range after the V-to-I's gain
+was raised 15 %. Not mended; the rows it feeds are on the pending list.
