@@ -185,7 +185,9 @@ def measure(env, run, delay, v_preset, log):
         rising_edges(table["time"], table["v(xlane.ckb0)"], vdd / 2),
         rising_edges(table["time"], table["v(xlane.ckb180)"], vdd / 2)]))
     data_clock = data_clock[data_clock >= T_HOLD]
-    pulled = pull_in(data_clock, origin, UI)
+    # lock point over one whole PRBS7 period: the clock's phase follows the pattern, so a
+    # shorter tail sees only part of its band
+    pulled = pull_in(data_clock, origin, UI, settled=prbs.PERIOD)
     eye_first = max(pulled["bit"], first)
     if last - eye_first + 1 < EYE_BITS:
         raise RuntimeError(f"{run['name']}: the loop pulled in at bit {pulled['bit']}, which "

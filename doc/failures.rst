@@ -1033,10 +1033,27 @@ In the CI run of 4ad3bb9 the lane bench at ff_n40C_1v89 (band 11, DAC 32, ctle 4
 training on the RTL, ``v_int`` preset to 0.896 V) compared 200 bits from bit 91 with 0 errors,
 but its data clock stayed more than 0.1 UI from its lock point until bit 183, which leaves 108
 bits for the eye against the 127 the bench needs, so the bench failed at that corner. The same
-ring pulled in by bit 47-53 at ss_n40C_1v71 and ff_110C_1v89 (``make crossed-lane``). Reading
-the run's ``ck0`` edges afterwards: the clock reaches its lock point (about -0.2 UI from its
-start) by bit 64, then wanders about it by up to 0.08 UI (-0.12 UI at bit 176, -0.23 UI at bit
-128) while ``v_int`` moves between 0.904 and 0.914 V, so the 0.1 UI pull-in tolerance is last
-crossed at bit 183. The loop's wander, already on the pending list as the dither item, is
-larger at this corner, where K_int is 3.45 %/V, the highest of the range after the V-to-I's gain
-was raised 15 %. Not mended; the rows it feeds are on the pending list.
+ring pulled in by bit 47-53 at ss_n40C_1v71 and ff_110C_1v89 (``make crossed-lane``).
+
+Cause: the bench's lock point. The run's sampling phase (both data clocks, read from the run's
+waveform afterwards) reaches about -0.06 UI by bit 30 and then follows the PRBS7 pattern with
+its 127-bit period, about 0.13 UIpp: near -0.11 UI over bits 118-160 and 246-290, near +0.02 UI
+at bits 174-190. The bench took the lock point as the median of the last 64 sampling
+instants, which all fall in the pattern's low part (-0.078 UI), so the high part at bit 182
+lay 0.10 UI from it.
+
+First fix, the median over the last whole PRBS7 period (127 instants): pull-in at bit 27 at
+ff_n40C_1v89 (``signoff sim signoff/lane.toml lane --corner ff_n40C_1v89``, every lane row
+met), but the width run at ss_n40C_1v71 (``make crossed-lane``, aggressors at lags 112 and 112
+at 0 UI) then failed as not settled, although it had 0 errors in 200 bits from bit 91: its
+settled phase covers -0.161 to -0.004 UI over the last period and sits low for most of it, so
+the median (-0.048 UI) lies 0.11 UI from the lowest instants.
+
+Fix: the lock point is the centre of the band of phases that the settled clock covers over the
+last whole PRBS7 period, and pull-in is the first instant from which the clock stays within
+0.1 UI of it. Recomputed on the waveforms of both runs and of the CI run's other corners:
+pull-in at bit 25 (ff_n40C_1v89), 51 (tt), 91 and 83 (ss_110C_1v71 height and width), 47 and
+51 (ss_n40C_1v71), 47 (ff_110C_1v89); the band is 0.075-0.147 UI wide. ``tests/test_pullin.py``
+has a pattern-following case for the whole period and one where the median would lean to the
+side the clock sits at longest. The pattern-following phase itself, larger at the cold corners
+where the proportional step is 1.37-1.42 %, stays on the pending list as the dither item.

@@ -4,6 +4,8 @@ import numpy as np
 
 # as the model's pull-in figure
 TOLERANCE_UI = 0.1
+# tail that sets the lock point; a run whose clock phase follows a repeating pattern
+# passes the pattern's whole period instead
 SETTLED_INSTANTS = 64
 
 
@@ -28,8 +30,10 @@ def sampling_phase(instants, origin, ui):
 
 def pull_in(instants, origin, ui, tolerance=TOLERANCE_UI, settled=SETTLED_INSTANTS):
     """First sampling instant from which every later one stays within `tolerance` of the lock
-    point, the circular median phase of the last `settled` instants.
+    point, the centre of the band of phases that the last `settled` instants cover.
 
+    The band's centre, not the median, is the reference: a settled clock that follows a
+    repeating pattern sits longer at one side of its band, and the median leans there.
     Returns the bit that instant samples, its time, and the lock point in UI. Raises when
     the last instants themselves are not settled, since the run then shows no lock.
     """
@@ -38,9 +42,10 @@ def pull_in(instants, origin, ui, tolerance=TOLERANCE_UI, settled=SETTLED_INSTAN
         raise ValueError(f"need {2 * settled} sampling instants at least, got {instants.size}")
     phase = sampling_phase(instants, origin, ui)
     tail = phase[-settled:]
-    # median about the tail's own mean direction, so a lock near +-0.5 UI does not split
+    # band taken about the tail's own mean direction, so a lock near +-0.5 UI does not split
     angle = np.angle(np.mean(np.exp(2j * np.pi * tail))) / (2 * np.pi)
-    lock = float(wrap(angle + np.median(wrap(tail - angle))))
+    spread = wrap(tail - angle)
+    lock = float(wrap(angle + 0.5 * (spread.min() + spread.max())))
     error = np.abs(wrap(phase - lock))
     outside = np.flatnonzero(error > tolerance)
     first = 0 if outside.size == 0 else int(outside[-1]) + 1

@@ -61,3 +61,35 @@ def test_garbled_instants_fail(bad):
 def test_too_few_instants_fail():
     with pytest.raises(ValueError):
         pull_in(instants(np.zeros(100)), 1e-9, UI)
+
+
+
+
+def pattern_wander(count, period=127, mean=-0.06, swing=0.07):
+    """Phase that follows a repeating pattern: a sine of `period` instants about `mean`."""
+    return mean + swing * np.sin(2 * np.pi * np.arange(count) / period)
+
+
+def test_lock_point_over_a_whole_pattern_period():
+    # 318 instants: over the whole last period the band is -0.13 to +0.01 UI, centred on the
+    # mean, and every instant lies within 0.07 UI of it; the last 64 instants are the
+    # period's upper half (-0.06 to +0.01 UI), so that tail puts the lock point 0.035 UI
+    # high and the lowest instants fall outside 0.1 UI
+    phases = pattern_wander(318)
+    whole = pull_in(instants(phases), 1e-9, UI, settled=127)
+    short = pull_in(instants(phases), 1e-9, UI, settled=64)
+    assert whole["lock_ui"] == pytest.approx(-0.06, abs=0.002)
+    assert whole["index"] == 0
+    assert short["lock_ui"] == pytest.approx(-0.06 + 0.035, abs=0.002)
+    assert 225 < short["index"] < 240
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_lock_point_is_the_centre_of_the_band(sign):
+    # settled clock that sits at -0.11 UI for 90 of every 127 instants and at +0.02 UI for
+    # the rest: the band's centre is -0.045 UI and both levels lie 0.065 UI from it, where
+    # the median (-0.11 UI) would leave the upper level 0.13 UI away
+    level = np.where(np.arange(400) % 127 < 90, -0.11, 0.02)
+    found = pull_in(instants(sign * level), 1e-9, UI, settled=127)
+    assert found["lock_ui"] == pytest.approx(sign * -0.045, abs=1e-9)
+    assert found["index"] == 0

@@ -136,10 +136,8 @@ CI runs every row at the three locked corners, the ring's rows also at all 12 co
 rows also at the point of the specified range where each is worst. The redesigned ring holds
 its band rows at all 15 points; its proportional step misses 1.0 % by 0.012 % at ss with
 110 C and 1.71 V, and the slicer's kickback at the sampling instants and its supply current
-miss at 110 C and 1.89 V. On this ring the lane bench at the locked fast corner pulls in too
-late (bit 183) to leave 127 bits for the eye, and fails there. The whole lane runs at the
-range's two extremes outside CI (``make
-crossed-lane``). The open items are printed by CI from `signoff/pending`, and the datasheet's
+miss at 110 C and 1.89 V. The whole lane runs at the range's two extremes outside CI
+(``make crossed-lane``). The open items are printed by CI from `signoff/pending`, and the datasheet's
 "Supply and temperature range" and "Known limits" give the figures.
 
 ## Layout of the repository
