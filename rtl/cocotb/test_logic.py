@@ -93,6 +93,20 @@ def sign_name(ppm):
 
 # normal lock
 
+async def tracking(lane, name):
+    """Wait for the started lane to lock; the status once it tracks, or None after reporting
+    the case failed."""
+    try:
+        status, _ = await lane.start_and_wait(LOCK_LIMIT_US)
+    except LimitReached as error:
+        report(name, False, reason=error)
+        return None
+    if status.state != TRACK:
+        report(name, False, reason="no_lock", state=status.state, result=status.result)
+        return None
+    return status
+
+
 async def lock_case(lane, name, ppm):
     await lane.begin(lane_model(load_params(), ppm=ppm))
     try:
@@ -122,6 +136,21 @@ async def lock_at_ppm(dut):
 
 # target moved across one DAC step
 
+async def acquired_codes(lane, params, name, ppm, scale):
+    """Lock a fresh lane on a ring scaled by `scale`; its status, lock time, kept band and
+    DAC code and the ring's residual against the far end, or None after reporting the case
+    failed."""
+    await lane.begin(lane_model(params, ppm=ppm, ring_scale=scale))
+    try:
+        status, took = await lane.start_and_wait(LOCK_LIMIT_US)
+    except LimitReached as error:
+        report(name, False, ring_scale=scale, reason=error)
+        return None
+    kept_band, kept_dac = await lane.read(BAND), await lane.read(ACQ_DAC)
+    residual = ring_hz(params, kept_band, kept_dac, scale) / far_end_ring_hz(ppm) - 1
+    return status, took, kept_band, kept_dac, residual
+
+
 @cocotb.test()
 async def target_across_dac_step(dut):
     params = load_params()
@@ -134,14 +163,10 @@ async def target_across_dac_step(dut):
         for position in range(POSITIONS):
             name = f"target_{sign_name(ppm)}_k{position:02d}"
             scale = TARGET_HZ / (below + position / POSITIONS * (above - below))
-            await lane.begin(lane_model(params, ppm=ppm, ring_scale=scale))
-            try:
-                status, took = await lane.start_and_wait(LOCK_LIMIT_US)
-            except LimitReached as error:
-                report(name, False, ring_scale=scale, reason=error)
+            found = await acquired_codes(lane, params, name, ppm, scale)
+            if found is None:
                 continue
-            kept_band, kept_dac = await lane.read(BAND), await lane.read(ACQ_DAC)
-            residual = ring_hz(params, kept_band, kept_dac, scale) / far_end_ring_hz(ppm) - 1
+            status, took, kept_band, kept_dac, residual = found
             passed = (status.state == TRACK and status.result == LOCKED
                       and abs(residual) <= RESIDUAL_LIMIT)
             report(name, passed, ring_scale=scale, state=status.state, result=status.result,
@@ -180,13 +205,8 @@ async def drift_case(lane, name, side):
     model = lane_model(params, drift_per_s=drift)
     await lane.begin(model)
     dut = lane.dut
-    try:
-        status, _ = await lane.start_and_wait(LOCK_LIMIT_US)
-    except LimitReached as error:
-        report(name, False, reason=error)
-        return
-    if status.state != TRACK:
-        report(name, False, reason="no_lock", state=status.state, result=status.result)
+    status = await tracking(lane, name)
+    if status is None:
         return
 
     # watch dac and v_int at every win_clk period
@@ -286,13 +306,8 @@ async def ctle_sweep_closed_eye(dut):
     model.close_eye(CLOSED_CODE)
     lane = Lane(dut, model)
     await lane.start()
-    try:
-        status, _ = await lane.start_and_wait(LOCK_LIMIT_US)
-    except LimitReached as error:
-        report(name, False, reason=error)
-        return
-    if status.state != TRACK:
-        report(name, False, reason="no_lock", state=status.state, result=status.result)
+    status = await tracking(lane, name)
+    if status is None:
         return
     acquired = await lane.read(ACQ_DAC)
     records = await sweep(lane, range(8))
@@ -377,14 +392,10 @@ async def target_across_band_boundary(dut):
             away_slower = TARGET_COUNT - slower * scale * GATE_S / 4
             nearer = band if away_faster <= away_slower else band + 1
             either = abs(away_faster - away_slower) < METER_COUNTS
-            await lane.begin(lane_model(params, ppm=ppm, ring_scale=scale))
-            try:
-                status, took = await lane.start_and_wait(LOCK_LIMIT_US)
-            except LimitReached as error:
-                report(name, False, ring_scale=scale, reason=error)
+            found = await acquired_codes(lane, params, name, ppm, scale)
+            if found is None:
                 continue
-            kept_band, kept_dac = await lane.read(BAND), await lane.read(ACQ_DAC)
-            residual = ring_hz(params, kept_band, kept_dac, scale) / far_end_ring_hz(ppm) - 1
+            status, took, kept_band, kept_dac, residual = found
             right_band = kept_band == nearer or (either and kept_band in (band, band + 1))
             passed = (status.state == TRACK and status.result == LOCKED and right_band
                       and abs(residual) <= RESIDUAL_LIMIT)
@@ -449,13 +460,8 @@ async def temperature_ramp(dut):
     model = lane_model(params, temp_c=own)
     lane = Lane(dut, model)
     await lane.start()
-    try:
-        status, _ = await lane.start_and_wait(LOCK_LIMIT_US)
-    except LimitReached as error:
-        report(name, False, reason=error)
-        return
-    if status.state != TRACK:
-        report(name, False, reason="no_lock", state=status.state, result=status.result)
+    status = await tracking(lane, name)
+    if status is None:
         return
     band = await lane.read(BAND)
     rate = ramp_rate_c_per_us(params, band)
@@ -483,13 +489,12 @@ async def dac_limit_case(lane, name, end):
     model = lane_model(params)
     await lane.begin(model)
     dut = lane.dut
-    try:
-        status, _ = await lane.start_and_wait(LOCK_LIMIT_US)
-    except LimitReached as error:
-        report(name, False, reason=error)
+    status = await tracking(lane, name)
+    if status is None:
         return
-    if status.state != TRACK or status.dac_limit:
-        report(name, False, reason="no_lock", state=status.state, result=status.result)
+    if status.dac_limit:
+        report(name, False, reason="dac_limit_at_lock", state=status.state,
+               result=status.result)
         return
     band = await lane.read(BAND)
     # a slower ring makes the centring loop step the DAC up
