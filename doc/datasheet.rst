@@ -11,9 +11,10 @@ extracted netlist. Ring, quadrature, model and lane figures therefore include th
 ring, while the other blocks in them are still schematics.
 
 Unless a table says otherwise, the run is the CI run of ``signoff run signoff/lane.toml`` on
-2026-12-20 on a fresh clone of ``1633c79``, the commit that remade the logic bench's typical
-parameter set on the drawn ring. It ended in SIGNOFF PASS with all 80 rows met and the four planted
-faults caught, and ``signoff run signoff/ring.toml`` in the same CI run ended in SIGNOFF PASS.
+2026-12-21 on a fresh clone of ``8ccfe94``, the first CI run on the redesigned low-threshold
+ring. It ended in SIGNOFF OPEN: 100 of its 104 spec items met, the four missed rows on the
+pending list with three recorded attempts each (see "Known limits"), and the four planted
+faults caught. ``signoff run signoff/ring.toml`` in the same CI run ended in SIGNOFF PASS.
 Stretch rows are printed and gate nothing.
 
 Operation
@@ -45,13 +46,13 @@ DAC takes over slow drift from the integrator. ``dout`` changes on the falling e
 ``clk_word`` and is captured on the rising edge. Bit 0 of ``dout`` is the oldest bit.
 
 The bias current's tolerance is taken up by acquisition, which counts the real ring. The
-extracted ring moves 0.55-0.78 % for each 1 % of bias current (ring bench, ``ibias`` +-5 %), and
-the DAC's half span of 5.6-8.1 % covers about +-10 % of bias at the chosen band. At ss the chosen
-band is band 0, the fastest, at DAC 27, so the 36 codes above it (about 7.4 %) are what covers a
-low bias there, about 13 % of it. After acquisition at most one DAC step (0.21-0.27 %) and the
-far end's 0.1 % are left. At ss the proportional path holds about 0.52 % on average (half its
-1.03 % step), so about 0.2 % of hold-in is left before the integrator takes the rest at
-K_int = 1.70 %/V.
+extracted ring moves 0.50-0.70 % for each 1 % of bias current (ring bench, ``ibias`` +-5 %), and
+the DAC's half span of 5.5-7.8 % covers about +-10 % of bias at the chosen band. At ss the chosen
+band is band 1 at DAC 35, so the 28 codes above it (about 5.6 %) cover a bias about 11 % low,
+and band 0 a further 3.3 % of frequency. After acquisition at most one DAC step (0.20-0.26 %)
+and the far end's 0.1 % are left. At ss the proportional path holds about 0.49 % on average
+(half its 0.988 % step), so about 0.2 % of hold-in is left before the integrator takes the rest
+at K_int = 1.77 %/V.
 
 
 
@@ -115,8 +116,8 @@ during phase pull-in counts. The run is long enough for four whole words after t
 The eye, the dither and the ring frequency are taken over the compared bits after the data
 clock has come within 0.1 UI of its lock point for good, and the bench fails when fewer than
 127 bits are left for them. The lock point is the centre of the band of phases that the clock
-covers over the run's last PRBS7 period, since the settled clock follows the pattern. A run of this length shows that the lane works, and says nothing
-about its error rate.
+covers over the run's last PRBS7 period, since the settled clock follows the pattern. A run of
+this length shows that the lane works, and says nothing about its error rate.
 
 .. list-table::
    :header-rows: 1
@@ -128,90 +129,91 @@ about its error rate.
      - ff_n40C_1v89
    * - Errors / bits compared
      - 0 / at least 127
+     - 0 / 200
      - 0 / 160
-     - 0 / 160
-     - 0 / 160
+     - 0 / 200
    * - Compared sent bits
      - from bit 80
+     - 91-290
      - 92-251
-     - 92-251
-     - 92-251
+     - 91-290
    * - Data clock within 0.1 UI of its lock point from bit
      - before the eye's bits
-     - 73
-     - 89 (height run), 85 (width run)
-     - 72
+     - 51
+     - 91 (height run), 83 (width run)
+     - 25
    * - Transitions of the quieter aggressor
      - at least 60
+     - 101
      - 80
-     - 80
-     - 77
+     - 97
    * - Eye height at the slicer inputs (mV)
      - at least 70 at ss
-     - 328.8
-     - 322.4
-     - 298.9
+     - 327.6
+     - 319.8
+     - 297.3
    * - Eye width at the slicer inputs (UI)
      - at least 0.45 at ss
-     - 0.690
-     - 0.596
-     - 0.755
+     - 0.679
+     - 0.631 (width run)
+     - 0.743
    * - Model eye against the transistors (%)
      - at most 20
-     - 4.7
-     - 4.7
-     - 3.3
+     - 4.4
+     - 1.4
+     - 2.8
    * - Model ring against the ring in the lane (%)
      - at most 0.1
-     - 0.014
-     - 0.025
-     - 0.009
+     - 0.006
+     - 0.027
+     - 0.008
    * - Energy (pJ/bit, every supply and reference)
      - at most 40 at tt
-     - 7.27
-     - 6.32
-     - 8.49
+     - 8.31
+     - 7.05
+     - 9.90
    * - Recovered clock dither over the eye's bits (UIpp)
      - (plan: 0.1)
-     - 0.097
-     - 0.142
-     - 0.132
+     - 0.114
+     - 0.133
+     - 0.130
    * - ``v_int`` drift over the eye's bits (mV)
      -
-     - 6.8
-     - 3.4
-     - 17.7
+     - 5.7
+     - 5.5
+     - 4.2
    * - Sampling instant from the eye's centre (UI)
      -
-     - -0.005
-     - -0.023
-     - +0.013
+     - -0.015
+     - -0.043
+     - +0.009
    * - Codes: CTLE, band, DAC (trained on the RTL around the model)
      -
-     - 4, 2, 28
-     - 3, 0, 26
-     - 4, 6, 30
+     - 4, 5, 29
+     - 3, 1, 34
+     - 4, 11, 32
    * - ``v_int`` preset (V)
      -
-     - 0.950
-     - 0.900
-     - 0.921
+     - 0.915
+     - 0.946
+     - 0.896
    * - Aggressor lags and launch offset, height run
      -
      - 57, 57 at 0.75 UI
      - 57, 57 at 0.75 UI
      - 34, 34 at 0.75 UI
 
-These figures are from the CI run of ``1633c79`` (transistors, extracted ring). The second
-slow-corner run (lags 112 and 112 at 0 UI, the worst for width) gave 474.2 mV and 0.596 UI, so
-the width row is set by it. The model's eye in the agreement row is the exact eye of the same
+These figures are from the CI run of ``8ccfe94`` (transistors, extracted ring), the first on
+the redesigned low-threshold ring. The second slow-corner run (lags 112 and 112 at 0 UI, the
+worst for width) gave 494.8 mV and 0.631 UI, so the width row is set by it; the height run gave
+319.8 mV and 0.706 UI. The model's eye in the agreement row is the exact eye of the same
 pairing where the model's loop samples it, spread by the model's dither. The ring row compares
 the model's ring at the lane's codes and mean ``v_int`` with the lane's mean ring frequency over
 the eye's bits; the proportional path's mean share, which follows from the slope of ``v_int``,
-is included. The dither is now taken from the first compared bit, a few bits after pull-in,
-where the earlier runs took it from bit 212, so it includes the last of the settling
-(0.100-0.113 UIpp over bits 212-371 in the runs of 400 bits). The sampling instants lie within
-0.03 UI of the eye's centre, so the edge sampling is not skewed.
+is included. The dither is taken over the eye's bits. The settled clock follows the PRBS7
+pattern by about 0.1-0.15 UIpp (the loop tracks the pattern's edge positions), so the dither is
+above the plan's 0.1 UIpp at every corner. The sampling instants lie within 0.045 UI of the
+eye's centre, so the edge sampling is not skewed.
 
 .. image:: eye_ss.png
 
@@ -244,14 +246,14 @@ never used at that corner.
      - ff_n40C_1v89
    * - Lock from reset, +-1000 ppm, worst sign (us)
      - at most 150
-     - 55.38
-     - 55.38
+     - 55.31
+     - 59.79
      - 55.38
    * - Jitter tolerance at 1 MHz, estimate at 1e-12 (UIpp)
      - at least 0.35
      - 2.50
-     - 2.00
-     - 2.75
+     - 1.88
+     - 2.50
    * - Eye with aggressors over the quiet eye (%)
      - stretch: at least 55
      - 55.4
@@ -259,24 +261,24 @@ never used at that corner.
      - 53.3
    * - Horizontal margin at 1e-12 (UI)
      - stretch: at least 0.2
-     - 0.410
-     - 0.451
-     - 0.304
+     - 0.413
+     - 0.454
+     - 0.307
    * - Dither after lock (UIpp)
      - stretch: at most 0.2
-     - 0.133
-     - 0.098
-     - 0.160
+     - 0.131
+     - 0.094
+     - 0.157
    * - Pull-in from half a UI (UI)
      - stretch: at most 60
-     - 104
-     - 151
-     - 108
+     - 106
+     - 152
+     - 111
    * - ``v_int`` settled, far end +1000 / -1000 ppm (V)
      - 0.7-1.1
-     - 0.892 / 0.815
-     - 0.959 / 0.841
-     - 0.950 / 0.891
+     - 0.951 / 0.878
+     - 0.897 / 0.785
+     - 0.925 / 0.867
    * - Best CTLE code by worst eye (bench ``ctle_pick``)
      - 2-5, 3-4 at tt
      - 3
@@ -306,17 +308,17 @@ at +1000 ppm.
      - 3 / 3
      - 4 / 4
    * - Band and acquired DAC, model / RTL
-     - 2, 28 / 2, 28
-     - 0, 26 / 0, 26
-     - 6, 30 / 6, 30
+     - 5, 29 / 5, 29
+     - 1, 34 / 1, 34
+     - 11, 32 / 11, 32
    * - Code mismatches (limit 0)
      - 0
      - 0
      - 0
    * - ``v_int`` at the chosen code, model / RTL (V)
-     - 0.989 / 0.989
-     - 0.959 / 0.959
-     - 0.950 / 0.950
+     - 0.951 / 0.951
+     - 1.002 / 1.002
+     - 0.925 / 0.925
 
 At tt and ff code 0 does not relock and every other code counts no error, so the passing range
 is 1-7 and its middle is code 4. At ss every code passes and the middle of 0-7 is code 3. In
@@ -397,10 +399,11 @@ States are IDLE, START, ACQ_BAND, ACQ_DAC, ACQ_FINAL, LOCK_WAIT, TRACK, RELOCK, 
 ERROR (0-9). The band search at DAC 32 keeps the nearer to 640 of the two bands whose
 counts lie either side of 640, and counts band 0 when every band it read was slow. At the
 DAC limit in tracking the sequencer passes through START with the lane running (``int_hold``
-set, ``cdr_en`` low, band 8 and DAC 32) and acquires and locks as after reset. Results are 1 locked, 2 acquisition failed (kept count more than 2 from 640),
-3 lock time-out, 4 no clock, 5 relock time-out (HOLD, not an error). The lock and relock
-time-outs are 40 us each. The PRBS7 checker synchronises itself, so one flipped bit counts as
-three errors, and an all-zero word counts as 40.
+set, ``cdr_en`` low, band 8 and DAC 32) and acquires and locks as after reset. Results are
+1 locked, 2 acquisition failed (kept count more than 2 from 640), 3 lock time-out, 4 no
+clock, 5 relock time-out (HOLD, not an error). The lock and relock time-outs are 40 us each.
+The PRBS7 checker synchronises itself, so one flipped bit counts as three errors, and an
+all-zero word counts as 40.
 
 Logic through the flow
 ----------------------
@@ -453,12 +456,12 @@ deserializer bench itself gives about 2.8-3.0 ns and 3.4-3.5 ns.
      - Fast (ff_n40C_1v95)
    * - Worst setup slack (ns)
      - at least 0
-     - 0.418
-     - 1.587
+     - 0.455
+     - 1.590
    * - Worst hold slack (ns)
      - at least 0
-     - 0.231
-     - 0.121
+     - 0.140
+     - 0.144
    * - Derate, early and late (%)
      - at least 5
      - 5
@@ -468,17 +471,17 @@ deserializer bench itself gives about 2.8-3.0 ns and 3.4-3.5 ns.
      - 0
      -
 
-The routed logic has 3,159 standard cells without fill and tap cells (32,207 um2 of cell
-area) on a die of 84,649 um2, at 35 % core utilisation. Half the cell area is registers. The
-PRBS checker adds its error total a byte at a time, because a word arrives only every fifth
-``clk_word`` cycle and a 40-bit sum in one cycle does not close at the slow corner. The figures
-are from the flow bench of the CI run of ``1633c79``.
+The routed logic has 3,511 standard cells without fill and tap cells (35,076 um2 of cell
+area) on a die of 92,647 um2, at 35 % core utilisation. Nearly half the cell area (45 %) is
+registers. The PRBS checker adds its error total a byte at a time, because a word arrives only
+every fifth ``clk_word`` cycle and a 40-bit sum in one cycle does not close at the slow corner.
+The figures are from the flow bench of the CI run of ``8ccfe94``.
 
 Block results
 -------------
 
 Every figure from the schematic, except the ring rows, which are from the extracted ring, and
-from the CI run named at the top; the ring-alone row is from ``signoff run signoff/ring.toml``
+from the CI run of ``8ccfe94``; the ring-alone row is from ``signoff run signoff/ring.toml``
 in the same CI run.
 
 .. list-table::
@@ -531,9 +534,9 @@ in the same CI run.
      -
    * - Slack from a 5 mV slicer decision to the close of the detector's retiming (ps)
      - at least 100
-     - 271
-     - 103
-     - 402
+     - 325.8
+     - 166.6
+     - 437.5
    * - Kickback at the other slicers' sampling instants, edge slicer at 1 mV (mV)
      - at most 3
      - 1.04
@@ -551,9 +554,9 @@ in the same CI run.
      - 0.07 / 0.20
    * - Detector latency to ring current (clocks)
      - at most 1.3
-     - 1.15
-     - 1.18
-     - 1.12
+     - 1.17
+     - 1.21
+     - 1.14
    * - Integral pump up / down at 0.9 V (uA)
      - 4-6
      - 4.96 / 5.05
@@ -566,34 +569,34 @@ in the same CI run.
      - 4.13 / 3.96
    * - Ring frequency step for 4 uA into ictl (%, extracted ring)
      - 1.0-1.5
-     - 1.339
-     - 1.030
-     - 1.443
+     - 1.304
+     - 0.988
+     - 1.369
    * - K_int through the V-to-I (%/V, extracted ring)
      - 1.5-4
-     - 2.59
-     - 1.70
-     - 3.35
+     - 2.74
+     - 1.77
+     - 3.45
    * - DAC step (%, extracted ring)
      - at most 0.28
-     - 0.253
-     - 0.206
-     - 0.269
+     - 0.247
+     - 0.200
+     - 0.258
    * - Band step (%, extracted ring)
      - at most 6
-     - 3.62
-     - 3.95
-     - 3.20
+     - 3.06
+     - 3.34
+     - 2.69
    * - Band margin / DAC half span of the best band (%, extracted ring)
      - at least 2 / 4
-     - 7.32 / 7.37
-     - 5.56 / 5.68
-     - 8.20 / 8.17
+     - 7.35 / 7.22
+     - 4.92 / 5.47
+     - 7.76 / 7.75
    * - Best band and DAC code (extracted ring)
      -
-     - 2, 29
-     - 0, 27
-     - 6, 30
+     - 5, 30
+     - 1, 35
+     - 11, 32
    * - Ring start from a supply ramp and from the latched state (extracted ring)
      - both start
      - yes
@@ -601,9 +604,9 @@ in the same CI run.
      - yes
    * - Ring alone, band 8 at 220 uA into four clock-buffer inputs (MHz, extracted)
      - 469-781
-     - 529.6
-     - 487.8
-     - 600.5
+     - 611.8
+     - 533.4
+     - 696.0
    * - Deserializer errors over two divider start phases
      - 0
      - 0
@@ -621,8 +624,8 @@ in the same CI run.
      - 40.1 / 1.6
 
 Supply current at tt from the block benches of the same run: CTLE 1.30 mA, four slicers
-0.38 mA, extracted ring with DAC and V-to-I 1.99 mA, four clock buffers 0.83 mA, deserializer
-and dividers 0.39 mA. The lane bench's 7.27 pJ/bit at tt is 9.1 mW from every supply.
+0.38 mA, extracted ring with DAC and V-to-I 2.75 mA, four clock buffers 0.83 mA, deserializer
+and dividers 0.39 mA. The lane bench's 8.31 pJ/bit at tt is 10.4 mW from every supply.
 
 Ring layout
 -----------
@@ -649,8 +652,9 @@ ring's fixed load, and the band bank adds to it.
 Bench ``quad`` measures the quadrature at the slicer clock pins, behind the extracted ring and
 its four clock buffers with the slicers, the detector and the first divider as loads, at the
 middle band 8 and at bands 0 and 11 (the ends that the ring chooses over the range). Over the
-ten fixed-seed mismatch samples at tt the largest deviation from 90 degrees is given in
-"Margins" (limit 4); on the standard-threshold ring it was 1.2-3.1 degrees. The planted layout fault, ck0 drawn with a 400 um spur, raises it past the limit.
+ten fixed-seed mismatch samples at tt the deviation from 90 degrees is 1.13-2.90 degrees in
+the CI run of ``8ccfe94`` (limit 4); on the standard-threshold ring it was 1.2-3.1 degrees. The
+planted layout fault, ck0 drawn with a 400 um spur, raises it past the limit.
 
 The picture is drawn from the built GDS by ``doc/plot_layout.py`` (``make layout``).
 
@@ -838,9 +842,12 @@ The lane at the range's extremes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make crossed-lane`` runs the whole lane bench (transistors, extracted ring, codes from the C
-training on the RTL around the model) at the two extremes of the range, outside CI. Run of
-2026-12-21 on the ring above (commit 4ad3bb9), both corners with their passives at the same
-extreme:
+training on the RTL around the model) at the two extremes of the range, outside CI. Runs of
+2026-12-21 on the ring above, both corners with their passives at the same extreme:
+ff_110C_1v89 on commit 4ad3bb9, ss_n40C_1v71 again on the sources of commit 8ccfe94, whose
+lane bench takes the clock's lock point at the centre of its settled band (see the design
+failures document). With that lock point the ff_110C_1v89 run has the same pull-in bit and eye
+window, so its figures stand.
 
 .. list-table::
    :header-rows: 1
@@ -851,8 +858,8 @@ extreme:
    * - Errors from bit 80 (bits compared)
      - 0 (200)
      - 0 (200)
-   * - Data clock pulled in by bit
-     - 53
+   * - Data clock pulled in by bit (height run, width run)
+     - 47, 51
      - 47
    * - Eye height / width at the data slicers
      - 380.6 mV / 0.655 UI
@@ -873,7 +880,7 @@ extreme:
      - 0.150
      - 0.077
    * - Lane bench CPU s
-     - 2,289
+     - 2,375
      - 1,374
 
 Every lane row is met at both points. The dither at ss cold is above the plan's 0.1 UIpp, as at
@@ -898,11 +905,11 @@ attempts in the design failures document.
   within about 100 ps. The differential kick and the kick at the sampling instants are within
   budget. Input switches that open during the decision brought it to 7-9 mV but could not follow
   the input in the four-slicer bench.
-- The recovered clock's dither in the lane is 0.097, 0.142 and 0.132 UIpp at tt, ss and ff
-  over the compared bits from bit 92, and was 0.100-0.113 UIpp over bits 212-371 in runs of 400
-  bits, above the plan's 0.1 UIpp at ss and ff. In the model it needs a tracking step near
+- The recovered clock's dither in the lane is 0.114, 0.133 and 0.130 UIpp at tt, ss and ff
+  over the compared bits (0.150 at ss_n40C_1v71), above the plan's 0.1 UIpp: the settled clock
+  follows the PRBS7 pattern's edge positions. In the model it needs a tracking step near
   0.9-0.95 %, below the 1.0 % of ``ring_prop_step``. The model pulls in from half a UI in
-  104-151 UI against the plan's 60 UI, and a gear shift (three times the step for the first 128
+  106-152 UI against the plan's 60 UI, and a gear shift (three times the step for the first 128
   UI) would meet it in the model but needs a new pump branch. No lane run yet starts half a UI
   from its lock point, the worst start for pull-in.
 - The eye with aggressors is 53.3 % of the quiet eye at ff on the model, below the 55 %
@@ -910,10 +917,11 @@ attempts in the design failures document.
   model, at 9-20 % of the eye height. The model's aggressor search steps launch offsets by
   1/8 UI, which reads this ratio about a point high at ff.
 - A transistor lane run of 299 bits takes about 950-1,050 CPU s with the extracted ring (the
-  lane bench 1,460-2,350 CPU s a corner with its block simulations, model and training), against
-  the plan's 400 s aim, and the block benches take up to 300 CPU s (deserializer) and 355-460
-  CPU s (the model's block simulations, now on four processes) against 150 s. CI took 47
-  minutes against an aim of 30.
+  lane bench 1,630-2,520 CPU s a corner with its block simulations, model and training in the
+  CI run of ``8ccfe94``), against the plan's 400 s aim, and the block benches take up to 300 CPU
+  s (deserializer, in earlier runs) and 455-523 CPU s (the model's block simulations, on four
+  processes) against 150 s. The ring over the range adds 1,090-1,420 CPU s at each of its 12
+  points, mostly the start-up runs in every band. CI took 93 minutes against an aim of 30.
 - Over the range, the proportional step misses 1.0 % by 0.012 % at ss 110 C 1.71 V, and the
   slicer's kickback at the sampling instants and its supply current miss at 110 C and 1.89 V.
   See "Supply and temperature range" above.

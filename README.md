@@ -26,56 +26,59 @@ contains it simulates its extracted netlist.
 
 ## Results
 
-The figures below come from the CI run of `.ci/run` on 2026-12-20 on a fresh clone of the
-commit that remade the logic bench's typical parameter set on the drawn ring (`1633c79`):
-`signoff/ring.toml`, the drawn ring alone, ended in SIGNOFF PASS (zero DRC errors, LVS match,
-its own frequency row), and `signoff/lane.toml` in SIGNOFF PASS with all 80 rows met and the
+The figures below come from the CI run of `.ci/run` on 2026-12-21 on a fresh clone of `8ccfe94`,
+the first CI run on the redesigned low-threshold ring: `signoff/ring.toml`, the drawn ring alone,
+ended in SIGNOFF PASS (zero DRC errors, LVS match, its own frequency row), and
+`signoff/lane.toml` in SIGNOFF OPEN: 100 of its 104 spec items met, the four missed rows on the
+pending list with three recorded attempts each (the proportional step at ss_110C_1v71, and
+the slicer's kickback at the sampling instants and its current at ff, 110 C, 1.89 V), and the
 four planted faults caught. Stretch rows are printed and gate nothing; three of them are missed
 (see the datasheet). The ring is simulated as its extracted layout (capacitance only) in every
 bench that contains it, and the other blocks as schematics with junction areas and estimated
 wire loads. The lane figures are from 299 simulated bits through the channel model with both
 aggressors at the pairing the model found worst for the trained code. Errors are counted from
-the first word boundary at or after bit 80 (bit 92 in every run), over 160 bits, and the eye is
-taken over the same bits, all of which follow the data clock's pull-in (bit 72-89). Such a short
-run shows that the lane works, not a low error rate. Model rates are estimates with 5 ps rms
-random jitter.
+the first word boundary at or after bit 80 (bit 91 or 92), over 200 bits at tt and ff and 160
+at ss, and the eye is taken over the same bits, all of which follow the data clock's pull-in
+(bit 25-91). Such a short run shows that the lane works, not a low error rate. Model rates are
+estimates with 5 ps rms random jitter.
 
 | Row | Limit | tt_27C_1v80 | ss_110C_1v71 | ff_n40C_1v89 | Source |
 |---|---|---|---|---|---|
 | PRBS7 errors in the 40-bit words after 80 settling bits | 0 | 0 | 0 | 0 | lane, extracted ring |
-| Bits compared | at least 127 | 160 | 160 | 160 | lane, extracted ring |
-| Transitions of the quieter aggressor | at least 60 | 80 | 80 | 77 | lane, extracted ring |
-| Eye height at the slicer inputs | at least 70 mV at ss | 328.8 mV | 322.4 mV | 298.9 mV | lane, extracted ring |
-| Eye width at the slicer inputs | at least 0.45 UI at ss | 0.690 UI | 0.596 UI | 0.755 UI | lane, extracted ring |
-| Energy, whole lane with clock buffers | at most 40 pJ/bit at tt | 7.27 pJ/bit | 6.32 pJ/bit | 8.49 pJ/bit | lane, extracted ring |
-| Model eye against the transistors | at most 20 % | 4.7 % | 4.7 % | 3.3 % | model and lane |
-| Lock from reset at +-1000 ppm | at most 150 us | 55.4 us | 55.4 us | 55.4 us | model with the RTL |
-| Jitter tolerance at 1 MHz, 1e-12 | at least 0.35 UIpp | 2.50 UIpp | 2.00 UIpp | 2.75 UIpp | model, estimate |
+| Bits compared | at least 127 | 200 | 160 | 200 | lane, extracted ring |
+| Transitions of the quieter aggressor | at least 60 | 101 | 80 | 97 | lane, extracted ring |
+| Eye height at the slicer inputs | at least 70 mV at ss | 327.6 mV | 319.8 mV | 297.3 mV | lane, extracted ring |
+| Eye width at the slicer inputs | at least 0.45 UI at ss | 0.679 UI | 0.631 UI | 0.743 UI | lane, extracted ring |
+| Energy, whole lane with clock buffers | at most 40 pJ/bit at tt | 8.31 pJ/bit | 7.05 pJ/bit | 9.90 pJ/bit | lane, extracted ring |
+| Model eye against the transistors | at most 20 % | 4.4 % | 1.4 % | 2.8 % | model and lane |
+| Lock from reset at +-1000 ppm | at most 150 us | 55.3 us | 59.8 us | 55.4 us | model with the RTL |
+| Jitter tolerance at 1 MHz, 1e-12 | at least 0.35 UIpp | 2.50 UIpp | 1.88 UIpp | 2.50 UIpp | model, estimate |
 | Eye with aggressors over the quiet eye | stretch: at least 55 % | 55.4 % | 56.2 % | 53.3 % | model |
-| Horizontal margin at 1e-12 | stretch: at least 0.2 UI | 0.410 UI | 0.451 UI | 0.304 UI | model, estimate |
+| Horizontal margin at 1e-12 | stretch: at least 0.2 UI | 0.413 UI | 0.454 UI | 0.307 UI | model, estimate |
 | Training codes, model against RTL | 0 mismatches | 0 (code 4) | 0 (code 3) | 0 (code 4) | model and RTL |
-| Logic bench around the model | 0 failures | 0 of 39 | | | RTL |
-| Logic through the OpenROAD flow: worst setup / hold slack | at least 0 ns | 0.418 ns (slow) / 0.121 ns (fast) | | | routed logic, flow's extraction |
+| Logic bench around the model | 0 failures | 0 of 58 | | | RTL |
+| Logic through the OpenROAD flow: worst setup / hold slack | at least 0 ns | 0.455 ns (slow) / 0.140 ns (slow) | | | routed logic, flow's extraction |
 | Derate in the flow, early and late | at least 5 % | 5 % | | | flow |
 | Detailed-route violations | 0 | 0 | | | flow |
-| Band margin around 625 MHz | at least 2 % | 7.32 % | 5.56 % | 8.20 % | extracted ring |
-| DAC half span of that band | at least 4 % | 7.37 % | 5.68 % | 8.17 % | extracted ring |
-| Proportional step for 4 uA into ictl | 1.0-1.5 % | 1.339 % | 1.030 % | 1.443 % | extracted ring |
-| Quadrature error, 10 fixed-seed mismatch samples | at most 4 deg | 3.00 deg (worst) | | | extracted ring, clock buffers |
-| Ring alone, band 8 at 220 uA | 469-781 MHz | 529.6 MHz | 487.8 MHz | 600.5 MHz | extracted ring |
+| Band margin around 625 MHz | at least 2 % | 7.35 % | 4.92 % | 7.76 % | extracted ring |
+| DAC half span of that band | at least 4 % | 7.22 % | 5.47 % | 7.75 % | extracted ring |
+| Proportional step for 4 uA into ictl | 1.0-1.5 % | 1.304 % | 0.988 % (missed, pending) | 1.369 % | extracted ring |
+| Band margin over the range, 12 points | at least 2 % | 4.92 % at worst (ss, 110 C, 1.71 V) | | | extracted ring |
+| Quadrature error, 10 fixed-seed mismatch samples | at most 4 deg | 2.90 deg (worst) | | | extracted ring, clock buffers |
+| Ring alone, band 8 at 220 uA | 469-781 MHz | 611.8 MHz | 533.4 MHz | 696.0 MHz | extracted ring |
 | Channel loss at 625 MHz | 14-15 dB | 14.37 dB | | | channel model |
-| FEXT at 625 MHz, left and right | -30 to -29 dB | -29.48 dB | | | channel model |
+| FEXT at 625 MHz, left and right | -30 to -29 dB | -29.49 dB | | | channel model |
 | Pulse against the inverse FFT of S21 | at most 5 % | 0.004 % | | | channel model |
 
 Each lane run takes its codes from the C training code run on the RTL around the model at its
 own corner, which must agree with the same training on the Python copy of the logic (CTLE, band
-and DAC 4, 2, 28 at tt; 3, 0, 26 at ss; 4, 6, 30 at ff), and presets `v_int` to where the
+and DAC 4, 5, 29 at tt; 3, 1, 34 at ss; 4, 11, 32 at ff), and presets `v_int` to where the
 model's loop settles. Block figures at all three corners, the registers and the logic bench's
 cases are in the datasheet, `doc/datasheet.rst`.
 
 ![Eye at the slicer inputs, slow corner, extracted ring](doc/eye_ss.png)
 
-The drawn ring is 88.4 um by 80.1 um (7,081 um2): four identical stages in one row, a band
+The drawn ring is 101.0 um by 81.4 um (8,221 um2): four identical stages in one row, a band
 capacitor bank under each clock output, and equal wires from stage to stage and from each output
 to its port.
 
@@ -122,12 +125,14 @@ those files needs `make typical-params` before the logic rows can be judged. `.c
 The project needs the `signoff` command of this machine image. It judges every row of the
 specification at the corners tt_27C_1v80, ss_110C_1v71 and ff_n40C_1v89. Only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list
-`signoff/pending`, which CI prints. The ring's run takes under a minute. The lane's run took
-about 44 minutes on 8 cores, 35 of them for the benches, most of it the three lane benches side
-by side (1,460-2,350 CPU s each with block simulations, model and training on the RTL, since
-the extracted ring has about 250 transistor fingers and 600 capacitors) with the ring, quad
-and flow benches beside them, and 9 for the four planted faults. The whole of `.ci/run` took
-47 minutes, against an aim of 30.
+`signoff/pending`, which CI prints. The ring's run takes under a minute. In the CI run of
+`8ccfe94` the lane's run took about 91 minutes on 8 cores: 79 for the benches (4,750 s),
+most of it the ring over the range (`ring_range`, 1,090-1,420 CPU s at each of its 12 points,
+mostly the start-up runs in every band), the full ring bench (1,430-1,790 CPU s a corner) and
+the three lane benches (1,630-2,520 CPU s each with block simulations, model and training on
+the RTL, since the extracted ring has about 250 transistor fingers and 600 capacitors) with
+the quad and flow benches beside them, and 12 for the four planted faults. The whole of
+`.ci/run` took 93 minutes, against an aim of 30.
 
 ## Known limits
 
