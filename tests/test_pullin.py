@@ -63,8 +63,6 @@ def test_too_few_instants_fail():
         pull_in(instants(np.zeros(100)), 1e-9, UI)
 
 
-
-
 def pattern_wander(count, period=127, mean=-0.06, swing=0.07):
     """Phase that follows a repeating pattern: a sine of `period` instants about `mean`."""
     return mean + swing * np.sin(2 * np.pi * np.arange(count) / period)
