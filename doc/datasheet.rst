@@ -921,7 +921,8 @@ attempts in the design failures document.
   CI run of ``8ccfe94``), against the plan's 400 s aim, and the block benches take up to 300 CPU
   s (deserializer, in earlier runs) and 455-523 CPU s (the model's block simulations, on four
   processes) against 150 s. The ring over the range adds 1,090-1,420 CPU s at each of its 12
-  points, mostly the start-up runs in every band. CI took 93 minutes against an aim of 30.
+  points, mostly the start-up runs in every band. CI took 70 minutes (run of ``2e5d569``)
+  against an aim of 30.
 - Over the range, the proportional step misses 1.0 % by 0.012 % at ss 110 C 1.71 V, and the
   slicer's kickback at the sampling instants and its supply current miss at 110 C and 1.89 V.
   See "Supply and temperature range" above.

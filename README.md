@@ -126,13 +126,13 @@ The project needs the `signoff` command of this machine image. It judges every r
 specification at the corners tt_27C_1v80, ss_110C_1v71 and ff_n40C_1v89. Only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list
 `signoff/pending`, which CI prints. The ring's run takes under a minute. In the CI run of
-`8ccfe94` the lane's run took about 91 minutes on 8 cores: 79 for the benches (4,750 s),
-most of it the ring over the range (`ring_range`, 1,090-1,420 CPU s at each of its 12 points,
-mostly the start-up runs in every band), the full ring bench (1,430-1,790 CPU s a corner) and
-the three lane benches (1,630-2,520 CPU s each with block simulations, model and training on
-the RTL, since the extracted ring has about 250 transistor fingers and 600 capacitors) with
-the quad and flow benches beside them, and 12 for the four planted faults. The whole of
-`.ci/run` took 93 minutes, against an aim of 30.
+`2e5d569` (the same figures as that of `8ccfe94`) the lane's run took about 68 minutes on 8
+cores: 59 for the benches (3,539 s), most of it the ring over the range (`ring_range`, 860-1,070
+CPU s at each of its 12 points, mostly the start-up runs in every band), the full ring bench
+(1,180-1,540 CPU s a corner) and the three lane benches (1,380-2,170 CPU s each with block
+simulations, model and training on the RTL, since the extracted ring has about 250 transistor
+fingers and 600 capacitors) with the quad and flow benches beside them, and 9 for the four
+planted faults. The whole of `.ci/run` took 70 minutes, against an aim of 30.
 
 ## Known limits
 
