@@ -5,9 +5,10 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist layout channel lane flow crossed crossed-lane check test signoff typical-params clean
+.PHONY: all netlist layout channel lane flow crossed crossed-lane compare-extraction check test signoff \
+  typical-params clean
 
-all: build/requirements.stamp netlist build/layout/ring.gds channel
+all: build/requirements.stamp netlist build/layout/ring.spice channel
 
 build/requirements.stamp: requirements.txt
 	@mkdir -p build
@@ -31,13 +32,23 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 # the drawn ring, by Magic's device generators; the GDS stays in build/
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
-layout: build/layout/ring.gds doc/ring_layout.png
+layout: build/layout/ring.spice doc/ring_layout.png
 
 build/layout/ring.gds: layout/ring.tcl
 	@mkdir -p build/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ring.tcl > build/layout/magic.log
 	@test -s $@
+
+# Magic's flat extraction, capacitance only, then parallel fingers and MIM units merged with
+# each net's junction area and perimeter kept; the benches simulate the merged netlist
+build/layout/ring_flat.spice: build/layout/ring.gds layout/extract.tcl
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl > build/layout/extract.log
+	@test -s $@
+
+build/layout/ring.spice: build/layout/ring_flat.spice rxlane/netcap.py
+	$(PYTHON) -m rxlane.netcap $< $@
 
 doc/ring_layout.png: build/layout/ring.gds doc/plot_layout.py
 	$(LAYOUT_PYTHON) doc/plot_layout.py $< $@
@@ -77,6 +88,13 @@ crossed: all
 CROSSED_LANE := ss_n40C_1v71,ff_110C_1v89
 crossed-lane: all
 	signoff sim corners/crossed.toml lane --corner $(CROSSED_LANE) --out build/crossed_lane
+
+# the ring bench at the three corners on the merged netlist and on Magic's flat one, outside CI
+LOCKED := tt_27C_1v80,ss_110C_1v71,ff_n40C_1v89
+compare-extraction: all
+	signoff sim signoff/lane.toml ring --corner $(LOCKED) --out build/compare/merged
+	signoff sim signoff/lane.toml ring --corner $(LOCKED) -D ring_netlist=ring_flat \
+	  --out build/compare/flat
 
 # the logic bench's typical parameter set, from the model bench at the typical corner;
 # the source digest is taken before the run, whose folder is emptied first

@@ -13,6 +13,8 @@ PATTERNS = (
     "xschem/*.sym",
     "spice/*.sp",
     "layout/ring.tcl",
+    "layout/extract.tcl",
+    "rxlane/netcap.py",
     "channel/channel.sp",
     "channel/rlgc.csv",
     "channel/gen_channel.py",
