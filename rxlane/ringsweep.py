@@ -60,7 +60,7 @@ DRIFT_TEMPS = (-40.0, 110.0)
 DECK = """* ring band and DAC sweep
 .include {header}
 .include {netlist}
-.option num_threads=1
+.option num_threads=1 klu
 vdd vdd 0 {supply}
 vddl vddl 0 {{vdd}}
 vddb vddb 0 {supply}
@@ -138,7 +138,7 @@ def point_deck(header, netlist, vdd, points, tstop_ns, v_int=0.9, release_ns=0.3
     probes = 'v(ck0) v(ck90) i(vdd)' + (' i(vpi) i(vpv)' if pump else '')
     if len({'temp' in point for point in points}) > 1:
         raise ValueError('either every point of a deck sets its temperature or none does')
-    runs = []
+    runs = [f'save {probes}']
     for index, point in enumerate(points):
         levels = {**code_levels('band', 4, point['band']), **code_levels('dac', 6, point['dac'])}
         if 'temp' in point:
@@ -252,7 +252,7 @@ def startup_deck(header, netlist, vdd, runs, mode):
                  f'{release + 0.05}n {{vdd}})')
         ibias = f'dc {IBIAS}'
         extra = latched_nets(netlist, vdd)
-    lines = []
+    lines = ['save v(ck0) v(ck180)']
     for index, run in enumerate(runs):
         if run.get('window_ns') is None or not run['window_ns'] > 0:
             raise ValueError(f'start-up window {run.get("window_ns")!r} ns')
