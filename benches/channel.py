@@ -12,6 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from rxlane.bench import print_cpu  # noqa: E402
 from rxlane import pulse, spice  # noqa: E402
 
 CHANNEL = ROOT / "channel" / "channel.sp"
@@ -152,6 +153,7 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         main()
+        print_cpu()
     except (spice.SimulationError, ValueError, OSError) as failure:
         sys.stderr.write(f"channel: {failure}\n")
         sys.exit(1)

@@ -10,6 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from rxlane.bench import print_cpu  # noqa: E402
 from rxlane import spice  # noqa: E402
 from rxlane.model import channel, eye  # noqa: E402
 
@@ -84,6 +85,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        print_cpu()
     except (spice.SimulationError, ValueError, OSError) as error:
         print(f"ctle_pick: {error}", file=sys.stderr)
         sys.exit(1)

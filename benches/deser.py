@@ -10,6 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from rxlane.bench import print_cpu  # noqa: E402
 from rxlane import deser as measure  # noqa: E402
 from rxlane.prbs import prbs7  # noqa: E402
 from rxlane.spice import transient  # noqa: E402
@@ -305,3 +306,4 @@ def main():
 
 if __name__ == "__main__":
     main()
+    print_cpu()

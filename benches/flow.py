@@ -9,6 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from rxlane.bench import print_cpu  # noqa: E402
 from rxlane import flowreport  # noqa: E402
 
 STAGES = Path("sky130hd") / "rx_logic" / "base"
@@ -55,4 +56,6 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    status = main()
+    print_cpu()
+    sys.exit(status)

@@ -16,7 +16,7 @@ for name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
 import numpy as np  # noqa: E402
 
 from rxlane import drivers, prbs, spice  # noqa: E402
-from rxlane.bench import Log, environment  # noqa: E402
+from rxlane.bench import Log, environment, print_cpu  # noqa: E402
 from rxlane.capture import energy, sample_words, sent_bits_at  # noqa: E402
 from rxlane.inventory import describe, ideal_parts, inventory  # noqa: E402
 from rxlane.dither import dither_uipp, rising_edges  # noqa: E402
@@ -320,6 +320,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        print_cpu()
     except (spice.SimulationError, ValueError, RuntimeError, OSError, KeyError) as error:
         print(f"lane: {error}", file=sys.stderr)
         sys.exit(1)

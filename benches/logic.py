@@ -8,6 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from rxlane.bench import print_cpu  # noqa: E402
 from rxlane import logicsim, rtl  # noqa: E402
 
 
@@ -47,4 +48,6 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    status = main()
+    print_cpu()
+    sys.exit(status)

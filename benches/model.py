@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT))
 for name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
     os.environ.setdefault(name, "1")
 
+from rxlane.bench import print_cpu  # noqa: E402
 from rxlane.model import eye, jitter, lane, loop  # noqa: E402
 from rxlane.worst import largest_magnitude, worst_value  # noqa: E402
 from rxlane.worst import worst as worst_item  # noqa: E402
@@ -230,3 +231,4 @@ def main(argv=None):
 
 if __name__ == "__main__":
     main()
+    print_cpu()

@@ -11,6 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from rxlane.bench import print_cpu  # noqa: E402
 from rxlane.spice import SimulationError, transient  # noqa: E402
 from rxlane.wave import crossings  # noqa: E402
 from rxlane.worst import worst_value  # noqa: E402
@@ -297,6 +298,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        print_cpu()
     except (SimulationError, ValueError, KeyError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

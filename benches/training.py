@@ -13,7 +13,7 @@ for name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
     os.environ.setdefault(name, "1")
 
 from rxlane import spice, training  # noqa: E402
-from rxlane.bench import Log, environment  # noqa: E402
+from rxlane.bench import Log, environment, print_cpu  # noqa: E402
 from rxlane.logicsim import LogicSimError  # noqa: E402
 from rxlane.model import corner, eye  # noqa: E402
 from rxlane.model.corner import cpu_seconds  # noqa: E402
@@ -108,6 +108,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        print_cpu()
     except (spice.SimulationError, training.TrainingError, LogicSimError, ValueError,
             RuntimeError, OSError, KeyError) as error:
         print(f"training: {error}", file=sys.stderr)

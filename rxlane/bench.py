@@ -1,6 +1,7 @@
 """What a command bench gets from signoff, and its log."""
 
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -39,3 +40,15 @@ def environment(name):
         "corner": os.environ["SIGNOFF_CORNER"],
         "vdd": vdd,
     }
+
+
+def cpu_seconds():
+    """CPU seconds of this process and of every child it has waited for (ngspice runs)."""
+    return sum(usage.ru_utime + usage.ru_stime for usage in
+               (resource.getrusage(who) for who in (resource.RUSAGE_SELF,
+                                                    resource.RUSAGE_CHILDREN)))
+
+
+def print_cpu(out=None):
+    """The bench's own CPU seconds as a figure line, last in its output."""
+    print(f"bench_cpu_s = {cpu_seconds():.1f}", file=out or sys.stdout, flush=True)

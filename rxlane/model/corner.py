@@ -1,10 +1,10 @@
 """The model at one corner: block simulations, pulses, worst pairings and training."""
 
-import resource
 from pathlib import Path
 
 import numpy as np
 
+from rxlane.bench import cpu_seconds
 from rxlane.model import blocks, channel, eye, lane, loop
 
 UI = 800e-12
@@ -12,12 +12,6 @@ EDGE = 100e-12
 # the transistor lane's far end runs at exactly 1.25 Gb/s
 LANE_PPM = 0.0
 SEED = 1
-
-
-def cpu_seconds():
-    return sum(usage.ru_utime + usage.ru_stime for usage in
-               (resource.getrusage(who) for who in (resource.RUSAGE_SELF,
-                                                    resource.RUSAGE_CHILDREN)))
 
 
 def measure(header, netlist, workdir, vdd, corner, log=print):
