@@ -60,6 +60,7 @@ def fake_bench(tmp_path, monkeypatch):
                 for point in points]
 
     def startup_tasks(header_, netlist, workdir, vdd, runs, decks_per_mode=2):
+        calls.append([dict(run, startup=True) for run in runs])
         return [lambda mode=mode: [dict(run, mode=mode, before=0,
                                         cycles=3 if (run['band'], mode) == (11, 'latched') else 5)
                                    for run in runs]
@@ -97,6 +98,12 @@ def test_bench_figures_from_a_known_ring(fake_bench, capsys, monkeypatch, light)
     assert figures['drift_cold_code'] == pytest.approx(cold_code, abs=0.02)
     assert figures['drift_room_codes'] == pytest.approx(63 - cold_code, abs=0.02)
     swept = [point for points in fake_bench for point in points if 'temp' not in point
-             and 'iprop' not in point and 'v_int' not in point and 'ibias' not in point]
+             and 'iprop' not in point and 'v_int' not in point and 'ibias' not in point
+             and 'startup' not in point]
     ends = [point for point in swept if point['dac'] in (0, 63)]
-    assert len(ends) == (4 if light else 32)
+    assert sorted((point['band'], point['dac']) for point in ends) == [(2, 0), (2, 63),
+                                                                         (3, 0), (3, 63)]
+    started = [(point['band'], point['dac']) for points in fake_bench for point in points
+               if 'startup' in point]
+    assert sorted(started) == sorted([(band, 32) for band in range(16)]
+                                     + ([] if light else [(3, 36)]))
