@@ -7,6 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from rxlane.bench import print_cpu  # noqa: E402
 from rxlane import quadrature, ringsweep, spice  # noqa: E402
 
 # the middle band, and the lowest and highest band the ring chose over the range (ring and
@@ -23,7 +24,8 @@ TMAX_PS = 10.0
 SETTLE_PERIODS = 2
 PERIODS = 4
 
-# The run length is set for this slowest ring and checked against the counted periods.
+# Each run ends once ckb0 has made the counted edges. The stop time only bounds a ring slower
+# than this one, which then fails the edge count.
 SLOWEST_HZ = 400e6
 
 VCM = 1.35
@@ -37,8 +39,7 @@ PHASES = ('ckb0', 'ckb90', 'ckb180', 'ckb270')
 # flip-flop inputs with 5 fF of wire, e0 and e1 the detector alone, the detector outputs the
 # pump's input inverters and the divider outputs the second divider and three flip-flop clocks.
 # The lane's dummy gates on ckb90 and ckb270 balance the detector and divider inputs.
-LOADS = f""".option klu
-vcmp srcp 0 {VCM + DIFFERENTIAL / 2:.4f}
+LOADS = f"""vcmp srcp 0 {VCM + DIFFERENTIAL / 2:.4f}
 vcmn srcn 0 {VCM - DIFFERENTIAL / 2:.4f}
 rsp srcp eqp {SOURCE_OHMS}
 rsn srcn eqn {SOURCE_OHMS}
@@ -70,16 +71,51 @@ xdp270 vddl ckb270 vddl vddl sky130_fd_pr__pfet_01v8 l=0.15 w=12 ad=3.48 as=3.48
 STAND_INS = [f'cl{k} {name} 0 40f' for k, name in enumerate(PHASES)]
 
 
+def stop_lines(probe, level, start_ns, edges, tstop_ns, step_ps):
+    """Control lines of a transient that ends once probe has crossed level `edges` times after
+    start_ns, or at tstop_ns.
+
+    The run pauses at start_ns and then at every crossing. A resume after tstop_ns would start
+    the whole run again, so the loop ends short of it. The first pause puts a time breakpoint at
+    start_ns, which must already be one (the release of reset) or the steps move. It also prints
+    'Too many iterations without convergence', left over from the operating point.
+    """
+    if edges < 1 or not 0 < start_ns < tstop_ns or step_ps <= 0:
+        raise ValueError(f'no edge count for {edges} edges from {start_ns} to {tstop_ns} ns')
+    last = 'length(time) - 1'
+    return [f'stop when time > {start_ns}n',
+            f'tran {step_ps}p {tstop_ns}n 0 {step_ps}p',
+            'let edges = 0',
+            f'let high = {probe}[{last}] ge {level:.6g}',
+            f'while edges < {edges} and time[{last}] < {tstop_ns - step_ps / 2000:.4f}n',
+            '  delete all',
+            '  if high',
+            f'    stop when {probe} lt {level:.6g}',
+            '  else',
+            f'    stop when {probe} ge {level:.6g}',
+            '  end',
+            '  resume',
+            '  let high = 1 - high',
+            '  let edges = edges + 1',
+            'end',
+            'delete all']
+
+
 def deck_text(header, netlist, vdd, bands, tstop_ns):
     """The sweep deck with the lane's loads, one transient per band."""
     first = {**ringsweep.code_levels('band', 4, bands[0]),
              **ringsweep.code_levels('dac', 6, DAC)}
     reset = f'pwl(0 0 {RELEASE_NS}n 0 {RELEASE_NS + 0.05}n {{vdd}})'
+    edges = 2 * quadrature.reference_edges(SETTLE_PERIODS, PERIODS)
+    vectors = ' '.join(f'v({name})' for name in PHASES)
     runs = ['option numdgt=9']
     for index, band in enumerate(bands):
         runs.append(ringsweep.alter_lines(ringsweep.code_levels('band', 4, band), vdd))
-        runs.append(f'tran {TMAX_PS}p {tstop_ns}n 0 {TMAX_PS}p')
-        runs.append(f'wrdata band{index}.txt ' + ' '.join(f'v({name})' for name in PHASES))
+
+        # saved again for each run, since delete all drops the saves too
+        runs.append(f'save {vectors}')
+        runs += stop_lines(f'v({PHASES[0]})', vdd / 2, RELEASE_NS, edges, tstop_ns, TMAX_PS)
+        runs.append(f'wrdata band{index}.txt {vectors}')
         runs.append('destroy all')
     text = ringsweep.DECK.format(header=header, netlist=netlist, v_int=V_INT, reset=reset,
                                  supply='{vdd}', ibias=f'dc {ringsweep.IBIAS}',
@@ -100,7 +136,6 @@ def main():
     workdir = Path(os.environ.get('SIGNOFF_DIR', '.')).resolve()
     vdd = float(os.environ['SIGNOFF_VDD'])
 
-    # long enough for the counted periods at the slowest band and corner
     tstop_ns = RELEASE_NS + (SETTLE_PERIODS + PERIODS + 3) / SLOWEST_HZ * 1e9
     deck = workdir / 'quad.sp'
     deck.write_text(deck_text(header, netlist, vdd, BANDS, tstop_ns))
@@ -123,6 +158,7 @@ def main():
             print(f'# band {band} {edge_name}: {listed} deg')
         print(f'error_deg_band{band} = {error:.3f}')
         print(f'freq_mhz_band{band} = {1e-6 / phases["period"]:.2f}')
+        print(f'# band {band} run ended at {table["time"][-1] * 1e9:.2f} ns')
         print(f'# band {band} worst pair {pair} on {edge} edges')
 
     error, band, edge, pair = quadrature.worst_band(errors)
@@ -135,6 +171,7 @@ def main():
 if __name__ == '__main__':
     try:
         main()
+        print_cpu()
     except (spice.SimulationError, ValueError, KeyError) as error:
         print(f'quad bench failed: {error}', file=sys.stderr)
         sys.exit(1)

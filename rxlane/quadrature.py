@@ -9,6 +9,13 @@ EDGES = ("rise", "fall")
 PAIRS = ("0-90", "90-180", "180-270", "270-360")
 
 
+def reference_edges(settle, periods):
+    """Edges of each direction that phases_deg reads on the reference after the start."""
+    if settle < 0 or periods < 1:
+        raise ValueError("settle must be 0 or more and periods at least 1")
+    return settle + periods + 1
+
+
 def phases_deg(time, waves, level, start, settle, periods):
     """Mean phase of each wave after the first, in degrees, for rising and falling edges.
 
@@ -19,18 +26,17 @@ def phases_deg(time, waves, level, start, settle, periods):
     """
     if len(waves) < 2:
         raise ValueError("need a reference and at least one more wave")
-    if settle < 0 or periods < 1:
-        raise ValueError("settle must be 0 or more and periods at least 1")
+    needed = reference_edges(settle, periods)
     count = len(waves)
     found = {}
     period = None
     for edge in EDGES:
         references = crossings(time, waves[0], level, edge)
         references = references[references > start]
-        if references.size < settle + periods + 1:
+        if references.size < needed:
             raise ValueError(f"reference has {references.size} {edge} edges after the start, "
-                             f"needs {settle + periods + 1}")
-        references = references[settle:settle + periods + 1]
+                             f"needs {needed}")
+        references = references[settle:needed]
         spacing = np.diff(references)
         if edge == "rise":
             period = float(np.mean(spacing))

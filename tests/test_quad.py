@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from rxlane import quadrature
+from benches import quad
+from rxlane import quadrature, spice
 
 VDD = 1.8
 FREQ = 625e6
@@ -105,3 +106,69 @@ def test_worst_band_garbled_fails():
         quadrature.worst_band({0: (float('nan'), 'rise', '0-90'), 6: (1.0, 'rise', '0-90')})
     with pytest.raises(ValueError):
         quadrature.worst_band({0: (None, 'rise', '0-90')})
+
+
+def test_reference_edges_match_what_phases_read():
+    assert quadrature.reference_edges(2, 4) == 7
+    waves = [clock(0), clock(90), clock(180), clock(270)]
+    ends = np.searchsorted(TIME, 8.1e-9)
+    quadrature.phases_deg(TIME[:ends], [wave[:ends] for wave in waves], VDD / 2, 0.0, 2, 2)
+    with pytest.raises(ValueError, match='needs 6'):
+        quadrature.phases_deg(TIME[:ends], [wave[:ends] for wave in waves], VDD / 2, 0.0, 2, 3)
+    with pytest.raises(ValueError):
+        quadrature.reference_edges(2, 0)
+
+
+# Four 500 MHz phases. ckb0 starts high (a cosine) or low and crosses first 0.2 ns after
+# the start at 0.3 ns, so its 14th crossing after the start falls at 13.5 ns.
+def stop_deck(folder, tstop_ns, starts_high=True, edges=14):
+    first = 90 if starts_high else -90
+    sources = [f'v{name} {name} 0 sin(0.9 0.9 500meg 0 0 {first - 90 * k})'
+               for k, name in enumerate(quad.PHASES)]
+    vectors = ' '.join(f'v({name})' for name in quad.PHASES)
+    lines = (['* stop test'] + sources +
+             ['.control', 'set wr_singlescale', 'set wr_vecnames', 'option numdgt=9',
+              f'save {vectors}'] +
+             quad.stop_lines('v(ckb0)', 0.9, 0.3, edges, tstop_ns, 10.0) +
+             [f'wrdata waves.txt {vectors}', '.endc', '.end'])
+    deck = folder / 'stop.sp'
+    deck.write_text('\n'.join(lines) + '\n')
+    log = spice.run(deck, folder)
+    names = ['time'] + [f'v({name})' for name in quad.PHASES]
+    return spice.read_table(folder / 'waves.txt', names), log
+
+
+@pytest.mark.parametrize('starts_high', [True, False])
+def test_run_stops_after_the_counted_edges(tmp_path, starts_high):
+    table, _ = stop_deck(tmp_path, 40.0, starts_high)
+    assert 13.5e-9 < table['time'][-1] < 13.52e-9
+    assert table['v(ckb90)'].size == table['time'].size
+    waves = [table[f'v({name})'] for name in quad.PHASES]
+    phases = quadrature.phases_deg(table['time'], waves, 0.9, 0.3e-9, 2, 4)
+    assert phases['period'] == pytest.approx(2e-9, rel=1e-3)
+    assert phases['rise'] == pytest.approx([0, 90, 180, 270], abs=0.5)
+    assert phases['fall'] == pytest.approx([0, 90, 180, 270], abs=0.5)
+
+
+def test_half_the_edges_stop_half_as_late(tmp_path):
+    table, _ = stop_deck(tmp_path, 40.0, edges=7)
+    assert 6.5e-9 < table['time'][-1] < 6.52e-9
+    waves = [table[f'v({name})'] for name in quad.PHASES]
+    with pytest.raises(ValueError, match='needs 7'):
+        quadrature.phases_deg(table['time'], waves, 0.9, 0.3e-9, 2, 4)
+
+
+def test_short_run_ends_at_its_stop_and_fails_the_count(tmp_path):
+    table, log = stop_deck(tmp_path, 8.0)
+    assert table['time'][-1] == pytest.approx(8e-9)
+    assert 'run starting' not in log
+    waves = [table[f'v({name})'] for name in quad.PHASES]
+    with pytest.raises(ValueError, match='needs 7'):
+        quadrature.phases_deg(table['time'], waves, 0.9, 0.3e-9, 2, 4)
+
+
+@pytest.mark.parametrize('edges, start_ns, tstop_ns', [(0, 0.3, 20.0), (14, 0.0, 20.0),
+                                                        (14, 0.3, 0.3)])
+def test_stop_lines_refuse_a_garbled_run(edges, start_ns, tstop_ns):
+    with pytest.raises(ValueError):
+        quad.stop_lines('v(ckb0)', 0.9, start_ns, edges, tstop_ns, 10.0)
