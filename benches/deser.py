@@ -24,6 +24,7 @@ SLICER_DELAY = (150e-12, 250e-12)
 WORD = 4 * PERIOD
 SETTLE = 1.5 * WORD          # the first word after the reset is released still holds reset zeros
 MIN_BITS = 120
+WORDS = MIN_BITS // 8
 SEED = 1234
 
 PHASES = ["ckb0", "ckb90", "ckb180", "ckb270"]
@@ -107,15 +108,15 @@ def clock_run(workdir, vdd):
     """Clock buffers with the deserializer running: edges, skew, current, inner clock edges."""
     lines = header("clock buffers into slicer, detector and deserializer loads") + clock_tree(PHASES)
     hold = "0 0 1e-6 0"
-    lines += deserializer(hold, hold, 3e-9)
+    lines += deserializer(hold, hold, CLOCK_START + PERIOD / 4)
     vectors = [f"v(ph{k})" for k in range(4)] + [f"v({n})" for n in PHASES] + \
               [f"v(xdut.{n})" for n in CLOCKS] + ["i(vck)"]
-    # ck4q makes one whole rise and fall between 12 ns and the stop
-    stop = 12 * PERIOD
+    # five periods once all four buffers have switched, holding a whole rise and fall of ck4q
+    start = 2 * PERIOD
+    stop = start + 5 * PERIOD
     table = simulate(lines, stop, 10e-12, vectors, workdir, "clocks")
     time = table["time"]
 
-    start = stop - 5 * PERIOD
     edges = []
     delays = {"rise": [], "fall": []}
     for k, name in enumerate(PHASES):
@@ -129,11 +130,10 @@ def clock_run(workdir, vdd):
             delay = [leave[leave > t][0] - t for t in into if np.any(leave > t)]
             delays[direction].append(np.mean(delay))
     skew = measure.skew(delays)
-    window = time >= start
-    current = -np.trapezoid(column(table, "i(vck)")[window], time[window]) / (time[-1] - start)
+    current = -measure.average(time, column(table, "i(vck)"), start, stop)
 
     inner = measure.slowest_edge([measure.edge_times(time, column(table, f"v(xdut.{name})"),
-                                                     0.0, vdd, after=12e-9) for name in CLOCKS])
+                                                     0.0, vdd, after=start) for name in CLOCKS])
     # slicer outputs move after the rising edges of ckb0 and ckb180
     return {"edge": measure.slowest_edge(edges), "skew": skew, "current": current,
             "inner_edge": inner,
@@ -154,7 +154,8 @@ def constraint_run(workdir, vdd, clock_edge):
         f"{second - ramp / 2:.4e} {{vdd}} {second + ramp / 2:.4e} 0)",
         "rcl cls cl 10", "rclb clbs clb 10"]
     cases = []
-    # 25 ps steps: the constraint is rounded up to the next passing step
+    # 25 ps offsets: the constraint is rounded up to the next passing one. A 20 ps time step
+    # gives the same pass or fail, and delays within 1 ps, as a 5 ps one.
     sweep = {"setup": np.arange(-50e-12, 276e-12, 25e-12), "hold": np.arange(-275e-12, 51e-12, 25e-12)}
     for kind in ("setup", "hold"):
         for level in (0, 1):
@@ -170,7 +171,7 @@ def constraint_run(workdir, vdd, clock_edge):
                           f"cqc{k} qc{k} 0 5f"]
                 cases.append((kind, level, k))
     vectors = ["v(cl)"] + [f"v(dc{k})" for *_, k in cases] + [f"v(qc{k})" for *_, k in cases]
-    table = simulate(lines, 3.2e-9, 5e-12, vectors, workdir, "constraint")
+    table = simulate(lines, 3.2e-9, 20e-12, vectors, workdir, "constraint")
     time = table["time"]
     clock = measure.crossings(time, table["v(cl)"], vdd / 2, "rise")
     edge = clock[clock > middle][0]
@@ -207,8 +208,13 @@ def constraint_run(workdir, vdd, clock_edge):
 def data_run(workdir, vdd, clocks, phase):
     """One start phase: PRBS7 into d0 and d1, words checked, slack of every flop."""
     rng = np.random.default_rng(SEED + phase)
-    release = CLOCK_START + CLOCK_RAMP / 2 + clocks["delay0"] + (1 + phase) * PERIOD + PERIOD / 4
-    stop = release + SETTLE + (MIN_BITS // 8) * WORD
+    # phase 3 is released four periods early, as the dividers repeat every four periods
+    periods = (1 + phase) % 4
+    release = CLOCK_START + CLOCK_RAMP / 2 + clocks["delay0"] + periods * PERIOD + PERIOD / 4
+    after = release + SETTLE
+    # clk_word rises about 0.45 word after the settling time, so the last counted edge comes
+    # 0.3 word before the stop. Fewer edges fail the alignment.
+    stop = after + (WORDS - 0.25) * WORD
     sent = prbs7(int(stop / PERIOD) * 2)
     rise0 = CLOCK_START + CLOCK_RAMP / 2 + clocks["delay0"]
     rise180 = rise0 + PERIOD / 2 + clocks["delay180"] - clocks["delay0"]
@@ -230,7 +236,6 @@ def data_run(workdir, vdd, clocks, phase):
     table = simulate(lines, stop, 40e-12, vectors, workdir, f"data{phase}")
     time = table["time"]
 
-    after = release + SETTLE
     words = measure.sample(time, column(table, "v(clk_word)"),
                            [column(table, f"v(dout{k})") for k in range(8)], vdd / 2, after=after)
     errors, checked, offset = measure.align(measure.words_to_stream(words), sent, MIN_BITS)
@@ -238,7 +243,7 @@ def data_run(workdir, vdd, clocks, phase):
     slacks = {}
     for name, data, clock in flops():
         s, h = measure.slack(time, column(table, f"v({data})"), column(table, f"v({clock})"),
-                             vdd / 2, after=release + SETTLE)
+                             vdd / 2, after=after)
         if not (np.isfinite(s) and np.isfinite(h)):
             raise RuntimeError(f"{name} saw no data move around its clock edges")
         slacks[name] = (s, h)
@@ -255,9 +260,7 @@ def data_run(workdir, vdd, clocks, phase):
     (word_setup, _), (word_hold, _) = measure.tightest(outputs)
     word = (word_setup, word_hold)
 
-    window = time >= after
-    span = time[-1] - after
-    current = -np.trapezoid(column(table, "i(vds)")[window], time[window]) / span
+    current = -measure.average(time, column(table, "i(vds)"), after, after + (WORDS - 1) * WORD)
     return {"errors": errors, "bits": checked, "offset": offset, "setup": setup, "hold": hold,
             "word": word, "current": current}
 

@@ -120,6 +120,24 @@ def tightest(slacks):
     return (slacks[setup][0], setup), (slacks[hold][1], hold)
 
 
+def average(time, value, start, stop):
+    """Mean of a waveform from `start` to `stop`, with the ends interpolated.
+
+    Raises when the window does not lie inside the run, so a run cut short can't pass.
+    """
+    time, value = check_wave(time, value)
+    if not (np.isfinite(start) and np.isfinite(stop) and start < stop):
+        raise ValueError("the window must run forward between finite times")
+    # allow for the rounding of the stop time in the deck
+    tolerance = 1e-9 * (time[-1] - time[0])
+    if start < time[0] - tolerance or stop > time[-1] + tolerance:
+        raise ValueError(f"window {start:.4e}..{stop:.4e} s is not inside the run "
+                         f"{time[0]:.4e}..{time[-1]:.4e} s")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    return float(np.trapezoid(np.interp(points, time, value), points) / (stop - start))
+
+
 def slowest_edge(edges):
     """Longest rise or fall time over several results of edge_times."""
     return worst_value([duration for result in edges for direction in ("rise", "fall")

@@ -167,6 +167,27 @@ def test_slowest_edge_garbled_fails():
         deser.slowest_edge([{"rise": np.array([80 * PS])}])
 
 
+def test_average_known_answers():
+    time = np.linspace(0.0, 10e-9, 11)
+    # window ends between samples are interpolated
+    assert deser.average(time, time / 1e-9, 2.5e-9, 6.5e-9) == pytest.approx(4.5)
+    assert deser.average(time, -2.0 * time / 1e-9, 0.0, 10e-9) == pytest.approx(-10.0)
+    time, square = clock(2e-9, 9e-9, first=1e-9)
+    assert deser.average(time, square, 1e-9, 7e-9) == pytest.approx(0.9, rel=1e-3)
+
+
+def test_average_needs_its_window_inside_the_run():
+    time = np.linspace(0.0, 10e-9, 11)
+    assert deser.average(time, np.ones(11), 0.0, 10e-9 * (1 + 1e-12)) == pytest.approx(1.0)
+    for start, stop in ((0.0, 10.5e-9), (-1e-9, 5e-9), (6e-9, 4e-9), (3e-9, 3e-9), (0.0, np.nan)):
+        with pytest.raises(ValueError):
+            deser.average(time, np.ones(11), start, stop)
+    with pytest.raises(ValueError):
+        deser.average(time, np.full(11, np.nan), 0.0, 5e-9)
+    with pytest.raises(ValueError):
+        deser.average(time[::-1], np.ones(11), 0.0, 5e-9)
+
+
 @pytest.mark.parametrize("rise, fall", [
     ([100, 130, 110, 120], [100, 150, 105, 110]),
     ([100, 150, 105, 110], [100, 130, 110, 120])])
