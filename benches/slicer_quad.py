@@ -3,6 +3,7 @@
 (command bench `slicer_quad`): retiming slack and kickback at the other sampling instants."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -12,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from rxlane.bench import print_cpu  # noqa: E402
-from rxlane.spice import SimulationError, transient  # noqa: E402
+from rxlane.spice import SimulationError, read_table, run  # noqa: E402
 from rxlane.wave import crossings  # noqa: E402
 from rxlane.worst import worst_value  # noqa: E402
 
@@ -23,6 +24,8 @@ VCM = 1.35
 SOURCE_OHMS = 400
 INPUT_RAMP = 50e-12
 RESET_RELEASE = 3e-9
+# The largest kickback usually lies on the victim's own kick rising at the end of the aperture,
+# so it moves with the time points. Keep the 5 ps step: 10 ps moved it by 0.2 mV.
 STEP = 5e-12
 
 PHASES = ["ckb0", "ckb90", "ckb180", "ckb270"]
@@ -50,6 +53,18 @@ MIN_EVENTS = 8
 # The victim integrates for a few tens of ps after its clock crosses half vdd.
 APERTURE = (-10e-12, 40e-12)
 
+# A decision is read just before the slicer's next clock.
+READ_AFTER = PERIOD - 0.1e-9
+
+# The clock buffer delays come from the first rising edge of every phase with a quiet input,
+# which agreed with the later edges within 0.2 ps. Half a period is left for the last buffer.
+CLOCK_STOP = CLOCK_START + CLOCK_RAMP / 2 + 3 * PERIOD / 4 + PERIOD / 2
+# run past the last aperture, so the step cut at the end of the run lies outside it
+TAIL = 100e-12
+
+VECTORS = ["v(eqp)", "v(eqn)", "v(srcp)", "v(srcn)"] + [f"v({c})" for c in PHASES] + \
+    [f"v({o})" for o in OUTPUTS] + [f"v({m})" for m, _ in MASTERS]
+
 
 def sample_plan(seed=SEED):
     """Level in mV (signed) of every sample, in time order."""
@@ -61,22 +76,41 @@ def sample_plan(seed=SEED):
     return signs * levels
 
 
-def input_pwl(instants, levels_mv, ramp=INPUT_RAMP):
-    """(positive, negative) PWL text holding each level flat around its sampling instant and
-    changing half-way between instants."""
-    levels = np.asarray(levels_mv) * 1e-3
-    instants = np.asarray(instants)
+def nominal_instants(count):
+    """Sampling instants with no clock buffer delay."""
+    return CLOCK_START + CLOCK_RAMP / 2 + np.arange(count) * PERIOD / 4
+
+
+def sampling_instants(delays, count):
+    """Sampling instants behind the four clock buffers."""
+    delays = np.asarray(delays, dtype=float)
+    if delays.shape != (4,) or not np.all(np.isfinite(delays)) or np.any(delays <= 0):
+        raise ValueError(f"four positive clock buffer delays wanted, got {delays}")
+    return nominal_instants(count) + delays[np.arange(count) % 4]
+
+
+def input_points(instants, levels_mv, ramp=INPUT_RAMP):
+    """Differential input PWL holding each level flat around its sampling instant and changing
+    half-way between instants: times, levels in V, and each time's weight on the delay of
+    each clock phase."""
+    levels = np.asarray(levels_mv, dtype=float) * 1e-3
+    instants = np.asarray(instants, dtype=float)
     if len(levels) != len(instants) or len(levels) < 2:
         raise ValueError("one level per sampling instant, at least two")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(instants))):
+        raise ValueError("input plan holds NaN or infinity")
     if np.any(np.diff(instants) <= 2 * ramp):
         raise ValueError("sampling instants closer than two input ramps")
-    points = [(0.0, levels[0])]
+    times, values, weights = [0.0], [levels[0]], [np.zeros(4)]
     for n in range(1, len(levels)):
         middle = (instants[n - 1] + instants[n]) / 2
-        points += [(middle - ramp / 2, levels[n - 1]), (middle + ramp / 2, levels[n])]
-    positive = " ".join(f"{t:.6e} {VCM + v / 2:.6f}" for t, v in points)
-    negative = " ".join(f"{t:.6e} {VCM - v / 2:.6f}" for t, v in points)
-    return positive, negative
+        shares = np.zeros(4)
+        shares[(n - 1) % 4] += 0.5
+        shares[n % 4] += 0.5
+        times += [middle - ramp / 2, middle + ramp / 2]
+        values += [levels[n - 1], levels[n]]
+        weights += [shares, shares]
+    return np.array(times), np.array(values), np.array(weights)
 
 
 def retime_slack(time, master, clock, vdd, start, stop, window=OPEN_WINDOW):
@@ -149,12 +183,47 @@ def worst_figures(slack, kick, tcq):
             "tcq": worst_value(tcq, bad="high") if len(tcq) else None}
 
 
+def kick_events(count):
+    """(aggressor, victim) sample indices: each 1 mV edge sample disturbs the next three."""
+    return [(n, n + k) for n in range(count - 3)
+            if n // 4 in KICK_CYCLES and n % 2 == 1 for k in (1, 2, 3)]
+
+
+def last_victim(count):
+    """Index of the latest sample whose aperture the kickback reads."""
+    return max(victim for _, victim in kick_events(count))
+
+
+def clock_delays(log):
+    """The four clock buffer delays the deck printed."""
+    found = re.findall(r"^clock delays\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", log, re.MULTILINE)
+    if len(found) != 1:
+        raise SimulationError(f"the deck printed {len(found)} lines of clock delays, not one")
+    try:
+        delays = np.array([float(value) for value in found[0]])
+    except ValueError:
+        raise SimulationError(f"garbled clock delays {found[0]}") from None
+    if not np.all(np.isfinite(delays)) or np.any(delays <= 0) or np.any(delays >= PERIOD / 2):
+        raise SimulationError(f"clock delays {delays} out of range")
+    return delays
+
+
+def check_input(time, source_diff, instants, levels_mv, tolerance_mv=0.01):
+    """Fail unless the source holds the planned level at every sampling instant."""
+    held = np.interp(instants, time, source_diff) * 1e3
+    wrong = np.nonzero(np.abs(held - np.asarray(levels_mv)) > tolerance_mv)[0]
+    if wrong.size:
+        n = wrong[0]
+        raise SimulationError(f"source holds {held[n]:+.3f} mV at sample {n}, "
+                              f"not {levels_mv[n]:+.3f} mV")
+
+
 def header(title):
     return [title,
             f".include {os.environ['SIGNOFF_HEADER']}",
             f".include {os.environ['SIGNOFF_NETLIST']}",
             f".include {ROOT / 'spice' / 'deser.sp'}",
-            ".option num_threads=1"]
+            ".option num_threads=1", ".option klu"]
 
 
 def fixture(source_p, source_n):
@@ -196,47 +265,83 @@ def fixture(source_p, source_n):
     return lines
 
 
-def sampling_instants(workdir, vdd):
-    """Half-vdd rising crossings of the four slicer clocks, from a run with a quiet input."""
+def compose(name, values, form):
+    return f"compose {name} values " + " ".join(format(value, form) for value in values)
+
+
+def control(levels, vdd, name):
+    """Two transients in one deck. The first, with a quiet input, finds the clock buffer
+    delays; the input PWL is then moved by them and the second runs the sample plan."""
+    count = len(levels)
+    nominal = nominal_instants(count)
+    times, values, weights = input_points(nominal, levels)
+    flat = np.zeros(len(times))
+    lines = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+             "save " + " ".join(VECTORS),
+             f"tran {STEP:.3e} {CLOCK_STOP:.4e} 0 {STEP:.3e}"]
+
+    # buffer delays from the first rising edges
+    for k, clock in enumerate(PHASES):
+        lines += [f"meas tran edge{k} when v({clock})={vdd / 2:.6f} rise=1 td={nominal[k]:.6e}",
+                  f"let delay{k} = edge{k} - {nominal[k]:.6e}"]
+    lines.append("echo clock delays $&delay0 $&delay1 $&delay2 $&delay3")
+
+    # input at the nominal instants, then moved by the delays
+    lines += [compose("input_p", np.column_stack([times, VCM + values / 2]).ravel(), ".6e"),
+              compose("input_n", np.column_stack([times, VCM - values / 2]).ravel(), ".6e")]
+    for k in range(4):
+        lines.append(compose(f"share{k}", np.column_stack([weights[:, k], flat]).ravel(), "g"))
+    lines += ["let input_shift = " + " + ".join(f"delay{k} * share{k}" for k in range(4)),
+              "let input_p = input_p + input_shift", "let input_n = input_n + input_shift",
+              "alter @vsrcp[pwl] = input_p", "alter @vsrcn[pwl] = input_n"]
+
+    # sample plan up to the last victim's aperture
+    last = last_victim(count)
+    stop = nominal[last] + APERTURE[1] + TAIL
+    lines += [f"let quad_stop = {stop:.6e} + delay{last % 4}",
+              f"tran {STEP:.3e} $&quad_stop 0 {STEP:.3e}",
+              f"wrdata {name}.dat " + " ".join(VECTORS), ".endc", ".end"]
+    return lines
+
+
+def simulate(workdir, vdd, levels):
+    """Clock buffer delays and the table of the sample plan's run."""
     still = f"0 {VCM:.4f}"
-    lines = header("slicer clocks with the lane's loads") + fixture(still, still)
-    stop = CLOCK_START + 4 * PERIOD
-    table = transient(lines, stop, STEP, [f"v({c})" for c in PHASES], workdir, "clocks")
-    delays = []
-    for k, name in enumerate(PHASES):
-        edges = crossings(table["time"], table[f"v({name})"], vdd / 2, "rise")
-        nominal = CLOCK_START + CLOCK_RAMP / 2 + k * PERIOD / 4 + 2 * PERIOD
-        after = edges[edges > nominal]
-        if after.size == 0:
-            raise SimulationError(f"{name} has no rising edge after {nominal:.3e}")
-        delays.append(after[0] - nominal)
-    return np.array(delays)
-
-
-def main():
-    workdir = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-
-    delays = sampling_instants(workdir, vdd)
-    count = 4 * CYCLES
-    phase = np.arange(count) % 4
-    instants = CLOCK_START + CLOCK_RAMP / 2 + np.arange(count) * PERIOD / 4 + delays[phase]
-    levels = sample_plan()
-    source_p, source_n = input_pwl(instants, levels)
     lines = header("four slicers, detector and deserializer on one 400 ohm source") + \
-        fixture(source_p, source_n)
-    stop = CLOCK_START + (CYCLES + 1) * PERIOD
-    vectors = ["v(eqp)", "v(eqn)", "v(srcp)", "v(srcn)"] + [f"v({c})" for c in PHASES] + \
-        [f"v({o})" for o in OUTPUTS] + [f"v({m})" for m, _ in MASTERS]
-    table = transient(lines, stop, STEP, vectors, workdir, "quad")
+        fixture(still, still) + control(levels, vdd, "quad")
+    deck = workdir / "quad.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    log = run(deck, workdir)
+    return clock_delays(log), read_table(workdir / "quad.dat", VECTORS)
+
+
+def measure(table, delays, levels, vdd):
+    """Figures and notes of one run of the sample plan."""
+    levels = np.asarray(levels, dtype=float)
+    count = len(levels)
+    instants = sampling_instants(delays, count)
+
+    # delays that keep the input ramps apart
+    input_points(instants, levels)
     time = table["time"]
+    notes = []
+
+    # the run must reach past the last aperture and the last decision it checks
+    slack_reads = [instants[n] + READ_AFTER for n in range(count) if n // 4 in SLACK_CYCLES]
+    need = max(instants[last_victim(count)] + APERTURE[1], max(slack_reads))
+    if time[0] > 0 or time[-1] < need:
+        raise SimulationError(f"run covers {time[0]:.4e} to {time[-1]:.4e} s, "
+                              f"the counts need 0 to {need:.4e} s")
+    source_diff = table["v(srcp)"] - table["v(srcn)"]
+    inside = instants < time[-1]
+    check_input(time, source_diff, instants[inside], levels[inside])
 
     # every slicer must have decided right at 5 mV, read just before its next clock
     for n in range(4, count - 4):
         if n // 4 not in SLACK_CYCLES:
             continue
         out = table[f"v({OUTPUTS[n % 4]})"]
-        level = np.interp(instants[n] + PERIOD - 0.1e-9, time, out)
+        level = np.interp(instants[n] + READ_AFTER, time, out)
         if (level > vdd / 2) != (levels[n] > 0):
             raise SimulationError(f"{OUTPUTS[n % 4]} decided wrong at {instants[n]:.4e} "
                                   f"({levels[n]:+.1f} mV)")
@@ -248,7 +353,8 @@ def main():
     slacks = {master: retime_slack(time, table[f"v({master})"], table[f"v({clock})"], vdd,
                                    start, stop_slack) for master, clock in MASTERS}
     for master, least in least_slack(slacks).items():
-        print(f"# {master}: {slacks[master].size} captures, least slack {least * 1e12:.1f} ps")
+        notes.append(f"{master}: {slacks[master].size} captures, least slack "
+                     f"{least * 1e12:.1f} ps")
     slack = np.concatenate(list(slacks.values()))
     if len(slack) < MIN_EVENTS:
         raise SimulationError(f"only {len(slack)} captures moved in the slack cycles")
@@ -267,16 +373,18 @@ def main():
                 raise SimulationError(f"{master} missed the capture closing at {close:.4e}")
 
     # disturbance at the victims' instants after each 1 mV edge sample
-    source_diff = table["v(srcp)"] - table["v(srcn)"]
     eq_diff = table["v(eqp)"] - table["v(eqn)"]
-    victims = [instants[n + k] for n in range(count - 3)
-               if n // 4 in KICK_CYCLES and n % 2 == 1 for k in (1, 2, 3)]
+    victims = [instants[victim] for _, victim in kick_events(count)]
     kick = disturbance(time, eq_diff, source_diff, victims)
+
+    # wrong decisions at 1 mV, for the record, as far as the run reaches
+    read = [n for n in range(4 * KICK_CYCLES[0], 4 * (KICK_CYCLES[-1] + 1))
+            if instants[n] + READ_AFTER <= time[-1]]
     wrong = 0
-    for n in range(4 * KICK_CYCLES[0], 4 * (KICK_CYCLES[-1] + 1)):
-        level = np.interp(instants[n] + PERIOD - 0.1e-9, time, table[f"v({OUTPUTS[n % 4]})"])
+    for n in read:
+        level = np.interp(instants[n] + READ_AFTER, time, table[f"v({OUTPUTS[n % 4]})"])
         wrong += (level > vdd / 2) != (levels[n] > 0)
-    print(f"# {wrong} of {4 * len(KICK_CYCLES)} decisions wrong at {KICK_MV} mV")
+    notes.append(f"{wrong} of {len(read)} decisions wrong at {KICK_MV} mV")
 
     # own decision time at 5 mV, for the record
     tcq = []
@@ -286,10 +394,20 @@ def main():
         if moves.size:
             tcq.append(moves[0] - instants[n])
 
-    figures = worst_figures(slack, kick, tcq)
-    print(f"# clock buffer delays {', '.join(f'{d * 1e12:.0f}' for d in delays)} ps")
+    notes.append(f"clock buffer delays {', '.join(f'{d * 1e12:.0f}' for d in delays)} ps")
+    notes.append(f"{len(slack)} captures moved in the 5 mV cycles")
+    return worst_figures(slack, kick, tcq), notes
+
+
+def main():
+    workdir = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    levels = sample_plan()
+    delays, table = simulate(workdir, vdd, levels)
+    figures, notes = measure(table, delays, levels, vdd)
+    for note in notes:
+        print(f"# {note}")
     print(f"retime_slack_ps = {figures['slack'] * 1e12:.1f}")
-    print(f"# {len(slack)} captures moved in the 5 mV cycles")
     print(f"kickback_at_sampling_mv = {figures['kick'] * 1e3:.3f}")
     if figures["tcq"] is not None:
         print(f"clk_to_d_5mv_ps = {figures['tcq'] * 1e12:.1f}")
