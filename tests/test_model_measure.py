@@ -10,10 +10,11 @@ MHZ = 1e6
 
 
 class FakeRing:
-    """Ring frequencies and pump currents of a made-up lane, with every call recorded."""
+    """Ring frequencies and pump currents of a made-up lane, with every deck recorded."""
 
-    def __init__(self, stopped=None, delay=0.002):
+    def __init__(self, stopped=None, delay=0.002, scale=1.0):
         self.calls = []
+        self.scale = scale
         self.lock = threading.Lock()
         self.running = 0
         self.most = 0
@@ -21,32 +22,44 @@ class FakeRing:
         self.delay = delay
 
     @staticmethod
-    def frequency(point, temp=27.0):
-        """The ring slows 0.1 % a degree at dac 0 and 0.05 % at dac 63."""
-        pump = {"idle": 1.0, "late": 1.007, "early": 0.993}[point.get("pump", "idle")]
+    def frequency(point, temp=27.0, run=blocks.TABLE_RUN, pump=False):
+        """The ring slows 0.1 % a degree at dac 0 and 0.05 % at dac 63, and a pump deck reads
+        0.001 % faster for every ns it runs."""
+        state = {"idle": 1.0, "late": 1.007, "early": 0.993}[point.get("pump", "idle")]
         heat = 1 - (0.001 - 0.0005 * point["dac"] / 63) * (temp - 27.0)
+        step = 1 + 1e-5 * run["tstop_ns"] if pump else 1.0
         return (900 * MHZ * 0.97 ** point["band"] * (1 + 0.0027 * (point["dac"] - 32))
-                * (1 + 0.034 * (point.get("v_int", 0.9) - 0.9)) * pump * heat)
+                * (1 + 0.034 * (point.get("v_int", 0.9) - 0.9)) * state * heat * step)
 
     def __call__(self, header, netlist, workdir, vdd, points, run, pump=False,
-                 deck_name="ring.sp"):
-        temp = blocks.header_temp_c(Path(header).read_text())
+                 deck_name="ring.sp", early=None):
+        own = blocks.header_temp_c(Path(header).read_text())
         with self.lock:
-            self.calls.append((tuple((point["band"], point["dac"]) for point in points),
-                               run["tstop_ns"], pump, temp))
+            self.calls.append({"points": tuple((point["band"], point["dac"], point.get("temp"))
+                                               for point in points),
+                               "stop": run["tstop_ns"], "pump": pump,
+                               "states": tuple(point.get("pump", "idle") for point in points),
+                               "early": early})
             self.running += 1
             self.most = max(self.most, self.running)
         time.sleep(self.delay)
         with self.lock:
             self.running -= 1
-        currents = {"idle": (0.0, 0.0), "late": (4e-6, 5e-6), "early": (-4e-6, -5e-6)}
+
+        def result(point, run):
+            stopped = self.stopped and (point["band"], point["dac"]) == self.stopped
+            ictl, vint = {"idle": (0.0, 0.0), "late": (4e-6, 5e-6),
+                          "early": (-4e-6, -5e-6)}[point.get("pump", "idle")]
+            return {"freq": None if stopped else
+                    self.scale * self.frequency(point, point.get("temp", own), run, pump),
+                    "phase": 90.0, "supply": 1e-3, "pump_ictl": ictl, "pump_vint": vint}
+
         found = []
         for point in points:
-            stopped = self.stopped and (point["band"], point["dac"]) == self.stopped
-            ictl, vint = currents[point.get("pump", "idle")]
-            found.append({"freq": None if stopped else self.frequency(point, temp),
-                          "phase": 90.0,
-                          "supply": 1e-3, "pump_ictl": ictl, "pump_vint": vint})
+            value = result(point, run)
+            if early is not None:
+                value["early"] = result(point, early)
+            found.append(value)
         return found
 
 
@@ -74,6 +87,11 @@ def refine_at(table):
     return band, [code for code in range(dac - 1, dac + 3) if 0 <= code <= 63]
 
 
+def table_points(calls):
+    return [point for call in calls if call["stop"] == blocks.TABLE_RUN["tstop_ns"]
+            for point in call["points"]]
+
+
 def test_measure_simulates_the_search_path_and_the_kept_row(fake, tmp_path, header):
     params = blocks.measure(header, "netlist", tmp_path, 1.8, "tt", refine_at=refine_at)
     ring = params["ring"]
@@ -93,10 +111,20 @@ def test_measure_simulates_the_search_path_and_the_kept_row(fake, tmp_path, head
     assert ring["k_int_per_v"] == pytest.approx(0.034, rel=1e-9)
     assert ring["prop_step"] == pytest.approx(0.007, rel=1e-9)
 
-    table_points = [(point, temp) for points, stop, pump, temp in fake.calls
-                    if stop == blocks.TABLE_RUN["tstop_ns"] for point in points]
-    assert len(table_points) == len(set(table_points)) == 6 + 2 * 4 + 2 * 3
+    points = table_points(fake.calls)
+    assert len(points) == len(set(points)) == 6 + 2 * 4 + 2 * 3
     assert fake.most <= blocks.WORKERS
+    # four search decks, band 0 and 15, the kept row, temperatures, gains, two refined
+    assert len(fake.calls) == 10
+
+    # the gains base point is read from the refined run at its code
+    assert ring["gains_code"]["dac"] in range(dac - 1, dac + 3)
+    gains = [call for call in fake.calls if call["stop"] == blocks.GAINS_RUN["tstop_ns"]]
+    assert [call["states"] for call in gains] == [("idle", "idle", "late", "early")]
+    refined = [call for call in fake.calls if call["stop"] == blocks.REFINE_RUN["tstop_ns"]]
+    assert sorted(code for call in refined for _, code, _ in call["points"]) == \
+        list(range(dac - 1, dac + 3))
+    assert [call["early"] for call in refined].count(blocks.GAINS_RUN) == 1
 
     # the kept band at dac 0, 32 and 63 at -40, 27 and 110 C
     temperature = ring["temperature"]
@@ -113,12 +141,40 @@ def test_measure_simulates_the_search_path_and_the_kept_row(fake, tmp_path, head
     assert lane.temperature_ratio(params, 0, 27.0) == 1.0
 
 
+def test_a_gains_code_outside_the_refined_ones_gets_its_own_base_run(fake, tmp_path, header):
+    params = blocks.measure(header, "netlist", tmp_path, 1.8, "tt",
+                            refine_at=lambda table: (12, [60, 61]))
+    assert params["ring"]["refined"]["dac"].keys() == {"60", "61"}
+    assert params["ring"]["k_int_per_v"] == pytest.approx(0.034, rel=1e-9)
+    assert params["ring"]["prop_step"] == pytest.approx(0.007, rel=1e-9)
+    gains = [call for call in fake.calls if call["stop"] == blocks.GAINS_RUN["tstop_ns"]]
+    assert sorted(call["states"] for call in gains) == [("idle",), ("idle", "idle", "late",
+                                                                     "early")]
+    assert all(call["early"] is None for call in fake.calls)
+
+
+@pytest.mark.parametrize("scale, band, mids", [(0.7, 0, [0, 1, 2, 4, 8, 15]),
+                                               (1.096, 15, [0, 8, 12, 14, 15])])
+def test_a_kept_band_at_an_end_of_the_table(fake, tmp_path, header, scale, band, mids):
+    fake.scale = scale
+    params = blocks.measure(header, "netlist", tmp_path, 1.8, "tt", refine_at=refine_at)
+    ring = params["ring"]
+    assert ring["refined"]["band"] == band
+    assert ring["measured_mids"] == mids
+    assert ring["measured_rows"] == sorted({0, band})
+    for dac, value in zip(blocks.DAC_POINTS, ring["bands"][str(band)]):
+        assert value == pytest.approx(scale * FakeRing.frequency({"band": band, "dac": dac}))
+    points = table_points(fake.calls)
+    assert len(points) == len(set(points)) == len(mids) + 4 * len({0, band}) + 2 * 3
+
+
 def test_a_corner_at_an_end_of_the_range_simulates_only_the_other(fake, tmp_path, header):
     header.write_text(header.read_text().replace(".temp 27", ".temp -40"))
     params = blocks.measure(header, "netlist", tmp_path, 1.8, "ff", refine_at=refine_at)
     temperature = params["ring"]["temperature"]
     assert temperature["temps_c"] == [-40.0, 110.0] and temperature["own_temp_c"] == -40.0
-    assert [temp for *_, temp in fake.calls].count(110.0) == 3
+    temps = [temp for call in fake.calls for *_, temp in call["points"]]
+    assert temps.count(110.0) == 3 and temps.count(-40.0) == 0
     # the corner's own row is taken at -40 C (6.7 % above 27 C at dac 0), 110 C is 8.3 % below
     assert lane.temperature_ratio(params, 0, 110.0) == pytest.approx(0.917 / 1.067)
 
@@ -128,13 +184,6 @@ def test_a_header_without_one_temperature_fails(fake, tmp_path, header):
         header.write_text(text)
         with pytest.raises(ValueError, match="temp"):
             blocks.measure(header, "netlist", tmp_path, 1.8, "tt", refine_at=refine_at)
-
-
-def test_header_at_another_temperature(header, tmp_path):
-    moved = blocks.header_at(header, -40.0, tmp_path / "cold")
-    text = moved.read_text()
-    assert blocks.header_temp_c(text) == -40.0
-    assert text.replace(".temp -40", ".temp 27") == header.read_text()
 
 
 def test_stopped_ring_fails_and_leaves_no_thread(fake, tmp_path, header):
@@ -177,6 +226,28 @@ def test_runner_takes_urgent_jobs_first_and_keeps_the_reserve():
     assert order[0] == "urgent"
     assert order.index("soon") < order.index("late1")
     assert running["most"] <= 2
+
+
+def test_a_long_urgent_run_leaves_a_thread_for_the_next_urgent_one():
+    started, gate = [], threading.Event()
+
+    def job(name, hold):
+        started.append(name)
+        if hold:
+            gate.wait(5)
+        return name
+
+    with blocks.Runner(workers=3, reserve=1) as runner:
+        held = [runner.submit(blocks.URGENT, job, "long", True)]
+        held += [runner.submit(blocks.LATER, job, f"later{index}", True) for index in range(3)]
+        runner.start()
+        time.sleep(0.05)
+        assert sorted(started) == ["later0", "long"]
+        try:
+            assert runner.submit(blocks.URGENT, job, "next", False).result(timeout=1) == "next"
+        finally:
+            gate.set()
+        assert [future.result() for future in held] == ["long", "later0", "later1", "later2"]
 
 
 def test_runner_passes_a_failure_on_and_cancels_the_rest():

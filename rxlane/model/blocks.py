@@ -38,9 +38,14 @@ OFFSET_SIGMA_V = 5e-3
 TABLE_RUN = ringsweep.SWEEP_RUN
 GAINS_RUN = {"tstop_ns": 8.0, "settle_ns": 2.0, "periods": 2, "tmax_ps": 10.0}
 REFINE_RUN = {"tstop_ns": 16.0, "settle_ns": 6.0, "periods": 5, "tmax_ps": 10.0}
+# Each deck loads the kit and the netlists again (about a second), so the points share decks
+# where the search does not wait on them. The refined points end the critical path and run
+# in two decks side by side.
+REFINE_DECKS = 2
 
 # The kept band at these codes is simulated at both ends of the specified temperature range
-# as well as at the corner's own, so the model's ring can follow temperature after lock.
+# as well as at the corner's own, so the model's ring can follow temperature after lock. The
+# runs set their temperature with option temp, and the corner header's .temp gives its own.
 TEMPS_C = (-40.0, 110.0)
 TEMP_DACS = (0, MID_DAC, 63)
 TEMP_LINE = re.compile(r"^\.temp\s+(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
@@ -186,18 +191,6 @@ def header_temp_c(text):
     if not math.isfinite(value):
         raise ValueError(f"the header's temperature {found[0]!r} is not finite")
     return value
-
-
-def header_at(header, temp_c, workdir):
-    """A copy of the corner header with its .temp line set to temp_c, for the decks that
-    run the same process and supply at another temperature."""
-    text = Path(header).read_text()
-    header_temp_c(text)
-    workdir = Path(workdir).resolve()
-    workdir.mkdir(parents=True, exist_ok=True)
-    path = workdir / "header.spice"
-    path.write_text(TEMP_LINE.sub(f".temp {temp_c:g}", text))
-    return path
 
 
 def temperature_section(band, own_temp_c, own_row, others):
@@ -388,6 +381,8 @@ vhold int_hold 0 0
 vref vref_mid 0 {V_INT}
 vint v_int 0 dc {V_INT} ac 1
 xint int_hold vref_mid v_int vdd 0 integ
+.option klu
+.save i(vint)
 .control
 set wr_singlescale
 set wr_vecnames
@@ -443,6 +438,8 @@ rsn srcn inn 400
 xdut inp inn clk q qb vdd 0 strongarm
 cq q 0 10f
 cqb qb 0 10f
+.option klu
+.save v(clk) v(q) v(qb) v(inp) v(srcp) v(inn) v(srcn)
 .control
 set wr_singlescale
 set wr_vecnames
@@ -488,6 +485,8 @@ vdiode ictl ictl_d 0
 xdiode ictl_d ictl_d 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145
 vmirror mirror_d 0 0.9
 xmirror mirror_d ictl 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145
+.option klu
+.save i(vmirror)
 .control
 set wr_singlescale
 set wr_vecnames
@@ -544,17 +543,59 @@ def run_integrator(header, netlist, workdir):
     return capacitance_f(table["frequency"], table["conductance"], table["susceptance"])
 
 
-def ring_points(header, netlist, workdir, vdd, points, run, pump=False, deck_name="ring.sp"):
-    return ringsweep.measure_points(header, netlist, workdir, vdd, points, deck_name=deck_name,
-                                    pump=pump, **run)
+def ring_points(header, netlist, workdir, vdd, points, run, pump=False, deck_name="ring.sp",
+                early=None):
+    """The points in one deck, one transient each; with early, each result also holds under
+    "early" the point as a run stopped at early's tstop_ns would measure it."""
+    if early is not None and (early["tstop_ns"] > run["tstop_ns"] or
+                              early["tmax_ps"] != run["tmax_ps"]):
+        raise ValueError(f"a {run['tstop_ns']:g} ns run at {run['tmax_ps']:g} ps can't stand in "
+                         f"for a {early['tstop_ns']:g} ns run at {early['tmax_ps']:g} ps")
+    found = ringsweep.measure_points(header, netlist, workdir, vdd, points, deck_name=deck_name,
+                                     pump=pump, **run)
+    if early is None:
+        return found
+    folder = Path(workdir).resolve()
+    return [dict(value, early=cut_point(folder / f"point{index}.txt", vdd, early, pump))
+            for index, value in enumerate(found)]
 
 
-def frequencies(points, found, what):
+def cut_point(path, vdd, run, pump=False):
+    """Frequency and pump currents of one point as a run stopping at run's tstop_ns finds
+    them, from the table a longer run wrote at the same time step.
+
+    Up to the shorter run's end both runs take the same time points. The shorter run then
+    ends on a point of its own, which is interpolated here.
+    """
+    names = ["time", "v(ck0)", "i(vpi)", "i(vpv)"] if pump else ["time", "v(ck0)"]
+    table = spice.read_table(path, names)
+    time = table["time"]
+    stop = run["tstop_ns"] * 1e-9
+    if time[-1] < stop:
+        raise ValueError(f"{path} ends at {time[-1]:.4e} s, before the {stop:.4e} s it stands "
+                         f"in for")
+    keep = time < stop - 1e-15
+    cut = {name: np.append(table[name][keep], np.interp(stop, time, table[name]))
+           for name in names}
+    settle = run["settle_ns"] * 1e-9
+    result = {"freq": ringsweep.frequency(cut["time"], cut["v(ck0)"], vdd / 2, settle,
+                                          run["periods"])}
+    if pump:
+        result["pump_ictl"] = -ringsweep.window_mean(cut["time"], cut["i(vpi)"], settle)
+        result["pump_vint"] = -ringsweep.window_mean(cut["time"], cut["i(vpv)"], settle)
+    return result
+
+
+def frequencies(points, found, what, run=TABLE_RUN):
+    """Frequency by (band, dac); fails where the ring stopped or the run was too short."""
+    if len(found) != len(points):
+        raise ValueError(f"{len(found)} results for {len(points)} points in the {what}")
     result = {}
     for point, value in zip(points, found):
         if value["freq"] is None:
-            raise ValueError(f"ring stopped in the {what} at band {point['band']}, "
-                             f"dac {point['dac']}")
+            raise ValueError(f"ring stopped in the {what} at band {point['band']}, dac "
+                             f"{point['dac']}, or made under {run['periods'] + 1} rising edges "
+                             f"from {run['settle_ns']:g} to {run['tstop_ns']:g} ns")
         result[(point["band"], point["dac"])] = value["freq"]
     return result
 
@@ -569,11 +610,13 @@ URGENT, SOON, LATER = 0, 1, 2
 class Runner:
     """Simulations on a few threads, one ngspice each, the most urgent first.
 
-    Runs are not cut short, so until release() jobs below URGENT leave `reserve` threads
-    to the urgent ones still to come. The threads start on start(), so the first
-    jobs are taken by urgency and not in the order they came. Jobs must not wait on other
-    jobs; a function that does runs beside them on a thread of its own. Leaving the block
-    on a failure cancels the jobs not yet begun and waits for those running.
+    Runs are not cut short, so until release() a job below URGENT starts only if
+    `reserve` threads then stay idle for the urgent ones still to come. Urgent runs count
+    too, so a long urgent run does not take the band search's thread. The threads start on
+    start(), so the first jobs are taken by urgency and not in the order they came. Jobs
+    must not wait on other jobs; a function that does runs beside them on a thread of its
+    own. Leaving the block on a failure cancels the jobs not yet begun and waits for those
+    running.
     """
 
     def __init__(self, workers=WORKERS, reserve=1):
@@ -586,7 +629,7 @@ class Runner:
         self.changed = threading.Condition()
         self.threads = [threading.Thread(target=self.work, daemon=True) for _ in range(workers)]
         self.side = []
-        self.running_below = 0
+        self.running = 0
         self.started = False
         self.closed = False
 
@@ -633,11 +676,9 @@ class Runner:
         with self.changed:
             while True:
                 if self.heap and (self.heap[0][0] == URGENT or
-                                  self.running_below < self.workers - self.reserve):
-                    job = heapq.heappop(self.heap)
-                    if job[0] != URGENT:
-                        self.running_below += 1
-                    return job
+                                  self.running < self.workers - self.reserve):
+                    self.running += 1
+                    return heapq.heappop(self.heap)
                 if self.closed and not self.heap:
                     return None
                 self.changed.wait()
@@ -647,12 +688,11 @@ class Runner:
             job = self.take()
             if job is None:
                 return
-            urgency, _, future, function, args, keywords = job
+            _, _, future, function, args, keywords = job
             settle(future, function, args, keywords)
-            if urgency != URGENT:
-                with self.changed:
-                    self.running_below -= 1
-                    self.changed.notify_all()
+            with self.changed:
+                self.running -= 1
+                self.changed.notify_all()
 
     def close(self, cancel=False):
         with self.changed:
@@ -698,84 +738,100 @@ def measure(header, netlist, workdir, vdd, corner, runner=None, refine_at=None):
     header, netlist = str(Path(header).resolve()), str(Path(netlist).resolve())
     own_temp = header_temp_c(Path(header).read_text())
 
-    def point_job(urgency, name, point, run=TABLE_RUN, pump=False, deck_header=header):
-        return point, runner.submit(urgency, ring_points, str(deck_header), netlist,
-                                    workdir / name, vdd, [point], run, pump)
+    def points_job(urgency, name, points, run=TABLE_RUN, pump=False, deck_name="ring.sp",
+                   early=None):
+        return points, runner.submit(urgency, ring_points, header, netlist, workdir / name,
+                                     vdd, points, run, pump, deck_name, early)
 
-    def frequency_of(job, what):
-        point, future = job
-        return frequencies([point], future.result(), what)[(point["band"], point["dac"])]
+    def found_in(job, what, run=TABLE_RUN):
+        points, future = job
+        return frequencies(points, future.result(), what, run)
 
-    # the search's first band and both ends of the table, then the short runs
-    mid_jobs = {band: point_job(URGENT, f"mid{band:02d}", {"band": band, "dac": MID_DAC})
-                for band in (loop.SEARCH_BITS[0], 0, 15)}
+    # the search's first band, then band 0's row and band 15's mid code in one deck
+    first = loop.SEARCH_BITS[0]
+    mid_jobs = {first: points_job(URGENT, f"mid{first:02d}", [{"band": first, "dac": MID_DAC}])}
+    ends_job = points_job(URGENT, "ends", [{"band": 0, "dac": dac} for dac in DAC_POINTS]
+                          + [{"band": 15, "dac": MID_DAC}])
     slicer_job = runner.submit(LATER, run_slicer, header, netlist, workdir / "slicer", vdd)
     integrator_job = runner.submit(LATER, run_integrator, header, netlist,
                                    workdir / "integrator")
-    row_jobs = {0: {dac: point_job(LATER, f"row00_{dac:02d}", {"band": 0, "dac": dac})
-                    for dac in DAC_POINTS if dac != MID_DAC}}
     runner.start()
 
     # the band search, one mid code at a time
     def mid_of(band):
+        if band in (0, 15):
+            return found_in(ends_job, "table ends")[(band, MID_DAC)]
         if band not in mid_jobs:
-            mid_jobs[band] = point_job(URGENT, f"mid{band:02d}", {"band": band, "dac": MID_DAC})
-        return frequency_of(mid_jobs[band], "mid codes")
+            mid_jobs[band] = points_job(URGENT, f"mid{band:02d}",
+                                        [{"band": band, "dac": MID_DAC}])
+        return found_in(mid_jobs[band], "mid codes")[(band, MID_DAC)]
 
     band = loop.search_band(mid_of)
-    mids = {key: mid_of(key) for key in sorted(mid_jobs)}
-    latency_job = runner.submit(LATER, run_latency, header, netlist, workdir / "latency", vdd,
-                                slicer_job.result()["clk_to_q_s"])
 
-    # the kept band at both ends of the temperature range
-    temp_jobs = {}
-    for temp in TEMPS_C:
-        if temp == own_temp:
-            continue
-        name = f"temp{temp:+.0f}".replace("+", "p").replace("-", "m")
-        at = header_at(header, temp, workdir / name)
-        temp_jobs[temp] = [point_job(LATER, f"{name}/dac{dac:02d}", {"band": band, "dac": dac},
-                                     deck_header=at) for dac in TEMP_DACS]
+    # the kept band's row, and its DAC ends and middle at both ends of the temperature range
+    row_job = None if band == 0 else points_job(
+        URGENT, f"row{band:02d}", [{"band": band, "dac": dac} for dac in DAC_POINTS
+                                   if dac != MID_DAC])
+    temp_job = points_job(LATER, "temps", [{"band": band, "dac": dac, "temp": temp}
+                                           for temp in TEMPS_C if temp != own_temp
+                                           for dac in TEMP_DACS])
 
-    # the kept band's row, and gains near the target
-    if band not in row_jobs:
-        row_jobs[band] = {dac: point_job(URGENT, f"row{band:02d}_{dac:02d}",
-                                         {"band": band, "dac": dac})
-                          for dac in DAC_POINTS if dac != MID_DAC}
+    # gains near the target, the base point shared with the refined points where it can be
+    mids = {key: mid_of(key) for key in sorted(set(mid_jobs) | {0, 15})}
     near = nearest_band(mids)
     code = {"band": near, "dac": guess_dac(mids[near])}
-    gains_points = [dict(code), dict(code, v_int=V_INT - V_INT_STEP),
-                    dict(code, v_int=V_INT + V_INT_STEP), dict(code, pump="late"),
-                    dict(code, pump="early")]
-    gains_jobs = [runner.submit(LATER, ring_points, header, netlist, workdir / f"gains{index}",
-                                vdd, [point], GAINS_RUN, True)
-                  for index, point in enumerate(gains_points)]
+    steps_job = points_job(LATER, "gains", [dict(code, v_int=V_INT - V_INT_STEP),
+                                            dict(code, v_int=V_INT + V_INT_STEP),
+                                            dict(code, pump="late"), dict(code, pump="early")],
+                           GAINS_RUN, pump=True)
 
     def row_of(row_band):
-        return [mids[row_band] if dac == MID_DAC else
-                frequency_of(row_jobs[row_band][dac], "table") for dac in DAC_POINTS]
+        found = found_in(ends_job if row_band == 0 else row_job, "table")
+        return [mids[row_band] if dac == MID_DAC else found[(row_band, dac)]
+                for dac in DAC_POINTS]
 
     def ring_section(rows):
         return {"dac_points": list(DAC_POINTS),
                 "bands": {str(key): row for key, row in fill_table(fill_mids(mids), rows).items()}}
 
     rows = {band: row_of(band)}
+    refine_jobs, shared = [], False
     if refine_at is not None:
         chosen = refine_at({"ring": ring_section(rows)})
+        check_codes(*chosen)
         if chosen[0] != band:
             raise ValueError(f"refined points asked at band {chosen[0]}, the search kept "
                              f"band {band}")
-        refine_jobs = refine_submit(runner, header, netlist, workdir / "refine", vdd, *chosen)
+        shared = code["band"] == band and code["dac"] in chosen[1]
+        for part in refine_parts(chosen[1]):
+            early = GAINS_RUN if shared and code["dac"] in part else None
+            refine_jobs.append(points_job(URGENT, f"refine/dac{part[0]:02d}",
+                                          [{"band": band, "dac": dac} for dac in part],
+                                          REFINE_RUN, True, "refine.sp", early))
+    base_job = None if shared else points_job(LATER, "gains_base", [dict(code)], GAINS_RUN,
+                                              pump=True)
     runner.release()
-    exact = refine_collect(refine_jobs) if refine_at is not None else None
+    latency_job = runner.submit(LATER, run_latency, header, netlist, workdir / "latency", vdd,
+                                slicer_job.result()["clk_to_q_s"])
+
+    exact, base = {}, None
+    for points, future in refine_jobs:
+        found = future.result()
+        exact.update({dac: freq for (_, dac), freq in
+                      frequencies(points, found, "refined points", REFINE_RUN).items()})
+        base = next((value["early"] for point, value in zip(points, found)
+                     if "early" in value and point["dac"] == code["dac"]), base)
+    if base_job is not None:
+        base = base_job[1].result()[0]
 
     rows[0] = row_of(0)
-    base, low, high, late, early = [job.result()[0] for job in gains_jobs]
-    gains = loop_gains(base, low, high, late, early)
-    temperature = temperature_section(
-        band, own_temp, rows[band],
-        {temp: [frequency_of(job, f"{temp:g} C points") for job in jobs]
-         for temp, jobs in temp_jobs.items()})
+    gains = loop_gains(base, *steps_job[1].result())
+    temp_points, temp_found = temp_job[0], temp_job[1].result()
+    frequencies(temp_points, temp_found, "temperature points")
+    others = {}
+    for point, value in zip(temp_points, temp_found):
+        others.setdefault(point["temp"], []).append(value["freq"])
+    temperature = temperature_section(band, own_temp, rows[band], others)
     ring = dict(ring_section(rows), measured_mids=sorted(mids), measured_rows=sorted(rows),
                 gains_code=code, k_int_per_v=gains["k_int_per_v"],
                 prop_step=gains["prop_step"], temperature=temperature)
@@ -796,16 +852,6 @@ def measure(header, netlist, workdir, vdd, corner, runner=None, refine_at=None):
     }
 
 
-def refine(header, netlist, workdir, vdd, band, dacs, runner=None):
-    """Exact ring frequencies at one band and the given DAC codes, simulated as in the lane."""
-    check_codes(band, dacs)
-    if runner is None:
-        with Runner() as own:
-            return refine(header, netlist, workdir, vdd, band, dacs, own)
-    runner.start()
-    return refine_collect(refine_submit(runner, header, netlist, workdir, vdd, band, dacs))
-
-
 def check_codes(band, dacs):
     if isinstance(band, bool) or not isinstance(band, int) or not 0 <= band <= 15:
         raise ValueError(f"band {band!r} is not a 4-bit code")
@@ -814,19 +860,7 @@ def check_codes(band, dacs):
         raise ValueError(f"dac codes {dacs!r} are not 6-bit codes")
 
 
-def refine_submit(runner, header, netlist, workdir, vdd, band, dacs):
-    """One urgent run for each refined point."""
-    check_codes(band, dacs)
-    workdir = Path(workdir).resolve()
-    header, netlist = str(Path(header).resolve()), str(Path(netlist).resolve())
-    return [({"band": band, "dac": dac},
-             runner.submit(URGENT, ring_points, header, netlist, workdir / f"dac{dac:02d}", vdd,
-                           [{"band": band, "dac": dac}], REFINE_RUN, True, "refine.sp"))
-            for dac in dacs]
-
-
-def refine_collect(jobs):
-    found = {}
-    for point, job in jobs:
-        found.update(frequencies([point], job.result(), "refined points"))
-    return {dac: freq for (_, dac), freq in found.items()}
+def refine_parts(dacs, decks=REFINE_DECKS):
+    """The refined codes in runs of neighbours, one deck each."""
+    size = -(-len(dacs) // decks)
+    return [list(dacs[start:start + size]) for start in range(0, len(dacs), size)]
