@@ -24,8 +24,8 @@ VCM = 1.35
 SOURCE_OHMS = 400
 INPUT_RAMP = 50e-12
 RESET_RELEASE = 3e-9
-# The largest kickback usually lies on the victim's own kick rising at the end of the aperture,
-# so it moves with the time points. Keep the 5 ps step: 10 ps moved it by 0.2 mV.
+# The largest kickback usually lies on the victim's own kick rising at the end of the aperture.
+# Keep the 5 ps step: 10 ps moved it by 0.2 mV.
 STEP = 5e-12
 
 PHASES = ["ckb0", "ckb90", "ckb180", "ckb270"]
@@ -153,10 +153,14 @@ def disturbance(time, eq_diff, source_diff, instants, aperture=APERTURE):
     deviation = np.asarray(eq_diff) - np.asarray(source_diff)
     worst = []
     for instant in instants:
-        inside = (time >= instant + aperture[0]) & (time <= instant + aperture[1])
+        start, stop = instant + aperture[0], instant + aperture[1]
+        inside = (time >= start) & (time <= stop)
         if not np.any(inside):
             raise ValueError(f"no time point within the aperture at {instant:.4e}")
-        worst.append(worst_value(np.abs(deviation[inside]), bad="high"))
+
+        # both ends interpolated, since the largest value often lies at the closing edge
+        ends = np.interp([start, stop], time, deviation)
+        worst.append(worst_value(np.abs(np.concatenate([deviation[inside], ends])), bad="high"))
     return np.array(worst)
 
 

@@ -75,6 +75,15 @@ def test_disturbance_picks_the_larger_bump_in_either_order():
     assert quad.disturbance(time, late, zero, [1e-9])[0] < 1e-6
 
 
+def test_disturbance_reads_the_ramp_at_the_aperture_edge():
+    # coarse points at -15, +35 and +45 ps around a kick rising 0.1 mV/ps through the edge
+    time = np.array([0.0, 0.985e-9, 1.035e-9, 1.045e-9, 2e-9])
+    ramp = np.array([0.0, 0.0, 0.002, 0.003, 0.003])
+    zero = np.zeros_like(time)
+    assert quad.disturbance(time, ramp, zero, [1e-9])[0] == pytest.approx(0.0025)
+    assert quad.disturbance(time, -ramp, zero, [1e-9])[0] == pytest.approx(0.0025)
+
+
 def test_disturbance_fails_without_points_in_the_aperture():
     time = np.array([0.0, 1e-9, 2e-9])
     with pytest.raises(ValueError):
