@@ -15,16 +15,34 @@ from rxlane import flowreport  # noqa: E402
 STAGES = Path("sky130hd") / "rx_logic" / "base"
 
 
+def print_steps(folder):
+    """Each finished step's time from the flow's own logs, also after a failed run."""
+    try:
+        steps = flowreport.step_times(folder)
+    except flowreport.FlowReportError as error:
+        print(f"flow step times not read: {error}", file=sys.stderr)
+        return False
+    for step, wall, cpu in steps:
+        print(f"# step {step:<24} {wall:7.1f} s wall {cpu:7.1f} s CPU")
+    print(f"# steps in all {sum(wall for _, wall, _ in steps):.1f} s wall "
+          f"{sum(cpu for _, _, cpu in steps):.1f} s CPU")
+    return True
+
+
 def main():
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "work" / "flow")).resolve() / "flow"
     work.mkdir(parents=True, exist_ok=True)
     log = work / "flow.log"
-    environment = dict(os.environ, FLOW_WORK=str(work), FLOW_CORES="2")
+    # Routing gains little past four threads beside the other benches in CI
+    environment = dict(os.environ, FLOW_WORK=str(work), FLOW_CORES="4")
     with open(log, "w") as output:
         done = subprocess.run([str(ROOT / "flow" / "run_flow.sh")], stdout=output,
                               stderr=subprocess.STDOUT, env=environment)
+    steps_read = print_steps(work / "logs" / STAGES)
     if done.returncode != 0:
         print(f"the flow stopped with exit code {done.returncode}; see {log}", file=sys.stderr)
+        return 1
+    if not steps_read:
         return 1
 
     try:

@@ -25,8 +25,18 @@ export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN  = 0.05
 export SETUP_SLACK_MARGIN = 0.05
 
-# About 2,000 cells, mostly registers: a third of the core left free for the tree and repair
+# About 3,500 cells, mostly registers: a third of the core left free for the tree and repair
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY    = 0.55
+
+# Two free sites either side of every cell. With the cells abutting, pin access and the
+# first detailed-route passes took twice as long on this block.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 2
+
+# The route settles in five passes. One with violations left after 20 stops there and reports
+# them, where the flow's default would go on to 64.
+export DETAILED_ROUTE_END_ITERATION = 20
+
 export TNS_END_PERCENT  = 100
 export POST_FINAL_REPORT_TCL = $(FLOW_SOURCE)/flow/corner_report.tcl

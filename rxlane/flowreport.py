@@ -1,6 +1,7 @@
 """Figures of the routed logic from the OpenROAD flow's reports."""
 
 import json
+import re
 from pathlib import Path
 
 
@@ -92,3 +93,34 @@ def cell_area(metrics):
 
 def die_area(metrics):
     return float(metric(metrics, "finish__design__die__area"))
+
+
+# GNU time's line at the end of every step's log
+ELAPSED = re.compile(r"Elapsed time: (?:(\d+):)?(\d+):(\d+(?:\.\d*)?)\[h:\]min:sec\. "
+                     r"CPU time: user (\d+(?:\.\d*)?) sys (\d+(?:\.\d*)?) ")
+
+
+def step_time(text):
+    """Wall and CPU seconds of one flow step from its log."""
+    found = [ELAPSED.search(line) for line in text.splitlines() if "Elapsed time" in line]
+    if len(found) != 1 or found[0] is None:
+        raise FlowReportError("step log has no single elapsed-time line")
+    hours, minutes, seconds, user, system = found[0].groups()
+    wall = 3600 * int(hours or 0) + 60 * int(minutes) + float(seconds)
+    return wall, float(user) + float(system)
+
+
+def step_times(folder):
+    """(step, wall s, CPU s) of every finished step in a flow's log folder, in flow order."""
+    folder = Path(folder)
+    logs = sorted(path for path in folder.glob("*.log") if not path.name.endswith(".tmp.log"))
+    if not logs:
+        raise FlowReportError(f"no step logs in {folder}")
+    times = []
+    for path in logs:
+        try:
+            wall, cpu = step_time(path.read_text(errors="replace"))
+        except FlowReportError as error:
+            raise FlowReportError(f"{path.name}: {error}") from None
+        times.append((path.name[:-len(".log")], wall, cpu))
+    return times

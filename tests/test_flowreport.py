@@ -1,4 +1,6 @@
 import json
+import shutil
+from pathlib import Path
 
 import pytest
 
@@ -96,3 +98,42 @@ def test_missing_or_garbled_metrics_fail(tmp_path):
         flowreport.route_violations({})
     with pytest.raises(FlowReportError):
         flowreport.route_violations({"detailedroute__route__drc_errors": "ERR"})
+
+
+LOGS = Path(__file__).parent / "cases" / "flow_logs"
+
+
+def test_step_times_in_flow_order():
+    times = flowreport.step_times(LOGS)
+    assert [step for step, _, _ in times] == ["1_2_yosys", "5_2_route", "6_report"]
+    assert times[0][1:] == pytest.approx((8.97, 9.07))
+    assert times[1][1:] == pytest.approx((551.73, 878.73))
+    assert times[2][1:] == pytest.approx((3723.5, 3721.0))
+
+
+def test_unfinished_step_left_out(tmp_path):
+    shutil.copytree(LOGS, tmp_path, dirs_exist_ok=True)
+    (tmp_path / "6_1_fill.tmp.log").write_text("Running density_fill.tcl, stage 6_1_fill\n")
+    assert [step for step, _, _ in flowreport.step_times(tmp_path)] == \
+        ["1_2_yosys", "5_2_route", "6_report"]
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("Elapsed time", "Elapsed"),
+    lambda text: text.replace("9:11.73", "9:1x.73"),
+    lambda text: text.replace("user 876.46", "user"),
+    lambda text: text + text,
+])
+def test_missing_or_garbled_step_time_fails(tmp_path, change):
+    shutil.copytree(LOGS, tmp_path, dirs_exist_ok=True)
+    route = tmp_path / "5_2_route.log"
+    route.write_text(change(route.read_text()))
+    with pytest.raises(FlowReportError):
+        flowreport.step_times(tmp_path)
+
+
+def test_no_step_logs_fails(tmp_path):
+    with pytest.raises(FlowReportError):
+        flowreport.step_times(tmp_path)
+    with pytest.raises(FlowReportError):
+        flowreport.step_times(tmp_path / "absent")
