@@ -350,3 +350,79 @@ measured on its own nodes, and stay on the pending list.
      - Margin
      - Proportional current a fixed fraction of a replica of the ring's starving current.
      - Not covered yet.
+
+Review of the lane over the range
+---------------------------------
+
+After the ring was redesigned with low-threshold devices for the whole range, the lane was
+reviewed again: a CI run on a clean clone, lane runs at points and start phases that CI does not
+run, a reading of the changed ring, detector, pump, DAC and V-to-I netlists with hand
+calculations, and simulations of the extracted ring outside the benches at the three corners.
+The changed plan was then read once more (cases 20 to 22 and the second half of 16). Cases 16
+and 22 are closed. The others are open until the ring is redesigned so that its current
+controls it, and stay on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 26 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - CI took 70 minutes on 8 cores, about 31,000 CPU s of bench time, most of it the ring
+       simulated device by device (338 instances) in the ring, range and quadrature benches.
+     - Blocks every further drawn block
+     - Every bench simulates the ring with parallel fingers and MIM units merged (111
+       instances, the same capacitance on every net). Ring decks run on KLU and save only what
+       they write, the full ring bench sweeps as the range bench does, and the other large
+       benches are cut to what their rows need. Rows, corners and range points are unchanged.
+     - Every command bench prints ``bench_cpu_s``; the CPU of each bench a corner from a clean
+       CI run is listed in the datasheet. ``ci_minutes`` stays pending while CI takes more
+       than 30 minutes.
+   * - 17
+     - The ring's p tails are mirrored for 15 % more current than the n tails and sit in
+       triode at ss when hot, so the ring follows its supply (current gain 0.49, pushing
+       36.9 %/V at ss, 110 C, 1.71 V).
+     - Blocks ``ring_prop_step``; loop margin over the range
+     - One tail sets the current and the other follows it, and the stages are gated through
+       their biases.
+     - Not covered yet.
+   * - 18
+     - In reset ``ck0`` sits at 0.80 of vdd, because stage 0's preset fights a DC path through
+       its latch tails.
+     - Start-up margin
+     - Every preset reaches its rail without a DC path.
+     - Not covered yet.
+   * - 19
+     - The proportional dump diode sits 0.15-0.4 V below ``ictl`` and shares about 1 fC with
+       the switched sources on each toggle, an error that follows the transition density.
+     - Margin; may feed the pattern-following dither
+     - Proportional step by switched tail slices in each stage, or a dump into a buffer of
+       ``ictl``.
+     - Not covered yet.
+   * - 20
+     - With saturated p tails half of each proportional step reaches the ring through
+       ``pbias``, a pole near 95 MHz behind the 200 MHz ``ictl`` pole, so the loop delay passes
+       its 1.3-clock budget.
+     - Loop margin
+     - Switched tail slices of about 1.25 % in every stage, with gates of a few fF.
+     - Not covered yet.
+   * - 21
+     - K_int scales with the ring's current gain, so raising that gain to 0.8 takes K_int at
+       ff cold to about 4.1 %/V.
+     - Blocks ``ring_k_int`` at ff cold
+     - V-to-I gain about 25 % lower; K_int at all 15 points.
+     - Not covered yet.
+   * - 22
+     - Signoff holds a project's own extraction only to an LVS match and half of Magic's
+       capacitance, so a merge that lost wiring or junction capacitance would pass and the
+       band rows would read fast.
+     - Could void every extracted figure
+     - Magic's own merge keeps the first finger's junction area (up to 23 % off on the tail
+       nets), so the project merges the flat extraction itself and keeps each net's totals.
+     - ``tests/test_extraction.py`` holds every net's wiring, gate, junction and MIM totals
+       within 1 % of Magic's flat extraction; ``make compare-extraction`` at three corners,
+       recorded in the datasheet.

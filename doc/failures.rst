@@ -1057,3 +1057,45 @@ pull-in at bit 25 (ff_n40C_1v89), 51 (tt), 91 and 83 (ss_110C_1v71 height and wi
 has a pattern-following case for the whole period and one where the median would lean to the
 side the clock sits at longest. The pattern-following phase itself, larger at the cold corners
 where the proportional step is 1.37-1.42 %, stays on the pending list as the dither item.
+
+Sign-off time
+-------------
+
+Magic's merge keeps one finger's junction area
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Magic's ``ext2spice merge aggressive`` (and ``conservative``) writes the ring's 338 devices as
+155, each with ``M``, but every merged device carries the drain and source area and perimeter
+of its first finger. The outer fingers of a row have the larger diffusions, so the tail nets
+lost up to 23 % of their junction area (8.97 against 6.94 um2 on one n tail node) and others
+gained up to 15 %, and the ring's frequencies moved by -0.065 to -0.075 % (design review, "Review
+of the lane over the range"). We now merge Magic's flat netlist ourselves (``rxlane.netcap``):
+fingers with the same model, size, gate and bulk, drain and source either way round, become one
+device whose areas and perimeters are each net's sums shared out evenly. That gives 111
+devices, every net's wiring, gate, junction and MIM totals unchanged (``tests/test_extraction.py``),
+and the ring bench's frequencies within 0.00015 % of the flat netlist's (``make
+compare-extraction``).
+
+Quadrature run restarted from zero
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The quadrature bench now pauses at every ckb0 crossing and ends once the counted edges are in.
+In ngspice a ``resume`` after the transient has reached its stop time starts the whole run
+again, so a ring too slow for the counted edges ran twice. The loop now ends half a step short
+of the stop time, and the bench's period check fails such a run.
+
+Coarser steps that moved a figure
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Tried while cutting bench time and not kept: a 50 ps step in the deserializer's data runs moved
+the setup margin by 4-8 ps and ``dout_setup`` by 9 ps (100 ps: 15 ps); a 20 ps step in its
+clock run moved the buffer edge by 3.3 ps; a 10 ps step in the four-slicer bench moved the
+kickback at the sampling instants at tt from 1.044 to 0.832 mV, because the largest sample sits
+on the victim's own kick at the aperture's edge. Those steps stay at 40, 10 and 5 ps.
+
+Kickback read only at the simulated points
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The kickback at the other slicers' sampling instants took the largest simulated point inside
+the -10/+40 ps aperture. The largest value often lies on the victim's own kick, still rising at
+the aperture's closing edge, so the figure depended on where the 5 ps time points fell (about
+1.5 mV at +40 ps at tt against the 1.044 mV read). Both ends of the aperture are now
+interpolated: 1.515, 2.157 and 1.184 mV at tt, ss and ff, where tt read 1.044 mV before and ss
+1.869 mV in the CI run of 8ccfe94, and 1.250 and 3.851 mV at the two own points as before
+(four-slicer bench, schematic; limit 3 mV).
