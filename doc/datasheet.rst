@@ -636,6 +636,45 @@ with zero DRC errors in Magic's full rules and in the KLayout deck and an LVS ma
 ring's schematic with its stage (``signoff run signoff/ring.toml`` on the redesigned ring). The
 extraction is capacitance only.
 
+Every bench simulates the ring's merged extraction (``build/layout/ring.spice``, made by
+``make layout``): Magic's flat extraction (``layout/extract.tcl``, with the settings of
+signoff's own) writes every finger and MIM unit as its own device, 338 in all with 628 wiring
+capacitors, and ``rxlane.netcap`` merges parallel fingers and units into 111 devices, keeping
+each net's junction area and perimeter. Signoff matches the merged netlist in LVS through the
+ring cell's ``extracted`` key, and ``tests/test_extraction.py`` holds every net's wiring,
+gate, junction and MIM totals within 1 % of the flat netlist (they agree to rounding). The
+ring bench on both netlists, the two runs of ``make compare-extraction`` on the sources of
+``c86e6d0`` (extracted ring; bias, DAC, V-to-I and buffers schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Frequency at the chosen codes, flat / merged
+     - DAC step, flat / merged
+     - Proportional step, flat / merged
+     - Largest frequency change over the six gains points
+   * - tt_27C_1v80
+     - 624.9911 / 624.9903 MHz
+     - 0.2473 / 0.2473 %
+     - 1.304 / 1.304 %
+     - -0.00014 %
+   * - ss_110C_1v71
+     - 621.1849 / 621.1841 MHz
+     - 0.1999 / 0.1999 %
+     - 0.988 / 0.988 %
+     - -0.00014 %
+   * - ff_n40C_1v89
+     - 625.1298 / 625.1291 MHz
+     - 0.2576 / 0.2576 %
+     - 1.369 / 1.369 %
+     - -0.00011 %
+
+Every other printed figure of the bench (band, DAC code, band margin, DAC span, band step,
+K_int, start-up, drift) agrees too, within one unit of the last printed digit (DAC half span
+7.222 against 7.223 % at tt). The ring bench took about 500 CPU s a corner on the flat netlist
+and about 250 on the merged one, with KLU in both and other simulations running beside them.
+
 The stage is drawn once (22.2 um by 36.0 um, with the low-threshold p devices at L = 0.35 um)
 and placed four times in one row, in the same orientation, in the order x0, x1, x3, x2, so that
 the ring folds back on itself. Every stage-to-stage wire climbs on metal 3, runs on its own
