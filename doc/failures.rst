@@ -1075,6 +1075,16 @@ devices, every net's wiring, gate, junction and MIM totals unchanged (``tests/te
 and the ring bench's frequencies within 0.00015 % of the flat netlist's (``make
 compare-extraction``).
 
+Merged devices mismatched as one finger
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first CI run on the merged ring (``8b4eb66``) read the quadrature error over the ten
+fixed-seed mismatch samples at tt as 1.40-3.94 degrees, against 1.13-2.90 on the flat netlist,
+1.5 % from the 4 degree limit. The kit's models draw one threshold mismatch per instance and
+scale it by 1/sqrt(w l mult), and an instance multiplier ``m`` leaves ``mult`` at 1, so a device
+merged from eight fingers mismatched as much as one finger. The merged netlist now gives every
+device ``mult`` equal to its ``m``, which matches the spread of the mean of its fingers and
+leaves the nominal simulation and LVS as they were (``signoff run signoff/ring.toml`` passes).
+
 Quadrature run restarted from zero
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The quadrature bench now pauses at every ckb0 crossing and ends once the counted edges are in.

@@ -135,13 +135,16 @@ def merge(netlist):
     devices = []
     for group in groups.values():
         device, count = group['device'], group['count']
-        params = {key: number for key, number in device['params'].items() if key != 'm'}
+        params = {key: number for key, number in device['params'].items()
+                  if key not in ('m', 'mult')}
         if len(device['nodes']) == 4:
             sums = group['sums']
             params.update(ad=sums['drain_area'] / count, pd=sums['drain_perimeter'] / count,
                           **{'as': sums['source_area'] / count,
                              'ps': sums['source_perimeter'] / count})
-        params['m'] = count
+        # The kit's models draw one mismatch per instance, scaled by 1/sqrt(w l mult), so mult
+        # must follow m or a merged device mismatches as much as one finger.
+        params['m'] = params['mult'] = count
         devices.append(dict(device, params=params))
     caps = Counter()
     for first, second, farads in netlist['caps']:
@@ -152,7 +155,7 @@ def merge(netlist):
 
 def write(netlist, name, title):
     """SPICE text of a parsed netlist as subcircuit name."""
-    order = ('ad', 'pd', 'as', 'ps', 'w', 'l', 'm')
+    order = ('ad', 'pd', 'as', 'ps', 'w', 'l', 'm', 'mult')
     lines = [f'* {title}', f'.subckt {name} ' + ' '.join(netlist['ports'])]
     for number, device in enumerate(netlist['devices']):
         params = device['params']

@@ -40,6 +40,7 @@ def test_merge_took_effect(netlists):
     assert len(merged["devices"]) < 0.5 * len(flat["devices"])
     fingers = sum(device["params"].get("m", 1.0) for device in merged["devices"])
     assert fingers == sum(device["params"].get("m", 1.0) for device in flat["devices"])
+    assert all(device["params"]["mult"] == device["params"]["m"] for device in merged["devices"])
     wiring = sum(farads for _, _, farads in flat["caps"])
     assert sum(farads for _, _, farads in merged["caps"]) == pytest.approx(wiring, rel=1e-6)
     assert wiring > 500e-15

@@ -41,6 +41,8 @@ def test_merge_keeps_every_net_total(flat):
     assert netcap.compare(flat, merged, tolerance=1e-9) == []
     counts = sorted(device["params"]["m"] for device in merged["devices"])
     assert counts == [1, 2, 2, 2]
+    # the kit's mismatch scales with 1/sqrt(w l mult), so mult follows m
+    assert all(device["params"]["mult"] == device["params"]["m"] for device in merged["devices"])
 
 
 def test_merge_shares_areas_of_reversed_fingers(flat):
