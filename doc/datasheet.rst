@@ -7,15 +7,18 @@ names the run that made it and says whether it comes from the schematic (transis
 kit with junction areas and estimated wire loads), the model (the bit-by-bit Python model with
 parameters from block simulations at the same corner) or an extracted layout. The ring
 oscillator with its band capacitors is drawn, and every bench that contains it simulates its
-extracted netlist. Ring, quadrature, model and lane figures therefore include the extracted
+extracted netlist, with parallel devices merged. Ring, quadrature, model and lane figures therefore include the extracted
 ring, while the other blocks in them are still schematics.
 
 Unless a table says otherwise, the run is the CI run of ``signoff run signoff/lane.toml`` on
-2026-12-21 on a fresh clone of ``8ccfe94``, the first CI run on the redesigned low-threshold
-ring. It ended in SIGNOFF OPEN: 100 of its 104 spec items met, the four missed rows on the
-pending list with three recorded attempts each (see "Known limits"), and the four planted
-faults caught. ``signoff run signoff/ring.toml`` in the same CI run ended in SIGNOFF PASS.
-Stretch rows are printed and gate nothing.
+2026-12-21 on a fresh clone of ``6f070e0``, the first CI run on the merged extraction of the
+redesigned low-threshold ring. It ended in SIGNOFF OPEN: 100 of its 104 spec items met, the four
+missed rows on the pending list with three recorded attempts each (see "Known limits"), and the
+four planted faults caught. ``signoff run signoff/ring.toml`` in the same CI run ended in
+SIGNOFF PASS. Stretch rows are printed and gate nothing. Its figures are those of the earlier
+CI run of ``8ccfe94`` on Magic's flat extraction, except the flow's slack (another placement),
+the quadrature error (other mismatch draws), the kickback at the sampling instants (now read
+at the aperture's ends too) and the model's loop figures in their last digit.
 
 Operation
 ---------
@@ -203,8 +206,8 @@ this length shows that the lane works, and says nothing about its error rate.
      - 57, 57 at 0.75 UI
      - 34, 34 at 0.75 UI
 
-These figures are from the CI run of ``8ccfe94`` (transistors, extracted ring), the first on
-the redesigned low-threshold ring. The second slow-corner run (lags 112 and 112 at 0 UI, the
+These figures are from the CI run of ``6f070e0`` (transistors, merged extracted ring); the CI
+run of ``8ccfe94`` on the flat extraction gave the same. The second slow-corner run (lags 112 and 112 at 0 UI, the
 worst for width) gave 494.8 mV and 0.631 UI, so the width row is set by it; the height run gave
 319.8 mV and 0.706 UI. The model's eye in the agreement row is the exact eye of the same
 pairing where the model's loop samples it, spread by the model's dither. The ring row compares
@@ -261,14 +264,14 @@ never used at that corner.
      - 53.3
    * - Horizontal margin at 1e-12 (UI)
      - stretch: at least 0.2
-     - 0.413
+     - 0.412
      - 0.454
-     - 0.307
+     - 0.308
    * - Dither after lock (UIpp)
      - stretch: at most 0.2
-     - 0.131
-     - 0.094
-     - 0.157
+     - 0.132
+     - 0.095
+     - 0.156
    * - Pull-in from half a UI (UI)
      - stretch: at most 60
      - 106
@@ -456,12 +459,12 @@ deserializer bench itself gives about 2.8-3.0 ns and 3.4-3.5 ns.
      - Fast (ff_n40C_1v95)
    * - Worst setup slack (ns)
      - at least 0
-     - 0.455
-     - 1.590
+     - 0.328
+     - 1.585
    * - Worst hold slack (ns)
      - at least 0
-     - 0.140
-     - 0.144
+     - 0.142
+     - 0.114
    * - Derate, early and late (%)
      - at least 5
      - 5
@@ -471,17 +474,21 @@ deserializer bench itself gives about 2.8-3.0 ns and 3.4-3.5 ns.
      - 0
      -
 
-The routed logic has 3,511 standard cells without fill and tap cells (35,076 um2 of cell
-area) on a die of 92,647 um2, at 35 % core utilisation. Nearly half the cell area (45 %) is
+The routed logic has 3,552 standard cells without fill and tap cells (35,390 um2 of cell
+area) on a die of 92,647 um2, at 35 % core utilisation, with two free sites beside every cell
+in placement: with the cells abutting, pin access and the first detailed-route passes took
+twice as long. Nearly half the cell area (45 %) is
 registers. The PRBS checker adds its error total a byte at a time, because a word arrives only
 every fifth ``clk_word`` cycle and a 40-bit sum in one cycle does not close at the slow corner.
-The figures are from the flow bench of the CI run of ``8ccfe94``.
+The figures are from the flow bench of the CI run of ``6f070e0`` (0.455 ns of setup and 0.140 ns
+of hold slack at the slow corner before the cells were spaced, run of ``8ccfe94``). The bench
+prints each step's time from the flow's logs: detailed route took 224 s of 402 s on four threads.
 
 Block results
 -------------
 
 Every figure from the schematic, except the ring rows, which are from the extracted ring, and
-from the CI run of ``8ccfe94``; the ring-alone row is from ``signoff run signoff/ring.toml``
+from the CI run of ``6f070e0``; the ring-alone row is from ``signoff run signoff/ring.toml``
 in the same CI run.
 
 .. list-table::
@@ -539,9 +546,9 @@ in the same CI run.
      - 437.5
    * - Kickback at the other slicers' sampling instants, edge slicer at 1 mV (mV)
      - at most 3
-     - 1.04
-     - 1.87
-     - 1.01
+     - 1.52
+     - 2.16
+     - 1.18
    * - Window comparator trip error, hi / lo (mV)
      - at most 20
      - 0.04 / 0.11
@@ -691,8 +698,13 @@ ring's fixed load, and the band bank adds to it.
 Bench ``quad`` measures the quadrature at the slicer clock pins, behind the extracted ring and
 its four clock buffers with the slicers, the detector and the first divider as loads, at the
 middle band 8 and at bands 0 and 11 (the ends that the ring chooses over the range). Over the
-ten fixed-seed mismatch samples at tt the deviation from 90 degrees is 1.13-2.90 degrees in
-the CI run of ``8ccfe94`` (limit 4); on the standard-threshold ring it was 1.2-3.1 degrees. The
+ten fixed-seed mismatch samples at tt the deviation from 90 degrees is 1.25-3.22 degrees in
+the CI run of ``6f070e0`` on the merged extraction (limit 4), and was 1.13-2.90 degrees on the
+flat one in the run of ``8ccfe94``; the merged devices draw their own mismatch, so the samples
+differ. Over 30 samples of another seed (``signoff sim ... quad --samples 30 --seed 2``, outside
+CI) the two netlists spread alike: a mean of 2.36 and 2.33 degrees, a standard deviation of 0.79
+and 1.05 degrees, and 1 and 2 samples above 4 degrees (4.53 and 4.58), merged and flat. On the
+standard-threshold ring it was 1.2-3.1 degrees over the ten samples. The
 planted layout fault, ck0 drawn with a 400 um spur, raises it past the limit.
 
 The picture is drawn from the built GDS by ``doc/plot_layout.py`` (``make layout``).
@@ -858,8 +870,9 @@ typical-params``, model bench at tt); the locked corners' ``ring`` figures are i
 The old standard-threshold ring moved 582 / 626 / 669 MHz at -40 / 27 / 110 C at fixed typical
 codes and reached only 571 MHz at ss -40 C 1.71 V. The
 proportional step misses 1.0 % at ss, 110 C, 1.71 V (the locked slow corner's own point) by
-0.012 %; it is on the pending list with its attempts. The bench takes 680-1,010 CPU s a point
-on a loaded machine (``spice_cpu_s``), most of it the 32 start-up runs.
+0.012 %; it is on the pending list with its attempts. The bench takes 179-254 CPU s a point in
+the CI run of ``6f070e0`` (``bench_cpu_s``; 680-1,010 on a loaded machine before the merged
+extraction), most of it the 32 start-up runs.
 
 Other blocks over the range
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -925,6 +938,112 @@ window, so its figures stand.
 Every lane row is met at both points. The dither at ss cold is above the plan's 0.1 UIpp, as at
 the locked slow corner (on the pending list).
 
+Bench time
+----------
+
+Every command bench prints its own CPU seconds with its ngspice runs (``bench_cpu_s``); for the
+deck benches the table gives the span of their run folder's file times. The CI run of
+``6f070e0`` on a clean clone, with nothing else running on the 8 cores, took 28.6 minutes for
+the whole of ``.ci/run``: 1.6 minutes of tests, 1,439 s for the lane configuration's benches
+and 164 s for its four planted faults. The benches took about 11,300 CPU s in all, against
+about 31,000 in the CI run of ``2e5d569`` before the merged extraction. Largest first:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU s a run
+     - In all
+     - Before (run of ``2e5d569``)
+   * - ``lane``
+     - 3 corners
+     - 954 / 1,634 / 997 (tt / ss / ff)
+     - 3,586
+     - 1,380 / 2,167 / 1,501
+   * - ``ring_range``
+     - 12 points
+     - 179-254
+     - 2,628
+     - 856-1,068 a point
+   * - ``ring``
+     - 3 corners
+     - 290 / 269 / 332
+     - 892
+     - 1,313 / 1,178 / 1,543
+   * - ``flow``
+     - 1
+     - 741 (402 s wall on four threads)
+     - 741
+     - 1,796 s wall
+   * - ``slicer_quad``
+     - 3 corners, 2 points
+     - 134-148
+     - 690
+     - 256-588 s wall
+   * - ``training``
+     - 3 corners
+     - 163 / 156 / 165
+     - 483
+     - 395 / 353 / 408
+   * - ``model``
+     - 3 corners
+     - 152 / 143 / 167
+     - 462
+     - 373 / 330 / 391 for its block simulations
+   * - ``cdr`` (deck)
+     - 3 corners, 2 points
+     - 48-166 s wall
+     - 407
+     - 43-171 s wall
+   * - ``quad``
+     - 10 samples at tt
+     - 27-51
+     - 365
+     - 141-399 s wall
+   * - ``deser``
+     - 3 corners
+     - 88 / 85 / 94
+     - 267
+     - 352-481 s wall
+   * - ``logic``
+     - 1
+     - 180
+     - 180
+     - 357 s wall
+   * - ``slicer_offset`` (deck)
+     - 10 samples at tt
+     - 13-21 s wall
+     - 176
+     - 15-24 s wall
+   * - ``wincmp`` (deck)
+     - 3 corners
+     - 42-60 s wall
+     - 152
+     - 34-48 s wall
+   * - ``ctle_pick``
+     - 3 corners
+     - 45-48
+     - 139
+     - 74-80 s wall
+   * - ``channel``
+     - 1
+     - 42
+     - 42
+     - 146 s wall
+   * - ``ctle_ac``, ``slicer``, ``ctle_op``, ``bias``, ``term`` (decks)
+     - 22 in all
+     - under 7 s wall each
+     - 53
+     -
+
+The ring benches fell most: the merged extraction takes the ring from 338 devices to 111, KLU
+and a list of saved vectors take about a quarter off each ring deck, and the full ring bench sweeps as
+the range bench does. The lane bench keeps its 299 bits, which its rows need, and a lane run
+still takes about 600-750 CPU s. The quadrature runs end once their edges are counted, the
+four-slicer bench runs its two transients in one deck, the deserializer's clock run is shorter,
+and the flow places its cells with two free sites beside each.
+
 Margins
 -------
 
@@ -955,13 +1074,11 @@ attempts in the design failures document.
   stretch row. Only a band-limited CTLE (about 115 fF on each output) reached 56.8 % in the
   model, at 9-20 % of the eye height. The model's aggressor search steps launch offsets by
   1/8 UI, which reads this ratio about a point high at ff.
-- A transistor lane run of 299 bits takes about 950-1,050 CPU s with the extracted ring (the
-  lane bench 1,630-2,520 CPU s a corner with its block simulations, model and training in the
-  CI run of ``8ccfe94``), against the plan's 400 s aim, and the block benches take up to 300 CPU
-  s (deserializer, in earlier runs) and 455-523 CPU s (the model's block simulations, on four
-  processes) against 150 s. The ring over the range adds 1,090-1,420 CPU s at each of its 12
-  points, mostly the start-up runs in every band. CI took 70 minutes (run of ``2e5d569``)
-  against an aim of 30.
+- A transistor lane run of 299 bits takes about 600-750 CPU s on the merged ring (the lane
+  bench 954-1,634 CPU s a corner with its block simulations, model and training in the CI run
+  of ``6f070e0``), against the plan's 400 s aim, and the model's block simulations with the
+  channel's runs take 137-160 CPU s a corner against 150 s. CI took 28.6 minutes, within the
+  aim of 30 (see "Bench time").
 - Over the range, the proportional step misses 1.0 % by 0.012 % at ss 110 C 1.71 V, and the
   slicer's kickback at the sampling instants and its supply current miss at 110 C and 1.89 V.
   See "Supply and temperature range" above.

@@ -4,8 +4,8 @@ Design review
 The plan of the lane was reviewed twice before design work, once by reading it against the
 specification and the locked rows, and once more against the plan alone. After the first lane
 the changed parts of the plan were reviewed again, and the first lane's waveforms gave three
-more cases. The signed-off lane was reviewed once more against the whole specified range. Each fault below was
-shown by a worked case. The table keeps the case, its severity, the fix taken into the plan or
+more cases. The signed-off lane was reviewed once more against the whole specified range, and
+again after the ring was redesigned for that range. Each fault below was shown by a worked case. The table keeps the case, its severity, the fix taken into the plan or
 the design, and the bench or test that covers it now. "Not covered yet" means no run of this
 project shows the fix, and the part stays on the pending list.
 
@@ -376,12 +376,13 @@ controls it, and stay on the pending list.
        simulated device by device (338 instances) in the ring, range and quadrature benches.
      - Blocks every further drawn block
      - Every bench simulates the ring with parallel fingers and MIM units merged (111
-       instances, the same capacitance on every net). Ring decks run on KLU and save only what
+       instances, the same capacitance on every net, ``mult`` following ``m`` so that mismatch
+       scales with the fingers). Ring decks run on KLU and save only what
        they write, the full ring bench sweeps as the range bench does, and the other large
        benches are cut to what their rows need. Rows, corners and range points are unchanged.
-     - Every command bench prints ``bench_cpu_s``; the CPU of each bench a corner from a clean
-       CI run is listed in the datasheet. ``ci_minutes`` stays pending while CI takes more
-       than 30 minutes.
+     - Every command bench prints ``bench_cpu_s``. The datasheet's "Bench time" lists each
+       bench's CPU a corner from the CI run of ``6f070e0`` on a clean clone: 28.6 minutes and
+       about 11,300 CPU s of bench time.
    * - 17
      - The ring's p tails are mirrored for 15 % more current than the n tails and sit in
        triode at ss when hot, so the ring follows its supply (current gain 0.49, pushing

@@ -12,7 +12,8 @@ bring-up. C training code picks the CTLE code, on a bit-by-bit Python model and 
 around that model, and the transistor lane runs on the codes it found. The leaf cells are
 xschem schematics on the kit's devices, and the levels above them are hand-written SPICE. The
 ring oscillator with its band capacitors is drawn in Magic by a Tcl script, and every bench that
-contains it simulates its extracted netlist.
+contains it simulates its extracted netlist, with parallel fingers and capacitor units merged
+and every net's capacitance kept.
 
 ```
  rxp/rxn - pads - term - CTLE -+- slicer D0 (ckb0) ---+- deser 2:4:8 - dout[7:0], clk_word -> logic
@@ -26,16 +27,16 @@ contains it simulates its extracted netlist.
 
 ## Results
 
-The figures below come from the CI run of `.ci/run` on 2026-12-21 on a fresh clone of `8ccfe94`,
-the first CI run on the redesigned low-threshold ring: `signoff/ring.toml`, the drawn ring alone,
-ended in SIGNOFF PASS (zero DRC errors, LVS match, its own frequency row), and
-`signoff/lane.toml` in SIGNOFF OPEN: 100 of its 104 spec items met, the four missed rows on the
-pending list with three recorded attempts each (the proportional step at ss_110C_1v71, and
-the slicer's kickback at the sampling instants and its current at ff, 110 C, 1.89 V), and the
-four planted faults caught. Stretch rows are printed and gate nothing; three of them are missed
-(see the datasheet). The ring is simulated as its extracted layout (capacitance only) in every
-bench that contains it, and the other blocks as schematics with junction areas and estimated
-wire loads. The lane figures are from 299 simulated bits through the channel model with both
+The figures below come from the CI run of `.ci/run` on 2026-12-21 on a fresh clone of `6f070e0`,
+the first CI run on the merged extraction of the redesigned low-threshold ring:
+`signoff/ring.toml`, the drawn ring alone, ended in SIGNOFF PASS (zero DRC errors, LVS match,
+its own frequency row), and `signoff/lane.toml` in SIGNOFF OPEN: 100 of its 104 spec items met,
+the four missed rows on the pending list with three recorded attempts each (the proportional
+step at ss_110C_1v71, and the slicer's kickback at the sampling instants and its current at ff,
+110 C, 1.89 V), and the four planted faults caught. Stretch rows are printed and gate nothing;
+three of them are missed (see the datasheet). The ring is simulated as its extracted layout
+(capacitance only, parallel devices merged) in every bench that contains it, and the other
+blocks as schematics with junction areas and estimated wire loads. The lane figures are from 299 simulated bits through the channel model with both
 aggressors at the pairing the model found worst for the trained code. Errors are counted from
 the first word boundary at or after bit 80 (bit 91 or 92), over 200 bits at tt and ff and 160
 at ss, and the eye is taken over the same bits, all of which follow the data clock's pull-in
@@ -54,17 +55,17 @@ estimates with 5 ps rms random jitter.
 | Lock from reset at +-1000 ppm | at most 150 us | 55.3 us | 59.8 us | 55.4 us | model with the RTL |
 | Jitter tolerance at 1 MHz, 1e-12 | at least 0.35 UIpp | 2.50 UIpp | 1.88 UIpp | 2.50 UIpp | model, estimate |
 | Eye with aggressors over the quiet eye | stretch: at least 55 % | 55.4 % | 56.2 % | 53.3 % | model |
-| Horizontal margin at 1e-12 | stretch: at least 0.2 UI | 0.413 UI | 0.454 UI | 0.307 UI | model, estimate |
+| Horizontal margin at 1e-12 | stretch: at least 0.2 UI | 0.412 UI | 0.454 UI | 0.308 UI | model, estimate |
 | Training codes, model against RTL | 0 mismatches | 0 (code 4) | 0 (code 3) | 0 (code 4) | model and RTL |
 | Logic bench around the model | 0 failures | 0 of 58 | | | RTL |
-| Logic through the OpenROAD flow: worst setup / hold slack | at least 0 ns | 0.455 ns (slow) / 0.140 ns (slow) | | | routed logic, flow's extraction |
+| Logic through the OpenROAD flow: worst setup / hold slack | at least 0 ns | 0.328 ns (slow) / 0.114 ns (fast) | | | routed logic, flow's extraction |
 | Derate in the flow, early and late | at least 5 % | 5 % | | | flow |
 | Detailed-route violations | 0 | 0 | | | flow |
 | Band margin around 625 MHz | at least 2 % | 7.35 % | 4.92 % | 7.76 % | extracted ring |
 | DAC half span of that band | at least 4 % | 7.22 % | 5.47 % | 7.75 % | extracted ring |
 | Proportional step for 4 uA into ictl | 1.0-1.5 % | 1.304 % | 0.988 % (missed, pending) | 1.369 % | extracted ring |
 | Band margin over the range, 12 points | at least 2 % | 4.92 % at worst (ss, 110 C, 1.71 V) | | | extracted ring |
-| Quadrature error, 10 fixed-seed mismatch samples | at most 4 deg | 2.90 deg (worst) | | | extracted ring, clock buffers |
+| Quadrature error, 10 fixed-seed mismatch samples | at most 4 deg | 3.22 deg (worst) | | | extracted ring, clock buffers |
 | Ring alone, band 8 at 220 uA | 469-781 MHz | 611.8 MHz | 533.4 MHz | 696.0 MHz | extracted ring |
 | Channel loss at 625 MHz | 14-15 dB | 14.37 dB | | | channel model |
 | FEXT at 625 MHz, left and right | -30 to -29 dB | -29.49 dB | | | channel model |
@@ -102,7 +103,7 @@ make check    # the same build, the tests, then signoff run on signoff/ring.toml
 ```
 
 Both install the Python packages of `requirements.txt` first (numpy, scipy, matplotlib, pytest
-and cocotb) into the `python3` on the path. `make lane` takes about 25 CPU minutes (its block
+and cocotb) into the `python3` on the path. `make lane` takes about 16 CPU minutes (its block
 simulations run on up to four cores) and prints nothing until its figures at the end (errors,
 eye height and width, energy, the model's agreement and the trained codes, then one line for
 each row). Its progress goes to
@@ -113,7 +114,9 @@ run of one bench at one corner while most blocks are schematics. Errors are coun
 first word boundary at or after bit 80, as the rows say, and the log names the compared bits,
 the bit from which the data clock stays within 0.1 UI of its lock point and the eye's window.
 
-`make flow` runs the logic through the OpenROAD flow (about 25 minutes of one core).
+`make flow` runs the logic through the OpenROAD flow (about 10 CPU minutes on one thread).
+`make compare-extraction` runs the ring bench at the three corners on the merged extraction
+and on Magic's flat one (about 4 and 8 CPU minutes a corner); its last results are in the datasheet.
 `make crossed` runs each block's shortest bench at four crossed corners outside CI (about 80
 CPU minutes); its last results are in the datasheet.
 `make typical-params` remakes the logic bench's typical parameter set from the model bench at
@@ -126,13 +129,13 @@ The project needs the `signoff` command of this machine image. It judges every r
 specification at the corners tt_27C_1v80, ss_110C_1v71 and ff_n40C_1v89. Only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list
 `signoff/pending`, which CI prints. The ring's run takes under a minute. In the CI run of
-`2e5d569` (the same figures as that of `8ccfe94`) the lane's run took about 68 minutes on 8
-cores: 59 for the benches (3,539 s), most of it the ring over the range (`ring_range`, 860-1,070
-CPU s at each of its 12 points, mostly the start-up runs in every band), the full ring bench
-(1,180-1,540 CPU s a corner) and the three lane benches (1,380-2,170 CPU s each with block
-simulations, model and training on the RTL, since the extracted ring has about 250 transistor
-fingers and 600 capacitors) with the quad and flow benches beside them, and 9 for the four
-planted faults. The whole of `.ci/run` took 70 minutes, against an aim of 30.
+`6f070e0` the lane's run took about 27 minutes on 8 cores: 24 for the benches (1,439 s), led by
+the slow corner's lane bench (1,634 CPU s with two transistor runs side by side), and 3 for the
+four planted faults. The benches took about 11,300 CPU s in all: the three lane benches 3,586,
+the ring over the range 2,628 (179-254 a point), the full ring bench 892 and the flow 741, the
+rest under 700 each. The whole of `.ci/run` took 28.6 minutes, against an aim of 30 (70 minutes
+in the run of `2e5d569`, before the ring's merged extraction and the shorter benches). The
+datasheet's "Bench time" lists every bench.
 
 ## Known limits
 
@@ -142,7 +145,8 @@ rows also at the point of the specified range where each is worst. The redesigne
 its band rows at all 15 points; its proportional step misses 1.0 % by 0.012 % at ss with
 110 C and 1.71 V, and the slicer's kickback at the sampling instants and its supply current
 miss at 110 C and 1.89 V. The whole lane runs at the range's two extremes outside CI
-(``make crossed-lane``). The open items are printed by CI from `signoff/pending`, and the datasheet's
+(``make crossed-lane``). Over 30 mismatch samples of another seed (outside CI) the quadrature
+error passes 4 degrees in one or two samples, on the merged and on the flat extraction alike. The open items are printed by CI from `signoff/pending`, and the datasheet's
 "Supply and temperature range" and "Known limits" give the figures.
 
 ## Layout of the repository
@@ -151,7 +155,7 @@ miss at 110 C and 1.89 V. The whole lane runs at the range's two extremes outsid
 |---|---|
 | `xschem/` | leaf cells, one block a file |
 | `spice/` | levels above the cells: `cdr.sp`, `deser.sp`, `lane.sp` |
-| `layout/` | the ring's Magic script; `make layout` builds its GDS under `build/` and the PNG in `doc/` |
+| `layout/` | the ring's Magic script and its extraction script; `make layout` builds the GDS and the merged netlist under `build/` and the PNG in `doc/` |
 | `channel/` | per-metre table, generator and generated ladder of the three coupled pairs |
 | `benches/` | ngspice decks and command benches, one for each block and the lane |
 | `flow/` | the OpenROAD flow's configuration, constraints and the script that runs it |
