@@ -3,7 +3,6 @@
 (command bench `slicer_quad`): retiming slack and kickback at the other sampling instants."""
 
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -13,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from rxlane.bench import print_cpu  # noqa: E402
-from rxlane.spice import SimulationError, read_table, run  # noqa: E402
+from rxlane.spice import SimulationError, transient  # noqa: E402
 from rxlane.wave import crossings  # noqa: E402
 from rxlane.worst import worst_value  # noqa: E402
 
@@ -89,10 +88,9 @@ def sampling_instants(delays, count):
     return nominal_instants(count) + delays[np.arange(count) % 4]
 
 
-def input_points(instants, levels_mv, ramp=INPUT_RAMP):
-    """Differential input PWL holding each level flat around its sampling instant and changing
-    half-way between instants: times, levels in V, and each time's weight on the delay of
-    each clock phase."""
+def input_pwl(instants, levels_mv, ramp=INPUT_RAMP):
+    """(positive, negative) PWL text holding each level flat around its sampling instant and
+    changing half-way between instants."""
     levels = np.asarray(levels_mv, dtype=float) * 1e-3
     instants = np.asarray(instants, dtype=float)
     if len(levels) != len(instants) or len(levels) < 2:
@@ -101,16 +99,13 @@ def input_points(instants, levels_mv, ramp=INPUT_RAMP):
         raise ValueError("input plan holds NaN or infinity")
     if np.any(np.diff(instants) <= 2 * ramp):
         raise ValueError("sampling instants closer than two input ramps")
-    times, values, weights = [0.0], [levels[0]], [np.zeros(4)]
+    points = [(0.0, levels[0])]
     for n in range(1, len(levels)):
         middle = (instants[n - 1] + instants[n]) / 2
-        shares = np.zeros(4)
-        shares[(n - 1) % 4] += 0.5
-        shares[n % 4] += 0.5
-        times += [middle - ramp / 2, middle + ramp / 2]
-        values += [levels[n - 1], levels[n]]
-        weights += [shares, shares]
-    return np.array(times), np.array(values), np.array(weights)
+        points += [(middle - ramp / 2, levels[n - 1]), (middle + ramp / 2, levels[n])]
+    positive = " ".join(f"{t:.6e} {VCM + v / 2:.6f}" for t, v in points)
+    negative = " ".join(f"{t:.6e} {VCM - v / 2:.6f}" for t, v in points)
+    return positive, negative
 
 
 def retime_slack(time, master, clock, vdd, start, stop, window=OPEN_WINDOW):
@@ -198,30 +193,6 @@ def last_victim(count):
     return max(victim for _, victim in kick_events(count))
 
 
-def clock_delays(log):
-    """The four clock buffer delays the deck printed."""
-    found = re.findall(r"^clock delays\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", log, re.MULTILINE)
-    if len(found) != 1:
-        raise SimulationError(f"the deck printed {len(found)} lines of clock delays, not one")
-    try:
-        delays = np.array([float(value) for value in found[0]])
-    except ValueError:
-        raise SimulationError(f"garbled clock delays {found[0]}") from None
-    if not np.all(np.isfinite(delays)) or np.any(delays <= 0) or np.any(delays >= PERIOD / 2):
-        raise SimulationError(f"clock delays {delays} out of range")
-    return delays
-
-
-def check_input(time, source_diff, instants, levels_mv, tolerance_mv=0.01):
-    """Fail unless the source holds the planned level at every sampling instant."""
-    held = np.interp(instants, time, source_diff) * 1e3
-    wrong = np.nonzero(np.abs(held - np.asarray(levels_mv)) > tolerance_mv)[0]
-    if wrong.size:
-        n = wrong[0]
-        raise SimulationError(f"source holds {held[n]:+.3f} mV at sample {n}, "
-                              f"not {levels_mv[n]:+.3f} mV")
-
-
 def header(title):
     return [title,
             f".include {os.environ['SIGNOFF_HEADER']}",
@@ -269,54 +240,36 @@ def fixture(source_p, source_n):
     return lines
 
 
-def compose(name, values, form):
-    return f"compose {name} values " + " ".join(format(value, form) for value in values)
-
-
-def control(levels, vdd, name):
-    """Two transients in one deck. The first, with a quiet input, finds the clock buffer
-    delays; the input PWL is then moved by them and the second runs the sample plan."""
-    count = len(levels)
-    nominal = nominal_instants(count)
-    times, values, weights = input_points(nominal, levels)
-    flat = np.zeros(len(times))
-    lines = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-             "save " + " ".join(VECTORS),
-             f"tran {STEP:.3e} {CLOCK_STOP:.4e} 0 {STEP:.3e}"]
-
-    # buffer delays from the first rising edges
+def clock_delays(workdir, vdd):
+    """Delay of each clock buffer at its first rising edge, from a run with a quiet input."""
+    still = f"0 {VCM:.4f}"
+    lines = header("slicer clocks with the lane's loads") + fixture(still, still) + \
+        [".save " + " ".join(f"v({clock})" for clock in PHASES)]
+    table = transient(lines, CLOCK_STOP, STEP, [f"v({clock})" for clock in PHASES], workdir,
+                      "clocks")
+    nominal = nominal_instants(4)
+    delays = []
     for k, clock in enumerate(PHASES):
-        lines += [f"meas tran edge{k} when v({clock})={vdd / 2:.6f} rise=1 td={nominal[k]:.6e}",
-                  f"let delay{k} = edge{k} - {nominal[k]:.6e}"]
-    lines.append("echo clock delays $&delay0 $&delay1 $&delay2 $&delay3")
+        edges = crossings(table["time"], table[f"v({clock})"], vdd / 2, "rise")
+        after = edges[edges > nominal[k]]
+        if after.size == 0:
+            raise SimulationError(f"{clock} has no rising edge after {nominal[k]:.3e}")
+        delays.append(after[0] - nominal[k])
+    return np.array(delays)
 
-    # input at the nominal instants, then moved by the delays
-    lines += [compose("input_p", np.column_stack([times, VCM + values / 2]).ravel(), ".6e"),
-              compose("input_n", np.column_stack([times, VCM - values / 2]).ravel(), ".6e")]
-    for k in range(4):
-        lines.append(compose(f"share{k}", np.column_stack([weights[:, k], flat]).ravel(), "g"))
-    lines += ["let input_shift = " + " + ".join(f"delay{k} * share{k}" for k in range(4)),
-              "let input_p = input_p + input_shift", "let input_n = input_n + input_shift",
-              "alter @vsrcp[pwl] = input_p", "alter @vsrcn[pwl] = input_n"]
 
-    # sample plan up to the last victim's aperture
-    last = last_victim(count)
-    stop = nominal[last] + APERTURE[1] + TAIL
-    lines += [f"let quad_stop = {stop:.6e} + delay{last % 4}",
-              f"tran {STEP:.3e} $&quad_stop 0 {STEP:.3e}",
-              f"wrdata {name}.dat " + " ".join(VECTORS), ".endc", ".end"]
-    return lines
+def plan_stop(instants):
+    """End of the sample plan's run, just past the last aperture the kickback reads."""
+    return instants[last_victim(len(instants))] + APERTURE[1] + TAIL
 
 
 def simulate(workdir, vdd, levels):
-    """Clock buffer delays and the table of the sample plan's run."""
-    still = f"0 {VCM:.4f}"
+    """Clock buffer delays and the table of the sample plan's run behind them."""
+    delays = clock_delays(workdir, vdd)
+    instants = sampling_instants(delays, len(levels))
     lines = header("four slicers, detector and deserializer on one 400 ohm source") + \
-        fixture(still, still) + control(levels, vdd, "quad")
-    deck = workdir / "quad.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    log = run(deck, workdir)
-    return clock_delays(log), read_table(workdir / "quad.dat", VECTORS)
+        fixture(*input_pwl(instants, levels)) + [".save " + " ".join(VECTORS)]
+    return delays, transient(lines, plan_stop(instants), STEP, VECTORS, workdir, "quad")
 
 
 def measure(table, delays, levels, vdd):
@@ -325,8 +278,6 @@ def measure(table, delays, levels, vdd):
     count = len(levels)
     instants = sampling_instants(delays, count)
 
-    # delays that keep the input ramps apart
-    input_points(instants, levels)
     time = table["time"]
     notes = []
 
@@ -337,8 +288,6 @@ def measure(table, delays, levels, vdd):
         raise SimulationError(f"run covers {time[0]:.4e} to {time[-1]:.4e} s, "
                               f"the counts need 0 to {need:.4e} s")
     source_diff = table["v(srcp)"] - table["v(srcn)"]
-    inside = instants < time[-1]
-    check_input(time, source_diff, instants[inside], levels[inside])
 
     # every slicer must have decided right at 5 mV, read just before its next clock
     for n in range(4, count - 4):

@@ -1041,8 +1041,9 @@ The ring benches fell most: the merged extraction takes the ring from 338 device
 and a list of saved vectors take about a quarter off each ring deck, and the full ring bench sweeps as
 the range bench does. The lane bench keeps its 299 bits, which its rows need, and a lane run
 still takes about 600-750 CPU s. The quadrature runs end once their edges are counted, the
-four-slicer bench runs its two transients in one deck, the deserializer's clock run is shorter,
-and the flow places its cells with two free sites beside each.
+four-slicer bench runs on KLU with a shorter clock run and ends just after its last aperture,
+the deserializer's clock run is shorter, and the flow places its cells with two free sites
+beside each.
 
 Margins
 -------

@@ -1,6 +1,6 @@
-# Capacitance-only extraction of the drawn ring, flat, written twice: device by device as the
-# layout draws it (ring_flat.spice) and with parallel devices merged (ring.spice), which the
-# benches simulate. The merged netlist has about half the instances and the same wiring.
+# Capacitance-only extraction of the drawn ring, flat and device by device as the layout draws
+# it (ring_flat.spice). rxlane.netcap merges its parallel devices into the netlist the benches
+# simulate, since Magic's own merge keeps the first finger's junction areas.
 crashbackups stop
 drc off
 if {[catch {
@@ -32,8 +32,6 @@ if {[catch {
 
     ext2spice merge none
     ext2spice -o ring_flat.spice
-    ext2spice merge aggressive
-    ext2spice -o ring.spice
 } problem]} {
     puts stderr "extraction failed: $problem"
     exit 1

@@ -2,6 +2,7 @@
 
 import numpy as np
 
+from rxlane.capture import energy
 from rxlane.wave import check_wave, crossings  # noqa: F401
 from rxlane.worst import worst, worst_value
 
@@ -121,21 +122,14 @@ def tightest(slacks):
 
 
 def average(time, value, start, stop):
-    """Mean of a waveform from `start` to `stop`, with the ends interpolated.
-
-    Raises when the window does not lie inside the run, so a run cut short can't pass.
-    """
+    """Mean of a waveform from `start` to `stop`, with the ends interpolated; a window not
+    inside the run fails, so a run cut short can't pass."""
     time, value = check_wave(time, value)
-    if not (np.isfinite(start) and np.isfinite(stop) and start < stop):
-        raise ValueError("the window must run forward between finite times")
-    # allow for the rounding of the stop time in the deck
-    tolerance = 1e-9 * (time[-1] - time[0])
-    if start < time[0] - tolerance or stop > time[-1] + tolerance:
-        raise ValueError(f"window {start:.4e}..{stop:.4e} s is not inside the run "
-                         f"{time[0]:.4e}..{time[-1]:.4e} s")
-    inside = (time > start) & (time < stop)
-    points = np.concatenate(([start], time[inside], [stop]))
-    return float(np.trapezoid(np.interp(points, time, value), points) / (stop - start))
+
+    # the deck rounds its stop time, so a window ending there may pass the last point by a hair
+    if time[-1] < stop <= time[-1] + 1e-9 * (time[-1] - time[0]):
+        stop = time[-1]
+    return energy(time, [value], start, stop) / (stop - start)
 
 
 def slowest_edge(edges):

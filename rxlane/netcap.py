@@ -3,6 +3,8 @@
 import re
 from collections import Counter, defaultdict
 
+from rxlane.inventory import logical_lines
+
 SCALE = {'a': 1e-18, 'f': 1e-15, 'p': 1e-12, 'n': 1e-9, 'u': 1e-6, 'm': 1e-3, '': 1.0}
 
 # Per net: wiring capacitance (F), gate area (um2), junction area (um2) and perimeter (um), and
@@ -23,26 +25,20 @@ def value(text):
 
 
 def parse(text):
-    """The one subcircuit of a flat netlist: ports, devices and capacitors.
+    """The one subcircuit of a flat netlist: name, ports, devices and capacitors.
 
     A device is a dict with its nodes, model and lowercase parameters; a transistor has four
     nodes, a MIM capacitor two."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith('+') and lines:
-            lines[-1] += ' ' + line[1:]
-        else:
-            lines.append(line)
-    ports, devices, caps, ended = None, [], [], False
-    for line in lines:
+    name, ports, devices, caps, ended = None, None, [], [], False
+    for line in logical_lines(text):
         fields = line.split('$')[0].split()
-        if not fields or fields[0].startswith('*'):
+        if not fields:
             continue
         head = fields[0].lower()
         if head == '.subckt':
-            if ports is not None:
-                raise NetlistError('more than one subcircuit')
-            ports = fields[2:]
+            if ports is not None or len(fields) < 2:
+                raise NetlistError(f'a second or unnamed subcircuit: {line!r}')
+            name, ports = fields[1], fields[2:]
         elif head == '.ends':
             ended = True
         elif ports is None or ended:
@@ -68,7 +64,7 @@ def parse(text):
             raise NetlistError(f'unexpected element: {line!r}')
     if ports is None or not ended:
         raise NetlistError('no complete subcircuit')
-    return {'ports': ports, 'devices': devices, 'caps': caps}
+    return {'name': name, 'ports': ports, 'devices': devices, 'caps': caps}
 
 
 def net_totals(netlist):
@@ -126,10 +122,11 @@ def merge(netlist):
         count = params.get('m', 1.0)
         group['count'] += count
         if len(nodes) == 4:
-            same_way = nodes[0] == group['device']['nodes'][0]
-            for side, (area, perimeter) in (('drain', ('ad', 'pd')), ('source', ('as', 'ps'))):
-                if not same_way:
-                    area, perimeter = {'ad': ('as', 'ps'), 'as': ('ad', 'pd')}[area]
+            # a finger drawn the other way round has its source on the group's drain
+            sides = [('ad', 'pd'), ('as', 'ps')]
+            if nodes[0] != group['device']['nodes'][0]:
+                sides.reverse()
+            for side, (area, perimeter) in zip(('drain', 'source'), sides):
                 group['sums'][side + '_area'] += params.get(area, 0.0) * count
                 group['sums'][side + '_perimeter'] += params.get(perimeter, 0.0) * count
     devices = []
@@ -149,14 +146,14 @@ def merge(netlist):
     caps = Counter()
     for first, second, farads in netlist['caps']:
         caps[tuple(sorted((first, second)))] += farads
-    return {'ports': netlist['ports'], 'devices': devices,
+    return {'name': netlist['name'], 'ports': netlist['ports'], 'devices': devices,
             'caps': [(first, second, farads) for (first, second), farads in caps.items()]}
 
 
-def write(netlist, name, title):
-    """SPICE text of a parsed netlist as subcircuit name."""
+def write(netlist, title):
+    """SPICE text of a parsed netlist."""
     order = ('ad', 'pd', 'as', 'ps', 'w', 'l', 'm', 'mult')
-    lines = [f'* {title}', f'.subckt {name} ' + ' '.join(netlist['ports'])]
+    lines = [f'* {title}', f'.subckt {netlist["name"]} ' + ' '.join(netlist['ports'])]
     for number, device in enumerate(netlist['devices']):
         params = device['params']
         keys = [key for key in order if key in params] + sorted(set(params) - set(order))
@@ -180,9 +177,8 @@ def main(argv=None):
     misses = compare(flat, merged, tolerance=1e-6)
     if misses:
         raise SystemExit(f'merge moved {len(misses)} net totals, first {misses[0]}')
-    name = re.search(r'^\.subckt\s+(\S+)', open(args.flat).read(), re.M | re.I).group(1)
     with open(args.merged, 'w') as handle:
-        handle.write(write(merged, name, f'{name}, merged from {args.flat} by rxlane.netcap'))
+        handle.write(write(merged, f'{merged["name"]}, merged from {args.flat} by rxlane.netcap'))
 
 
 if __name__ == '__main__':

@@ -1,5 +1,4 @@
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -260,71 +259,6 @@ def test_stopped_ring_in_a_table_run_fails():
         blocks.frequencies(points, [{"freq": 700 * MHZ}, {"freq": None}], "table")
     with pytest.raises(ValueError, match="results"):
         blocks.frequencies(points, [{"freq": 700 * MHZ}], "table")
-
-
-# a gains point cut from a longer run
-
-def long_run(path, stop_ns=16.0, step=10e-12, vdd=1.8):
-    """ck0 at 625 MHz until 8 ns and 700 MHz after; the pump sources 2 and 3 uA until 8 ns
-    and 5 and 6 uA after, written as a ring deck writes them."""
-    time = np.arange(0.0, stop_ns * 1e-9 + step / 2, step)
-    late = time > 8e-9
-    phase = np.where(late, 625 * MHZ * 8e-9 + 700 * MHZ * (time - 8e-9), 625 * MHZ * time)
-    ck0 = vdd / 2 * (1 - np.cos(2 * np.pi * phase))
-    ictl = np.where(late, -5e-6, -2e-6)
-    vint = np.where(late, -6e-6, -3e-6)
-    lines = ["time v(ck0) v(ck90) i(vdd) i(vpi) i(vpv)"]
-    lines += [f"{t:.6e} {v:.9e} 0 -1e-3 {a:.6e} {b:.6e}" for t, v, a, b in zip(time, ck0, ictl,
-                                                                             vint)]
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
-def test_a_gains_point_is_read_up_to_its_own_stop(tmp_path):
-    path = long_run(tmp_path / "point0.txt")
-    found = blocks.cut_point(path, 1.8, blocks.GAINS_RUN, pump=True)
-    assert found["freq"] == pytest.approx(625 * MHZ, rel=1e-6)
-    assert found["pump_ictl"] == pytest.approx(2e-6, rel=1e-6)
-    assert found["pump_vint"] == pytest.approx(3e-6, rel=1e-6)
-    later = blocks.cut_point(path, 1.8, dict(blocks.GAINS_RUN, tstop_ns=16.0, settle_ns=10.0))
-    assert later["freq"] == pytest.approx(700 * MHZ, rel=1e-6)
-    assert "pump_ictl" not in later
-
-
-def test_a_cut_past_the_end_or_of_a_garbled_table_fails(tmp_path):
-    path = long_run(tmp_path / "point0.txt", stop_ns=6.0)
-    with pytest.raises(ValueError, match="before"):
-        blocks.cut_point(path, 1.8, blocks.GAINS_RUN, pump=True)
-    path = long_run(tmp_path / "point1.txt")
-    path.write_text(path.read_text().replace("i(vpv)", "i(vxx)"))
-    with pytest.raises(RuntimeError, match="lacks"):
-        blocks.cut_point(path, 1.8, blocks.GAINS_RUN, pump=True)
-    with pytest.raises(RuntimeError, match="not written"):
-        blocks.cut_point(tmp_path / "missing.txt", 1.8, blocks.GAINS_RUN)
-    assert blocks.cut_point(path, 1.8, dict(blocks.GAINS_RUN, tstop_ns=3.0))["freq"] is None
-
-
-def test_ring_points_read_the_early_point_from_each_written_table(tmp_path, monkeypatch):
-    def measure_points(header, netlist, workdir, vdd, points, **run):
-        assert run["tstop_ns"] == blocks.REFINE_RUN["tstop_ns"] and run["pump"]
-        for index in range(len(points)):
-            long_run(Path(workdir) / f"point{index}.txt")
-        return [{"freq": 700 * MHZ} for _ in points]
-
-    monkeypatch.setattr(blocks.ringsweep, "measure_points", measure_points)
-    points = [{"band": 5, "dac": 29}, {"band": 5, "dac": 30}]
-    found = blocks.ring_points("header", "netlist", tmp_path, 1.8, points, blocks.REFINE_RUN,
-                               True, "refine.sp", early=blocks.GAINS_RUN)
-    assert [value["freq"] for value in found] == [700 * MHZ] * 2
-    for value in found:
-        assert value["early"]["freq"] == pytest.approx(625 * MHZ, rel=1e-6)
-        assert value["early"]["pump_vint"] == pytest.approx(3e-6, rel=1e-6)
-
-
-def test_a_longer_run_stands_in_only_at_the_same_step(tmp_path):
-    with pytest.raises(ValueError, match="stand in"):
-        blocks.ring_points("header", "netlist", tmp_path, 1.8, [{"band": 0, "dac": 0}],
-                           blocks.GAINS_RUN, early=blocks.REFINE_RUN)
 
 
 # integrator capacitance

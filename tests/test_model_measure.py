@@ -32,14 +32,13 @@ class FakeRing:
                 * (1 + 0.034 * (point.get("v_int", 0.9) - 0.9)) * state * heat * step)
 
     def __call__(self, header, netlist, workdir, vdd, points, run, pump=False,
-                 deck_name="ring.sp", early=None):
+                 deck_name="ring.sp"):
         own = blocks.header_temp_c(Path(header).read_text())
         with self.lock:
             self.calls.append({"points": tuple((point["band"], point["dac"], point.get("temp"))
                                                for point in points),
                                "stop": run["tstop_ns"], "pump": pump,
-                               "states": tuple(point.get("pump", "idle") for point in points),
-                               "early": early})
+                               "states": tuple(point.get("pump", "idle") for point in points)})
             self.running += 1
             self.most = max(self.most, self.running)
         time.sleep(self.delay)
@@ -54,13 +53,7 @@ class FakeRing:
                     self.scale * self.frequency(point, point.get("temp", own), run, pump),
                     "phase": 90.0, "supply": 1e-3, "pump_ictl": ictl, "pump_vint": vint}
 
-        found = []
-        for point in points:
-            value = result(point, run)
-            if early is not None:
-                value["early"] = result(point, early)
-            found.append(value)
-        return found
+        return [result(point, run) for point in points]
 
 
 @pytest.fixture
@@ -117,14 +110,12 @@ def test_measure_simulates_the_search_path_and_the_kept_row(fake, tmp_path, head
     # four search decks, band 0 and 15, the kept row, temperatures, gains, two refined
     assert len(fake.calls) == 10
 
-    # the gains base point is read from the refined run at its code
-    assert ring["gains_code"]["dac"] in range(dac - 1, dac + 3)
+    # the gains in one deck, the refined codes in two
     gains = [call for call in fake.calls if call["stop"] == blocks.GAINS_RUN["tstop_ns"]]
-    assert [call["states"] for call in gains] == [("idle", "idle", "late", "early")]
+    assert [call["states"] for call in gains] == [("idle", "idle", "idle", "late", "early")]
     refined = [call for call in fake.calls if call["stop"] == blocks.REFINE_RUN["tstop_ns"]]
     assert sorted(code for call in refined for _, code, _ in call["points"]) == \
         list(range(dac - 1, dac + 3))
-    assert [call["early"] for call in refined].count(blocks.GAINS_RUN) == 1
 
     # the kept band at dac 0, 32 and 63 at -40, 27 and 110 C
     temperature = ring["temperature"]
@@ -139,18 +130,6 @@ def test_measure_simulates_the_search_path_and_the_kept_row(fake, tmp_path, head
     assert lane.temperature_ratio(params, 0, 110.0) == pytest.approx(0.917)
     assert lane.temperature_ratio(params, 63, 110.0) == pytest.approx(0.9585)
     assert lane.temperature_ratio(params, 0, 27.0) == 1.0
-
-
-def test_a_gains_code_outside_the_refined_ones_gets_its_own_base_run(fake, tmp_path, header):
-    params = blocks.measure(header, "netlist", tmp_path, 1.8, "tt",
-                            refine_at=lambda table: (12, [60, 61]))
-    assert params["ring"]["refined"]["dac"].keys() == {"60", "61"}
-    assert params["ring"]["k_int_per_v"] == pytest.approx(0.034, rel=1e-9)
-    assert params["ring"]["prop_step"] == pytest.approx(0.007, rel=1e-9)
-    gains = [call for call in fake.calls if call["stop"] == blocks.GAINS_RUN["tstop_ns"]]
-    assert sorted(call["states"] for call in gains) == [("idle",), ("idle", "idle", "late",
-                                                                     "early")]
-    assert all(call["early"] is None for call in fake.calls)
 
 
 @pytest.mark.parametrize("scale, band, mids", [(0.7, 0, [0, 1, 2, 4, 8, 15]),

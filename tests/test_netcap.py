@@ -56,7 +56,7 @@ def test_merge_shares_areas_of_reversed_fingers(flat):
 
 def test_written_netlist_reads_back(flat):
     merged = netcap.merge(flat)
-    again = netcap.parse(netcap.write(merged, "pair", "pair, merged"))
+    again = netcap.parse(netcap.write(merged, "pair, merged"))
     assert again["ports"] == ["in", "out", "mid", "vdd", "vss"]
     assert netcap.compare(flat, again, tolerance=1e-6) == []
 

@@ -90,36 +90,27 @@ def test_disturbance_fails_without_points_in_the_aperture():
         quad.disturbance(time, np.zeros(3), np.zeros(3), [0.5e-9])
 
 
-def test_input_points_hold_each_level_at_its_instant():
+def test_input_pwl_holds_each_level_at_its_instant():
     instants = np.array([1e-9, 1.4e-9, 1.8e-9, 2.2e-9])
     levels = [5.0, -5.0, 1.0, -1.0]
-    times, values, _ = quad.input_points(instants, levels)
-    assert np.all(np.diff(times) > 0)
-    assert np.interp(instants, times, values) == pytest.approx(np.array(levels) * 1e-3, abs=1e-9)
-    # the change from 5 to -5 mV is centred half-way between the first two instants
-    assert times[1:3] == pytest.approx([1.2e-9 - 25 * PS, 1.2e-9 + 25 * PS])
+    positive, negative = quad.input_pwl(instants, levels)
+    for text, sign in ((positive, 1), (negative, -1)):
+        values = np.array(text.split(), dtype=float)
+        t, v = values[0::2], values[1::2]
+        assert np.all(np.diff(t) > 0)
+        at = np.interp(instants, t, v)
+        assert at == pytest.approx(quad.VCM + sign * np.array(levels) * 1e-3 / 2, abs=1e-7)
+        # the change from 5 to -5 mV is centred half-way between the first two instants
+        assert t[1:3] == pytest.approx([1.2e-9 - 25 * PS, 1.2e-9 + 25 * PS])
 
 
-def test_input_points_move_with_the_clock_delays():
-    levels = quad.sample_plan()
-    nominal = quad.nominal_instants(len(levels))
-    times, values, weights = quad.input_points(nominal, levels)
-    delays = np.array([195.5, 187.0, 210.2, 150.0]) * PS
-    moved, moved_values, _ = quad.input_points(quad.sampling_instants(delays, len(levels)), levels)
-    assert times + weights @ delays == pytest.approx(moved, abs=1e-3 * PS)
-    assert np.array_equal(values, moved_values)
-    # swapping two delays must move the input elsewhere
-    swapped = delays[[1, 0, 2, 3]]
-    assert np.max(np.abs(times + weights @ swapped - moved)) > 1 * PS
-
-
-def test_input_points_reject_a_garbled_plan():
+def test_input_pwl_rejects_a_garbled_plan():
     with pytest.raises(ValueError):
-        quad.input_points([1e-9, 1.4e-9], [5.0])
+        quad.input_pwl([1e-9, 1.4e-9], [5.0])
     with pytest.raises(ValueError):
-        quad.input_points([1e-9, 1.05e-9], [5.0, -5.0])
+        quad.input_pwl([1e-9, 1.05e-9], [5.0, -5.0])
     with pytest.raises(ValueError):
-        quad.input_points([1e-9, 1.4e-9], [5.0, np.nan])
+        quad.input_pwl([1e-9, 1.4e-9], [5.0, np.nan])
 
 
 def test_sampling_instants_add_each_phase_delay():
@@ -134,39 +125,6 @@ def test_sampling_instants_add_each_phase_delay():
 def test_sampling_instants_reject_garbled_delays(delays):
     with pytest.raises(ValueError):
         quad.sampling_instants(np.array(delays) * PS, 8)
-
-
-def test_clock_delays_from_the_log():
-    log = "edge0 = 1.320e-09\nclock delays 1.95541E-10 1.86979E-10 1.95536E-10 1.86982E-10\nend\n"
-    expected = np.array([195.541, 186.979, 195.536, 186.982]) * PS
-    assert quad.clock_delays(log) == pytest.approx(expected)
-
-
-@pytest.mark.parametrize("log", [
-    "no delays here\n",
-    "clock delays 1.9E-10 1.8E-10 1.9E-10\n",
-    "clock delays 1.9E-10 x 1.9E-10 1.8E-10\n",
-    "clock delays 1.9E-10 -1.8E-10 1.9E-10 1.8E-10\n",
-    "clock delays 1.9E-10 1.8E-10 1.9E-10 1.8E-10\nclock delays 1.9E-10 1.8E-10 1.9E-10 1.8E-10\n"])
-def test_clock_delays_garbled_fail(log):
-    with pytest.raises(quad.SimulationError):
-        quad.clock_delays(log)
-
-
-def test_check_input_passes_the_planned_levels():
-    instants = np.array([1e-9, 1.4e-9, 1.8e-9])
-    levels = np.array([5.0, -5.0, 1.0])
-    times, values, _ = quad.input_points(instants, levels)
-    quad.check_input(times, values, instants, levels)
-
-
-@pytest.mark.parametrize("levels, wrong", [([5.0, -5.0, 1.0], [5.0, 5.0, 1.0]),
-                                           ([5.0, -5.0, 1.0], [5.0, -5.0, 0.0])])
-def test_check_input_fails_on_another_level(levels, wrong):
-    instants = np.array([1e-9, 1.4e-9, 1.8e-9])
-    times, values, _ = quad.input_points(instants, wrong)
-    with pytest.raises(quad.SimulationError):
-        quad.check_input(times, values, instants, np.array(levels))
 
 
 def test_kick_events_and_the_last_victim():
@@ -187,14 +145,12 @@ def test_measure_fails_on_a_short_run():
         quad.measure(table, delays, levels, 1.8)
 
 
-def test_control_moves_both_sources_and_stops_after_the_last_aperture():
-    lines = quad.control(quad.sample_plan(), 1.8, "quad")
-    assert "alter @vsrcp[pwl] = input_p" in lines
-    assert "alter @vsrcn[pwl] = input_n" in lines
-    stop = [line for line in lines if line.startswith("let quad_stop")][0]
+def test_plan_stops_after_the_last_aperture():
+    delays = np.array([190, 180, 170, 160]) * PS
+    instants = quad.sampling_instants(delays, 4 * quad.CYCLES)
     # sample 70 is clocked by ckb180
-    assert stop.endswith("+ delay2")
-    assert float(stop.split()[3]) == pytest.approx(1e-9 + 125 * PS + 70 * 400 * PS + 140 * PS)
+    expected = 1e-9 + 125 * PS + 70 * 400 * PS + 170 * PS + 40 * PS + 100 * PS
+    assert quad.plan_stop(instants) == pytest.approx(expected, abs=1e-3 * PS)
 
 
 def test_sample_plan_levels():

@@ -543,47 +543,9 @@ def run_integrator(header, netlist, workdir):
     return capacitance_f(table["frequency"], table["conductance"], table["susceptance"])
 
 
-def ring_points(header, netlist, workdir, vdd, points, run, pump=False, deck_name="ring.sp",
-                early=None):
-    """The points in one deck, one transient each; with early, each result also holds under
-    "early" the point as a run stopped at early's tstop_ns would measure it."""
-    if early is not None and (early["tstop_ns"] > run["tstop_ns"] or
-                              early["tmax_ps"] != run["tmax_ps"]):
-        raise ValueError(f"a {run['tstop_ns']:g} ns run at {run['tmax_ps']:g} ps can't stand in "
-                         f"for a {early['tstop_ns']:g} ns run at {early['tmax_ps']:g} ps")
-    found = ringsweep.measure_points(header, netlist, workdir, vdd, points, deck_name=deck_name,
-                                     pump=pump, **run)
-    if early is None:
-        return found
-    folder = Path(workdir).resolve()
-    return [dict(value, early=cut_point(folder / f"point{index}.txt", vdd, early, pump))
-            for index, value in enumerate(found)]
-
-
-def cut_point(path, vdd, run, pump=False):
-    """Frequency and pump currents of one point as a run stopping at run's tstop_ns finds
-    them, from the table a longer run wrote at the same time step.
-
-    Up to the shorter run's end both runs take the same time points. The shorter run then
-    ends on a point of its own, which is interpolated here.
-    """
-    names = ["time", "v(ck0)", "i(vpi)", "i(vpv)"] if pump else ["time", "v(ck0)"]
-    table = spice.read_table(path, names)
-    time = table["time"]
-    stop = run["tstop_ns"] * 1e-9
-    if time[-1] < stop:
-        raise ValueError(f"{path} ends at {time[-1]:.4e} s, before the {stop:.4e} s it stands "
-                         f"in for")
-    keep = time < stop - 1e-15
-    cut = {name: np.append(table[name][keep], np.interp(stop, time, table[name]))
-           for name in names}
-    settle = run["settle_ns"] * 1e-9
-    result = {"freq": ringsweep.frequency(cut["time"], cut["v(ck0)"], vdd / 2, settle,
-                                          run["periods"])}
-    if pump:
-        result["pump_ictl"] = -ringsweep.window_mean(cut["time"], cut["i(vpi)"], settle)
-        result["pump_vint"] = -ringsweep.window_mean(cut["time"], cut["i(vpv)"], settle)
-    return result
+def ring_points(header, netlist, workdir, vdd, points, run, pump=False, deck_name="ring.sp"):
+    return ringsweep.measure_points(header, netlist, workdir, vdd, points, deck_name=deck_name,
+                                    pump=pump, **run)
 
 
 def frequencies(points, found, what, run=TABLE_RUN):
@@ -738,10 +700,9 @@ def measure(header, netlist, workdir, vdd, corner, runner=None, refine_at=None):
     header, netlist = str(Path(header).resolve()), str(Path(netlist).resolve())
     own_temp = header_temp_c(Path(header).read_text())
 
-    def points_job(urgency, name, points, run=TABLE_RUN, pump=False, deck_name="ring.sp",
-                   early=None):
+    def points_job(urgency, name, points, run=TABLE_RUN, pump=False, deck_name="ring.sp"):
         return points, runner.submit(urgency, ring_points, header, netlist, workdir / name,
-                                     vdd, points, run, pump, deck_name, early)
+                                     vdd, points, run, pump, deck_name)
 
     def found_in(job, what, run=TABLE_RUN):
         points, future = job
@@ -776,11 +737,11 @@ def measure(header, netlist, workdir, vdd, corner, runner=None, refine_at=None):
                                            for temp in TEMPS_C if temp != own_temp
                                            for dac in TEMP_DACS])
 
-    # gains near the target, the base point shared with the refined points where it can be
+    # gains near the target
     mids = {key: mid_of(key) for key in sorted(set(mid_jobs) | {0, 15})}
     near = nearest_band(mids)
     code = {"band": near, "dac": guess_dac(mids[near])}
-    steps_job = points_job(LATER, "gains", [dict(code, v_int=V_INT - V_INT_STEP),
+    gains_job = points_job(LATER, "gains", [dict(code), dict(code, v_int=V_INT - V_INT_STEP),
                                             dict(code, v_int=V_INT + V_INT_STEP),
                                             dict(code, pump="late"), dict(code, pump="early")],
                            GAINS_RUN, pump=True)
@@ -795,37 +756,28 @@ def measure(header, netlist, workdir, vdd, corner, runner=None, refine_at=None):
                 "bands": {str(key): row for key, row in fill_table(fill_mids(mids), rows).items()}}
 
     rows = {band: row_of(band)}
-    refine_jobs, shared = [], False
+    refine_jobs = []
     if refine_at is not None:
         chosen = refine_at({"ring": ring_section(rows)})
         check_codes(*chosen)
         if chosen[0] != band:
             raise ValueError(f"refined points asked at band {chosen[0]}, the search kept "
                              f"band {band}")
-        shared = code["band"] == band and code["dac"] in chosen[1]
         for part in refine_parts(chosen[1]):
-            early = GAINS_RUN if shared and code["dac"] in part else None
             refine_jobs.append(points_job(URGENT, f"refine/dac{part[0]:02d}",
                                           [{"band": band, "dac": dac} for dac in part],
-                                          REFINE_RUN, True, "refine.sp", early))
-    base_job = None if shared else points_job(LATER, "gains_base", [dict(code)], GAINS_RUN,
-                                              pump=True)
+                                          REFINE_RUN, True, "refine.sp"))
     runner.release()
     latency_job = runner.submit(LATER, run_latency, header, netlist, workdir / "latency", vdd,
                                 slicer_job.result()["clk_to_q_s"])
 
-    exact, base = {}, None
+    exact = {}
     for points, future in refine_jobs:
-        found = future.result()
         exact.update({dac: freq for (_, dac), freq in
-                      frequencies(points, found, "refined points", REFINE_RUN).items()})
-        base = next((value["early"] for point, value in zip(points, found)
-                     if "early" in value and point["dac"] == code["dac"]), base)
-    if base_job is not None:
-        base = base_job[1].result()[0]
+                      found_in((points, future), "refined points", REFINE_RUN).items()})
 
     rows[0] = row_of(0)
-    gains = loop_gains(base, *steps_job[1].result())
+    gains = loop_gains(*gains_job[1].result())
     temp_points, temp_found = temp_job[0], temp_job[1].result()
     frequencies(temp_points, temp_found, "temperature points")
     others = {}
