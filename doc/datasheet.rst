@@ -11,14 +11,15 @@ extracted netlist, with parallel devices merged. Ring, quadrature, model and lan
 ring, while the other blocks in them are still schematics.
 
 Unless a table says otherwise, the run is the CI run of ``signoff run signoff/lane.toml`` on
-2026-12-21 on a fresh clone of ``6f070e0``, the first CI run on the merged extraction of the
+2026-12-21 on a fresh clone of ``b964791``, a CI run on the merged extraction of the
 redesigned low-threshold ring. It ended in SIGNOFF OPEN: 100 of its 104 spec items met, the four
 missed rows on the pending list with three recorded attempts each (see "Known limits"), and the
 four planted faults caught. ``signoff run signoff/ring.toml`` in the same CI run ended in
 SIGNOFF PASS. Stretch rows are printed and gate nothing. Its figures are those of the earlier
 CI run of ``8ccfe94`` on Magic's flat extraction, except the flow's slack (another placement),
 the quadrature error (other mismatch draws), the kickback at the sampling instants (now read
-at the aperture's ends too) and the model's loop figures in their last digit.
+at the aperture's ends too), the model's loop figures in their last digit and the model's eye
+agreement at ss (1.5 against 1.4 %).
 
 Operation
 ---------
@@ -163,7 +164,7 @@ this length shows that the lane works, and says nothing about its error rate.
    * - Model eye against the transistors (%)
      - at most 20
      - 4.4
-     - 1.4
+     - 1.5
      - 2.8
    * - Model ring against the ring in the lane (%)
      - at most 0.1
@@ -206,8 +207,8 @@ this length shows that the lane works, and says nothing about its error rate.
      - 57, 57 at 0.75 UI
      - 34, 34 at 0.75 UI
 
-These figures are from the CI run of ``6f070e0`` (transistors, merged extracted ring); the CI
-run of ``8ccfe94`` on the flat extraction gave the same. The second slow-corner run (lags 112 and 112 at 0 UI, the
+These figures are from the CI run of ``b964791`` (transistors, merged extracted ring); the CI
+run of ``8ccfe94`` on the flat extraction gave the same but the model agreement at ss (1.4 %). The second slow-corner run (lags 112 and 112 at 0 UI, the
 worst for width) gave 494.8 mV and 0.631 UI, so the width row is set by it; the height run gave
 319.8 mV and 0.706 UI. The model's eye in the agreement row is the exact eye of the same
 pairing where the model's loop samples it, spread by the model's dither. The ring row compares
@@ -266,12 +267,12 @@ never used at that corner.
      - stretch: at least 0.2
      - 0.412
      - 0.454
-     - 0.308
+     - 0.309
    * - Dither after lock (UIpp)
      - stretch: at most 0.2
-     - 0.132
+     - 0.131
      - 0.095
-     - 0.156
+     - 0.155
    * - Pull-in from half a UI (UI)
      - stretch: at most 60
      - 106
@@ -480,15 +481,15 @@ in placement: with the cells abutting, pin access and the first detailed-route p
 twice as long. Nearly half the cell area (45 %) is
 registers. The PRBS checker adds its error total a byte at a time, because a word arrives only
 every fifth ``clk_word`` cycle and a 40-bit sum in one cycle does not close at the slow corner.
-The figures are from the flow bench of the CI run of ``6f070e0`` (0.455 ns of setup and 0.140 ns
+The figures are from the flow bench of the CI run of ``b964791`` (0.455 ns of setup and 0.140 ns
 of hold slack at the slow corner before the cells were spaced, run of ``8ccfe94``). The bench
-prints each step's time from the flow's logs: detailed route took 224 s of 402 s on four threads.
+prints each step's time from the flow's logs: detailed route took 189 s of 348 s on four threads.
 
 Block results
 -------------
 
 Every figure from the schematic, except the ring rows, which are from the extracted ring, and
-from the CI run of ``6f070e0``; the ring-alone row is from ``signoff run signoff/ring.toml``
+from the CI run of ``b964791``; the ring-alone row is from ``signoff run signoff/ring.toml``
 in the same CI run.
 
 .. list-table::
@@ -699,7 +700,7 @@ Bench ``quad`` measures the quadrature at the slicer clock pins, behind the extr
 its four clock buffers with the slicers, the detector and the first divider as loads, at the
 middle band 8 and at bands 0 and 11 (the ends that the ring chooses over the range). Over the
 ten fixed-seed mismatch samples at tt the deviation from 90 degrees is 1.25-3.22 degrees in
-the CI run of ``6f070e0`` on the merged extraction (limit 4), and was 1.13-2.90 degrees on the
+the CI run of ``b964791`` on the merged extraction (limit 4), and was 1.13-2.90 degrees on the
 flat one in the run of ``8ccfe94``; the merged devices draw their own mismatch, so the samples
 differ. Over 30 samples of another seed (``signoff sim ... quad --samples 30 --seed 2``, outside
 CI) the two netlists spread alike: a mean of 2.36 and 2.33 degrees, a standard deviation of 0.79
@@ -870,8 +871,8 @@ typical-params``, model bench at tt); the locked corners' ``ring`` figures are i
 The old standard-threshold ring moved 582 / 626 / 669 MHz at -40 / 27 / 110 C at fixed typical
 codes and reached only 571 MHz at ss -40 C 1.71 V. The
 proportional step misses 1.0 % at ss, 110 C, 1.71 V (the locked slow corner's own point) by
-0.012 %; it is on the pending list with its attempts. The bench takes 179-254 CPU s a point in
-the CI run of ``6f070e0`` (``bench_cpu_s``; 680-1,010 on a loaded machine before the merged
+0.012 %; it is on the pending list with its attempts. The bench takes 166-249 CPU s a point in
+the CI run of ``b964791`` (``bench_cpu_s``; 680-1,010 on a loaded machine before the merged
 extraction), most of it the 32 start-up runs.
 
 Other blocks over the range
@@ -943,9 +944,9 @@ Bench time
 
 Every command bench prints its own CPU seconds with its ngspice runs (``bench_cpu_s``); for the
 deck benches the table gives the span of their run folder's file times. The CI run of
-``6f070e0`` on a clean clone, with nothing else running on the 8 cores, took 28.6 minutes for
-the whole of ``.ci/run``: 1.6 minutes of tests, 1,439 s for the lane configuration's benches
-and 164 s for its four planted faults. The benches took about 11,300 CPU s in all, against
+``b964791`` on a clean clone, with nothing else running on the 8 cores, took 25.7 minutes for
+the whole of ``.ci/run``: 1.5 minutes of tests, 1,286 s for the lane configuration's benches
+and 153 s for its four planted faults. The benches took about 10,000 CPU s in all, against
 about 31,000 in the CI run of ``2e5d569`` before the merged extraction. Largest first:
 
 .. list-table::
@@ -958,89 +959,89 @@ about 31,000 in the CI run of ``2e5d569`` before the merged extraction. Largest 
      - Before (run of ``2e5d569``)
    * - ``lane``
      - 3 corners
-     - 954 / 1,634 / 997 (tt / ss / ff)
-     - 3,586
+     - 836 / 1,401 / 896 (tt / ss / ff)
+     - 3,133
      - 1,380 / 2,167 / 1,501
    * - ``ring_range``
      - 12 points
-     - 179-254
-     - 2,628
+     - 166-249
+     - 2,448
      - 856-1,068 a point
    * - ``ring``
      - 3 corners
-     - 290 / 269 / 332
-     - 892
+     - 258 / 243 / 292
+     - 794
      - 1,313 / 1,178 / 1,543
    * - ``flow``
      - 1
-     - 741 (402 s wall on four threads)
-     - 741
+     - 645 (348 s wall on four threads)
+     - 645
      - 1,796 s wall
    * - ``slicer_quad``
      - 3 corners, 2 points
-     - 134-148
-     - 690
+     - 107 / 99 / 119, own points 86 and 88
+     - 498
      - 256-588 s wall
-   * - ``training``
-     - 3 corners
-     - 163 / 156 / 165
-     - 483
-     - 395 / 353 / 408
    * - ``model``
      - 3 corners
-     - 152 / 143 / 167
-     - 462
+     - 148 / 134 / 152
+     - 434
      - 373 / 330 / 391 for its block simulations
-   * - ``cdr`` (deck)
-     - 3 corners, 2 points
-     - 48-166 s wall
-     - 407
-     - 43-171 s wall
+   * - ``training``
+     - 3 corners
+     - 147 / 137 / 146
+     - 430
+     - 395 / 353 / 408
    * - ``quad``
      - 10 samples at tt
-     - 27-51
-     - 365
+     - 25-48
+     - 317
      - 141-399 s wall
    * - ``deser``
      - 3 corners
-     - 88 / 85 / 94
-     - 267
+     - 101 / 92 / 115
+     - 308
      - 352-481 s wall
-   * - ``logic``
-     - 1
-     - 180
-     - 180
-     - 357 s wall
+   * - ``cdr`` (deck)
+     - 3 corners, 2 points
+     - 30-97 s wall
+     - 258
+     - 43-171 s wall
    * - ``slicer_offset`` (deck)
      - 10 samples at tt
-     - 13-21 s wall
-     - 176
+     - 16-25 s wall
+     - 205
      - 15-24 s wall
-   * - ``wincmp`` (deck)
-     - 3 corners
-     - 42-60 s wall
-     - 152
-     - 34-48 s wall
+   * - ``logic``
+     - 1
+     - 166
+     - 166
+     - 357 s wall
    * - ``ctle_pick``
      - 3 corners
-     - 45-48
-     - 139
+     - 40-48
+     - 133
      - 74-80 s wall
+   * - ``wincmp`` (deck)
+     - 3 corners
+     - 32-39 s wall
+     - 108
+     - 34-48 s wall
    * - ``channel``
      - 1
-     - 42
-     - 42
+     - 41
+     - 41
      - 146 s wall
    * - ``ctle_ac``, ``slicer``, ``ctle_op``, ``bias``, ``term`` (decks)
      - 22 in all
-     - under 7 s wall each
+     - under 8 s wall each
      - 53
      -
 
 The ring benches fell most: the merged extraction takes the ring from 338 devices to 111, KLU
 and a list of saved vectors take about a quarter off each ring deck, and the full ring bench sweeps as
 the range bench does. The lane bench keeps its 299 bits, which its rows need, and a lane run
-still takes about 600-750 CPU s. The quadrature runs end once their edges are counted, the
+still takes about 550-700 CPU s. The quadrature runs end once their edges are counted, the
 four-slicer bench runs on KLU with a shorter clock run and ends just after its last aperture,
 the deserializer's clock run is shorter, and the flow places its cells with two free sites
 beside each.
@@ -1075,11 +1076,11 @@ attempts in the design failures document.
   stretch row. Only a band-limited CTLE (about 115 fF on each output) reached 56.8 % in the
   model, at 9-20 % of the eye height. The model's aggressor search steps launch offsets by
   1/8 UI, which reads this ratio about a point high at ff.
-- A transistor lane run of 299 bits takes about 600-750 CPU s on the merged ring (the lane
-  bench 954-1,634 CPU s a corner with its block simulations, model and training in the CI run
-  of ``6f070e0``), against the plan's 400 s aim, and the model's block simulations with the
-  channel's runs take 137-160 CPU s a corner against 150 s. CI took 28.6 minutes, within the
-  aim of 30 (see "Bench time").
+- A transistor lane run of 299 bits takes about 550-700 CPU s on the merged ring (the lane
+  bench 836-1,401 CPU s a corner with its block simulations, model and training in the CI run
+  of ``b964791``), against the plan's 400 s aim, and the model's block simulations with the
+  channel's runs take 128-146 CPU s a corner, within 150 s in the model bench but more beside
+  the lane's runs. CI took 25.7 minutes, within the aim of 30 (see "Bench time").
 - Over the range, the proportional step misses 1.0 % by 0.012 % at ss 110 C 1.71 V, and the
   slicer's kickback at the sampling instants and its supply current miss at 110 C and 1.89 V.
   See "Supply and temperature range" above.

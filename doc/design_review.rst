@@ -381,8 +381,8 @@ controls it, and stay on the pending list.
        they write, the full ring bench sweeps as the range bench does, and the other large
        benches are cut to what their rows need. Rows, corners and range points are unchanged.
      - Every command bench prints ``bench_cpu_s``. The datasheet's "Bench time" lists each
-       bench's CPU a corner from the CI run of ``6f070e0`` on a clean clone: 28.6 minutes and
-       about 11,300 CPU s of bench time.
+       bench's CPU a corner from the CI run of ``b964791`` on a clean clone: 25.7 minutes and
+       about 10,000 CPU s of bench time.
    * - 17
      - The ring's p tails are mirrored for 15 % more current than the n tails and sit in
        triode at ss when hot, so the ring follows its supply (current gain 0.49, pushing

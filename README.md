@@ -27,8 +27,8 @@ and every net's capacitance kept.
 
 ## Results
 
-The figures below come from the CI run of `.ci/run` on 2026-12-21 on a fresh clone of `6f070e0`,
-the first CI run on the merged extraction of the redesigned low-threshold ring:
+The figures below come from the CI run of `.ci/run` on 2026-12-21 on a fresh clone of `b964791`,
+a CI run on the merged extraction of the redesigned low-threshold ring:
 `signoff/ring.toml`, the drawn ring alone, ended in SIGNOFF PASS (zero DRC errors, LVS match,
 its own frequency row), and `signoff/lane.toml` in SIGNOFF OPEN: 100 of its 104 spec items met,
 the four missed rows on the pending list with three recorded attempts each (the proportional
@@ -51,11 +51,11 @@ estimates with 5 ps rms random jitter.
 | Eye height at the slicer inputs | at least 70 mV at ss | 327.6 mV | 319.8 mV | 297.3 mV | lane, extracted ring |
 | Eye width at the slicer inputs | at least 0.45 UI at ss | 0.679 UI | 0.631 UI | 0.743 UI | lane, extracted ring |
 | Energy, whole lane with clock buffers | at most 40 pJ/bit at tt | 8.31 pJ/bit | 7.05 pJ/bit | 9.90 pJ/bit | lane, extracted ring |
-| Model eye against the transistors | at most 20 % | 4.4 % | 1.4 % | 2.8 % | model and lane |
+| Model eye against the transistors | at most 20 % | 4.4 % | 1.5 % | 2.8 % | model and lane |
 | Lock from reset at +-1000 ppm | at most 150 us | 55.3 us | 59.8 us | 55.4 us | model with the RTL |
 | Jitter tolerance at 1 MHz, 1e-12 | at least 0.35 UIpp | 2.50 UIpp | 1.88 UIpp | 2.50 UIpp | model, estimate |
 | Eye with aggressors over the quiet eye | stretch: at least 55 % | 55.4 % | 56.2 % | 53.3 % | model |
-| Horizontal margin at 1e-12 | stretch: at least 0.2 UI | 0.412 UI | 0.454 UI | 0.308 UI | model, estimate |
+| Horizontal margin at 1e-12 | stretch: at least 0.2 UI | 0.412 UI | 0.454 UI | 0.309 UI | model, estimate |
 | Training codes, model against RTL | 0 mismatches | 0 (code 4) | 0 (code 3) | 0 (code 4) | model and RTL |
 | Logic bench around the model | 0 failures | 0 of 58 | | | RTL |
 | Logic through the OpenROAD flow: worst setup / hold slack | at least 0 ns | 0.328 ns (slow) / 0.114 ns (fast) | | | routed logic, flow's extraction |
@@ -129,11 +129,11 @@ The project needs the `signoff` command of this machine image. It judges every r
 specification at the corners tt_27C_1v80, ss_110C_1v71 and ff_n40C_1v89. Only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list
 `signoff/pending`, which CI prints. The ring's run takes under a minute. In the CI run of
-`6f070e0` the lane's run took about 27 minutes on 8 cores: 24 for the benches (1,439 s), led by
-the slow corner's lane bench (1,634 CPU s with two transistor runs side by side), and 3 for the
-four planted faults. The benches took about 11,300 CPU s in all: the three lane benches 3,586,
-the ring over the range 2,628 (179-254 a point), the full ring bench 892 and the flow 741, the
-rest under 700 each. The whole of `.ci/run` took 28.6 minutes, against an aim of 30 (70 minutes
+`b964791` the lane's run took about 24 minutes on 8 cores: 21 for the benches (1,286 s), led by
+the slow corner's lane bench (1,401 CPU s with two transistor runs side by side), and 3 for the
+four planted faults. The benches took about 10,000 CPU s in all: the three lane benches 3,133,
+the ring over the range 2,448 (166-249 a point), the full ring bench 794 and the flow 645, the
+rest under 500 each. The whole of `.ci/run` took 25.7 minutes, against an aim of 30 (70 minutes
 in the run of `2e5d569`, before the ring's merged extraction and the shorter benches). The
 datasheet's "Bench time" lists every bench.
 
