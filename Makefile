@@ -5,8 +5,8 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist layout channel lane flow crossed crossed-lane compare-extraction check test signoff \
-  typical-params clean
+.PHONY: all netlist layout channel lane flow crossed crossed-lane supply ring-study compare-extraction check \
+  test signoff typical-params clean
 
 all: build/requirements.stamp netlist build/layout/ring.spice channel
 
@@ -89,8 +89,21 @@ CROSSED_LANE := ss_n40C_1v71,ff_110C_1v89
 crossed-lane: all
 	signoff sim corners/crossed.toml lane --corner $(CROSSED_LANE) --out build/crossed_lane
 
-# the ring bench at the three corners on the merged netlist and on Magic's flat one, outside CI
+# the transistor lane at typical with 30 mVpp of 10 MHz ripple on vdd behind 1 nH and 0.5 ohm,
+# outside CI
+supply: all
+	LANE_SUPPLY_RIPPLE=0.03,10e6 signoff sim signoff/lane.toml lane --corner tt_27C_1v80 \
+	  --out build/supply
+
 LOCKED := tt_27C_1v80,ss_110C_1v71,ff_n40C_1v89
+
+# ring stage variants (schematic) at the locked corners and at ss, -40 C, 1.71 V, outside CI
+ring-study: all
+	signoff sim corners/study.toml ring_study --corner $(LOCKED) --out build/study/locked
+	signoff sim corners/study.toml ring_study --corner ss_110C_1v71 --at temp=-40 --at vdd=1.71 \
+	  --out build/study/cold
+
+# the ring bench at the three corners on the merged netlist and on Magic's flat one, outside CI
 compare-extraction: all
 	signoff sim signoff/lane.toml ring --corner $(LOCKED) --out build/compare/merged
 	signoff sim signoff/lane.toml ring --corner $(LOCKED) -D ring_netlist=ring_flat \

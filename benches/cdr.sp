@@ -1,4 +1,4 @@
-* cdr: Alexander detector and charge pump, decisions, latency and pump currents
+* cdr: Alexander detector and charge pump, decisions, pump step delay and pump currents
 .param tq=0.07n
 .option num_threads=1
 
@@ -101,7 +101,7 @@ xdo ictl_od ictl_od 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd
 
 .control
 * The pattern runs twice, with the slicer outputs at the short and the long end of their
-* delay. Decisions and latency are the worse of the two runs.
+* delay. Decisions and the pump step delay are the worse of the two runs.
 set late_bad = 0
 set early_bad = 0
 set gate_bad = 0
@@ -117,11 +117,12 @@ foreach delay 0.07n 0.17n
   let input_delay_ps = (tin - 11.4e-9) * 1e12
   print input_delay_ps
 
-* Latency. Pair a fires late for the triplet sampled from 4.2 ns (d0 of cycle 2) and early
-* for the one from 10.6 ns (cycle 6), pair b late for the one from 8.2 ns (d1 of cycle 4).
-* Each step of the mirrored ring current is timed at half its height. The gate step of the
-* switch reaches ictl before that of its dummy and points against the step, so a crossing
-* is never taken early.
+* Delay to the pump current step on the stand-in diode. The loop delay, with the ring's own
+* ictl, is the latency bench's. Pair a fires late for the triplet sampled from 4.2 ns (d0 of
+* cycle 2) and early for the one from 10.6 ns (cycle 6), pair b late for the one from 8.2 ns
+* (d1 of cycle 4). Each step of the mirrored ring current is timed at half its height. The
+* gate step of the switch reaches ictl before that of its dummy and points against the step,
+* so a crossing is never taken early.
   let iring = -i(vmirror)
   meas tran ia0 find iring at=5.7n
   meas tran ia1 find iring at=7.0n
@@ -193,11 +194,11 @@ foreach delay 0.07n 0.17n
   set gate_bad = "$&bad"
 end
 
-let latency_clocks = $latency
+let pump_step_clocks = $latency
 let late_ok = $late_bad eq 0
 let early_ok = $early_bad eq 0
 let gate_ok = $gate_bad eq 0
-print latency_clocks late_ok early_ok gate_ok
+print pump_step_clocks late_ok early_ok gate_ok
 
 * static pump currents, v_int swept over the compliance range
 dc vsweep 0.4 1.4 0.02

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Transistor lane at one corner on the codes that training on the RTL around the model chose."""
 
+import math
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -41,6 +42,11 @@ VREF_LO = 0.7
 VREF_IR = 0.2275
 IBIAS = 20e-6
 VICTIM_STATE = 0x7F
+
+# supply ripple, off unless the variable holds "VPP,HZ" (make supply)
+RIPPLE_VARIABLE = "LANE_SUPPLY_RIPPLE"
+SUPPLY_INDUCTANCE = 1e-9
+SUPPLY_RESISTANCE = 0.5
 
 # control sequence
 T_RESET = 2e-9
@@ -84,7 +90,35 @@ def step_source(name, node, vdd, at, rising=True):
     return f"{name} {node} 0 PWL(0 {low} {at:.3e} {low} {at + 100e-12:.3e} {high})"
 
 
-def write_deck(env, workdir, codes, v_preset, pairing):
+def supply_ripple(text):
+    """Peak-to-peak volts and hertz of the ripple from "VPP,HZ"; None when the option is unset."""
+    if text is None:
+        return None
+    try:
+        vpp, hertz = (float(part) for part in text.split(","))
+    except ValueError:
+        raise ValueError(f"{RIPPLE_VARIABLE} is {text!r}, not 'VPP,HZ' in volts and "
+                         f"hertz") from None
+    if not (math.isfinite(vpp) and math.isfinite(hertz) and vpp > 0 and hertz > 0):
+        raise ValueError(f"{RIPPLE_VARIABLE} is {text!r}: both values must be positive")
+    return {"vpp": vpp, "hertz": hertz}
+
+
+def supply_lines(vdd, ripple):
+    """The lane's vdd source, behind the ripple network when the option is set."""
+    if ripple is None:
+        return f"vdd_supply vdd 0 {vdd}"
+    amplitude = ripple["vpp"] / 2
+    return "\n".join([
+        f"* vdd: ideal DC plus a {amplitude * 1e3:g} mV sine at {ripple['hertz'] / 1e6:g} MHz, "
+        f"behind {SUPPLY_INDUCTANCE * 1e9:g} nH and {SUPPLY_RESISTANCE:g} ohm",
+        f"vdd_supply vdd_source 0 DC {vdd} SIN({vdd} {amplitude:.6g} {ripple['hertz']:.6g} 0 0 0)",
+        f"lsupply vdd_source vdd_series {SUPPLY_INDUCTANCE:.6g}",
+        f"rsupply vdd_series vdd {SUPPLY_RESISTANCE:.6g}",
+    ])
+
+
+def write_deck(env, workdir, codes, v_preset, pairing, ripple=None):
     vdd = env["vdd"]
     victim, left, right = sequences(pairing)
     deck = workdir / "lane.sp"
@@ -98,7 +132,7 @@ def write_deck(env, workdir, codes, v_preset, pairing):
 .option num_threads=1 klu
 
 * supplies and references; vref_mid presets v_int while int_hold is high
-vdd_supply vdd 0 {vdd}
+{supply_lines(vdd, ripple)}
 vterm_supply vterm 0 {VTERM}
 vmid_supply vref_mid 0 {v_preset:.4f}
 vhi_supply vref_hi 0 {VREF_HI}
@@ -156,10 +190,10 @@ def supply_powers(table, vdd, v_preset):
     return [-table[f"i({name})"] * volts for name, volts in sources.items()]
 
 
-def simulate(env, name, codes, v_preset, pairing):
+def simulate(env, name, codes, v_preset, pairing, ripple=None):
     workdir = env["workdir"] / name
     workdir.mkdir(parents=True, exist_ok=True)
-    deck, victim, left, right = write_deck(env, workdir, codes, v_preset, pairing)
+    deck, victim, left, right = write_deck(env, workdir, codes, v_preset, pairing, ripple)
     spice.run(deck, workdir)
     table = spice.read_table(workdir / "lane.txt", ["time"] + PROBES)
     return {"name": name, "workdir": workdir, "table": table, "victim": victim,
@@ -236,8 +270,12 @@ def measure(env, run, delay, v_preset, log):
 
 def main():
     env = environment("lane")
+    ripple = supply_ripple(os.environ.get(RIPPLE_VARIABLE))
     log = Log(env["workdir"] / "lane_summary.log")
     log(f"corner {env['corner']}, vdd {env['vdd']} V, header {env['header']}")
+    if ripple:
+        log(f"supply ripple {ripple['vpp'] * 1e3:g} mVpp at {ripple['hertz'] / 1e6:g} MHz on vdd "
+            f"behind {SUPPLY_INDUCTANCE * 1e9:g} nH and {SUPPLY_RESISTANCE:g} ohm")
     lane_text = "\n".join([env["netlist"].read_text()] + [
         (ROOT / "spice" / name).read_text() for name in ("deser.sp", "cdr.sp", "lane.sp")])
     blocks = inventory(lane_text)
@@ -269,7 +307,7 @@ def main():
             f"{pairing['left_offset_ui']:.3f} and {pairing['right_offset_ui']:.3f} UI after "
             f"the victim (worst eye {name} for ctle {codes['ctle']} on the model)")
     with ThreadPoolExecutor(max_workers=len(runs)) as pool:
-        jobs = [pool.submit(simulate, env, name, codes, v_preset, pairing)
+        jobs = [pool.submit(simulate, env, name, codes, v_preset, pairing, ripple)
                 for name, pairing in runs]
         done = [job.result() for job in jobs]
     log(f"transistor lane: {len(done)} run(s) of {BITS} bits")

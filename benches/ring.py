@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Ring oscillator bench: band and DAC sweep, loop gains, start-up and drift at one point."""
 import argparse
+import math
 import os
 import resource
 import sys
@@ -14,13 +15,15 @@ from rxlane import ringsweep, spice  # noqa: E402
 PROP_UA = 4.0
 VINT_STEP = 0.1
 BIAS_STEP = 0.05
+SUPPLY_STEP = 0.05
 
 
 def gain_points(band, dac, light):
     points = [dict(band=band, dac=dac),
               dict(band=band, dac=dac, iprop=PROP_UA * 1e-6),
               dict(band=band, dac=dac, v_int=0.9 - VINT_STEP),
-              dict(band=band, dac=dac, v_int=0.9 + VINT_STEP)]
+              dict(band=band, dac=dac, v_int=0.9 + VINT_STEP),
+              dict(band=band, dac=dac, dvdd=SUPPLY_STEP)]
     if not light:
         points += [dict(band=band, dac=dac, ibias=ringsweep.IBIAS * (1 - BIAS_STEP)),
                    dict(band=band, dac=dac, ibias=ringsweep.IBIAS * (1 + BIAS_STEP))]
@@ -28,15 +31,25 @@ def gain_points(band, dac, light):
 
 
 def gain_figures(gains):
-    """Proportional step, K_int and, when measured, the bias gain, from gain_points' results."""
+    """Proportional step, K_int, current gain, supply pushing and, when measured, the bias gain,
+    from gain_points' results.
+
+    The current gain is d ln f / d ln I for the proportional step's added current over the DAC
+    and V-to-I current into ictl at the chosen codes.
+    """
     if any(point['freq'] is None for point in gains):
         raise SystemExit('ring stopped at the chosen codes')
-    base, prop, low, high = gains[:4]
+    base, prop, low, high, supply = gains[:5]
+    if not base['ictl'] > 0:
+        raise ValueError(f"no current into ictl at the chosen codes ({base['ictl']!r} A)")
     figures = {'prop_step_pct': 100.0 * (prop['freq'] / base['freq'] - 1.0),
                'k_int_pct_per_v': 100.0 * (high['freq'] - low['freq']) / base['freq']
-               / (2 * VINT_STEP)}
-    if len(gains) == 6:
-        weak, strong = gains[4:]
+               / (2 * VINT_STEP),
+               'current_gain': math.log(prop['freq'] / base['freq'])
+               / math.log1p(PROP_UA * 1e-6 / base['ictl']),
+               'pushing_pct_per_v': 100.0 * (supply['freq'] / base['freq'] - 1.0) / SUPPLY_STEP}
+    if len(gains) == 7:
+        weak, strong = gains[5:]
         figures['bias_gain_pct_per_pct'] = (strong['freq'] - weak['freq']) / base['freq'] \
             / (2 * BIAS_STEP)
     return figures
@@ -72,8 +85,9 @@ def main():
     runs = ringsweep.startup_runs(table)
     skipped = [run for run in runs if run['window_ns'] is None]
     others = [point for point in ringsweep.DRIFT_TEMPS if abs(point - temp) > 0.01]
+    tails = ringsweep.tail_devices(netlist)
     tasks = [lambda: ringsweep.measure_points(header, netlist, workdir / 'gains', vdd,
-                                              gain_points(band, dac, light))]
+                                              gain_points(band, dac, light), tails=tails)]
     tasks += ringsweep.drift_tasks(header, netlist, workdir / 'drift', vdd, band, dac, others)
     if not light:
         chosen = ringsweep.startup_runs({}, [(band, dac, table[band][1])])
@@ -105,6 +119,10 @@ def main():
     print(f"band_step_pct = {ringsweep.band_step_pct(table):.3f}")
     print(f"k_int_pct_per_v = {loop['k_int_pct_per_v']:.3f}")
     print(f"prop_step_pct = {loop['prop_step_pct']:.3f}")
+    print(f"current_gain = {loop['current_gain']:.3f}")
+    print(f"pushing_pct_per_v = {loop['pushing_pct_per_v']:.2f}")
+    print(f"tail_p_saturated_pct = {100.0 * gains[0]['saturated']['p']:.1f}")
+    print(f"tail_n_saturated_pct = {100.0 * gains[0]['saturated']['n']:.1f}")
     if 'bias_gain_pct_per_pct' in loop:
         print(f"bias_gain_pct_per_pct = {loop['bias_gain_pct_per_pct']:.3f}")
     print(f"freq_mhz = {base / 1e6:.2f}")
@@ -116,6 +134,11 @@ def main():
     print(f"start_worst_band = {worst['band']}")
     print(f"start_worst_dac = {worst['dac']}")
     print(f"start_worst_cycles = {worst['cycles']}")
+    preset_run, preset_net, preset_share = ringsweep.worst_preset(started)
+    print(f"preset_worst_pct = {100.0 * preset_share:.1f}")
+    print(f"preset_worst_band = {preset_run['band']}")
+    print(f"# preset farthest from its rail: {preset_net} in band {preset_run['band']}, "
+          f"{preset_run['mode']} start")
     held = [result['before'] for result in started if result['mode'] == 'latched']
     print(f"latched_cycles_before_reset = {max(held, default=0)}")
     print(f"start_ok = {start['start_ok']}")

@@ -939,6 +939,69 @@ window, so its figures stand.
 Every lane row is met at both points. The dither at ss cold is above the plan's 0.1 UIpp, as at
 the locked slow corner (on the pending list).
 
+Supply ripple
+~~~~~~~~~~~~~
+
+``make supply`` runs the whole lane bench at tt_27C_1v80, outside CI, with ripple on the lane's
+``vdd``. The source is an ideal 1.8 V plus a 15 mV sine at 10 MHz (30 mVpp), behind 1 nH and
+0.5 ohm. The drivers, references and code levels stay ideal. The run of 2026-12-21 was made on
+the working tree of bcb6e60, which holds the sources of b964791 with the ripple option added to
+the lane bench (transistors, merged extracted ring, codes from the C training on the RTL around
+the model). The lane drew 5.76 mA from ``vdd`` on average, so its supply sat 2.9 mV below the
+source. The column without ripple is the typical corner of "Lane results".
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 30 mVpp at 10 MHz
+     - No ripple
+   * - Run
+     - ``make supply``, working tree of bcb6e60 (extracted ring)
+     - CI run of b964791 (extracted ring)
+   * - Errors from bit 80 (bits compared)
+     - 0 (200)
+     - 0 (200)
+   * - Compared sent bits
+     - 91-290
+     - 91-290
+   * - Data clock pulled in by bit
+     - 35
+     - 51
+   * - Eye height / width at the data slicers
+     - 325.0 mV / 0.623 UI
+     - 327.6 mV / 0.679 UI
+   * - Recovered clock dither (UIpp)
+     - 0.176
+     - 0.114
+   * - ``v_int`` drift over the eye's bits (mV)
+     - 13.3
+     - 5.7
+   * - Sampling instant from the eye's centre (UI)
+     - -0.057
+     - -0.015
+   * - Eye agreement with the model
+     - 3.6 %
+     - 4.4 %
+   * - Ring against the model
+     - 0.155 %
+     - 0.006 %
+   * - Energy (pJ/bit)
+     - 8.27
+     - 8.31
+   * - Codes: ctle, band, dac
+     - 4, 5, 29
+     - 4, 5, 29
+   * - Lane bench CPU s
+     - 770
+     - 836
+
+The lane makes no errors with the ripple, and it costs 0.056 UI of eye width and raises the
+dither from 0.114 to 0.176 UIpp. The model has no supply ripple, and its ring differs from the
+lane's by 0.155 %, so the ring row (at most 0.1 %) is missed and ``make supply`` ends in an
+error. Every other lane row is met. The target also checks that the bench printed each of its
+figures as a number, and all of them were.
+
 Bench time
 ----------
 

@@ -315,12 +315,17 @@ measured on its own nodes, and stay on the pending list.
        into a diode; on the ring's own ``ictl`` the latency reads about 0.45 clock longer.
      - Hides a budget miss
      - Latency measured on the ring's ``ictl`` with the ring running; the model takes it.
-     - Not covered yet.
+     - Bench ``latency``: the running extracted ring's phase response to one late decision,
+       rows ``cdr_latency`` at three corners and ``cdr_latency_ss_cold``, and the model's loop
+       delay from the same run at its corner. The rows read 1.55-2.01 clocks against 1.3 and
+       are on the pending list until the tail slices of the redesigned ring.
    * - 11
      - The ring pushes 41 %/V at typical and every bench has an ideal supply.
      - Margin
      - Pushing printed at every corner; the lane run with supply ripple outside CI.
-     - Not covered yet.
+     - Benches ``ring`` and ``ring_range`` print ``pushing_pct_per_v`` at the 15 points;
+       ``make supply`` runs the lane at tt with 30 mVpp at 10 MHz behind 1 nH and 0.5 ohm,
+       recorded in the datasheet (no errors, dither 0.176 UIpp).
    * - 12
      - Pull-in from half a UI can take 184 bits, and a short run measured the eye over fewer
        than 127 bits after pull-in.
@@ -344,7 +349,10 @@ measured on its own nodes, and stay on the pending list.
        leave, so the centring loop steps the DAC right after lock.
      - Margin
      - K_int of at least 2.1 %/V, or a tighter acceptance.
-     - Not covered yet.
+     - ``logic`` case ``residual_at_acceptance_edge``: with the typical set, ``v_int`` settles
+       at 1.048 and 0.748 V for the 0.41 % residual with no centring step. K_int at ss is still
+       1.77 %/V, and the meter accepts codes up to about 2.6 counts away (0.51 %), so the case
+       stays open.
    * - 15
      - A fixed 4 uA proportional current gives 1.03 % at ss and 1.44 % at ff.
      - Margin
@@ -359,8 +367,8 @@ reviewed again: a CI run on a clean clone, lane runs at points and start phases 
 run, a reading of the changed ring, detector, pump, DAC and V-to-I netlists with hand
 calculations, and simulations of the extracted ring outside the benches at the three corners.
 The changed plan was then read once more (cases 20 to 22 and the second half of 16). Cases 16
-and 22 are closed. The others are open until the ring is redesigned so that its current
-controls it, and stay on the pending list.
+and 22 are closed, and cases 10 and 11 of the review before are covered. The others are open
+until the ring is redesigned so that its current controls it, and stay on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -390,7 +398,9 @@ controls it, and stay on the pending list.
      - Blocks ``ring_prop_step``; loop margin over the range
      - One tail sets the current and the other follows it, and the stages are gated through
        their biases.
-     - Not covered yet.
+     - Benches ``ring`` and ``ring_range`` print the current gain, the pushing and each tail
+       kind's saturated share of the period at the 15 points. ``make ring-study`` holds the
+       stage variants tried (design failures, "Ring current control"); none is drawn yet.
    * - 18
      - In reset ``ck0`` sits at 0.80 of vdd, because stage 0's preset fights a DC path through
        its latch tails.

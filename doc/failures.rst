@@ -1109,3 +1109,76 @@ the aperture's closing edge, so the figure depended on where the 5 ps time point
 interpolated: 1.515, 2.157 and 1.184 mV at tt, ss and ff, where tt read 1.044 mV before and ss
 1.869 mV in the CI run of 8ccfe94, and 1.250 and 3.851 mV at the two own points as before
 (four-slicer bench, schematic; limit 3 mV).
+
+Ring current control
+--------------------
+
+Shared tails give way into triode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The ring bench now prints the current gain (d ln f / d ln I for the proportional step's 4 uA
+over the DAC and V-to-I current into ``ictl``), the supply pushing (every supply 50 mV up, codes,
+``v_int`` and the bias current fixed) and, for each kind of tail, the share of the period that
+its least saturated finger is saturated. On the drawn ring (extracted) ``signoff sim ...
+ring_range`` at ss, 110 C, 1.71 V gave a gain of 0.523 and 35.6 %/V, and ``signoff sim ... ring``
+at tt 0.677 and 17.8 %/V. The p and n tails read 0 % at both, because the latch tails are in
+triode all the time and the main tails most of it. The two halves of a stage share one p tail
+and one n tail, so both tails carry the same mean current and whichever is mirrored stronger
+leaves saturation. The CI figures at the 15 points are in the datasheet. Three attempts follow;
+none is drawn yet, and the rows for the gain (at least 0.8) and the pushing (at most 15 %/V)
+wait for the ring they judge.
+
+Servo on the shared tail node (first attempt)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+An ideal servo on ``pbias`` (a transconductance with a zero, in a scratch deck of the schematic
+stage, not kept) held the mean of the four p tail nodes at a fixed 1.2 V. The ring became a
+ring on a regulated supply: its n tails went into triode and the gain fell to -0.04 to -0.11.
+Holding the mean n tail node at 0.25-0.3 V instead left the p tails saturated for 0-68 % of
+the period, with gains of 0.3-0.9 and pushing of -150 to +45 %/V over tail widths of 4-16 um
+(runs of 40-80 ns, not all settled), and with today's n tails the servo ran ``pbias`` to the
+rail because the cores could not pass their current.
+On a node that both tails feed, one of them always takes up the difference between the two
+currents, so a servo only chooses which.
+
+Split tails (second attempt)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Each half of a stage gets its own p and n tail, so each tail carries current only during its
+own output's transition and no tail has to match the other's mean current. Stages 0 and 3 are
+gated through their bias lines (low-threshold pass gates, since standard ones barely conduct at
+``ictl``'s 1.0 V at ss when cold, where the ring stopped), and each tail has two switched slices
+for the proportional step. ``make ring-study`` (schematic, band 5, DAC 32, at the three corners
+and ss, -40 C, 1.71 V) gives for the ``split`` variant a gain of 0.70-0.79, pushing -7 to
++17 %/V and a slice step of 1.16-1.59 %. The gain is lowest at ss hot, where the p tails are
+saturated for only 15 % of their charge: part of each transition is limited by the cores, whose
+delay does not follow the current.
+
+Latch on a fixed current and wider p cores (third attempt)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Feeding the latch tails from a fixed current (300 uA into a diode like ``ictl``'s, an ideal
+source in the study) instead of from ``ictl`` raised the gain to 0.77-0.90, since the latch's
+hold no longer scales with the current that has to overcome it. P cores of 33/0.35 um instead
+of 22/0.35 um took it to 0.81-0.93 with pushing of -13 to +10 %/V, and p tails twice as wide at
+the same current (``wide_p_tails``) to 0.81-0.92 with -12.5 to +12.1 %/V: both rows would be
+met at the four points. Both run band 5 at only 432-562 MHz on the schematic, without the
+45-60 fF a node that the drawn ring's wiring adds, and band 0 at 542-623 MHz. The wider cores
+load every node. A quarter more tail current (``wide_p_tails_more_current``) reaches 567-699 MHz
+but lowers the gain at ss hot to 0.78 and raises the pushing at ss cold to 16.8 %/V.
+Standard-threshold p cores at L = 0.15 um (``std_p_cores``) carry less gate for their drive and
+run band 5 at 514-748 MHz, but their threshold at ss cold makes the pushing 40 %/V there. With
+cores twice and tails 2.5 times as large and 50 fF of wiring a node (``scaled_wired``) the ring
+draws 5-7 mA and still runs band 5 at only 493-552 MHz, with a gain of 0.77 at ss hot.
+
+So far a stage that follows its current at ss hot is too slow for 625 MHz once drawn, and the
+faster stages lose either the gain at ss hot or the pushing at ss cold. The next step is to cut
+the load that does not scale with the current (wiring, latch, band switch junctions) before the
+layout is redrawn.
+
+Loop delay on the running ring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+``cdr_latency`` is now read from the running extracted ring's phase response to one late
+decision held one clock (bench ``latency``). It gives 1.77, 2.01 and 1.55 clocks at tt, ss and
+ff and 1.76 clocks at ss, -40 C, 1.71 V, against 1.3. The pump's current step into a stand-in
+diode, the old figure (now ``cdr.pump_step_clocks``), read 1.14-1.23. The difference is the
+``ictl`` pole near 200 MHz and the ``pbias`` pole behind it, which the ring's p tails see. The
+phase step of one decision is also 6-26 % smaller than the static proportional step held one
+clock, since those poles have not settled within it. The fix is the tail slices of the split
+stage, whose gates are a few fF; it comes with that ring. The model takes the measured delay.

@@ -31,6 +31,7 @@ CASES = {
                                     for k in range(BOUNDARY_POSITIONS)],
     "temperature_ramp": ["temperature_ramp"],
     "dac_limit": ["dac_limit_high", "dac_limit_low"],
+    "residual_at_acceptance_edge": ["residual_edge_plus_1000ppm", "residual_edge_minus_1000ppm"],
 }
 
 LOCK_CASES = ("lock_plus_1000ppm", "lock_minus_1000ppm")

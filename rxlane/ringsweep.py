@@ -44,6 +44,11 @@ START_TMAX_NS = 50.0
 START_SWING = (0.2, 0.8)
 START_MODES = ('ramp', 'latched')
 
+# The nodes that reset presets and the rail each is pulled to; read 1 ns before release
+PRESETS = (('ck0', 1), ('ck180', 0), ('xring.na3', 0), ('xring.nb3', 1))
+PRESET_READ_NS = 1.0
+START_PROBES = ['v(ck0)', 'v(ck180)', 'v(xring.na3)', 'v(xring.nb3)']
+
 # Every stage output pair pulled to one level, alternating from stage to stage
 LATCHED_NETS = (('ck0', 0), ('ck180', 0), ('xring.na1', 1), ('xring.nb1', 1),
                 ('ck90', 0), ('ck270', 0), ('xring.na3', 1), ('xring.nb3', 1))
@@ -71,8 +76,9 @@ vint v_int 0 dc {v_int}
 vrst rst_n 0 {reset}
 {sources}
 xring ck0 ck90 ck180 ck270 ictl band3 band2 band1 band0 rst_n vdd 0 ring
-xdac ictl dac5 dac4 dac3 dac2 dac1 dac0 ib_dac vdd 0 dac
-xvtoi v_int ictl ib_vtoi vdd 0 vtoi
+xdac ictl_src dac5 dac4 dac3 dac2 dac1 dac0 ib_dac vdd 0 dac
+xvtoi v_int ictl_src ib_vtoi vdd 0 vtoi
+vsense ictl_src ictl dc 0
 {pump}
 cw0 ck0 0 10f
 cw90 ck90 0 10f
@@ -122,6 +128,11 @@ def alter_lines(levels, vdd):
     return '\n'.join(f'alter v{name} dc={vdd * level:.4f}' for name, level in sorted(levels.items()))
 
 
+def supply_lines(vdd):
+    """Every bench supply at one level; the bias current and v_int stay as they are."""
+    return '\n'.join(f'alter {name} dc={vdd:.4f}' for name in ('vdd', 'vddl', 'vddb'))
+
+
 def pump_lines(state, vdd):
     if state not in PUMP_STATES:
         raise ValueError(f'unknown pump state {state!r}')
@@ -130,12 +141,17 @@ def pump_lines(state, vdd):
 
 
 def point_deck(header, netlist, vdd, points, tstop_ns, v_int=0.9, release_ns=0.3, pump=False,
-               tmax_ps=5.0):
-    """A deck running one transient per point; each point writes its own table."""
+               tmax_ps=5.0, tails=()):
+    """A deck running one transient per point; each point writes its own table.
+
+    A point's 'dvdd' moves every supply and code level by that much; tails are (kind, device)
+    pairs whose drain-source and saturation voltages are written too.
+    """
     first = points[0]
     levels = {**code_levels('band', 4, first['band']), **code_levels('dac', 6, first['dac'])}
     reset = f'pwl(0 0 {release_ns}n 0 {release_ns + 0.05}n {{vdd}})'
-    probes = 'v(ck0) v(ck90) i(vdd)' + (' i(vpi) i(vpv)' if pump else '')
+    probes = ' '.join(['v(ck0) v(ck90) i(vdd) i(vsense)'] + (['i(vpi) i(vpv)'] if pump else [])
+                      + tail_probes(tails))
     if len({'temp' in point for point in points}) > 1:
         raise ValueError('either every point of a deck sets its temperature or none does')
     runs = [f'save {probes}']
@@ -143,12 +159,14 @@ def point_deck(header, netlist, vdd, points, tstop_ns, v_int=0.9, release_ns=0.3
         levels = {**code_levels('band', 4, point['band']), **code_levels('dac', 6, point['dac'])}
         if 'temp' in point:
             runs.append(f'option temp={float(point["temp"]):g}')
-        runs.append(alter_lines(levels, vdd))
+        level = vdd + point.get('dvdd', 0.0)
+        runs.append(supply_lines(level))
+        runs.append(alter_lines(levels, level))
         runs.append(f'alter iprop dc={point.get("iprop", 0.0):.4e}')
         runs.append(f'alter vint dc={point.get("v_int", v_int):.4f}')
         runs.append(f'alter ibias dc={point.get("ibias", IBIAS):.4e}')
         if pump:
-            runs.append(pump_lines(point.get('pump', 'idle'), vdd))
+            runs.append(pump_lines(point.get('pump', 'idle'), level))
         elif point.get('pump', 'idle') != 'idle':
             raise ValueError('a pump state needs the deck with the pump')
         runs.append(f'tran {tmax_ps}p {tstop_ns}n 0 {tmax_ps}p')
@@ -252,32 +270,44 @@ def startup_deck(header, netlist, vdd, runs, mode):
                  f'{release + 0.05}n {{vdd}})')
         ibias = f'dc {IBIAS}'
         extra = latched_nets(netlist, vdd)
-    lines = ['save v(ck0) v(ck180)']
+    probes = ' '.join(START_PROBES)
+    lines = [f'save {probes}']
     for index, run in enumerate(runs):
         if run.get('window_ns') is None or not run['window_ns'] > 0:
             raise ValueError(f'start-up window {run.get("window_ns")!r} ns')
         levels = {**code_levels('band', 4, run['band']), **code_levels('dac', 6, run['dac'])}
         lines += [f'alter e{name} gain={level}' for name, level in sorted(levels.items())]
         lines.append(f'tran 20p {release + run["window_ns"]:.3f}n 0 {START_TMAX_NS}n')
-        lines.append(f'wrdata start{index}.txt v(ck0) v(ck180)')
+        lines.append(f'wrdata start{index}.txt {probes}')
         lines.append('destroy all')
     return DECK.format(header=header, netlist=netlist, v_int=0.9, reset=reset, supply=supply,
                        ibias=ibias, sources=code_followers(first), pump='', extra=extra,
                        runs='\n'.join(lines))
 
 
+def preset_levels(table, vdd, at):
+    """Distance of each preset node from its rail at a time in reset, as a share of vdd."""
+    time = table['time']
+    if not time[0] <= at <= time[-1]:
+        raise ValueError(f'{at:.3e} s lies outside the start-up run')
+    return {net.split('.')[-1]: abs(float(np.interp(at, time, table[f'v({net})'])) - vdd * rail) / vdd
+            for net, rail in PRESETS}
+
+
 def startup_result(table, vdd, mode, run):
-    """Full-swing cycles after release, the fewer of ck0 and ck180, and in the latched run the
-    cycles of ck0 before the reset pulse."""
+    """Full-swing cycles after release, the fewer of ck0 and ck180, the presets' distance from
+    their rails just before release, and in the latched run the cycles of ck0 before the reset
+    pulse."""
     release = startup_release_ns(mode) * 1e-9
     time = table['time']
+    presets = preset_levels(table, vdd, release - PRESET_READ_NS * 1e-9)
     cycles = min(swing_cycles(time, table['v(ck0)'], vdd, release),
                  swing_cycles(time, table['v(ck180)'], vdd, release))
     held = 0
     if mode == 'latched':
         before = time < LATCH_HOLD_NS * 1e-9
         held = swing_cycles(time[before], table['v(ck0)'][before], vdd, 0.0)
-    return dict(run, mode=mode, cycles=cycles, before=held)
+    return dict(run, mode=mode, cycles=cycles, before=held, presets=presets)
 
 
 def startup_tasks(header, netlist, workdir, vdd, runs, decks_per_mode=2):
@@ -294,7 +324,7 @@ def startup_tasks(header, netlist, workdir, vdd, runs, decks_per_mode=2):
                 deck.write_text(startup_deck(header, netlist, vdd, chunk, mode))
                 spice.run(deck, folder)
                 return [startup_result(spice.read_table(folder / f'start{index}.txt',
-                                                        ['time', 'v(ck0)', 'v(ck180)']),
+                                                        ['time'] + START_PROBES),
                                        vdd, mode, run)
                         for index, run in enumerate(chunk)]
             tasks.append(task)
@@ -315,6 +345,15 @@ def startup_runs(table, extra=()):
     for run in runs:
         run['window_ns'] = None if run['freq'] is None else START_PERIODS / run['freq'] * 1e9
     return runs
+
+
+def worst_preset(results):
+    """The run and node whose preset lies farthest from its rail, and that distance."""
+    entries = [(result, net, share) for result in results
+               for net, share in result['presets'].items()]
+    if not entries:
+        raise ValueError('no preset levels')
+    return worst(entries, key=lambda entry: entry[2], bad='high')
 
 
 def startup_summary(results, skipped=()):
@@ -472,15 +511,17 @@ def window_mean(time, value, start):
 
 
 def measure_points(header, netlist, workdir, vdd, points, tstop_ns=8.0, settle_ns=2.0,
-                   periods=2, deck_name='ringsweep.sp', pump=False, tmax_ps=5.0, workers=1):
+                   periods=2, deck_name='ringsweep.sp', pump=False, tmax_ps=5.0, workers=1,
+                   tails=()):
     """Run the points in one ngspice call; frequency and ck0-to-ck90 phase of each.
 
-    With the pump attached, each point also gets the pump's mean current into ictl and v_int.
+    Each point also gets the DAC and V-to-I current into ictl, with the pump attached the
+    pump's mean current into ictl and v_int, and with tails the saturated fraction of each kind.
     With workers above one, the points are split over that many decks run side by side.
     """
     workdir = Path(workdir).resolve()
     settings = dict(tstop_ns=tstop_ns, settle_ns=settle_ns, periods=periods,
-                    deck_name=deck_name, pump=pump, tmax_ps=tmax_ps)
+                    deck_name=deck_name, pump=pump, tmax_ps=tmax_ps, tails=tails)
     if workers > 1 and len(points) > 1:
         return merge(parallel([lambda number=number, chunk=chunk: measure_points(
             header, netlist, workdir / f'part{number}', vdd, chunk, **settings)
@@ -488,22 +529,80 @@ def measure_points(header, netlist, workdir, vdd, points, tstop_ns=8.0, settle_n
     workdir.mkdir(parents=True, exist_ok=True)
     deck = workdir / deck_name
     deck.write_text(point_deck(header, netlist, vdd, points, tstop_ns, pump=pump,
-                               tmax_ps=tmax_ps))
+                               tmax_ps=tmax_ps, tails=tails))
     spice.run(deck, workdir)
-    names = ['time', 'v(ck0)', 'v(ck90)', 'i(vdd)'] + (['i(vpi)', 'i(vpv)'] if pump else [])
+    names = (['time', 'v(ck0)', 'v(ck90)', 'i(vdd)', 'i(vsense)']
+             + (['i(vpi)', 'i(vpv)'] if pump else []) + tail_probes(tails))
     results = []
     for index in range(len(points)):
         table = spice.read_table(workdir / f'point{index}.txt', names)
         time, ck0, ck90 = table['time'], table['v(ck0)'], table['v(ck90)']
         settle = settle_ns * 1e-9
-        result = {'freq': frequency(time, ck0, vdd / 2, settle, periods),
-                  'phase': phase_deg(time, ck0, ck90, vdd / 2, settle),
-                  'supply': -window_mean(time, table['i(vdd)'], settle)}
+        level = vdd + points[index].get('dvdd', 0.0)
+        result = {'freq': frequency(time, ck0, level / 2, settle, periods),
+                  'phase': phase_deg(time, ck0, ck90, level / 2, settle),
+                  'supply': -window_mean(time, table['i(vdd)'], settle),
+                  'ictl': window_mean(time, table['i(vsense)'], settle)}
+        if tails:
+            result['saturated'] = saturated_fractions(time, table, tails, settle)
         if pump:
             result['pump_ictl'] = -window_mean(time, table['i(vpi)'], settle)
             result['pump_vint'] = -window_mean(time, table['i(vpv)'], settle)
         results.append(result)
     return results
+
+
+# Tail devices of the drawn ring: every device whose gate is the p bias (the gate of the ring's
+# diode-connected pfet) or ictl, less the diodes and the mirror that makes the p bias.
+def tail_devices(netlist, cell='ring'):
+    """(kind, device) of each tail device in the flat ring subcircuit of the netlist."""
+    text = Path(netlist).read_text()
+    body = re.search(rf'^\.subckt\s+{cell}\s.*?^\.ends', text, re.M | re.S | re.I)
+    if body is None:
+        raise ValueError(f'{netlist} holds no {cell} subcircuit')
+    devices = []
+    for line in body.group(0).splitlines():
+        fields = line.split()
+        if len(fields) < 6 or not fields[0].upper().startswith('X') or 'fet' not in fields[5]:
+            continue
+        devices.append((fields[0].lower(), fields[1:4], fields[5].lower()))
+    pdiodes = {gate for _, (drain, gate, _), model in devices
+               if 'pfet' in model and drain == gate and gate not in ('vdd', 'vss')}
+    if len(pdiodes) != 1:
+        raise ValueError(f'{cell} has {len(pdiodes)} diode-connected pfet gates, wants one')
+    pbias = pdiodes.pop()
+    tails = []
+    for name, (drain, gate, source), model in devices:
+        if pbias in (drain, source) or 'ictl' in (drain, source):
+            continue
+        if 'pfet' in model and gate == pbias:
+            tails.append(('p', f'{name}.m{model}'))
+        elif 'nfet' in model and gate == 'ictl':
+            tails.append(('n', f'{name}.m{model}'))
+    for kind in 'pn':
+        if not any(found == kind for found, _ in tails):
+            raise ValueError(f'{cell} has no {kind} tail device')
+    return tails
+
+
+def tail_probes(tails, instance='xring'):
+    return [f'@m.{instance}.{device}[{quantity}]' for _, device in tails
+            for quantity in ('vds', 'vdsat')]
+
+
+def saturated_fractions(time, table, tails, start, instance='xring'):
+    """Least fraction of the time after start that any tail of each kind is saturated."""
+    keep = time >= start
+    if np.count_nonzero(keep) < 2:
+        raise ValueError('nothing to judge after the settling time')
+    weights = np.gradient(time)[keep]
+    found = {}
+    for kind, device in tails:
+        vds, vdsat = (np.abs(table[f'@m.{instance}.{device}[{quantity}]'][keep])
+                      for quantity in ('vds', 'vdsat'))
+        share = float(np.sum(weights[vds >= vdsat]) / np.sum(weights))
+        found[kind] = min(found.get(kind, 1.0), share)
+    return found
 
 
 def sweep_points(bands=BANDS, codes=DAC_POINTS):

@@ -19,8 +19,6 @@ PATTERNS = (
     "channel/rlgc.csv",
     "channel/gen_channel.py",
     "rxlane/model/*.py",
-    # detector pattern of the latency deck
-    "benches/cdr.sp",
 )
 
 # The model bench script is left out: it only writes what rxlane.model.corner measures,

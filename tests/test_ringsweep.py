@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -338,15 +339,50 @@ def test_startup_runs_take_windows_from_the_sweep():
     assert runs[1]['window_ns'] is None
 
 
+def preset_nodes(time, release, na3=0.0, nb3=1.8):
+    return {'v(xring.na3)': np.where(time < release, na3, 0.9),
+            'v(xring.nb3)': np.where(time < release, nb3, 0.9)}
+
+
 def test_startup_result_reads_the_window_after_release():
     time, wave = square(500 * MHZ, 1.02e-6, step=10e-12)
     release = ringsweep.RAMP_HOLD_NS * 1e-9
     held = np.where(time < release, 1.8, wave)
-    table = {'time': time, 'v(ck0)': held, 'v(ck180)': 1.8 - held}
+    table = {'time': time, 'v(ck0)': held, 'v(ck180)': 1.8 - held,
+             **preset_nodes(time, release)}
     result = ringsweep.startup_result(table, 1.8, 'ramp', {'band': 4, 'dac': 32})
     assert result['cycles'] == 9 and result['band'] == 4
     stopped = dict(table, **{'v(ck180)': np.full_like(time, 0.05)})
     assert ringsweep.startup_result(stopped, 1.8, 'ramp', {'band': 4, 'dac': 32})['cycles'] == 0
+
+
+def test_preset_levels_known_answer_and_worst_in_both_orders():
+    time = np.linspace(0.0, 1.1e-6, 1101)
+    release = ringsweep.RAMP_HOLD_NS * 1e-9
+    # ck0 held at 0.8 of vdd, nb3 at 0.95, ck180 and na3 at their rail
+    table = {'time': time, 'v(ck0)': np.where(time < release, 1.44, 0.9),
+             'v(ck180)': np.zeros_like(time), **preset_nodes(time, release, nb3=1.71)}
+    levels = ringsweep.preset_levels(table, 1.8, release - 1e-9)
+    assert levels['ck0'] == pytest.approx(0.2) and levels['nb3'] == pytest.approx(0.05)
+    assert levels['ck180'] == 0.0 and levels['na3'] == 0.0
+    good = {'band': 1, 'presets': {'ck0': 0.01, 'nb3': 0.03}}
+    bad = {'band': 2, 'presets': {'ck0': 0.2, 'nb3': 0.0}}
+    for results in ([good, bad], [bad, good]):
+        run, net, share = ringsweep.worst_preset(results)
+        assert run['band'] == 2 and net == 'ck0' and share == pytest.approx(0.2)
+
+
+def test_preset_levels_refuse_a_time_outside_the_run_or_a_missing_node():
+    time = np.linspace(0.0, 1e-6, 101)
+    table = {'time': time, 'v(ck0)': np.ones_like(time), 'v(ck180)': np.zeros_like(time),
+             **preset_nodes(time, 2e-6)}
+    with pytest.raises(ValueError):
+        ringsweep.preset_levels(table, 1.8, 2e-6)
+    del table['v(xring.nb3)']
+    with pytest.raises(KeyError):
+        ringsweep.preset_levels(table, 1.8, 0.5e-6)
+    with pytest.raises(ValueError):
+        ringsweep.worst_preset([])
 
 
 RING = """.subckt ring ck0 ck90 ck180 ck270 ictl band3 band2 band1 band0 rst_n vdd vss
@@ -378,3 +414,85 @@ def test_startup_decks(tmp_path):
         ringsweep.startup_deck('h', netlist, 1.71, runs, 'warm')
     with pytest.raises(ValueError):
         ringsweep.startup_deck('h', netlist, 1.71, [dict(runs[0], window_ns=None)], 'ramp')
+
+
+# tail devices and their saturation
+
+CASES = Path(__file__).resolve().parent / 'cases'
+
+
+def test_tail_devices_of_a_known_ring():
+    tails = ringsweep.tail_devices(CASES / 'ring_tails.spice')
+    assert sorted(tails) == [('n', 'x4.msky130_fd_pr__nfet_01v8'),
+                             ('n', 'x8.msky130_fd_pr__nfet_01v8'),
+                             ('p', 'x3.msky130_fd_pr__pfet_01v8_lvt'),
+                             ('p', 'x7.msky130_fd_pr__pfet_01v8_lvt')]
+
+
+def test_tail_devices_refuse_a_ring_without_its_bias_or_tails(tmp_path):
+    text = (CASES / 'ring_tails.spice').read_text()
+    no_diode = tmp_path / 'no_diode.spice'
+    no_diode.write_text(text.replace('X0 pb pb vdd', 'X0 pb vss vdd'))
+    no_n = tmp_path / 'no_n.spice'
+    no_n.write_text('\n'.join(line for line in text.splitlines()
+                              if not line.startswith(('X4 ', 'X8 '))))
+    other = tmp_path / 'other.spice'
+    other.write_text(text.replace('.subckt ring ', '.subckt rung '))
+    for netlist in (no_diode, no_n, other):
+        with pytest.raises(ValueError):
+            ringsweep.tail_devices(netlist)
+
+
+def tail_table(time, vds_p, vds_n):
+    table = {}
+    for device, vds, vdsat in (('x3.mp', vds_p, -0.4), ('x4.mn', vds_n, 0.25)):
+        table[f'@m.xring.{device}[vds]'] = vds
+        table[f'@m.xring.{device}[vdsat]'] = np.full_like(time, vdsat)
+    return table
+
+
+def test_saturated_fractions_known_answer():
+    time = np.linspace(0.0, 10e-9, 1001)
+    # p tail past its saturation voltage for 30 % of the window, n tail for 80 %
+    vds_p = np.where((time >= 2e-9) & (time < 5e-9), -0.6, -0.1)
+    vds_n = np.where(time < 8e-9, 0.3, 0.1)
+    found = ringsweep.saturated_fractions(time, tail_table(time, vds_p, vds_n),
+                                          [('p', 'x3.mp'), ('n', 'x4.mn')], 0.0)
+    assert found['p'] == pytest.approx(0.3, abs=0.005)
+    assert found['n'] == pytest.approx(0.8, abs=0.005)
+    after = ringsweep.saturated_fractions(time, tail_table(time, vds_p, vds_n),
+                                          [('p', 'x3.mp'), ('n', 'x4.mn')], 5e-9)
+    assert after['p'] == pytest.approx(0.0, abs=0.005)
+    assert after['n'] == pytest.approx(0.6, abs=0.01)
+
+
+def test_saturated_fractions_take_the_worst_device_in_both_orders():
+    time = np.linspace(0.0, 10e-9, 1001)
+    table = tail_table(time, np.full_like(time, -0.6), np.full_like(time, 0.3))
+    table['@m.xring.x8.mn[vds]'] = np.where(time < 5e-9, 0.3, 0.1)
+    table['@m.xring.x8.mn[vdsat]'] = np.full_like(time, 0.25)
+    for order in ([('n', 'x4.mn'), ('n', 'x8.mn')], [('n', 'x8.mn'), ('n', 'x4.mn')]):
+        found = ringsweep.saturated_fractions(time, table, order, 0.0)
+        assert found['n'] == pytest.approx(0.5, abs=0.005)
+
+
+def test_saturated_fractions_refuse_a_missing_vector_or_window():
+    time = np.linspace(0.0, 10e-9, 1001)
+    table = tail_table(time, np.full_like(time, -0.6), np.full_like(time, 0.3))
+    with pytest.raises(KeyError):
+        ringsweep.saturated_fractions(time, table, [('n', 'x9.mn')], 0.0)
+    with pytest.raises(ValueError):
+        ringsweep.saturated_fractions(time, table, [('n', 'x4.mn')], 11e-9)
+
+
+def test_supply_point_moves_every_supply_and_code_level():
+    points = [{'band': 9, 'dac': 35}, {'band': 9, 'dac': 35, 'dvdd': 0.05}]
+    deck = ringsweep.point_deck('h.spice', 'n.spice', 1.8, points, 8.0,
+                                tails=[('p', 'x3.mp')])
+    base, supply = deck[deck.index('.control'):].split('tran')[:2]
+    assert 'alter vdd dc=1.8000' in base and 'alter vddb dc=1.8000' in base
+    for name in ('vdd', 'vddl', 'vddb', 'vband0', 'vdac0'):
+        assert f'alter {name} dc=1.8500' in supply
+    assert 'alter vint dc=0.9000' in supply and 'alter ibias dc=2.0000e-05' in supply
+    assert 'i(vsense)' in deck and '@m.xring.x3.mp[vdsat]' in deck
+    assert 'vsense ictl_src ictl dc 0' in deck

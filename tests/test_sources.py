@@ -24,7 +24,7 @@ def test_files_cover_every_kind_of_source():
     for name in ("xschem/ring.sch", "xschem/ring_stage.sym", "spice/lane.sp", "layout/ring.tcl",
                  "channel/channel.sp", "channel/rlgc.csv", "channel/gen_channel.py",
                  "rxlane/model/blocks.py", "rxlane/model/typical.py", "rxlane/ringsweep.py",
-                 "rxlane/spice.py", "rxlane/wave.py", "benches/cdr.sp"):
+                 "rxlane/spice.py", "rxlane/wave.py", "rxlane/latency.py"):
         assert name in names
     assert names == sorted(names)
     assert not any(name.startswith("build/") for name in names)

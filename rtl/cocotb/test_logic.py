@@ -41,6 +41,11 @@ UPDATE_NS = 100
 POLL_US = 2.0
 LIMIT_DRIFT_US = 800.0
 LIMIT_MARGIN = 8             # codes a new acquisition leaves from either end of the DAC
+COUNT_TOLERANCE = 2          # counts from the target the sequencer still accepts
+EDGE_SHORT = 0.01            # counts the ring is set inside the acceptance edge
+EDGE_SLACK = 0.05            # counts short of the edge that still count as reaching it
+SETTLE_PERIODS = 1024        # win_clk periods watched after lock, 131 us
+SETTLED_V = 0.02             # a tenth of the window's half-width
 
 
 def lane_model(params, **options):
@@ -542,3 +547,110 @@ async def dac_limit(dut):
     lane = Lane(dut, None)
     await dac_limit_case(lane, "dac_limit_high", "high")
     await dac_limit_case(lane, "dac_limit_low", "low")
+
+
+# target at the acceptance edge
+
+def range_end(params, fastest):
+    """Band and DAC code of the ring's fastest or slowest setting at scale 1."""
+    ends = [(band, dac) for band in range(16) for dac in (0, 63)]
+    return (max if fastest else min)(ends, key=lambda codes: ring_hz(params, *codes))
+
+
+async def sample(lane, model, trace):
+    """Time, cdr_en, dac and v_int at every rising edge of win_clk, until cancelled."""
+    dut = lane.dut
+    while True:
+        await RisingEdge(dut.win_clk)
+        trace.append((now_us(), value_or(dut.cdr_en, 0), value_or(dut.dac, -1), model.v_int))
+
+
+async def edge_case(lane, name, ppm):
+    """The ring counts just inside the acceptance on the side away from the far end, so the
+    integral path must absorb the worst residual acquisition accepts; v_int must settle
+    inside the window with no DAC step after lock."""
+    params = load_params()
+    integrator = params["integrator"]
+    vref_lo, vref_mid, vref_hi = (integrator[key] for key in
+                                  ("vref_lo_v", "vref_mid_v", "vref_hi_v"))
+    # A DAC step is about 1.6 counts, so inside the ring's range the nearer of two codes is
+    # never two counts away. Only a code at an end of the range, with no nearer code beyond
+    # it, is kept that far, so the ring is scaled to put an end there.
+    side = -1 if ppm > 0 else 1
+    end_band, end_dac = range_end(params, fastest=side < 0)
+    count = TARGET_COUNT + side * (COUNT_TOLERANCE - EDGE_SHORT)
+    scale = count / (ring_hz(params, end_band, end_dac) * GATE_S / 4)
+    model = lane_model(params, ppm=ppm, ring_scale=scale)
+    await lane.begin(model)
+    trace = []
+    sampler = cocotb.start_soon(sample(lane, model, trace))
+    try:
+        status, took = await lane.start_and_wait(LOCK_LIMIT_US)
+    except LimitReached as error:
+        sampler.cancel()
+        report(name, False, ring_scale=scale, reason=error)
+        return
+    if status.state != TRACK or status.result != LOCKED:
+        sampler.cancel()
+        report(name, False, ring_scale=scale, reason="no_lock", state=status.state,
+               result=status.result, band=await lane.read(BAND), dac=await lane.read(DAC))
+        return
+
+    # the kept code against the acceptance edge
+    kept_band, kept_dac = await lane.read(BAND), await lane.read(ACQ_DAC)
+    kept_count = ring_hz(params, kept_band, kept_dac, scale) * GATE_S / 4
+    away = kept_count - TARGET_COUNT
+    residual = ring_hz(params, kept_band, kept_dac, scale) / far_end_ring_hz(ppm) - 1
+    edge = (COUNT_TOLERANCE - EDGE_SLACK) / TARGET_COUNT + abs(ppm) * 1e-6
+    faults = []
+    if not (side * away >= COUNT_TOLERANCE - EDGE_SLACK and side * residual >= edge):
+        faults.append("not_at_edge")
+    cocotb.log.info(f"{name}: band {kept_band} dac {kept_dac} counts {kept_count:.3f} "
+                    f"({away:+.3f} from {TARGET_COUNT}), far end {ppm:+g} ppm, residual "
+                    f"{100 * residual:+.4f} %")
+
+    # tracking, watched for a fixed count of win_clk periods
+    tracked = len(trace)
+    for _ in range(SETTLE_PERIODS):
+        await RisingEdge(lane.dut.win_clk)
+    sampler.cancel()
+    status = await lane.status()
+    counts = await lane.read(STEPS)
+    up, down = counts & 0xFF, counts >> 8
+
+    # settled once v_int stays near its mean over the last quarter, within the first half
+    closed = next((index for index, (_, cdr_en, _, _) in enumerate(trace) if cdr_en), None)
+    watched = [v for _, _, _, v in trace[tracked:]]
+    tail = watched[-(len(watched) // 4):]
+    final = sum(tail) / len(tail)
+    begun = len(trace) if closed is None else closed
+    outside = [index for index in range(begun, len(trace))
+               if abs(trace[index][3] - final) > SETTLED_V]
+    settled = outside[-1] + 1 if outside else begun
+    settle_us = -1.0
+    if closed is not None and settled < len(trace):
+        settle_us = trace[settled][0] - trace[closed][0]
+    if closed is None or settled > tracked + len(watched) // 2:
+        faults.append("not_settled")
+    if not all(vref_lo <= v <= vref_hi for v in watched):
+        faults.append("v_int_outside")
+    if up or down or any(dac != kept_dac for _, _, dac, _ in trace[tracked:]):
+        faults.append("centring_steps")
+    if status.dac_limit:
+        faults.append("dac_limit")
+    if status.state != TRACK or not status.locked:
+        faults.append("left_track")
+    report(name, not faults, faults=",".join(faults) or "none", ring_scale=scale,
+           band=kept_band, dac=kept_dac, kept_count=kept_count, counts_away=away,
+           residual_pct=100 * residual,
+           v_int_expected=vref_mid - residual / params["ring"]["k_int_per_v"],
+           v_int=final, v_int_min=min(watched), v_int_max=max(watched), settle_us=settle_us,
+           watch_us=trace[-1][0] - trace[tracked][0], steps_up=up, steps_down=down,
+           state=status.state, lock_time_us=took)
+
+
+@cocotb.test()
+async def residual_at_acceptance_edge(dut):
+    lane = Lane(dut, None)
+    for ppm in (PPM, -PPM):
+        await edge_case(lane, f"residual_edge_{sign_name(ppm)}_1000ppm", ppm)

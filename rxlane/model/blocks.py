@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rxlane import ringsweep, spice
+from rxlane import latency, ringsweep, spice
 from rxlane.model import loop
 from rxlane.wave import crossings
 
@@ -59,15 +59,6 @@ SLICER_HELD = 3
 SLICER_VCM = 1.35
 SLICER_FIRST_EDGE_S = 1.0e-9
 DELAY_CYCLES = (2, 3, 4, 5)
-
-# detector: triplets sampled from these edges step the ring current inside these windows
-LATENCY_EVENTS = ((4.2e-9, 5.7e-9, 7.0e-9, "rise"), (8.2e-9, 9.7e-9, 11.0e-9, "rise"),
-                  (10.6e-9, 12.1e-9, 13.4e-9, "fall"))
-# one pair's proportional step is about 2 uA
-MIN_STEP_A = 0.5e-6
-# The detector bench's inverters put its inputs this long after their delayed sources, so the
-# sources are delayed by the slicer's clock-to-output less this.
-DRIVER_DELAY_S = 80e-12
 
 
 # ring table
@@ -249,31 +240,6 @@ def loop_gains(base, low, high, late, early, step=V_INT_STEP):
             "prop_down": down, "cp": currents}
 
 
-# detector latency
-
-def step_time(time, value, start, stop, direction, least=MIN_STEP_A):
-    """Time the value crosses half way between its levels at start and stop."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if not time[0] <= start < stop <= time[-1]:
-        raise ValueError(f"window {start:.3e}-{stop:.3e} s lies outside the run")
-    before, after = np.interp([start, stop], time, value)
-    step = after - before if direction == "rise" else before - after
-    if step < least:
-        raise ValueError(f"no {direction} step between {start:.3e} and {stop:.3e} s")
-    keep = (time >= start) & (time <= stop)
-    found = crossings(time[keep], value[keep], (before + after) / 2, direction)
-    if found.size == 0:
-        raise ValueError(f"no {direction} step between {start:.3e} and {stop:.3e} s")
-    return float(found[0])
-
-
-def latency_clocks(time, current, events=LATENCY_EVENTS, clock=CLOCK_S):
-    """Worst delay from a triplet's first sampling edge to half its current step, in clocks."""
-    return max((step_time(time, current, start, stop, direction) - edge) / clock
-               for edge, start, stop, direction in events)
-
-
 # slicer
 
 def slicer_edges(time, clock, level, count):
@@ -397,13 +363,6 @@ wrdata integ.txt conductance susceptance
 
 # decks
 
-def bias_lines(supply="vddb"):
-    """The lane's bias cell on its 20 uA; the copies this deck does not load stay open."""
-    return (f"vddb {supply} 0 {{vdd}}\n"
-            f"ibias {supply} ibias dc {ringsweep.IBIAS}\n"
-            f"xbias ibias ib_ctle ib_dac ib_vtoi ib_cp ib_spare {supply} 0 bias")
-
-
 def slicer_deck(header, netlist, vdd):
     """Data slicer clocked by a clock buffer, inputs behind 400 ohm, outputs on 10 fF.
 
@@ -455,49 +414,6 @@ def slicer_signs():
     return [1 if cycle % 2 == 0 else -1 for cycle in range(len(SLICER_LEVELS_MV))]
 
 
-def latency_deck(header, netlist, vdd, input_delay_s):
-    """Detector and pump biased from the bias cell, on the detector bench's slicer pattern."""
-    source = Path(__file__).resolve().parents[2] / "benches" / "cdr.sp"
-    text = source.read_text()
-    start = text.index("vd0 d0_s 0 pwl")
-    stop = text.index("* logic inputs")
-    pattern = text[start:stop].replace("td={tq}", f"td={input_delay_s:.4e}")
-    return f"""* detector latency to the ring current
-.include {header}
-.include {netlist}
-.option num_threads=1
-vbench vdd 0 {{vdd}}
-{bias_lines()}
-vck0 ck0_s 0 pulse(0 {{vdd}} 0.97n 60p 60p 0.74n 1.6n)
-vck180 ck180_s 0 pulse({{vdd}} 0 0.97n 60p 60p 0.74n 1.6n)
-rck0 ck0_s ck0 50
-rck180 ck180_s ck180 50
-{pattern}
-ven cdr_en 0 {{vdd}}
-vhold int_hold_s 0 pwl(0 {{vdd}} 2.0n {{vdd}} 2.06n 0)
-rhold int_hold_s int_hold 50
-vref vref_mid 0 {V_INT}
-xpd d0 e0 d1 e1 ck0 ck180 cdr_en early late early2 late2 vdd 0 pd
-xcp early late early2 late2 int_hold ictl v_int ib_cp vdd 0 cp
-xint int_hold vref_mid v_int vdd 0 integ
-iring vdd ictl 300u
-vdiode ictl ictl_d 0
-xdiode ictl_d ictl_d 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145
-vmirror mirror_d 0 0.9
-xmirror mirror_d ictl 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145
-.option klu
-.save i(vmirror)
-.control
-set wr_singlescale
-set wr_vecnames
-tran 20p 13.6n 0 20p
-let iring = -i(vmirror)
-wrdata latency.txt iring
-.endc
-.end
-"""
-
-
 def write_and_run(workdir, name, text):
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
@@ -526,11 +442,10 @@ def run_slicer(header, netlist, workdir, vdd):
     }
 
 
-def run_latency(header, netlist, workdir, vdd, clk_to_q_s):
-    delay = max(clk_to_q_s - DRIVER_DELAY_S, 0.0)
-    workdir = write_and_run(workdir, "latency.sp", latency_deck(header, netlist, vdd, delay))
-    table = spice.read_table(workdir / "latency.txt", ["time", "iring"])
-    return latency_clocks(table["time"], table["iring"])
+def run_latency(header, netlist, workdir, vdd, band, dac):
+    """Loop delay in clocks: the lane's cdr block at these codes, its phase response to one
+    late decision (rxlane.latency)."""
+    return latency.measure(header, netlist, workdir, vdd, band, dac)["latency_clocks"]
 
 
 def run_integrator(header, netlist, workdir):
@@ -745,6 +660,8 @@ def measure(header, netlist, workdir, vdd, corner, runner=None, refine_at=None):
                                             dict(code, v_int=V_INT + V_INT_STEP),
                                             dict(code, pump="late"), dict(code, pump="early")],
                            GAINS_RUN, pump=True)
+    latency_job = runner.submit(LATER, run_latency, header, netlist, workdir / "latency", vdd,
+                                code["band"], code["dac"])
 
     def row_of(row_band):
         found = found_in(ends_job if row_band == 0 else row_job, "table")
@@ -768,8 +685,6 @@ def measure(header, netlist, workdir, vdd, corner, runner=None, refine_at=None):
                                           [{"band": band, "dac": dac} for dac in part],
                                           REFINE_RUN, True, "refine.sp"))
     runner.release()
-    latency_job = runner.submit(LATER, run_latency, header, netlist, workdir / "latency", vdd,
-                                slicer_job.result()["clk_to_q_s"])
 
     exact = {}
     for points, future in refine_jobs:
