@@ -11,15 +11,14 @@ extracted netlist, with parallel devices merged. Ring, quadrature, model and lan
 ring, while the other blocks in them are still schematics.
 
 Unless a table says otherwise, the run is the CI run of ``signoff run signoff/lane.toml`` on
-2026-12-21 on a fresh clone of ``b964791``, a CI run on the merged extraction of the
-redesigned low-threshold ring. It ended in SIGNOFF OPEN: 100 of its 104 spec items met, the four
-missed rows on the pending list with three recorded attempts each (see "Known limits"), and the
-four planted faults caught. ``signoff run signoff/ring.toml`` in the same CI run ended in
-SIGNOFF PASS. Stretch rows are printed and gate nothing. Its figures are those of the earlier
-CI run of ``8ccfe94`` on Magic's flat extraction, except the flow's slack (another placement),
-the quadrature error (other mismatch draws), the kickback at the sampling instants (now read
-at the aperture's ends too), the model's loop figures in their last digit and the model's eye
-agreement at ss (1.5 against 1.4 %).
+2026-12-21 on a fresh clone of ``984b86f``, on the merged extraction of the low-threshold ring.
+It ended in SIGNOFF OPEN: 98 of its 104 spec items met, the six missed rows on the pending list
+(see "Known limits"), and the four planted faults caught. ``signoff run signoff/ring.toml`` in
+the same CI run ended in SIGNOFF PASS. Stretch rows are printed and gate nothing. Against the
+CI run of ``b964791`` the loop delay is now read on the running extracted ring, whose figure
+(1.55-2.01 clocks) misses the 1.3-clock row, and the model takes it. The lane's figures moved
+only where the model's loop sets ``v_int``'s preset: the eye agreement at ss (1.0 against
+1.5 %) and the eye width, dither and ring agreement at ff.
 
 Operation
 ---------
@@ -155,22 +154,22 @@ this length shows that the lane works, and says nothing about its error rate.
      - at least 70 at ss
      - 327.6
      - 319.8
-     - 297.3
+     - 297.2
    * - Eye width at the slicer inputs (UI)
      - at least 0.45 at ss
      - 0.679
      - 0.631 (width run)
-     - 0.743
+     - 0.770
    * - Model eye against the transistors (%)
      - at most 20
      - 4.4
-     - 1.5
+     - 1.0
      - 2.8
    * - Model ring against the ring in the lane (%)
      - at most 0.1
      - 0.006
      - 0.027
-     - 0.008
+     - 0.014
    * - Energy (pJ/bit, every supply and reference)
      - at most 40 at tt
      - 8.31
@@ -180,7 +179,7 @@ this length shows that the lane works, and says nothing about its error rate.
      - (plan: 0.1)
      - 0.114
      - 0.133
-     - 0.130
+     - 0.105
    * - ``v_int`` drift over the eye's bits (mV)
      -
      - 5.7
@@ -188,9 +187,9 @@ this length shows that the lane works, and says nothing about its error rate.
      - 4.2
    * - Sampling instant from the eye's centre (UI)
      -
-     - -0.015
-     - -0.043
-     - +0.009
+     - -0.016
+     - -0.044
+     - +0.002
    * - Codes: CTLE, band, DAC (trained on the RTL around the model)
      -
      - 4, 5, 29
@@ -207,8 +206,7 @@ this length shows that the lane works, and says nothing about its error rate.
      - 57, 57 at 0.75 UI
      - 34, 34 at 0.75 UI
 
-These figures are from the CI run of ``b964791`` (transistors, merged extracted ring); the CI
-run of ``8ccfe94`` on the flat extraction gave the same but the model agreement at ss (1.4 %). The second slow-corner run (lags 112 and 112 at 0 UI, the
+These figures are from the CI run of ``984b86f`` (transistors, merged extracted ring). The second slow-corner run (lags 112 and 112 at 0 UI, the
 worst for width) gave 494.8 mV and 0.631 UI, so the width row is set by it; the height run gave
 319.8 mV and 0.706 UI. The model's eye in the agreement row is the exact eye of the same
 pairing where the model's loop samples it, spread by the model's dither. The ring row compares
@@ -265,19 +263,24 @@ never used at that corner.
      - 53.3
    * - Horizontal margin at 1e-12 (UI)
      - stretch: at least 0.2
-     - 0.412
-     - 0.454
-     - 0.309
+     - 0.399
+     - 0.442
+     - 0.304
    * - Dither after lock (UIpp)
      - stretch: at most 0.2
-     - 0.131
-     - 0.095
-     - 0.155
+     - 0.145
+     - 0.106
+     - 0.159
    * - Pull-in from half a UI (UI)
      - stretch: at most 60
-     - 106
-     - 152
-     - 111
+     - 108
+     - 154
+     - 131
+   * - Loop delay taken from bench ``latency`` (clocks)
+     -
+     - 1.77
+     - 2.01
+     - 1.55
    * - ``v_int`` settled, far end +1000 / -1000 ppm (V)
      - 0.7-1.1
      - 0.951 / 0.878
@@ -337,7 +340,7 @@ Logic results
 -------------
 
 Bench ``logic``, RTL of ``rx_logic`` in Icarus with cocotb around the model and its typical
-parameter set (``rtl/cocotb/typical_params.json``, made by ``make typical-params``). 58 cases:
+parameter set (``rtl/cocotb/typical_params.json``, made by ``make typical-params``). 60 cases:
 lock at +1000 and -1000 ppm (55.3 us), the target moved across one DAC step in 16 positions at
 both signs, the target moved across a band boundary in 8 positions at both signs (the band
 search keeps the nearer of the two bands around 625 MHz), a ring that cannot reach 625 MHz
@@ -346,8 +349,14 @@ search keeps the nearer of the two bands around 625 MHz), a ring that cannot rea
 centring loop follows with the DAC alone, no relock), a drift that drives the DAC to code 63 and
 to code 0 in tracking (status bit ``DAC_LIMIT`` set and a relock with a new band search), a CTLE
 code whose eye is closed in the middle of a sweep (that code alone times out, the acquired DAC
-code stays), and reset during the sweep. The Icarus reset test finds no unknown output after
-reset. Results of the CI run are in "Margins".
+code stays), reset during the sweep, and the target at the edge of what acquisition accepts at
+both signs. In the last, the ring is scaled so that the kept code counts 1.99 from 640 at an end
+of its range and the far end adds 1000 ppm the same way, a residual of 0.411 %: ``v_int``
+settles at 1.048 and 0.748 V, inside the 0.7-1.1 V window, with no centring step over 1024
+window-clock periods. The meter reads to one cycle, so a ring up to about 2.6 counts away can
+still be accepted (0.51 % with the far end, a copy of the case run outside CI, ``v_int`` at
+0.713 V); that residual needs about 0.57 % of window. The Icarus reset test finds no unknown
+output after reset. Results of the CI run are in "Margins".
 
 Registers
 ~~~~~~~~~
@@ -481,16 +490,18 @@ in placement: with the cells abutting, pin access and the first detailed-route p
 twice as long. Nearly half the cell area (45 %) is
 registers. The PRBS checker adds its error total a byte at a time, because a word arrives only
 every fifth ``clk_word`` cycle and a 40-bit sum in one cycle does not close at the slow corner.
-The figures are from the flow bench of the CI run of ``b964791`` (0.455 ns of setup and 0.140 ns
+The figures are from the flow bench of the CI run of ``984b86f`` (0.455 ns of setup and 0.140 ns
 of hold slack at the slow corner before the cells were spaced, run of ``8ccfe94``). The bench
-prints each step's time from the flow's logs: detailed route took 189 s of 348 s on four threads.
+prints each step's time from the flow's logs: detailed route took 136 s of 295 s on four threads.
 
 Block results
 -------------
 
-Every figure from the schematic, except the ring rows, which are from the extracted ring, and
-from the CI run of ``b964791``; the ring-alone row is from ``signoff run signoff/ring.toml``
-in the same CI run.
+Every figure from the schematic, except the ring and loop-delay rows, which are from the
+extracted ring, and from the CI run of ``984b86f``; the ring-alone row is from ``signoff run
+signoff/ring.toml`` in the same CI run. The loop delay misses its row at every corner (and at
+ss, -40 C, 1.71 V with 1.76 clocks). It contains the ``ictl`` and ``pbias`` poles, which the
+stand-in diode left out; the design failures ("Loop delay on the running ring") give the fix.
 
 .. list-table::
    :header-rows: 1
@@ -560,8 +571,13 @@ in the same CI run.
      - 0.10 / 0.33
      - 0.15 / 0.38
      - 0.07 / 0.20
-   * - Detector latency to ring current (clocks)
+   * - Loop delay: the running ring's phase response to one decision (clocks, bench ``latency``)
      - at most 1.3
+     - **1.77**
+     - **2.01**
+     - **1.55**
+   * - Detector and pump to a current step into a stand-in diode (clocks, ``pump_step_clocks``)
+     -
      - 1.17
      - 1.21
      - 1.14
@@ -700,7 +716,7 @@ Bench ``quad`` measures the quadrature at the slicer clock pins, behind the extr
 its four clock buffers with the slicers, the detector and the first divider as loads, at the
 middle band 8 and at bands 0 and 11 (the ends that the ring chooses over the range). Over the
 ten fixed-seed mismatch samples at tt the deviation from 90 degrees is 1.25-3.22 degrees in
-the CI run of ``b964791`` on the merged extraction (limit 4), and was 1.13-2.90 degrees on the
+the CI runs of ``b964791`` and ``984b86f`` on the merged extraction (limit 4), and was 1.13-2.90 degrees on the
 flat one in the run of ``8ccfe94``; the merged devices draw their own mismatch, so the samples
 differ. Over 30 samples of another seed (``signoff sim ... quad --samples 30 --seed 2``, outside
 CI) the two netlists spread alike: a mean of 2.36 and 2.33 degrees, a standard deviation of 0.79
@@ -871,9 +887,193 @@ typical-params``, model bench at tt); the locked corners' ``ring`` figures are i
 The old standard-threshold ring moved 582 / 626 / 669 MHz at -40 / 27 / 110 C at fixed typical
 codes and reached only 571 MHz at ss -40 C 1.71 V. The
 proportional step misses 1.0 % at ss, 110 C, 1.71 V (the locked slow corner's own point) by
-0.012 %; it is on the pending list with its attempts. The bench takes 166-249 CPU s a point in
-the CI run of ``b964791`` (``bench_cpu_s``; 680-1,010 on a loaded machine before the merged
+0.012 %; it is on the pending list with its attempts. The bench takes 131-168 CPU s a point in
+the CI run of ``984b86f`` (``bench_cpu_s``; 680-1,010 on a loaded machine before the merged
 extraction), most of it the 32 start-up runs.
+
+Current control over the range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The same runs print how far the frequency follows the starving current and the supply, at the
+chosen codes: the current gain d ln f / d ln I for the proportional step's 4 uA over the DAC and
+V-to-I current into ``ictl``, the pushing for every supply 50 mV up with codes, ``v_int`` and
+the bias current held, and for the p and n tails the share of the period that the least
+saturated tail finger is saturated. The last column is the preset farthest from its rail, 1 ns
+before ``rst_n`` is released, over every band's start-up from the supply ramp and the latched
+state (CI run of ``984b86f``, extracted ring). The locked ss and ff corners coincide with two
+of the range points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Band / DAC
+     - Current gain
+     - Pushing (%/V)
+     - Tails saturated, p / n (% of the period)
+     - Preset from its rail (% of vdd)
+   * - tt -40 C 1.71 V
+     - 4 / 36
+     - 0.711
+     - +30.6
+     - 0.0 / 2.5
+     - 22.8 (band 3)
+   * - tt -40 C 1.89 V
+     - 5 / 29
+     - 0.731
+     - +14.7
+     - 0.0 / 6.3
+     - 19.6 (band 4)
+   * - tt 110 C 1.71 V
+     - 4 / 28
+     - 0.573
+     - +27.2
+     - 0.0 / 0.0
+     - 21.1 (band 15)
+   * - tt 110 C 1.89 V
+     - 6 / 30
+     - 0.637
+     - +12.9
+     - 0.0 / 0.0
+     - 19.1 (band 14)
+   * - ss -40 C 1.71 V
+     - 0 / 33
+     - 0.704
+     - +39.9
+     - 0.0 / 0.0
+     - 23.6 (band 2)
+   * - ss -40 C 1.89 V
+     - 2 / 36
+     - 0.734
+     - +20.5
+     - 0.0 / 3.7
+     - 20.2 (band 10)
+   * - ss 110 C 1.71 V
+     - 1 / 35
+     - 0.523
+     - +35.6
+     - 0.0 / 0.0
+     - 20.2 (band 0)
+   * - ss 110 C 1.89 V
+     - 2 / 25
+     - 0.610
+     - +17.5
+     - 0.0 / 0.0
+     - 18.6 (band 12)
+   * - ff -40 C 1.71 V
+     - 9 / 32
+     - 0.709
+     - +25.6
+     - 0.0 / 4.2
+     - 22.1 (band 12)
+   * - ff -40 C 1.89 V
+     - 11 / 32
+     - 0.715
+     - +13.8
+     - 0.0 / 8.1
+     - 19.2 (band 3)
+   * - ff 110 C 1.71 V
+     - 9 / 32
+     - 0.601
+     - +20.6
+     - 0.0 / 0.0
+     - 21.6 (band 5)
+   * - ff 110 C 1.89 V
+     - 11 / 34
+     - 0.643
+     - +9.8
+     - 0.0 / 0.0
+     - 19.5 (band 11)
+   * - tt 27 C 1.80 V (``ring``)
+     - 5 / 30
+     - 0.677
+     - +17.8
+     - 0.0 / 0.0
+     - 20.3 (band 7)
+
+The current gain is 0.52-0.73 and the pushing 9.9-39.9 %/V, highest at ss and at -40 C with
+1.71 V. No tail finger is saturated for more than 8 % of the period, because a stage's two
+halves share one p tail and one n tail (design failures, "Ring current control"). In reset
+``ck0`` sits 18.6-23.6 % below vdd at every point, because stage 0's preset fights its latch.
+The specification asks for a gain of at least 0.8, at most 15 %/V and presets within 10 % of
+their rails; those rows come with the redrawn ring.
+
+Ring stage study
+~~~~~~~~~~~~~~~~
+
+``make ring-study`` (bench ``ring_study`` of ``corners/study.toml``, outside CI) simulates
+stage variants with split tails, tail slices for the proportional step and stages 0 and 3
+gated through their bias lines, each in a ring with the lane's bias cell, DAC, V-to-I and clock
+buffers. Every block is a schematic and the ring carries no wiring unless the row says so, so
+the frequencies read high against a drawn ring. Band 5 at DAC 32, runs of 30 ns judged over
+the last 10 ns. Each cell gives tt / ss 110 C 1.71 V / ss -40 C 1.71 V / ff -40 C 1.89 V. The
+current gain is for 4 uA more into ``ictl``, the pushing for every supply 50 mV up, and the
+slice step for ``late`` on both pairs. The run was made on the sources of ``984b86f``.
+The drawn ring reads a gain of 0.68 / 0.52 and pushing of 17.8 / 35.6 %/V at the first two
+points (``ring`` and ``ring_range`` benches, extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Current gain
+     - Pushing (%/V)
+     - Slice step (%)
+     - Band 5 (MHz)
+     - Supply (mA)
+   * - ``split``: split tails, latch on ictl
+     - 0.79 / 0.70 / 0.79 / 0.79
+     - -7.3 / +2.9 / +16.6 / -3.3
+     - 1.52 / 1.16 / 1.30 / 1.59
+     - 552 / 531 / 510 / 640
+     - 2.1 / 2.0 / 1.6 / 2.5
+   * - ``split_fixed_latch``: latch on a fixed 300 uA
+     - 0.90 / 0.77 / 0.90 / 0.89
+     - -8.1 / +1.0 / +14.4 / -1.0
+     - 1.57 / 1.17 / 1.35 / 1.62
+     - 536 / 522 / 493 / 620
+     - 2.6 / 2.4 / 2.1 / 3.0
+   * - ``split_fixed_latch_wide_p``: and p cores 33/0.35 um
+     - 0.92 / 0.81 / 0.93 / 0.90
+     - -13.0 / -5.5 / +10.1 / -4.8
+     - 1.61 / 1.24 / 1.40 / 1.65
+     - 456 / 448 / 432 / 519
+     - 2.7 / 2.5 / 2.2 / 3.1
+   * - ``wide_p_tails``: and p tails twice as wide
+     - 0.91 / 0.81 / 0.92 / 0.88
+     - -12.5 / -6.8 / +12.1 / -5.4
+     - 1.58 / 1.26 / 1.42 / 1.55
+     - 491 / 483 / 457 / 562
+     - 2.8 / 2.6 / 2.3 / 3.3
+   * - ``wide_p_tails_more_current``: and a quarter more tail current
+     - 0.89 / 0.78 / 0.89 / 0.85
+     - -9.7 / +1.6 / +16.8 / -2.7
+     - 1.50 / 1.20 / 1.33 / 1.53
+     - 611 / 594 / 567 / 699
+     - 3.2 / 3.0 / 2.6 / 3.8
+   * - ``std_p_cores``: standard p cores 24/0.15 um
+     - 0.89 / 0.78 / 0.89 / 0.88
+     - +8.0 / +14.0 / +40.3 / +16.4
+     - 1.57 / 1.19 / 1.35 / 1.62
+     - 633 / 624 / 514 / 748
+     - 2.5 / 2.4 / 2.0 / 2.9
+   * - ``scaled_wired``: cores x2, tails x2.5, 50 fF a node
+     - 0.94 / 0.77 / 0.93 / 0.99
+     - -17.5 / -0.9 / +7.4 / -9.9
+     - 1.09 / 0.78 / 0.83 / 1.30
+     - 517 / 518 / 493 / 552
+     - 6.0 / 5.5 / 4.9 / 7.0
+   * - ``fingered``: tails in fingers equal to a slice
+     - 1.06 / 0.87 / 1.10 / 1.28
+     - -25.4 / -12.5 / -6.3 / -9.6
+     - 1.47 / 1.03 / 1.12 / 2.12
+     - 404 / 407 / 365 / 346
+     - 5.3 / 4.8 / 4.2 / 5.5
+
+The rows for a gain of at least 0.8 and pushing of at most 15 %/V would hold at the four points
+for ``split_fixed_latch_wide_p`` and ``wide_p_tails``, but those stages run band 5 at
+432-562 MHz before wiring. The design failures ("Ring current control") give the reasons.
+
 
 Other blocks over the range
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1007,10 +1207,13 @@ Bench time
 
 Every command bench prints its own CPU seconds with its ngspice runs (``bench_cpu_s``); for the
 deck benches the table gives the span of their run folder's file times. The CI run of
-``b964791`` on a clean clone, with nothing else running on the 8 cores, took 25.7 minutes for
-the whole of ``.ci/run``: 1.5 minutes of tests, 1,286 s for the lane configuration's benches
-and 153 s for its four planted faults. The benches took about 10,000 CPU s in all, against
-about 31,000 in the CI run of ``2e5d569`` before the merged extraction. Largest first:
+``984b86f`` on a clean clone, with nothing else running on the 8 cores, took 18.7 minutes for
+the whole of ``.ci/run``: 1 minute of tests, 924 s for the lane configuration's benches and
+128 s for its four planted faults. The benches took about 7,100 CPU s in all, against about
+10,000 in the CI run of ``b964791`` (25.7 minutes) and 31,000 in the run of ``2e5d569`` before
+the merged extraction. The same benches ran faster than in ``b964791`` with nothing else on the
+machine; the new ``latency`` bench and the ring's supply point add about 400 CPU s. Largest
+first:
 
 .. list-table::
    :header-rows: 1
@@ -1019,92 +1222,97 @@ about 31,000 in the CI run of ``2e5d569`` before the merged extraction. Largest 
      - Runs
      - CPU s a run
      - In all
-     - Before (run of ``2e5d569``)
+     - Run of ``b964791``
    * - ``lane``
      - 3 corners
-     - 836 / 1,401 / 896 (tt / ss / ff)
-     - 3,133
-     - 1,380 / 2,167 / 1,501
+     - 510 / 836 / 582 (tt / ss / ff)
+     - 1,928
+     - 836 / 1,401 / 896
    * - ``ring_range``
      - 12 points
-     - 166-249
-     - 2,448
-     - 856-1,068 a point
-   * - ``ring``
-     - 3 corners
-     - 258 / 243 / 292
-     - 794
-     - 1,313 / 1,178 / 1,543
+     - 131-168
+     - 1,803
+     - 166-249 a point
    * - ``flow``
      - 1
-     - 645 (348 s wall on four threads)
+     - 550 (295 s wall on four threads)
+     - 550
      - 645
-     - 1,796 s wall
-   * - ``slicer_quad``
-     - 3 corners, 2 points
-     - 107 / 99 / 119, own points 86 and 88
+   * - ``ring``
+     - 3 corners
+     - 162 / 150 / 186
      - 498
-     - 256-588 s wall
+     - 258 / 243 / 292
    * - ``model``
      - 3 corners
+     - 125 / 121 / 132
+     - 378
      - 148 / 134 / 152
-     - 434
-     - 373 / 330 / 391 for its block simulations
    * - ``training``
      - 3 corners
+     - 132 / 112 / 130
+     - 374
      - 147 / 137 / 146
-     - 430
-     - 395 / 353 / 408
-   * - ``quad``
-     - 10 samples at tt
-     - 25-48
-     - 317
-     - 141-399 s wall
+   * - ``slicer_quad``
+     - 3 corners, 2 points
+     - 60 / 58 / 65, own points 65 and 62
+     - 309
+     - 107 / 99 / 119, 86 and 88
+   * - ``latency``
+     - 3 corners, 1 point
+     - 50 / 51 / 50, own point 57
+     - 208
+     - (new)
    * - ``deser``
      - 3 corners
+     - 68 / 60 / 73
+     - 202
      - 101 / 92 / 115
-     - 308
-     - 352-481 s wall
+   * - ``quad``
+     - 10 samples at tt
+     - 15-24
+     - 184
+     - 25-48
    * - ``cdr`` (deck)
      - 3 corners, 2 points
+     - 21-55 s wall
+     - 162
      - 30-97 s wall
-     - 258
-     - 43-171 s wall
-   * - ``slicer_offset`` (deck)
-     - 10 samples at tt
-     - 16-25 s wall
-     - 205
-     - 15-24 s wall
    * - ``logic``
      - 1
+     - 131
+     - 131
      - 166
-     - 166
-     - 357 s wall
-   * - ``ctle_pick``
-     - 3 corners
-     - 40-48
-     - 133
-     - 74-80 s wall
+   * - ``slicer_offset`` (deck)
+     - 10 samples at tt
+     - 10-11 s wall
+     - 104
+     - 16-25 s wall
    * - ``wincmp`` (deck)
      - 3 corners
+     - 27-33 s wall
+     - 90
      - 32-39 s wall
-     - 108
-     - 34-48 s wall
+   * - ``ctle_pick``
+     - 3 corners
+     - 22-25
+     - 70
+     - 40-48
    * - ``channel``
      - 1
+     - 23
+     - 23
      - 41
-     - 41
-     - 146 s wall
    * - ``ctle_ac``, ``slicer``, ``ctle_op``, ``bias``, ``term`` (decks)
      - 22 in all
-     - under 8 s wall each
+     - under 6 s wall each
+     - 40
      - 53
-     -
 
 The ring benches fell most: the merged extraction takes the ring from 338 devices to 111, KLU
 and a list of saved vectors take about a quarter off each ring deck, and the full ring bench sweeps as
-the range bench does. The lane bench keeps its 299 bits, which its rows need, and a lane run
-still takes about 550-700 CPU s. The quadrature runs end once their edges are counted, the
+the range bench does. The lane bench keeps its 299 bits, which its rows need, and takes
+510-836 CPU s a corner with its block simulations, model and training. The quadrature runs end once their edges are counted, the
 four-slicer bench runs on KLU with a shorter clock run and ends just after its last aperture,
 the deserializer's clock run is shorter, and the flow places its cells with two free sites
 beside each.
@@ -1121,29 +1329,31 @@ to the limit in % of the limit (blank where the limit is zero). The table is mad
 Known limits
 ------------
 
-The first four items and the range item are on the pending list, each with three recorded
-attempts in the design failures document.
+Every item below is on the pending list. The first four and the range item have three
+recorded attempts each in the design failures document; the ring's current control has three
+recorded attempts of a redesign that is not drawn yet, and the loop delay waits for it.
 
 - The slicer's single-ended kickback is 78-109 mV through 400 ohm, mostly common mode, and gone
   within about 100 ps. The differential kick and the kick at the sampling instants are within
   budget. Input switches that open during the decision brought it to 7-9 mV but could not follow
   the input in the four-slicer bench.
-- The recovered clock's dither in the lane is 0.114, 0.133 and 0.130 UIpp at tt, ss and ff
-  over the compared bits (0.150 at ss_n40C_1v71), above the plan's 0.1 UIpp: the settled clock
-  follows the PRBS7 pattern's edge positions. In the model it needs a tracking step near
-  0.9-0.95 %, below the 1.0 % of ``ring_prop_step``. The model pulls in from half a UI in
-  106-152 UI against the plan's 60 UI, and a gear shift (three times the step for the first 128
+- The recovered clock's dither in the lane is 0.114, 0.133 and 0.105 UIpp at tt, ss and ff
+  over the compared bits (0.150 at ss_n40C_1v71 in an earlier run), above the plan's 0.1 UIpp
+  at tt and ss: the settled clock follows the PRBS7 pattern's edge positions. In the model it
+  needs a tracking step near 0.9-0.95 %, below the 1.0 % of ``ring_prop_step``. The model pulls
+  in from half a UI in 108-154 UI against the plan's 60 UI, and a gear shift (three times the step for the first 128
   UI) would meet it in the model but needs a new pump branch. No lane run yet starts half a UI
   from its lock point, the worst start for pull-in.
 - The eye with aggressors is 53.3 % of the quiet eye at ff on the model, below the 55 %
   stretch row. Only a band-limited CTLE (about 115 fF on each output) reached 56.8 % in the
   model, at 9-20 % of the eye height. The model's aggressor search steps launch offsets by
   1/8 UI, which reads this ratio about a point high at ff.
-- A transistor lane run of 299 bits takes about 550-700 CPU s on the merged ring (the lane
-  bench 836-1,401 CPU s a corner with its block simulations, model and training in the CI run
-  of ``b964791``), against the plan's 400 s aim, and the model's block simulations with the
-  channel's runs take 128-146 CPU s a corner, within 150 s in the model bench but more beside
-  the lane's runs. CI took 25.7 minutes, within the aim of 30 (see "Bench time").
+- The lane bench takes 510-836 CPU s a corner with its block simulations, model and training
+  (CI run of ``984b86f``; 836-1,401 on a busier machine in the run of ``b964791``), of which
+  128-146 CPU s are its block simulations; the rest is training and the transistor runs of 299
+  bits (two side by side at ss), against the plan's 400 s aim for a run. The
+  model bench takes 121-132 CPU s a corner with its block simulations, the loop delay run
+  included. CI took 18.7 minutes, within the aim of 30 (see "Bench time").
 - Over the range, the proportional step misses 1.0 % by 0.012 % at ss 110 C 1.71 V, and the
   slicer's kickback at the sampling instants and its supply current miss at 110 C and 1.89 V.
   See "Supply and temperature range" above.
@@ -1153,6 +1363,9 @@ attempts in the design failures document.
   4.9 %), so the slowest process and temperature use the fast end of the bank, and bands 12-15
   are not used at any point of the range.
 - The ring's proportional step spreads 0.988-1.424 % over the range for the fixed 4 uA, since
-  the ring's frequency follows its current with a gain of about 0.49 at ss hot and 0.76 at ff
-  cold. The design review proposes a proportional current that is a fixed fraction of a
-  replica of the starving current; it is not built yet.
+  the ring's frequency follows its current with a gain of 0.52-0.73 (measured at the 15 points,
+  see "Current control over the range"). Its pushing is 9.9-39.9 %/V, and no tail stays
+  saturated. Stage variants that follow their current are in "Ring stage study"; none is drawn.
+- The loop delay read on the running ring is 1.55-2.01 clocks against 1.3, since the
+  proportional current reaches the ring through the ``ictl`` and ``pbias`` poles. The model
+  takes the measured delay. Tail slices switched in each stage would bypass both poles.

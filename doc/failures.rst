@@ -1123,7 +1123,9 @@ ring_range`` at ss, 110 C, 1.71 V gave a gain of 0.523 and 35.6 %/V, and ``signo
 at tt 0.677 and 17.8 %/V. The p and n tails read 0 % at both, because the latch tails are in
 triode all the time and the main tails most of it. The two halves of a stage share one p tail
 and one n tail, so both tails carry the same mean current and whichever is mirrored stronger
-leaves saturation. The CI figures at the 15 points are in the datasheet. Three attempts follow;
+leaves saturation. Over the 15 points the CI run of ``984b86f`` gives a gain of 0.52-0.73 and
+pushing of 9.9-39.9 %/V, with no tail finger saturated for more than 8 % of the period (the
+datasheet's "Current control over the range"). Three attempts follow;
 none is drawn yet, and the rows for the gain (at least 0.8) and the pushing (at most 15 %/V)
 wait for the ring they judge.
 

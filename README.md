@@ -27,13 +27,15 @@ and every net's capacitance kept.
 
 ## Results
 
-The figures below come from the CI run of `.ci/run` on 2026-12-21 on a fresh clone of `b964791`,
-a CI run on the merged extraction of the redesigned low-threshold ring:
+The figures below come from the CI run of `.ci/run` on 2026-12-21 on a fresh clone of `984b86f`,
+on the merged extraction of the low-threshold ring:
 `signoff/ring.toml`, the drawn ring alone, ended in SIGNOFF PASS (zero DRC errors, LVS match,
-its own frequency row), and `signoff/lane.toml` in SIGNOFF OPEN: 100 of its 104 spec items met,
-the four missed rows on the pending list with three recorded attempts each (the proportional
-step at ss_110C_1v71, and the slicer's kickback at the sampling instants and its current at ff,
-110 C, 1.89 V), and the four planted faults caught. Stretch rows are printed and gate nothing;
+its own frequency row), and `signoff/lane.toml` in SIGNOFF OPEN: 98 of its 104 spec items met,
+the six missed rows on the pending list, and the four planted faults caught. Four of the misses
+have three recorded attempts each (the proportional step at ss_110C_1v71 and its range row, and
+the slicer's kickback at the sampling instants and its current at ff, 110 C, 1.89 V). The other
+two are the loop delay, now read on the running extracted ring, at three corners and at ss,
+-40 C, 1.71 V; its fix comes with the ring redesign that the pending list describes. Stretch rows are printed and gate nothing;
 three of them are missed (see the datasheet). The ring is simulated as its extracted layout
 (capacitance only, parallel devices merged) in every bench that contains it, and the other
 blocks as schematics with junction areas and estimated wire loads. The lane figures are from 299 simulated bits through the channel model with both
@@ -48,22 +50,24 @@ estimates with 5 ps rms random jitter.
 | PRBS7 errors in the 40-bit words after 80 settling bits | 0 | 0 | 0 | 0 | lane, extracted ring |
 | Bits compared | at least 127 | 200 | 160 | 200 | lane, extracted ring |
 | Transitions of the quieter aggressor | at least 60 | 101 | 80 | 97 | lane, extracted ring |
-| Eye height at the slicer inputs | at least 70 mV at ss | 327.6 mV | 319.8 mV | 297.3 mV | lane, extracted ring |
-| Eye width at the slicer inputs | at least 0.45 UI at ss | 0.679 UI | 0.631 UI | 0.743 UI | lane, extracted ring |
+| Eye height at the slicer inputs | at least 70 mV at ss | 327.6 mV | 319.8 mV | 297.2 mV | lane, extracted ring |
+| Eye width at the slicer inputs | at least 0.45 UI at ss | 0.679 UI | 0.631 UI | 0.770 UI | lane, extracted ring |
 | Energy, whole lane with clock buffers | at most 40 pJ/bit at tt | 8.31 pJ/bit | 7.05 pJ/bit | 9.90 pJ/bit | lane, extracted ring |
-| Model eye against the transistors | at most 20 % | 4.4 % | 1.5 % | 2.8 % | model and lane |
+| Model eye against the transistors | at most 20 % | 4.4 % | 1.0 % | 2.8 % | model and lane |
 | Lock from reset at +-1000 ppm | at most 150 us | 55.3 us | 59.8 us | 55.4 us | model with the RTL |
 | Jitter tolerance at 1 MHz, 1e-12 | at least 0.35 UIpp | 2.50 UIpp | 1.88 UIpp | 2.50 UIpp | model, estimate |
 | Eye with aggressors over the quiet eye | stretch: at least 55 % | 55.4 % | 56.2 % | 53.3 % | model |
-| Horizontal margin at 1e-12 | stretch: at least 0.2 UI | 0.412 UI | 0.454 UI | 0.309 UI | model, estimate |
+| Horizontal margin at 1e-12 | stretch: at least 0.2 UI | 0.399 UI | 0.442 UI | 0.304 UI | model, estimate |
 | Training codes, model against RTL | 0 mismatches | 0 (code 4) | 0 (code 3) | 0 (code 4) | model and RTL |
-| Logic bench around the model | 0 failures | 0 of 58 | | | RTL |
+| Logic bench around the model | 0 failures | 0 of 60 | | | RTL |
 | Logic through the OpenROAD flow: worst setup / hold slack | at least 0 ns | 0.328 ns (slow) / 0.114 ns (fast) | | | routed logic, flow's extraction |
 | Derate in the flow, early and late | at least 5 % | 5 % | | | flow |
 | Detailed-route violations | 0 | 0 | | | flow |
 | Band margin around 625 MHz | at least 2 % | 7.35 % | 4.92 % | 7.76 % | extracted ring |
 | DAC half span of that band | at least 4 % | 7.22 % | 5.47 % | 7.75 % | extracted ring |
 | Proportional step for 4 uA into ictl | 1.0-1.5 % | 1.304 % | 0.988 % (missed, pending) | 1.369 % | extracted ring |
+| Loop delay, the running ring's phase response to one decision | at most 1.3 clocks | 1.77 (missed, pending) | 2.01 (missed, pending) | 1.55 (missed, pending) | extracted ring, detector, pump |
+| Ring current gain d ln f / d ln I, and supply pushing (printed, rows to come) | plan: at least 0.8, at most 15 %/V | 0.677, 17.8 %/V | 0.523, 35.6 %/V | 0.715, 13.8 %/V | extracted ring |
 | Band margin over the range, 12 points | at least 2 % | 4.92 % at worst (ss, 110 C, 1.71 V) | | | extracted ring |
 | Quadrature error, 10 fixed-seed mismatch samples | at most 4 deg | 3.22 deg (worst) | | | extracted ring, clock buffers |
 | Ring alone, band 8 at 220 uA | 469-781 MHz | 611.8 MHz | 533.4 MHz | 696.0 MHz | extracted ring |
@@ -119,6 +123,10 @@ the bit from which the data clock stays within 0.1 UI of its lock point and the 
 and on Magic's flat one (about 4 and 8 CPU minutes a corner); its last results are in the datasheet.
 `make crossed` runs each block's shortest bench at four crossed corners outside CI (about 80
 CPU minutes); its last results are in the datasheet.
+`make supply` runs the lane at the typical corner with 30 mVpp of 10 MHz ripple on `vdd` behind
+1 nH and 0.5 ohm (about 13 CPU minutes), and `make ring-study` the ring stage variants of the
+study toward a ring that its current controls (about 8 CPU minutes); both are outside CI and
+their last results are in the datasheet.
 `make typical-params` remakes the logic bench's typical parameter set from the model bench at
 the typical corner. The set records a digest of the schematics, SPICE levels, layout script,
 channel and model sources it came from (`python3 -m rxlane.sources` prints the tree's), and
@@ -129,13 +137,13 @@ The project needs the `signoff` command of this machine image. It judges every r
 specification at the corners tt_27C_1v80, ss_110C_1v71 and ff_n40C_1v89. Only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list
 `signoff/pending`, which CI prints. The ring's run takes under a minute. In the CI run of
-`b964791` the lane's run took about 24 minutes on 8 cores: 21 for the benches (1,286 s), led by
-the slow corner's lane bench (1,401 CPU s with two transistor runs side by side), and 3 for the
-four planted faults. The benches took about 10,000 CPU s in all: the three lane benches 3,133,
-the ring over the range 2,448 (166-249 a point), the full ring bench 794 and the flow 645, the
-rest under 500 each. The whole of `.ci/run` took 25.7 minutes, against an aim of 30 (70 minutes
-in the run of `2e5d569`, before the ring's merged extraction and the shorter benches). The
-datasheet's "Bench time" lists every bench.
+`984b86f` the lane's run took about 18 minutes on 8 cores: 15 for the benches (924 s), led by
+the slow corner's lane bench (836 CPU s with two transistor runs side by side), and 2 for the
+four planted faults. The benches took about 7,100 CPU s in all: the three lane benches 1,928,
+the ring over the range 1,803 (131-168 a point), the flow 550 and the full ring bench 498, the
+rest under 400 each. The whole of `.ci/run` took 18.7 minutes, against an aim of 30 (25.7
+minutes in the run of `b964791` on a busier machine, 70 in the run of `2e5d569` before the ring's
+merged extraction). The datasheet's "Bench time" lists every bench.
 
 ## Known limits
 
@@ -144,7 +152,10 @@ CI runs every row at the three locked corners, the ring's rows also at all 12 co
 rows also at the point of the specified range where each is worst. The redesigned ring holds
 its band rows at all 15 points; its proportional step misses 1.0 % by 0.012 % at ss with
 110 C and 1.71 V, and the slicer's kickback at the sampling instants and its supply current
-miss at 110 C and 1.89 V. The whole lane runs at the range's two extremes outside CI
+miss at 110 C and 1.89 V. The ring follows its supply more than its current (gain 0.52-0.73,
+pushing 9.9-39.9 %/V over the 15 points), and the loop delay on the running ring is 1.55-2.01
+clocks against 1.3; a stage study (`make ring-study`) and the design failures describe the
+redesign still to be drawn. The whole lane runs at the range's two extremes outside CI
 (``make crossed-lane``). Over 30 mismatch samples of another seed (outside CI) the quadrature
 error passes 4 degrees in one or two samples, on the merged and on the flat extraction alike. The open items are printed by CI from `signoff/pending`, and the datasheet's
 "Supply and temperature range" and "Known limits" give the figures.
@@ -159,7 +170,7 @@ error passes 4 degrees in one or two samples, on the merged and on the flat extr
 | `channel/` | per-metre table, generator and generated ladder of the three coupled pairs |
 | `benches/` | ngspice decks and command benches, one for each block and the lane |
 | `flow/` | the OpenROAD flow's configuration, constraints and the script that runs it |
-| `corners/` | the crossed-corner configuration run by `make crossed` |
+| `corners/` | the crossed-corner configuration run by `make crossed` and the ring stage study run by `make ring-study` |
 | `rtl/` | SystemVerilog logic: data path, PRBS7 checker, acquisition, centring, sequencer, registers; `rtl/cocotb/` closes it around the model |
 | `rxlane/` | Python measurements and helpers used by the benches; `rxlane/model/` is the bit-by-bit model |
 | `training/` | C training code, reaching the lane only through `lane_read()` and `lane_write()` |
