@@ -1063,6 +1063,12 @@ points (``ring`` and ``ring_range`` benches, extracted).
      - 1.09 / 0.78 / 0.83 / 1.30
      - 517 / 518 / 493 / 552
      - 6.0 / 5.5 / 4.9 / 7.0
+   * - ``searched``: best of a random search, 50 fF a node
+     - 0.82 / 0.81 / 0.84 / 0.87
+     - -5.5 / +10.7 / +20.1 / +2.8
+     - 0.85 / 0.57 / 0.70 / 0.93
+     - 576 / 566 / 521 / 658
+     - 4.7 / 4.3 / 3.8 / 5.4
    * - ``fingered``: tails in fingers equal to a slice
      - 1.06 / 0.87 / 1.10 / 1.28
      - -25.4 / -12.5 / -6.3 / -9.6
@@ -1072,7 +1078,9 @@ points (``ring`` and ``ring_range`` benches, extracted).
 
 The rows for a gain of at least 0.8 and pushing of at most 15 %/V would hold at the four points
 for ``split_fixed_latch_wide_p`` and ``wide_p_tails``, but those stages run band 5 at
-432-562 MHz before wiring. The design failures ("Ring current control") give the reasons.
+432-562 MHz before wiring. The ``searched`` stage keeps the gain at 0.81-0.87 with 50 fF of
+wiring a node and runs band 5 at 521-658 MHz, but pushes 20.1 %/V at ss when cold, and its
+slices are too small. The design failures ("Ring current control") give the reasons.
 
 
 Other blocks over the range

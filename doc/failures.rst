@@ -1167,7 +1167,12 @@ but lowers the gain at ss hot to 0.78 and raises the pushing at ss cold to 16.8 
 Standard-threshold p cores at L = 0.15 um (``std_p_cores``) carry less gate for their drive and
 run band 5 at 514-748 MHz, but their threshold at ss cold makes the pushing 40 %/V there. With
 cores twice and tails 2.5 times as large and 50 fF of wiring a node (``scaled_wired``) the ring
-draws 5-7 mA and still runs band 5 at only 493-552 MHz, with a gain of 0.77 at ss hot.
+draws 5-7 mA and still runs band 5 at only 493-552 MHz, with a gain of 0.77 at ss hot. A
+random search over eight sizes with 50 fF of wiring a node (about 190 candidates at the four
+points, a scratch script not kept; its best is the study's ``searched`` variant) found lvt and
+standard p cores side by side, wide p tails and the latch on a fixed 780 uA: a gain of
+0.81-0.87, band 5 at 521-658 MHz and 3.8-5.4 mA, but pushing of 20.1 %/V at ss cold, and its
+slices give only 0.57-0.93 %.
 
 So far a stage that follows its current at ss hot is too slow for 625 MHz once drawn, and the
 faster stages lose either the gain at ss hot or the pushing at ss cold. The next step is to cut

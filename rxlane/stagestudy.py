@@ -31,6 +31,11 @@ VARIANTS = {
                                       wnt=15, lns=0.32, wlnt=3.75),
     # standard-threshold p cores at the shortest length: less gate for the same drive
     'std_p_cores': dict(latch_ua=300.0, core_p='pfet_01v8', wcp=24, lcp=0.15),
+    # best of a random search over eight sizes with 50 fF of wiring a node: lvt and standard
+    # p cores side by side, wide p tails, the latch on a fixed 780 uA
+    'searched': dict(latch_ua=780.0, core_p='pfet_01v8', lcp=0.15, wcp=5.6, wcp_lvt=30.8,
+                     wcn=18.2, wnt=18.1, wpt=160, wpd=13.6, wlpt=20, wlp=8.4, wln=2.4, wps=1.04,
+                     wire_ff=50.0),
     # tails of fingers equal to one slice each
     'fingered': dict(latch_ua=750.0, wcp=66, wcn=28, wnt=30.24, nnt=72, wpt=98.8, npt=76,
                      wlpt=25, wlnt=7.5, wlp=10, wln=5, wps=1.3, wns=0.42, lns=0.15, wire_ff=50.0),
@@ -64,6 +69,8 @@ def stage(p):
                   fet('cp' + half, vout, vin, tp, 'vdd', p.get('core_p', 'pfet_01v8_lvt'), p['wcp'],
                       p.get('lcp', 0.35)),
                   fet('cn' + half, vout, vin, tn, 'vss', 'nfet_01v8_lvt', p['wcn'], 0.15)]
+        if p.get('wcp_lvt'):
+            lines.append(fet('cq' + half, vout, vin, tp, 'vdd', 'pfet_01v8_lvt', p['wcp_lvt'], 0.35))
         if p['wire_ff']:
             lines.append(f"cw{half} {vout} vss {p['wire_ff']}f")
     lines += [fet('lpt', 'lp', 'pl', 'vdd', 'vdd', 'pfet_01v8_lvt', p['wlpt'], p['lpt']),

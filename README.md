@@ -125,7 +125,7 @@ and on Magic's flat one (about 4 and 8 CPU minutes a corner); its last results a
 CPU minutes); its last results are in the datasheet.
 `make supply` runs the lane at the typical corner with 30 mVpp of 10 MHz ripple on `vdd` behind
 1 nH and 0.5 ohm (about 13 CPU minutes), and `make ring-study` the ring stage variants of the
-study toward a ring that its current controls (about 8 CPU minutes); both are outside CI and
+study toward a ring that its current controls (about 9 CPU minutes); both are outside CI and
 their last results are in the datasheet.
 `make typical-params` remakes the logic bench's typical parameter set from the model bench at
 the typical corner. The set records a digest of the schematics, SPICE levels, layout script,
