@@ -1008,7 +1008,7 @@ buffers. Every block is a schematic and the ring carries no wiring unless the ro
 the frequencies read high against a drawn ring. Band 5 at DAC 32, runs of 30 ns judged over
 the last 10 ns. Each cell gives tt / ss 110 C 1.71 V / ss -40 C 1.71 V / ff -40 C 1.89 V. The
 current gain is for 4 uA more into ``ictl``, the pushing for every supply 50 mV up, and the
-slice step for ``late`` on both pairs. The run was made on the sources of ``984b86f``.
+slice step for ``late`` on both pairs. The run was made on the sources of ``5f9aa00``.
 The drawn ring reads a gain of 0.68 / 0.52 and pushing of 17.8 / 35.6 %/V at the first two
 points (``ring`` and ``ring_range`` benches, extracted).
 
@@ -1220,8 +1220,9 @@ the whole of ``.ci/run``: 1 minute of tests, 924 s for the lane configuration's 
 128 s for its four planted faults. The benches took about 7,100 CPU s in all, against about
 10,000 in the CI run of ``b964791`` (25.7 minutes) and 31,000 in the run of ``2e5d569`` before
 the merged extraction. The same benches ran faster than in ``b964791`` with nothing else on the
-machine; the new ``latency`` bench and the ring's supply point add about 400 CPU s. Largest
-first:
+machine; the new ``latency`` bench and the ring's supply point add about 400 CPU s. The CI run
+of ``5f9aa00``, which adds one stage to the study outside CI, gave the same rows in 17.7 minutes
+and about 6,600 CPU s. Largest first, from ``984b86f``:
 
 .. list-table::
    :header-rows: 1

@@ -143,7 +143,8 @@ four planted faults. The benches took about 7,100 CPU s in all: the three lane b
 the ring over the range 1,803 (131-168 a point), the flow 550 and the full ring bench 498, the
 rest under 400 each. The whole of `.ci/run` took 18.7 minutes, against an aim of 30 (25.7
 minutes in the run of `b964791` on a busier machine, 70 in the run of `2e5d569` before the ring's
-merged extraction). The datasheet's "Bench time" lists every bench.
+merged extraction). The CI run of `5f9aa00`, which adds one stage to the study outside CI, gave
+the same rows in 17.7 minutes. The datasheet's "Bench time" lists every bench.
 
 ## Known limits
 
