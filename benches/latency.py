@@ -40,8 +40,8 @@ def acquire(header, netlist, workdir, vdd):
     if ends:
         found = mid_codes(header, netlist, workdir / 'ends', vdd, ends)
         mids.update({band: freq for (band, _), freq in found.items()})
-    band = blocks.nearest_band(mids)
-    return band, blocks.guess_dac(mids[band]), mids
+    code = blocks.gains_code(mids)
+    return code['band'], code['dac'], mids
 
 
 def static_step(header, netlist, workdir, vdd, band, dac):

@@ -590,16 +590,22 @@ def tail_probes(tails, instance='xring'):
             for quantity in ('vds', 'vdsat')]
 
 
-def saturated_fractions(time, table, tails, start, instance='xring'):
-    """Least fraction of the time after start that any tail of each kind is saturated."""
+def saturated_fractions(time, table, tails, start, instance='xring', by_charge=False):
+    """Least share of the time after start that any tail of each kind is saturated, or with
+    by_charge the least share of its charge that flows while it is saturated."""
     keep = time >= start
     if np.count_nonzero(keep) < 2:
         raise ValueError('nothing to judge after the settling time')
-    weights = np.gradient(time)[keep]
     found = {}
     for kind, device in tails:
         vds, vdsat = (np.abs(table[f'@m.{instance}.{device}[{quantity}]'][keep])
                       for quantity in ('vds', 'vdsat'))
+        if by_charge:
+            weights = np.abs(table[f'@m.{instance}.{device}[id]'][keep]) * np.gradient(time)[keep]
+            if not np.sum(weights) > 0:
+                raise ValueError(f'no current in {device}')
+        else:
+            weights = np.gradient(time)[keep]
         share = float(np.sum(weights[vds >= vdsat]) / np.sum(weights))
         found[kind] = min(found.get(kind, 1.0), share)
     return found

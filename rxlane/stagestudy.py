@@ -4,8 +4,6 @@ import math
 import re
 from pathlib import Path
 
-import numpy as np
-
 from rxlane import ringsweep, spice
 
 DEVICE = ("ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' "
@@ -198,22 +196,6 @@ def figures(found):
             'tail_n_saturated_pct': 100.0 * base['charge']['n']}
 
 
-def charge_fractions(time, table, tails, start, instance='xring'):
-    """Share of each tail's charge that flows while it is saturated."""
-    keep = time >= start
-    if np.count_nonzero(keep) < 2:
-        raise ValueError('nothing to judge after the settling time')
-    found = {}
-    for kind, device in tails:
-        vds, vdsat, current = (np.abs(table[f'@m.{instance}.{device}[{quantity}]'][keep])
-                               for quantity in ('vds', 'vdsat', 'id'))
-        if not np.sum(current) > 0:
-            raise ValueError(f'no current in {device}')
-        share = float(np.sum(current[vds >= vdsat]) / np.sum(current))
-        found[kind] = min(found.get(kind, 1.0), share)
-    return found
-
-
 def run(header, cells, workdir, vdd, variant, band=5, dac=32, settle_ns=20.0, tstop_ns=30.0):
     """One variant at one point; returns figures()."""
     params = dict(BASE, **VARIANTS[variant])
@@ -240,6 +222,7 @@ def run(header, cells, workdir, vdd, variant, band=5, dac=32, settle_ns=20.0, ts
                   'ictl': ringsweep.window_mean(time, table['i(vsense)'], start),
                   'supply': -ringsweep.window_mean(time, table['i(vdd)'], start)}
         if index == 0:
-            result['charge'] = charge_fractions(time, table, tails, start)
+            result['charge'] = ringsweep.saturated_fractions(time, table, tails, start,
+                                                             by_charge=True)
         found.append(result)
     return figures(found)

@@ -90,6 +90,13 @@ def test_dac_guess():
     assert blocks.guess_dac(625 * MHZ / 0.5) == 0
 
 
+def test_gains_code_is_the_nearest_band_at_its_dac_guess():
+    code = blocks.gains_code({0: 700 * MHZ, 5: 625 * MHZ / 1.027, 15: 500 * MHZ})
+    assert code == {"band": 5, "dac": 42}
+    with pytest.raises(ValueError):
+        blocks.gains_code({})
+
+
 def point(freq, ictl=0.0, vint=0.0):
     return {"freq": freq, "pump_ictl": ictl, "pump_vint": vint}
 

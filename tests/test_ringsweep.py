@@ -496,3 +496,27 @@ def test_supply_point_moves_every_supply_and_code_level():
     assert 'alter vint dc=0.9000' in supply and 'alter ibias dc=2.0000e-05' in supply
     assert 'i(vsense)' in deck and '@m.xring.x3.mp[vdsat]' in deck
     assert 'vsense ictl_src ictl dc 0' in deck
+
+
+def charged_tail(time, vds, current):
+    return {'@m.xring.x1.mn[vds]': vds, '@m.xring.x1.mn[vdsat]': np.full_like(time, 0.2),
+            '@m.xring.x1.mn[id]': current}
+
+
+def test_saturated_fractions_by_charge_weigh_by_current():
+    time = np.linspace(0.0, 10e-9, 1001)
+    # saturated for the first 20 % of the time but carrying 80 % of the charge
+    vds = np.where(time < 2e-9, 0.3, 0.1)
+    current = np.where(time < 2e-9, 4e-3, 0.25e-3)
+    found = ringsweep.saturated_fractions(time, charged_tail(time, vds, current), [('n', 'x1.mn')],
+                                          0.0, by_charge=True)
+    assert found['n'] == pytest.approx(0.8, abs=0.01)
+
+
+def test_saturated_fractions_by_charge_refuse_a_tail_without_current():
+    time = np.linspace(0.0, 10e-9, 1001)
+    table = charged_tail(time, np.full_like(time, 0.3), np.zeros_like(time))
+    with pytest.raises(ValueError):
+        ringsweep.saturated_fractions(time, table, [('n', 'x1.mn')], 0.0, by_charge=True)
+    with pytest.raises(KeyError):
+        ringsweep.saturated_fractions(time, table, [('n', 'x2.mn')], 0.0, by_charge=True)

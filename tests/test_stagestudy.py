@@ -1,6 +1,5 @@
 import math
 
-import numpy as np
 import pytest
 
 from rxlane import stagestudy
@@ -54,26 +53,3 @@ def test_figures_refuse_a_stopped_ring_or_no_current():
         stagestudy.figures(stopped)
     with pytest.raises(ValueError):
         stagestudy.figures([result(625.0, ictl=0.0)] + [result(630.0)] * 3)
-
-
-def tail_table(time, vds, current):
-    return {'@m.xring.x1.mn[vds]': vds, '@m.xring.x1.mn[vdsat]': np.full_like(time, 0.2),
-            '@m.xring.x1.mn[id]': current}
-
-
-def test_charge_fractions_weigh_by_current():
-    time = np.linspace(0.0, 10e-9, 1001)
-    # saturated for the first 20 % of the time but carrying 80 % of the charge
-    vds = np.where(time < 2e-9, 0.3, 0.1)
-    current = np.where(time < 2e-9, 4e-3, 0.25e-3)
-    found = stagestudy.charge_fractions(time, tail_table(time, vds, current), [('n', 'x1.mn')], 0.0)
-    assert found['n'] == pytest.approx(0.8, abs=0.01)
-
-
-def test_charge_fractions_refuse_a_tail_without_current():
-    time = np.linspace(0.0, 10e-9, 1001)
-    table = tail_table(time, np.full_like(time, 0.3), np.zeros_like(time))
-    with pytest.raises(ValueError):
-        stagestudy.charge_fractions(time, table, [('n', 'x1.mn')], 0.0)
-    with pytest.raises(KeyError):
-        stagestudy.charge_fractions(time, table, [('n', 'x2.mn')], 0.0)

@@ -147,6 +147,13 @@ def guess_dac(mid_freq, target=TARGET_HZ):
     return int(min(max(round(code), 0), 63))
 
 
+def gains_code(mids, target=TARGET_HZ):
+    """The code the loop gains are read at: the band of the mid codes read nearest the target,
+    at the DAC code the mean step gives."""
+    band = nearest_band(mids, target)
+    return {"band": band, "dac": guess_dac(mids[band], target)}
+
+
 def fill_mids(measured):
     """Mid-code frequencies of all sixteen bands from the bands simulated.
 
@@ -654,8 +661,7 @@ def measure(header, netlist, workdir, vdd, corner, runner=None, refine_at=None):
 
     # gains near the target
     mids = {key: mid_of(key) for key in sorted(set(mid_jobs) | {0, 15})}
-    near = nearest_band(mids)
-    code = {"band": near, "dac": guess_dac(mids[near])}
+    code = gains_code(mids)
     gains_job = points_job(LATER, "gains", [dict(code), dict(code, v_int=V_INT - V_INT_STEP),
                                             dict(code, v_int=V_INT + V_INT_STEP),
                                             dict(code, pump="late"), dict(code, pump="early")],
