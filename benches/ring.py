@@ -31,8 +31,8 @@ def gain_points(band, dac, light):
 
 
 def gain_figures(gains):
-    """Proportional step, K_int, current gain, supply pushing and, when measured, the bias gain,
-    from gain_points' results.
+    """Proportional step, K_int, current gain, supply pushing (whole, of the ictl current alone and
+    of the ring at fixed current) and, when measured, the bias gain, from gain_points' results.
 
     The current gain is d ln f / d ln I for the proportional step's added current over the DAC
     and V-to-I current into ictl at the chosen codes.
@@ -47,7 +47,12 @@ def gain_figures(gains):
                / (2 * VINT_STEP),
                'current_gain': math.log(prop['freq'] / base['freq'])
                / math.log1p(PROP_UA * 1e-6 / base['ictl']),
-               'pushing_pct_per_v': 100.0 * (supply['freq'] / base['freq'] - 1.0) / SUPPLY_STEP}
+               'pushing_pct_per_v': 100.0 * (supply['freq'] / base['freq'] - 1.0) / SUPPLY_STEP,
+               'ictl_pushing_pct_per_v': 100.0 * (supply['ictl'] / base['ictl'] - 1.0)
+               / SUPPLY_STEP}
+    # what is left once the DAC and V-to-I current's own move with the supply is taken out
+    figures['ring_pushing_pct_per_v'] = figures['pushing_pct_per_v'] \
+        - figures['current_gain'] * figures['ictl_pushing_pct_per_v']
     if len(gains) == 7:
         weak, strong = gains[5:]
         figures['bias_gain_pct_per_pct'] = (strong['freq'] - weak['freq']) / base['freq'] \
@@ -87,7 +92,8 @@ def main():
     others = [point for point in ringsweep.DRIFT_TEMPS if abs(point - temp) > 0.01]
     tails = ringsweep.tail_devices(netlist)
     tasks = [lambda: ringsweep.measure_points(header, netlist, workdir / 'gains', vdd,
-                                              gain_points(band, dac, light), tails=tails)]
+                                              gain_points(band, dac, light), tails=tails,
+                                              **ringsweep.GAINS_RUN)]
     tasks += ringsweep.drift_tasks(header, netlist, workdir / 'drift', vdd, band, dac, others)
     if not light:
         chosen = ringsweep.startup_runs({}, [(band, dac, table[band][1])])
@@ -121,6 +127,8 @@ def main():
     print(f"prop_step_pct = {loop['prop_step_pct']:.3f}")
     print(f"current_gain = {loop['current_gain']:.3f}")
     print(f"pushing_pct_per_v = {loop['pushing_pct_per_v']:.2f}")
+    print(f"ictl_pushing_pct_per_v = {loop['ictl_pushing_pct_per_v']:.2f}")
+    print(f"ring_pushing_pct_per_v = {loop['ring_pushing_pct_per_v']:.2f}")
     print(f"tail_p_saturated_pct = {100.0 * gains[0]['saturated']['p']:.1f}")
     print(f"tail_n_saturated_pct = {100.0 * gains[0]['saturated']['n']:.1f}")
     if 'bias_gain_pct_per_pct' in loop:

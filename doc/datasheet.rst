@@ -1005,12 +1005,14 @@ Ring stage study
 stage variants with split tails, tail slices for the proportional step and stages 0 and 3
 gated through their bias lines, each in a ring with the lane's bias cell, DAC, V-to-I and clock
 buffers. Every block is a schematic and the ring carries no wiring unless the row says so, so
-the frequencies read high against a drawn ring. Band 5 at DAC 32, runs of 30 ns judged over
-the last 10 ns. Each cell gives tt / ss 110 C 1.71 V / ss -40 C 1.71 V / ff -40 C 1.89 V. The
-current gain is for 4 uA more into ``ictl``, the pushing for every supply 50 mV up, and the
-slice step for ``late`` on both pairs. The run was made on the sources of ``5f9aa00``.
-The drawn ring reads a gain of 0.68 / 0.52 and pushing of 17.8 / 35.6 %/V at the first two
-points (``ring`` and ``ring_range`` benches, extracted).
+the frequencies read high against a drawn ring. Band 5 at DAC 32, runs of 60 ns judged over
+the last 10 ns, since the wide p tails of the later variants load ``pbias`` with several pF and
+their frequency still creeps 20 ns after reset. Each cell gives tt / ss 110 C 1.71 V /
+ss -40 C 1.71 V / ff -40 C 1.89 V. The current gain is for 4 uA more into ``ictl``, the pushing
+for every supply 50 mV up, and the slice step for ``late`` on both pairs. The run was made on
+the sources of COMMIT. The drawn ring reads a gain of 0.68 / 0.53 and pushing of
+17.3 / 36.3 %/V at the first two points (``ring`` bench at tt and ss, extracted, on the same
+sources).
 
 .. list-table::
    :header-rows: 1
@@ -1024,63 +1026,76 @@ points (``ring`` and ``ring_range`` benches, extracted).
    * - ``split``: split tails, latch on ictl
      - 0.79 / 0.70 / 0.79 / 0.79
      - -7.3 / +2.9 / +16.6 / -3.3
-     - 1.52 / 1.16 / 1.30 / 1.59
+     - 1.52 / 1.16 / 1.31 / 1.59
      - 552 / 531 / 510 / 640
-     - 2.1 / 2.0 / 1.6 / 2.5
+     - 2.1 / 2.0 / 1.7 / 2.5
    * - ``split_fixed_latch``: latch on a fixed 300 uA
      - 0.90 / 0.77 / 0.90 / 0.89
      - -8.1 / +1.0 / +14.4 / -1.0
-     - 1.57 / 1.17 / 1.35 / 1.62
+     - 1.57 / 1.18 / 1.35 / 1.63
      - 536 / 522 / 493 / 620
      - 2.6 / 2.4 / 2.1 / 3.0
    * - ``split_fixed_latch_wide_p``: and p cores 33/0.35 um
      - 0.92 / 0.81 / 0.93 / 0.90
-     - -13.0 / -5.5 / +10.1 / -4.8
+     - -13.0 / -5.5 / +10.1 / -4.7
      - 1.61 / 1.24 / 1.40 / 1.65
-     - 456 / 448 / 432 / 519
+     - 456 / 449 / 432 / 519
      - 2.7 / 2.5 / 2.2 / 3.1
    * - ``wide_p_tails``: and p tails twice as wide
      - 0.91 / 0.81 / 0.92 / 0.88
-     - -12.5 / -6.8 / +12.1 / -5.4
-     - 1.58 / 1.26 / 1.42 / 1.55
+     - -12.6 / -7.0 / +12.0 / -5.4
+     - 1.59 / 1.28 / 1.43 / 1.56
      - 491 / 483 / 457 / 562
-     - 2.8 / 2.6 / 2.3 / 3.3
+     - 2.8 / 2.7 / 2.3 / 3.3
    * - ``wide_p_tails_more_current``: and a quarter more tail current
-     - 0.89 / 0.78 / 0.89 / 0.85
-     - -9.7 / +1.6 / +16.8 / -2.7
-     - 1.50 / 1.20 / 1.33 / 1.53
-     - 611 / 594 / 567 / 699
-     - 3.2 / 3.0 / 2.6 / 3.8
+     - 0.88 / 0.75 / 0.88 / 0.85
+     - -10.0 / +0.0 / +15.8 / -2.6
+     - 1.52 / 1.18 / 1.31 / 1.54
+     - 611 / 595 / 568 / 699
+     - 3.3 / 3.0 / 2.6 / 3.8
    * - ``std_p_cores``: standard p cores 24/0.15 um
      - 0.89 / 0.78 / 0.89 / 0.88
-     - +8.0 / +14.0 / +40.3 / +16.4
-     - 1.57 / 1.19 / 1.35 / 1.62
+     - +8.2 / +13.9 / +40.3 / +16.3
+     - 1.57 / 1.20 / 1.35 / 1.61
      - 633 / 624 / 514 / 748
      - 2.5 / 2.4 / 2.0 / 2.9
    * - ``scaled_wired``: cores x2, tails x2.5, 50 fF a node
-     - 0.94 / 0.77 / 0.93 / 0.99
-     - -17.5 / -0.9 / +7.4 / -9.9
-     - 1.09 / 0.78 / 0.83 / 1.30
-     - 517 / 518 / 493 / 552
+     - 0.94 / 0.77 / 0.93 / 0.98
+     - -18.0 / -1.5 / +7.2 / -10.1
+     - 1.15 / 0.87 / 0.87 / 1.28
+     - 518 / 521 / 494 / 553
      - 6.0 / 5.5 / 4.9 / 7.0
    * - ``searched``: best of a random search, 50 fF a node
-     - 0.82 / 0.81 / 0.84 / 0.87
-     - -5.5 / +10.7 / +20.1 / +2.8
-     - 0.85 / 0.57 / 0.70 / 0.93
-     - 576 / 566 / 521 / 658
-     - 4.7 / 4.3 / 3.8 / 5.4
+     - 0.84 / 0.70 / 0.84 / 0.85
+     - -6.3 / +5.3 / +17.5 / +1.6
+     - 0.90 / 0.65 / 0.77 / 0.94
+     - 579 / 572 / 525 / 659
+     - 4.7 / 4.4 / 3.9 / 5.4
+   * - ``long_n_tails``: n tails and mirrors at 0.49 um, 50 fF a node
+     - 0.86 / 0.69 / 0.82 / 1.01
+     - -16.7 / +2.8 / +7.3 / -30.4
+     - 0.67 / 0.51 / 0.49 / 0.94
+     - 606 / 577 / 570 / 608
+     - 4.3 / 3.9 / 3.6 / 4.7
+   * - ``two_stage``: two stages at half the current, 50 fF a node
+     - 1.08 / 0.96 / 1.00 / 1.07
+     - -47.6 / -32.3 / -24.9 / -43.8
+     - 1.70 / 1.23 / 0.99 / 2.24
+     - 591 / 614 / 554 / 565
+     - 1.9 / 1.8 / 1.6 / 2.1
    * - ``fingered``: tails in fingers equal to a slice
-     - 1.06 / 0.87 / 1.10 / 1.28
-     - -25.4 / -12.5 / -6.3 / -9.6
-     - 1.47 / 1.03 / 1.12 / 2.12
-     - 404 / 407 / 365 / 346
-     - 5.3 / 4.8 / 4.2 / 5.5
+     - 1.07 / 0.88 / 1.10 / 1.29
+     - -26.2 / -13.5 / -6.7 / -11.3
+     - 1.54 / 1.15 / 1.17 / 2.17
+     - 405 / 410 / 366 / 347
+     - 5.3 / 4.9 / 4.2 / 5.5
 
-The rows for a gain of at least 0.8 and pushing of at most 15 %/V would hold at the four points
-for ``split_fixed_latch_wide_p`` and ``wide_p_tails``, but those stages run band 5 at
-432-562 MHz before wiring. The ``searched`` stage keeps the gain at 0.81-0.87 with 50 fF of
-wiring a node and runs band 5 at 521-658 MHz, but pushes 20.1 %/V at ss when cold, and its
-slices are too small. The design failures ("Ring current control") give the reasons.
+No variant holds a gain of at least 0.8 at ss when hot while it runs band 5 near 625 MHz. The
+ones that do run band 5 at 449 and 483 MHz there before wiring (``split_fixed_latch_wide_p``,
+``wide_p_tails``) and at 410 MHz with it (``fingered``). ``two_stage`` follows its current
+everywhere at half the supply current but pushes -25 to -48 %/V. Earlier runs of this study waited only 20 ns
+and read ``searched`` at 0.81 at ss when hot; settled it is 0.70. The design failures ("Ring
+current control") give the reasons.
 
 
 Other blocks over the range

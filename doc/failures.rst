@@ -1171,13 +1171,69 @@ draws 5-7 mA and still runs band 5 at only 493-552 MHz, with a gain of 0.77 at s
 random search over eight sizes with 50 fF of wiring a node (about 190 candidates at the four
 points, a scratch script not kept; its best is the study's ``searched`` variant) found lvt and
 standard p cores side by side, wide p tails and the latch on a fixed 780 uA: a gain of
-0.81-0.87, band 5 at 521-658 MHz and 3.8-5.4 mA, but pushing of 20.1 %/V at ss cold, and its
-slices give only 0.57-0.93 %.
+0.81-0.87 in runs of 30 ns (0.70-0.85 settled, see below), band 5 at 521-658 MHz and
+3.8-5.4 mA, but pushing of 20.1 %/V at ss cold, and its slices give only 0.57-0.93 %.
 
-So far a stage that follows its current at ss hot is too slow for 625 MHz once drawn, and the
-faster stages lose either the gain at ss hot or the pushing at ss cold. The next step is to cut
-the load that does not scale with the current (wiring, latch, band switch junctions) before the
-layout is redrawn.
+After these three attempts a stage that followed its current at ss hot was too slow for
+625 MHz once drawn, and the faster stages lost either the gain at ss hot or the pushing at ss
+cold.
+
+Gains read before the bias lines settled
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The ring bench took its loop gains from runs of 8 ns, over the last two periods. After reset
+``pbias`` settles for about 10 ns at ss when hot, so the drawn ring read 621.2 MHz there
+against 626.3 MHz at 70 ns (band 1, DAC 35) and its proportional step 0.988 % against 0.996 %
+(scratch runs of the ring sweep's deck at 8, 16, 30 and 70 ns, extracted). At tt and ff the
+step moved by 0.002-0.007 %. The ring bench's gain points, the model's gains deck and the
+latency bench's static step now run 16 ns and the model's refined points 20 ns. ``signoff sim
+... ring`` then gave 0.995 % at ss, still under 1.0, and 1.311 % at tt. The stage study's
+30 ns runs read the variants with wide p tails high, because those tails load ``pbias`` with
+several pF: ``searched`` gave 0.81 at ss when hot against 0.70 settled. The study now runs
+60 ns and its table in the datasheet is remade.
+
+Lengthened n tails (fourth attempt)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+A short n tail's current rises with its drain voltage and so with the supply. A second random
+search over ten sizes with 50 fF of wiring a node, now with the n tails' length free (scratch
+script, not kept), settled on n tails and their mirrors at 0.49 um (the study's
+``long_n_tails``). It runs band 5 at 570-608 MHz at the four study points with a gain of
+0.86 at tt and 1.01 at ff, but 0.69 at ss when hot, and pushes +7.3 %/V at ss when cold and
+-30.4 %/V at ff. The same stage with its tails in fingers of one slice each, at the 15 points
+in scratch runs of 70 ns, gave a gain of 0.68-0.98, pushing of -29.6 to +6.8 %/V and a slice
+step of 0.94-1.55 %. At ss when hot, half the wiring (25 fF a node) raised band 5 by 11 % and
+left the gain at 0.68, cores half as wide again moved it by 0.01-0.05, a latch current 0.7 or
+1.5 times as large by 0.01, and low-threshold n tails to 0.69-0.71 (scratch runs of 70 ns).
+
+Two stages (fifth attempt)
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+Two stages of a quarter period each, crossed once, give quadrature directly and need half the
+current for the same node capacitance (``two_stage``). Its latch must carry about as much as
+the tails: narrower latch tails stopped it, and a latch on a fixed current made the frequency
+race the latch, with gains of 1.1-1.5. Mirrored from ``ictl`` it gives a gain of 0.96-1.08 at
+the four study points with 1.6-2.1 mA and band 5 at 554-614 MHz with 50 fF a node, but pushes
+-25 to -48 %/V.
+
+Why the gain and the pushing pull apart
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The ``long_n_tails`` stage at ss, 110 C gave a gain of 0.62, 0.75, 0.85 and 0.93 at 1.6, 1.8,
+2.0 and 2.2 V (scratch runs, schematic with 50 fF a node), and at 1.71 V its p tails were
+saturated for none of their charge. A stage held by its latch switches when its outputs cross
+at half the supply. Until then the tail's saturation voltage, the core's threshold and
+overdrive and the swing to the crossing must fit into vdd/2, and at ss when hot they need more
+than 0.86 V, so the end of every transition is set by the supply.
+
+The ring bench now splits the pushing into the ``ictl`` current's own move (the DAC and V-to-I
+output conductance, +17.3 %/V at ss and +17.5 %/V at tt) and the rest at fixed current. A ring
+that follows its current crosses after C vdd / 2I, so at fixed current it slows as the supply
+rises, towards -1/vdd (-53 %/V at 1.89 V). The fingered ``long_n_tails`` stage reads -7.6 to
+-47.1 %/V at fixed current over the 15 points, and the drawn ring, whose tails give way to the
+supply, +5.5 %/V at tt and +27.2 %/V at ss. The current's own move cancels part of either.
+
+A stage that follows its current with a gain of 0.8 at ss when hot therefore pushes about
+-30 %/V at ff, and a stage that pushes less than 15 %/V everywhere is partly limited by its
+supply at ss when hot. Both together need a crossing level that does not follow vdd, which a
+regulated ring supply gives and which the plan leaves for later. The drawn ring is kept, and
+the gain and pushing stay on the pending list with these figures.
 
 Loop delay on the running ring
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -34,6 +34,14 @@ VARIANTS = {
     'searched': dict(latch_ua=780.0, core_p='pfet_01v8', lcp=0.15, wcp=5.6, wcp_lvt=30.8,
                      wcn=18.2, wnt=18.1, wpt=160, wpd=13.6, wlpt=20, wlp=8.4, wln=2.4, wps=1.04,
                      wire_ff=50.0),
+    # n tails and their mirrors at 0.49 um, so the n side's current moves less with its drain
+    'long_n_tails': dict(latch_ua=527.0, core_p='pfet_01v8', lcp=0.15, wcp=5.5, wcp_lvt=27.3,
+                         wcn=13.7, wnt=54.7, lnt=0.49, wd=9.8, wpm=6.53, wpt=160, wpd=13.6,
+                         wlpt=20, wlp=10.7, wln=2.4, wlnt=10.0, wps=1.04, wire_ff=50.0),
+    # two stages of a quarter period each at half the current, the latch mirrored from ictl
+    'two_stage': dict(stages=2, core_p='pfet_01v8', lcp=0.15, wcp=3.7, wcp_lvt=18.0, wcn=9.1,
+                      wnt=27.3, lnt=0.49, wd=9.8, wpm=6.53, wpt=80, wpd=13.6, wlpt=40, wlp=10.7,
+                      wln=2.4, wlnt=20.0, wps=0.52, wire_ff=50.0),
     # tails of fingers equal to one slice each
     'fingered': dict(latch_ua=750.0, wcp=66, wcn=28, wnt=30.24, nnt=72, wpt=98.8, npt=76,
                      wlpt=25, wlnt=7.5, wlp=10, wln=5, wps=1.3, wns=0.42, lns=0.15, wire_ff=50.0),
@@ -43,7 +51,12 @@ PROP_A = 4e-6
 SUPPLY_STEP = 0.05
 STATES = {'idle': (0, 0, 0, 0), 'late': (0, 1, 0, 1)}
 CONTROLS = ('vre', 'vrl', 'vre2', 'vrl2')
-TAILS = (('p', 'xpta.msky130_fd_pr__pfet_01v8_lvt'), ('n', 'xnta.msky130_fd_pr__nfet_01v8'))
+
+
+def tails(p):
+    """The A half's p and n tail of stage 1, as the ring sweep probes them."""
+    return [('p', 'x1.xpta.msky130_fd_pr__pfet_01v8_lvt'),
+            ('n', f"x1.xnta.msky130_fd_pr__{p.get('tail_n', 'nfet_01v8')}")]
 
 
 def fet(name, drain, gate, source, bulk, model, width, length, fingers=1):
@@ -58,12 +71,14 @@ def stage(p):
         tp, tn = 'tp' + half, 'tn' + half
         lines += [fet('pt' + half, tp, 'pb', 'vdd', 'vdd', 'pfet_01v8_lvt', p['wpt'], p['lpt'],
                       p.get('npt', 1)),
-                  fet('nt' + half, tn, 'nb', 'vss', 'vss', 'nfet_01v8', p['wnt'], p['lnt'],
-                      p.get('nnt', 1)),
+                  fet('nt' + half, tn, 'nb', 'vss', 'vss', p.get('tail_n', 'nfet_01v8'), p['wnt'],
+                      p['lnt'], p.get('nnt', 1)),
                   fet('pl' + half, tp, 'pbl', 'vdd', 'vdd', 'pfet_01v8_lvt', p['wps'], p['lps']),
                   fet('pe' + half, tp, 'pbe', 'vdd', 'vdd', 'pfet_01v8_lvt', p['wps'], p['lps']),
-                  fet('nl' + half, tn, 'nbl', 'vss', 'vss', 'nfet_01v8', p['wns'], p['lns']),
-                  fet('ne' + half, tn, 'nbe', 'vss', 'vss', 'nfet_01v8', p['wns'], p['lns']),
+                  fet('nl' + half, tn, 'nbl', 'vss', 'vss', p.get('tail_n', 'nfet_01v8'), p['wns'],
+                      p['lns']),
+                  fet('ne' + half, tn, 'nbe', 'vss', 'vss', p.get('tail_n', 'nfet_01v8'), p['wns'],
+                      p['lns']),
                   fet('cp' + half, vout, vin, tp, 'vdd', p.get('core_p', 'pfet_01v8_lvt'), p['wcp'],
                       p.get('lcp', 0.35)),
                   fet('cn' + half, vout, vin, tn, 'vss', 'nfet_01v8_lvt', p['wcn'], 0.15)]
@@ -71,8 +86,9 @@ def stage(p):
             lines.append(fet('cq' + half, vout, vin, tp, 'vdd', 'pfet_01v8_lvt', p['wcp_lvt'], 0.35))
         if p['wire_ff']:
             lines.append(f"cw{half} {vout} vss {p['wire_ff']}f")
-    lines += [fet('lpt', 'lp', 'pl', 'vdd', 'vdd', 'pfet_01v8_lvt', p['wlpt'], p['lpt']),
-              fet('lnt', 'ln', 'nl', 'vss', 'vss', 'nfet_01v8', p['wlnt'], p['lnt']),
+    lines += [fet('lpt', 'lp', 'pl', 'vdd', 'vdd', 'pfet_01v8_lvt', p['wlpt'], p['lpt'],
+                  p.get('nlpt', 1)),
+              fet('lnt', 'ln', 'nl', 'vss', 'vss', 'nfet_01v8', p['wlnt'], p['lnt'], p.get('nlnt', 1)),
               fet('l1', 'out_a', 'out_b', 'lp', 'vdd', 'pfet_01v8_lvt', p['wlp'], 0.35),
               fet('l2', 'out_a', 'out_b', 'ln', 'vss', 'nfet_01v8_lvt', p['wln'], 0.15),
               fet('l3', 'out_b', 'out_a', 'lp', 'vdd', 'pfet_01v8_lvt', p['wlp'], 0.35),
@@ -105,17 +121,23 @@ def ring(p):
     lines = stage(p) + switches(p)
     lines += [".subckt ring ck0 ck90 ck180 ck270 ictl band3 band2 band1 band0 rst_n early late "
               "early2 late2 vdd vss",
-              fet('d', 'ictl', 'ictl', 'vss', 'vss', 'nfet_01v8', p['wd'], p['lnt']),
-              fet('pm', 'pbias', 'ictl', 'vss', 'vss', 'nfet_01v8', p['wpm'], p['lnt']),
-              fet('pd', 'pbias', 'pbias', 'vdd', 'vdd', 'pfet_01v8_lvt', p['wpd'], p['lpt'])]
+              fet('d', 'ictl', 'ictl', 'vss', 'vss', p.get('tail_n', 'nfet_01v8'), p['wd'], p['lnt'],
+                  p.get('nd', 1)),
+              fet('pm', 'pbias', 'ictl', 'vss', 'vss', p.get('tail_n', 'nfet_01v8'), p['wpm'],
+                  p['lnt'], p.get('npm', 1)),
+              fet('pd', 'pbias', 'pbias', 'vdd', 'vdd', 'pfet_01v8_lvt', p['wpd'], p['lpt'],
+                  p.get('npd', 1))]
     for source, out in (('rst_n', 'rst'), ('rst', 'run'), ('late', 'late_n'), ('early', 'early_n'),
                         ('late2', 'late2_n'), ('early2', 'early2_n')):
         lines.append(f"xi{out} {source} {out} vdd vss inverter")
     if p['latch_ua']:
         lines += [f"ilatch vdd nfix {p['latch_ua']}u",
-                  fet('fd', 'nfix', 'nfix', 'vss', 'vss', 'nfet_01v8', p['wd'], p['lnt']),
-                  fet('fm', 'pfix', 'nfix', 'vss', 'vss', 'nfet_01v8', p['wpm'], p['lnt']),
-                  fet('fp', 'pfix', 'pfix', 'vdd', 'vdd', 'pfet_01v8_lvt', p['wpd'], p['lpt'])]
+                  fet('fd', 'nfix', 'nfix', 'vss', 'vss', 'nfet_01v8', p['wd'], p['lnt'],
+                      p.get('nd', 1)),
+                  fet('fm', 'pfix', 'nfix', 'vss', 'vss', 'nfet_01v8', p['wpm'], p['lnt'],
+                      p.get('npm', 1)),
+                  fet('fp', 'pfix', 'pfix', 'vdd', 'vdd', 'pfet_01v8_lvt', p['wpd'], p['lpt'],
+                      p.get('npd', 1))]
         latch_n, latch_p = 'nfix', 'pfix'
     else:
         latch_n, latch_p = 'ictl', 'pbias'
@@ -131,10 +153,15 @@ def ring(p):
                   f"xe{pair}p {p_src} pbe{pair} {early}_n {early} vdd vss switch_p"]
     gated = f"nbg pbg nbl1 nbe1 pbl1 pbe1 nlg plg"
     free = f"ictl pbias nbl2 nbe2 pbl2 pbe2 {latch_n} {latch_p}"
-    lines += [f"x0 nb3 na3 ck0 ck180 {gated} rst_n vss vdd rst vdd vss stage",
-              f"x1 ck0 ck180 na1 nb1 {free} vdd vss vdd vss vdd vss stage",
-              f"x2 na1 nb1 ck90 ck270 {free} vdd vss vdd vss vdd vss stage",
-              f"x3 ck90 ck270 na3 nb3 {gated} vdd rst rst_n vss vdd vss stage"]
+    if p.get('stages', 4) == 2:
+        # two stages of a quarter period each; the second stage's A output is ck270
+        lines += [f"x0 ck90 ck270 ck0 ck180 {gated} rst_n vss vdd rst vdd vss stage",
+                  f"x1 ck0 ck180 ck270 ck90 {free} vdd vss vdd vss vdd vss stage"]
+    else:
+        lines += [f"x0 nb3 na3 ck0 ck180 {gated} rst_n vss vdd rst vdd vss stage",
+                  f"x1 ck0 ck180 na1 nb1 {free} vdd vss vdd vss vdd vss stage",
+                  f"x2 na1 nb1 ck90 ck270 {free} vdd vss vdd vss vdd vss stage",
+                  f"x3 ck90 ck270 na3 nb3 {gated} vdd rst rst_n vss vdd vss stage"]
     for index, node in enumerate(('ck0', 'ck90', 'ck180', 'ck270')):
         for bit in range(4):
             units = 2 ** bit
@@ -159,10 +186,10 @@ def points(band, dac):
             dict(band=band, dac=dac, dvdd=SUPPLY_STEP), dict(band=band, dac=dac, state='late')]
 
 
-def deck(header, netlist, vdd, runs, tstop_ns, tmax_ps):
+def deck(header, netlist, vdd, runs, tstop_ns, tmax_ps, probed=()):
     """The ring sweep's deck with the detector outputs driven from sources, one level a run."""
     text = ringsweep.point_deck(header, netlist, vdd, runs, tstop_ns, tmax_ps=tmax_ps,
-                                tails=[(kind, f'x1.{device}') for kind, device in TAILS])
+                                tails=list(probed))
     text = text.replace('rst_n vdd 0 ring', 'rst_n re rl re2 rl2 vdd 0 ring')
     text = text.replace('iprop vdd ictl dc 0',
                         'iprop vdd ictl dc 0\n' + '\n'.join(f'{name} {name[1:]} 0 dc 0'
@@ -196,7 +223,7 @@ def figures(found):
             'tail_n_saturated_pct': 100.0 * base['charge']['n']}
 
 
-def run(header, cells, workdir, vdd, variant, band=5, dac=32, settle_ns=20.0, tstop_ns=30.0):
+def run(header, cells, workdir, vdd, variant, band=5, dac=32, settle_ns=50.0, tstop_ns=60.0):
     """One variant at one point; returns figures()."""
     params = dict(BASE, **VARIANTS[variant])
     workdir = Path(workdir).resolve()
@@ -204,9 +231,9 @@ def run(header, cells, workdir, vdd, variant, band=5, dac=32, settle_ns=20.0, ts
     netlist = workdir / 'cells.spice'
     netlist.write_text(without_ring(Path(cells).read_text()) + ring(params))
     runs = points(band, dac)
-    text = deck(str(header), str(netlist), vdd, runs, tstop_ns, 20.0)
-    tails = [(kind, f'x1.{device}') for kind, device in TAILS]
-    probes = ' '.join(f'@m.xring.{device}[id]' for _, device in tails)
+    probed = tails(params)
+    text = deck(str(header), str(netlist), vdd, runs, tstop_ns, 20.0, probed)
+    probes = ' '.join(f'@m.xring.{device}[id]' for _, device in probed)
     text = text.replace('save v(ck0)', f'save {probes} v(ck0)', 1)
     text = text.replace('wrdata point0.txt ', f'wrdata point0.txt {probes} ', 1)
     (workdir / 'study.sp').write_text(text)
@@ -222,7 +249,7 @@ def run(header, cells, workdir, vdd, variant, band=5, dac=32, settle_ns=20.0, ts
                   'ictl': ringsweep.window_mean(time, table['i(vsense)'], start),
                   'supply': -ringsweep.window_mean(time, table['i(vdd)'], start)}
         if index == 0:
-            result['charge'] = ringsweep.saturated_fractions(time, table, tails, start,
+            result['charge'] = ringsweep.saturated_fractions(time, table, probed, start,
                                                              by_charge=True)
         found.append(result)
     return figures(found)

@@ -17,6 +17,18 @@ def freqs(*values, ictl=200e-6):
     return [{'freq': value * MHZ, 'ictl': ictl} for value in values]
 
 
+def test_pushing_splits_into_the_current_and_the_ring():
+    # the supply point's current is 2 % higher (40 %/V) and its frequency 1 % (20 %/V)
+    points = freqs(625.0, 632.5, 622.5, 627.5, 631.25)
+    points[4]['ictl'] = 204e-6
+    figures = ring.gain_figures(points)
+    assert figures['ictl_pushing_pct_per_v'] == pytest.approx(40.0)
+    gain = math.log(1.012) / math.log(1.02)
+    assert figures['ring_pushing_pct_per_v'] == pytest.approx(20.0 - gain * 40.0)
+    points[4]['ictl'] = 196e-6
+    assert ring.gain_figures(points)['ring_pushing_pct_per_v'] == pytest.approx(20.0 + gain * 40.0)
+
+
 def test_gain_figures_known_answer():
     figures = ring.gain_figures(freqs(625.0, 632.5, 622.5, 627.5, 631.25))
     assert figures['prop_step_pct'] == pytest.approx(1.2)

@@ -34,6 +34,12 @@ def test_variant_ring_has_the_ports_and_one_slice_pair_a_tail():
     assert text.count(' stage\n') == 4
 
 
+def test_two_stage_ring_closes_with_one_crossover():
+    text = stagestudy.ring(dict(stagestudy.BASE, stages=2))
+    assert text.count(' stage\n') == 2
+    assert '\nx0 ck90 ck270 ck0 ck180 ' in text and '\nx1 ck0 ck180 ck270 ck90 ' in text
+
+
 def result(freq_mhz, ictl=200e-6):
     return {'freq': freq_mhz * 1e6, 'ictl': ictl, 'supply': 2e-3,
             'charge': {'p': 0.5, 'n': 0.75}}

@@ -36,8 +36,8 @@ OFFSET_SIGMA_V = 5e-3
 
 # the table as the ring sweep, the gains and refined points with the lane's own time step
 TABLE_RUN = ringsweep.SWEEP_RUN
-GAINS_RUN = {"tstop_ns": 8.0, "settle_ns": 2.0, "periods": 2, "tmax_ps": 10.0}
-REFINE_RUN = {"tstop_ns": 16.0, "settle_ns": 6.0, "periods": 5, "tmax_ps": 10.0}
+GAINS_RUN = dict(ringsweep.GAINS_RUN, tmax_ps=10.0)
+REFINE_RUN = {"tstop_ns": 20.0, "settle_ns": 10.0, "periods": 5, "tmax_ps": 10.0}
 # Each deck loads the kit and the netlists again (about a second), so the points share decks
 # where the search does not wait on them. The refined points end the critical path and run
 # in two decks side by side.
