@@ -1010,7 +1010,7 @@ the last 10 ns, since the wide p tails of the later variants load ``pbias`` with
 their frequency still creeps 20 ns after reset. Each cell gives tt / ss 110 C 1.71 V /
 ss -40 C 1.71 V / ff -40 C 1.89 V. The current gain is for 4 uA more into ``ictl``, the pushing
 for every supply 50 mV up, and the slice step for ``late`` on both pairs. The run was made on
-the sources of COMMIT. The drawn ring reads a gain of 0.68 / 0.53 and pushing of
+the sources of ``457ac47``. The drawn ring reads a gain of 0.68 / 0.53 and pushing of
 17.3 / 36.3 %/V at the first two points (``ring`` bench at tt and ss, extracted, on the same
 sources).
 

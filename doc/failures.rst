@@ -1235,6 +1235,30 @@ supply at ss when hot. Both together need a crossing level that does not follow 
 regulated ring supply gives and which the plan leaves for later. The drawn ring is kept, and
 the gain and pushing stay on the pending list with these figures.
 
+Presets held off their rails by the latch tails
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+In reset ``ck0`` sits 18.6-23.6 % of vdd below its rail. An operating point of the schematic
+ring in reset (scratch deck, 210 uA into ``ictl``) shows the path: ``ck0`` drives stage 0's
+core n through ``nb3``, which stage 3 presets high, into the n tail node, and from there the
+latch n tail, still biased from ``ictl``, and the latch device gated by ``ck0`` lead to
+``ck180``, which the clear holds low; the p side has the mirror path through the latch p
+tail. With the latch tails of stages 0 and 3 held off in reset, every preset sat at its rail
+at tt, ss, ss -40 C and ff (``ck0`` 1.800 V against 1.418 V at tt).
+
+The attempt gave the stage a bias pin of its own for each latch tail and fed stages 0 and 3
+from lines switched by low-threshold pass gates with clamps (1 um for the n line, 2 um for the
+p line), drawn between bank b0b and the support devices; DRC and LVS passed. In the schematic
+with the lane's DAC the ring kept its band 5 frequency within 0.4 % and its proportional step
+within 0.012 % at tt, ss, ff and ss -40 C, and started in bands 0, 5 and 15. Drawn, it did not
+start: in the ``ring_alone`` deck at tt, band 8, the ring settled within 6 ns into a state with
+all four clocks at 1.61 V and the inner nodes at 0.11 V. Scratch copies of the extracted
+netlist with the pass gates up to four times as wide still stopped in band 0 at tt, ss, ff and
+ss -40 C, and in band 8 at ss; band 15 started everywhere. In that state every stage's two halves are equal and the p tails
+are in triode, so the latch has too little gain to split them even with its bias back. The
+present ring starts in all three bands in the same deck, so its reset trajectory avoids the
+state. The change was not kept; the presets stay on the pending list, and the common-mode
+state is a new item there.
+
 Loop delay on the running ring
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 ``cdr_latency`` is now read from the running extracted ring's phase response to one late
@@ -1245,3 +1269,10 @@ diode, the old figure (now ``cdr.pump_step_clocks``), read 1.14-1.23. The differ
 phase step of one decision is also 6-26 % smaller than the static proportional step held one
 clock, since those poles have not settled within it. The fix is the tail slices of the split
 stage, whose gates are a few fF; it comes with that ring. The model takes the measured delay.
+
+Three times the ``pbias`` branch current, through a diode and mirror three times as wide so
+the tails keep their current, cut the delay only to 1.70, 1.90 and 1.51 clocks and to 1.61 at
+ss, -40 C, 1.71 V, for 0.25 mA more (scratch runs of the latency bench on the drawn ring's
+netlist with the two devices scaled). The pump's own delay into a diode, 1.14-1.23 clocks,
+leaves the ring about 0.1 clock of the 1.3, so the row needs the decision to reach the tails
+without the pump. Not kept.
