@@ -1237,27 +1237,38 @@ the gain and pushing stay on the pending list with these figures.
 
 Presets held off their rails by the latch tails
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-In reset ``ck0`` sits 18.6-23.6 % of vdd below its rail. An operating point of the schematic
+In reset ``ck0`` sat 18.6-23.6 % of vdd below its rail. An operating point of the schematic
 ring in reset (scratch deck, 210 uA into ``ictl``) shows the path: ``ck0`` drives stage 0's
-core n through ``nb3``, which stage 3 presets high, into the n tail node, and from there the
-latch n tail, still biased from ``ictl``, and the latch device gated by ``ck0`` lead to
-``ck180``, which the clear holds low; the p side has the mirror path through the latch p
-tail. With the latch tails of stages 0 and 3 held off in reset, every preset sat at its rail
-at tt, ss, ss -40 C and ff (``ck0`` 1.800 V against 1.418 V at tt).
+core n through ``nb3``, which stage 3 presets high, into the n tail node that the latch n tail
+shared, and from there the latch n tail and the latch device gated by ``ck0`` lead to
+``ck180``, which the clear holds low; the p side had the mirror path through the latch p tail.
 
-The attempt gave the stage a bias pin of its own for each latch tail and fed stages 0 and 3
-from lines switched by low-threshold pass gates with clamps (1 um for the n line, 2 um for the
-p line), drawn between bank b0b and the support devices; DRC and LVS passed. In the schematic
-with the lane's DAC the ring kept its band 5 frequency within 0.4 % and its proportional step
-within 0.012 % at tt, ss, ff and ss -40 C, and started in bands 0, 5 and 15. Drawn, it did not
-start: in the ``ring_alone`` deck at tt, band 8, the ring settled within 6 ns into a state with
-all four clocks at 1.61 V and the inner nodes at 0.11 V. Scratch copies of the extracted
-netlist with the pass gates up to four times as wide still stopped in band 0 at tt, ss, ff and
-ss -40 C, and in band 8 at ss; band 15 started everywhere. In that state every stage's two halves are equal and the p tails
-are in triode, so the latch has too little gain to split them even with its bias back. The
-present ring starts in all three bands in the same deck, so its reset trajectory avoids the
-state. The change was not kept; the presets stay on the pending list, and the common-mode
-state is a new item there.
+The first attempt gave each latch tail a bias pin of its own and fed stages 0 and 3 from lines
+switched by low-threshold pass gates with clamps, drawn between bank b0b and the support
+devices. The presets sat at their rails and DRC and LVS passed, but the drawn ring did not
+start: in the ``ring_alone`` deck at tt, band 8, it settled within 6 ns into a state with all
+four clocks at 1.61 V and the inner nodes at 0.11 V, and with pass gates up to four times as
+wide it still stopped in band 0 at tt, ss, ff and ss -40 C (scratch copies of the extracted
+netlist). While their bias lines charged through the pass gates, stages 0 and 3 had no latch
+and lost their differential state.
+
+Kept: the latch tails' sources go straight to the rails instead of to the header and footer
+nodes, so the tail node that the cores share is cut off in reset while every latch keeps its
+current, and the presets are 2/0.15 um (p) and 1/0.15 um (n). With the latch held in reset the
+presets must flip it when reset arrives in the opposite state: in a scratch deck of the
+schematic that resets the running ring and releases it again (bands 0, 8 and 15 at tt, ss,
+ss -40 C, ff and ff 110 C 1.89 V) 0.84/0.42 um left it in the wrong state at seven of the 15
+runs, 1.5/0.75 um was the least that always flipped it, and 2/1 um did so on the extracted
+ring too, with every preset within 0.4 % of its rail and every run restarting.
+``signoff sim ... ring`` and ``ring_range`` (extracted) then met every ring row at the 15
+points, among them the proportional step at 1.013-1.435 %; the latch tails no longer drop
+their current across the header and footer, so the ring runs about 1 % slower and the slow
+corner picks band 0 at DAC 28, where 4 uA is a larger share of ``ictl``.
+
+The same extracted ring, old or new, stays in the state with all clocks high and equal when a
+scratch deck starts it there with 0.1 V between the halves: it is a stable state of the stage,
+because its p tails are in triode there and the latch has too little gain. Start-up from reset
+does not reach it at any point the ring bench runs; it is on the pending list.
 
 Loop delay on the running ring
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -171,8 +171,8 @@ proc stage {} {
     # header row, ring tops on the vdd rail; the low-threshold p tail takes 7 um fingers
     set yt [expr {$Hs - 0.5}]
     fet m1 pfet 6.25 0.15 8 [expr {$c - 5.015}] [expr {$yt - 4.02}] viagt 100
-    fet m15 pfet 0.84 0.15 1 [expr {$c - 1.105}] [expr {$yt - 1.25}] viagt 100
-    fet m17 pfet 0.84 0.15 1 [expr {$c + 1.105}] [expr {$yt - 1.25}] viagt 100
+    fet m15 pfet 2 0.15 1 [expr {$c - 1.105}] [expr {$yt - 1.8}] viagt 100
+    fet m17 pfet 2 0.15 1 [expr {$c + 1.105}] [expr {$yt - 1.8}] viagt 100
     fet m3 pfet_lvt 7 0.35 12 [expr {$c + 6.935}] [expr {$yt - 4.395}] viagt 100
 
     # core pfets, guard rings abutting; the latch columns sit at xl either side of the centre
@@ -195,8 +195,8 @@ proc stage {} {
     # footer row, ring bottoms on the vss rail
     set yb 0.25
     fet m2 nfet 5 0.15 4 [expr {$c - 4.055}] [expr {$yb + 3.285}] viagb 100
-    fet m16 nfet 0.42 0.15 1 [expr {$c - 1.105}] [expr {$yb + 0.995}] viagb 100
-    fet m18 nfet 0.42 0.15 1 [expr {$c + 1.105}] [expr {$yb + 0.995}] viagb 100
+    fet m16 nfet 1 0.15 1 [expr {$c - 1.105}] [expr {$yb + 1.25}] viagb 100
+    fet m18 nfet 1 0.15 1 [expr {$c + 1.105}] [expr {$yb + 1.25}] viagb 100
     fet m4 nfet 4 0.2 4 [expr {$c + 4.075}] [expr {$yb + 2.785}] viagb 100
 
     # one well for all pfets, rails shared with the neighbouring stages
@@ -262,14 +262,16 @@ proc stage {} {
     gate m2 w
     gate m4 e
 
-    # tails: sp and sn on the centre line, tp and tn at the right
+    # tails: the latch tails' sources go to the rails along the centre line, past the header and
+    # footer, so a stage held in reset keeps its latch; tp and tn at the right
     set xc [expr {$c + 0.245}]
-    v2 $xc $ysp
+    set ytop [expr {$yr + 0.225}]
     v2 $xc $ysp2
-    wire m3 0.4 $xc $ysp $xc $ysp2
-    v2 $xc $ysn
+    v2 $xc $ytop
+    wire m3 0.4 $xc $ysp2 $xc $ytop
     v2 $xc $ysn3
-    wire m3 0.4 $xc $ysn $xc $ysn3
+    v2 $xc 0.225
+    wire m3 0.4 $xc 0.225 $xc $ysn3
     set xt [expr {$c + 6.0}]
     set ytp2 [expr {$y2 + 2.0}]
     set ytn3 [expr {$y3 + 1.4}]

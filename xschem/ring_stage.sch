@@ -12,16 +12,16 @@ T {core p: low threshold so the ss cold reach holds (a standard p threshold is a
 T {core n: low threshold, 14 um, so the cores keep their current gain at ss 110 C} -160 80 0 0 0.2 0.2 {}
 T {core p, B half} 140 -220 0 0 0.2 0.2 {}
 T {core n, B half} 140 80 0 0 0.2 0.2 {}
-T {latch p tail: low threshold, 3/8 of the main tail, so no band latches in common mode} 440 -420 0 0 0.2 0.2 {}
-T {latch n tail: 3/8 of the main tail} 440 280 0 0 0.2 0.2 {}
+T {latch p tail: low threshold, 3/8 of the main tail, so no band latches in common mode; from vdd, not the header, so a stage held in reset keeps its latch and its presets meet no DC path} 440 -420 0 0 0.2 0.2 {}
+T {latch n tail: 3/8 of the main tail, to vss past the footer} 440 280 0 0 0.2 0.2 {}
 T {latch: low threshold like the cores, a fifth to a quarter of their width, so it holds the halves in antiphase at every band and corner} 740 -220 0 0 0.2 0.2 {}
 T {latch n, A side} 740 80 0 0 0.2 0.2 {}
 T {latch p, B side} 1040 -220 0 0 0.2 0.2 {}
 T {latch n, B side} 1040 80 0 0 0.2 0.2 {}
-T {reset pull-up: drives a gated stage only, so minimum size} 1340 -420 0 0 0.2 0.2 {}
-T {reset pull-down, minimum} 1340 -120 0 0 0.2 0.2 {}
-T {reset pull-up, minimum} 1340 180 0 0 0.2 0.2 {}
-T {reset pull-down, minimum} 1340 480 0 0 0.2 0.2 {}
+T {reset pull-up: 2 um flips the held latch from its wrong state in reset at every point (1.5 um was the least that did, 0.84 um did not)} 1340 -420 0 0 0.2 0.2 {}
+T {reset pull-down: 1 um, half the pull-up, for the same reason} 1340 -120 0 0 0.2 0.2 {}
+T {reset pull-up, B side} 1340 180 0 0 0.2 0.2 {}
+T {reset pull-down, B side} 1340 480 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -900 -900 0 0 {name=p1 lab=in_a}
 C {devices/ipin.sym} -900 -860 0 0 {name=p2 lab=in_b}
 C {devices/opin.sym} -900 -820 0 0 {name=p3 lab=out_a}
@@ -77,13 +77,13 @@ C {devices/lab_pin.sym} 120 130 0 0 {name=l30 lab=tn}
 C {devices/lab_pin.sym} 80 100 0 0 {name=l31 lab=in_b}
 C {devices/lab_pin.sym} 120 100 0 0 {name=l32 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -400 0 0 {name=M9 L=0.35 W=31.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 420 -430 0 0 {name=l33 lab=sp}
+C {devices/lab_pin.sym} 420 -430 0 0 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} 420 -370 0 0 {name=l34 lab=lp}
 C {devices/lab_pin.sym} 380 -400 0 0 {name=l35 lab=pbias}
 C {devices/lab_pin.sym} 420 -400 0 0 {name=l36 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=M10 L=0.2 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 270 0 0 {name=l37 lab=ln}
-C {devices/lab_pin.sym} 420 330 0 0 {name=l38 lab=sn}
+C {devices/lab_pin.sym} 420 330 0 0 {name=l38 lab=vss}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l39 lab=nbias}
 C {devices/lab_pin.sym} 420 300 0 0 {name=l40 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -200 0 0 {name=M11 L=0.35 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -106,22 +106,22 @@ C {devices/lab_pin.sym} 1020 70 0 0 {name=l53 lab=out_b}
 C {devices/lab_pin.sym} 1020 130 0 0 {name=l54 lab=ln}
 C {devices/lab_pin.sym} 980 100 0 0 {name=l55 lab=out_a}
 C {devices/lab_pin.sym} 1020 100 0 0 {name=l56 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -400 0 0 {name=M15 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -400 0 0 {name=M15 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -430 0 0 {name=l57 lab=vdd}
 C {devices/lab_pin.sym} 1320 -370 0 0 {name=l58 lab=out_a}
 C {devices/lab_pin.sym} 1280 -400 0 0 {name=l59 lab=set_a}
 C {devices/lab_pin.sym} 1320 -400 0 0 {name=l60 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -100 0 0 {name=M16 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -100 0 0 {name=M16 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -130 0 0 {name=l61 lab=out_a}
 C {devices/lab_pin.sym} 1320 -70 0 0 {name=l62 lab=vss}
 C {devices/lab_pin.sym} 1280 -100 0 0 {name=l63 lab=clr_a}
 C {devices/lab_pin.sym} 1320 -100 0 0 {name=l64 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 200 0 0 {name=M17 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 200 0 0 {name=M17 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 170 0 0 {name=l65 lab=vdd}
 C {devices/lab_pin.sym} 1320 230 0 0 {name=l66 lab=out_b}
 C {devices/lab_pin.sym} 1280 200 0 0 {name=l67 lab=set_b}
 C {devices/lab_pin.sym} 1320 200 0 0 {name=l68 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 500 0 0 {name=M18 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 500 0 0 {name=M18 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 470 0 0 {name=l69 lab=out_b}
 C {devices/lab_pin.sym} 1320 530 0 0 {name=l70 lab=vss}
 C {devices/lab_pin.sym} 1280 500 0 0 {name=l71 lab=clr_b}
