@@ -11,14 +11,16 @@ extracted netlist, with parallel devices merged. Ring, quadrature, model and lan
 ring, while the other blocks in them are still schematics.
 
 Unless a table says otherwise, the run is the CI run of ``signoff run signoff/lane.toml`` on
-2026-12-21 on a fresh clone of ``984b86f``, on the merged extraction of the low-threshold ring.
-It ended in SIGNOFF OPEN: 98 of its 104 spec items met, the six missed rows on the pending list
-(see "Known limits"), and the four planted faults caught. ``signoff run signoff/ring.toml`` in
-the same CI run ended in SIGNOFF PASS. Stretch rows are printed and gate nothing. Against the
-CI run of ``b964791`` the loop delay is now read on the running extracted ring, whose figure
-(1.55-2.01 clocks) misses the 1.3-clock row, and the model takes it. The lane's figures moved
-only where the model's loop sets ``v_int``'s preset: the eye agreement at ss (1.0 against
-1.5 %) and the eye width, dither and ring agreement at ff.
+2026-12-22 on a fresh clone of ``95d59c9``, on the merged extraction of the low-threshold ring
+with its latch tails on the rails. Its 100 of 106 spec items met, and of the six that failed,
+four are missed rows on the pending list (see "Known limits") and two are the pending entries
+of the proportional step, which that ring now meets and which the pending list no longer
+holds. The four planted faults were caught. ``signoff run signoff/ring.toml`` in the same CI
+run ended in SIGNOFF PASS. Stretch rows are printed and gate nothing. Against the CI run of
+``984b86f`` the ring's latch tails no longer pass through the header and footer and its
+presets are stronger, so every preset reaches its rail and the ring runs about 1 % slower; the
+ring's loop gains are read once its bias lines have settled (16 ns instead of 8), and the
+model's gains with them.
 
 Operation
 ---------
@@ -50,12 +52,12 @@ DAC takes over slow drift from the integrator. ``dout`` changes on the falling e
 
 The bias current's tolerance is taken up by acquisition, which counts the real ring. The
 extracted ring moves 0.50-0.70 % for each 1 % of bias current (ring bench, ``ibias`` +-5 %), and
-the DAC's half span of 5.5-7.8 % covers about +-10 % of bias at the chosen band. At ss the chosen
-band is band 1 at DAC 35, so the 28 codes above it (about 5.6 %) cover a bias about 11 % low,
-and band 0 a further 3.3 % of frequency. After acquisition at most one DAC step (0.20-0.26 %)
-and the far end's 0.1 % are left. At ss the proportional path holds about 0.49 % on average
-(half its 0.988 % step), so about 0.2 % of hold-in is left before the integrator takes the rest
-at K_int = 1.77 %/V.
+the DAC's half span of 5.3-7.8 % covers about +-10 % of bias at the chosen band. At ss the chosen
+band is band 0 at DAC 28, so the 35 codes above it (about 6.9 %) cover a bias about 13 % low;
+band 0 is the fastest band. After acquisition at most one DAC step (0.20-0.26 %) and the far
+end's 0.1 % are left. At ss the proportional path holds about 0.51 % on average (half its
+1.013 % step), so about 0.2 % of hold-in is left before the integrator takes the rest at
+K_int = 1.82 %/V.
 
 
 
@@ -132,90 +134,90 @@ this length shows that the lane works, and says nothing about its error rate.
      - ff_n40C_1v89
    * - Errors / bits compared
      - 0 / at least 127
-     - 0 / 200
      - 0 / 160
-     - 0 / 200
+     - 0 / 160
+     - 0 / 160
    * - Compared sent bits
      - from bit 80
-     - 91-290
      - 92-251
-     - 91-290
+     - 92-251
+     - 92-251
    * - Data clock within 0.1 UI of its lock point from bit
      - before the eye's bits
-     - 51
-     - 91 (height run), 83 (width run)
-     - 25
+     - 7
+     - 62 (height run), 68 (width run)
+     - 49
    * - Transitions of the quieter aggressor
      - at least 60
-     - 101
      - 80
-     - 97
+     - 80
+     - 77
    * - Eye height at the slicer inputs (mV)
      - at least 70 at ss
-     - 327.6
-     - 319.8
-     - 297.2
+     - 327.1
+     - 322.8
+     - 298.5
    * - Eye width at the slicer inputs (UI)
      - at least 0.45 at ss
-     - 0.679
-     - 0.631 (width run)
-     - 0.770
+     - 0.704
+     - 0.636 (width run)
+     - 0.760
    * - Model eye against the transistors (%)
      - at most 20
-     - 4.4
-     - 1.0
-     - 2.8
+     - 4.2
+     - 2.7
+     - 3.2
    * - Model ring against the ring in the lane (%)
      - at most 0.1
-     - 0.006
-     - 0.027
-     - 0.014
+     - 0.022
+     - 0.011
+     - 0.032
    * - Energy (pJ/bit, every supply and reference)
      - at most 40 at tt
-     - 8.31
-     - 7.05
-     - 9.90
+     - 8.49
+     - 7.11
+     - 10.08
    * - Recovered clock dither over the eye's bits (UIpp)
      - (plan: 0.1)
-     - 0.114
-     - 0.133
-     - 0.105
+     - 0.073
+     - 0.113
+     - 0.119
    * - ``v_int`` drift over the eye's bits (mV)
      -
-     - 5.7
-     - 5.5
-     - 4.2
+     - 0.4
+     - 7.3
+     - 18.0
    * - Sampling instant from the eye's centre (UI)
      -
-     - -0.016
-     - -0.044
-     - +0.002
+     - -0.009
+     - -0.056
+     - +0.009
    * - Codes: CTLE, band, DAC (trained on the RTL around the model)
      -
-     - 4, 5, 29
-     - 3, 1, 34
-     - 4, 11, 32
+     - 4, 5, 35
+     - 3, 0, 27
+     - 4, 10, 32
    * - ``v_int`` preset (V)
      -
-     - 0.915
-     - 0.946
-     - 0.896
+     - 0.948
+     - 0.950
+     - 0.897
    * - Aggressor lags and launch offset, height run
      -
      - 57, 57 at 0.75 UI
      - 57, 57 at 0.75 UI
      - 34, 34 at 0.75 UI
 
-These figures are from the CI run of ``984b86f`` (transistors, merged extracted ring). The second slow-corner run (lags 112 and 112 at 0 UI, the
-worst for width) gave 494.8 mV and 0.631 UI, so the width row is set by it; the height run gave
-319.8 mV and 0.706 UI. The model's eye in the agreement row is the exact eye of the same
+These figures are from the CI run of ``95d59c9`` (transistors, merged extracted ring). The second slow-corner run (lags 112 and 112 at 0 UI, the
+worst for width) gave 507.1 mV and 0.636 UI, so the width row is set by it; the height run gave
+322.8 mV and 0.707 UI. The model's eye in the agreement row is the exact eye of the same
 pairing where the model's loop samples it, spread by the model's dither. The ring row compares
 the model's ring at the lane's codes and mean ``v_int`` with the lane's mean ring frequency over
 the eye's bits; the proportional path's mean share, which follows from the slope of ``v_int``,
 is included. The dither is taken over the eye's bits. The settled clock follows the PRBS7
-pattern by about 0.1-0.15 UIpp (the loop tracks the pattern's edge positions), so the dither is
-above the plan's 0.1 UIpp at every corner. The sampling instants lie within 0.045 UI of the
-eye's centre, so the edge sampling is not skewed.
+pattern by about 0.07-0.12 UIpp (the loop tracks the pattern's edge positions), so the dither is
+above the plan's 0.1 UIpp at ss and ff. The sampling instants lie within 0.06 UI of the eye's
+centre, so the edge sampling is not skewed.
 
 .. image:: eye_ss.png
 
@@ -248,14 +250,14 @@ never used at that corner.
      - ff_n40C_1v89
    * - Lock from reset, +-1000 ppm, worst sign (us)
      - at most 150
-     - 55.31
-     - 59.79
+     - 55.38
+     - 59.73
      - 55.38
    * - Jitter tolerance at 1 MHz, estimate at 1e-12 (UIpp)
      - at least 0.35
      - 2.50
-     - 1.88
-     - 2.50
+     - 2.00
+     - 2.75
    * - Eye with aggressors over the quiet eye (%)
      - stretch: at least 55
      - 55.4
@@ -263,29 +265,29 @@ never used at that corner.
      - 53.3
    * - Horizontal margin at 1e-12 (UI)
      - stretch: at least 0.2
-     - 0.399
-     - 0.442
+     - 0.404
+     - 0.441
      - 0.304
    * - Dither after lock (UIpp)
      - stretch: at most 0.2
-     - 0.145
-     - 0.106
-     - 0.159
+     - 0.140
+     - 0.107
+     - 0.160
    * - Pull-in from half a UI (UI)
      - stretch: at most 60
-     - 108
-     - 154
-     - 131
+     - 117
+     - 153
+     - 130
    * - Loop delay taken from bench ``latency`` (clocks)
      -
-     - 1.77
-     - 2.01
+     - 1.78
+     - 2.03
      - 1.55
    * - ``v_int`` settled, far end +1000 / -1000 ppm (V)
      - 0.7-1.1
-     - 0.951 / 0.878
-     - 0.897 / 0.785
-     - 0.925 / 0.867
+     - 0.898 / 0.823
+     - 0.901 / 0.790
+     - 0.926 / 0.868
    * - Best CTLE code by worst eye (bench ``ctle_pick``)
      - 2-5, 3-4 at tt
      - 3
@@ -315,17 +317,17 @@ at +1000 ppm.
      - 3 / 3
      - 4 / 4
    * - Band and acquired DAC, model / RTL
-     - 5, 29 / 5, 29
-     - 1, 34 / 1, 34
-     - 11, 32 / 11, 32
+     - 5, 35 / 5, 35
+     - 0, 27 / 0, 27
+     - 10, 32 / 10, 32
    * - Code mismatches (limit 0)
      - 0
      - 0
      - 0
    * - ``v_int`` at the chosen code, model / RTL (V)
-     - 0.951 / 0.951
-     - 1.002 / 1.002
-     - 0.925 / 0.925
+     - 0.986 / 0.986
+     - 1.005 / 1.005
+     - 0.926 / 0.926
 
 At tt and ff code 0 does not relock and every other code counts no error, so the passing range
 is 1-7 and its middle is code 4. At ss every code passes and the middle of 0-7 is code 3. In
@@ -341,7 +343,7 @@ Logic results
 
 Bench ``logic``, RTL of ``rx_logic`` in Icarus with cocotb around the model and its typical
 parameter set (``rtl/cocotb/typical_params.json``, made by ``make typical-params``). 60 cases:
-lock at +1000 and -1000 ppm (55.3 us), the target moved across one DAC step in 16 positions at
+lock at +1000 and -1000 ppm (55.4 us), the target moved across one DAC step in 16 positions at
 both signs, the target moved across a band boundary in 8 positions at both signs (the band
 search keeps the nearer of the two bands around 625 MHz), a ring that cannot reach 625 MHz
 (error state, result 2), drift past each window threshold (the DAC steps the right way and
@@ -352,7 +354,7 @@ code whose eye is closed in the middle of a sweep (that code alone times out, th
 code stays), reset during the sweep, and the target at the edge of what acquisition accepts at
 both signs. In the last, the ring is scaled so that the kept code counts 1.99 from 640 at an end
 of its range and the far end adds 1000 ppm the same way, a residual of 0.411 %: ``v_int``
-settles at 1.048 and 0.748 V, inside the 0.7-1.1 V window, with no centring step over 1024
+settles at 1.053 and 0.744 V, inside the 0.7-1.1 V window, with no centring step over 1024
 window-clock periods. The meter reads to one cycle, so a ring up to about 2.6 counts away can
 still be accepted (0.51 % with the far end, a copy of the case run outside CI, ``v_int`` at
 0.713 V); that residual needs about 0.57 % of window. The Icarus reset test finds no unknown
@@ -490,18 +492,18 @@ in placement: with the cells abutting, pin access and the first detailed-route p
 twice as long. Nearly half the cell area (45 %) is
 registers. The PRBS checker adds its error total a byte at a time, because a word arrives only
 every fifth ``clk_word`` cycle and a 40-bit sum in one cycle does not close at the slow corner.
-The figures are from the flow bench of the CI run of ``984b86f`` (0.455 ns of setup and 0.140 ns
+The figures are from the flow bench of the CI run of ``95d59c9`` (0.455 ns of setup and 0.140 ns
 of hold slack at the slow corner before the cells were spaced, run of ``8ccfe94``). The bench
-prints each step's time from the flow's logs: detailed route took 136 s of 295 s on four threads.
+prints each step's time from the flow's logs: detailed route took 169 s of 315 s on four threads.
 
 Block results
 -------------
 
 Every figure from the schematic, except the ring and loop-delay rows, which are from the
-extracted ring, and from the CI run of ``984b86f``; the ring-alone row is from ``signoff run
+extracted ring, and from the CI run of ``95d59c9``; the ring-alone row is from ``signoff run
 signoff/ring.toml`` in the same CI run. The loop delay misses its row at every corner (and at
-ss, -40 C, 1.71 V with 1.76 clocks). It contains the ``ictl`` and ``pbias`` poles, which the
-stand-in diode left out; the design failures ("Loop delay on the running ring") give the fix.
+ss, -40 C, 1.71 V with 1.77 clocks). It contains the pump's own delay and the ``ictl`` and
+``pbias`` poles; the design failures ("Loop delay on the running ring") give what was tried.
 
 .. list-table::
    :header-rows: 1
@@ -573,8 +575,8 @@ stand-in diode left out; the design failures ("Loop delay on the running ring") 
      - 0.07 / 0.20
    * - Loop delay: the running ring's phase response to one decision (clocks, bench ``latency``)
      - at most 1.3
-     - **1.77**
-     - **2.01**
+     - **1.78**
+     - **2.03**
      - **1.55**
    * - Detector and pump to a current step into a stand-in diode (clocks, ``pump_step_clocks``)
      -
@@ -593,44 +595,49 @@ stand-in diode left out; the design failures ("Loop delay on the running ring") 
      - 4.13 / 3.96
    * - Ring frequency step for 4 uA into ictl (%, extracted ring)
      - 1.0-1.5
-     - 1.304
-     - 0.988
-     - 1.369
+     - 1.312
+     - 1.013
+     - 1.373
    * - K_int through the V-to-I (%/V, extracted ring)
      - 1.5-4
-     - 2.74
-     - 1.77
-     - 3.45
+     - 2.76
+     - 1.82
+     - 3.47
    * - DAC step (%, extracted ring)
      - at most 0.28
-     - 0.247
-     - 0.200
+     - 0.244
+     - 0.196
      - 0.258
    * - Band step (%, extracted ring)
      - at most 6
-     - 3.06
-     - 3.34
-     - 2.69
+     - 3.04
+     - 3.31
+     - 2.68
    * - Band margin / DAC half span of the best band (%, extracted ring)
      - at least 2 / 4
-     - 7.35 / 7.22
-     - 4.92 / 5.47
-     - 7.76 / 7.75
+     - 6.50 / 7.07
+     - 5.58 / 5.34
+     - 7.77 / 7.76
    * - Best band and DAC code (extracted ring)
      -
-     - 5, 30
-     - 1, 35
-     - 11, 32
+     - 4, 26
+     - 0, 28
+     - 10, 32
    * - Ring start from a supply ramp and from the latched state (extracted ring)
      - both start
      - yes
      - yes
      - yes
+   * - Preset farthest from its rail 1 ns before release (% of vdd, extracted ring)
+     - at most 10
+     - 0.1
+     - 0.1
+     - 0.0
    * - Ring alone, band 8 at 220 uA into four clock-buffer inputs (MHz, extracted)
      - 469-781
-     - 611.8
-     - 533.4
-     - 696.0
+     - 602.5
+     - 525.5
+     - 684.4
    * - Deserializer errors over two divider start phases
      - 0
      - 0
@@ -648,8 +655,8 @@ stand-in diode left out; the design failures ("Loop delay on the running ring") 
      - 40.1 / 1.6
 
 Supply current at tt from the block benches of the same run: CTLE 1.30 mA, four slicers
-0.38 mA, extracted ring with DAC and V-to-I 2.75 mA, four clock buffers 0.83 mA, deserializer
-and dividers 0.39 mA. The lane bench's 8.31 pJ/bit at tt is 10.4 mW from every supply.
+0.38 mA, extracted ring with DAC and V-to-I 2.80 mA, four clock buffers 0.83 mA, deserializer
+and dividers 0.39 mA. The lane bench's 8.49 pJ/bit at tt is 10.6 mW from every supply.
 
 Ring layout
 -----------
@@ -700,7 +707,9 @@ K_int, start-up, drift) agrees too, within one unit of the last printed digit (D
 and about 250 on the merged one, with KLU in both and other simulations running beside them.
 
 The stage is drawn once (22.2 um by 36.0 um, with the low-threshold p devices at L = 0.35 um)
-and placed four times in one row, in the same orientation, in the order x0, x1, x3, x2, so that
+and placed four times in one row. Its latch tails reach the rails on one metal 3 line along the
+stage's centre, past the header and footer, so a stage held in reset keeps its latch while
+its presets (2 um p, 1 um n) pull its outputs to the rails. The stages are placed in the same orientation, in the order x0, x1, x3, x2, so that
 the ring folds back on itself. Every stage-to-stage wire climbs on metal 3, runs on its own
 metal 4 track over the stages and drops to the next input; all eight are drawn 51.0 um long,
 the shorter ones with metal 3 detours. The band capacitors are one bank cell placed four times
@@ -715,8 +724,9 @@ ring's fixed load, and the band bank adds to it.
 Bench ``quad`` measures the quadrature at the slicer clock pins, behind the extracted ring and
 its four clock buffers with the slicers, the detector and the first divider as loads, at the
 middle band 8 and at bands 0 and 11 (the ends that the ring chooses over the range). Over the
-ten fixed-seed mismatch samples at tt the deviation from 90 degrees is 1.25-3.22 degrees in
-the CI runs of ``b964791`` and ``984b86f`` on the merged extraction (limit 4), and was 1.13-2.90 degrees on the
+ten fixed-seed mismatch samples at tt the deviation from 90 degrees is 1.24-3.06 degrees in
+the CI run of ``95d59c9`` (1.25-3.22 in the runs of ``b964791`` and ``984b86f`` before the latch
+tails moved to the rails) on the merged extraction (limit 4), and was 1.13-2.90 degrees on the
 flat one in the run of ``8ccfe94``; the merged devices draw their own mismatch, so the samples
 differ. Over 30 samples of another seed (``signoff sim ... quad --samples 30 --seed 2``, outside
 CI) the two netlists spread alike: a mean of 2.36 and 2.33 degrees, a standard deviation of 0.79
@@ -761,135 +771,136 @@ state at every point (at least 22 full-swing cycles within 24 periods, 20 needed
      - Drift %
      - Drift room (codes)
    * - tt -40 C 1.71 V
-     - 4 / 36
-     - 6.56
-     - 7.69
-     - 3.21
-     - 0.260
-     - 1.404
-     - 2.92
-     - +1.85
-     - 26.7
-   * - tt -40 C 1.89 V
-     - 5 / 29
-     - 7.82
-     - 7.95
-     - 3.26
-     - 0.265
-     - 1.424
-     - 3.16
-     - +2.11
-     - 20.6
-   * - tt 110 C 1.71 V
-     - 4 / 28
-     - 5.98
-     - 5.91
-     - 2.77
-     - 0.212
-     - 1.100
-     - 2.18
-     - -1.73
-     - 26.7
-   * - tt 110 C 1.89 V
-     - 6 / 30
-     - 7.10
-     - 6.71
-     - 2.85
-     - 0.233
-     - 1.182
-     - 2.45
-     - -2.07
-     - 23.5
-   * - ss -40 C 1.71 V
-     - 0 / 33
-     - 7.35
-     - 7.58
-     - 3.79
-     - 0.258
-     - 1.417
-     - 2.67
-     - +2.93
-     - 21.6
-   * - ss -40 C 1.89 V
-     - 2 / 36
-     - 6.76
-     - 7.99
-     - 3.85
-     - 0.269
-     - 1.405
-     - 2.81
-     - +3.00
-     - 24.6
-   * - ss 110 C 1.71 V
-     - 1 / 35
-     - 4.92
-     - 5.47
-     - 3.34
-     - 0.200
-     - **0.988**
-     - 1.77
-     - -2.00
-     - 16.9
-   * - ss 110 C 1.89 V
-     - 2 / 25
-     - 5.62
-     - 6.35
-     - 3.40
-     - 0.225
-     - 1.160
-     - 2.18
-     - -2.66
-     - 24.6
-   * - ff -40 C 1.71 V
-     - 9 / 32
-     - 7.73
-     - 7.65
-     - 2.68
+     - 3 / 30
+     - 7.78
+     - 7.54
+     - 3.19
      - 0.256
-     - 1.408
-     - 3.33
-     - -0.05
-     - 30.9
-   * - ff -40 C 1.89 V
-     - 11 / 32
-     - 7.76
-     - 7.75
-     - 2.69
-     - 0.258
-     - 1.369
-     - 3.45
-     - -0.41
-     - 29.2
-   * - ff 110 C 1.71 V
-     - 9 / 32
-     - 6.25
-     - 6.28
-     - 2.29
-     - 0.219
-     - 1.129
-     - 2.54
-     - +0.43
-     - 30.9
-   * - ff 110 C 1.89 V
-     - 11 / 34
-     - 6.38
-     - 6.80
-     - 2.35
-     - 0.232
-     - 1.169
+     - 1.418
+     - 2.96
+     - +1.99
+     - 20.6
+   * - tt -40 C 1.89 V
+     - 4 / 26
+     - 7.09
+     - 7.87
+     - 3.23
+     - 0.264
+     - 1.435
+     - 3.19
+     - +2.43
+     - 16.2
+   * - tt 110 C 1.71 V
+     - 4 / 34
+     - 5.46
+     - 5.81
      - 2.76
-     - +0.73
+     - 0.209
+     - 1.055
+     - 2.09
+     - -2.27
+     - 19.9
+   * - tt 110 C 1.89 V
+     - 5 / 25
+     - 5.89
+     - 6.54
+     - 2.83
+     - 0.229
+     - 1.194
+     - 2.48
+     - -2.77
+     - 25.3
+   * - ss -40 C 1.71 V
+     - 0 / 40
+     - 5.33
+     - 7.41
+     - 3.78
+     - 0.254
+     - 1.342
+     - 2.52
+     - +2.12
+     - 22.7
+   * - ss -40 C 1.89 V
+     - 1 / 29
+     - 7.89
+     - 7.84
+     - 3.84
+     - 0.266
+     - 1.422
+     - 2.85
+     - +2.83
+     - 17.0
+   * - ss 110 C 1.71 V
+     - 0 / 28
+     - 5.58
+     - 5.34
+     - 3.31
+     - 0.196
+     - 1.013
+     - 1.82
+     - -2.96
+     - 22.7
+   * - ss 110 C 1.89 V
+     - 2 / 30
+     - 6.59
+     - 6.23
+     - 3.41
+     - 0.222
+     - 1.121
+     - 2.11
+     - -3.27
+     - 19.7
+   * - ff -40 C 1.71 V
+     - 8 / 31
+     - 7.88
+     - 7.57
+     - 2.66
+     - 0.255
+     - 1.406
+     - 3.33
+     - +0.31
      - 29.2
+   * - ff -40 C 1.89 V
+     - 10 / 32
+     - 7.77
+     - 7.75
+     - 2.67
+     - 0.258
+     - 1.373
+     - 3.47
+     - +0.25
+     - 30.9
+   * - ff 110 C 1.71 V
+     - 8 / 29
+     - 6.33
+     - 6.09
+     - 2.31
+     - 0.215
+     - 1.123
+     - 2.53
+     - -0.46
+     - 29.2
+   * - ff 110 C 1.89 V
+     - 10 / 31
+     - 6.94
+     - 6.67
+     - 2.35
+     - 0.230
+     - 1.171
+     - 2.77
+     - -0.25
+     - 30.9
 
 Drift is the frequency change at the acquired codes to the other end of the temperature range.
-At tt 27 C 1.8 V the model's acquisition on this ring chose band 5 at DAC 30 (``make
+At tt 27 C 1.8 V the model's acquisition on this ring chose band 5 at DAC 35 (``make
 typical-params``, model bench at tt); the locked corners' ``ring`` figures are in "Margins".
 The old standard-threshold ring moved 582 / 626 / 669 MHz at -40 / 27 / 110 C at fixed typical
-codes and reached only 571 MHz at ss -40 C 1.71 V. The
-proportional step misses 1.0 % at ss, 110 C, 1.71 V (the locked slow corner's own point) by
-0.012 %; it is on the pending list with its attempts. The bench takes 131-168 CPU s a point in
-the CI run of ``984b86f`` (``bench_cpu_s``; 680-1,010 on a loaded machine before the merged
-extraction), most of it the 32 start-up runs.
+codes and reached only 571 MHz at ss -40 C 1.71 V. The table is from the CI run of ``95d59c9``.
+The proportional step holds 1.013-1.435 % at the 12 points; at ss, 110 C, 1.71 V (the locked
+slow corner's own point) the ring now picks band 0 at DAC 28, where the 4 uA is a larger share
+of ``ictl`` than at band 1 and DAC 35 on the ring before its latch tails moved to the rails
+(0.995 % there once settled). The bench takes 136-174 CPU s a point (``bench_cpu_s``; 680-1,010
+on a loaded machine before the merged extraction), most of it the 32 start-up runs.
 
 Current control over the range
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -897,11 +908,13 @@ Current control over the range
 The same runs print how far the frequency follows the starving current and the supply, at the
 chosen codes: the current gain d ln f / d ln I for the proportional step's 4 uA over the DAC and
 V-to-I current into ``ictl``, the pushing for every supply 50 mV up with codes, ``v_int`` and
-the bias current held, and for the p and n tails the share of the period that the least
-saturated tail finger is saturated. The last column is the preset farthest from its rail, 1 ns
-before ``rst_n`` is released, over every band's start-up from the supply ramp and the latched
-state (CI run of ``984b86f``, extracted ring). The locked ss and ff corners coincide with two
-of the range points.
+the bias current held, split into the move of the ``ictl`` current itself (the DAC and V-to-I
+output conductance) and the ring's own pushing at fixed current (the pushing less the gain
+times that move), and for the p and n tails the share of the period that the least saturated
+tail finger is saturated. The last column is the preset farthest from its rail, 1 ns before
+``rst_n`` is released, over every band's start-up from the supply ramp and the latched state
+(CI run of ``95d59c9``, extracted ring). The locked ss and ff corners coincide with two of the
+range points.
 
 .. list-table::
    :header-rows: 1
@@ -910,93 +923,109 @@ of the range points.
      - Band / DAC
      - Current gain
      - Pushing (%/V)
+     - Of which ``ictl`` / ring at fixed current (%/V)
      - Tails saturated, p / n (% of the period)
      - Preset from its rail (% of vdd)
    * - tt -40 C 1.71 V
-     - 4 / 36
-     - 0.711
-     - +30.6
-     - 0.0 / 2.5
-     - 22.8 (band 3)
+     - 3 / 30
+     - 0.703
+     - +30.1
+     - +25.0 / +12.6
+     - 0.0 / 0.0
+     - 0.0 (band 15)
    * - tt -40 C 1.89 V
-     - 5 / 29
-     - 0.731
-     - +14.7
-     - 0.0 / 6.3
-     - 19.6 (band 4)
+     - 4 / 26
+     - 0.728
+     - +13.5
+     - +17.4 / +0.8
+     - 0.0 / 4.6
+     - 0.0 (band 12)
+   * - tt 27 C 1.8 V
+     - 4 / 26
+     - 0.671
+     - +17.4
+     - +16.9 / +6.1
+     - 0.0 / 0.0
+     - 0.1 (band 0)
    * - tt 110 C 1.71 V
-     - 4 / 28
-     - 0.573
-     - +27.2
+     - 4 / 34
+     - 0.560
+     - +28.1
+     - +16.9 / +18.6
      - 0.0 / 0.0
-     - 21.1 (band 15)
+     - 0.1 (band 0)
    * - tt 110 C 1.89 V
-     - 6 / 30
-     - 0.637
-     - +12.9
+     - 5 / 25
+     - 0.631
+     - +12.8
+     - +12.6 / +4.8
      - 0.0 / 0.0
-     - 19.1 (band 14)
+     - 0.2 (band 0)
    * - ss -40 C 1.71 V
-     - 0 / 33
-     - 0.704
-     - +39.9
+     - 0 / 40
+     - 0.683
+     - +41.9
+     - +25.6 / +24.4
      - 0.0 / 0.0
-     - 23.6 (band 2)
+     - 0.1 (band 10)
    * - ss -40 C 1.89 V
-     - 2 / 36
-     - 0.734
+     - 1 / 29
+     - 0.725
      - +20.5
-     - 0.0 / 3.7
-     - 20.2 (band 10)
+     - +18.2 / +7.4
+     - 0.0 / 0.0
+     - 0.1 (band 14)
    * - ss 110 C 1.71 V
-     - 1 / 35
-     - 0.523
-     - +35.6
+     - 0 / 28
+     - 0.524
+     - +35.7
+     - +17.6 / +26.5
      - 0.0 / 0.0
-     - 20.2 (band 0)
+     - 0.1 (band 1)
    * - ss 110 C 1.89 V
-     - 2 / 25
-     - 0.610
-     - +17.5
+     - 2 / 30
+     - 0.599
+     - +18.5
+     - +12.4 / +11.1
      - 0.0 / 0.0
-     - 18.6 (band 12)
+     - 0.2 (band 1)
    * - ff -40 C 1.71 V
-     - 9 / 32
-     - 0.709
-     - +25.6
-     - 0.0 / 4.2
-     - 22.1 (band 12)
+     - 8 / 31
+     - 0.705
+     - +24.8
+     - +23.9 / +7.9
+     - 0.0 / 0.0
+     - 0.0 (band 0)
    * - ff -40 C 1.89 V
-     - 11 / 32
-     - 0.715
-     - +13.8
-     - 0.0 / 8.1
-     - 19.2 (band 3)
+     - 10 / 32
+     - 0.717
+     - +12.6
+     - +17.3 / +0.1
+     - 0.0 / 6.2
+     - 0.0 (band 9)
    * - ff 110 C 1.71 V
-     - 9 / 32
-     - 0.601
-     - +20.6
+     - 8 / 29
+     - 0.591
+     - +21.0
+     - +16.9 / +11.1
      - 0.0 / 0.0
-     - 21.6 (band 5)
+     - 0.5 (band 4)
    * - ff 110 C 1.89 V
-     - 11 / 34
-     - 0.643
-     - +9.8
+     - 10 / 31
+     - 0.637
+     - +9.6
+     - +12.9 / +1.4
      - 0.0 / 0.0
-     - 19.5 (band 11)
-   * - tt 27 C 1.80 V (``ring``)
-     - 5 / 30
-     - 0.677
-     - +17.8
-     - 0.0 / 0.0
-     - 20.3 (band 7)
+     - 0.5 (band 2)
 
-The current gain is 0.52-0.73 and the pushing 9.9-39.9 %/V, highest at ss and at -40 C with
-1.71 V. No tail finger is saturated for more than 8 % of the period, because a stage's two
-halves share one p tail and one n tail (design failures, "Ring current control"). In reset
-``ck0`` sits 18.6-23.6 % below vdd at every point, because stage 0's preset fights its latch.
-The specification asks for a gain of at least 0.8, at most 15 %/V and presets within 10 % of
-their rails; those rows come with the redrawn ring.
+The current gain is 0.52-0.73 and the pushing 9.6-41.9 %/V, highest at ss and at -40 C with
+1.71 V. The ``ictl`` current alone moves 12.4-25.6 %/V with the supply, and the ring at fixed
+current pushes +0.1 to +26.5 %/V, most where its tails give way to the supply. No tail finger is
+saturated for more than 6.2 % of the period, because a stage's two halves share one p tail and
+one n tail. Every preset is within 0.5 % of its rail (rows ``ring_preset`` and
+``ring_range_preset``, at most 10 %). The plan asks for a gain of at least 0.8 and at most
+15 %/V; the design failures ("Why the gain and the pushing pull apart") show that both need a
+regulated ring supply, so those rows are not written and the figures stay on the pending list.
 
 Ring stage study
 ~~~~~~~~~~~~~~~~
@@ -1171,7 +1200,8 @@ Supply ripple
 the working tree of bcb6e60, which holds the sources of b964791 with the ripple option added to
 the lane bench (transistors, merged extracted ring, codes from the C training on the RTL around
 the model). The lane drew 5.76 mA from ``vdd`` on average, so its supply sat 2.9 mV below the
-source. The column without ripple is the typical corner of "Lane results".
+source. The column without ripple is the typical corner of the CI run of b964791. Both are on
+the ring before its latch tails moved to the rails.
 
 .. list-table::
    :header-rows: 1
@@ -1230,14 +1260,14 @@ Bench time
 
 Every command bench prints its own CPU seconds with its ngspice runs (``bench_cpu_s``); for the
 deck benches the table gives the span of their run folder's file times. The CI run of
-``984b86f`` on a clean clone, with nothing else running on the 8 cores, took 18.7 minutes for
-the whole of ``.ci/run``: 1 minute of tests, 924 s for the lane configuration's benches and
-128 s for its four planted faults. The benches took about 7,100 CPU s in all, against about
-10,000 in the CI run of ``b964791`` (25.7 minutes) and 31,000 in the run of ``2e5d569`` before
-the merged extraction. The same benches ran faster than in ``b964791`` with nothing else on the
-machine; the new ``latency`` bench and the ring's supply point add about 400 CPU s. The CI run
-of ``5f9aa00``, which adds one stage to the study outside CI, gave the same rows in 17.7 minutes
-and about 6,600 CPU s. Largest first, from ``984b86f``:
+``95d59c9`` on a clean clone took 22.5 minutes for the whole of ``.ci/run``: about 1 minute of
+tests, 1,033 s for the lane configuration's benches and 120 s for its four planted faults. The
+benches took about 8,100 CPU s in all, against about 7,100 in the CI run of ``984b86f``
+(18.7 minutes) and 31,000 in the run of ``2e5d569`` before the merged extraction. The ring's gain
+points and the model's ring points now wait 16-20 ns for the bias lines instead of 8-16 ns,
+which adds to the ring, model and lane benches; benches that did not change (``ctle_pick``,
+``slicer_quad``, ``logic``) also ran 10-40 % slower than in ``984b86f``, so part of the rise is
+the machine. Largest first, from ``95d59c9``:
 
 .. list-table::
    :header-rows: 1
@@ -1246,100 +1276,100 @@ and about 6,600 CPU s. Largest first, from ``984b86f``:
      - Runs
      - CPU s a run
      - In all
-     - Run of ``b964791``
+     - Run of ``984b86f``
    * - ``lane``
      - 3 corners
-     - 510 / 836 / 582 (tt / ss / ff)
-     - 1,928
-     - 836 / 1,401 / 896
+     - 642 / 1,073 / 704 (tt / ss / ff)
+     - 2,418
+     - 510 / 836 / 582
    * - ``ring_range``
      - 12 points
+     - 136-174
+     - 1,836
      - 131-168
-     - 1,803
-     - 166-249 a point
    * - ``flow``
      - 1
-     - 550 (295 s wall on four threads)
+     - 548 (315 s wall on four threads)
+     - 548
      - 550
-     - 645
    * - ``ring``
      - 3 corners
+     - 178 / 168 / 203
+     - 548
      - 162 / 150 / 186
-     - 498
-     - 258 / 243 / 292
-   * - ``model``
-     - 3 corners
-     - 125 / 121 / 132
-     - 378
-     - 148 / 134 / 152
    * - ``training``
      - 3 corners
+     - 156 / 152 / 176
+     - 484
      - 132 / 112 / 130
-     - 374
-     - 147 / 137 / 146
+   * - ``model``
+     - 3 corners
+     - 158 / 149 / 166
+     - 473
+     - 125 / 121 / 132
    * - ``slicer_quad``
      - 3 corners, 2 points
-     - 60 / 58 / 65, own points 65 and 62
-     - 309
-     - 107 / 99 / 119, 86 and 88
+     - 78 / 74 / 86, own points 65 and 72
+     - 376
+     - 60 / 58 / 65, 65 and 62
    * - ``latency``
      - 3 corners, 1 point
-     - 50 / 51 / 50, own point 57
-     - 208
-     - (new)
-   * - ``deser``
-     - 3 corners
-     - 68 / 60 / 73
-     - 202
-     - 101 / 92 / 115
+     - 55 / 52 / 57, own point 55
+     - 219
+     - 50 / 51 / 50, 57
    * - ``quad``
      - 10 samples at tt
+     - 16-24
+     - 197
      - 15-24
-     - 184
-     - 25-48
    * - ``cdr`` (deck)
      - 3 corners, 2 points
+     - 23-64 s wall
+     - 176
      - 21-55 s wall
-     - 162
-     - 30-97 s wall
-   * - ``logic``
-     - 1
-     - 131
-     - 131
-     - 166
+   * - ``deser``
+     - 3 corners
+     - 60 / 51 / 63
+     - 174
+     - 68 / 60 / 73
    * - ``slicer_offset`` (deck)
      - 10 samples at tt
+     - 14-22 s wall
+     - 172
      - 10-11 s wall
-     - 104
-     - 16-25 s wall
+   * - ``logic``
+     - 1
+     - 162
+     - 162
+     - 131
    * - ``wincmp`` (deck)
      - 3 corners
+     - 31-37 s wall
+     - 103
      - 27-33 s wall
-     - 90
-     - 32-39 s wall
    * - ``ctle_pick``
      - 3 corners
+     - 29 / 32 / 41
+     - 102
      - 22-25
-     - 70
-     - 40-48
    * - ``channel``
      - 1
+     - 26
+     - 26
      - 23
-     - 23
-     - 41
    * - ``ctle_ac``, ``slicer``, ``ctle_op``, ``bias``, ``term`` (decks)
      - 22 in all
-     - under 6 s wall each
+     - under 12 s wall each
+     - 64
      - 40
-     - 53
 
-The ring benches fell most: the merged extraction takes the ring from 338 devices to 111, KLU
-and a list of saved vectors take about a quarter off each ring deck, and the full ring bench sweeps as
-the range bench does. The lane bench keeps its 299 bits, which its rows need, and takes
-510-836 CPU s a corner with its block simulations, model and training. The quadrature runs end once their edges are counted, the
-four-slicer bench runs on KLU with a shorter clock run and ends just after its last aperture,
-the deserializer's clock run is shorter, and the flow places its cells with two free sites
-beside each.
+The ring benches fell most when the merged extraction took the ring from 338 devices to 111,
+KLU and a list of saved vectors took about a quarter off each ring deck, and the full ring bench
+began to sweep as the range bench does. The lane bench keeps its 299 bits, which its rows need,
+and takes 642-1,073 CPU s a corner with its block simulations, model and training. The
+quadrature runs end once their edges are counted, the four-slicer bench runs on KLU with a
+shorter clock run and ends just after its last aperture, the deserializer's clock run is
+shorter, and the flow places its cells with two free sites beside each.
 
 Margins
 -------
@@ -1354,42 +1384,45 @@ Known limits
 ------------
 
 Every item below is on the pending list. The first four and the range item have three
-recorded attempts each in the design failures document; the ring's current control has three
-recorded attempts of a redesign that is not drawn yet, and the loop delay waits for it.
+recorded attempts each in the design failures document; the ring's current control has six
+recorded attempts and an analysis that it needs a regulated ring supply, and the loop delay
+needs a decision that reaches the tails without the pump.
 
 - The slicer's single-ended kickback is 78-109 mV through 400 ohm, mostly common mode, and gone
   within about 100 ps. The differential kick and the kick at the sampling instants are within
   budget. Input switches that open during the decision brought it to 7-9 mV but could not follow
   the input in the four-slicer bench.
-- The recovered clock's dither in the lane is 0.114, 0.133 and 0.105 UIpp at tt, ss and ff
+- The recovered clock's dither in the lane is 0.073, 0.113 and 0.119 UIpp at tt, ss and ff
   over the compared bits (0.150 at ss_n40C_1v71 in an earlier run), above the plan's 0.1 UIpp
-  at tt and ss: the settled clock follows the PRBS7 pattern's edge positions. In the model it
+  at ss and ff: the settled clock follows the PRBS7 pattern's edge positions. In the model it
   needs a tracking step near 0.9-0.95 %, below the 1.0 % of ``ring_prop_step``. The model pulls
-  in from half a UI in 108-154 UI against the plan's 60 UI, and a gear shift (three times the step for the first 128
-  UI) would meet it in the model but needs a new pump branch. No lane run yet starts half a UI
-  from its lock point, the worst start for pull-in.
+  in from half a UI in 117-153 UI against the plan's 60 UI, and a gear shift (three times the
+  step for the first 128 UI) would meet it in the model but needs a new pump branch. No lane run
+  yet starts half a UI from its lock point, the worst start for pull-in.
 - The eye with aggressors is 53.3 % of the quiet eye at ff on the model, below the 55 %
   stretch row. Only a band-limited CTLE (about 115 fF on each output) reached 56.8 % in the
   model, at 9-20 % of the eye height. The model's aggressor search steps launch offsets by
   1/8 UI, which reads this ratio about a point high at ff.
-- The lane bench takes 510-836 CPU s a corner with its block simulations, model and training
-  (CI run of ``984b86f``; 836-1,401 on a busier machine in the run of ``b964791``), of which
-  128-146 CPU s are its block simulations; the rest is training and the transistor runs of 299
-  bits (two side by side at ss), against the plan's 400 s aim for a run. The
-  model bench takes 121-132 CPU s a corner with its block simulations, the loop delay run
-  included. CI took 18.7 minutes, within the aim of 30 (see "Bench time").
-- Over the range, the proportional step misses 1.0 % by 0.012 % at ss 110 C 1.71 V, and the
-  slicer's kickback at the sampling instants and its supply current miss at 110 C and 1.89 V.
-  See "Supply and temperature range" above.
+- The lane bench takes 642-1,073 CPU s a corner with its block simulations, model and training
+  (CI run of ``95d59c9``), against the plan's 400 s aim for a run; the rest beside the block
+  simulations is training and the transistor runs of 299 bits (two side by side at ss). CI took
+  22.5 minutes, within the aim of 30 (see "Bench time").
+- Over the range, the slicer's kickback at the sampling instants and its supply current miss at
+  110 C and 1.89 V. See "Supply and temperature range" above.
 - The band capacitors load only the four output nodes of the ring, so its inner nodes are not at
   45 degrees. The outputs are in quadrature by symmetry.
-- The redesigned ring reaches 625 MHz on band 0 or 1 at ss with 110 C and 1.71 V (band margin
-  4.9 %), so the slowest process and temperature use the fast end of the bank, and bands 12-15
-  are not used at any point of the range.
-- The ring's proportional step spreads 0.988-1.424 % over the range for the fixed 4 uA, since
-  the ring's frequency follows its current with a gain of 0.52-0.73 (measured at the 15 points,
-  see "Current control over the range"). Its pushing is 9.9-39.9 %/V, and no tail stays
-  saturated. Stage variants that follow their current are in "Ring stage study"; none is drawn.
-- The loop delay read on the running ring is 1.55-2.01 clocks against 1.3, since the
-  proportional current reaches the ring through the ``ictl`` and ``pbias`` poles. The model
-  takes the measured delay. Tail slices switched in each stage would bypass both poles.
+- The ring reaches 625 MHz on band 0 at ss with 110 C and 1.71 V (band margin 5.6 %), so the
+  slowest process and temperature use the fast end of the bank, and bands 12-15 are not used at
+  any point of the range.
+- The ring's proportional step spreads 1.013-1.435 % over the range for the fixed 4 uA, inside
+  its 1.0-1.5 % rows with little room, since the ring's frequency follows its current with a
+  gain of 0.52-0.73 (measured at the 15 points, see "Current control over the range"). Its
+  pushing is 9.6-41.9 %/V, of which 12.4-25.6 %/V is the ``ictl`` current's own move, and no
+  tail stays saturated. The stage variants in "Ring stage study" and the design failures show
+  that a gain of 0.8 at ss when hot and 15 %/V everywhere need a regulated ring supply.
+- The drawn ring has a stable state with both halves of every stage equal (all clocks near
+  1.5-1.6 V), found in scratch runs started there; start-up from reset never reaches it in the
+  ring bench, but nothing detects it.
+- The loop delay read on the running ring is 1.55-2.03 clocks against 1.3: the pump's own delay
+  into a diode is 1.14-1.23 clocks, and the ``ictl`` and ``pbias`` poles add the rest. The
+  model takes the measured delay.

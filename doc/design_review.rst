@@ -398,15 +398,23 @@ until the ring is redesigned so that its current controls it, and stay on the pe
      - Blocks ``ring_prop_step``; loop margin over the range
      - One tail sets the current and the other follows it, and the stages are gated through
        their biases.
-     - Benches ``ring`` and ``ring_range`` print the current gain, the pushing and each tail
-       kind's saturated share of the period at the 15 points. ``make ring-study`` holds the
-       stage variants tried (design failures, "Ring current control"); none is drawn yet.
+     - Benches ``ring`` and ``ring_range`` print the current gain, the pushing (whole, of the
+       ``ictl`` current alone and of the ring at fixed current) and each tail kind's saturated
+       share of the period at the 15 points. ``make ring-study`` holds the stage variants tried
+       (design failures, "Ring current control", six attempts): a gain of 0.8 at ss when hot
+       needs about 2.0 V across the stage, and a ring that follows its current pushes towards
+       -1/vdd, so both rows need a regulated ring supply; none is drawn and the rows are not
+       written (pending ``ring_tail_saturation``). ``ring_prop_step`` and its range row are met
+       (1.013-1.435 %, CI run of ``95d59c9``) since the latch tails moved to the rails.
    * - 18
      - In reset ``ck0`` sits at 0.80 of vdd, because stage 0's preset fights a DC path through
        its latch tails.
      - Start-up margin
      - Every preset reaches its rail without a DC path.
-     - Not covered yet.
+     - The latch tails' sources go to the rails past the header and footer, and the presets are
+       2 and 1 um. Rows ``ring_preset`` and ``ring_range_preset`` (at most 10 % of vdd at the
+       15 points; 0.0-0.5 % in the ring benches of the CI run of ``95d59c9``). A stable state
+       with both halves equal, found on the way, is pending (``ring_common_mode_state``).
    * - 19
      - The proportional dump diode sits 0.15-0.4 V below ``ictl`` and shares about 1 fC with
        the switched sources on each toggle, an error that follows the transition density.

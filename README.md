@@ -27,57 +27,60 @@ and every net's capacitance kept.
 
 ## Results
 
-The figures below come from the CI run of `.ci/run` on 2026-12-21 on a fresh clone of `984b86f`,
-on the merged extraction of the low-threshold ring:
+The figures below come from the CI run of `.ci/run` on 2026-12-22 on a fresh clone of `95d59c9`,
+on the merged extraction of the low-threshold ring with its latch tails on the rails:
 `signoff/ring.toml`, the drawn ring alone, ended in SIGNOFF PASS (zero DRC errors, LVS match,
-its own frequency row), and `signoff/lane.toml` in SIGNOFF OPEN: 98 of its 104 spec items met,
-the six missed rows on the pending list, and the four planted faults caught. Four of the misses
-have three recorded attempts each (the proportional step at ss_110C_1v71 and its range row, and
-the slicer's kickback at the sampling instants and its current at ff, 110 C, 1.89 V). The other
-two are the loop delay, now read on the running extracted ring, at three corners and at ss,
--40 C, 1.71 V; its fix comes with the ring redesign that the pending list describes. Stretch rows are printed and gate nothing;
-three of them are missed (see the datasheet). The ring is simulated as its extracted layout
-(capacitance only, parallel devices merged) in every bench that contains it, and the other
-blocks as schematics with junction areas and estimated wire loads. The lane figures are from 299 simulated bits through the channel model with both
-aggressors at the pairing the model found worst for the trained code. Errors are counted from
-the first word boundary at or after bit 80 (bit 91 or 92), over 200 bits at tt and ff and 160
-at ss, and the eye is taken over the same bits, all of which follow the data clock's pull-in
-(bit 25-91). Such a short run shows that the lane works, not a low error rate. Model rates are
+its own frequency row), and `signoff/lane.toml` met 100 of its 104 spec rows, the four missed
+rows being on the pending list, and caught the four planted faults. That run ended in SIGNOFF
+FAIL only because the pending list still held the proportional step, which this ring now
+meets; the list no longer holds it. Two of the misses have
+three recorded attempts each (the slicer's kickback at the sampling instants and its current at
+ff, 110 C, 1.89 V); the other two are the loop delay on the running extracted ring at three
+corners and at ss, -40 C, 1.71 V. Stretch rows are printed and gate nothing; three of them are
+missed (see the datasheet). The ring is simulated as its extracted layout (capacitance only,
+parallel devices merged) in every bench that contains it, and the other blocks as schematics
+with junction areas and estimated wire loads. The lane figures are from 299 simulated bits
+through the channel model with both aggressors at the pairing the model found worst for the
+trained code. Errors are counted from the first word boundary at or after bit 80 (bit 92), over
+160 bits, and the eye is taken over the same bits, all of which follow the data clock's pull-in
+(bit 7-68). Such a short run shows that the lane works, not a low error rate. Model rates are
 estimates with 5 ps rms random jitter.
 
 | Row | Limit | tt_27C_1v80 | ss_110C_1v71 | ff_n40C_1v89 | Source |
 |---|---|---|---|---|---|
 | PRBS7 errors in the 40-bit words after 80 settling bits | 0 | 0 | 0 | 0 | lane, extracted ring |
-| Bits compared | at least 127 | 200 | 160 | 200 | lane, extracted ring |
-| Transitions of the quieter aggressor | at least 60 | 101 | 80 | 97 | lane, extracted ring |
-| Eye height at the slicer inputs | at least 70 mV at ss | 327.6 mV | 319.8 mV | 297.2 mV | lane, extracted ring |
-| Eye width at the slicer inputs | at least 0.45 UI at ss | 0.679 UI | 0.631 UI | 0.770 UI | lane, extracted ring |
-| Energy, whole lane with clock buffers | at most 40 pJ/bit at tt | 8.31 pJ/bit | 7.05 pJ/bit | 9.90 pJ/bit | lane, extracted ring |
-| Model eye against the transistors | at most 20 % | 4.4 % | 1.0 % | 2.8 % | model and lane |
-| Lock from reset at +-1000 ppm | at most 150 us | 55.3 us | 59.8 us | 55.4 us | model with the RTL |
-| Jitter tolerance at 1 MHz, 1e-12 | at least 0.35 UIpp | 2.50 UIpp | 1.88 UIpp | 2.50 UIpp | model, estimate |
+| Bits compared | at least 127 | 160 | 160 | 160 | lane, extracted ring |
+| Transitions of the quieter aggressor | at least 60 | 80 | 80 | 77 | lane, extracted ring |
+| Eye height at the slicer inputs | at least 70 mV at ss | 327.1 mV | 322.8 mV | 298.5 mV | lane, extracted ring |
+| Eye width at the slicer inputs | at least 0.45 UI at ss | 0.704 UI | 0.636 UI | 0.760 UI | lane, extracted ring |
+| Energy, whole lane with clock buffers | at most 40 pJ/bit at tt | 8.49 pJ/bit | 7.11 pJ/bit | 10.08 pJ/bit | lane, extracted ring |
+| Model eye against the transistors | at most 20 % | 4.2 % | 2.7 % | 3.2 % | model and lane |
+| Lock from reset at +-1000 ppm | at most 150 us | 55.4 us | 59.7 us | 55.4 us | model with the RTL |
+| Jitter tolerance at 1 MHz, 1e-12 | at least 0.35 UIpp | 2.50 UIpp | 2.00 UIpp | 2.75 UIpp | model, estimate |
 | Eye with aggressors over the quiet eye | stretch: at least 55 % | 55.4 % | 56.2 % | 53.3 % | model |
-| Horizontal margin at 1e-12 | stretch: at least 0.2 UI | 0.399 UI | 0.442 UI | 0.304 UI | model, estimate |
+| Horizontal margin at 1e-12 | stretch: at least 0.2 UI | 0.404 UI | 0.441 UI | 0.304 UI | model, estimate |
 | Training codes, model against RTL | 0 mismatches | 0 (code 4) | 0 (code 3) | 0 (code 4) | model and RTL |
 | Logic bench around the model | 0 failures | 0 of 60 | | | RTL |
 | Logic through the OpenROAD flow: worst setup / hold slack | at least 0 ns | 0.328 ns (slow) / 0.114 ns (fast) | | | routed logic, flow's extraction |
 | Derate in the flow, early and late | at least 5 % | 5 % | | | flow |
 | Detailed-route violations | 0 | 0 | | | flow |
-| Band margin around 625 MHz | at least 2 % | 7.35 % | 4.92 % | 7.76 % | extracted ring |
-| DAC half span of that band | at least 4 % | 7.22 % | 5.47 % | 7.75 % | extracted ring |
-| Proportional step for 4 uA into ictl | 1.0-1.5 % | 1.304 % | 0.988 % (missed, pending) | 1.369 % | extracted ring |
-| Loop delay, the running ring's phase response to one decision | at most 1.3 clocks | 1.77 (missed, pending) | 2.01 (missed, pending) | 1.55 (missed, pending) | extracted ring, detector, pump |
-| Ring current gain d ln f / d ln I, and supply pushing (printed, rows to come) | plan: at least 0.8, at most 15 %/V | 0.677, 17.8 %/V | 0.523, 35.6 %/V | 0.715, 13.8 %/V | extracted ring |
-| Band margin over the range, 12 points | at least 2 % | 4.92 % at worst (ss, 110 C, 1.71 V) | | | extracted ring |
-| Quadrature error, 10 fixed-seed mismatch samples | at most 4 deg | 3.22 deg (worst) | | | extracted ring, clock buffers |
-| Ring alone, band 8 at 220 uA | 469-781 MHz | 611.8 MHz | 533.4 MHz | 696.0 MHz | extracted ring |
+| Band margin around 625 MHz | at least 2 % | 6.50 % | 5.58 % | 7.77 % | extracted ring |
+| DAC half span of that band | at least 4 % | 7.07 % | 5.34 % | 7.76 % | extracted ring |
+| Proportional step for 4 uA into ictl | 1.0-1.5 % | 1.312 % | 1.013 % | 1.373 % | extracted ring |
+| Preset farthest from its rail in reset | at most 10 % of vdd | 0.1 % | 0.1 % | 0.0 % | extracted ring |
+| Loop delay, the running ring's phase response to one decision | at most 1.3 clocks | 1.78 (missed, pending) | 2.03 (missed, pending) | 1.55 (missed, pending) | extracted ring, detector, pump |
+| Ring current gain d ln f / d ln I, and supply pushing (printed, no rows) | plan: at least 0.8, at most 15 %/V | 0.671, 17.4 %/V | 0.524, 35.7 %/V | 0.717, 12.6 %/V | extracted ring |
+| Band margin over the range, 12 points | at least 2 % | 5.33 % at worst (ss, -40 C, 1.71 V) | | | extracted ring |
+| Proportional step over the range, 12 points | 1.0-1.5 % | 1.013-1.435 % | | | extracted ring |
+| Quadrature error, 10 fixed-seed mismatch samples | at most 4 deg | 3.06 deg (worst) | | | extracted ring, clock buffers |
+| Ring alone, band 8 at 220 uA | 469-781 MHz | 602.5 MHz | 525.5 MHz | 684.4 MHz | extracted ring |
 | Channel loss at 625 MHz | 14-15 dB | 14.37 dB | | | channel model |
 | FEXT at 625 MHz, left and right | -30 to -29 dB | -29.49 dB | | | channel model |
 | Pulse against the inverse FFT of S21 | at most 5 % | 0.004 % | | | channel model |
 
 Each lane run takes its codes from the C training code run on the RTL around the model at its
 own corner, which must agree with the same training on the Python copy of the logic (CTLE, band
-and DAC 4, 5, 29 at tt; 3, 1, 34 at ss; 4, 11, 32 at ff), and presets `v_int` to where the
+and DAC 4, 5, 35 at tt; 3, 0, 27 at ss; 4, 10, 32 at ff), and presets `v_int` to where the
 model's loop settles. Block figures at all three corners, the registers and the logic bench's
 cases are in the datasheet, `doc/datasheet.rst`.
 
@@ -137,27 +140,26 @@ The project needs the `signoff` command of this machine image. It judges every r
 specification at the corners tt_27C_1v80, ss_110C_1v71 and ff_n40C_1v89. Only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list
 `signoff/pending`, which CI prints. The ring's run takes under a minute. In the CI run of
-`984b86f` the lane's run took about 18 minutes on 8 cores: 15 for the benches (924 s), led by
-the slow corner's lane bench (836 CPU s with two transistor runs side by side), and 2 for the
-four planted faults. The benches took about 7,100 CPU s in all: the three lane benches 1,928,
-the ring over the range 1,803 (131-168 a point), the flow 550 and the full ring bench 498, the
-rest under 400 each. The whole of `.ci/run` took 18.7 minutes, against an aim of 30 (25.7
-minutes in the run of `b964791` on a busier machine, 70 in the run of `2e5d569` before the ring's
-merged extraction). The CI run of `5f9aa00`, which adds one stage to the study outside CI, gave
-the same rows in 17.7 minutes. The datasheet's "Bench time" lists every bench.
+`95d59c9` the lane's run took about 19 minutes on 8 cores: 17 for the benches (1,033 s), led by
+the slow corner's lane bench (1,073 CPU s with two transistor runs side by side), and 2 for the
+four planted faults. The benches took about 8,100 CPU s in all: the three lane benches 2,418,
+the ring over the range 1,836 (136-174 a point), the flow and the full ring bench 548 each, the
+rest under 500 each. The whole of `.ci/run` took 22.5 minutes, against an aim of 30 (18.7 in
+the run of `984b86f`, before the ring's gain points waited for its bias lines, 70 in the run of
+`2e5d569` before the ring's merged extraction). The datasheet's "Bench time" lists every bench.
 
 ## Known limits
 
 CI runs every row at the three locked corners, the ring's rows also at all 12 combinations of
 -40/110 C and 1.71/1.89 V at each locked process (``ring_range``), and the other short benches'
-rows also at the point of the specified range where each is worst. The redesigned ring holds
-its band rows at all 15 points; its proportional step misses 1.0 % by 0.012 % at ss with
-110 C and 1.71 V, and the slicer's kickback at the sampling instants and its supply current
-miss at 110 C and 1.89 V. The ring follows its supply more than its current (gain 0.52-0.73,
-pushing 9.9-39.9 %/V over the 15 points), and the loop delay on the running ring is 1.55-2.01
-clocks against 1.3; a stage study (`make ring-study`) and the design failures describe the
-redesign still to be drawn. The whole lane runs at the range's two extremes outside CI
-(``make crossed-lane``). Over 30 mismatch samples of another seed (outside CI) the quadrature
+rows also at the point of the specified range where each is worst. The ring holds its band rows,
+its proportional step (1.013-1.435 %) and its presets (within 0.5 % of the rails) at all 15
+points; the slicer's kickback at the sampling instants and its supply current miss at 110 C and
+1.89 V. The ring follows its supply more than its current (gain 0.52-0.73, pushing 9.6-41.9 %/V
+over the 15 points), and the loop delay on the running ring is 1.55-2.03 clocks against 1.3; a
+stage study (`make ring-study`) and the design failures show that a gain of 0.8 at ss when hot
+together with 15 %/V of pushing needs a regulated ring supply. The whole lane runs at the
+range's two extremes outside CI (``make crossed-lane``). Over 30 mismatch samples of another seed (outside CI) the quadrature
 error passes 4 degrees in one or two samples, on the merged and on the flat extraction alike. The open items are printed by CI from `signoff/pending`, and the datasheet's
 "Supply and temperature range" and "Known limits" give the figures.
 
