@@ -38,6 +38,17 @@ VARIANTS = {
     'long_n_tails': dict(latch_ua=527.0, core_p='pfet_01v8', lcp=0.15, wcp=5.5, wcp_lvt=27.3,
                          wcn=13.7, wnt=54.7, lnt=0.49, wd=9.8, wpm=6.53, wpt=160, wpd=13.6,
                          wlpt=20, wlp=10.7, wln=2.4, wlnt=10.0, wps=1.04, wire_ff=50.0),
+    # the same with its tails, mirrors and slices in fingers of one slice each
+    'long_n_tails_fingered': dict(latch_ua=527.0, core_p='pfet_01v8', lcp=0.15, wcp=5.5,
+                                  wcp_lvt=27.3, wcn=13.7, wnt=54.4, nnt=80, lnt=0.49, wns=0.68,
+                                  lns=0.49, wpt=160, npt=80, wps=2.0, wd=9.52, nd=14, wpm=6.8,
+                                  npm=10, wpd=14, npd=7, wlpt=20, nlpt=10, wlp=10.7, wln=2.4,
+                                  wlnt=10.2, nlnt=15, wire_ff=50.0),
+    # the same as long_n_tails with low-threshold n tails and mirrors
+    'long_n_tails_lvt': dict(latch_ua=527.0, core_p='pfet_01v8', lcp=0.15, wcp=5.5, wcp_lvt=27.3,
+                             wcn=13.7, wnt=54.7, lnt=0.49, wd=9.8, wpm=6.53, wpt=160, wpd=13.6,
+                             wlpt=20, wlp=10.7, wln=2.4, wlnt=10.0, wps=1.04, wire_ff=50.0,
+                             tail_n='nfet_01v8_lvt'),
     # two stages of a quarter period each at half the current, the latch mirrored from ictl
     'two_stage': dict(stages=2, core_p='pfet_01v8', lcp=0.15, wcp=3.7, wcp_lvt=18.0, wcn=9.1,
                       wnt=27.3, lnt=0.49, wd=9.8, wpm=6.53, wpt=80, wpd=13.6, wlpt=40, wlp=10.7,
@@ -67,18 +78,17 @@ def fet(name, drain, gate, source, bulk, model, width, length, fingers=1):
 def stage(p):
     lines = [".subckt stage in_a in_b out_a out_b nb pb nbl nbe pbl pbe nl pl set_a clr_a set_b "
              "clr_b vdd vss"]
+    tail_n = p.get('tail_n', 'nfet_01v8')
     for half, vin, vout in (('a', 'in_a', 'out_a'), ('b', 'in_b', 'out_b')):
         tp, tn = 'tp' + half, 'tn' + half
         lines += [fet('pt' + half, tp, 'pb', 'vdd', 'vdd', 'pfet_01v8_lvt', p['wpt'], p['lpt'],
                       p.get('npt', 1)),
-                  fet('nt' + half, tn, 'nb', 'vss', 'vss', p.get('tail_n', 'nfet_01v8'), p['wnt'],
-                      p['lnt'], p.get('nnt', 1)),
+                  fet('nt' + half, tn, 'nb', 'vss', 'vss', tail_n, p['wnt'], p['lnt'],
+                      p.get('nnt', 1)),
                   fet('pl' + half, tp, 'pbl', 'vdd', 'vdd', 'pfet_01v8_lvt', p['wps'], p['lps']),
                   fet('pe' + half, tp, 'pbe', 'vdd', 'vdd', 'pfet_01v8_lvt', p['wps'], p['lps']),
-                  fet('nl' + half, tn, 'nbl', 'vss', 'vss', p.get('tail_n', 'nfet_01v8'), p['wns'],
-                      p['lns']),
-                  fet('ne' + half, tn, 'nbe', 'vss', 'vss', p.get('tail_n', 'nfet_01v8'), p['wns'],
-                      p['lns']),
+                  fet('nl' + half, tn, 'nbl', 'vss', 'vss', tail_n, p['wns'], p['lns']),
+                  fet('ne' + half, tn, 'nbe', 'vss', 'vss', tail_n, p['wns'], p['lns']),
                   fet('cp' + half, vout, vin, tp, 'vdd', p.get('core_p', 'pfet_01v8_lvt'), p['wcp'],
                       p.get('lcp', 0.35)),
                   fet('cn' + half, vout, vin, tn, 'vss', 'nfet_01v8_lvt', p['wcn'], 0.15)]
@@ -119,12 +129,11 @@ def switches(p):
 def ring(p):
     """The variant ring; its ports are the drawn ring's and the detector's four outputs."""
     lines = stage(p) + switches(p)
+    tail_n = p.get('tail_n', 'nfet_01v8')
     lines += [".subckt ring ck0 ck90 ck180 ck270 ictl band3 band2 band1 band0 rst_n early late "
               "early2 late2 vdd vss",
-              fet('d', 'ictl', 'ictl', 'vss', 'vss', p.get('tail_n', 'nfet_01v8'), p['wd'], p['lnt'],
-                  p.get('nd', 1)),
-              fet('pm', 'pbias', 'ictl', 'vss', 'vss', p.get('tail_n', 'nfet_01v8'), p['wpm'],
-                  p['lnt'], p.get('npm', 1)),
+              fet('d', 'ictl', 'ictl', 'vss', 'vss', tail_n, p['wd'], p['lnt'], p.get('nd', 1)),
+              fet('pm', 'pbias', 'ictl', 'vss', 'vss', tail_n, p['wpm'], p['lnt'], p.get('npm', 1)),
               fet('pd', 'pbias', 'pbias', 'vdd', 'vdd', 'pfet_01v8_lvt', p['wpd'], p['lpt'],
                   p.get('npd', 1))]
     for source, out in (('rst_n', 'rst'), ('rst', 'run'), ('late', 'late_n'), ('early', 'early_n'),
