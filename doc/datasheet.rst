@@ -217,7 +217,10 @@ the eye's bits; the proportional path's mean share, which follows from the slope
 is included. The dither is taken over the eye's bits. The settled clock follows the PRBS7
 pattern by about 0.07-0.12 UIpp (the loop tracks the pattern's edge positions), so the dither is
 above the plan's 0.1 UIpp at ss and ff. The sampling instants lie within 0.06 UI of the eye's
-centre, so the edge sampling is not skewed.
+centre, so the edge sampling is not skewed. The next CI run on the same benches (``9b83f79``) gave the same
+figures at tt and ss, but at ff an eye width of 0.789 UI, a dither of 0.095 UIpp, the clock in
+from bit 47 and a ring agreement of 0.048 %, and its model's dither at ff moved from 0.1600 to
+0.1603 UIpp: the ff simulations are not bit-identical from run to run (on the pending list).
 
 .. image:: eye_ss.png
 
@@ -1039,9 +1042,9 @@ the last 10 ns, since the wide p tails of the later variants load ``pbias`` with
 their frequency still creeps 20 ns after reset. Each cell gives tt / ss 110 C 1.71 V /
 ss -40 C 1.71 V / ff -40 C 1.89 V. The current gain is for 4 uA more into ``ictl``, the pushing
 for every supply 50 mV up, and the slice step for ``late`` on both pairs. The run was made on
-the sources of ``457ac47``. The drawn ring reads a gain of 0.68 / 0.53 and pushing of
-17.3 / 36.3 %/V at the first two points (``ring`` bench at tt and ss, extracted, on the same
-sources).
+the sources of ``23839da``. The drawn ring reads a gain of 0.67 / 0.52 and pushing of
+17.4 / 35.7 %/V at the first two points (``ring`` bench at tt and ss in the CI run of
+``95d59c9``, extracted).
 
 .. list-table::
    :header-rows: 1
@@ -1106,6 +1109,18 @@ sources).
      - 0.67 / 0.51 / 0.49 / 0.94
      - 606 / 577 / 570 / 608
      - 4.3 / 3.9 / 3.6 / 4.7
+   * - ``long_n_tails_fingered``: the same in fingers of one slice each
+     - 0.84 / 0.68 / 0.81 / 0.99
+     - -15.5 / +4.9 / +6.8 / -29.4
+     - 1.12 / 0.95 / 1.00 / 1.37
+     - 610 / 574 / 576 / 618
+     - 4.3 / 3.9 / 3.6 / 4.8
+   * - ``long_n_tails_lvt``: the same with low-threshold n tails
+     - 0.85 / 0.69 / 0.82 / 1.00
+     - -15.1 / +3.1 / +6.7 / -26.5
+     - 0.63 / 0.47 / 0.49 / 0.83
+     - 609 / 579 / 570 / 616
+     - 4.3 / 3.9 / 3.6 / 4.7
    * - ``two_stage``: two stages at half the current, 50 fF a node
      - 1.08 / 0.96 / 1.00 / 1.07
      - -47.6 / -32.3 / -24.9 / -43.8
@@ -1148,11 +1163,8 @@ The lane at the range's extremes
 
 ``make crossed-lane`` runs the whole lane bench (transistors, extracted ring, codes from the C
 training on the RTL around the model) at the two extremes of the range, outside CI. Runs of
-2026-12-21 on the ring above, both corners with their passives at the same extreme:
-ff_110C_1v89 on commit 4ad3bb9, ss_n40C_1v71 again on the sources of commit 8ccfe94, whose
-lane bench takes the clock's lock point at the centre of its settled band (see the design
-failures document). With that lock point the ff_110C_1v89 run has the same pull-in bit and eye
-window, so its figures stand.
+2026-12-22 on the sources of ``9b83f79`` (the ring with its latch tails on the rails), both
+corners with their passives at the same extreme, 18 minutes for the two side by side.
 
 .. list-table::
    :header-rows: 1
@@ -1161,35 +1173,37 @@ window, so its figures stand.
      - ss_n40C_1v71 (R, C high)
      - ff_110C_1v89 (R, C low)
    * - Errors from bit 80 (bits compared)
-     - 0 (200)
-     - 0 (200)
-   * - Data clock pulled in by bit (height run, width run)
-     - 47, 51
-     - 47
+     - 0 (160)
+     - 0 (160)
+   * - Data clock within 0.1 UI of its lock point from bit (height run, width run)
+     - 53, 64
+     - 50
    * - Eye height / width at the data slicers
-     - 380.6 mV / 0.655 UI
-     - 272.0 mV / 0.777 UI
+     - 382.2 mV (height run) / 0.667 UI (width run)
+     - 274.1 mV / 0.757 UI
    * - Codes: ctle, band, dac
-     - 3, 0, 32
-     - 4, 11, 34
+     - 3, 0, 40
+     - 4, 10, 31
    * - Energy (pJ/bit)
-     - 6.70
-     - 10.36
+     - 6.83
+     - 10.55
    * - Eye agreement with the model
-     - 2.3 %
-     - 3.9 %
+     - 7.2 %
+     - 4.7 %
    * - Ring against the model
-     - 0.036 %
-     - 0.014 %
+     - 0.006 %
+     - 0.073 %
    * - Recovered clock dither (UIpp)
-     - 0.150
-     - 0.077
+     - 0.134
+     - 0.088
    * - Lane bench CPU s
-     - 2,375
-     - 1,374
+     - 1,118
+     - 605
 
 Every lane row is met at both points. The dither at ss cold is above the plan's 0.1 UIpp, as at
-the locked slow corner (on the pending list).
+the locked slow corner (on the pending list). The ring before its latch tails moved to the rails
+gave 0 errors at both points too (runs of 2026-12-21 on ``8ccfe94`` and ``4ad3bb9``: 380.6 mV /
+0.655 UI and 272.0 mV / 0.777 UI, dither 0.150 and 0.077 UIpp).
 
 Supply ripple
 ~~~~~~~~~~~~~
@@ -1254,6 +1268,14 @@ dither from 0.114 to 0.176 UIpp. The model has no supply ripple, and its ring di
 lane's by 0.155 %, so the ring row (at most 0.1 %) is missed and ``make supply`` ends in an
 error. Every other lane row is met. The target also checks that the bench printed each of its
 figures as a number, and all of them were.
+
+The run of 2026-12-22 on the sources of ``9b83f79`` (the ring with its latch tails on the rails,
+codes 4, 5, 35) made no errors in 160 bits from bit 92 either, but its clock stayed within
+0.1 UI of its lock point only from bit 161, which leaves 91 bits for the eye against the
+bench's 127, so the bench printed no eye and ``make supply`` ended in an error. Read from the
+run's own waveforms with the bench's phase functions (a scratch script), the clock's phase over
+the compared bits spans 0.191 UIpp, against 0.073 UIpp without ripple in the CI run of
+``95d59c9`` and 0.176 UIpp with ripple on the ring before.
 
 Bench time
 ----------
@@ -1374,9 +1396,11 @@ shorter, and the flow places its cells with two free sites beside each.
 Margins
 -------
 
-Every row of both configurations in the CI run, at the corner nearest its limit, with the room
-to the limit in % of the limit (blank where the limit is zero). The table is made by
-``doc/margins.py`` from the values that ``signoff run`` wrote for each row.
+Every row of both configurations in the CI run of ``9b83f79`` (the first with the preset rows;
+its figures match the run of ``95d59c9`` that the tables above quote, except the lane at ff,
+see below), at the corner nearest its limit, with the room to the limit in % of the limit
+(blank where the limit is zero). The table is made by ``doc/margins.py`` from the values that
+``signoff run`` wrote for each row.
 
 .. include:: margins.rst
 
@@ -1384,7 +1408,7 @@ Known limits
 ------------
 
 Every item below is on the pending list. The first four and the range item have three
-recorded attempts each in the design failures document; the ring's current control has six
+recorded attempts each in the design failures document; the ring's current control has five
 recorded attempts and an analysis that it needs a regulated ring supply, and the loop delay
 needs a decision that reaches the tails without the pump.
 

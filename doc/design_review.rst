@@ -401,7 +401,7 @@ until the ring is redesigned so that its current controls it, and stay on the pe
      - Benches ``ring`` and ``ring_range`` print the current gain, the pushing (whole, of the
        ``ictl`` current alone and of the ring at fixed current) and each tail kind's saturated
        share of the period at the 15 points. ``make ring-study`` holds the stage variants tried
-       (design failures, "Ring current control", six attempts): a gain of 0.8 at ss when hot
+       (design failures, "Ring current control", five attempts): a gain of 0.8 at ss when hot
        needs about 2.0 V across the stage, and a ring that follows its current pushes towards
        -1/vdd, so both rows need a regulated ring supply; none is drawn and the rows are not
        written (pending ``ring_tail_saturation``). ``ring_prop_step`` and its range row are met

@@ -1125,9 +1125,9 @@ triode all the time and the main tails most of it. The two halves of a stage sha
 and one n tail, so both tails carry the same mean current and whichever is mirrored stronger
 leaves saturation. Over the 15 points the CI run of ``984b86f`` gives a gain of 0.52-0.73 and
 pushing of 9.9-39.9 %/V, with no tail finger saturated for more than 8 % of the period (the
-datasheet's "Current control over the range"). Three attempts follow;
-none is drawn yet, and the rows for the gain (at least 0.8) and the pushing (at most 15 %/V)
-wait for the ring they judge.
+datasheet's "Current control over the range"). Five attempts follow, none of them drawn, and
+then the reason that the rows for the gain (at least 0.8) and the pushing (at most 15 %/V)
+cannot both be met by a stage of this kind on the lane's supply.
 
 Servo on the shared tail node (first attempt)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1200,9 +1200,10 @@ script, not kept), settled on n tails and their mirrors at 0.49 um (the study's
 0.86 at tt and 1.01 at ff, but 0.69 at ss when hot, and pushes +7.3 %/V at ss when cold and
 -30.4 %/V at ff. The same stage with its tails in fingers of one slice each, at the 15 points
 in scratch runs of 70 ns, gave a gain of 0.68-0.98, pushing of -29.6 to +6.8 %/V and a slice
-step of 0.94-1.55 %. At ss when hot, half the wiring (25 fF a node) raised band 5 by 11 % and
-left the gain at 0.68, cores half as wide again moved it by 0.01-0.05, a latch current 0.7 or
-1.5 times as large by 0.01, and low-threshold n tails to 0.69-0.71 (scratch runs of 70 ns).
+step of 0.94-1.55 % (the study's ``long_n_tails_fingered`` at its four points: 0.68-0.99).
+At ss when hot, half the wiring (25 fF a node) raised band 5 by 11 % and left the gain at 0.68,
+cores half as wide again moved it by 0.01-0.05 and a latch current 0.7 or 1.5 times as large
+by 0.01 (scratch runs of 70 ns), and low-threshold n tails (``long_n_tails_lvt``) gave 0.69.
 
 Two stages (fifth attempt)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1269,6 +1270,16 @@ The same extracted ring, old or new, stays in the state with all clocks high and
 scratch deck starts it there with 0.1 V between the halves: it is a stable state of the stage,
 because its p tails are in triode there and the latch has too little gain. Start-up from reset
 does not reach it at any point the ring bench runs; it is on the pending list.
+
+Supply ripple moves the clock past the eye's window
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+``make supply`` on the ring with its latch tails on the rails (sources of ``9b83f79``) made no
+errors, but the clock's phase spanned 0.191 UIpp over the compared bits and stayed within
+0.1 UI of its lock point only from bit 161, so the lane bench had 91 bits for the eye against
+127 and gave no eye. At 17.4 %/V of pushing at tt, 30 mVpp moves the ring by about 0.5 %pp at
+10 MHz, a period of 125 UI that the loop only partly follows. The ring before gave 0.176 UIpp
+with ripple and kept enough bits. The cause is the pushing, which needs a regulated ring supply
+(see above); the run stays recorded as a failure in the datasheet.
 
 Loop delay on the running ring
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
