@@ -23,7 +23,7 @@ IBIAS = 20e-6
 SWEEP_RUN = {'tstop_ns': 12.5, 'settle_ns': 3.0, 'periods': 2, 'tmax_ps': 20.0}
 # The loop gains compare points a fraction of a percent apart, so they wait for the bias lines.
 # After reset pbias settles for about 10 ns at ss when hot: at 8 ns the drawn ring read 0.8 %
-# slow there and its proportional step 0.994 % against 1.002 % at 16 ns and at 70 ns.
+# slow there and its proportional step 0.988 %, against 0.995 % at 16 ns and 0.996 % at 70 ns.
 GAINS_RUN = {'tstop_ns': 16.0, 'settle_ns': 10.0, 'periods': 2, 'tmax_ps': 5.0}
 PUMP_STATES = {'idle': (0, 0, 0, 0), 'late': (0, 1, 0, 1), 'early': (1, 0, 1, 0)}
 

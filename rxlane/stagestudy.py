@@ -13,7 +13,7 @@ DEVICE = ("ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' "
 # split tails, slices of about 1.3 % of each tail, latch tails mirrored from ictl
 BASE = dict(wpt=40, lpt=0.35, wnt=12, lnt=0.15, wcp=22, wcn=14, wlpt=10, wlnt=3, wlp=5, wln=2.5,
             wd=3.0, wpm=2.0, wpd=6.8, wps=0.52, lps=0.35, wns=0.42, lns=0.4, wtg=4.0,
-            wire_ff=0.0, latch_ua=0.0)
+            wire_ff=0.0, latch_ua=0.0, tail_n='nfet_01v8')
 
 VARIANTS = {
     'split': {},
@@ -67,7 +67,7 @@ CONTROLS = ('vre', 'vrl', 'vre2', 'vrl2')
 def tails(p):
     """The A half's p and n tail of stage 1, as the ring sweep probes them."""
     return [('p', 'x1.xpta.msky130_fd_pr__pfet_01v8_lvt'),
-            ('n', f"x1.xnta.msky130_fd_pr__{p.get('tail_n', 'nfet_01v8')}")]
+            ('n', f"x1.xnta.msky130_fd_pr__{p['tail_n']}")]
 
 
 def fet(name, drain, gate, source, bulk, model, width, length, fingers=1):
@@ -78,7 +78,7 @@ def fet(name, drain, gate, source, bulk, model, width, length, fingers=1):
 def stage(p):
     lines = [".subckt stage in_a in_b out_a out_b nb pb nbl nbe pbl pbe nl pl set_a clr_a set_b "
              "clr_b vdd vss"]
-    tail_n = p.get('tail_n', 'nfet_01v8')
+    tail_n = p['tail_n']
     for half, vin, vout in (('a', 'in_a', 'out_a'), ('b', 'in_b', 'out_b')):
         tp, tn = 'tp' + half, 'tn' + half
         lines += [fet('pt' + half, tp, 'pb', 'vdd', 'vdd', 'pfet_01v8_lvt', p['wpt'], p['lpt'],
@@ -129,7 +129,7 @@ def switches(p):
 def ring(p):
     """The variant ring; its ports are the drawn ring's and the detector's four outputs."""
     lines = stage(p) + switches(p)
-    tail_n = p.get('tail_n', 'nfet_01v8')
+    tail_n = p['tail_n']
     lines += [".subckt ring ck0 ck90 ck180 ck270 ictl band3 band2 band1 band0 rst_n early late "
               "early2 late2 vdd vss",
               fet('d', 'ictl', 'ictl', 'vss', 'vss', tail_n, p['wd'], p['lnt'], p.get('nd', 1)),

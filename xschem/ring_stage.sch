@@ -12,13 +12,13 @@ T {core p: low threshold so the ss cold reach holds (a standard p threshold is a
 T {core n: low threshold, 14 um, so the cores keep their current gain at ss 110 C} -160 80 0 0 0.2 0.2 {}
 T {core p, B half} 140 -220 0 0 0.2 0.2 {}
 T {core n, B half} 140 80 0 0 0.2 0.2 {}
-T {latch p tail: low threshold, 3/8 of the main tail, so no band latches in common mode; from vdd, not the header, so a stage held in reset keeps its latch and its presets meet no DC path} 440 -420 0 0 0.2 0.2 {}
+T {latch p tail: low threshold, 3/8 of the main tail, so every band starts in antiphase from reset; from vdd, not the header, so a stage held in reset keeps its latch and its presets meet no DC path} 440 -420 0 0 0.2 0.2 {}
 T {latch n tail: 3/8 of the main tail, to vss past the footer} 440 280 0 0 0.2 0.2 {}
 T {latch: low threshold like the cores, a fifth to a quarter of their width, so it holds the halves in antiphase at every band and corner} 740 -220 0 0 0.2 0.2 {}
 T {latch n, A side} 740 80 0 0 0.2 0.2 {}
 T {latch p, B side} 1040 -220 0 0 0.2 0.2 {}
 T {latch n, B side} 1040 80 0 0 0.2 0.2 {}
-T {reset pull-up: 2 um flips the held latch from its wrong state in reset at every point (1.5 um was the least that did, 0.84 um did not)} 1340 -420 0 0 0.2 0.2 {}
+T {reset pull-up: 2 um, a third above the 1.5 um that flips a latch held in the wrong state at every point} 1340 -420 0 0 0.2 0.2 {}
 T {reset pull-down: 1 um, half the pull-up, for the same reason} 1340 -120 0 0 0.2 0.2 {}
 T {reset pull-up, B side} 1340 180 0 0 0.2 0.2 {}
 T {reset pull-down, B side} 1340 480 0 0 0.2 0.2 {}
