@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist layout channel lane flow crossed crossed-lane supply ring-study compare-extraction check \
+.PHONY: all netlist layout channel lane flow crossed crossed-lane supply compare-extraction check \
   test signoff typical-params clean
 
 all: build/requirements.stamp netlist build/layout/ring.spice channel
@@ -17,8 +17,9 @@ build/requirements.stamp: requirements.txt
 
 netlist: $(NETLISTS) build/netlist/ring_lvs.spice
 
-# the drawn ring's LVS reference holds its stage too
-build/netlist/ring_lvs.spice: build/netlist/ring.spice build/netlist/ring_stage.spice
+# the drawn ring's LVS reference holds its stage and feed too
+build/netlist/ring_lvs.spice: build/netlist/ring.spice build/netlist/ring_stage.spice \
+  build/netlist/ring_feed.spice
 	cat $^ > $@
 
 # xschem exits 1 without a netlist when HOME has no .xschem
@@ -96,12 +97,6 @@ supply: all
 	  --out build/supply
 
 LOCKED := tt_27C_1v80,ss_110C_1v71,ff_n40C_1v89
-
-# ring stage variants (schematic) at the locked corners and at ss, -40 C, 1.71 V, outside CI
-ring-study: all
-	signoff sim corners/study.toml ring_study --corner $(LOCKED) --out build/study/locked
-	signoff sim corners/study.toml ring_study --corner ss_110C_1v71 --at temp=-40 --at vdd=1.71 \
-	  --out build/study/cold
 
 # the ring bench at the three corners on the merged netlist and on Magic's flat one, outside CI
 compare-extraction: all

@@ -1,4 +1,4 @@
-* cdr: Alexander detector and charge pump, decisions, pump step delay and pump currents
+* cdr: Alexander detector and charge pump, decisions and integral pump currents
 .param tq=0.07n
 .option num_threads=1
 
@@ -61,23 +61,18 @@ vhold int_hold_s 0 pwl(0 {vdd} 2.0n {vdd} 2.06n 0)
 rhold int_hold_s int_hold 50
 vref vref_mid 0 0.9
 
-* detector, pump, integrator and the ring's control node
+* detector, pump and integrator
 xpd d0 e0 d1 e1 ck0 ck180 cdr_en early late early2 late2 vdd_pd 0 pd
-xcp early late early2 late2 int_hold ictl v_int ib vdd_cp 0 cp
+xcp early late early2 late2 int_hold v_int ib vdd_cp 0 cp
 xint int_hold vref_mid v_int vdd 0 integ
 iib vdd ib 10u
-iring vdd ictl 300u
-vdiode ictl ictl_d 0
-xdiode ictl_d ictl_d 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145
-vmirror mirror_d 0 0.9
-xmirror mirror_d ictl 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145
 
 * static pumps: both pairs late, both early, all off, late with int_hold; v_int swept
 vhi hi 0 {vdd}
-xcpu 0 hi 0 hi 0 ictl_u v_int_u ib_u vdd 0 cp
-xcpd hi 0 hi 0 0 ictl_n v_int_n ib_n vdd 0 cp
-xcpo 0 0 0 0 0 ictl_o v_int_o ib_o vdd 0 cp
-xcph 0 hi 0 hi hi ictl_h v_int_h ib_h vdd 0 cp
+xcpu 0 hi 0 hi 0 v_int_u ib_u vdd 0 cp
+xcpd hi 0 hi 0 0 v_int_n ib_n vdd 0 cp
+xcpo 0 0 0 0 0 v_int_o ib_o vdd 0 cp
+xcph 0 hi 0 hi hi v_int_h ib_h vdd 0 cp
 vsweep v_sweep 0 0.9
 vmu v_int_u v_sweep 0
 vmn v_int_n v_sweep 0
@@ -87,25 +82,13 @@ iibu vdd ib_u 10u
 iibn vdd ib_n 10u
 iibo vdd ib_o 10u
 iibh vdd ib_h 10u
-iringu vdd ictl_u 300u
-iringn vdd ictl_n 300u
-iringo vdd ictl_o 300u
-iringh vdd ictl_h 300u
-vdu ictl_u ictl_ud 0
-vdn ictl_n ictl_nd 0
-vdo ictl_o ictl_od 0
-xdh ictl_h ictl_h 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145
-xdu ictl_ud ictl_ud 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145
-xdn ictl_nd ictl_nd 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145
-xdo ictl_od ictl_od 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145
 
 .control
 * The pattern runs twice, with the slicer outputs at the short and the long end of their
-* delay. Decisions and the pump step delay are the worse of the two runs.
+* delay. Decisions are the worse of the two runs.
 set late_bad = 0
 set early_bad = 0
 set gate_bad = 0
-set latency = 0
 foreach delay 0.07n 0.17n
   alterparam tq=$delay
   reset
@@ -117,30 +100,6 @@ foreach delay 0.07n 0.17n
   let input_delay_ps = (tin - 11.4e-9) * 1e12
   print input_delay_ps
 
-* Delay to the pump current step on the stand-in diode. The loop delay, with the ring's own
-* ictl, is the latency bench's. Pair a fires late for the triplet sampled from 4.2 ns (d0 of
-* cycle 2) and early for the one from 10.6 ns (cycle 6), pair b late for the one from 8.2 ns
-* (d1 of cycle 4). Each step of the mirrored ring current is timed at half its height. The
-* gate step of the switch reaches ictl before that of its dummy and points against the step,
-* so a crossing is never taken early.
-  let iring = -i(vmirror)
-  meas tran ia0 find iring at=5.7n
-  meas tran ia1 find iring at=7.0n
-  let tha = (ia0 + ia1) / 2
-  meas tran ta when iring=tha rise=1 from=5.7n to=7.0n
-  meas tran ib0 find iring at=9.7n
-  meas tran ib1 find iring at=11.0n
-  let thb = (ib0 + ib1) / 2
-  meas tran tb when iring=thb rise=1 from=9.7n to=11.0n
-  meas tran ie0 find iring at=12.1n
-  meas tran ie1 find iring at=13.4n
-  let the = (ie0 + ie1) / 2
-  meas tran te when iring=the fall=1 from=12.1n to=13.4n
-  let worst = max(max((ta - 4.2e-9) / 1.6e-9, (tb - 8.2e-9) / 1.6e-9), (te - 10.6e-9) / 1.6e-9)
-  let worst = max(worst, $latency)
-  set latency = "$&worst"
-  let ip_step_ua = (ia1 - ia0) * 1e6
-
   meas tran ipd avg i(vpd) from=2.6n to=28.2n
   meas tran icp avg i(vcp) from=2.6n to=28.2n
   let pd_supply_ua = -ipd * 1e6
@@ -148,7 +107,7 @@ foreach delay 0.07n 0.17n
   meas tran vint0 find v(v_int) at=3.0n
   meas tran vint1 find v(v_int) at=24.0n
   let vint_net_mv = (vint1 - vint0) * 1e3
-  print ip_step_ua vint_net_mv pd_supply_ua cp_supply_ua
+  print vint_net_mv pd_supply_ua cp_supply_ua
 
 * Decisions. Triplet n of pair a is registered at the ck0 edge of cycle n+1 and of pair b
 * at the ck180 edge half a clock later; every output is sampled four times in its clock.
@@ -194,11 +153,10 @@ foreach delay 0.07n 0.17n
   set gate_bad = "$&bad"
 end
 
-let pump_step_clocks = $latency
 let late_ok = $late_bad eq 0
 let early_ok = $early_bad eq 0
 let gate_ok = $gate_bad eq 0
-print pump_step_clocks late_ok early_ok gate_ok
+print late_ok early_ok gate_ok
 
 * static pump currents, v_int swept over the compliance range
 dc vsweep 0.4 1.4 0.02
@@ -206,15 +164,10 @@ meas dc iup find i(vmu) at=0.9
 meas dc idn find i(vmn) at=0.9
 meas dc ioff find i(vmo) at=0.9
 meas dc ihold find i(vmh) at=0.9
-meas dc idiode_u find i(vdu) at=0.9
-meas dc idiode_n find i(vdn) at=0.9
-meas dc idiode_o find i(vdo) at=0.9
 let icp_up_ua = iup * 1e6
 let icp_dn_ua = -idn * 1e6
 let icp_off_na = abs(ioff) * 1e9
 let icp_hold_na = abs(ihold) * 1e9
-let ip_up_ua = (idiode_u - idiode_o) * 1e6
-let ip_dn_ua = (idiode_o - idiode_n) * 1e6
 let mismatch = abs(200 * (i(vmu) + i(vmn)) / (i(vmu) - i(vmn)))
 meas dc icp_mismatch_pct max mismatch from=0.5 to=1.3
 meas dc iup_least min i(vmu) from=0.4 to=1.4
@@ -222,6 +175,5 @@ meas dc idn_least max i(vmn) from=0.4 to=1.4
 let icp_up_least_ua = iup_least * 1e6
 let icp_dn_least_ua = -idn_least * 1e6
 print icp_up_ua icp_dn_ua icp_mismatch_pct icp_up_least_ua icp_dn_least_ua icp_off_na icp_hold_na
-print ip_up_ua ip_dn_ua
 .endc
 .end

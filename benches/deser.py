@@ -13,11 +13,16 @@ sys.path.insert(0, str(ROOT))
 from rxlane.bench import print_cpu  # noqa: E402
 from rxlane import deser as measure  # noqa: E402
 from rxlane.prbs import prbs7  # noqa: E402
+from rxlane.ringsweep import header_temp  # noqa: E402
 from rxlane.spice import transient  # noqa: E402
 from rxlane.worst import worst, worst_value  # noqa: E402
 
 PERIOD = 1.6e-9
-CLOCK_RAMP = 250e-12         # 200 ps 10-90 at the ring phase
+# Ring phases: 0 V to vring, slow rise and fast fall (0-100 % ramps; 460 and 200 ps 10-90)
+CLOCK_RISE = 570e-12
+CLOCK_FALL = 250e-12
+# vring with the ring near 625 MHz at -40 and 110 C, from transistor runs of the ring
+RING_LEVEL = {"tt": (1.03, 0.98), "ss": (1.11, 1.06), "ff": (0.95, 0.90)}
 CLOCK_START = 1e-9
 DATA_RAMP = 100e-12          # 80 ps 10-90 from the slicer's SR latch
 SLICER_DELAY = (150e-12, 250e-12)
@@ -50,18 +55,32 @@ def header(title):
             ".option num_threads=1 klu"]
 
 
-def clock_tree(phases):
-    """Ring phases behind 1 kohm into clkbuf copies, loaded as in the lane."""
+def ring_level():
+    """vring at the run's process and temperature, linear between -40 and 110 C."""
+    process = (os.environ.get("SIGNOFF_PROCESS") or os.environ["SIGNOFF_CORNER"])[:2]
+    temp = os.environ.get("SIGNOFF_TEMP")
+    temp = float(temp) if temp else header_temp(os.environ["SIGNOFF_HEADER"])
+    cold, hot = RING_LEVEL[process]
+    return cold + (hot - cold) * (temp + 40) / 150
+
+
+def clock_tree(phases, level):
+    """Ring phases behind 1 kohm into clkbuf copies, each with its complement, loaded as in the lane.
+
+    Each phase is above its middle level for half a period, so a phase and its complement
+    cross there, half-way up the rising edge.
+    """
     lines = ["vck vddck 0 {vdd}", "vds vddds 0 {vdd}"]
-    width = PERIOD / 2 - CLOCK_RAMP
+    width = PERIOD / 2 - (CLOCK_RISE + CLOCK_FALL) / 2
     for k, name in enumerate(PHASES):
         if name not in phases:
             continue
-        delay = CLOCK_START + k * PERIOD / 4
-        lines += [f"vph{k} ph{k}s 0 pulse(0 {{vdd}} {delay:.4e} {CLOCK_RAMP:.4e} {CLOCK_RAMP:.4e} "
+        # 180 and 270 start a period early, so the complement runs at the first crossing
+        delay = CLOCK_START + k * PERIOD / 4 - (PERIOD if k >= 2 else 0.0)
+        lines += [f"vph{k} ph{k}s 0 pulse(0 {level:.3f} {delay:.4e} {CLOCK_RISE:.4e} {CLOCK_FALL:.4e} "
                   f"{width:.4e} {PERIOD:.4e})",
                   f"rph{k} ph{k}s ph{k} 1k",
-                  f"xbuf{k} ph{k} {name} vddck 0 clkbuf",
+                  f"xbuf{k} ph{k} ph{(k + 2) % 4} {name} vddck 0 clkbuf",
                   f"csa{k} {name} 0 15f",
                   f"cwa{k} {name} 0 20f",
                   f"cpd{k} {name} 0 10f"]
@@ -104,9 +123,9 @@ def column(table, vector):
     return table[key]
 
 
-def clock_run(workdir, vdd):
+def clock_run(workdir, vdd, level):
     """Clock buffers with the deserializer running: edges, skew, current, inner clock edges."""
-    lines = header("clock buffers into slicer, detector and deserializer loads") + clock_tree(PHASES)
+    lines = header("clock buffers into slicer, detector and deserializer loads") + clock_tree(PHASES, level)
     hold = "0 0 1e-6 0"
     lines += deserializer(hold, hold, CLOCK_START + PERIOD / 4)
     vectors = [f"v(ph{k})" for k in range(4)] + [f"v({n})" for n in PHASES] + \
@@ -124,7 +143,7 @@ def clock_run(workdir, vdd):
         edges.append(measure.edge_times(time, out, 0.0, vdd, after=start))
         source = column(table, f"v(ph{k})")
         for direction in ("rise", "fall"):
-            into = measure.crossings(time, source, vdd / 2, direction)
+            into = measure.crossings(time, source, level / 2, direction)
             into = into[into > start]
             leave = measure.crossings(time, out, vdd / 2, direction)
             delay = [leave[leave > t][0] - t for t in into if np.any(leave > t)]
@@ -205,18 +224,18 @@ def constraint_run(workdir, vdd, clock_edge):
     return result
 
 
-def data_run(workdir, vdd, clocks, phase):
+def data_run(workdir, vdd, level, clocks, phase):
     """One start phase: PRBS7 into d0 and d1, words checked, slack of every flop."""
     rng = np.random.default_rng(SEED + phase)
     # phase 3 is released four periods early, as the dividers repeat every four periods
     periods = (1 + phase) % 4
-    release = CLOCK_START + CLOCK_RAMP / 2 + clocks["delay0"] + periods * PERIOD + PERIOD / 4
+    release = CLOCK_START + CLOCK_RISE / 2 + clocks["delay0"] + periods * PERIOD + PERIOD / 4
     after = release + SETTLE
     # clk_word rises about 0.45 word after the settling time, so the last counted edge comes
     # 0.3 word before the stop. Fewer edges fail the alignment.
     stop = after + (WORDS - 0.25) * WORD
     sent = prbs7(int(stop / PERIOD) * 2)
-    rise0 = CLOCK_START + CLOCK_RAMP / 2 + clocks["delay0"]
+    rise0 = CLOCK_START + CLOCK_RISE / 2 + clocks["delay0"]
     rise180 = rise0 + PERIOD / 2 + clocks["delay180"] - clocks["delay0"]
     d0 = [(0.0, 0)]
     d1 = [(0.0, 0)]
@@ -228,7 +247,7 @@ def data_run(workdir, vdd, clocks, phase):
             d1.append((rise180 + (n // 2) * PERIOD + delay, int(bit)))
 
     # ckb90 and ckb270 do not reach the deserializer, so the long runs leave their buffers out
-    lines = header(f"deserializer, start phase {phase}") + clock_tree(["ckb0", "ckb180"]) + \
+    lines = header(f"deserializer, start phase {phase}") + clock_tree(["ckb0", "ckb180"], level) + \
         deserializer(pwl(d0, vdd, DATA_RAMP), pwl(d1, vdd, DATA_RAMP), release)
     nets = ["d0", "d1", "clk_word"] + [f"dout{k}" for k in range(8)] + \
            [f"xdut.{n}" for n in CLOCKS + STREAMS + ["e0", "o0", "p0", "p1", "p2", "p3"]]
@@ -282,10 +301,11 @@ def worst_runs(runs):
 def main():
     workdir = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    clocks = clock_run(workdir, vdd)
+    level = ring_level()
+    clocks = clock_run(workdir, vdd, level)
     limits = constraint_run(workdir, vdd, clocks["inner_edge"])
     # phase 3 starts both dividers in the other state from phase 0
-    runs = [data_run(workdir, vdd, clocks, phase) for phase in (0, 3)]
+    runs = [data_run(workdir, vdd, level, clocks, phase) for phase in (0, 3)]
 
     found = worst_runs(runs)
     setup, hold = found["setup"], found["hold"]

@@ -63,7 +63,9 @@ def main():
     for key in sorted(mids):
         print(f'# band {key} at mid code: {mids[key] / 1e6:.2f} MHz')
     both = static_step(header, netlist, workdir / 'static', vdd, band, dac)
-    found = latency.measure(header, netlist, workdir / 'response', vdd, band, dac)
+    both_ways = latency.measure(header, netlist, workdir / 'response', vdd, band, dac,
+                                decisions=('late', 'early'))
+    found, early = both_ways['late'], both_ways['early']
 
     # one pair holds its step for one clock
     expected = both / 2
@@ -78,6 +80,10 @@ def main():
     print(f'step_ratio = {ratio:.3f}')
     print(f'tail_spread_pct = {100 * found["spread_clocks"]:.5f}')
     print(f'latency_clocks = {found["latency_clocks"]:.3f}')
+    print(f'early_phase_step_pct = {100 * early["step_clocks"]:.4f}')
+    print(f'early_latency_clocks = {early["latency_clocks"]:.3f}')
+    print(f'step_asymmetry_pct = '
+          f'{latency.asymmetry_pct(found["step_clocks"], early["step_clocks"]):.2f}')
     if not STEP_AGREEMENT[0] <= ratio <= STEP_AGREEMENT[1]:
         raise ValueError(f'phase step {ratio:.2f} times the static step held one clock')
 

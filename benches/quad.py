@@ -38,7 +38,9 @@ PHASES = ('ckb0', 'ckb90', 'ckb180', 'ckb270')
 # outputs carry the next gates and wires as capacitors: d0 and d1 the detector and two
 # flip-flop inputs with 5 fF of wire, e0 and e1 the detector alone, the detector outputs the
 # pump's input inverters and the divider outputs the second divider and three flip-flop clocks.
-# The lane's dummy gates on ckb90 and ckb270 balance the detector and divider inputs.
+# The lane's dummy gates on ckb90 and ckb270 balance the detector and divider inputs. The
+# slicers see a fixed input, so the detector's outputs stay low; the ring's early and late
+# pairs are held low by the sweep deck's sources instead.
 LOADS = f"""vcmp srcp 0 {VCM + DIFFERENTIAL / 2:.4f}
 vcmn srcn 0 {VCM - DIFFERENTIAL / 2:.4f}
 rsp srcp eqp {SOURCE_OHMS}
@@ -52,11 +54,11 @@ cd1 d1 0 12f
 ce0 e0 0 5f
 ce1 e1 0 5f
 ven cdr_en 0 {{vdd}}
-xpd d0 e0 d1 e1 ckb0 ckb180 cdr_en early late early2 late2 vddl 0 pd
-cearly early 0 5f
-clate late 0 5f
-cearly2 early2 0 5f
-clate2 late2 0 5f
+xpd d0 e0 d1 e1 ckb0 ckb180 cdr_en pd_early pd_late pd_early2 pd_late2 vddl 0 pd
+cearly pd_early 0 5f
+clate pd_late 0 5f
+cearly2 pd_early2 0 5f
+clate2 pd_late2 0 5f
 xdiv ckb0 ckb180 rst_n ck2i ck2ib ck2q ck2qb vddl 0 div2
 cck2i ck2i 0 20f
 cck2ib ck2ib 0 20f
@@ -141,11 +143,19 @@ def main():
     deck.write_text(deck_text(header, netlist, vdd, BANDS, tstop_ns))
     spice.run(deck, workdir)
 
+    # A mismatch sample whose ring stops fails start_ok; its band gives no error, so the
+    # error rows read only the runs that ran and fail when none did.
     names = ['time'] + [f'v({name})' for name in PHASES]
+    edges = 2 * quadrature.reference_edges(SETTLE_PERIODS, PERIODS)
     errors = {}
     for index, band in enumerate(BANDS):
         table = spice.read_table(workdir / f'band{index}.txt', names)
         waves = [table[f'v({name})'] for name in PHASES]
+        made = quadrature.edges_after(table['time'], waves[0], vdd / 2, RELEASE_NS * 1e-9)
+        print(f'# band {band} run ended at {table["time"][-1] * 1e9:.2f} ns')
+        if made < edges:
+            print(f'# band {band}: {PHASES[0]} made {made} of {edges} edges, the ring stopped')
+            continue
         try:
             phases = quadrature.phases_deg(table['time'], waves, vdd / 2, RELEASE_NS * 1e-9,
                                            SETTLE_PERIODS, PERIODS)
@@ -158,14 +168,15 @@ def main():
             print(f'# band {band} {edge_name}: {listed} deg')
         print(f'error_deg_band{band} = {error:.3f}')
         print(f'freq_mhz_band{band} = {1e-6 / phases["period"]:.2f}')
-        print(f'# band {band} run ended at {table["time"][-1] * 1e9:.2f} ns')
         print(f'# band {band} worst pair {pair} on {edge} edges')
 
-    error, band, edge, pair = quadrature.worst_band(errors)
-    print(f'# worst: band {band}, pair {pair}, {edge} edges')
-    print(f'error_deg = {error:.3f}')
-    print(f'worst_band = {band}')
-    print(f'worst_pair_from_deg = {quadrature.PAIRS.index(pair) * 90}')
+    print(f'start_ok = {int(len(errors) == len(BANDS))}')
+    if errors:
+        error, band, edge, pair = quadrature.worst_band(errors)
+        print(f'# worst: band {band}, pair {pair}, {edge} edges')
+        print(f'error_deg = {error:.3f}')
+        print(f'worst_band = {band}')
+        print(f'worst_pair_from_deg = {quadrature.PAIRS.index(pair) * 90}')
 
 
 if __name__ == '__main__':

@@ -12,12 +12,17 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from rxlane.bench import print_cpu  # noqa: E402
+from rxlane.ringsweep import header_temp  # noqa: E402
 from rxlane.spice import SimulationError, transient  # noqa: E402
 from rxlane.wave import crossings  # noqa: E402
 from rxlane.worst import worst_value  # noqa: E402
 
 PERIOD = 1.6e-9
-CLOCK_RAMP = 250e-12         # 200 ps 10-90 at the ring phase
+# Ring phases: 0 V to vring, slow rise and fast fall (0-100 % ramps; 460 and 200 ps 10-90)
+CLOCK_RISE = 570e-12
+CLOCK_FALL = 250e-12
+# vring with the ring near 625 MHz at -40 and 110 C, from transistor runs of the ring
+RING_LEVEL = {"tt": (1.03, 0.98), "ss": (1.11, 1.06), "ff": (0.95, 0.90)}
 CLOCK_START = 1e-9
 VCM = 1.35
 SOURCE_OHMS = 400
@@ -57,7 +62,7 @@ READ_AFTER = PERIOD - 0.1e-9
 
 # The clock buffer delays come from the first rising edge of every phase with a quiet input,
 # which agreed with the later edges within 0.2 ps. Half a period is left for the last buffer.
-CLOCK_STOP = CLOCK_START + CLOCK_RAMP / 2 + 3 * PERIOD / 4 + PERIOD / 2
+CLOCK_STOP = CLOCK_START + CLOCK_RISE / 2 + 3 * PERIOD / 4 + PERIOD / 2
 # run past the last aperture, so the step cut at the end of the run lies outside it
 TAIL = 100e-12
 
@@ -76,8 +81,8 @@ def sample_plan(seed=SEED):
 
 
 def nominal_instants(count):
-    """Sampling instants with no clock buffer delay."""
-    return CLOCK_START + CLOCK_RAMP / 2 + np.arange(count) * PERIOD / 4
+    """Sampling instants with no clock buffer delay: each phase crossing its complement."""
+    return CLOCK_START + CLOCK_RISE / 2 + np.arange(count) * PERIOD / 4
 
 
 def sampling_instants(delays, count):
@@ -165,7 +170,7 @@ def slack_window(delays):
     The end waits for the latest buffer, a quarter period after the last 5 mV cycle.
     """
     start = CLOCK_START + SLACK_CYCLES[0] * PERIOD
-    stop = CLOCK_START + CLOCK_RAMP / 2 + worst_value(delays, bad="high") + \
+    stop = CLOCK_START + CLOCK_RISE / 2 + worst_value(delays, bad="high") + \
         (SLACK_CYCLES[-1] + 1) * PERIOD + PERIOD / 4
     return start, stop
 
@@ -201,18 +206,30 @@ def header(title):
             ".option num_threads=1", ".option klu"]
 
 
+def ring_level():
+    """vring at the run's process and temperature, linear between -40 and 110 C."""
+    process = (os.environ.get("SIGNOFF_PROCESS") or os.environ["SIGNOFF_CORNER"])[:2]
+    temp = os.environ.get("SIGNOFF_TEMP")
+    temp = float(temp) if temp else header_temp(os.environ["SIGNOFF_HEADER"])
+    cold, hot = RING_LEVEL[process]
+    return cold + (hot - cold) * (temp + 40) / 150
+
+
 def fixture(source_p, source_n):
-    width = PERIOD / 2 - CLOCK_RAMP
+    width = PERIOD / 2 - (CLOCK_RISE + CLOCK_FALL) / 2
     lines = ["vsl vdd_sl 0 {vdd}", "vck vdd_ck 0 {vdd}", "vpd vdd_pd 0 {vdd}", "vds vdd_ds 0 {vdd}",
              "vbench vdd 0 {vdd}"]
 
-    # ring phases behind 1 kohm into the clock buffers
+    # ring phases behind 1 kohm into the clock buffers, each with its complement; a phase
+    # crosses its complement half-way up its rising edge
+    level = ring_level()
     for k, name in enumerate(PHASES):
-        delay = CLOCK_START + k * PERIOD / 4
-        lines += [f"vph{k} ph{k}s 0 pulse(0 {{vdd}} {delay:.4e} {CLOCK_RAMP:.4e} {CLOCK_RAMP:.4e} "
+        # 180 and 270 start a period early, so the complement runs at the first crossing
+        delay = CLOCK_START + k * PERIOD / 4 - (PERIOD if k >= 2 else 0.0)
+        lines += [f"vph{k} ph{k}s 0 pulse(0 {level:.3f} {delay:.4e} {CLOCK_RISE:.4e} {CLOCK_FALL:.4e} "
                   f"{width:.4e} {PERIOD:.4e})",
                   f"rph{k} ph{k}s ph{k} 1k",
-                  f"xbuf{k} ph{k} {name} vdd_ck 0 clkbuf"]
+                  f"xbuf{k} ph{k} ph{(k + 2) % 4} {name} vdd_ck 0 clkbuf"]
 
     # CTLE-like source, 400 ohm per side
     lines += [f"vsrcp srcp 0 pwl({source_p})", f"vsrcn srcn 0 pwl({source_n})",
@@ -228,11 +245,9 @@ def fixture(source_p, source_n):
               "vhold hold_s 0 0", "rhold hold_s int_hold 1k",
               "vref vref_mid 0 0.9",
               "xpd d0 e0 d1 e1 ckb0 ckb180 cdr_en early late early2 late2 vdd_pd 0 pd",
-              "xcp early late early2 late2 int_hold ictl v_int ib vdd 0 cp",
+              "xcp early late early2 late2 int_hold v_int ib vdd 0 cp",
               "xint int_hold vref_mid v_int vdd 0 integ",
-              "iib vdd ib 10u", "iring vdd ictl 300u",
-              "xdiode ictl ictl 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 "
-              "pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145",
+              "iib vdd ib 10u",
               f"xdes d0 d1 ckb0 ckb180 rst_n {douts} clk_word vdd_ds 0 deser",
               f"vrst rsts 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 100e-12:.4e} {{vdd}})",
               "rrst rsts rst_n 1k", "clw clk_word 0 2f"]
@@ -240,13 +255,20 @@ def fixture(source_p, source_n):
     return lines
 
 
+def run(lines, stop, vectors, workdir, name):
+    """A transient less any time point equal to the one before: ngspice at times writes the
+    stop time twice."""
+    table = transient(lines, stop, STEP, vectors, workdir, name)
+    keep = np.concatenate([[True], np.diff(table["time"]) > 0])
+    return {key: column[keep] for key, column in table.items()}
+
+
 def clock_delays(workdir, vdd):
     """Delay of each clock buffer at its first rising edge, from a run with a quiet input."""
     still = f"0 {VCM:.4f}"
     lines = header("slicer clocks with the lane's loads") + fixture(still, still) + \
         [".save " + " ".join(f"v({clock})" for clock in PHASES)]
-    table = transient(lines, CLOCK_STOP, STEP, [f"v({clock})" for clock in PHASES], workdir,
-                      "clocks")
+    table = run(lines, CLOCK_STOP, [f"v({clock})" for clock in PHASES], workdir, "clocks")
     nominal = nominal_instants(4)
     delays = []
     for k, clock in enumerate(PHASES):
@@ -269,7 +291,7 @@ def simulate(workdir, vdd, levels):
     instants = sampling_instants(delays, len(levels))
     lines = header("four slicers, detector and deserializer on one 400 ohm source") + \
         fixture(*input_pwl(instants, levels)) + [".save " + " ".join(VECTORS)]
-    return delays, transient(lines, plan_stop(instants), STEP, VECTORS, workdir, "quad")
+    return delays, run(lines, plan_stop(instants), VECTORS, workdir, "quad")
 
 
 def measure(table, delays, levels, vdd):

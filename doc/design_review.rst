@@ -5,7 +5,8 @@ The plan of the lane was reviewed twice before design work, once by reading it a
 specification and the locked rows, and once more against the plan alone. After the first lane
 the changed parts of the plan were reviewed again, and the first lane's waveforms gave three
 more cases. The signed-off lane was reviewed once more against the whole specified range, and
-again after the ring was redesigned for that range. Each fault below was shown by a worked case. The table keeps the case, its severity, the fix taken into the plan or
+again after the ring was redesigned for that range. The plan that moved the ring onto its own
+supply node was read once more (cases 23 to 29). Each fault below was shown by a worked case. The table keeps the case, its severity, the fix taken into the plan or
 the design, and the bench or test that covers it now. "Not covered yet" means no run of this
 project shows the fix, and the part stays on the pending list.
 
@@ -398,14 +399,10 @@ until the ring is redesigned so that its current controls it, and stay on the pe
      - Blocks ``ring_prop_step``; loop margin over the range
      - One tail sets the current and the other follows it, and the stages are gated through
        their biases.
-     - Benches ``ring`` and ``ring_range`` print the current gain, the pushing (whole, of the
-       ``ictl`` current alone and of the ring at fixed current) and each tail kind's saturated
-       share of the period at the 15 points. ``make ring-study`` holds the stage variants tried
-       (design failures, "Ring current control", five attempts): a gain of 0.8 at ss when hot
-       needs about 2.0 V across the stage, and a ring that follows its current pushes towards
-       -1/vdd, so both rows need a regulated ring supply; none is drawn and the rows are not
-       written (pending ``ring_tail_saturation``). ``ring_prop_step`` and its range row are met
-       (1.013-1.435 %, CI run of ``95d59c9``) since the latch tails moved to the rails.
+     - Closed by the current-fed ring (case 23 onwards): the stages have no tails. The stage
+       variants of the study and their figures stay in the design failures ("Ring current
+       control"); the pushing is now a row at the 15 points (``ring_pushing``,
+       ``ring_range_pushing``).
    * - 18
      - In reset ``ck0`` sits at 0.80 of vdd, because stage 0's preset fights a DC path through
        its latch tails.
@@ -413,22 +410,26 @@ until the ring is redesigned so that its current controls it, and stay on the pe
      - Every preset reaches its rail without a DC path.
      - The latch tails' sources go to the rails past the header and footer, and the presets are
        2 and 1 um. Rows ``ring_preset`` and ``ring_range_preset`` (at most 10 % of vdd at the
-       15 points; 0.0-0.5 % in the ring benches of the CI run of ``95d59c9``). A stable state
-       with both halves equal, found on the way, is pending (``ring_common_mode_state``).
+       15 points; 0.0-0.5 % in the ring benches of the CI run of ``95d59c9``). A state with both
+       halves equal, found on the way, is left by the current-fed ring's stronger latch: the
+       ring bench now also starts it there with 10 mV between the halves (start mode
+       ``held``).
    * - 19
      - The proportional dump diode sits 0.15-0.4 V below ``ictl`` and shares about 1 fC with
        the switched sources on each toggle, an error that follows the transition density.
      - Margin; may feed the pattern-following dither
      - Proportional step by switched tail slices in each stage, or a dump into a buffer of
        ``ictl``.
-     - Not covered yet.
+     - Closed: the proportional path steers slices of the ring's feed inside the ring, and the
+       pump keeps only its integral path (row ``cdr_step_symmetry``).
    * - 20
      - With saturated p tails half of each proportional step reaches the ring through
        ``pbias``, a pole near 95 MHz behind the 200 MHz ``ictl`` pole, so the loop delay passes
        its 1.3-clock budget.
      - Loop margin
      - Switched tail slices of about 1.25 % in every stage, with gates of a few fF.
-     - Not covered yet.
+     - Closed: the slices are steered at the feed's drain and pass no bias node;
+       ``cdr_latency`` is read on the running ring (bench ``latency``).
    * - 21
      - K_int scales with the ring's current gain, so raising that gain to 0.8 takes K_int at
        ff cold to about 4.1 %/V.
@@ -445,3 +446,77 @@ until the ring is redesigned so that its current controls it, and stay on the pe
      - ``tests/test_extraction.py`` holds every net's wiring, gate, junction and MIM totals
        within 1 % of Magic's flat extraction; ``make compare-extraction`` at three corners,
        recorded in the datasheet.
+
+Review of the current-fed ring
+------------------------------
+
+The plan moved the ring onto its own node ``vring``, fed by one cascoded source, with the
+proportional slices steered straight into that node. One reviewer read the changed plan against
+the specification (cases 23 to 27; a fix proposed for case 25 would have eased a row and was
+replaced), and cases 28 and 29 come from reading the landed lane against the changed plan. With
+this ring, cases 17, 19 and 20 close: the stages have no tails, and the slices pass no bias
+node. The figures below are from the ``signoff run signoff/lane.toml`` run on the working tree
+described in the datasheet's "Current-fed ring".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 26 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - The step of a slice of share s is g s, and the current gain g of a current-fed ring still
+       spreads over the range, so a fixed share might leave the step under 1.0 % where g is low.
+     - Would block ``ring_prop_step``
+     - Slices of the feed's own unit, two per decision (1.9 % of the feed), since ``vring`` sets
+       itself to the current and g spreads little. A trim set by acquisition follows only if
+       the drawn ring spreads more than 1.4 times.
+     - ``ring_prop_step`` and ``ring_range_prop_step`` at the 15 points, with the current gain
+       printed beside them (bench ``ring``).
+   * - 24
+     - A slice steered into a dump at ``vss`` swings its steering node on every steer, a bias of
+       about -0.3 % of f that follows the transition density.
+     - Loop margin
+     - The dump is held at ``vring``'s level by a follower with a MIM on the dump node.
+     - Row ``cdr_step_symmetry``: early and late phase steps of the running extracted ring
+       equal within 5 % (bench ``latency``, three corners).
+   * - 25
+     - The decision reaches its switch 1.226 clocks after the first sample at ss, -40 C,
+       1.71 V, which leaves ``vring`` too little of the 1.3-clock row.
+     - Blocks ``cdr_latency``
+     - Decision path at most 1.0 clock (the new data bit retimed earlier or a faster retiming
+       flop) and ``vring`` at most 0.2 clock. The row is not eased.
+     - Not covered yet: the detector is unchanged (pending ``lane:spec:cdr_latency``).
+   * - 26
+     - Each rising ring node draws about I T/8 from ``vring``, so its sawtooth can take the
+       feed's cascode out of saturation at the peaks at ss, -40 C.
+     - Pushing margin
+     - The feed's saturation is judged at the peak of ``vring`` over the period.
+     - Rows ``ring_feed_margin`` and ``ring_range_feed_margin`` (at least 50 mV at the peak) and
+       ``ring_pushing`` and ``ring_range_pushing`` (at most 10 %/V) at the 15 points.
+   * - 27
+     - The V-to-I's gain spreads 1.41 times with res_high_po, so with g's spread on top K_int
+       spans more than its 1.9 times window.
+     - Blocks ``ring_k_int`` at ff cold
+     - The V-to-I's output a fixed share of the ring's current for a volt of ``v_int``.
+     - Not covered yet: the V-to-I keeps its gain; ``ring_k_int`` and ``ring_range_k_int`` are
+       read at the 15 points.
+   * - 28
+     - A mismatch sample at ss, 110 C stopped the ring in band 0, and no row starts the ring
+       under mismatch.
+     - Could stop the lane on a real die
+     - The current-fed ring starts in every sample of its draw at both points.
+     - Rows ``quad_start`` (typical corner) and ``quad_start_ss_hot``, with the quadrature row
+       at ss, 110 C too (``quadrature_error_ss_hot``), 10 fixed-seed samples each.
+   * - 29
+     - The ring's phases swing from 0 V to ``vring``, so an inverter on ``vdd`` decides late on
+       every rising edge and not at all where ``vring`` is low.
+     - Blocks every row
+     - The clock buffer decides where its phase crosses the opposite one, with two swapped
+       amplifiers whose outputs are tied.
+     - Rows ``ring_duty`` and ``ring_range_duty`` (50 +- 2 % at the 15 points) and the
+       quadrature rows.
+

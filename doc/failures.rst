@@ -1147,7 +1147,7 @@ Each half of a stage gets its own p and n tail, so each tail carries current onl
 own output's transition and no tail has to match the other's mean current. Stages 0 and 3 are
 gated through their bias lines (low-threshold pass gates, since standard ones barely conduct at
 ``ictl``'s 1.0 V at ss when cold, where the ring stopped), and each tail has two switched slices
-for the proportional step. ``make ring-study`` (schematic, band 5, DAC 32, at the three corners
+for the proportional step. The stage study of that time (``make ring-study``, since removed; schematic, band 5, DAC 32, at the three corners
 and ss, -40 C, 1.71 V) gives for the ``split`` variant a gain of 0.70-0.79, pushing -7 to
 +17 %/V and a slice step of 1.16-1.59 %. The gain is lowest at ss hot, where the p tails are
 saturated for only 15 % of their charge: part of each transition is limited by the cores, whose
@@ -1298,3 +1298,92 @@ ss, -40 C, 1.71 V, for 0.25 mA more (scratch runs of the latency bench on the dr
 netlist with the two devices scaled). The pump's own delay into a diode, 1.14-1.23 clocks,
 leaves the ring about 0.1 clock of the 1.3, so the row needs the decision to reach the tails
 without the pump. Not kept.
+
+Current-fed ring
+----------------
+
+The ring now runs on its own node ``vring``, fed by one cascoded source with the proportional
+slices steered at its drain. The figures below come from scratch decks on the schematic stage
+with an ideal feed, from the drawn ring's extraction with that feed, and from ``signoff sim`` runs
+of the ring bench while the blocks were drawn; each says which.
+
+Both halves equal with a weak latch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The tail-less stage with the old latch (a quarter of the cores) holds a state with every clock
+low and every inner node high: from there a 10 mV difference between the halves decays at ss,
+110 C in bands 0 and 15 (scratch decks, ideal feed, 62 fF of wiring a node). With no tails the
+common mode sees four inversions round the ring and latches unless the cross-coupled pair wins.
+A latch of 12/6 um against cores of 34/22 um let a 4 mV difference grow at all five corners;
+14/7 um is kept for margin, and the ring bench now starts the ring from that state with rst_n
+high and 10 mV between the halves (start mode ``held``).
+
+Wiring of the drawn ring slowed it
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The stage was sized on 10 fF of wiring a node; the redrawn ring carries 79-83 fF on each clock
+node and about 54 fF on the inner ones, so at 1.8 mA band 0 only reached 594 MHz at tt
+(scratch, 70 fF a node). Wider cores lower ``vring`` at a given current but add as much gate as
+they save, so the cores went from 44/28 to 34/22 um and the band unit from 3 x 3 to
+2.5 x 2.5 um, which with shorter bank wiring brought the clock nodes to 67 fF. The extracted
+ring then reached 625 MHz in band 5 or 6 at tt at 2.2 mA with an ideal feed.
+
+Presets against the latch in reset
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the stages stopped nothing draws the feed current, so ``vring`` climbed to about 1.6 V in
+reset, and presets of 2 and 1 um could not flip a latch of 14/7 um held in the wrong state
+(ck0 at 0.06 V with ``vring`` at 1.62 V in the ring bench's ramp start). With ``vring`` held at
+1.65 V, 4/2 um lost at ss, 110 C and 6/3 um won at all five corners (scratch decks); 6/3 um is
+kept. The reset load below also keeps ``vring`` near its running level in reset.
+
+Feed bias knocked out in reset
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With ``vring`` at the supply in reset the feed left saturation, its drain stepped by several
+hundred millivolts and pulled ``pbias`` (about 14 pF of mirror gate on a 40 uA leg) and ``pcas``
+with it. After release the feed carried 3.6 mA instead of 2.0 mA and took about 50 ns to settle
+(extracted ring with the schematic feed, tt), so the ring bench's gain points, taken 10-16 ns
+after release, read the settling ring: band 15 chosen at tt, a negative current gain and
+-32 %/V of pushing. A reset load (a low-threshold nfet diode behind a switch on ``rst``) now
+draws the feed current at about the running ``vring`` while the ring is stopped; ``vring``
+then sits near 1.3 V in reset, ``pbias`` does not move, and the ring settles within about 6 ns.
+
+A feed that could stay off
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first feed biased its nfet cascodes (``ncas``) from a pfet on ``pbias``, while the
+``pbias`` leg itself runs through one of those cascodes, so a state with no current in either
+held: from the supply ramp ``vring`` stayed at 0.2-0.4 V and the ring never started (ring
+bench, ss, 110 C). ``ncas`` now comes from a small copy of the ``pcas`` diode, whose leg is
+driven by ``ictl`` alone.
+
+Feed out of saturation at ss when hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the feed at 12 times ``ictl`` (2.5 mA at the typical mid code) the typical corner sat in
+band 9, but at ss, 110 C, 1.71 V ``vring`` ran at 1.26 V and the feed's cascode was 21 mV into
+triode, so the supply pushing read -13.6 %/V (ring bench, extracted ring). At 10 times
+``ictl`` ``vring`` fell to 1.19 V there, the cascode kept 63 mV and the pushing was -4.5 %/V;
+at ss, -40 C, 1.71 V the cascode kept 108 mV (ring_range bench).
+
+Drift over temperature beyond the DAC span
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+At a fixed current the current-fed ring runs about 10 % slower at 110 C than at -40 C (the
+extracted ring with an ideal feed: 717 and 642 MHz in band 0 at 2.2 mA at ss), while the DAC
+spans about 7 % each side, so codes acquired at one end of the range run out at the other:
+``ring_range_drift_room`` reads -8.4 codes at ss, -40 C, 1.71 V (ring_range bench). The DAC step
+row (at most 0.28 %) caps the span at about 9 % each side, so the fix is an ``ictl`` that rises
+with temperature by about that much, for example a share of the feed from a PTAT source. Not
+built; the rows stay pending.
+
+Charge pump without its proportional path
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Removing the proportional branches took the pump's dump bias with them, but the integral
+pump's own idle current also flows into that node: without its 20 uA bias and diode the dump
+swung from 0.01 to 1.88 V in a toggling run and the charge per pulse split 7.31 fC up against
+7.80 fC down (scratch, tt, v_int 0.9 V). The bias and diode stay, and the pulses read 7.87 and
+7.86 fC.
+
+DAC and V-to-I still following the supply
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Cascoding the DAC's and V-to-I's outputs cut their own share of the ``ictl`` current's move with
+the supply to +0.2..+0.4 %/V with an ideal 10 uA bias, but with the lane's bias cell it still
+moved +4.4..+11.5 %/V, because the bias cell's outputs moved +4..+11 %/V (its 16/4 um pfet
+diode leaves its n copy near triode at ss, -40 C, 1.71 V). The bias cell now cascodes every copy
+on low-threshold devices, and the ``ictl`` current moves +0.3..+0.6 %/V at five corners
+(scratch benches of the DAC and V-to-I with the bias cell).

@@ -14,7 +14,8 @@ if {[catch {
 
     # ports in the schematic's order; the inner nets keep their labels
     set index 0
-    foreach name {ck0 ck90 ck180 ck270 ictl band3 band2 band1 band0 rst_n vdd vss} {
+    foreach name {ck0 ck90 ck180 ck270 ictl early late early2 late2 prop_gear band3 band2 band1 band0 rst_n \
+            vdd vss} {
         findlabel $name
         port make [incr index]
     }

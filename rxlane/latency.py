@@ -44,6 +44,11 @@ TMAX_PS = 5.0
 # already reads 1. So pair a sees d0 0, e0 1, d1 1, one late decision, and pair b sees d1 1,
 # e1 1, d0 1 and stays quiet.
 INPUTS = (("d0", 4), ("e0", 1), ("d1", 2), ("e1", 3))
+
+# One early decision: the triplet's edge sample still reads 0, so pair a sees d0 0, e0 0, d1 1,
+# and e0 follows one sample later, which keeps both pairs quiet after it.
+EARLY_INPUTS = (("d0", 4), ("e0", 5), ("d1", 2), ("e1", 3))
+DECISIONS = {"late": (INPUTS, "v(xcdr.late)", 1), "early": (EARLY_INPUTS, "v(xcdr.early)", -1)}
 CLOCK_TO_INPUT_S = 200e-12
 INPUT_EDGE_S = 60e-12
 
@@ -123,9 +128,11 @@ def input_lines(name, step_s):
             "ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35")
 
 
-def step_times(t0, clock, delay=CLOCK_TO_INPUT_S):
-    """Input steps for one late decision of pair a sampled from t0."""
-    return {name: t0 + quarters * clock / 4 + delay for name, quarters in INPUTS}
+def step_times(t0, clock, delay=CLOCK_TO_INPUT_S, decision="late"):
+    """Input steps for one decision of pair a sampled from t0."""
+    if decision not in DECISIONS:
+        raise ValueError(f"no decision {decision!r}")
+    return {name: t0 + quarters * clock / 4 + delay for name, quarters in DECISIONS[decision][0]}
 
 
 def deck_text(header, netlist, vdd, band, dac, stop_ns, steps=None, name="run",
@@ -250,7 +257,7 @@ def decision_count(table, level, after_s):
     return found
 
 
-def response(reference_path, run_path, vdd, after_s):
+def response(reference_path, run_path, vdd, after_s, decision="late"):
     """Latency from the written tables of the quiet run and the run with the decision."""
     reference = spice.read_table(reference_path, ("time",) + PROBES)
     run = spice.read_table(run_path, ("time",) + PROBES)
@@ -259,23 +266,28 @@ def response(reference_path, run_path, vdd, after_s):
     if any(quiet.values()):
         raise LatencyError(f"the quiet run made decisions: {quiet}")
     made = decision_count(run, level, after_s)
-    want = {name: int(name == "v(xcdr.late)") for name in OUTPUTS}
+    _, output, sign = DECISIONS[decision]
+    want = {name: int(name == output) for name in OUTPUTS}
     if made != want:
-        raise LatencyError(f"the decision run made {made}, wants one late decision of pair a")
+        raise LatencyError(f"the decision run made {made}, wants one {decision} decision of "
+                           "pair a")
     t0 = sampling_edge(run, level, after_s)
     clock = ring_period(reference, level, after_s)
     times, phase = phase_difference(phase_edges(reference, level), phase_edges(run, level),
                                     clock)
     found = latency_clocks(times, phase, t0, clock)
-    if found["step_clocks"] <= 0:
-        raise LatencyError("a late decision slowed the ring")
+    if found["step_clocks"] * sign <= 0:
+        raise LatencyError(f"an {decision} decision moved the ring the wrong way"
+                           if decision == "early" else "a late decision slowed the ring")
     return dict(found, t0_s=t0, clock_s=clock)
 
 
 # runs
 
-def measure(header, netlist, workdir, vdd, band, dac, tmax_ps=TMAX_PS, tail_ns=TAIL_NS):
-    """The quiet run, then the run with one late decision placed on its clocks."""
+def measure(header, netlist, workdir, vdd, band, dac, tmax_ps=TMAX_PS, tail_ns=TAIL_NS,
+            decisions=("late",)):
+    """The quiet run, then one run for each decision placed on its clocks; results by
+    decision."""
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
@@ -288,11 +300,24 @@ def measure(header, netlist, workdir, vdd, band, dac, tmax_ps=TMAX_PS, tail_ns=T
     quiet = spice.read_table(workdir / "quiet.txt", ("time",) + PROBES)
     t0 = sampling_edge(quiet, vdd / 2, after)
     clock = ring_period(quiet, vdd / 2, after)
-    run = workdir / "decision.sp"
-    run.write_text(deck_text(header, netlist, vdd, band, dac, stop_ns,
-                             steps=step_times(t0, clock), name="decision", tmax_ps=tmax_ps))
-    spice.run(run, workdir)
-    found = response(workdir / "quiet.txt", workdir / "decision.txt", vdd, after)
-    if found["t_half_s"] > (stop_ns * 1e-9 - (FINAL_CLOCKS + 2) * clock):
-        raise LatencyError("the run ends too soon after the decision")
-    return dict(found, freq_hz=1.0 / clock, band=band, dac=dac)
+    results = {}
+    for decision in decisions:
+        run = workdir / f"{decision}.sp"
+        run.write_text(deck_text(header, netlist, vdd, band, dac, stop_ns,
+                                 steps=step_times(t0, clock, decision=decision), name=decision,
+                                 tmax_ps=tmax_ps))
+        spice.run(run, workdir)
+        found = response(workdir / "quiet.txt", workdir / f"{decision}.txt", vdd, after,
+                         decision)
+        if found["t_half_s"] > (stop_ns * 1e-9 - (FINAL_CLOCKS + 2) * clock):
+            raise LatencyError("the run ends too soon after the decision")
+        results[decision] = dict(found, freq_hz=1.0 / clock, band=band, dac=dac)
+    return results
+
+
+def asymmetry_pct(late_step, early_step):
+    """Difference of the late and early phase steps' sizes over their mean, in percent."""
+    if not late_step > 0 or not early_step < 0:
+        raise LatencyError(f"steps {late_step!r} and {early_step!r} are not a late and an "
+                           "early step")
+    return 100.0 * abs(late_step + early_step) / (0.5 * (late_step - early_step))

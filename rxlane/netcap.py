@@ -5,7 +5,8 @@ from collections import Counter, defaultdict
 
 from rxlane.inventory import logical_lines
 
-SCALE = {'a': 1e-18, 'f': 1e-15, 'p': 1e-12, 'n': 1e-9, 'u': 1e-6, 'm': 1e-3, '': 1.0}
+SCALE = {'a': 1e-18, 'f': 1e-15, 'p': 1e-12, 'n': 1e-9, 'u': 1e-6, 'm': 1e-3, 'k': 1e3,
+         '': 1.0}
 
 # Per net: wiring capacitance (F), gate area (um2), junction area (um2) and perimeter (um), and
 # MIM plate area (um2). Together they hold every term of the net's capacitance.
@@ -17,8 +18,8 @@ class NetlistError(ValueError):
 
 
 def value(text):
-    """A SPICE number with an optional scale letter (1.5f, 2e-15, 0.3p)."""
-    found = re.fullmatch(r'([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([afpnum]?)', text.lower())
+    """A SPICE number with an optional scale letter (1.5f, 2e-15, 0.3p, 1.7k)."""
+    found = re.fullmatch(r'([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([afpnumk]?)', text.lower())
     if found is None:
         raise NetlistError(f'not a number: {text!r}')
     return float(found.group(1)) * SCALE[found.group(2)]
@@ -28,7 +29,7 @@ def parse(text):
     """The one subcircuit of a flat netlist: name, ports, devices and capacitors.
 
     A device is a dict with its nodes, model and lowercase parameters; a transistor has four
-    nodes, a MIM capacitor two."""
+    nodes, a MIM capacitor two and a resistor three (its ends and its body)."""
     name, ports, devices, caps, ended = None, None, [], [], False
     for line in logical_lines(text):
         fields = line.split('$')[0].split()
@@ -51,9 +52,10 @@ def parse(text):
                     key, _, text_value = field.partition('=')
                     params[key.lower()] = value(text_value)
             model = nodes.pop()
-            if len(nodes) not in (2, 4):
+            resistor = 'res_' in model.lower()
+            if len(nodes) != (3 if resistor else 2) and (resistor or len(nodes) != 4):
                 raise NetlistError(f'device with {len(nodes)} nodes: {line!r}')
-            if 'w' not in params or 'l' not in params:
+            if 'l' not in params or ('w' not in params and not resistor):
                 raise NetlistError(f'device without w and l: {line!r}')
             devices.append({'name': fields[0], 'nodes': nodes, 'model': model, 'params': params})
         elif head.startswith('c'):
@@ -76,6 +78,8 @@ def net_totals(netlist):
     for device in netlist['devices']:
         params, nodes = device['params'], device['nodes']
         count = params.get('m', 1.0)
+        if len(nodes) == 3:
+            continue
         if len(nodes) == 2:
             area = params['w'] * params['l'] * count
             for net in nodes:
@@ -107,9 +111,12 @@ def merge(netlist):
     as one instance with m, and parallel capacitors as one. Junction areas and perimeters are
     summed on the nets they sit on and shared out evenly, so each net keeps its totals;
     Magic's own merge keeps the first finger's, which are not every finger's."""
-    groups = {}
+    groups, resistors = {}, []
     for device in netlist['devices']:
         params, nodes = device['params'], device['nodes']
+        if len(nodes) == 3:
+            resistors.append(device)
+            continue
         if len(nodes) == 2:
             key = (device['model'], tuple(nodes), params['w'], params['l'])
         else:
@@ -143,6 +150,7 @@ def merge(netlist):
         # must follow m or a merged device mismatches as much as one finger.
         params['m'] = params['mult'] = count
         devices.append(dict(device, params=params))
+    devices += resistors
     caps = Counter()
     for first, second, farads in netlist['caps']:
         caps[tuple(sorted((first, second)))] += farads

@@ -84,3 +84,8 @@ def worst_band(errors):
     band = worst(errors, key=lambda band: errors[band][0], bad="high")
     error, edge, pair = errors[band]
     return error, band, edge, pair
+
+
+def edges_after(time, wave, level, start):
+    """Crossings of level in either direction after start."""
+    return int(np.count_nonzero(crossings(time, wave, level, "both") > start))

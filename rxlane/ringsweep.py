@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from rxlane import spice
-from rxlane.wave import check_wave, rising_edges
+from rxlane.wave import check_wave, duty_pct, rising_edges
 from rxlane.worst import worst
 
 TARGET_HZ = 625e6
@@ -34,9 +34,11 @@ WORKERS = 4
 # after the ramp at ss, -40 C and 1.71 V, so rst_n is held for twice that. The latched run
 # holds the equal-node state for 3 ns and then pulses rst_n for the sequencer's shortest lane
 # reset, 8 periods of the 31.25 MHz reference: a 3 ns pulse leaves band 15 at ss, -40 C and
-# 1.71 V only partly preset, and it falls back into the latched state. The ring must then make
-# at least START_CYCLES full-swing cycles within START_PERIODS of its free-running period, so a
-# ring that starts and collapses again after a few cycles fails too.
+# 1.71 V only partly preset, and it falls back into the latched state. The held run starts
+# from the equal-node state with rst_n high and no reset at all, so the ring must leave that
+# state by itself. In every mode the ring must then make at least START_CYCLES full-swing
+# cycles within START_PERIODS of its free-running period, so a ring that starts and collapses
+# again after a few cycles fails too.
 # The reset phases are quiet, so the step is limited only by the truncation error there.
 RAMP_NS = 5.0
 RAMP_HOLD_NS = 1000.0
@@ -46,26 +48,41 @@ START_PERIODS = 24
 START_CYCLES = 20
 START_TMAX_NS = 50.0
 START_SWING = (0.2, 0.8)
-START_MODES = ('ramp', 'latched')
+START_MODES = ('ramp', 'latched', 'held')
 
-# The nodes that reset presets and the rail each is pulled to; read 1 ns before release
+# The extracted ring with its feed costs about 70 CPU s a start-up run, so the held start runs
+# in the fastest, middle and slowest bands, and the range points start those bands alone.
+HELD_BANDS = (0, 8, 15)
+RANGE_START_BANDS = (0, 8, 15)
+
+# The nodes that reset presets and the rail each is pulled to (1 for vring, 0 for vss); read
+# 1 ns before release
 PRESETS = (('ck0', 1), ('ck180', 0), ('xring.na3', 0), ('xring.nb3', 1))
 PRESET_READ_NS = 1.0
-START_PROBES = ['v(ck0)', 'v(ck180)', 'v(xring.na3)', 'v(xring.nb3)']
+VRING = 'v(xring.vring)'
+START_PROBES = ['v(ck0)', 'v(ck180)', 'v(xring.na3)', 'v(xring.nb3)', VRING]
 
-# Every stage output pair pulled to one level, alternating from stage to stage
+# Every stage output pair pulled to one level, alternating from stage to stage. The high level
+# is the middle of vring's 0.85-1.2 V over the range, and vring starts there too.
 LATCHED_NETS = (('ck0', 0), ('ck180', 0), ('xring.na1', 1), ('xring.nb1', 1),
-                ('ck90', 0), ('ck270', 0), ('xring.na3', 1), ('xring.nb3', 1))
+                ('ck90', 0), ('ck270', 0), ('xring.na3', 1), ('xring.nb3', 1),
+                ('xring.vring', 1))
+LATCHED_HIGH_V = 1.0
+
+# The held run starts ck0 10 mV above ck180, as noise or mismatch would. With the halves exactly
+# equal the simulator keeps the balance point even where it is unstable.
+HELD_KICK_V = 0.01
 
 # Ends of the specified temperature range
 DRIFT_TEMPS = (-40.0, 110.0)
 
-# Ring, DAC and V-to-I fed by the bias cell from the lane's 20 uA, the pump on ictl where a
-# point asks for it, and the four clock buffers with about the slicer, detector and
-# deserializer load behind them (110 fF more there moves the ring by under 0.001 %), and the
-# lane's wire estimates between the drawn ring and those blocks. The CTLE
-# and spare copies of the bias cell stay open: the copies share only the pfet gate, so their
-# loads do not move the DAC and V-to-I copies.
+# Ring, DAC and V-to-I fed by the bias cell from the lane's 20 uA, the detector's early and late
+# pairs and prop_gear from bench sources (low unless a point sets a pump state), the pump on
+# v_int where a point asks for it, and the four clock buffers, each on its phase and the
+# opposite one, with about the slicer, detector and deserializer load behind them (110 fF more
+# there moves the ring by under 0.001 %), and the lane's wire estimates between the drawn ring
+# and those blocks. The CTLE and spare copies of the bias cell stay open: the copies share only
+# the pfet gate, so their loads do not move the DAC and V-to-I copies.
 DECK = """* ring band and DAC sweep
 .include {header}
 .include {netlist}
@@ -78,8 +95,13 @@ xbias ibias ib_ctle ib_dac ib_vtoi ib_cp ib_spare vddb 0 bias
 iprop vdd ictl dc 0
 vint v_int 0 dc {v_int}
 vrst rst_n 0 {reset}
+vpe early 0 dc 0
+vpl late 0 dc 0
+vpe2 early2 0 dc 0
+vpl2 late2 0 dc 0
+vgear prop_gear 0 dc 0
 {sources}
-xring ck0 ck90 ck180 ck270 ictl band3 band2 band1 band0 rst_n vdd 0 ring
+xring ck0 ck90 ck180 ck270 ictl early late early2 late2 prop_gear band3 band2 band1 band0 rst_n vdd 0 ring
 xdac ictl_src dac5 dac4 dac3 dac2 dac1 dac0 ib_dac vdd 0 dac
 xvtoi v_int ictl_src ib_vtoi vdd 0 vtoi
 vsense ictl_src ictl dc 0
@@ -89,10 +111,10 @@ cw90 ck90 0 10f
 cw180 ck180 0 10f
 cw270 ck270 0 10f
 cwictl ictl 0 10f
-xl0 ck0 ckb0 vddl 0 clkbuf
-xl1 ck90 ckb90 vddl 0 clkbuf
-xl2 ck180 ckb180 vddl 0 clkbuf
-xl3 ck270 ckb270 vddl 0 clkbuf
+xl0 ck0 ck180 ckb0 vddl 0 clkbuf
+xl1 ck90 ck270 ckb90 vddl 0 clkbuf
+xl2 ck180 ck0 ckb180 vddl 0 clkbuf
+xl3 ck270 ck90 ckb270 vddl 0 clkbuf
 cl0 ckb0 0 40f
 cl1 ckb90 0 40f
 cl2 ckb180 0 40f
@@ -106,17 +128,13 @@ set wr_vecnames
 .end
 """
 
-# The pump's outputs reach ictl and v_int through zero-volt sources, so its currents are read
-# at the ring's own operating point.
-PUMP = """vpe pe 0 dc 0
-vpl pl 0 dc 0
-vpe2 pe2 0 dc 0
-vpl2 pl2 0 dc 0
-vhold int_hold 0 dc 0
-vpi ictl ictl_cp 0
+# The pump's output reaches v_int through a zero-volt source, so its current is read at the
+# ring's own operating point.
+PUMP = """vhold int_hold 0 dc 0
 vpv v_int v_int_cp 0
-xcp pe pl pe2 pl2 int_hold ictl_cp v_int_cp ib_cp vddb 0 cp"""
+xcp early late early2 late2 int_hold v_int_cp ib_cp vddb 0 cp"""
 PUMP_SOURCES = ('vpe', 'vpl', 'vpe2', 'vpl2')
+BUFFERED = ('ckb0', 'ckb90', 'ckb180', 'ckb270')
 
 
 def code_levels(prefix, width, code, vdd_name='vdd'):
@@ -144,18 +162,32 @@ def pump_lines(state, vdd):
                      for name, level in zip(PUMP_SOURCES, PUMP_STATES[state]))
 
 
+def point_probes(pump=False, feed=(), buffered=False):
+    """Vectors a point writes: the sweep's own, the pump's current into v_int with the pump,
+    the feed devices' drain-source and saturation voltages and vring with feed devices, and
+    the buffered clocks with buffered."""
+    probes = ['v(ck0)', 'v(ck90)', 'i(vdd)', 'i(vsense)']
+    if pump:
+        probes.append('i(vpv)')
+    if feed:
+        probes += feed_probes(feed) + [VRING]
+    if buffered:
+        probes += [f'v({name})' for name in BUFFERED]
+    return probes
+
+
 def point_deck(header, netlist, vdd, points, tstop_ns, v_int=0.9, release_ns=0.3, pump=False,
-               tmax_ps=5.0, tails=()):
+               tmax_ps=5.0, feed=(), buffered=False):
     """A deck running one transient per point; each point writes its own table.
 
-    A point's 'dvdd' moves every supply and code level by that much; tails are (kind, device)
-    pairs whose drain-source and saturation voltages are written too.
+    A point's 'dvdd' moves every supply and code level by that much, and its 'pump' state sets
+    the early and late pairs, which reach the ring and, when it is attached, the pump. Feed
+    devices are (role, device) pairs from feed_devices.
     """
     first = points[0]
     levels = {**code_levels('band', 4, first['band']), **code_levels('dac', 6, first['dac'])}
     reset = f'pwl(0 0 {release_ns}n 0 {release_ns + 0.05}n {{vdd}})'
-    probes = ' '.join(['v(ck0) v(ck90) i(vdd) i(vsense)'] + (['i(vpi) i(vpv)'] if pump else [])
-                      + tail_probes(tails))
+    probes = ' '.join(point_probes(pump, feed, buffered))
     if len({'temp' in point for point in points}) > 1:
         raise ValueError('either every point of a deck sets its temperature or none does')
     runs = [f'save {probes}']
@@ -166,13 +198,10 @@ def point_deck(header, netlist, vdd, points, tstop_ns, v_int=0.9, release_ns=0.3
         level = vdd + point.get('dvdd', 0.0)
         runs.append(supply_lines(level))
         runs.append(alter_lines(levels, level))
+        runs.append(pump_lines(point.get('pump', 'idle'), level))
         runs.append(f'alter iprop dc={point.get("iprop", 0.0):.4e}')
         runs.append(f'alter vint dc={point.get("v_int", v_int):.4f}')
         runs.append(f'alter ibias dc={point.get("ibias", IBIAS):.4e}')
-        if pump:
-            runs.append(pump_lines(point.get('pump', 'idle'), level))
-        elif point.get('pump', 'idle') != 'idle':
-            raise ValueError('a pump state needs the deck with the pump')
         runs.append(f'tran {tmax_ps}p {tstop_ns}n 0 {tmax_ps}p')
         runs.append(f'wrdata point{index}.txt {probes}')
         runs.append('destroy all')
@@ -211,10 +240,19 @@ def count_cycles(time, wave, level, after):
     return int(np.count_nonzero(rising_edges(time, wave, level) > after))
 
 
-def swing_cycles(time, wave, vdd, after):
-    """Full-swing cycles after a given time, each a fall below 20 % of vdd and a rise above 80 %."""
+def swing_cycles(time, wave, vring, after):
+    """Full-swing cycles after a given time, each a fall below 20 % and a rise above 80 % of
+    vring's mean over the same window; vring is its waveform on the same time steps, or a
+    level."""
     time, wave = check_wave(time, wave)
-    low, high = (fraction * vdd for fraction in START_SWING)
+    if np.ndim(vring) == 0:
+        top = float(vring)
+    else:
+        time, vring = check_wave(time, vring)
+        top = window_mean(time, vring, after)
+    if not top > 0:
+        raise ValueError(f'vring reads {top!r} V')
+    low, high = (fraction * top for fraction in START_SWING)
     keep = time > after
     cycles, armed = 0, False
     for value in wave[keep]:
@@ -231,8 +269,9 @@ def code_followers(levels):
     return '\n'.join(f'e{name} {name} 0 vdd 0 {level}' for name, level in sorted(levels.items()))
 
 
-def latched_nets(netlist, vdd):
-    """The .ic line of the equal-node state; fails when the ring lacks the nets it names."""
+def latched_nets(netlist, high=LATCHED_HIGH_V, kick=0.0):
+    """The .ic line of the equal-node state, ck0 moved by kick; fails when the ring lacks the
+    nets it names."""
     text = Path(netlist).read_text()
     body = re.search(r'^\.subckt\s+ring\s.*?^\.ends', text, re.M | re.S | re.I)
     if body is None:
@@ -241,14 +280,18 @@ def latched_nets(netlist, vdd):
         name = net.split('.')[-1]
         if not re.search(rf'(?<![\w.])({re.escape(name)})(?![\w.])', body.group(0)):
             raise ValueError(f'the ring has no net {name} for the latched state')
-    return '.ic ' + ' '.join(f'v({net})={vdd * level:g}' for net, level in LATCHED_NETS)
+    return '.ic ' + ' '.join(f'v({net})={high * level + (kick if net == "ck0" else 0.0):g}'
+                             for net, level in LATCHED_NETS)
 
 
 def startup_release_ns(mode):
+    """Release of rst_n in a start-up run; the held run has no reset."""
     if mode == 'ramp':
         return RAMP_HOLD_NS
     if mode == 'latched':
         return LATCH_HOLD_NS + LATCH_PULSE_NS
+    if mode == 'held':
+        return 0.0
     raise ValueError(f'unknown start-up mode {mode!r}')
 
 
@@ -256,7 +299,8 @@ def startup_deck(header, netlist, vdd, runs, mode):
     """One start-up transient per run ({band, dac, window_ns}), all in one mode.
 
     'ramp' brings the supply and bias up with rst_n low; 'latched' starts from the equal-node
-    state with the ring enabled and then pulses rst_n.
+    state with the ring enabled and then pulses rst_n; 'held' starts from that state with the
+    ring enabled and never resets it.
     """
     if not runs:
         raise ValueError('no start-up runs')
@@ -267,13 +311,18 @@ def startup_deck(header, netlist, vdd, runs, mode):
         reset = f'pwl(0 0 {release}n 0 {release + 0.05}n {{vdd}})'
         ibias = f'pwl(0 0 {RAMP_NS}n {IBIAS})'
         extra = ''
-    else:
+    elif mode == 'latched':
         supply = '{vdd}'
         pulse = LATCH_HOLD_NS
         reset = (f'pwl(0 {{vdd}} {pulse}n {{vdd}} {pulse + 0.05}n 0 {release}n 0 '
                  f'{release + 0.05}n {{vdd}})')
         ibias = f'dc {IBIAS}'
-        extra = latched_nets(netlist, vdd)
+        extra = latched_nets(netlist)
+    else:
+        supply = '{vdd}'
+        reset = '{vdd}'
+        ibias = f'dc {IBIAS}'
+        extra = latched_nets(netlist, kick=HELD_KICK_V)
     probes = ' '.join(START_PROBES)
     lines = [f'save {probes}']
     for index, run in enumerate(runs):
@@ -290,36 +339,43 @@ def startup_deck(header, netlist, vdd, runs, mode):
 
 
 def preset_levels(table, vdd, at):
-    """Distance of each preset node from its rail at a time in reset, as a share of vdd."""
+    """Distance of each preset node from its rail at a time in reset, as a share of vdd: a
+    high preset from vring at the same instant, a low one from vss."""
     time = table['time']
     if not time[0] <= at <= time[-1]:
         raise ValueError(f'{at:.3e} s lies outside the start-up run')
-    return {net.split('.')[-1]: abs(float(np.interp(at, time, table[f'v({net})'])) - vdd * rail) / vdd
-            for net, rail in PRESETS}
+    top = float(np.interp(at, time, table[VRING]))
+    return {net.split('.')[-1]: abs(float(np.interp(at, time, table[f'v({net})'])) - top * rail)
+            / vdd for net, rail in PRESETS}
 
 
 def startup_result(table, vdd, mode, run):
-    """Full-swing cycles after release, the fewer of ck0 and ck180, the presets' distance from
-    their rails just before release, and in the latched run the cycles of ck0 before the reset
-    pulse."""
+    """Full-swing cycles after release, the fewer of ck0 and ck180; the presets' distance from
+    their rails just before release, where there is a reset; and in the latched run the
+    cycles of ck0 before the reset pulse."""
     release = startup_release_ns(mode) * 1e-9
-    time = table['time']
-    presets = preset_levels(table, vdd, release - PRESET_READ_NS * 1e-9)
-    cycles = min(swing_cycles(time, table['v(ck0)'], vdd, release),
-                 swing_cycles(time, table['v(ck180)'], vdd, release))
-    held = 0
+    time, vring = table['time'], table[VRING]
+    presets = {} if mode == 'held' else preset_levels(table, vdd,
+                                                      release - PRESET_READ_NS * 1e-9)
+    cycles = min(swing_cycles(time, table['v(ck0)'], vring, release),
+                 swing_cycles(time, table['v(ck180)'], vring, release))
+    before = 0
     if mode == 'latched':
-        before = time < LATCH_HOLD_NS * 1e-9
-        held = swing_cycles(time[before], table['v(ck0)'][before], vdd, 0.0)
-    return dict(run, mode=mode, cycles=cycles, before=held, presets=presets)
+        hold = time < LATCH_HOLD_NS * 1e-9
+        before = swing_cycles(time[hold], table['v(ck0)'][hold], vring[hold], 0.0)
+    return dict(run, mode=mode, cycles=cycles, before=before, presets=presets)
 
 
-def startup_tasks(header, netlist, workdir, vdd, runs, decks_per_mode=2):
-    """Callables that each run one start-up deck and return its results, for parallel()."""
+def startup_tasks(header, netlist, workdir, vdd, runs, decks_per_mode=2, held_bands=HELD_BANDS):
+    """Callables that each run one start-up deck and return its results, for parallel().
+
+    The held mode runs only the bands in held_bands, or every run with None."""
     workdir = Path(workdir).resolve()
     tasks = []
     for mode in START_MODES:
-        for number, chunk in enumerate(split(runs, decks_per_mode)):
+        mode_runs = runs if mode != 'held' or held_bands is None else \
+            [run for run in runs if run['band'] in held_bands]
+        for number, chunk in enumerate(split(mode_runs, decks_per_mode)):
             folder = workdir / f'{mode}{number}'
 
             def task(folder=folder, chunk=chunk, mode=mode):
@@ -339,7 +395,7 @@ def startup_runs(table, extra=()):
     """Every band at mid DAC code, and any extra (band, dac, freq), each with its window.
 
     A run whose ring did not run in the sweep gets no window; startup_summary counts it as
-    failed from both states."""
+    failed from every state."""
     runs = []
     for band in sorted(table):
         row = table[band]
@@ -394,11 +450,13 @@ def merge(parts):
     return merged
 
 
-def parallel(tasks, workers=WORKERS):
-    """Run zero-argument callables, each one ngspice process, at most `workers` at once."""
+def parallel(tasks, workers=None):
+    """Run zero-argument callables, each one ngspice process, at most `workers` (by default
+    WORKERS) at once."""
     tasks = list(tasks)
     if not tasks:
         return []
+    workers = workers or WORKERS
     with ThreadPoolExecutor(max_workers=min(workers, len(tasks))) as pool:
         futures = [pool.submit(task) for task in tasks]
         return [future.result() for future in futures]
@@ -516,16 +574,19 @@ def window_mean(time, value, start):
 
 def measure_points(header, netlist, workdir, vdd, points, tstop_ns=8.0, settle_ns=2.0,
                    periods=2, deck_name='ringsweep.sp', pump=False, tmax_ps=5.0, workers=1,
-                   tails=()):
+                   feed=(), buffered=False):
     """Run the points in one ngspice call; frequency and ck0-to-ck90 phase of each.
 
-    Each point also gets the DAC and V-to-I current into ictl, with the pump attached the
-    pump's mean current into ictl and v_int, and with tails the saturated fraction of each kind.
-    With workers above one, the points are split over that many decks run side by side.
+    Each point also gets the DAC and V-to-I current into ictl, and with the pump attached the
+    pump's mean current into v_int. With feed devices (feed_devices) a running point gets each
+    role's least saturation margin and vring's mean and peak over the settled window, and with
+    buffered the duty cycle of each buffered clock. With workers above one, the points are
+    split over that many decks run side by side.
     """
     workdir = Path(workdir).resolve()
     settings = dict(tstop_ns=tstop_ns, settle_ns=settle_ns, periods=periods,
-                    deck_name=deck_name, pump=pump, tmax_ps=tmax_ps, tails=tails)
+                    deck_name=deck_name, pump=pump, tmax_ps=tmax_ps, feed=feed,
+                    buffered=buffered)
     if workers > 1 and len(points) > 1:
         return merge(parallel([lambda number=number, chunk=chunk: measure_points(
             header, netlist, workdir / f'part{number}', vdd, chunk, **settings)
@@ -533,10 +594,9 @@ def measure_points(header, netlist, workdir, vdd, points, tstop_ns=8.0, settle_n
     workdir.mkdir(parents=True, exist_ok=True)
     deck = workdir / deck_name
     deck.write_text(point_deck(header, netlist, vdd, points, tstop_ns, pump=pump,
-                               tmax_ps=tmax_ps, tails=tails))
+                               tmax_ps=tmax_ps, feed=feed, buffered=buffered))
     spice.run(deck, workdir)
-    names = (['time', 'v(ck0)', 'v(ck90)', 'i(vdd)', 'i(vsense)']
-             + (['i(vpi)', 'i(vpv)'] if pump else []) + tail_probes(tails))
+    names = ['time'] + point_probes(pump, feed, buffered)
     results = []
     for index in range(len(points)):
         table = spice.read_table(workdir / f'point{index}.txt', names)
@@ -547,72 +607,155 @@ def measure_points(header, netlist, workdir, vdd, points, tstop_ns=8.0, settle_n
                   'phase': phase_deg(time, ck0, ck90, level / 2, settle),
                   'supply': -window_mean(time, table['i(vdd)'], settle),
                   'ictl': window_mean(time, table['i(vsense)'], settle)}
-        if tails:
-            result['saturated'] = saturated_fractions(time, table, tails, settle)
         if pump:
-            result['pump_ictl'] = -window_mean(time, table['i(vpi)'], settle)
             result['pump_vint'] = -window_mean(time, table['i(vpv)'], settle)
+        if feed and result['freq'] is not None:
+            result['feed_margin'] = feed_margins(time, table, feed, settle)
+            result['vring_mean'] = window_mean(time, table[VRING], settle)
+            result['vring_peak'] = float(np.max(table[VRING][time >= settle]))
+        if buffered and result['freq'] is not None:
+            result['duty'] = {name: duty_pct(time, table[f'v({name})'], level / 2, settle)
+                              for name in BUFFERED}
         results.append(result)
     return results
 
 
-# Tail devices of the drawn ring: every device whose gate is the p bias (the gate of the ring's
-# diode-connected pfet) or ictl, less the diodes and the mirror that makes the p bias.
-def tail_devices(netlist, cell='ring'):
-    """(kind, device) of each tail device in the flat ring subcircuit of the netlist."""
-    text = Path(netlist).read_text()
-    body = re.search(rf'^\.subckt\s+{cell}\s.*?^\.ends', text, re.M | re.S | re.I)
-    if body is None:
-        raise ValueError(f'{netlist} holds no {cell} subcircuit')
+# The ring's main feed: the pfet cascode whose drain is vring and whose source is the drain of
+# a pfet on vdd, the mirror device. The slices' cascodes reach vring only through their
+# steering switches, and the stages' pfets sit between vring and the ring nodes, so neither
+# fits. Magic's extraction names nets and devices its own way and may swap a device's drain
+# and source, so both are found by their nets alone.
+FEED_ROLES = ('cascode', 'mirror')
+
+
+def subcircuits(text):
+    """{name: (ports, [card, ...])} of a netlist, continuation lines joined, names lowercased."""
+    cards = []
+    for line in text.splitlines():
+        if line.startswith('+') and cards:
+            cards[-1] += ' ' + line[1:]
+        else:
+            cards.append(line)
+    found, current = {}, None
+    for card in cards:
+        fields = card.split()
+        if not fields or fields[0].startswith('*'):
+            continue
+        keyword = fields[0].lower()
+        if keyword == '.subckt':
+            ports = [field.lower() for field in fields[2:] if '=' not in field]
+            current = found.setdefault(fields[1].lower(), (ports, []))
+        elif keyword == '.ends':
+            current = None
+        elif current is not None:
+            current[1].append(card)
+    return found
+
+
+def instance_fields(card):
+    """Name, nodes and cell of an X card: every field before the first parameter."""
+    fields = card.split()
+    positional = []
+    for field in fields:
+        if '=' in field:
+            break
+        positional.append(field)
+    return positional[0].lower(), [node.lower() for node in positional[1:-1]], \
+        positional[-1].lower()
+
+
+def flat_devices(cells, cell, prefix='', nets=None):
+    """(path, model, drain, gate, source) of every fet inside cell, through its subcircuits,
+    with nets named as in the top cell (inner nets prefixed with their instance path)."""
+    ports, cards = cells[cell]
+    nets = nets or {}
     devices = []
-    for line in body.group(0).splitlines():
-        fields = line.split()
-        if len(fields) < 6 or not fields[0].upper().startswith('X') or 'fet' not in fields[5]:
+    for card in cards:
+        if not card[:1].lower() == 'x':
             continue
-        devices.append((fields[0].lower(), fields[1:4], fields[5].lower()))
-    pdiodes = {gate for _, (drain, gate, _), model in devices
-               if 'pfet' in model and drain == gate and gate not in ('vdd', 'vss')}
-    if len(pdiodes) != 1:
-        raise ValueError(f'{cell} has {len(pdiodes)} diode-connected pfet gates, wants one')
-    pbias = pdiodes.pop()
-    tails = []
-    for name, (drain, gate, source), model in devices:
-        if pbias in (drain, source) or 'ictl' in (drain, source):
-            continue
-        if 'pfet' in model and gate == pbias:
-            tails.append(('p', f'{name}.m{model}'))
-        elif 'nfet' in model and gate == 'ictl':
-            tails.append(('n', f'{name}.m{model}'))
-    for kind in 'pn':
-        if not any(found == kind for found, _ in tails):
-            raise ValueError(f'{cell} has no {kind} tail device')
-    return tails
+        name, nodes, model = instance_fields(card)
+        local = [nets.get(node, node if not prefix or node in ('vdd', 'vss', '0')
+                          else f'{prefix}{node}') for node in nodes]
+        if model in cells:
+            inner_ports = cells[model][0]
+            if len(inner_ports) != len(local):
+                raise ValueError(f'{name} gives {len(local)} nodes to {model} with '
+                                 f'{len(inner_ports)} ports')
+            devices += flat_devices(cells, model, f'{prefix}{name}.',
+                                    dict(zip(inner_ports, local)))
+        elif 'fet' in model and len(local) == 4:
+            devices.append((f'{prefix}{name}', model, *local[:3]))
+    return devices
 
 
-def tail_probes(tails, instance='xring'):
-    return [f'@m.{instance}.{device}[{quantity}]' for _, device in tails
+def feed_devices(netlist, cell='ring'):
+    """(role, device) of the main feed's cascode and mirror devices in the ring of a netlist,
+    the device named as ngspice names its model inside the ring instance."""
+    cells = subcircuits(Path(netlist).read_text())
+    if cell not in cells:
+        raise ValueError(f'{netlist} holds no {cell} subcircuit')
+    devices = [device for device in flat_devices(cells, cell) if 'pfet' in device[1]]
+    nets = {net for _, _, drain, _, source in devices for net in (drain, source)}
+    if 'vring' not in nets:
+        raise ValueError(f'no pfet of {cell} in {netlist} has its drain or source on a net '
+                         'named vring; the feed cannot be found')
+    cascodes, mirrors = [], []
+    for path, model, drain, gate, source in devices:
+        if 'vring' not in (drain, source) or drain == source:
+            continue
+        inner = source if drain == 'vring' else drain
+        below = [other for other in devices if {other[2], other[4]} == {inner, 'vdd'}]
+        if inner in ('vdd', 'vss') or not below or gate in ('vdd', 'vss', 'vring', inner):
+            continue
+        cascodes.append((path, model, gate))
+        mirrors += [(other[0], other[1], other[3]) for other in below]
+    if not cascodes:
+        raise ValueError(f'{cell} in {netlist} has no pfet from vring to a pfet on vdd, so the '
+                         'main feed\'s cascode and mirror were not found')
+    for role, found in (('cascode', cascodes), ('mirror', mirrors)):
+        gates = sorted({gate for _, _, gate in found})
+        if len(gates) != 1:
+            raise ValueError(f'the feed {role} devices of {cell} have gates {gates}, want one')
+    if cascodes[0][2] == mirrors[0][2]:
+        raise ValueError(f'the feed cascode and mirror of {cell} share the gate '
+                         f'{cascodes[0][2]}')
+    return [(role, f'{path}.m{model}') for role, found in (('cascode', cascodes),
+                                                           ('mirror', mirrors))
+            for path, model, _ in sorted(set(found))]
+
+
+def feed_probes(feed, instance='xring'):
+    return [f'@m.{instance}.{device}[{quantity}]' for _, device in feed
             for quantity in ('vds', 'vdsat')]
 
 
-def saturated_fractions(time, table, tails, start, instance='xring', by_charge=False):
-    """Least share of the time after start that any tail of each kind is saturated, or with
-    by_charge the least share of its charge that flows while it is saturated."""
+def feed_margins(time, table, feed, start, instance='xring'):
+    """Least |Vds| - |Vdsat| of each role's devices from start to the end of the run, in V."""
     keep = time >= start
     if np.count_nonzero(keep) < 2:
         raise ValueError('nothing to judge after the settling time')
     found = {}
-    for kind, device in tails:
+    for role, device in feed:
         vds, vdsat = (np.abs(table[f'@m.{instance}.{device}[{quantity}]'][keep])
                       for quantity in ('vds', 'vdsat'))
-        if by_charge:
-            weights = np.abs(table[f'@m.{instance}.{device}[id]'][keep]) * np.gradient(time)[keep]
-            if not np.sum(weights) > 0:
-                raise ValueError(f'no current in {device}')
-        else:
-            weights = np.gradient(time)[keep]
-        share = float(np.sum(weights[vds >= vdsat]) / np.sum(weights))
-        found[kind] = min(found.get(kind, 1.0), share)
+        margin = float(np.min(vds - vdsat))
+        if not np.isfinite(margin):
+            raise ValueError(f'{device} has no finite saturation margin')
+        found[role] = min(found.get(role, margin), margin)
+    for role in FEED_ROLES:
+        if role not in found:
+            raise ValueError(f'no feed {role} device to judge')
     return found
+
+
+def worst_duty(duties):
+    """(clock, duty %) of the buffered clock farthest from 50 %."""
+    for name, duty in duties.items():
+        if isinstance(duty, bool) or not isinstance(duty, (int, float)) \
+                or not math.isfinite(duty):
+            raise ValueError(f'{name} has a duty cycle of {duty!r}')
+    name = worst(sorted(duties), key=lambda name: abs(duties[name] - 50.0), bad='high')
+    return name, duties[name]
 
 
 def sweep_points(bands=BANDS, codes=DAC_POINTS):
@@ -657,7 +800,7 @@ def sweep(header, netlist, workdir, vdd, target=TARGET_HZ, bands=BANDS, workers=
     return {'band': choice['band'], 'dac': choice['dac'], 'figures': choice, 'table': table}
 
 
-def light_sweep(header, netlist, workdir, vdd, target=TARGET_HZ, bands=BANDS, workers=WORKERS,
+def light_sweep(header, netlist, workdir, vdd, target=TARGET_HZ, bands=BANDS, workers=None,
                 side_tasks=None):
     """Every band at mid DAC code, then DAC 0 and 63 only in the bands nearest target.
 
@@ -665,6 +808,7 @@ def light_sweep(header, netlist, workdir, vdd, target=TARGET_HZ, bands=BANDS, wo
     side_tasks(table) gives further callables to run beside the second step.
     """
     workdir = Path(workdir).resolve()
+    workers = workers or WORKERS
     mid = sweep_points(bands, codes=(32,))
     table = fill_table({}, mid, measure_points(header, netlist, workdir / 'mid', vdd, mid,
                                                workers=workers, **SWEEP_RUN))

@@ -38,3 +38,22 @@ def crossings(time, value, level, direction):
 def rising_edges(time, value, level):
     """Times where `value` rises through `level`."""
     return crossings(time, value, level, "rise")
+
+
+def duty_pct(time, value, level, start):
+    """Share of the time above `level` over the whole periods after `start`, in percent.
+
+    The periods run from the first rising crossing after start to the last one; a wave with
+    fewer than two rising crossings there raises.
+    """
+    time, value = check_wave(time, value)
+    rises = crossings(time, value, level, "rise")
+    rises = rises[rises > start]
+    if rises.size < 2:
+        raise ValueError(f"{rises.size} rising crossings of {level:g} after {start:.4e} s, "
+                         "need two for a whole period")
+    falls = crossings(time, value, level, "fall")
+    falls = falls[(falls > rises[0]) & (falls < rises[-1])]
+    if falls.size != rises.size - 1:
+        raise ValueError(f"{falls.size} falling crossings between {rises.size} rising ones")
+    return 100.0 * float(np.sum(falls - rises[:-1])) / float(rises[-1] - rises[0])

@@ -7,8 +7,8 @@ import pytest
 from rxlane import netcap
 
 LAYOUT = Path(__file__).resolve().parents[1] / "build" / "layout"
-PORTS = ["ck0", "ck90", "ck180", "ck270", "ictl", "band3", "band2", "band1", "band0", "rst_n",
-         "vdd", "vss"]
+PORTS = ["ck0", "ck90", "ck180", "ck270", "ictl", "early", "late", "early2", "late2", "prop_gear",
+         "band3", "band2", "band1", "band0", "rst_n", "vdd", "vss"]
 
 
 def read(name):
@@ -40,7 +40,8 @@ def test_merge_took_effect(netlists):
     assert len(merged["devices"]) < 0.5 * len(flat["devices"])
     fingers = sum(device["params"].get("m", 1.0) for device in merged["devices"])
     assert fingers == sum(device["params"].get("m", 1.0) for device in flat["devices"])
-    assert all(device["params"]["mult"] == device["params"]["m"] for device in merged["devices"])
+    merged_devices = [device for device in merged["devices"] if len(device["nodes"]) != 3]
+    assert all(device["params"]["mult"] == device["params"]["m"] for device in merged_devices)
     wiring = sum(farads for _, _, farads in flat["caps"])
     assert sum(farads for _, _, farads in merged["caps"]) == pytest.approx(wiring, rel=1e-6)
     assert wiring > 500e-15

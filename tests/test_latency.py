@@ -170,3 +170,41 @@ def test_deck_steps_each_input_once_and_keeps_the_quiet_run_flat():
         latency.deck_text("header.spice", "cells.spice", 1.8, 16, 30, 24.5)
     with pytest.raises(ValueError):
         latency.deck_text("header.spice", "cells.spice", 1.8, 5, 30, 24.5, {"d2": T0})
+
+
+def test_early_run_reads_a_negative_step(tmp_path):
+    vdd = 1.8
+    quiet = write_run(tmp_path / "quiet.txt", vdd)
+    run = write_run(tmp_path / "early.txt", vdd, delay=1.3, outputs=["v(xcdr.early)"],
+                    step=-STEP)
+    found = latency.response(quiet, run, vdd, 4.7e-9, decision="early")
+    assert found["latency_clocks"] == pytest.approx(1.30, abs=0.02)
+    assert found["step_clocks"] == pytest.approx(-STEP, rel=0.01)
+    # an early decision that speeds the ring up is the wrong way
+    faster = write_run(tmp_path / "faster.txt", vdd, delay=1.3, outputs=["v(xcdr.early)"])
+    with pytest.raises(latency.LatencyError, match="wrong way"):
+        latency.response(quiet, faster, vdd, 4.7e-9, decision="early")
+    late = write_run(tmp_path / "late.txt", vdd, delay=1.3, outputs=["v(xcdr.late)"])
+    with pytest.raises(latency.LatencyError, match="one early decision"):
+        latency.response(quiet, late, vdd, 4.7e-9, decision="early")
+
+
+def test_early_inputs_make_one_early_triplet():
+    steps = latency.step_times(T0, CLOCK, decision="early")
+    delay = latency.CLOCK_TO_INPUT_S
+    assert steps["e0"] == pytest.approx(T0 + 5 * CLOCK / 4 + delay)
+    assert steps["d1"] == pytest.approx(T0 + CLOCK / 2 + delay)
+    with pytest.raises(ValueError):
+        latency.step_times(T0, CLOCK, decision="both")
+
+
+def test_step_asymmetry_known_answers_and_signs():
+    assert latency.asymmetry_pct(0.0105, -0.0095) == pytest.approx(10.0)
+    assert latency.asymmetry_pct(0.0095, -0.0105) == pytest.approx(10.0)
+    assert latency.asymmetry_pct(0.01, -0.01) == pytest.approx(0.0)
+    # a factor of two between the steps reads 66.7 %, not a few percent
+    assert latency.asymmetry_pct(0.02, -0.01) == pytest.approx(200 / 3)
+    with pytest.raises(latency.LatencyError):
+        latency.asymmetry_pct(-0.01, 0.01)
+    with pytest.raises(latency.LatencyError):
+        latency.asymmetry_pct(0.01, float("nan"))

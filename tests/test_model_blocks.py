@@ -97,19 +97,16 @@ def test_gains_code_is_the_nearest_band_at_its_dac_guess():
         blocks.gains_code({})
 
 
-def point(freq, ictl=0.0, vint=0.0):
-    return {"freq": freq, "pump_ictl": ictl, "pump_vint": vint}
+def point(freq, vint=0.0):
+    return {"freq": freq, "pump_vint": vint}
 
 
 def test_loop_gains_known_answer():
-    base = point(620 * MHZ, 2e-9, 1e-14)
-    gains = blocks.loop_gains(base, point(616.9 * MHZ, 2e-9), point(623.1 * MHZ, 2e-9),
-                              point(628.68 * MHZ, 4.02e-6, 4.9e-6),
-                              point(611.32 * MHZ, -3.96e-6, -5.0e-6))
+    base = point(620 * MHZ, 1e-14)
+    gains = blocks.loop_gains(base, point(616.9 * MHZ), point(623.1 * MHZ),
+                              point(628.68 * MHZ, 4.9e-6), point(611.32 * MHZ, -5.0e-6))
     assert gains["k_int_per_v"] == pytest.approx(6.2 / 620 / 0.2)
     assert gains["prop_step"] == pytest.approx(0.014)
-    assert gains["cp"]["ip_up_a"] == pytest.approx(4.018e-6)
-    assert gains["cp"]["ip_dn_a"] == pytest.approx(3.962e-6)
     assert gains["cp"]["icp_up_a"] == pytest.approx(4.9e-6)
     assert gains["cp"]["icp_dn_a"] == pytest.approx(5.0e-6)
 
@@ -117,10 +114,8 @@ def test_loop_gains_known_answer():
 def test_loop_gains_take_up_and_down_steps_apart():
     base = point(600 * MHZ)
     low, high = point(597 * MHZ), point(603 * MHZ)
-    one = blocks.loop_gains(base, low, high, point(612 * MHZ, 4e-6, 5e-6),
-                            point(594 * MHZ, -4e-6, -5e-6))
-    other = blocks.loop_gains(base, low, high, point(606 * MHZ, 4e-6, 5e-6),
-                              point(588 * MHZ, -4e-6, -5e-6))
+    one = blocks.loop_gains(base, low, high, point(612 * MHZ, 5e-6), point(594 * MHZ, -5e-6))
+    other = blocks.loop_gains(base, low, high, point(606 * MHZ, 5e-6), point(588 * MHZ, -5e-6))
     assert (one["prop_up"], one["prop_down"]) == pytest.approx((0.02, 0.01))
     assert (other["prop_up"], other["prop_down"]) == pytest.approx((0.01, 0.02))
     assert one["prop_step"] == pytest.approx(other["prop_step"])
@@ -129,15 +124,15 @@ def test_loop_gains_take_up_and_down_steps_apart():
 @pytest.mark.parametrize("swap", ["v_int", "pump", "current", "stopped", "missing"])
 def test_loop_gains_with_a_wrong_sign_or_a_hole_fail(swap):
     base, low, high = point(600 * MHZ), point(597 * MHZ), point(603 * MHZ)
-    late, early = point(606 * MHZ, 4e-6, 5e-6), point(594 * MHZ, -4e-6, -5e-6)
+    late, early = point(606 * MHZ, 5e-6), point(594 * MHZ, -5e-6)
     if swap == "v_int":
         low, high = high, low
     elif swap == "pump":
         late, early = early, late
     elif swap == "current":
-        late = point(606 * MHZ, -4e-6, 5e-6)
+        late = point(606 * MHZ, -5e-6)
     elif swap == "stopped":
-        late = point(None, 4e-6, 5e-6)
+        late = point(None, 5e-6)
     else:
         del early["pump_vint"]
     with pytest.raises(ValueError):

@@ -208,7 +208,7 @@ def test_integrator_moves_half_the_pump_charge_a_decision():
     # ring frozen at the bit rate, sampling 0.3 UI late: every transition is one late
     # decision driving Icp/2 for one 1.6 ns clock into 4 pF, 1 mV at 5 uA
     params = clean_params()
-    params["ring"].update(k_int_per_v=1e-9, prop_step=1e-9)
+    params["ring"].update(k_int_per_v=1e-9, prop_step=1e-9, prop_up=1e-9, prop_down=1e-9)
     params["cp"].update(icp_up_a=5e-6, icp_dn_a=5e-6)
     model = LaneModel(params, ppm=0.0)
     model.params["ring"]["refined"] = {"band": 9, "dac": {"31": 625e6}}

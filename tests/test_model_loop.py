@@ -25,7 +25,9 @@ def clean_params():
         params["pulses"]["codes"][str(code)] = {
             "victim": triangle(0.3).tolist(), "left": [0.0] * 2000, "right": [0.0] * 2000}
     params["slicer"].update(offset_sigma_v=0.0, kickback_v=0.0)
-    params["cp"].update(icp_up_a=5e-6, icp_dn_a=5e-6, ip_up_a=4e-6, ip_dn_a=4e-6)
+    params["cp"].update(icp_up_a=5e-6, icp_dn_a=5e-6)
+    params["ring"].update(prop_up=params["ring"]["prop_step"],
+                          prop_down=params["ring"]["prop_step"])
     return params
 
 

@@ -17,6 +17,7 @@ def test_values_with_scale():
     assert netcap.value("300a") == pytest.approx(3e-16)
     assert netcap.value("2e-15") == pytest.approx(2e-15)
     assert netcap.value("8") == 8.0
+    assert netcap.value("1.66412k") == pytest.approx(1664.12)
     with pytest.raises(netcap.NetlistError):
         netcap.value("1.5q")
 
@@ -88,3 +89,22 @@ def test_compare_flags_halved_junction_and_missing_net(flat):
 def test_garbled_netlists_fail(text):
     with pytest.raises(netcap.NetlistError):
         netcap.parse(text)
+
+
+def test_resistor_passes_through_the_merge():
+    text = (".subckt a x y vss\n"
+            "X0 x g vss vss nfet w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58\n"
+            "X1 x g vss vss nfet w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58\n"
+            "X2 x y vss res_high_po_0p35 l=20\n"
+            "C0 x vss 2f\n.ends\n")
+    flat = netcap.parse(text)
+    merged = netcap.merge(flat)
+    assert netcap.compare(flat, merged) == []
+    resistors = [device for device in merged["devices"] if len(device["nodes"]) == 3]
+    assert len(resistors) == 1 and resistors[0]["params"] == {"l": 20.0}
+    assert len(merged["devices"]) == 2
+    # a resistor carries no gate or junction terms; the wire stays
+    assert netcap.net_totals(merged)["y"]["wire"] == 0.0
+    assert netcap.net_totals(merged)["x"]["wire"] == pytest.approx(2e-15)
+    with pytest.raises(netcap.NetlistError):
+        netcap.parse(".subckt a x\nX0 x y res_high_po_0p35 l=20\n.ends\n")

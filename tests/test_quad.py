@@ -172,3 +172,70 @@ def test_short_run_ends_at_its_stop_and_fails_the_count(tmp_path):
 def test_stop_lines_refuse_a_garbled_run(edges, start_ns, tstop_ns):
     with pytest.raises(ValueError):
         quad.stop_lines('v(ckb0)', 0.9, start_ns, edges, tstop_ns, 10.0)
+
+
+def test_edges_after_counts_both_directions():
+    wave = clock(0)
+    # 625 MHz from 0 to 20 ns: 12.5 periods, a crossing each 0.8 ns after the start at 0
+    assert quadrature.edges_after(TIME, wave, VDD / 2, 0.0) == 24
+    assert quadrature.edges_after(TIME, wave, VDD / 2, 10.1e-9) == 12
+    assert quadrature.edges_after(TIME, np.full_like(TIME, VDD), VDD / 2, 0.0) == 0
+    with pytest.raises(ValueError):
+        quadrature.edges_after(TIME, wave[:-1], VDD / 2, 0.0)
+
+
+def test_deck_keeps_the_detector_off_the_ring_pairs():
+    deck = quad.deck_text('h', 'n', VDD, quad.BANDS, 20.0)
+    assert ('xring ck0 ck90 ck180 ck270 ictl early late early2 late2 prop_gear band3 band2 '
+            'band1 band0 rst_n vdd 0 ring') in deck
+    assert 'cdr_en pd_early pd_late pd_early2 pd_late2 vddl 0 pd' in deck
+    assert 'vpl late 0 dc 0' in deck and 'xl2 ck180 ck0 ckb180 vddl 0 clkbuf' in deck
+    assert 'cl0 ckb0 0 40f' not in deck
+
+
+def fake_run(monkeypatch, tmp_path, stopped):
+    """quad.main on made-up waves: bands in `stopped` hold ckb0 high from 1 ns."""
+    time = np.arange(0.0, 23e-9, 5e-12)
+    tables = []
+    for band in quad.BANDS:
+        waves = {f'v({name})': clock(90 * k, time=time) for k, name in enumerate(quad.PHASES)}
+        if band in stopped:
+            waves = {name: np.where(time < 1e-9, wave, VDD) for name, wave in waves.items()}
+        else:
+            waves['v(ckb90)'] = clock(90 + 2 * quad.BANDS.index(band), time=time)
+        tables.append({'time': time, **waves})
+    monkeypatch.setattr(quad.spice, 'run', lambda deck, workdir: '')
+    monkeypatch.setattr(quad.spice, 'read_table',
+                        lambda path, names: tables[int(path.stem.replace('band', ''))])
+    for name, value in (('SIGNOFF_HEADER', 'h'), ('SIGNOFF_NETLIST', 'n'),
+                        ('SIGNOFF_DIR', tmp_path), ('SIGNOFF_VDD', VDD)):
+        monkeypatch.setenv(name, str(value))
+    quad.main()
+
+
+def figures(capsys):
+    return {line.split(' = ')[0]: float(line.split(' = ')[1])
+            for line in capsys.readouterr().out.splitlines() if not line.startswith('#')}
+
+
+def test_every_band_running_starts_and_gives_the_worst_error(monkeypatch, tmp_path, capsys):
+    fake_run(monkeypatch, tmp_path, stopped=())
+    found = figures(capsys)
+    assert found['start_ok'] == 1
+    assert found['error_deg'] == pytest.approx(4.0, abs=0.05)
+    assert found['worst_band'] == quad.BANDS[2]
+
+
+def test_a_stopped_band_fails_the_start_and_gives_no_error(monkeypatch, tmp_path, capsys):
+    fake_run(monkeypatch, tmp_path, stopped=(quad.BANDS[2],))
+    found = figures(capsys)
+    assert found['start_ok'] == 0
+    assert f'error_deg_band{quad.BANDS[2]}' not in found
+    assert found['error_deg'] == pytest.approx(2.0, abs=0.05)
+    assert found['worst_band'] == quad.BANDS[1]
+
+
+def test_every_band_stopped_prints_no_error(monkeypatch, tmp_path, capsys):
+    fake_run(monkeypatch, tmp_path, stopped=quad.BANDS)
+    found = figures(capsys)
+    assert found == {'start_ok': 0}

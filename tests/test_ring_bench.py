@@ -11,15 +11,20 @@ ring = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(ring)
 
 MHZ = 1e6
+FEED = [('cascode', 'x7.mp'), ('mirror', 'x6.mp')]
 
 
 def freqs(*values, ictl=200e-6):
     return [{'freq': value * MHZ, 'ictl': ictl} for value in values]
 
 
+# base, 4 uA more, v_int low and high, supply up, both pairs late, both pairs early
+KNOWN = (625.0, 632.5, 622.5, 627.5, 631.25, 632.5, 618.125)
+
+
 def test_pushing_splits_into_the_current_and_the_ring():
     # the supply point's current is 2 % higher (40 %/V) and its frequency 1 % (20 %/V)
-    points = freqs(625.0, 632.5, 622.5, 627.5, 631.25)
+    points = freqs(*KNOWN)
     points[4]['ictl'] = 204e-6
     figures = ring.gain_figures(points)
     assert figures['ictl_pushing_pct_per_v'] == pytest.approx(40.0)
@@ -30,24 +35,44 @@ def test_pushing_splits_into_the_current_and_the_ring():
 
 
 def test_gain_figures_known_answer():
-    figures = ring.gain_figures(freqs(625.0, 632.5, 622.5, 627.5, 631.25))
+    figures = ring.gain_figures(freqs(*KNOWN))
     assert figures['prop_step_pct'] == pytest.approx(1.2)
+    assert figures['prop_down_pct'] == pytest.approx(1.1)
+    assert figures['prop_asymmetry_pct'] == pytest.approx(100 * 0.1 / 1.15)
     assert figures['k_int_pct_per_v'] == pytest.approx(100 * 5 / 625 / 0.2)
     assert figures['pushing_pct_per_v'] == pytest.approx(20.0)
-    # 4 uA on 200 uA is 2 %, so a 1.2 % step is a gain of ln 1.012 / ln 1.02
+    # 4 uA on 200 uA is 2 %, so a 1.2 % rise is a gain of ln 1.012 / ln 1.02
     assert figures['current_gain'] == pytest.approx(0.6024, abs=1e-4)
     assert 'bias_gain_pct_per_pct' not in figures
 
 
+def test_proportional_steps_come_from_the_late_and_early_points_in_either_order():
+    # a larger step down than up reads as a negative asymmetry
+    figures = ring.gain_figures(freqs(625.0, 632.5, 622.5, 627.5, 631.25, 631.875, 617.5))
+    assert figures['prop_step_pct'] == pytest.approx(1.1)
+    assert figures['prop_down_pct'] == pytest.approx(1.2)
+    assert figures['prop_asymmetry_pct'] == pytest.approx(-100 * 0.1 / 1.15)
+    # the current gain does not come from the pairs
+    assert figures['current_gain'] == pytest.approx(0.6024, abs=1e-4)
+
+
+def test_proportional_steps_the_wrong_way_give_no_asymmetry():
+    figures = ring.gain_figures(freqs(625.0, 632.5, 622.5, 627.5, 631.25, 618.125, 632.5))
+    assert figures['prop_step_pct'] == pytest.approx(-1.1)
+    assert figures['prop_down_pct'] == pytest.approx(-1.2)
+    assert 'prop_asymmetry_pct' not in figures
+
+
 def test_current_gain_halves_with_twice_the_ictl_current():
-    low = ring.gain_figures(freqs(625.0, 632.5, 622.5, 627.5, 625.0, ictl=100e-6))
-    high = ring.gain_figures(freqs(625.0, 632.5, 622.5, 627.5, 625.0, ictl=200e-6))
+    low = ring.gain_figures(freqs(*KNOWN, ictl=100e-6))
+    high = ring.gain_figures(freqs(*KNOWN, ictl=200e-6))
     assert high['current_gain'] / low['current_gain'] == pytest.approx(
         math.log(1.04) / math.log(1.02), rel=1e-6)
 
 
 def test_pushing_and_k_int_keep_their_sign_and_bias_gain_when_measured():
-    figures = ring.gain_figures(freqs(625.0, 632.5, 627.5, 622.5, 618.75, 620.0, 630.0))
+    figures = ring.gain_figures(freqs(625.0, 632.5, 627.5, 622.5, 618.75, 632.5, 618.125,
+                                      620.0, 630.0))
     assert figures['k_int_pct_per_v'] == pytest.approx(-4.0)
     assert figures['pushing_pct_per_v'] == pytest.approx(-20.0)
     assert figures['bias_gain_pct_per_pct'] == pytest.approx(10 / 625 / 0.1)
@@ -55,19 +80,59 @@ def test_pushing_and_k_int_keep_their_sign_and_bias_gain_when_measured():
 
 def test_light_bench_drops_the_bias_points():
     light = ring.gain_points(2, 29, light=True)
-    assert len(light) == 5 and light[4]['dvdd'] == pytest.approx(0.05)
+    assert len(light) == 7 and light[4]['dvdd'] == pytest.approx(0.05)
+    assert light[5]['pump'] == 'late' and light[6]['pump'] == 'early'
+    assert light[1]['iprop'] == pytest.approx(4e-6)
+    assert all(point['band'] == 2 and point['dac'] == 29 for point in light)
     full = ring.gain_points(2, 29, light=False)
-    assert len(full) == 7 and full[5]['ibias'] < full[6]['ibias']
+    assert len(full) == 9 and full[7]['ibias'] < full[8]['ibias']
+    assert full[:7] == light
 
 
 def test_stopped_ring_fails():
     with pytest.raises(SystemExit):
-        ring.gain_figures([{'freq': None, 'ictl': 2e-4}] + freqs(632.5, 622.5, 627.5, 630.0))
+        ring.gain_figures([{'freq': None, 'ictl': 2e-4}] + freqs(*KNOWN[1:]))
+    with pytest.raises(SystemExit):
+        ring.gain_figures(freqs(*KNOWN[:5]) + [{'freq': None, 'ictl': 2e-4}]
+                          + freqs(KNOWN[6]))
 
 
-def test_missing_ictl_current_fails():
+def test_missing_ictl_current_or_a_short_list_fails():
     with pytest.raises(ValueError):
-        ring.gain_figures(freqs(625.0, 632.5, 622.5, 627.5, 630.0, ictl=0.0))
+        ring.gain_figures(freqs(*KNOWN, ictl=0.0))
+    with pytest.raises(ValueError):
+        ring.gain_figures(freqs(*KNOWN[:5]))
+    with pytest.raises(ValueError):
+        ring.gain_figures(freqs(*KNOWN, 620.0))
+
+
+def base_point(**changes):
+    point = {'freq': 625 * MHZ, 'ictl': 2e-4, 'feed_margin': {'cascode': 0.12, 'mirror': 0.08},
+             'vring_mean': 1.05, 'vring_peak': 1.16,
+             'duty': {'ckb0': 50.4, 'ckb90': 49.1, 'ckb180': 50.2, 'ckb270': 50.6}}
+    point.update(changes)
+    return point
+
+
+def test_base_figures_take_the_least_feed_margin_and_the_worst_duty():
+    figures = ring.base_figures(base_point())
+    assert figures['feed_margin_mv'] == pytest.approx(80.0)
+    assert figures['feed_cascode_margin_mv'] == pytest.approx(120.0)
+    assert figures['duty_worst_pct'] == pytest.approx(49.1)
+    assert figures['duty_worst_clock'] == 'ckb90'
+    swapped = ring.base_figures(base_point(feed_margin={'cascode': 0.03, 'mirror': 0.2}))
+    assert swapped['feed_margin_mv'] == pytest.approx(30.0)
+
+
+def test_base_figures_refuse_a_missing_measurement():
+    with pytest.raises(KeyError):
+        ring.base_figures(base_point(feed_margin={'cascode': 0.1}))
+    point = base_point()
+    del point['duty']
+    with pytest.raises(KeyError):
+        ring.base_figures(point)
+    with pytest.raises(ValueError):
+        ring.base_figures(base_point(duty={'ckb0': float('nan'), 'ckb90': 50.0}))
 
 
 def fake_freq(point, temp):
@@ -76,6 +141,7 @@ def fake_freq(point, temp):
     freq *= 1 + 0.0005 * (point.get('temp', temp) - temp)
     freq *= 1 + 0.012 * point.get('iprop', 0.0) / 4e-6
     freq *= 1 + 0.3 * point.get('dvdd', 0.0)
+    freq *= {'idle': 1.0, 'late': 1.012, 'early': 0.989}[point.get('pump', 'idle')]
     return freq * (1 + 0.025 * (point.get('v_int', 0.9) - 0.9))
 
 
@@ -87,22 +153,31 @@ def fake_bench(tmp_path, monkeypatch):
 
     def measure_points(header_, netlist, workdir, vdd, points, **settings):
         calls.append(points)
-        return [{'freq': fake_freq(point, 27.0), 'phase': 90.0, 'supply': 2e-3, 'ictl': 2e-4,
-                 'saturated': {'p': 0.25, 'n': 0.5}}
-                for point in points]
+        found = []
+        for point in points:
+            result = {'freq': fake_freq(point, 27.0), 'phase': 90.0, 'supply': 2e-3,
+                      'ictl': 2e-4}
+            if settings.get('feed'):
+                assert settings['feed'] == FEED and settings.get('buffered')
+                result.update(feed_margin={'cascode': 0.09, 'mirror': 0.15}, vring_mean=1.05,
+                              vring_peak=1.18,
+                              duty={'ckb0': 50.5, 'ckb90': 48.6, 'ckb180': 50.0, 'ckb270': 51.2})
+            found.append(result)
+        return found
 
-    def startup_tasks(header_, netlist, workdir, vdd, runs, decks_per_mode=2):
+    def startup_tasks(header_, netlist, workdir, vdd, runs, decks_per_mode=2, held_bands=()):
         calls.append([dict(run, startup=True) for run in runs])
+        cycles = {(8, 'latched'): 3, (15, 'held'): 21}
         return [lambda mode=mode: [dict(run, mode=mode, before=0,
-                                        cycles=3 if (run['band'], mode) == (11, 'latched') else 5,
-                                        presets={'ck0': 0.2 if run['band'] == 7 else 0.01,
-                                                 'na3': 0.02})
+                                        cycles=cycles.get((run['band'], mode), 22),
+                                        presets={} if mode == 'held' else
+                                        {'ck0': 0.2 if run['band'] == 0 else 0.01, 'na3': 0.02})
                                    for run in runs]
                 for mode in ring.ringsweep.START_MODES]
 
     monkeypatch.setattr(ring.ringsweep, 'measure_points', measure_points)
     monkeypatch.setattr(ring.ringsweep, 'startup_tasks', startup_tasks)
-    monkeypatch.setattr(ring.ringsweep, 'tail_devices', lambda netlist: [('p', 'x1'), ('n', 'x2')])
+    monkeypatch.setattr(ring.ringsweep, 'feed_devices', lambda netlist: FEED)
     for name, value in (('SIGNOFF_HEADER', header), ('SIGNOFF_NETLIST', tmp_path / 'n.spice'),
                         ('SIGNOFF_DIR', tmp_path), ('SIGNOFF_VDD', '1.8')):
         monkeypatch.setenv(name, str(value))
@@ -122,12 +197,21 @@ def test_bench_figures_from_a_known_ring(fake_bench, capsys, monkeypatch, light)
     # band 3 sits at 619.3 MHz at mid code, so 625 MHz needs code 32 + 0.92 / 0.25 = 35.7
     assert figures['band'] == 3 and figures['dac'] == 36
     assert figures['prop_step_pct'] == pytest.approx(1.2)
+    assert figures['prop_down_pct'] == pytest.approx(1.1)
+    assert figures['prop_asymmetry_pct'] == pytest.approx(100 * 0.1 / 1.15, abs=0.01)
     assert figures['k_int_pct_per_v'] == pytest.approx(2.5)
     assert figures['pushing_pct_per_v'] == pytest.approx(30.0, abs=0.01)
     assert figures['current_gain'] == pytest.approx(math.log(1.012) / math.log(1.02), abs=1e-3)
-    assert figures['tail_p_saturated_pct'] == 25.0 and figures['tail_n_saturated_pct'] == 50.0
-    assert figures['start_ok'] == 0 and figures['start_worst_band'] == 11
-    assert figures['preset_worst_pct'] == pytest.approx(20.0) and figures['preset_worst_band'] == 7
+    assert 'tail_p_saturated_pct' not in figures
+    assert figures['feed_margin_mv'] == pytest.approx(90.0)
+    assert figures['feed_mirror_margin_mv'] == pytest.approx(150.0)
+    assert figures['vring_mean_v'] == pytest.approx(1.05)
+    assert figures['vring_peak_v'] == pytest.approx(1.18)
+    assert figures['duty_ckb90_pct'] == pytest.approx(48.6)
+    assert figures['duty_worst_pct'] == pytest.approx(48.6)
+    assert figures['start_ok'] == 0 and figures['start_worst_band'] == 8
+    assert figures['start_held_cycles'] == 21 and figures['start_ramp_cycles'] == 22
+    assert figures['preset_worst_pct'] == pytest.approx(20.0) and figures['preset_worst_band'] == 0
     assert figures['start_worst_cycles'] == 3
     assert figures['drift_hot_pct'] == pytest.approx(0.05 * 83, rel=1e-3)
     assert figures['drift_cold_pct'] == pytest.approx(-0.05 * 67, rel=1e-3)
@@ -144,5 +228,6 @@ def test_bench_figures_from_a_known_ring(fake_bench, capsys, monkeypatch, light)
                                                                          (3, 0), (3, 63)]
     started = [(point['band'], point['dac']) for points in fake_bench for point in points
                if 'startup' in point]
-    assert sorted(started) == sorted([(band, 32) for band in range(16)]
+    bands = ring.ringsweep.RANGE_START_BANDS if light else range(16)
+    assert sorted(started) == sorted([(band, 32) for band in bands]
                                      + ([] if light else [(3, 36)]))

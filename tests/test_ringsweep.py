@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from rxlane import ringsweep
+from rxlane.wave import duty_pct
 
 MHZ = 1e6
 
@@ -140,15 +141,33 @@ def test_pump_states_drive_both_pairs():
     assert 'alter vpl dc=1.8000' in late and 'alter vpl2 dc=1.8000' in late
     assert 'alter vpe dc=0.0000' in late and 'alter vpe2 dc=0.0000' in late
     assert 'alter vpe dc=1.8000' in early and 'alter vpl dc=0.0000' in early
-    assert 'xcp pe pl pe2 pl2 int_hold ictl_cp v_int_cp ib_cp' in deck
+    assert 'xcp early late early2 late2 int_hold v_int_cp ib_cp vddb 0 cp' in deck
+    assert 'vpv v_int v_int_cp 0' in deck and 'i(vpv)' in deck and 'vpi' not in deck
 
 
-def test_pump_state_without_the_pump_or_unknown_fails():
-    with pytest.raises(ValueError):
-        ringsweep.point_deck('h', 'n', 1.8, [{'band': 0, 'dac': 0, 'pump': 'late'}], 8.0)
+def test_pump_states_reach_the_ring_without_the_pump_and_unknown_fails():
+    deck = ringsweep.point_deck('h', 'n', 1.8, [{'band': 0, 'dac': 0},
+                                                {'band': 0, 'dac': 0, 'pump': 'late'}], 8.0)
+    rest, late = deck[deck.index('.control'):].split('tran')[:2]
+    assert 'alter vpl dc=0.0000' in rest and 'alter vpl2 dc=0.0000' in rest
+    assert 'alter vpl dc=1.8000' in late and 'alter vpl2 dc=1.8000' in late
+    assert 'xcp ' not in deck and 'i(vpv)' not in deck
     with pytest.raises(ValueError):
         ringsweep.point_deck('h', 'n', 1.8, [{'band': 0, 'dac': 0, 'pump': 'both'}], 8.0,
                              pump=True)
+
+
+def test_deck_holds_the_current_fed_ring_and_the_buffers_on_both_phases():
+    deck = ringsweep.point_deck('h', 'n', 1.8, [{'band': 0, 'dac': 0}], 8.0)
+    assert ('xring ck0 ck90 ck180 ck270 ictl early late early2 late2 prop_gear band3 band2 '
+            'band1 band0 rst_n vdd 0 ring') in deck
+    for source, net in (('vpe', 'early'), ('vpl', 'late'), ('vpe2', 'early2'),
+                        ('vpl2', 'late2'), ('vgear', 'prop_gear')):
+        assert f'{source} {net} 0 dc 0' in deck
+    for buffer in ('xl0 ck0 ck180 ckb0', 'xl1 ck90 ck270 ckb90', 'xl2 ck180 ck0 ckb180',
+                   'xl3 ck270 ck90 ckb270'):
+        assert f'{buffer} vddl 0 clkbuf' in deck
+    assert 'iprop vdd ictl dc 0' in deck
 
 
 # drift room
@@ -298,6 +317,24 @@ def test_swing_cycles_counts_full_swings_only():
         ringsweep.swing_cycles(time, wave[:-1], 1.8, 0.0)
 
 
+def test_swing_cycles_judge_against_the_mean_of_vring():
+    time, wave = square(500 * MHZ, 10e-9)
+    ring = wave * 1.0 / 1.8
+    # 0 to 1 V: full swing against a 1 V vring, not against 1.8 V
+    assert ringsweep.swing_cycles(time, ring, 1.8, 0.0) == 0
+    assert ringsweep.swing_cycles(time, ring, np.full_like(time, 1.0), 0.0) == 4
+    # vring at 1.5 V until 4.1 ns and 1.0 V after: only the window after counts
+    vring = np.where(time < 4.1e-9, 1.5, 1.0)
+    assert ringsweep.swing_cycles(time, ring, vring, 4.1e-9) == 2
+    assert ringsweep.swing_cycles(time, ring, np.full_like(time, 1.3), 0.0) == 0
+    with pytest.raises(ValueError):
+        ringsweep.swing_cycles(time, ring, vring[:-1], 0.0)
+    with pytest.raises(ValueError):
+        ringsweep.swing_cycles(time, ring, np.full_like(time, np.nan), 0.0)
+    with pytest.raises(ValueError):
+        ringsweep.swing_cycles(time, ring, np.zeros_like(time), 0.0)
+
+
 def startup_entry(band, mode, cycles):
     return {'band': band, 'dac': 32, 'mode': mode, 'cycles': cycles, 'before': 0}
 
@@ -305,21 +342,33 @@ def startup_entry(band, mode, cycles):
 def test_startup_picks_the_worst_band_in_both_orders():
     need = ringsweep.START_CYCLES
     results = [startup_entry(3, 'ramp', need + 2), startup_entry(3, 'latched', need + 1),
-               startup_entry(9, 'ramp', need - 2), startup_entry(9, 'latched', need + 2)]
+               startup_entry(3, 'held', need + 3),
+               startup_entry(9, 'ramp', need - 2), startup_entry(9, 'latched', need + 2),
+               startup_entry(9, 'held', need + 2)]
     for order in (results, results[::-1]):
         summary = ringsweep.startup_summary(order)
         assert summary['worst']['band'] == 9 and summary['worst']['cycles'] == need - 2
         assert summary['by_mode']['latched']['band'] == 3
+        assert summary['by_mode']['held']['band'] == 9
         assert summary['start_ok'] == 0
     good = [dict(entry, cycles=entry['cycles'] + 2) for entry in results]
     assert ringsweep.startup_summary(good)['start_ok'] == 1
     assert ringsweep.startup_summary(good)['worst']['cycles'] == ringsweep.START_CYCLES
 
 
+def test_startup_fails_when_only_the_held_start_fails():
+    need = ringsweep.START_CYCLES
+    results = [startup_entry(4, 'ramp', need + 4), startup_entry(4, 'latched', need + 4),
+               startup_entry(4, 'held', 1)]
+    summary = ringsweep.startup_summary(results)
+    assert summary['start_ok'] == 0 and summary['worst']['mode'] == 'held'
+
+
 def test_startup_counts_a_stopped_band_as_failed():
-    results = [startup_entry(0, 'ramp', 6), startup_entry(0, 'latched', 6)]
+    results = [startup_entry(0, mode, 6) for mode in ringsweep.START_MODES]
     summary = ringsweep.startup_summary(results, skipped=[{'band': 15, 'dac': 32}])
     assert summary['start_ok'] == 0 and summary['worst']['band'] == 15
+    assert {summary['by_mode'][mode]['band'] for mode in ringsweep.START_MODES} == {15}
 
 
 def test_startup_without_a_mode_or_with_garbled_cycles_fails():
@@ -328,7 +377,10 @@ def test_startup_without_a_mode_or_with_garbled_cycles_fails():
     with pytest.raises(ValueError):
         ringsweep.startup_summary([startup_entry(0, 'ramp', 6)])
     with pytest.raises(ValueError):
-        ringsweep.startup_summary([startup_entry(0, 'ramp', None), startup_entry(0, 'latched', 6)])
+        ringsweep.startup_summary([startup_entry(0, 'ramp', 6), startup_entry(0, 'latched', 6)])
+    with pytest.raises(ValueError):
+        ringsweep.startup_summary([startup_entry(0, 'ramp', None), startup_entry(0, 'latched', 6),
+                                   startup_entry(0, 'held', 6)])
 
 
 def test_startup_runs_take_windows_from_the_sweep():
@@ -339,35 +391,63 @@ def test_startup_runs_take_windows_from_the_sweep():
     assert runs[1]['window_ns'] is None
 
 
-def preset_nodes(time, release, na3=0.0, nb3=1.8):
-    return {'v(xring.na3)': np.where(time < release, na3, 0.9),
-            'v(xring.nb3)': np.where(time < release, nb3, 0.9)}
+def preset_nodes(time, release, na3=0.0, nb3=1.1, vring=1.1):
+    return {'v(xring.na3)': np.where(time < release, na3, 0.5),
+            'v(xring.nb3)': np.where(time < release, nb3, 0.5),
+            'v(xring.vring)': np.full_like(time, vring)}
 
 
 def test_startup_result_reads_the_window_after_release():
     time, wave = square(500 * MHZ, 1.02e-6, step=10e-12)
     release = ringsweep.RAMP_HOLD_NS * 1e-9
-    held = np.where(time < release, 1.8, wave)
-    table = {'time': time, 'v(ck0)': held, 'v(ck180)': 1.8 - held,
+    # the ring's nodes swing 0 to 1.1 V, vring's level
+    held = np.where(time < release, 1.1, wave * 1.1 / 1.8)
+    table = {'time': time, 'v(ck0)': held, 'v(ck180)': 1.1 - held,
              **preset_nodes(time, release)}
     result = ringsweep.startup_result(table, 1.8, 'ramp', {'band': 4, 'dac': 32})
     assert result['cycles'] == 9 and result['band'] == 4
+    assert result['presets']['ck0'] == pytest.approx(0.0)
     stopped = dict(table, **{'v(ck180)': np.full_like(time, 0.05)})
     assert ringsweep.startup_result(stopped, 1.8, 'ramp', {'band': 4, 'dac': 32})['cycles'] == 0
+    # the same swing against a vring twice as high is no full swing
+    high = dict(table, **{'v(xring.vring)': np.full_like(time, 2.2)})
+    assert ringsweep.startup_result(high, 1.8, 'ramp', {'band': 4, 'dac': 32})['cycles'] == 0
+
+
+def test_held_start_counts_from_time_zero_and_reads_no_presets():
+    time, wave = square(500 * MHZ, 20e-9, step=10e-12)
+    ring = wave * 1.1 / 1.8
+    table = {'time': time, 'v(ck0)': ring, 'v(ck180)': 1.1 - ring,
+             **preset_nodes(time, 0.0)}
+    result = ringsweep.startup_result(table, 1.8, 'held', {'band': 2, 'dac': 32})
+    assert result['mode'] == 'held' and result['presets'] == {} and result['before'] == 0
+    # rises at 2, 4, ... 18 ns, each after a fall
+    assert result['cycles'] == 9
+    stuck = dict(table, **{'v(ck0)': np.full_like(time, 1.1)})
+    assert ringsweep.startup_result(stuck, 1.8, 'held', {'band': 2, 'dac': 32})['cycles'] == 0
 
 
 def test_preset_levels_known_answer_and_worst_in_both_orders():
     time = np.linspace(0.0, 1.1e-6, 1101)
     release = ringsweep.RAMP_HOLD_NS * 1e-9
-    # ck0 held at 0.8 of vdd, nb3 at 0.95, ck180 and na3 at their rail
-    table = {'time': time, 'v(ck0)': np.where(time < release, 1.44, 0.9),
-             'v(ck180)': np.zeros_like(time), **preset_nodes(time, release, nb3=1.71)}
+    # vring at 1.2 V in reset: ck0 held 0.36 V below it, nb3 0.09 V, ck180 and na3 at their
+    # rail
+    table = {'time': time, 'v(ck0)': np.where(time < release, 0.84, 0.5),
+             'v(ck180)': np.zeros_like(time),
+             **preset_nodes(time, release, nb3=1.11, vring=1.2)}
     levels = ringsweep.preset_levels(table, 1.8, release - 1e-9)
     assert levels['ck0'] == pytest.approx(0.2) and levels['nb3'] == pytest.approx(0.05)
     assert levels['ck180'] == 0.0 and levels['na3'] == 0.0
+    # a high preset at vdd, above vring, is as far off as one below it
+    table['v(ck0)'] = np.full_like(time, 1.56)
+    assert ringsweep.preset_levels(table, 1.8, release - 1e-9)['ck0'] == pytest.approx(0.2)
+    # vring is read at the same instant
+    table['v(xring.vring)'] = np.where(time < release - 0.5e-9, 1.56, 1.2)
+    assert ringsweep.preset_levels(table, 1.8, release - 1e-9)['ck0'] == pytest.approx(0.0)
     good = {'band': 1, 'presets': {'ck0': 0.01, 'nb3': 0.03}}
     bad = {'band': 2, 'presets': {'ck0': 0.2, 'nb3': 0.0}}
-    for results in ([good, bad], [bad, good]):
+    held = {'band': 3, 'presets': {}}
+    for results in ([good, bad, held], [held, bad, good]):
         run, net, share = ringsweep.worst_preset(results)
         assert run['band'] == 2 and net == 'ck0' and share == pytest.approx(0.2)
 
@@ -378,16 +458,23 @@ def test_preset_levels_refuse_a_time_outside_the_run_or_a_missing_node():
              **preset_nodes(time, 2e-6)}
     with pytest.raises(ValueError):
         ringsweep.preset_levels(table, 1.8, 2e-6)
+    without_vring = {name: value for name, value in table.items() if name != 'v(xring.vring)'}
+    with pytest.raises(KeyError):
+        ringsweep.preset_levels(without_vring, 1.8, 0.5e-6)
     del table['v(xring.nb3)']
     with pytest.raises(KeyError):
         ringsweep.preset_levels(table, 1.8, 0.5e-6)
     with pytest.raises(ValueError):
         ringsweep.worst_preset([])
+    with pytest.raises(ValueError):
+        ringsweep.worst_preset([{'band': 3, 'presets': {}}])
 
 
-RING = """.subckt ring ck0 ck90 ck180 ck270 ictl band3 band2 band1 band0 rst_n vdd vss
-x1 ck0 ck180 na1 nb1 ictl pbias vdd vss vdd vss vdd vss vdd vss ring_stage
-x3 ck90 ck270 na3 nb3 ictl pbias run rst vdd rst rst_n vss vdd vss ring_stage
+RING = """.subckt ring ck0 ck90 ck180 ck270 ictl early late early2 late2 prop_gear band3 band2 band1
++ band0 rst_n vdd vss
+xfeed ictl early late early2 late2 prop_gear vring vdd vss ring_feed
+x1 ck0 ck180 na1 nb1 vdd vss vdd vss vdd vss vring vss ring_stage
+x3 ck90 ck270 na3 nb3 run rst vdd rst rst_n vss vring vss ring_stage
 .ends
 """
 
@@ -403,120 +490,214 @@ def test_startup_decks(tmp_path):
     assert 'alter eband3 gain=1' in second
     assert f'tran 20p {ringsweep.RAMP_HOLD_NS + 20:.3f}n' in second
     assert '.ic' not in ramp
+    assert 'v(xring.vring)' in ramp[ramp.index('.control'):]
+    high = ringsweep.LATCHED_HIGH_V
+    state = (f'.ic v(ck0)=0 v(ck180)=0 v(xring.na1)={high:g} v(xring.nb1)={high:g} v(ck90)=0 '
+             f'v(ck270)=0 v(xring.na3)={high:g} v(xring.nb3)={high:g} v(xring.vring)={high:g}')
     latched = ringsweep.startup_deck('h', netlist, 1.71, runs, 'latched')
-    assert '.ic v(ck0)=0 v(ck180)=0 v(xring.na1)=1.71 v(xring.nb1)=1.71' in latched
+    assert state in latched
     release = ringsweep.LATCH_HOLD_NS + ringsweep.LATCH_PULSE_NS
     assert f'{release}n 0 {release + 0.05}n {{vdd}}' in latched
+    held = ringsweep.startup_deck('h', netlist, 1.71, runs, 'held')
+    assert state.replace('v(ck0)=0 ', 'v(ck0)=0.01 ') in held
+    assert 'vrst rst_n 0 {vdd}' in held and 'pwl' not in held
+    assert 'tran 20p 10.000n' in held and 'tran 20p 20.000n' in held
     netlist.write_text(RING.replace('na3', 'nx3'))
+    for mode in ('latched', 'held'):
+        with pytest.raises(ValueError):
+            ringsweep.startup_deck('h', netlist, 1.71, runs, mode)
+    netlist.write_text(RING.replace('vring', 'vtop'))
     with pytest.raises(ValueError):
-        ringsweep.startup_deck('h', netlist, 1.71, runs, 'latched')
+        ringsweep.startup_deck('h', netlist, 1.71, runs, 'held')
     with pytest.raises(ValueError):
         ringsweep.startup_deck('h', netlist, 1.71, runs, 'warm')
     with pytest.raises(ValueError):
         ringsweep.startup_deck('h', netlist, 1.71, [dict(runs[0], window_ns=None)], 'ramp')
 
 
-# tail devices and their saturation
+def test_startup_tasks_run_every_mode(tmp_path):
+    runs = [{'band': band, 'dac': 32, 'window_ns': 10.0} for band in range(5)]
+    # the held start runs only its bands: band 0 of these five, in one deck
+    tasks = ringsweep.startup_tasks('h', tmp_path / 'n.spice', tmp_path, 1.8, runs)
+    assert len(tasks) == 2 + 2 + 1
+    tasks = ringsweep.startup_tasks('h', tmp_path / 'n.spice', tmp_path, 1.8, runs,
+                                    held_bands=None)
+    assert len(tasks) == 2 * len(ringsweep.START_MODES)
+    assert ringsweep.START_MODES == ('ramp', 'latched', 'held')
+
+
+# the main feed's devices and their saturation
 
 CASES = Path(__file__).resolve().parent / 'cases'
+PFET = 'msky130_fd_pr__pfet_01v8'
 
 
-def test_tail_devices_of_a_known_ring():
-    tails = ringsweep.tail_devices(CASES / 'ring_tails.spice')
-    assert sorted(tails) == [('n', 'x4.msky130_fd_pr__nfet_01v8'),
-                             ('n', 'x8.msky130_fd_pr__nfet_01v8'),
-                             ('p', 'x3.msky130_fd_pr__pfet_01v8_lvt'),
-                             ('p', 'x7.msky130_fd_pr__pfet_01v8_lvt')]
+def test_feed_devices_of_a_flat_extracted_ring():
+    # the cascode fingers sit with drain and source either way round, as Magic writes them
+    feed = ringsweep.feed_devices(CASES / 'ring_feed_flat.spice')
+    assert feed == [('cascode', f'x7.{PFET}'), ('cascode', f'x9.{PFET}'),
+                    ('mirror', f'x6.{PFET}'), ('mirror', f'x8.{PFET}')]
 
 
-def test_tail_devices_refuse_a_ring_without_its_bias_or_tails(tmp_path):
-    text = (CASES / 'ring_tails.spice').read_text()
-    no_diode = tmp_path / 'no_diode.spice'
-    no_diode.write_text(text.replace('X0 pb pb vdd', 'X0 pb vss vdd'))
-    no_n = tmp_path / 'no_n.spice'
-    no_n.write_text('\n'.join(line for line in text.splitlines()
-                              if not line.startswith(('X4 ', 'X8 '))))
-    other = tmp_path / 'other.spice'
-    other.write_text(text.replace('.subckt ring ', '.subckt rung '))
-    for netlist in (no_diode, no_n, other):
+def test_feed_devices_of_the_schematic_ring_through_its_subcircuits():
+    feed = ringsweep.feed_devices(CASES / 'ring_feed_schematic.spice')
+    assert feed == [('cascode', f'xfeed.xm7.{PFET}'), ('mirror', f'xfeed.xm6.{PFET}')]
+    assert ringsweep.feed_probes(feed) == [
+        f'@m.xring.xfeed.xm7.{PFET}[vds]', f'@m.xring.xfeed.xm7.{PFET}[vdsat]',
+        f'@m.xring.xfeed.xm6.{PFET}[vds]', f'@m.xring.xfeed.xm6.{PFET}[vdsat]']
+
+
+def test_feed_devices_refuse_a_ring_without_its_feed(tmp_path):
+    text = (CASES / 'ring_feed_flat.spice').read_text()
+    cases = {
+        'no_vring': text.replace('vring', 'a_5_5#'),
+        'no_mirror': '\n'.join(line for line in text.splitlines()
+                               if not line.startswith(('X6 ', 'X8 '))),
+        'two_cascode_gates': text.replace('X9 vring a_50_60#', 'X9 vring a_51_61#'),
+        'shared_gate': text.replace('a_50_60#', 'a_10_20#'),
+        'other_cell': text.replace('.subckt ring ', '.subckt rung '),
+    }
+    for name, body in cases.items():
+        netlist = tmp_path / f'{name}.spice'
+        netlist.write_text(body)
         with pytest.raises(ValueError):
-            ringsweep.tail_devices(netlist)
+            ringsweep.feed_devices(netlist)
+    schematic = (CASES / 'ring_feed_schematic.spice').read_text()
+    netlist = tmp_path / 'short_instance.spice'
+    netlist.write_text(schematic.replace('xfeed ictl early', 'xfeed early'))
+    with pytest.raises(ValueError):
+        ringsweep.feed_devices(netlist)
 
 
-def tail_table(time, vds_p, vds_n):
+def feed_table(time, cascode_vds, mirror_vds):
     table = {}
-    for device, vds, vdsat in (('x3.mp', vds_p, -0.4), ('x4.mn', vds_n, 0.25)):
+    for device, vds, vdsat in (('x7.mp', cascode_vds, -0.2), ('x6.mp', mirror_vds, -0.15)):
         table[f'@m.xring.{device}[vds]'] = vds
         table[f'@m.xring.{device}[vdsat]'] = np.full_like(time, vdsat)
     return table
 
 
-def test_saturated_fractions_known_answer():
+FEED = [('cascode', 'x7.mp'), ('mirror', 'x6.mp')]
+
+
+def test_feed_margins_known_answer_over_the_window():
     time = np.linspace(0.0, 10e-9, 1001)
-    # p tail past its saturation voltage for 30 % of the window, n tail for 80 %
-    vds_p = np.where((time >= 2e-9) & (time < 5e-9), -0.6, -0.1)
-    vds_n = np.where(time < 8e-9, 0.3, 0.1)
-    found = ringsweep.saturated_fractions(time, tail_table(time, vds_p, vds_n),
-                                          [('p', 'x3.mp'), ('n', 'x4.mn')], 0.0)
-    assert found['p'] == pytest.approx(0.3, abs=0.005)
-    assert found['n'] == pytest.approx(0.8, abs=0.005)
-    after = ringsweep.saturated_fractions(time, tail_table(time, vds_p, vds_n),
-                                          [('p', 'x3.mp'), ('n', 'x4.mn')], 5e-9)
-    assert after['p'] == pytest.approx(0.0, abs=0.005)
-    assert after['n'] == pytest.approx(0.6, abs=0.01)
+    # the cascode dips to 0.21 V before 2 ns and to 0.3 V after; the mirror holds 0.4 V
+    cascode = np.where(time < 2e-9, -0.21, -0.3 - 0.05 * np.sin(2 * np.pi * 5e9 * time))
+    mirror = np.full_like(time, -0.4)
+    found = ringsweep.feed_margins(time, feed_table(time, cascode, mirror), FEED, 0.0)
+    assert found['cascode'] == pytest.approx(0.01) and found['mirror'] == pytest.approx(0.25)
+    after = ringsweep.feed_margins(time, feed_table(time, cascode, mirror), FEED, 3e-9)
+    assert after['cascode'] == pytest.approx(0.05, abs=1e-3)
 
 
-def test_saturated_fractions_take_the_worst_device_in_both_orders():
+def test_feed_margins_take_the_worst_device_in_both_orders():
     time = np.linspace(0.0, 10e-9, 1001)
-    table = tail_table(time, np.full_like(time, -0.6), np.full_like(time, 0.3))
-    table['@m.xring.x8.mn[vds]'] = np.where(time < 5e-9, 0.3, 0.1)
-    table['@m.xring.x8.mn[vdsat]'] = np.full_like(time, 0.25)
-    for order in ([('n', 'x4.mn'), ('n', 'x8.mn')], [('n', 'x8.mn'), ('n', 'x4.mn')]):
-        found = ringsweep.saturated_fractions(time, table, order, 0.0)
-        assert found['n'] == pytest.approx(0.5, abs=0.005)
+    table = feed_table(time, np.full_like(time, 0.35), np.full_like(time, -0.4))
+    table['@m.xring.x9.mp[vds]'] = np.full_like(time, -0.22)
+    table['@m.xring.x9.mp[vdsat]'] = np.full_like(time, -0.2)
+    for order in ([('cascode', 'x7.mp'), ('cascode', 'x9.mp'), ('mirror', 'x6.mp')],
+                  [('mirror', 'x6.mp'), ('cascode', 'x9.mp'), ('cascode', 'x7.mp')]):
+        found = ringsweep.feed_margins(time, table, order, 0.0)
+        assert found['cascode'] == pytest.approx(0.02)
+        assert found['mirror'] == pytest.approx(0.25)
 
 
-def test_saturated_fractions_refuse_a_missing_vector_or_window():
+def test_feed_margins_refuse_a_missing_vector_role_or_window():
     time = np.linspace(0.0, 10e-9, 1001)
-    table = tail_table(time, np.full_like(time, -0.6), np.full_like(time, 0.3))
+    table = feed_table(time, np.full_like(time, -0.3), np.full_like(time, -0.4))
     with pytest.raises(KeyError):
-        ringsweep.saturated_fractions(time, table, [('n', 'x9.mn')], 0.0)
+        ringsweep.feed_margins(time, table, [('cascode', 'x9.mp'), ('mirror', 'x6.mp')], 0.0)
     with pytest.raises(ValueError):
-        ringsweep.saturated_fractions(time, table, [('n', 'x4.mn')], 11e-9)
+        ringsweep.feed_margins(time, table, [('cascode', 'x7.mp')], 0.0)
+    with pytest.raises(ValueError):
+        ringsweep.feed_margins(time, table, FEED, 11e-9)
+    table['@m.xring.x6.mp[vds]'][500] = np.nan
+    with pytest.raises(ValueError):
+        ringsweep.feed_margins(time, table, FEED, 0.0)
 
 
 def test_supply_point_moves_every_supply_and_code_level():
     points = [{'band': 9, 'dac': 35}, {'band': 9, 'dac': 35, 'dvdd': 0.05}]
-    deck = ringsweep.point_deck('h.spice', 'n.spice', 1.8, points, 8.0,
-                                tails=[('p', 'x3.mp')])
+    deck = ringsweep.point_deck('h.spice', 'n.spice', 1.8, points, 8.0, feed=FEED,
+                                buffered=True)
     base, supply = deck[deck.index('.control'):].split('tran')[:2]
     assert 'alter vdd dc=1.8000' in base and 'alter vddb dc=1.8000' in base
+    for name in ('vdd', 'vddl', 'vddb', 'vband0', 'vdac0', 'vpl', 'vpe2'):
+        assert f'alter {name} dc=' in supply
     for name in ('vdd', 'vddl', 'vddb', 'vband0', 'vdac0'):
         assert f'alter {name} dc=1.8500' in supply
     assert 'alter vint dc=0.9000' in supply and 'alter ibias dc=2.0000e-05' in supply
-    assert 'i(vsense)' in deck and '@m.xring.x3.mp[vdsat]' in deck
+    assert 'i(vsense)' in deck and '@m.xring.x7.mp[vdsat]' in deck
+    assert 'v(xring.vring)' in deck and 'v(ckb270)' in deck
     assert 'vsense ictl_src ictl dc 0' in deck
 
 
-def charged_tail(time, vds, current):
-    return {'@m.xring.x1.mn[vds]': vds, '@m.xring.x1.mn[vdsat]': np.full_like(time, 0.2),
-            '@m.xring.x1.mn[id]': current}
+def test_probes_follow_what_a_deck_measures():
+    assert ringsweep.point_probes() == ['v(ck0)', 'v(ck90)', 'i(vdd)', 'i(vsense)']
+    assert ringsweep.point_probes(pump=True)[-1] == 'i(vpv)'
+    probes = ringsweep.point_probes(feed=FEED, buffered=True)
+    assert probes[4:] == ['@m.xring.x7.mp[vds]', '@m.xring.x7.mp[vdsat]', '@m.xring.x6.mp[vds]',
+                          '@m.xring.x6.mp[vdsat]', 'v(xring.vring)', 'v(ckb0)', 'v(ckb90)',
+                          'v(ckb180)', 'v(ckb270)']
 
 
-def test_saturated_fractions_by_charge_weigh_by_current():
-    time = np.linspace(0.0, 10e-9, 1001)
-    # saturated for the first 20 % of the time but carrying 80 % of the charge
-    vds = np.where(time < 2e-9, 0.3, 0.1)
-    current = np.where(time < 2e-9, 4e-3, 0.25e-3)
-    found = ringsweep.saturated_fractions(time, charged_tail(time, vds, current), [('n', 'x1.mn')],
-                                          0.0, by_charge=True)
-    assert found['n'] == pytest.approx(0.8, abs=0.01)
+# duty cycle of the buffered clocks
+
+def duty_wave(duty, freq=625 * MHZ, duration=12e-9, step=1e-12, level=1.8):
+    time = np.arange(0.0, duration, step)
+    phase = (time * freq) % 1.0
+    return time, np.where((phase > 0.1) & (phase < 0.1 + duty), level, 0.0)
 
 
-def test_saturated_fractions_by_charge_refuse_a_tail_without_current():
-    time = np.linspace(0.0, 10e-9, 1001)
-    table = charged_tail(time, np.full_like(time, 0.3), np.zeros_like(time))
+def test_duty_of_a_known_wave():
+    for duty in (0.4, 0.5, 0.53):
+        time, wave = duty_wave(duty)
+        assert duty_pct(time, wave, 0.9, 2e-9) == pytest.approx(100 * duty, abs=0.1)
+    # a settling stretch before start does not count
+    time, wave = duty_wave(0.4)
+    wave = np.where(time < 3e-9, 1.8, wave)
+    assert duty_pct(time, wave, 0.9, 3.5e-9) == pytest.approx(40.0, abs=0.1)
+
+
+def test_duty_refuses_a_stopped_short_or_garbled_wave():
+    time, wave = duty_wave(0.5)
     with pytest.raises(ValueError):
-        ringsweep.saturated_fractions(time, table, [('n', 'x1.mn')], 0.0, by_charge=True)
-    with pytest.raises(KeyError):
-        ringsweep.saturated_fractions(time, table, [('n', 'x2.mn')], 0.0, by_charge=True)
+        duty_pct(time, np.full_like(time, 1.8), 0.9, 2e-9)
+    with pytest.raises(ValueError):
+        duty_pct(time, wave, 0.9, 10.5e-9)
+    with pytest.raises(ValueError):
+        duty_pct(time, wave[:-1], 0.9, 2e-9)
+    broken = wave.copy()
+    broken[5000] = np.nan
+    with pytest.raises(ValueError):
+        duty_pct(time, broken, 0.9, 2e-9)
+
+
+@pytest.mark.parametrize('duties, want', [
+    ({'ckb0': 49.5, 'ckb90': 52.5, 'ckb180': 50.2, 'ckb270': 47.9}, ('ckb90', 52.5)),
+    ({'ckb0': 52.5, 'ckb90': 49.5, 'ckb180': 47.9, 'ckb270': 50.2}, ('ckb0', 52.5)),
+    ({'ckb0': 50.0, 'ckb90': 51.0, 'ckb180': 50.5, 'ckb270': 47.0}, ('ckb270', 47.0)),
+    ({'ckb270': 47.0, 'ckb180': 50.5, 'ckb90': 51.0, 'ckb0': 50.0}, ('ckb270', 47.0)),
+])
+def test_worst_duty_is_the_farthest_from_half_either_way(duties, want):
+    assert ringsweep.worst_duty(duties) == want
+
+
+def test_worst_duty_refuses_garbled_values():
+    with pytest.raises(ValueError):
+        ringsweep.worst_duty({})
+    with pytest.raises(ValueError):
+        ringsweep.worst_duty({'ckb0': 50.0, 'ckb90': float('nan')})
+    with pytest.raises(ValueError):
+        ringsweep.worst_duty({'ckb0': 50.0, 'ckb90': None})
+
+
+def test_held_state_starts_ck0_a_little_above_ck180(tmp_path):
+    netlist = tmp_path / 'ring.spice'
+    netlist.write_text('.subckt ring ck0 ck90 ck180 ck270 vdd vss\n'
+                       'x1 ck0 ck180 na1 nb1 ck90 ck270 na3 nb3 vring stage\n.ends\n')
+    line = ringsweep.latched_nets(netlist, kick=ringsweep.HELD_KICK_V)
+    assert 'v(ck0)=0.01 ' in line and 'v(ck180)=0 ' in line
+    assert 'v(xring.na1)=1 ' in line
+    assert ringsweep.latched_nets(netlist).count('=0 ') == 4

@@ -116,7 +116,8 @@ def test_input_pwl_rejects_a_garbled_plan():
 def test_sampling_instants_add_each_phase_delay():
     instants = quad.sampling_instants(np.array([190, 180, 170, 160]) * PS, 6)
     delays = np.array([190, 180, 170, 160, 190, 180]) * PS
-    expected = 1e-9 + 125 * PS + np.arange(6) * 400 * PS + delays
+    # each phase crosses its complement half-way up its 570 ps rise
+    expected = 1e-9 + 285 * PS + np.arange(6) * 400 * PS + delays
     assert instants == pytest.approx(expected, abs=1e-3 * PS)
 
 
@@ -149,7 +150,7 @@ def test_plan_stops_after_the_last_aperture():
     delays = np.array([190, 180, 170, 160]) * PS
     instants = quad.sampling_instants(delays, 4 * quad.CYCLES)
     # sample 70 is clocked by ckb180
-    expected = 1e-9 + 125 * PS + 70 * 400 * PS + 170 * PS + 40 * PS + 100 * PS
+    expected = 1e-9 + 285 * PS + 70 * 400 * PS + 170 * PS + 40 * PS + 100 * PS
     assert quad.plan_stop(instants) == pytest.approx(expected, abs=1e-3 * PS)
 
 
@@ -185,8 +186,8 @@ def test_captures_pair_each_close_with_its_sample():
 def test_slack_window_waits_for_the_latest_buffer(delays):
     start, stop = quad.slack_window(np.array(delays) * PS)
     assert start == pytest.approx(quad.CLOCK_START + 2 * quad.PERIOD)
-    # 1 ns + 125 ps + 135 ps + 10 periods + a quarter period
-    assert stop == pytest.approx(1e-9 + 125 * PS + 135 * PS + 16e-9 + 400 * PS, abs=0.01 * PS)
+    # 1 ns + half the 570 ps phase rise + 135 ps + 10 periods + a quarter period
+    assert stop == pytest.approx(1e-9 + 285 * PS + 135 * PS + 16e-9 + 400 * PS, abs=0.01 * PS)
 
 
 def test_slack_window_garbled_fails():

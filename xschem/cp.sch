@@ -4,25 +4,24 @@ K {}
 V {}
 S {}
 E {}
+T {integral path only: early, late, early2 and late2 also go to the ring, which steers its own proportional slices} -60 -200 0 0 0.2 0.2 {}
 T {bias: 10 uA from the lane bias cell, mirrored in units of 2.5 uA} -60 -120 0 0 0.2 0.2 {}
 T {diode: 4 units of 2/2 um, Vov about 0.15 V} 40 -60 0 0 0.2 0.2 {}
 T {10 uA into the PMOS reference} 380 -60 0 0 0.2 0.2 {}
 T {PMOS reference: 4 units of 8/2 um} 720 -60 0 0 0.2 0.2 {}
-T {20 uA biases the dump node} 1060 -60 0 0 0.2 0.2 {}
-T {dump diode at the current density of the ring diode, so dump sits near ictl} 1400 -60 0 0 0.2 0.2 {}
-T {pair 1: late and early steer half of each pump current. Idle current flows into the dump node} -60 480 0 0 0.2 0.2 {}
-T {0.84 um: one gate delay to the ictl switch} 40 540 0 0 0.2 0.2 {}
-T {0.84 um: one gate delay to the ictl switch} 380 540 0 0 0.2 0.2 {}
-T {minimum: dummy gate, one stage after the switch} 720 540 0 0 0.2 0.2 {}
-T {minimum: dummy gate, one stage after the switch} 1060 540 0 0 0.2 0.2 {}
+T {20 uA: 4 x the 5 uA the integral pumps can leave on dump} 1060 -60 0 0 0.2 0.2 {}
+T {dump diode: 1.35/0.5 um at 15-25 uA holds dump at 0.80-0.95 V, the middle of v_int's range} 1400 -60 0 0 0.2 0.2 {}
+T {pair 1: late and early steer half of the up and down currents. Idle current flows into the dump node} -60 480 0 0 0.2 0.2 {}
+T {0.84 um: one gate delay to the integral gates} 40 540 0 0 0.2 0.2 {}
+T {0.84 um: one gate delay to the integral gates} 380 540 0 0 0.2 0.2 {}
 T {minimum: int_hold parks the integral pump} 1400 540 0 0 0.2 0.2 {}
 T {minimum: int_hold parks the integral pump} 1740 540 0 0 0.2 0.2 {}
 T {minimum: int_hold parks the integral pump} 40 740 0 0 0.2 0.2 {}
 T {minimum: int_hold parks the integral pump} 380 740 0 0 0.2 0.2 {}
 T {minimum: integral switch gate} 40 940 0 0 0.2 0.2 {}
 T {minimum: integral switch gate} 380 940 0 0 0.2 0.2 {}
-T {0.84 um: dump and dummy gates} 40 1140 0 0 0.2 0.2 {}
-T {0.84 um: dump and dummy gates} 380 1140 0 0 0.2 0.2 {}
+T {0.84 um: one gate delay to the integral gates} 40 1140 0 0 0.2 0.2 {}
+T {0.84 um: one gate delay to the integral gates} 380 1140 0 0 0.2 0.2 {}
 T {minimum: int_hold parks the integral pump} 720 1140 0 0 0.2 0.2 {}
 T {minimum: int_hold parks the integral pump} 1060 1140 0 0 0.2 0.2 {}
 T {minimum: int_hold parks the integral pump} 1400 1140 0 0 0.2 0.2 {}
@@ -30,32 +29,22 @@ T {minimum: int_hold parks the integral pump} 1740 1140 0 0 0.2 0.2 {}
 T {minimum: integral dump gate} 40 1340 0 0 0.2 0.2 {}
 T {minimum: integral dump gate} 380 1340 0 0 0.2 0.2 {}
 T {2.5 uA: one unit, saturated up to v_int 1.4 V at 1.71 V} 40 1540 0 0 0.2 0.2 {}
-T {2.0 uA: 0.8 unit} 380 1540 0 0 0.2 0.2 {}
 T {2.5 uA: one unit, saturated down to v_int 0.4 V} 720 1540 0 0 0.2 0.2 {}
-T {2.0 uA: 0.8 unit} 1060 1540 0 0 0.2 0.2 {}
 T {minimum: least charge on v_int} 40 1740 0 0 0.2 0.2 {}
 T {minimum: dump side} 380 1740 0 0 0.2 0.2 {}
-T {0.84 um: twice its dummy} 720 1740 0 0 0.2 0.2 {}
-T {minimum: dump side} 1060 1740 0 0 0.2 0.2 {}
 T {minimum: least charge on v_int} 40 1940 0 0 0.2 0.2 {}
 T {minimum: dump side} 380 1940 0 0 0.2 0.2 {}
-T {0.84 um: twice its dummy} 720 1940 0 0 0.2 0.2 {}
-T {minimum: dump side} 1060 1940 0 0 0.2 0.2 {}
-T {half-size dummy: cancels the gate step on ictl} 40 2140 0 0 0.2 0.2 {}
-T {half-size dummy: cancels the gate step on ictl} 380 2140 0 0 0.2 0.2 {}
-T {pair 2: late2 and early2 steer half of each pump current. Idle current flows into the dump node} -60 2530 0 0 0.2 0.2 {}
-T {0.84 um: one gate delay to the ictl switch} 40 2590 0 0 0.2 0.2 {}
-T {0.84 um: one gate delay to the ictl switch} 380 2590 0 0 0.2 0.2 {}
-T {minimum: dummy gate, one stage after the switch} 720 2590 0 0 0.2 0.2 {}
-T {minimum: dummy gate, one stage after the switch} 1060 2590 0 0 0.2 0.2 {}
+T {pair 2: late2 and early2 steer half of the up and down currents. Idle current flows into the dump node} -60 2530 0 0 0.2 0.2 {}
+T {0.84 um: one gate delay to the integral gates} 40 2590 0 0 0.2 0.2 {}
+T {0.84 um: one gate delay to the integral gates} 380 2590 0 0 0.2 0.2 {}
 T {minimum: int_hold parks the integral pump} 1400 2590 0 0 0.2 0.2 {}
 T {minimum: int_hold parks the integral pump} 1740 2590 0 0 0.2 0.2 {}
 T {minimum: int_hold parks the integral pump} 40 2790 0 0 0.2 0.2 {}
 T {minimum: int_hold parks the integral pump} 380 2790 0 0 0.2 0.2 {}
 T {minimum: integral switch gate} 40 2990 0 0 0.2 0.2 {}
 T {minimum: integral switch gate} 380 2990 0 0 0.2 0.2 {}
-T {0.84 um: dump and dummy gates} 40 3190 0 0 0.2 0.2 {}
-T {0.84 um: dump and dummy gates} 380 3190 0 0 0.2 0.2 {}
+T {0.84 um: one gate delay to the integral gates} 40 3190 0 0 0.2 0.2 {}
+T {0.84 um: one gate delay to the integral gates} 380 3190 0 0 0.2 0.2 {}
 T {minimum: int_hold parks the integral pump} 720 3190 0 0 0.2 0.2 {}
 T {minimum: int_hold parks the integral pump} 1060 3190 0 0 0.2 0.2 {}
 T {minimum: int_hold parks the integral pump} 1400 3190 0 0 0.2 0.2 {}
@@ -63,38 +52,28 @@ T {minimum: int_hold parks the integral pump} 1740 3190 0 0 0.2 0.2 {}
 T {minimum: integral dump gate} 40 3390 0 0 0.2 0.2 {}
 T {minimum: integral dump gate} 380 3390 0 0 0.2 0.2 {}
 T {2.5 uA: one unit, saturated up to v_int 1.4 V at 1.71 V} 40 3590 0 0 0.2 0.2 {}
-T {2.0 uA: 0.8 unit} 380 3590 0 0 0.2 0.2 {}
 T {2.5 uA: one unit, saturated down to v_int 0.4 V} 720 3590 0 0 0.2 0.2 {}
-T {2.0 uA: 0.8 unit} 1060 3590 0 0 0.2 0.2 {}
 T {minimum: least charge on v_int} 40 3790 0 0 0.2 0.2 {}
 T {minimum: dump side} 380 3790 0 0 0.2 0.2 {}
-T {0.84 um: twice its dummy} 720 3790 0 0 0.2 0.2 {}
-T {minimum: dump side} 1060 3790 0 0 0.2 0.2 {}
 T {minimum: least charge on v_int} 40 3990 0 0 0.2 0.2 {}
 T {minimum: dump side} 380 3990 0 0 0.2 0.2 {}
-T {0.84 um: twice its dummy} 720 3990 0 0 0.2 0.2 {}
-T {minimum: dump side} 1060 3990 0 0 0.2 0.2 {}
-T {half-size dummy: cancels the gate step on ictl} 40 4190 0 0 0.2 0.2 {}
-T {half-size dummy: cancels the gate step on ictl} 380 4190 0 0 0.2 0.2 {}
 T {wire estimates} -60 4580 0 0 0.2 0.2 {}
 T {local pin} 40 4640 0 0 0.2 0.2 {}
 T {local pin} 380 4640 0 0 0.2 0.2 {}
 T {local pin} 720 4640 0 0 0.2 0.2 {}
 T {local pin} 1060 4640 0 0 0.2 0.2 {}
 T {from the logic, 50 um} 1400 4640 0 0 0.2 0.2 {}
-T {to the ring, 50 um} 1740 4640 0 0 0.2 0.2 {}
-T {to the integrator and V-to-I, 50 um} 2080 4640 0 0 0.2 0.2 {}
-T {from the bias cell, 50 um} 2420 4640 0 0 0.2 0.2 {}
+T {to the integrator and V-to-I, 50 um} 1740 4640 0 0 0.2 0.2 {}
+T {from the bias cell, 50 um} 2080 4640 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -700 -400 0 0 {name=p1 lab=early}
 C {devices/ipin.sym} -700 -360 0 0 {name=p2 lab=late}
 C {devices/ipin.sym} -700 -320 0 0 {name=p3 lab=early2}
 C {devices/ipin.sym} -700 -280 0 0 {name=p4 lab=late2}
 C {devices/ipin.sym} -700 -240 0 0 {name=p5 lab=int_hold}
-C {devices/iopin.sym} -700 -200 0 0 {name=p6 lab=ictl}
-C {devices/iopin.sym} -700 -160 0 0 {name=p7 lab=v_int}
-C {devices/iopin.sym} -700 -120 0 0 {name=p8 lab=ib}
-C {devices/iopin.sym} -700 -80 0 0 {name=p9 lab=vdd}
-C {devices/iopin.sym} -700 -40 0 0 {name=p10 lab=vss}
+C {devices/iopin.sym} -700 -160 0 0 {name=p6 lab=v_int}
+C {devices/iopin.sym} -700 -120 0 0 {name=p7 lab=ib}
+C {devices/iopin.sym} -700 -80 0 0 {name=p8 lab=vdd}
+C {devices/iopin.sym} -700 -40 0 0 {name=p9 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=2 W=2 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=ib}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l2 lab=vss}
@@ -130,16 +109,6 @@ C {devices/lab_pin.sym} 360 570 0 0 {name=l25 lab=lb1}
 C {devices/lab_pin.sym} 360 630 0 0 {name=l26 lab=vss}
 C {devices/lab_pin.sym} 320 600 0 0 {name=l27 lab=late}
 C {devices/lab_pin.sym} 360 600 0 0 {name=l28 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 680 600 0 0 {name=M8 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 700 570 0 0 {name=l29 lab=vdd}
-C {devices/lab_pin.sym} 700 630 0 0 {name=l30 lab=lt1}
-C {devices/lab_pin.sym} 660 600 0 0 {name=l31 lab=lb1}
-C {devices/lab_pin.sym} 700 600 0 0 {name=l32 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 600 0 0 {name=M9 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1040 570 0 0 {name=l33 lab=lt1}
-C {devices/lab_pin.sym} 1040 630 0 0 {name=l34 lab=vss}
-C {devices/lab_pin.sym} 1000 600 0 0 {name=l35 lab=lb1}
-C {devices/lab_pin.sym} 1040 600 0 0 {name=l36 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1360 600 0 0 {name=M10 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1380 570 0 0 {name=l37 lab=vdd}
 C {devices/lab_pin.sym} 1380 630 0 0 {name=l38 lab=lim1}
@@ -215,21 +184,11 @@ C {devices/lab_pin.sym} 20 1570 0 0 {name=l93 lab=vdd}
 C {devices/lab_pin.sym} 20 1630 0 0 {name=l94 lab=cui1}
 C {devices/lab_pin.sym} -20 1600 0 0 {name=l95 lab=pbias}
 C {devices/lab_pin.sym} 20 1600 0 0 {name=l96 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 340 1600 0 0 {name=M25 L=2 W=6.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 360 1570 0 0 {name=l97 lab=vdd}
-C {devices/lab_pin.sym} 360 1630 0 0 {name=l98 lab=cup1}
-C {devices/lab_pin.sym} 320 1600 0 0 {name=l99 lab=pbias}
-C {devices/lab_pin.sym} 360 1600 0 0 {name=l100 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 680 1600 0 0 {name=M26 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 700 1570 0 0 {name=l101 lab=cdi1}
 C {devices/lab_pin.sym} 700 1630 0 0 {name=l102 lab=vss}
 C {devices/lab_pin.sym} 660 1600 0 0 {name=l103 lab=ib}
 C {devices/lab_pin.sym} 700 1600 0 0 {name=l104 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 1600 0 0 {name=M27 L=2 W=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1040 1570 0 0 {name=l105 lab=cdp1}
-C {devices/lab_pin.sym} 1040 1630 0 0 {name=l106 lab=vss}
-C {devices/lab_pin.sym} 1000 1600 0 0 {name=l107 lab=ib}
-C {devices/lab_pin.sym} 1040 1600 0 0 {name=l108 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=M28 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1770 0 0 {name=l109 lab=cui1}
 C {devices/lab_pin.sym} 20 1830 0 0 {name=l110 lab=v_int}
@@ -240,16 +199,6 @@ C {devices/lab_pin.sym} 360 1770 0 0 {name=l113 lab=cui1}
 C {devices/lab_pin.sym} 360 1830 0 0 {name=l114 lab=dump}
 C {devices/lab_pin.sym} 320 1800 0 0 {name=l115 lab=li1}
 C {devices/lab_pin.sym} 360 1800 0 0 {name=l116 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 680 1800 0 0 {name=M30 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 700 1770 0 0 {name=l117 lab=cup1}
-C {devices/lab_pin.sym} 700 1830 0 0 {name=l118 lab=ictl}
-C {devices/lab_pin.sym} 660 1800 0 0 {name=l119 lab=lb1}
-C {devices/lab_pin.sym} 700 1800 0 0 {name=l120 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1020 1800 0 0 {name=M31 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1040 1770 0 0 {name=l121 lab=cup1}
-C {devices/lab_pin.sym} 1040 1830 0 0 {name=l122 lab=dump}
-C {devices/lab_pin.sym} 1000 1800 0 0 {name=l123 lab=late}
-C {devices/lab_pin.sym} 1040 1800 0 0 {name=l124 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2000 0 0 {name=M32 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1970 0 0 {name=l125 lab=v_int}
 C {devices/lab_pin.sym} 20 2030 0 0 {name=l126 lab=cdi1}
@@ -260,26 +209,6 @@ C {devices/lab_pin.sym} 360 1970 0 0 {name=l129 lab=dump}
 C {devices/lab_pin.sym} 360 2030 0 0 {name=l130 lab=cdi1}
 C {devices/lab_pin.sym} 320 2000 0 0 {name=l131 lab=eib1}
 C {devices/lab_pin.sym} 360 2000 0 0 {name=l132 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 680 2000 0 0 {name=M34 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 700 1970 0 0 {name=l133 lab=ictl}
-C {devices/lab_pin.sym} 700 2030 0 0 {name=l134 lab=cdp1}
-C {devices/lab_pin.sym} 660 2000 0 0 {name=l135 lab=early}
-C {devices/lab_pin.sym} 700 2000 0 0 {name=l136 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 2000 0 0 {name=M35 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1040 1970 0 0 {name=l137 lab=dump}
-C {devices/lab_pin.sym} 1040 2030 0 0 {name=l138 lab=cdp1}
-C {devices/lab_pin.sym} 1000 2000 0 0 {name=l139 lab=eb1}
-C {devices/lab_pin.sym} 1040 2000 0 0 {name=l140 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2200 0 0 {name=M36 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 2170 0 0 {name=l141 lab=ictl}
-C {devices/lab_pin.sym} 20 2230 0 0 {name=l142 lab=ictl}
-C {devices/lab_pin.sym} -20 2200 0 0 {name=l143 lab=lt1}
-C {devices/lab_pin.sym} 20 2200 0 0 {name=l144 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 340 2200 0 0 {name=M37 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 360 2170 0 0 {name=l145 lab=ictl}
-C {devices/lab_pin.sym} 360 2230 0 0 {name=l146 lab=ictl}
-C {devices/lab_pin.sym} 320 2200 0 0 {name=l147 lab=eb1}
-C {devices/lab_pin.sym} 360 2200 0 0 {name=l148 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2650 0 0 {name=M38 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 2620 0 0 {name=l149 lab=vdd}
 C {devices/lab_pin.sym} 20 2680 0 0 {name=l150 lab=lb2}
@@ -290,16 +219,6 @@ C {devices/lab_pin.sym} 360 2620 0 0 {name=l153 lab=lb2}
 C {devices/lab_pin.sym} 360 2680 0 0 {name=l154 lab=vss}
 C {devices/lab_pin.sym} 320 2650 0 0 {name=l155 lab=late2}
 C {devices/lab_pin.sym} 360 2650 0 0 {name=l156 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 680 2650 0 0 {name=M40 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 700 2620 0 0 {name=l157 lab=vdd}
-C {devices/lab_pin.sym} 700 2680 0 0 {name=l158 lab=lt2}
-C {devices/lab_pin.sym} 660 2650 0 0 {name=l159 lab=lb2}
-C {devices/lab_pin.sym} 700 2650 0 0 {name=l160 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 2650 0 0 {name=M41 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1040 2620 0 0 {name=l161 lab=lt2}
-C {devices/lab_pin.sym} 1040 2680 0 0 {name=l162 lab=vss}
-C {devices/lab_pin.sym} 1000 2650 0 0 {name=l163 lab=lb2}
-C {devices/lab_pin.sym} 1040 2650 0 0 {name=l164 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1360 2650 0 0 {name=M42 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1380 2620 0 0 {name=l165 lab=vdd}
 C {devices/lab_pin.sym} 1380 2680 0 0 {name=l166 lab=lim2}
@@ -375,21 +294,11 @@ C {devices/lab_pin.sym} 20 3620 0 0 {name=l221 lab=vdd}
 C {devices/lab_pin.sym} 20 3680 0 0 {name=l222 lab=cui2}
 C {devices/lab_pin.sym} -20 3650 0 0 {name=l223 lab=pbias}
 C {devices/lab_pin.sym} 20 3650 0 0 {name=l224 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 340 3650 0 0 {name=M57 L=2 W=6.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 360 3620 0 0 {name=l225 lab=vdd}
-C {devices/lab_pin.sym} 360 3680 0 0 {name=l226 lab=cup2}
-C {devices/lab_pin.sym} 320 3650 0 0 {name=l227 lab=pbias}
-C {devices/lab_pin.sym} 360 3650 0 0 {name=l228 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 680 3650 0 0 {name=M58 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 700 3620 0 0 {name=l229 lab=cdi2}
 C {devices/lab_pin.sym} 700 3680 0 0 {name=l230 lab=vss}
 C {devices/lab_pin.sym} 660 3650 0 0 {name=l231 lab=ib}
 C {devices/lab_pin.sym} 700 3650 0 0 {name=l232 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 3650 0 0 {name=M59 L=2 W=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1040 3620 0 0 {name=l233 lab=cdp2}
-C {devices/lab_pin.sym} 1040 3680 0 0 {name=l234 lab=vss}
-C {devices/lab_pin.sym} 1000 3650 0 0 {name=l235 lab=ib}
-C {devices/lab_pin.sym} 1040 3650 0 0 {name=l236 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 3850 0 0 {name=M60 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 3820 0 0 {name=l237 lab=cui2}
 C {devices/lab_pin.sym} 20 3880 0 0 {name=l238 lab=v_int}
@@ -400,16 +309,6 @@ C {devices/lab_pin.sym} 360 3820 0 0 {name=l241 lab=cui2}
 C {devices/lab_pin.sym} 360 3880 0 0 {name=l242 lab=dump}
 C {devices/lab_pin.sym} 320 3850 0 0 {name=l243 lab=li2}
 C {devices/lab_pin.sym} 360 3850 0 0 {name=l244 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 680 3850 0 0 {name=M62 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 700 3820 0 0 {name=l245 lab=cup2}
-C {devices/lab_pin.sym} 700 3880 0 0 {name=l246 lab=ictl}
-C {devices/lab_pin.sym} 660 3850 0 0 {name=l247 lab=lb2}
-C {devices/lab_pin.sym} 700 3850 0 0 {name=l248 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1020 3850 0 0 {name=M63 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1040 3820 0 0 {name=l249 lab=cup2}
-C {devices/lab_pin.sym} 1040 3880 0 0 {name=l250 lab=dump}
-C {devices/lab_pin.sym} 1000 3850 0 0 {name=l251 lab=late2}
-C {devices/lab_pin.sym} 1040 3850 0 0 {name=l252 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 0 4050 0 0 {name=M64 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 4020 0 0 {name=l253 lab=v_int}
 C {devices/lab_pin.sym} 20 4080 0 0 {name=l254 lab=cdi2}
@@ -420,26 +319,6 @@ C {devices/lab_pin.sym} 360 4020 0 0 {name=l257 lab=dump}
 C {devices/lab_pin.sym} 360 4080 0 0 {name=l258 lab=cdi2}
 C {devices/lab_pin.sym} 320 4050 0 0 {name=l259 lab=eib2}
 C {devices/lab_pin.sym} 360 4050 0 0 {name=l260 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 680 4050 0 0 {name=M66 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 700 4020 0 0 {name=l261 lab=ictl}
-C {devices/lab_pin.sym} 700 4080 0 0 {name=l262 lab=cdp2}
-C {devices/lab_pin.sym} 660 4050 0 0 {name=l263 lab=early2}
-C {devices/lab_pin.sym} 700 4050 0 0 {name=l264 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 4050 0 0 {name=M67 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1040 4020 0 0 {name=l265 lab=dump}
-C {devices/lab_pin.sym} 1040 4080 0 0 {name=l266 lab=cdp2}
-C {devices/lab_pin.sym} 1000 4050 0 0 {name=l267 lab=eb2}
-C {devices/lab_pin.sym} 1040 4050 0 0 {name=l268 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 4250 0 0 {name=M68 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 4220 0 0 {name=l269 lab=ictl}
-C {devices/lab_pin.sym} 20 4280 0 0 {name=l270 lab=ictl}
-C {devices/lab_pin.sym} -20 4250 0 0 {name=l271 lab=lt2}
-C {devices/lab_pin.sym} 20 4250 0 0 {name=l272 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 340 4250 0 0 {name=M69 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 360 4220 0 0 {name=l273 lab=ictl}
-C {devices/lab_pin.sym} 360 4280 0 0 {name=l274 lab=ictl}
-C {devices/lab_pin.sym} 320 4250 0 0 {name=l275 lab=eb2}
-C {devices/lab_pin.sym} 360 4250 0 0 {name=l276 lab=vss}
 C {devices/capa.sym} 0 4700 0 0 {name=C1 m=1 value=2f}
 C {devices/lab_pin.sym} 0 4670 0 0 {name=l277 lab=early}
 C {devices/lab_pin.sym} 0 4730 0 0 {name=l278 lab=vss}
@@ -456,11 +335,8 @@ C {devices/capa.sym} 1360 4700 0 0 {name=C5 m=1 value=10f}
 C {devices/lab_pin.sym} 1360 4670 0 0 {name=l285 lab=int_hold}
 C {devices/lab_pin.sym} 1360 4730 0 0 {name=l286 lab=vss}
 C {devices/capa.sym} 1700 4700 0 0 {name=C6 m=1 value=10f}
-C {devices/lab_pin.sym} 1700 4670 0 0 {name=l287 lab=ictl}
-C {devices/lab_pin.sym} 1700 4730 0 0 {name=l288 lab=vss}
+C {devices/lab_pin.sym} 1700 4670 0 0 {name=l289 lab=v_int}
+C {devices/lab_pin.sym} 1700 4730 0 0 {name=l290 lab=vss}
 C {devices/capa.sym} 2040 4700 0 0 {name=C7 m=1 value=10f}
-C {devices/lab_pin.sym} 2040 4670 0 0 {name=l289 lab=v_int}
-C {devices/lab_pin.sym} 2040 4730 0 0 {name=l290 lab=vss}
-C {devices/capa.sym} 2380 4700 0 0 {name=C8 m=1 value=10f}
-C {devices/lab_pin.sym} 2380 4670 0 0 {name=l291 lab=ib}
-C {devices/lab_pin.sym} 2380 4730 0 0 {name=l292 lab=vss}
+C {devices/lab_pin.sym} 2040 4670 0 0 {name=l291 lab=ib}
+C {devices/lab_pin.sym} 2040 4730 0 0 {name=l292 lab=vss}

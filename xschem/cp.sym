@@ -3,7 +3,7 @@ K {type=primitive
 format="@name @pinlist cp"
 template="name=x1"
 }
-B 4 -30 -10 30 100 {}
+B 4 -30 -10 30 90 {}
 B 5 -42.5 -2.5 -37.5 2.5 {name=early dir=in}
 T {early} -25 -5 0 0 0.1 0.1 {}
 B 5 -42.5 7.5 -37.5 12.5 {name=late dir=in}
@@ -14,14 +14,12 @@ B 5 -42.5 27.5 -37.5 32.5 {name=late2 dir=in}
 T {late2} -25 25 0 0 0.1 0.1 {}
 B 5 -42.5 37.5 -37.5 42.5 {name=int_hold dir=in}
 T {int_hold} -25 35 0 0 0.1 0.1 {}
-B 5 -42.5 47.5 -37.5 52.5 {name=ictl dir=inout}
-T {ictl} -25 45 0 0 0.1 0.1 {}
-B 5 -42.5 57.5 -37.5 62.5 {name=v_int dir=inout}
-T {v_int} -25 55 0 0 0.1 0.1 {}
-B 5 -42.5 67.5 -37.5 72.5 {name=ib dir=inout}
-T {ib} -25 65 0 0 0.1 0.1 {}
-B 5 -42.5 77.5 -37.5 82.5 {name=vdd dir=inout}
-T {vdd} -25 75 0 0 0.1 0.1 {}
-B 5 -42.5 87.5 -37.5 92.5 {name=vss dir=inout}
-T {vss} -25 85 0 0 0.1 0.1 {}
+B 5 -42.5 47.5 -37.5 52.5 {name=v_int dir=inout}
+T {v_int} -25 45 0 0 0.1 0.1 {}
+B 5 -42.5 57.5 -37.5 62.5 {name=ib dir=inout}
+T {ib} -25 55 0 0 0.1 0.1 {}
+B 5 -42.5 67.5 -37.5 72.5 {name=vdd dir=inout}
+T {vdd} -25 65 0 0 0.1 0.1 {}
+B 5 -42.5 77.5 -37.5 82.5 {name=vss dir=inout}
+T {vss} -25 75 0 0 0.1 0.1 {}
 T {cp} -25 -25 0 0 0.15 0.15 {}

@@ -213,19 +213,20 @@ def temperature_section(band, own_temp_c, own_row, others):
 # loop gains and pump currents
 
 def loop_gains(base, low, high, late, early, step=V_INT_STEP):
-    """k_int, prop_step and pump currents from the five gains points at one code.
+    """k_int, the proportional steps and the integral pump currents from the five gains
+    points at one code.
 
-    low and high are at v_int 0.9 V -/+ step; late and early have both pump pairs on.
-    Currents are into ictl and v_int, as measured through the pump's series sources.
+    low and high are at v_int 0.9 V -/+ step; late and early have both detector pairs on, which
+    steer the ring's slices and the integral pump together. Pump currents are into v_int, as
+    measured through the pump's series source.
     """
     for name, point in (("base", base), ("low", low), ("high", high), ("late", late),
                         ("early", early)):
         if point is None or point.get("freq") is None:
             raise ValueError(f"ring stopped at the {name} gains point")
-        for key in ("pump_ictl", "pump_vint"):
-            value = point.get(key)
-            if value is None or not math.isfinite(value):
-                raise ValueError(f"{name} gains point lacks {key}")
+        value = point.get("pump_vint")
+        if value is None or not math.isfinite(value):
+            raise ValueError(f"{name} gains point lacks pump_vint")
     f0 = base["freq"]
     k_int = (high["freq"] - low["freq"]) / f0 / (2 * step)
     up = late["freq"] / f0 - 1
@@ -233,8 +234,6 @@ def loop_gains(base, low, high, late, early, step=V_INT_STEP):
     currents = {
         "icp_up_a": late["pump_vint"] - base["pump_vint"],
         "icp_dn_a": base["pump_vint"] - early["pump_vint"],
-        "ip_up_a": late["pump_ictl"] - base["pump_ictl"],
-        "ip_dn_a": base["pump_ictl"] - early["pump_ictl"],
     }
     if k_int <= 0:
         raise ValueError(f"v_int slows the ring: k_int {k_int:.4f}/V")
@@ -370,6 +369,10 @@ wrdata integ.txt conductance susceptance
 
 # decks
 
+# the ring's phases swing from 0 V to vring, about 1 V
+RING_SWING_V = 1.0
+
+
 def slicer_deck(header, netlist, vdd):
     """Data slicer clocked by a clock buffer, inputs behind 400 ohm, outputs on 10 fF.
 
@@ -393,9 +396,11 @@ def slicer_deck(header, netlist, vdd):
 .option num_threads=1
 vdd vdd 0 {{vdd}}
 vddk vddk 0 {{vdd}}
-vck ck_src 0 pulse(0 {{vdd}} {SLICER_FIRST_EDGE_S - 0.2e-9:.4e} 100p 100p 0.7n 1.6n)
+vck ck_src 0 pulse(0 {RING_SWING_V} {SLICER_FIRST_EDGE_S - 0.2e-9:.4e} 100p 100p 0.7n 1.6n)
+vckb ckb_src 0 pulse({RING_SWING_V} 0 {SLICER_FIRST_EDGE_S - 0.2e-9:.4e} 100p 100p 0.7n 1.6n)
 rck ck_src ck 50
-xbuf ck clk vddk 0 clkbuf
+rckb ckb_src ckb 50
+xbuf ck ckb clk vddk 0 clkbuf
 cclk clk 0 40f
 vsrcp srcp 0 pwl({' '.join(plus)})
 vsrcn srcn 0 pwl({' '.join(minus)})
@@ -452,7 +457,7 @@ def run_slicer(header, netlist, workdir, vdd):
 def run_latency(header, netlist, workdir, vdd, band, dac):
     """Loop delay in clocks: the lane's cdr block at these codes, its phase response to one
     late decision (rxlane.latency)."""
-    return latency.measure(header, netlist, workdir, vdd, band, dac)["latency_clocks"]
+    return latency.measure(header, netlist, workdir, vdd, band, dac)["late"]["latency_clocks"]
 
 
 def run_integrator(header, netlist, workdir):
@@ -608,7 +613,8 @@ def measure(header, netlist, workdir, vdd, corner, runner=None, refine_at=None):
     15; the whole rows are those of band 0 and of the band the search keeps. Beside the
     shared keys, ring.measured_mids and ring.measured_rows list them (fill_mids and
     fill_table fill in the others), and ring.gains_code gives the code of k_int and
-    prop_step. prop_step and the pump currents are for both detector pairs firing together.
+    prop_step. prop_step, prop_up, prop_down and the pump currents are for both detector
+    pairs firing together.
     ring.temperature holds the kept band at TEMP_DACS at TEMPS_C and at the header's own
     temperature (temperature_section).
 
@@ -707,7 +713,8 @@ def measure(header, netlist, workdir, vdd, corner, runner=None, refine_at=None):
     temperature = temperature_section(band, own_temp, rows[band], others)
     ring = dict(ring_section(rows), measured_mids=sorted(mids), measured_rows=sorted(rows),
                 gains_code=code, k_int_per_v=gains["k_int_per_v"],
-                prop_step=gains["prop_step"], temperature=temperature)
+                prop_step=gains["prop_step"], prop_up=gains["prop_up"],
+                prop_down=gains["prop_down"], temperature=temperature)
     if refine_at is not None:
         if refine_at({"ring": ring}) != chosen:
             raise ValueError("the whole ring table moves the refined points")

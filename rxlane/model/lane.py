@@ -73,7 +73,7 @@ def check_params(params):
     if not 0.5 <= latency <= 3.0:
         raise ValueError(f"pd.latency_clocks of {latency} is outside 0.5 to 3 clocks")
     pump = _section(params, "cp")
-    for key in ("icp_up_a", "icp_dn_a", "ip_up_a", "ip_dn_a"):
+    for key in ("icp_up_a", "icp_dn_a"):
         _number(pump.get(key), f"cp.{key}", positive=True)
     integrator = _section(params, "integrator")
     for key in ("c_int_f", "vref_mid_v", "vref_hi_v", "vref_lo_v", "v_min_v", "v_max_v"):
@@ -94,7 +94,8 @@ def check_params(params):
         if np.any(hertz <= 0):
             raise ValueError(f"ring.bands.{band} holds a frequency that is not positive")
     _number(ring.get("k_int_per_v"), "ring.k_int_per_v", positive=True)
-    _number(ring.get("prop_step"), "ring.prop_step", positive=True)
+    for key in ("prop_step", "prop_up", "prop_down"):
+        _number(ring.get(key), f"ring.{key}", positive=True)
     refined = ring.get("refined")
     if refined is not None:
         if not isinstance(refined, dict) or not isinstance(refined.get("dac"), dict):
@@ -258,9 +259,7 @@ class LaneModel:
         self.kickback = slicer["kickback_v"]
         self.latency = params["pd"]["latency_clocks"]
         self.k_int = ring["k_int_per_v"]
-        proportional = 0.5 * (pump["ip_up_a"] + pump["ip_dn_a"])
-        self.prop_up = ring["prop_step"] * pump["ip_up_a"] / proportional
-        self.prop_dn = ring["prop_step"] * pump["ip_dn_a"] / proportional
+        self.prop_up, self.prop_dn = ring["prop_up"], ring["prop_down"]
         self.icp_up, self.icp_dn = pump["icp_up_a"], pump["icp_dn_a"]
         self.c_int = integrator["c_int_f"]
         self.vref_mid = integrator["vref_mid_v"]

@@ -58,7 +58,8 @@ def ring():
     for band in range(16):
         centre = 625e6 * 1.0416 ** (9 - band)
         bands[str(band)] = [round(centre * (1 + 0.00273 * (dac - 31)), 1) for dac in points]
-    return {"dac_points": points, "bands": bands, "k_int_per_v": 0.025, "prop_step": 0.0113}
+    return {"dac_points": points, "bands": bands, "k_int_per_v": 0.025, "prop_step": 0.0113,
+            "prop_up": 0.01148, "prop_down": 0.01112}
 
 
 def params():
@@ -70,7 +71,7 @@ def params():
         "slicer": {"clk_to_q_s": 433e-12, "sensitivity_v": 0.5e-3, "offset_sigma_v": 4.3e-3,
                    "kickback_v": 3e-3},
         "pd": {"latency_clocks": 1.2},
-        "cp": {"icp_up_a": 4.96e-6, "icp_dn_a": 5.05e-6, "ip_up_a": 4.10e-6, "ip_dn_a": 3.97e-6},
+        "cp": {"icp_up_a": 4.96e-6, "icp_dn_a": 5.05e-6},
         "integrator": {"c_int_f": 4e-12, "vref_mid_v": 0.9, "vref_hi_v": 1.1, "vref_lo_v": 0.7,
                        "v_min_v": 0.4, "v_max_v": 1.4},
         "ring": ring(),

@@ -127,9 +127,7 @@ and on Magic's flat one (about 4 and 8 CPU minutes a corner); its last results a
 `make crossed` runs each block's shortest bench at four crossed corners outside CI (about 80
 CPU minutes); its last results are in the datasheet.
 `make supply` runs the lane at the typical corner with 30 mVpp of 10 MHz ripple on `vdd` behind
-1 nH and 0.5 ohm (about 13 CPU minutes), and `make ring-study` the ring stage variants of the
-study toward a ring that its current controls (about 9 CPU minutes); both are outside CI and
-their last results are in the datasheet.
+1 nH and 0.5 ohm (about 13 CPU minutes), outside CI; its last result is in the datasheet.
 `make typical-params` remakes the logic bench's typical parameter set from the model bench at
 the typical corner. The set records a digest of the schematics, SPICE levels, layout script,
 channel and model sources it came from (`python3 -m rxlane.sources` prints the tree's), and
@@ -173,7 +171,7 @@ error passes 4 degrees in one or two samples, on the merged and on the flat extr
 | `channel/` | per-metre table, generator and generated ladder of the three coupled pairs |
 | `benches/` | ngspice decks and command benches, one for each block and the lane |
 | `flow/` | the OpenROAD flow's configuration, constraints and the script that runs it |
-| `corners/` | the crossed-corner configuration run by `make crossed` and the ring stage study run by `make ring-study` |
+| `corners/` | the crossed-corner configuration run by `make crossed` |
 | `rtl/` | SystemVerilog logic: data path, PRBS7 checker, acquisition, centring, sequencer, registers; `rtl/cocotb/` closes it around the model |
 | `rxlane/` | Python measurements and helpers used by the benches; `rxlane/model/` is the bit-by-bit model |
 | `training/` | C training code, reaching the lane only through `lane_read()` and `lane_write()` |
