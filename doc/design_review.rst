@@ -482,7 +482,8 @@ described in the datasheet's "Current-fed ring".
      - Loop margin
      - The dump is held at ``vring``'s level by a follower with a MIM on the dump node.
      - Row ``cdr_step_symmetry``: early and late phase steps of the running extracted ring
-       equal within 5 % (bench ``latency``, three corners).
+       equal within 5 % (bench ``latency``, three corners), met at 0.7-1.3 % once the
+       triplet comes after the dump has settled (``signoff sim`` of the latency bench).
    * - 25
      - The decision reaches its switch 1.226 clocks after the first sample at ss, -40 C,
        1.71 V, which leaves ``vring`` too little of the 1.3-clock row.

@@ -1387,3 +1387,17 @@ moved +4.4..+11.5 %/V, because the bias cell's outputs moved +4..+11 %/V (its 16
 diode leaves its n copy near triode at ss, -40 C, 1.71 V). The bias cell now cascodes every copy
 on low-threshold devices, and the ``ictl`` current moves +0.3..+0.6 %/V at five corners
 (scratch benches of the DAC and V-to-I with the bias cell).
+
+Early and late steps apart in the latency bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The latency bench's early decision moved the ring's phase 25-29 % less than its late one at
+ss, 110 C, 1.71 V (0.455 against 0.609 % of a clock, band 0), while the static steps of the
+ring bench agree within 1-3 %. The triplet came 4.5 ns after reset's release, when the dump
+still sat about 160 mV above the running ``vring``: reset leaves ``vring`` near 1.4 V, and the
+follower brings the dump down with a time constant near 5 ns. A slice steered from the dump
+into ``vring`` then empties its drain node into ``vring`` and one steered the other way fills
+it from its own current, so both directions add charge to ``vring``. The triplet now comes
+30 ns after release, and the steps read 0.511 and 0.508 % (0.7 % apart; 2.9 % at 18 ns;
+scratch runs of the latency bench, extracted ring). The same runs showed ``early`` coupled to
+``ictl`` by 1.7 fF in the drawn feed against 0.4 fF for ``late``; cutting it alone moved the
+early step by 4 %, and it is inside the symmetry row.

@@ -21,8 +21,12 @@ CDR = ROOT / "spice" / "cdr.sp"
 V_INT = 0.9
 RELEASE_NS = 0.3
 
-# The ring and the detector settle for a few clocks after reset, then one triplet.
-DECISION_AFTER_NS = 4.5
+# The triplet comes once the feed's dump has settled. The dump follower holds the dump at
+# vring's mean with a time constant near 5 ns, and reset leaves it about 160 mV above the running
+# vring. A slice steered between the two then charges or empties its drain node on the way,
+# which adds to a late step and takes from an early one (extracted ring, ss, 110 C, 1.71 V,
+# band 0: steps 29 % apart with the triplet 4.5 ns after release, 2.9 % at 18 ns, 0.7 % at 30 ns).
+DECISION_AFTER_NS = 30.0
 
 # The final step is the mean over the last 1.5 clocks of a run that ends about 12 clocks
 # after the decision. The phase still creeps by about 1.7 % of its step over the next 36 ns
