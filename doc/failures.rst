@@ -1368,8 +1368,17 @@ extracted ring with an ideal feed: 717 and 642 MHz in band 0 at 2.2 mA at ss), w
 spans about 7 % each side, so codes acquired at one end of the range run out at the other:
 ``ring_range_drift_room`` reads -8.4 codes at ss, -40 C, 1.71 V (ring_range bench). The DAC step
 row (at most 0.28 %) caps the span at about 9 % each side, so the fix is an ``ictl`` that rises
-with temperature by about that much, for example a share of the feed from a PTAT source. Not
-built; the rows stay pending.
+with temperature by about that much, for example a share of the feed from a PTAT source.
+
+At band 8 and DAC code 32 with the lane's bias cell and DAC, the ring at 1.8 V runs 590.2,
+568.5 and 540.1 MHz at -40, 27 and 110 C at tt (555.9 to 518.8 MHz at ss, 626.3 to 561.4 MHz
+at ff), while ``ictl`` stays at 0.210 mA, a drift of -8.5, -6.7 and -10.4 % over the range. A
+current gain near 0.67 then asks about +860 ppm/C of ``ictl``. With an ideal source adding that
+share to ``ictl`` the drift reads -0.7, +1.7 and -2.8 % at tt, ss and ff, inside the DAC
+span left after acquisition (scratch runs of the extracted ring, ideal share through the
+bench's ``iprop`` source). This is the first of the three attempts. A temperature-rising
+current that sinks a share of the DAC's p reference, so that every code unit scales with it,
+is prototyped outside the tree and not yet built into the DAC, so both drift rows stay pending.
 
 Charge pump without its proportional path
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
