@@ -1125,7 +1125,7 @@ triode all the time and the main tails most of it. The two halves of a stage sha
 and one n tail, so both tails carry the same mean current and whichever is mirrored stronger
 leaves saturation. Over the 15 points the CI run of ``984b86f`` gives a gain of 0.52-0.73 and
 pushing of 9.9-39.9 %/V, with no tail finger saturated for more than 8 % of the period (the
-datasheet's "Current control over the range"). Five attempts follow, none of them drawn, and
+datasheet of that run, "Current control over the range"). Five attempts follow, none of them drawn, and
 then the reason that the rows for the gain (at least 0.8) and the pushing (at most 15 %/V)
 cannot both be met by a stage of this kind on the lane's supply.
 
@@ -1189,7 +1189,7 @@ latency bench's static step now run 16 ns and the model's refined points 20 ns. 
 ... ring`` then gave 0.995 % at ss, still under 1.0, and 1.311 % at tt. The stage study's
 30 ns runs read the variants with wide p tails high, because those tails load ``pbias`` with
 several pF: ``searched`` gave 0.81 at ss when hot against 0.70 settled. The study now runs
-60 ns and its table in the datasheet is remade.
+60 ns. The study left the tree with the current-fed ring, and its figures stay here.
 
 Lengthened n tails (fourth attempt)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
