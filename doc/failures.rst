@@ -1376,9 +1376,28 @@ at ff), while ``ictl`` stays at 0.210 mA, a drift of -8.5, -6.7 and -10.4 % over
 current gain near 0.67 then asks about +860 ppm/C of ``ictl``. With an ideal source adding that
 share to ``ictl`` the drift reads -0.7, +1.7 and -2.8 % at tt, ss and ff, inside the DAC
 span left after acquisition (scratch runs of the extracted ring, ideal share through the
-bench's ``iprop`` source). This is the first of the three attempts. A temperature-rising
-current that sinks a share of the DAC's p reference, so that every code unit scales with it,
-is prototyped outside the tree and not yet built into the DAC, so both drift rows stay pending.
+bench's ``iprop`` source). A temperature-rising current now sinks 40 % of the DAC's p
+reference, so that the base and every code unit scale with it: a weak-inversion beta
+multiplier (I = n VT ln 8 / R, 7.9 uA at tt, 27 C) whose share rises 35 % from -40 to 110 C.
+The code-32 current then rises 13.1, 14.2 and 12.2 % over the range at tt, ss and ff, moves
+at most 0.52 %/V with the supply (0.36-0.49 %/V before), and the cell starts from a 5 ns
+supply ramp within 94 ns and lands on its running state in every operating point of the
+sweep (scratch benches of the bias cell and DAC). At band 8 and code 32 the drift becomes
+-1.3, +1.7 and -4.1 % at tt, ss and ff (scratch runs of the extracted ring). The cell's own
+output moves 0.43 %/V at ss, -40 C, where the DAC holds it only 0.56 V above ``vss``.
+The cell was a weak-inversion beta multiplier: an 8/1 um n diode against 8 x 8/1 um with
+9.5 um of 0.35 um high-po (10.4 kohm) in its source, a 4 x 12/1 um p mirror with low-threshold
+6/1.5 um cascodes, 4/2 um n cascodes biased by two stacked low-threshold diodes, a 12/6 um
+output cascode, and a start-up that pulls the p gates low until both n gate lines are up. The
+n copy of the DAC fell to 4 x 2.48 um (11.9 uA) so that code 32 stayed at 203.3 uA at tt.
+
+In the CI run of ``.ci/run`` on a fresh clone of ``dafc079`` the drift room read 16.5, 26.1
+and 15.5 codes at tt, ss and ff, but the lane at ss, 110 C, 1.71 V found no alignment (178 of
+240 bits at the best offset), the latency bench stopped at tt on a too-small time step in a
+clock buffer at the end of its run, and the planted long ``ck0`` wire no longer moved the
+quadrature row. None of the three was found out in time, so the DAC went back to its constant
+reference and the cell left the tree. Two of the three attempts are recorded (the ideal share
+and this cell).
 
 Charge pump without its proportional path
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {ib diode: 10 uA, long for matching; its cascode M4 puts its drain where M5 puts the copy's} -560 -320 0 0 0.2 0.2 {}
-T {n copy: 4 units at W = 2.48 um, 11.9 uA into the p reference; with the PTAT share's 7.9 uA the reference keeps its 19.8 uA, and code 32 gives 203.3 uA at tt, 27 C} -560 -120 0 0 0.2 0.2 {}
+T {n copy: 4 units at W = 4.03 um, 20 uA into the p reference; 0.75 % over the diode's width sets code 32 to 203.5 uA at tt} -560 -120 0 0 0.2 0.2 {}
 T {p reference: 50 units of 1/1 um at 20 uA, 0.4 uA a unit; 20 rather than 10 uA doubles the gm that settles pref after a code step; 50 rather than 52 follows the wider ictl diode in the ring} -560 -520 0 0 0.2 0.2 {}
 T {bit 0: 2 units of 1/1.05 um, 0.75 uA; 6 % under the base unit keeps the extracted ring's step under 0.28 % at ff (a narrower unit bins to the same current there)} -260 -520 0 0 0.2 0.2 {}
 T {switch: p, its source sits about 0.3 V under vdd; its drop moves with vdd, so it is kept under 40 mV} -260 -270 0 0 0.2 0.2 {}
@@ -19,7 +19,7 @@ T {base: 453 units, 181 uA: a small base makes the proportional path's fixed 4 u
 T {wire estimates: 25 um to the ring, 25 um to the logic, 50 um to the bias cell} -900 620 0 0 0.2 0.2 {}
 T {R = 35 kOhm: 10 uA x 35 kOhm = 0.35 V puts the n cascode gates over the mirror gates, so M1 and M2 get vds = 0.3 V, clear of triode at every corner} 2240 -20 0 0 0.2 0.2 {}
 T {n cascode of the diode: 2 x 8/1 um, the unit of M5, so M1 sees M2's drain voltage} 2240 180 0 0 0.2 0.2 {}
-T {n cascode of the copy: 4 x 4.92/1 um at 11.9 uA, M4's density; holds M2's drain while pref follows vdd} 2540 180 0 0 0.2 0.2 {}
+T {n cascode of the copy: 4 x 8/1 um at 20 uA, M4's density; holds M2's drain while pref follows vdd} 2540 180 0 0 0.2 0.2 {}
 T {p reference cascode: lvt 2 x 12/1 um, gate on pref; sets xr 0.3 V under vdd at the output cascode's 10 uA a unit} 2240 -270 0 0 0.2 0.2 {}
 T {output cascode: lvt 22 x 12/1 um, 22 units for the 220 uA of mid-code ictl at M6's density, so x sits at xr; holds every unit's drain against vdd and ictl; 0.5 V from x to ictl at ss, -40 C, 1.71 V, 0.9 V (vdsat 0.12 V); W = 12 um: at 8 um the units keep only 0.21 V at ss, 110 C, near triode} 1940 -270 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -900 -900 0 0 {name=p1 lab=ictl}
@@ -37,7 +37,7 @@ C {devices/lab_pin.sym} -580 -330 0 0 {name=l1 lab=n1}
 C {devices/lab_pin.sym} -580 -270 0 0 {name=l2 lab=vss}
 C {devices/lab_pin.sym} -620 -300 0 0 {name=l3 lab=nbot}
 C {devices/lab_pin.sym} -580 -300 0 0 {name=l4 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -600 -100 0 0 {name=M2 L=1 W=2.48 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -600 -100 0 0 {name=M2 L=1 W=4.03 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -580 -130 0 0 {name=l5 lab=n2}
 C {devices/lab_pin.sym} -580 -70 0 0 {name=l6 lab=vss}
 C {devices/lab_pin.sym} -620 -100 0 0 {name=l7 lab=nbot}
@@ -206,7 +206,7 @@ C {devices/lab_pin.sym} 2220 170 0 0 {name=l136 lab=nbot}
 C {devices/lab_pin.sym} 2220 230 0 0 {name=l137 lab=n1}
 C {devices/lab_pin.sym} 2180 200 0 0 {name=l138 lab=ib}
 C {devices/lab_pin.sym} 2220 200 0 0 {name=l139 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 200 0 0 {name=M5 L=1 W=4.92 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 200 0 0 {name=M5 L=1 W=8 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2520 170 0 0 {name=l140 lab=pref}
 C {devices/lab_pin.sym} 2520 230 0 0 {name=l141 lab=n2}
 C {devices/lab_pin.sym} 2480 200 0 0 {name=l142 lab=ib}
@@ -221,8 +221,3 @@ C {devices/lab_pin.sym} 1920 -280 0 0 {name=l148 lab=x}
 C {devices/lab_pin.sym} 1920 -220 0 0 {name=l149 lab=ictl}
 C {devices/lab_pin.sym} 1880 -250 0 0 {name=l150 lab=pref}
 C {devices/lab_pin.sym} 1920 -250 0 0 {name=l151 lab=vdd}
-C {ptat.sym} 2900 200 0 0 {name=x1}
-C {devices/lab_pin.sym} 2860 200 0 0 {name=l152 lab=pref}
-C {devices/lab_pin.sym} 2860 210 0 0 {name=l153 lab=vdd}
-C {devices/lab_pin.sym} 2860 220 0 0 {name=l154 lab=vss}
-T {PTAT share: 7.9 of the p reference's 19.8 uA at tt, 27 C (40 %). It rises 35 % from -40 to 110 C, so ictl and every code step rise 13 % and the step in percent stays. The ring runs 6.7-10.4 % slower at 110 C than at -40 C at fixed codes, and with its current gain d ln f / d ln I of 0.67 it needs 12.7 % more current there} 2840 260 0 0 0.2 0.2 {}
