@@ -1395,8 +1395,9 @@ In the CI run of ``.ci/run`` on a fresh clone of ``dafc079`` the drift room read
 and 15.5 codes at tt, ss and ff, but the lane at ss, 110 C, 1.71 V found no alignment (178 of
 240 bits at the best offset), the latency bench stopped at tt on a too-small time step in a
 clock buffer at the end of its run, and the planted long ``ck0`` wire no longer moved the
-quadrature row. None of the three was found out in time, so the DAC went back to its constant
-reference and the cell left the tree. Two of the three attempts are recorded (the ideal share
+quadrature row. The CI run of ``a9f8203``, without the cell, gave the same ss lane failure, so
+that one does not come from the cell; the other two were not found out in time, so the DAC went
+back to its constant reference and the cell left the tree. Two of the three attempts are recorded (the ideal share
 and this cell).
 
 Charge pump without its proportional path
