@@ -451,9 +451,10 @@ Review of the current-fed ring
 ------------------------------
 
 The plan moved the ring onto its own node ``vring``, fed by one cascoded source, with the
-proportional slices steered straight into that node. One reviewer read the changed plan against
+proportional slices steered straight into that node. A review read the changed plan against
 the specification (cases 23 to 27; a fix proposed for case 25 would have eased a row and was
-replaced), and cases 28 and 29 come from reading the landed lane against the changed plan. With
+replaced), cases 28 and 29 come from reading the landed lane against the changed plan, and
+case 30 from the lane's loss of lock at ss in the CI runs of the current-fed ring. With
 this ring, cases 17, 19 and 20 close: the stages have no tails, and the slices pass no bias
 node. The figures below are from the ``signoff run signoff/lane.toml`` run on the working tree
 described in the datasheet's "Current-fed ring".
@@ -520,4 +521,16 @@ described in the datasheet's "Current-fed ring".
        amplifiers whose outputs are tied.
      - Rows ``ring_duty`` and ``ring_range_duty`` (50 +- 2 % at the 15 points) and the
        quadrature rows.
+   * - 30
+     - Reset's release lifts ``vring`` by about 170 mV for a nanosecond, and the kick on the
+       feed's ``pcas`` and ``pbias`` decays over 10-30 ns, so the ring runs up to 3.2 % fast
+       and short runs read it so (found when the lane at ss, 110 C lost lock on the model's
+       codes).
+     - Blocked the lane at ss; the ring rows read the early ring
+     - A release that holds ``vring`` at its running level; until then every frequency that
+       sets codes waits for the settled ring.
+     - Partly: the model's table and refined points wait 60 and 80 ns, and the lane rows at
+       ss held with them in a ``signoff sim`` run of the lane bench; the ring benches' sweep
+       and the release stay on the pending list (``ring_release_settling``). Figures from
+       scratch runs of the extracted ring.
 

@@ -1396,8 +1396,9 @@ and 15.5 codes at tt, ss and ff, but the lane at ss, 110 C, 1.71 V found no alig
 240 bits at the best offset), the latency bench stopped at tt on a too-small time step in a
 clock buffer at the end of its run, and the planted long ``ck0`` wire no longer moved the
 quadrature row. The CI run of ``a9f8203``, without the cell, gave the same ss lane failure, so
-that one does not come from the cell; the other two were not found out in time, so the DAC went
-back to its constant reference and the cell left the tree. Two of the three attempts are recorded (the ideal share
+that one does not come from the cell (its cause is in "Model ring read before the feed
+settled"); the other two were not found out in time, so the DAC went back to its constant
+reference and the cell left the tree. Two of the three attempts are recorded (the ideal share
 and this cell).
 
 Charge pump without its proportional path
@@ -1430,3 +1431,33 @@ it from its own current, so both directions add charge to ``vring``. The triplet
 scratch runs of the latency bench, extracted ring). The same runs showed ``early`` coupled to
 ``ictl`` by 1.7 fF in the drawn feed against 0.4 fF for ``late``; cutting it alone moved the
 early step by 4 %, and it is inside the symmetry row.
+
+Model ring read before the feed settled
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The lane at ss, 110 C, 1.71 V found no alignment in the CI runs of ``dafc079`` and ``a9f8203``
+(178 of 240 bits at the best offset). Its ring ran 614-622 MHz from 20 ns on and never locked,
+while the model had put 625 MHz at band 0, DAC 40 and a v_int preset of 0.952 V. The model's
+refined points ran 20 ns and read the last 5 periods, and its table read 3-12.5 ns after reset.
+A 250 ns run of the same deck at DAC 40 showed the ring settling: 631 MHz over the first 10
+periods, +1.27 % over 10-20 ns, +0.13 % over 50-60 ns and 617.6 MHz from 100 ns on (+3.2 % over
+3-12.5 ns). At the release of reset ``vring`` leaves the reset load's 1.34 V, rises to 1.51 V
+within a nanosecond and falls to its running 1.19 V; the kick takes ``pcas`` 64 mV up, then 30
+mV under its value, and ``pbias`` 10 mV up, then 3.5 mV under, and they return with time
+constants near 10 and 30 ns (``pbias`` carries about 13 pF of feed mirror gates, by hand
+estimate, from a 40 uA diode). Their values in reset and running agree within 0.02 mV, so the
+drift is the kick's recovery alone. At tt (band 4, DAC 34) the two early windows read +1.06 %
+and +0.16 %, at ff (band 12, DAC 32) +0.15 % and +0.06 %; the tt figure is close to the 0.170 %
+of ``lane_ring_model_error`` at tt in the CI run of ``dafc079``.
+
+The model's table points now wait 60 ns and its refined points 80 ns (scratch runs of the lane
+bench's refined-point deck). With that change ``signoff sim`` of the lane bench found band 0,
+DAC 46 at ss, 110 C, 1.71 V and made 0 errors in 160 bits from bit 80, the clock in from bit 43,
+ring model error 0.049 %; at tt band 4, DAC 35, 0 errors, 0.003 %. The release kick itself is
+still in the drawn ring, and the ring bench's sweep still reads 3-12.5 ns after release (pending
+list, ``ring_release_settling``).
+
+The settled table also moves the model's temperature points. At tt, band 4, code 63 now reaches
+619.0 MHz at 110 C against 624.4 MHz read early, so the logic case ``temperature_ramp`` runs the
+DAC to 63 and loses lock at the hot end (``signoff sim`` of the logic bench on the remade typical
+set). That is the drift beyond the DAC span of "Drift over temperature beyond the DAC span", now
+seen by the logic bench too, and ``logic_failures`` is on the pending list with it.

@@ -17,9 +17,12 @@ BANDS = tuple(range(16))
 
 IBIAS = 20e-6
 
-# The ring's first period after reset runs about 1.5 % slow, so a short run waits 3 ns: at
-# 340 MHz (the extracted ring's band 15 at DAC 0 and ss) that still leaves two whole periods
-# after the first. The 20 ps step reads about 0.02 % fast against the lane's 10 ps.
+# A short run waits 3 ns, past the first period after reset: at 340 MHz (the extracted ring's
+# band 15 at DAC 0 and ss) that still leaves two whole periods. The 20 ps step reads about
+# 0.02 % fast against the lane's 10 ps. The current-fed ring is not settled by then: reset's
+# release kicks the feed's bias lines, and over 3-12.5 ns the ring reads 3.2 % fast at ss,
+# 110 C (band 0, DAC 40) and 1.06 % at tt (band 4, DAC 34) against its running frequency. The
+# model's table waits for it (rxlane.model.blocks); the sweep's rows still read the early ring.
 SWEEP_RUN = {'tstop_ns': 12.5, 'settle_ns': 3.0, 'periods': 2, 'tmax_ps': 20.0}
 # The loop gains compare points a fraction of a percent apart, so they wait for the bias lines.
 # After reset pbias settles for about 10 ns at ss when hot: at 8 ns the drawn ring read 0.8 %

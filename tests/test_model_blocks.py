@@ -149,7 +149,7 @@ def test_stopped_ring_in_a_table_run_fails():
     points = [{"band": 0, "dac": 0}, {"band": 0, "dac": 16}]
     found = blocks.frequencies(points, [{"freq": 700 * MHZ}, {"freq": 740 * MHZ}], "table")
     assert found == {(0, 0): 700 * MHZ, (0, 16): 740 * MHZ}
-    with pytest.raises(ValueError, match="3 rising edges from 3 to 12.5 ns"):
+    with pytest.raises(ValueError, match="4 rising edges from 60 to 75 ns"):
         blocks.frequencies(points, [{"freq": 700 * MHZ}, {"freq": None}], "table")
     with pytest.raises(ValueError, match="results"):
         blocks.frequencies(points, [{"freq": 700 * MHZ}], "table")
