@@ -1401,6 +1401,22 @@ settled"); the other two were not found out in time, so the DAC went back to its
 reference and the cell left the tree. Two of the three attempts are recorded (the ideal share
 and this cell).
 
+Later scratch runs of the cell at tt found that neither of those two failures comes from it. The
+latency run's early decision stopped on ngspice's smallest step exactly at its 50 ns stop time:
+its last source corner lay 17.2675 ns before the stop, so the 5 ps steps that follow a corner's
+0.5-4 ps ramp landed on the stop time itself and left a gap of about one ulp. Every node of the
+cell was flat to five digits from 5 to 50 ns, the same deck with its last corner 10 fs later
+ran to the end, and the deck without the cell failed the same way once its last corner was moved
+onto the grid. The cell had only moved the ring 0.1 % (621.18 against 621.78 MHz, band 4, mid
+code) and with it the decision by about 33 ps. The long ``ck0`` wire adds 1.9 degrees without
+mismatch with and without the cell (0.79 to 2.71 degrees), but the kit draws mismatch from one
+stream in netlist order, and the cell's 19 devices inside the DAC shift the draws of every block
+expanded after it. Over the ten samples of seed 1 the fault read 4.27 degrees at most without
+the cell (one sample over) and 3.92 with it; a cell whose output feeds nothing gave 3.94, and
+seed 2 gave 4.03 and 4.80. The fault is caught by one sample that clears the limit by 0.27
+degrees, so its catch rests on the draw (pending list, ``ck0_fault_margin``).
+
+
 Charge pump without its proportional path
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 Removing the proportional branches took the pump's dump bias with them, but the integral
