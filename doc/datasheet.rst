@@ -6,21 +6,22 @@ The lane receives 1.25 Gb/s NRZ from a short twinax channel and delivers 40-bit 
 names the run that made it and says whether it comes from the schematic (transistors of the
 kit with junction areas and estimated wire loads), the model (the bit-by-bit Python model with
 parameters from block simulations at the same corner) or an extracted layout. The ring
-oscillator with its band capacitors is drawn, and every bench that contains it simulates its
-extracted netlist, with parallel devices merged. Ring, quadrature, model and lane figures therefore include the extracted
-ring, while the other blocks in them are still schematics.
+oscillator, with its feed, proportional slices and band capacitors, is drawn, and every bench
+that contains it simulates its extracted netlist, with parallel devices merged. Ring,
+quadrature, model and lane figures therefore include the extracted ring, while the other
+blocks in them are still schematics.
 
 Unless a table says otherwise, the run is the CI run of ``signoff run signoff/lane.toml`` on
-2026-12-22 on a fresh clone of ``95d59c9``, on the merged extraction of the low-threshold ring
-with its latch tails on the rails. Its 100 of 106 spec items met, and of the six that failed,
-four are missed rows on the pending list (see "Known limits") and two are the pending entries
-of the proportional step, which that ring now meets and which the pending list no longer
-holds. The four planted faults were caught. ``signoff run signoff/ring.toml`` in the same CI
-run ended in SIGNOFF PASS. Stretch rows are printed and gate nothing. Against the CI run of
-``984b86f`` the ring's latch tails no longer pass through the header and footer and its
-presets are stronger, so every preset reaches its rail and the ring runs about 1 % slower; the
-ring's loop gains are read once its bias lines have settled (16 ns instead of 8), and the
-model's gains with them.
+``d520f7e`` (2026-12-22), on the merged extraction of the current-fed ring. It met 107 of its 114
+spec items, the seven missed rows being on the pending list, and caught 3 of its 4 planted faults.
+The fourth, ``centring_steps_wrong_way``, is judged by ``logic_failures``, which already misses,
+so it is pending too, and the CI run of ``a0e51b5``, which changed only the pending list, ended in
+``SIGNOFF OPEN`` with exit code 0. ``signoff run signoff/ring.toml`` ended in ``SIGNOFF PASS`` in
+both runs. Stretch rows are
+printed and gate nothing. The termination, slicer, window comparator, channel and logic have
+not changed since the CI run of ``95d59c9``, and the tables quote that run for them where they
+say so. The current-starved ring of that run was replaced by the current-fed ring described
+below; its figures are in the design failures.
 
 Operation
 ---------
@@ -33,11 +34,14 @@ follows the supply only. Four StrongARM slicers sample the CTLE output on the ri
 ``ckb0``, ``ckb90``, ``ckb180`` and ``ckb270``. The two data slicers feed the deserializer and
 the phase detector, and the two edge slicers feed the phase detector only.
 
-The recovered clock comes from a four-stage pseudo-differential ring. Its starving current is
-summed at the node ``ictl``: the coarse DAC, the V-to-I of the integrator voltage ``v_int``, and
-the proportional path of the charge pump, which adds or removes 4 uA for one clock on each
-early or late decision. The detector compares two data-edge-data triplets a clock, each retimed
-once on its own clock edge, and drives half of the pump currents with each. The integral path
+The recovered clock comes from a four-stage pseudo-differential ring on its own supply node
+``vring``. A cascoded source feeds ``vring`` with ten times the current into ``ictl``, which is
+the sum of the coarse DAC's output and the V-to-I's, and the V-to-I turns the integrator voltage
+``v_int`` into current. The ring draws the whole feed current and ``vring`` settles wherever the
+ring runs on it, so the frequency follows the current and not ``vdd``. The detector compares two
+data-edge-data triplets a clock, each retimed once on its own clock edge. Each triplet's
+decision (``early`` and ``late``, ``early2`` and ``late2``) steers one slice of the feed into or
+out of ``vring`` for a clock, and drives half of the integral pump currents. The integral path
 moves ``v_int`` by about 1 mV a decision. The window comparators tell the logic when ``v_int``
 leaves 0.7-1.1 V, so that the DAC can take over slow drift.
 
@@ -50,16 +54,11 @@ code when ``win_hi`` or ``win_lo`` is seen in four successive ``win_clk`` period
 DAC takes over slow drift from the integrator. ``dout`` changes on the falling edge of
 ``clk_word`` and is captured on the rising edge. Bit 0 of ``dout`` is the oldest bit.
 
-The bias current's tolerance is taken up by acquisition, which counts the real ring. The
-extracted ring moves 0.50-0.70 % for each 1 % of bias current (ring bench, ``ibias`` +-5 %), and
-the DAC's half span of 5.3-7.8 % covers about +-10 % of bias at the chosen band. At ss the chosen
-band is band 0 at DAC 28, so the 35 codes above it (about 6.9 %) cover a bias about 13 % low;
-band 0 is the fastest band. After acquisition at most one DAC step (0.20-0.26 %) and the far
-end's 0.1 % are left. At ss the proportional path holds about 0.51 % on average (half its
-1.013 % step), so about 0.2 % of hold-in is left before the integrator takes the rest at
-K_int = 1.82 %/V.
-
-
+The bias current's tolerance is taken up by acquisition, which counts the real ring. The extracted
+ring moves 0.605 / 0.635 / 0.628 % (tt / ss / ff) for each 1 % of bias current (ring bench,
+``ibias`` +-5 %), against a DAC half span of 6.63 / 7.11 / 6.94 % at the chosen band. After
+acquisition at most one DAC step and the far end's 0.1 % are left. The proportional path holds about
+half its step on average until the integrator has taken the rest.
 
 Ports
 -----
@@ -104,6 +103,127 @@ Ports
      - out
      - 8-bit word on 156.25 MHz
 
+Current-fed ring
+----------------
+
+The ring runs on its own node ``vring``, which no other block uses. One cascoded PMOS source
+from ``vdd`` feeds it, and the four stages between ``vring`` and ``vss`` have no tails, so the
+ring draws exactly the feed current and ``vring`` floats to wherever the stages pass it. The
+frequency then follows the current through the feed's output resistance, and the supply reaches
+the ring only through that resistance. The ring replaced a current-starved ring whose tails
+gave way into triode, so that it followed its supply more than its current (design failures,
+"Ring current control").
+
+The feed mirrors ``ictl``. The current into ``ictl`` (the DAC's and V-to-I's outputs) enters a
+diode of 105 units, and the feed is built of 105 units of 10/105 of that current, so ``vring``
+gets ten times ``ictl`` at rest, about 2.1 mA at the typical mid code. Each feed unit is 0.95 %
+of the feed at rest. The mirror runs at L = 0.5 um and the cascode on low-threshold devices, and
+their bias legs are driven by ``ictl`` alone, so the feed has no state without current. The
+ring's edges put a sawtooth on ``vring``, and the feed's saturation is judged at its peak
+(rows ``ring_feed_margin`` and ``ring_range_feed_margin``, at least 50 mV). How high ``vring``
+may run at ss when cold therefore sets the core sizes and the band capacitors.
+
+Each stage has two halves, a and b, each a low-threshold inverter (34 um p, 22 um n), tied by a
+cross-coupled latch of 14 um p and 7 um n. With no tails the common mode sees four inversions
+round the ring and would latch with both halves equal unless the latch wins. This latch lets a 4
+mV difference between the halves grow at every corner, and the ring bench also starts the ring
+from that state (start mode ``held``). Stage 0 takes stage 3's outputs crossed. The p devices'
+wells are on ``vring``. In reset, stages 0 and 3 lose their header (to ``vring``) and footer (to
+``vss``), and presets of 6 um p and 3 um n hold ``ck0`` and ``nb3`` high and ``ck180`` and
+``na3`` low. The presets are sized to flip a latch held in the wrong state with ``vring`` at
+1.65 V.
+
+Each clock output carries a bank of band capacitors: MIM units of 2.5 x 2.5 um (about 13 fF),
+1, 2, 4 and 8 units for ``band0`` to ``band3``, each switched to ``vss`` by an nfet of 0.9 um a
+unit. Band 0 has no capacitor switched in and is the fastest band. The inner nodes carry no
+bank.
+
+The proportional path is part of the feed. Eight of its units are slices, each with its own
+mirror and cascode, steered at the cascode's drain by two switches into ``vring`` or into a dump
+node. The 101 fixed units and the four slices that rest in ``vring`` make the 105. In each of
+the two detector pairs, one early slice is in ``vring`` at rest and ``early`` (or ``early2``)
+steers it into the dump, and one late slice is in the dump at rest and ``late`` (or ``late2``)
+steers it into ``vring``. Both pairs late therefore add two units (1.9 % of the feed) and both
+pairs early remove two. The frequency step is g x 1.9 %, where g is the ring's current gain d ln
+f / d ln I (row ``ring_prop_step``, 1.0-1.5 %). The other four slices follow the same decisions
+only while ``prop_gear`` is high, to speed up pull-in, and the lane ties ``prop_gear`` to
+``vss``. A slice's source never stops, and nothing on ``ictl`` or the mirror gate moves when a
+slice is steered, so a decision reaches ``vring`` through a NAND, an inverter and a 2 um switch,
+with no bias node in the way. A half-size dummy on each vring switch cancels its gate step.
+
+The dump is held at the mean of ``vring`` by a follower, so the steering node does not swing
+when a slice changes sides. A dump at ``vss`` would take charge from ``vring`` on every steer,
+and early and late decisions would move the phase by different amounts (row
+``cdr_step_symmetry``, within 5 %). An RC of 21 kohm and 0.2 pF takes the mean of ``vring``, a
+pair compares the dump with it, and its dump-side load is mirrored 17 times into a sink that
+takes the dump's current. A 1.5 pF MIM on the dump sets the follower's dominant pole, and a
+quarter unit keeps the sink alive when every slice is in ``vring``. The dump settles with a
+time constant near 5 ns after reset, so the latency bench places its triplet 30 ns after ``rst_n``
+is released.
+
+In reset the stopped stages draw nothing, so ``vring`` would climb to the supply, the feed
+would leave saturation and its bias lines would need about 50 ns to recover after release. A
+reset load, a low-threshold nfet diode of 4 x 6 um at L = 0.5 um behind a switch on ``rst``,
+draws the feed current at about the running ``vring`` while the ring is stopped, and is off
+while it runs. It does not hold the bias lines fully. At ss, 110 C it holds ``vring`` at 1.34 V
+against the running 1.19 V, and at release ``vring`` rises to 1.51 V within a nanosecond before
+the stages draw their current. The kick on ``pcas`` and ``pbias`` decays with time constants
+near 10 and 30 ns, so the ring first runs up to 3.2 % fast and comes within 0.1 % of its running
+frequency after about 60 ns (scratch runs of the extracted ring, band 0, DAC 40). The model's
+ring points therefore wait 60 ns, and the points that set the lane's codes 80 ns.
+
+The phases swing from 0 V to ``vring``, and a phase is above its own mid-swing for only 42-46 %
+of the period, so a clock buffer cannot decide at a threshold. It decides where a phase crosses
+its complement instead (``ck0`` and ``ck180`` for ``ckb0``). Each buffer has two copies of one
+differential amplifier with the phases swapped, and their first inverters are tied, which puts
+both edges at the mean of the two crossings and holds the duty cycle near 50 % whatever the
+edge shapes (rows ``ring_duty`` and ``ring_range_duty``, 48-52 %). A taper, a predrive and the
+final inverter follow on ``vdd``.
+
+The DAC's and V-to-I's outputs are cascoded on low-threshold devices, and so is every copy of
+the bias cell, so that the ``ictl`` current itself moves little with ``vdd``. The charge pump
+keeps its integral path only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - ``ck0``, ``ck90``, ``ck180``, ``ck270``
+     - out
+     - phases, swinging from ``vss`` to ``vring``; ``ck0`` and ``ck180`` from stage 0, ``ck90``
+       and ``ck270`` from stage 2
+   * - ``ictl``
+     - in
+     - control current, the DAC's and V-to-I's outputs summed; the feed gives ``vring`` ten
+       times this current at rest
+   * - ``early``, ``late``
+     - in
+     - first detector pair: ``early`` steers its early slice into the dump, ``late`` steers its
+       late slice into ``vring``
+   * - ``early2``, ``late2``
+     - in
+     - second detector pair, as the first
+   * - ``prop_gear``
+     - in
+     - adds the four gear slices to the same decisions; tied to ``vss`` in the lane
+   * - ``band3`` .. ``band0``
+     - in
+     - band capacitors on every clock output, band 0 the fastest
+   * - ``rst_n``
+     - in
+     - low stops stages 0 and 3, presets the ring and turns on the reset load
+   * - ``vdd``, ``vss``
+     - supply
+     - 1.8 V +-5 %; ``vring`` is internal
+
+The ring's figures in the design failures ("Current-fed ring") and in the design review (cases
+23 to 29) come from ``signoff run signoff/lane.toml`` on the working tree of this ring before
+it was committed, whose spec benches took 52 minutes, and from ``signoff sim`` runs of single
+benches after it. That
+is not a CI run on a clean clone, and the tables below do not quote it.
+
 Lane results
 ------------
 
@@ -139,88 +259,85 @@ this length shows that the lane works, and says nothing about its error rate.
      - 0 / 160
    * - Compared sent bits
      - from bit 80
-     - 92-251
-     - 92-251
+     - 93-252
+     - 93-252
      - 92-251
    * - Data clock within 0.1 UI of its lock point from bit
      - before the eye's bits
-     - 7
-     - 62 (height run), 68 (width run)
-     - 49
+     - 53
+     - 43 (height run), 40 (width run)
+     - 6
    * - Transitions of the quieter aggressor
      - at least 60
-     - 80
-     - 80
+     - 81
+     - 81
      - 77
    * - Eye height at the slicer inputs (mV)
      - at least 70 at ss
-     - 327.1
-     - 322.8
-     - 298.5
+     - 333.1
+     - 327.0
+     - 297.5
    * - Eye width at the slicer inputs (UI)
      - at least 0.45 at ss
-     - 0.704
-     - 0.636 (width run)
-     - 0.760
+     - 0.701
+     - 0.642 (width run)
+     - 0.785
    * - Model eye against the transistors (%)
      - at most 20
-     - 4.2
-     - 2.7
-     - 3.2
+     - 6.0
+     - 11.0
+     - 2.9
    * - Model ring against the ring in the lane (%)
      - at most 0.1
-     - 0.022
-     - 0.011
-     - 0.032
+     - 0.003
+     - 0.049
+     - 0.053
    * - Energy (pJ/bit, every supply and reference)
      - at most 40 at tt
-     - 8.49
-     - 7.11
-     - 10.08
+     - 9.52
+     - 8.64
+     - 10.72
    * - Recovered clock dither over the eye's bits (UIpp)
      - (plan: 0.1)
-     - 0.073
-     - 0.113
-     - 0.119
+     - 0.065
+     - 0.126
+     - 0.094
    * - ``v_int`` drift over the eye's bits (mV)
      -
-     - 0.4
-     - 7.3
-     - 18.0
+     - 6.1
+     - 7.0
+     - 2.7
    * - Sampling instant from the eye's centre (UI)
      -
      - -0.009
-     - -0.056
-     - +0.009
+     - -0.042
+     - -0.007
    * - Codes: CTLE, band, DAC (trained on the RTL around the model)
      -
-     - 4, 5, 35
-     - 3, 0, 27
-     - 4, 10, 32
+     - 4, 4, 35
+     - 3, 0, 46
+     - 4, 10, 30
    * - ``v_int`` preset (V)
      -
-     - 0.948
-     - 0.950
-     - 0.897
+     - 0.943
+     - 0.947
+     - 0.945
    * - Aggressor lags and launch offset, height run
      -
      - 57, 57 at 0.75 UI
      - 57, 57 at 0.75 UI
      - 34, 34 at 0.75 UI
 
-These figures are from the CI run of ``95d59c9`` (transistors, merged extracted ring). The second slow-corner run (lags 112 and 112 at 0 UI, the
-worst for width) gave 507.1 mV and 0.636 UI, so the width row is set by it; the height run gave
-322.8 mV and 0.707 UI. The model's eye in the agreement row is the exact eye of the same
-pairing where the model's loop samples it, spread by the model's dither. The ring row compares
-the model's ring at the lane's codes and mean ``v_int`` with the lane's mean ring frequency over
-the eye's bits; the proportional path's mean share, which follows from the slope of ``v_int``,
-is included. The dither is taken over the eye's bits. The settled clock follows the PRBS7
-pattern by about 0.07-0.12 UIpp (the loop tracks the pattern's edge positions), so the dither is
-above the plan's 0.1 UIpp at ss and ff. The sampling instants lie within 0.06 UI of the eye's
-centre, so the edge sampling is not skewed. The next CI run on the same benches (``9b83f79``) gave the same
-figures at tt and ss, but at ff an eye width of 0.789 UI, a dither of 0.095 UIpp, the clock in
-from bit 47 and a ring agreement of 0.048 %, and its model's dither at ff moved from 0.1600 to
-0.1603 UIpp: the ff simulations are not bit-identical from run to run (on the pending list).
+The slow corner's second run takes the aggressor pairing worst for width, and the width row is set
+by the worse of the two runs (lags 112 and 112 at 0 UI, 532.9 mV and 0.642 UI, against 327.0 mV and
+0.706 UI in the height run). The model's eye in the agreement row is the exact eye of the same
+pairing where the model's loop samples it, spread by the model's dither. The ring row compares the
+model's ring at the lane's codes and mean ``v_int`` with the lane's mean ring frequency over the
+eye's bits; the proportional path's mean share, which follows from the slope of ``v_int``, is
+included. The dither is taken over the eye's bits, and the settled clock follows the PRBS7 pattern's
+edge positions.
+
+The eye below is that of the slow corner's height run in the CI run of ``d520f7e``.
 
 .. image:: eye_ss.png
 
@@ -236,12 +353,12 @@ and the model's own dither; the model has no other noise.
 
 Every parameter is simulated at the corner except one. The integrator capacitance comes from an
 ``.ac`` run of the ``integ`` cell at the corner's cap (3.59 pF at ff_n40C_1v89 and 4.58 pF at
-ss_110C_1v71 against 4 pF drawn). The slicer offset spread is fixed at 5 mV, the bound of the
-slicer's offset row: a corner run has no mismatch, and the row's fixed-seed samples run at the
-typical corner only, so the model takes the bound that every slicer passing sign-off meets. The
-ring table is simulated at the bands that the band search reads, band 0 and the acquired band,
-with the exact points around the acquired codes; the other bands are interpolated and are
-never used at that corner.
+ss_110C_1v71 against 4 pF drawn, CI run of ``95d59c9``; the cell has not changed). The slicer
+offset spread is fixed at 5 mV, the bound of the slicer's offset row: a corner run has no
+mismatch, and the row's fixed-seed samples run at the typical corner only, so the model takes
+the bound that every slicer passing sign-off meets. The ring table is simulated at the bands
+that the band search reads, band 0 and the acquired band, with the exact points around the
+acquired codes; the other bands are interpolated and are never used at that corner.
 
 .. list-table::
    :header-rows: 1
@@ -254,13 +371,13 @@ never used at that corner.
    * - Lock from reset, +-1000 ppm, worst sign (us)
      - at most 150
      - 55.38
-     - 59.73
+     - 59.79
      - 55.38
    * - Jitter tolerance at 1 MHz, estimate at 1e-12 (UIpp)
      - at least 0.35
      - 2.50
-     - 2.00
-     - 2.75
+     - 2.25
+     - 2.25
    * - Eye with aggressors over the quiet eye (%)
      - stretch: at least 55
      - 55.4
@@ -268,34 +385,37 @@ never used at that corner.
      - 53.3
    * - Horizontal margin at 1e-12 (UI)
      - stretch: at least 0.2
-     - 0.404
-     - 0.441
-     - 0.304
+     - 0.421
+     - 0.419
+     - 0.320
    * - Dither after lock (UIpp)
      - stretch: at most 0.2
-     - 0.140
-     - 0.107
-     - 0.160
+     - 0.123
+     - 0.130
+     - 0.143
    * - Pull-in from half a UI (UI)
      - stretch: at most 60
-     - 117
-     - 153
-     - 130
+     - 123
+     - 104
+     - 116
    * - Loop delay taken from bench ``latency`` (clocks)
      -
-     - 1.78
-     - 2.03
+     - 1.39
      - 1.55
+     - 1.19
    * - ``v_int`` settled, far end +1000 / -1000 ppm (V)
      - 0.7-1.1
-     - 0.898 / 0.823
-     - 0.901 / 0.790
-     - 0.926 / 0.868
+     - 0.901 / 0.828
+     - 0.909 / 0.827
+     - 0.906 / 0.845
    * - Best CTLE code by worst eye (bench ``ctle_pick``)
      - 2-5, 3-4 at tt
      - 3
      - 2
      - 5
+
+The bathtub below is the model bench's at tt_27C_1v80 in the CI run of ``d520f7e``. It is open at
+1e-12 from 1.285 to 1.706 UI.
 
 .. image:: bathtub_tt.png
 
@@ -320,24 +440,23 @@ at +1000 ppm.
      - 3 / 3
      - 4 / 4
    * - Band and acquired DAC, model / RTL
-     - 5, 35 / 5, 35
-     - 0, 27 / 0, 27
-     - 10, 32 / 10, 32
+     - 4, 35 / 4, 35
+     - 0, 46 / 0, 46
+     - 10, 30 / 10, 30
    * - Code mismatches (limit 0)
      - 0
      - 0
      - 0
    * - ``v_int`` at the chosen code, model / RTL (V)
-     - 0.986 / 0.986
-     - 1.005 / 1.005
-     - 0.926 / 0.926
+     - 0.980 / 0.980
+     - 0.988 / 0.988
+     - 0.976 / 0.976
 
-At tt and ff code 0 does not relock and every other code counts no error, so the passing range
-is 1-7 and its middle is code 4. At ss every code passes and the middle of 0-7 is code 3. In
-an earlier CI run, the two trainings acquired DAC 29 and 28 at tt: the model's ring
-gives 639.14 and 640.74 expected counts on DAC 28 and 29, and the model opened its gates at
-another phase of the ring than the RTL. The model's acquisition now follows the RTL's timing
-exactly.
+At tt and ff code 0 does not relock and every other code counts no error, so the passing range is
+1-7 and its middle is code 4. At ss every code passes, and the middle of 0-7 is code 3. The model's
+acquisition follows the RTL's timing exactly, so both trainings acquire the same codes.
+
+The sweep below is the training bench's at tt_27C_1v80 in the same run.
 
 .. image:: training_tt.png
 
@@ -345,23 +464,23 @@ Logic results
 -------------
 
 Bench ``logic``, RTL of ``rx_logic`` in Icarus with cocotb around the model and its typical
-parameter set (``rtl/cocotb/typical_params.json``, made by ``make typical-params``). 60 cases:
-lock at +1000 and -1000 ppm (55.4 us), the target moved across one DAC step in 16 positions at
-both signs, the target moved across a band boundary in 8 positions at both signs (the band
-search keeps the nearer of the two bands around 625 MHz), a ring that cannot reach 625 MHz
-(error state, result 2), drift past each window threshold (the DAC steps the right way and
+parameter set (``rtl/cocotb/typical_params.json``, made by ``make typical-params``, remade on the
+current-fed ring). 60 cases: lock at +1000 and -1000 ppm (55.4 us), the target moved across one DAC
+step in 16 positions at both signs, the target moved across a band boundary in 8 positions at both
+signs (the band search keeps the nearer of the two bands around 625 MHz), a ring that cannot reach
+625 MHz (error state, result 2), drift past each window threshold (the DAC steps the right way and
 ``v_int`` returns), the model's ring temperature ramped 27 to -40 to 110 to 27 C after lock (the
-centring loop follows with the DAC alone, no relock), a drift that drives the DAC to code 63 and
-to code 0 in tracking (status bit ``DAC_LIMIT`` set and a relock with a new band search), a CTLE
-code whose eye is closed in the middle of a sweep (that code alone times out, the acquired DAC
-code stays), reset during the sweep, and the target at the edge of what acquisition accepts at
-both signs. In the last, the ring is scaled so that the kept code counts 1.99 from 640 at an end
-of its range and the far end adds 1000 ppm the same way, a residual of 0.411 %: ``v_int``
-settles at 1.053 and 0.744 V, inside the 0.7-1.1 V window, with no centring step over 1024
-window-clock periods. The meter reads to one cycle, so a ring up to about 2.6 counts away can
-still be accepted (0.51 % with the far end, a copy of the case run outside CI, ``v_int`` at
-0.713 V); that residual needs about 0.57 % of window. The Icarus reset test finds no unknown
-output after reset. Results of the CI run are in "Margins".
+centring loop follows with the DAC alone, no relock), a drift that drives the DAC to code 63 and to
+code 0 in tracking (status bit ``DAC_LIMIT`` set and a relock with a new band search), a CTLE code
+whose eye is closed in the middle of a sweep (that code alone times out, the acquired DAC code
+stays), reset during the sweep, and the target at the edge of what acquisition accepts at both
+signs. In the last, the ring is scaled so that the kept code counts 1.99 from 640 at an end of its
+range and the far end adds 1000 ppm the same way, a residual of 0.411 %: ``v_int`` settles at 1.049
+and 0.748 V at +1000 and -1000 ppm, which must lie inside the 0.7-1.1 V window with no centring step
+over 1024 window-clock periods. The meter reads to one cycle, so a ring up to about 2.6 counts away
+can still be accepted (0.51 % with the far end), and that residual needs about 0.57 % of window. The
+Icarus reset test finds no unknown output after reset. In the CI run 59 of the 60 cases passed, and
+``temperature_ramp`` lost lock at the hot end (see "Known limits"). The rows are in "Margins".
 
 Registers
 ~~~~~~~~~
@@ -502,11 +621,11 @@ prints each step's time from the flow's logs: detailed route took 169 s of 315 s
 Block results
 -------------
 
-Every figure from the schematic, except the ring and loop-delay rows, which are from the
-extracted ring, and from the CI run of ``95d59c9``; the ring-alone row is from ``signoff run
-signoff/ring.toml`` in the same CI run. The loop delay misses its row at every corner (and at
-ss, -40 C, 1.71 V with 1.77 clocks). It contains the pump's own delay and the ``ictl`` and
-``pbias`` poles; the design failures ("Loop delay on the running ring") give what was tried.
+Every figure is from the schematic, except the ring, loop-delay and quadrature rows, which are
+from the extracted ring, and from the CI run named at the top; the ring-alone row is from
+``signoff run signoff/ring.toml`` in the same CI run. The termination, slicer and window
+comparator rows are from the CI run of ``95d59c9``, since their netlists and decks have not
+changed. The quadrature rows run 10 fixed-seed mismatch samples at tt and at ss_110C_1v71.
 
 .. list-table::
    :header-rows: 1
@@ -533,9 +652,9 @@ ss, -40 C, 1.71 V with 1.77 clocks). It contains the pump's own delay and the ``
      - 1.43 / 14.66
    * - Bias copies (uA)
      - 9.5-10.5
-     - 9.82-9.88
-     - 9.79-9.86
-     - 9.84-9.89
+     - 9.85-9.86
+     - 9.84-9.85
+     - 9.85-9.86
    * - Slicer sensitivity (mV)
      - at most 5
      - 0.5
@@ -558,14 +677,14 @@ ss, -40 C, 1.71 V with 1.77 clocks). It contains the pump's own delay and the ``
      -
    * - Slack from a 5 mV slicer decision to the close of the detector's retiming (ps)
      - at least 100
-     - 325.8
-     - 166.6
-     - 437.5
+     - 325.4
+     - 165.5
+     - 436.6
    * - Kickback at the other slicers' sampling instants, edge slicer at 1 mV (mV)
      - at most 3
-     - 1.52
-     - 2.16
-     - 1.18
+     - 1.87
+     - 1.55
+     - 2.04
    * - Window comparator trip error, hi / lo (mV)
      - at most 20
      - 0.04 / 0.11
@@ -578,69 +697,109 @@ ss, -40 C, 1.71 V with 1.77 clocks). It contains the pump's own delay and the ``
      - 0.07 / 0.20
    * - Loop delay: the running ring's phase response to one decision (clocks, bench ``latency``)
      - at most 1.3
-     - **1.78**
-     - **2.03**
+     - **1.39**
      - **1.55**
-   * - Detector and pump to a current step into a stand-in diode (clocks, ``pump_step_clocks``)
-     -
-     - 1.17
-     - 1.21
-     - 1.14
+     - 1.19
+   * - Early against late phase step of the running ring, of their mean (%, bench ``latency``)
+     - at most 5
+     - 0.88
+     - 0.74
+     - 1.34
    * - Integral pump up / down at 0.9 V (uA)
      - 4-6
      - 4.96 / 5.05
      - 4.97 / 5.02
      - 4.95 / 5.06
-   * - Proportional current up / down (uA)
-     - 3.4-4.6
-     - 4.10 / 3.97
-     - 4.08 / 3.98
-     - 4.13 / 3.96
-   * - Ring frequency step for 4 uA into ictl (%, extracted ring)
+   * - Proportional step, both pairs late against rest (%)
      - 1.0-1.5
-     - 1.312
-     - 1.013
-     - 1.373
-   * - K_int through the V-to-I (%/V, extracted ring)
-     - 1.5-4
-     - 2.76
-     - 1.82
-     - 3.47
-   * - DAC step (%, extracted ring)
-     - at most 0.28
-     - 0.244
-     - 0.196
-     - 0.258
-   * - Band step (%, extracted ring)
-     - at most 6
-     - 3.04
-     - 3.31
-     - 2.68
-   * - Band margin / DAC half span of the best band (%, extracted ring)
-     - at least 2 / 4
-     - 6.50 / 7.07
-     - 5.58 / 5.34
-     - 7.77 / 7.76
-   * - Best band and DAC code (extracted ring)
+     - 1.193
+     - 1.244
+     - 1.246
+   * - Proportional step down, both pairs early (%)
      -
-     - 4, 26
-     - 0, 28
-     - 10, 32
-   * - Ring start from a supply ramp and from the latched state (extracted ring)
-     - both start
+     - 1.182
+     - 1.233
+     - 1.251
+   * - Current gain d ln f / d ln I (printed, no row)
+     -
+     - 0.629
+     - 0.658
+     - 0.653
+   * - Supply pushing, every supply 50 mV up (%/V)
+     - -10 to +10
+     - +1.56
+     - -4.47
+     - +2.01
+   * - Feed margin at the peak of ``vring`` (mV)
+     - at least 50
+     - 171.2
+     - 63.0
+     - 234.3
+   * - ``vring`` mean / peak (V)
+     -
+     - 1.107 / 1.112
+     - 1.193 / 1.199
+     - 1.030 / 1.034
+   * - Duty cycle of the buffered clocks, farthest from 50 % (%)
+     - 48-52
+     - 51.16
+     - 51.54
+     - 50.99
+   * - K_int through the V-to-I (%/V)
+     - 1.5-4
+     - 2.73
+     - 2.45
+     - 3.30
+   * - DAC step (%)
+     - at most 0.28
+     - 0.2275
+     - 0.2348
+     - 0.2338
+   * - Band step (%)
+     - at most 6
+     - 2.92
+     - 3.15
+     - 2.67
+   * - Band margin / DAC half span of the best band (%)
+     - at least 2 / 4
+     - 6.08 / 6.63
+     - 5.80 / 7.11
+     - 7.18 / 6.94
+   * - Best band and DAC code
+     -
+     - 4, 34
+     - 0, 38
+     - 10, 31
+   * - Drift room at -40 and 110 C (DAC codes)
+     - at least 1
+     - **-0.45**
+     - 1.95
+     - **-23.36**
+   * - Ring start from a supply ramp, from the latched state and from both halves equal
+     - all start
      - yes
      - yes
      - yes
-   * - Preset farthest from its rail 1 ns before release (% of vdd, extracted ring)
+   * - Preset farthest from its rail 1 ns before release (% of vdd)
      - at most 10
-     - 0.1
-     - 0.1
      - 0.0
-   * - Ring alone, band 8 at 220 uA into four clock-buffer inputs (MHz, extracted)
+     - 0.0
+     - 0.0
+   * - Ring alone, band 8 at 220 uA, each phase into two clock-buffer inputs (MHz)
      - 469-781
-     - 602.5
-     - 525.5
-     - 684.4
+     - 612.9
+     - 541.3
+     - 700.7
+   * - Quadrature error, 10 fixed-seed samples (deg)
+     - at most 4
+     - 1.08-2.33
+     - 1.12-2.58
+     -
+   * - Bands 0, 8 and 11 start in every sample
+     - all
+     - all 10
+     - all 10
+     -
    * - Deserializer errors over two divider start phases
      - 0
      - 0
@@ -648,94 +807,68 @@ ss, -40 C, 1.71 V with 1.77 clocks). It contains the pump's own delay and the ``
      - 0
    * - Deserializer setup / hold margin (ps)
      - at least 150
-     - 668 / 615
-     - 611 / 548
-     - 670 / 704
+     - 664 / 607
+     - 604 / 534
+     - 677 / 695
    * - Clock buffer edge / skew (ps)
      - at most 80 / 10
-     - 49.0 / 2.0
-     - 59.4 / 2.6
-     - 40.1 / 1.6
+     - 48.3 / 1.96
+     - 59.3 / 2.43
+     - 39.7 / 1.49
 
-Supply current at tt from the block benches of the same run: CTLE 1.30 mA, four slicers
-0.38 mA, extracted ring with DAC and V-to-I 2.80 mA, four clock buffers 0.83 mA, deserializer
-and dividers 0.39 mA. The lane bench's 8.49 pJ/bit at tt is 10.6 mW from every supply.
+Figures in bold miss their rows and are on the pending list. The loop delay contains the detector's
+retiming, the slice switches and ``vring``'s settling. The step symmetry is read with the test
+decision 30 ns after ``rst_n`` is released, once the dump has settled.
+
+Supply current at tt from the block benches of the same run: CTLE 1.30 mA, four slicers 0.38 mA,
+extracted ring with feed, DAC and V-to-I 2.54 mA, four clock buffers 1.75 mA, and deserializer with
+dividers 0.39 mA. The lane bench's 9.52 pJ/bit at tt corresponds to 11.9 mW from every supply at 1.25 Gb/s.
 
 Ring layout
 -----------
 
-The ring is drawn by one Magic script (``layout/ring.tcl``, built by ``make layout``) that
-places the kit's device generators and draws every wire. It is 101.0 um by 81.4 um (8,221 um2),
-with zero DRC errors in Magic's full rules and in the KLayout deck and an LVS match against the
-ring's schematic with its stage (``signoff run signoff/ring.toml`` on the redesigned ring). The
-extraction is capacitance only.
+The ring is drawn by one Magic script (``layout/ring.tcl``, built by ``make layout``) that places
+the kit's device generators and draws every wire. It is 286.2 um by 80.0 um (22,892 um2), and
+``signoff run signoff/ring.toml`` checks it in Magic's full rules and the KLayout deck and matches
+it in LVS against the ring's schematic with its stage and feed. The extraction is capacitance only.
 
-Every bench simulates the ring's merged extraction (``build/layout/ring.spice``, made by
-``make layout``): Magic's flat extraction (``layout/extract.tcl``, with the settings of
-signoff's own) writes every finger and MIM unit as its own device, 338 in all with 628 wiring
-capacitors, and ``rxlane.netcap`` merges parallel fingers and units into 111 devices, keeping
-each net's junction area and perimeter. Signoff matches the merged netlist in LVS through the
-ring cell's ``extracted`` key, and ``tests/test_extraction.py`` holds every net's wiring,
-gate, junction and MIM totals within 1 % of the flat netlist (they agree to rounding). The
-ring bench on both netlists, the two runs of ``make compare-extraction`` on the sources of
-``c86e6d0`` (extracted ring; bias, DAC, V-to-I and buffers schematic):
+The four stages are drawn once and placed in one row in the same orientation, in the order x0,
+x1, x3, x2, so that the ring folds back on itself. A stage holds, from the bottom, its footer
+and reset nfets, the core nfets, the core pfets and its header and preset pfets, between a
+``vss`` rail and a ``vring`` rail, with one well on ``vring`` for all its pfets. ``vring`` and
+``vss`` run along the row as metal 5 straps tapped in every stage. Every stage-to-stage wire
+climbs on metal 3, runs on its own metal 4 track over the stages and drops to the next input,
+and all are drawn as long as the longest, the shorter ones with metal 3 detours. The band
+capacitors are one bank cell placed four times, in mirrored pairs about the centre lines of x0
+and x2, and each clock output drops straight down into its bank's trunk.
 
-.. list-table::
-   :header-rows: 1
+The feed takes a 179 x 55 um region left of the stage row, its top level with the ring's. The
+cascode band runs along its top. Under it the mirror holds 888 fingers of 4 um in eight rows: the
+101 fixed units, the two reference units and the eight slices, one slice a row down the middle. The
+slices' switches and gates stand left of the mirror, then the inputs' channel, the bias legs and the
+dump follower with its averaging resistor. The two MIM capacitors (``vring``'s mean and the dump)
+lie over the mirror. The reset load sits right of the feed's supply columns, and the reset inverter
+and run buffer beside the lines that carry ``vdd``, ``vss`` and the reset nets to the stage row.
 
-   * - Corner
-     - Frequency at the chosen codes, flat / merged
-     - DAC step, flat / merged
-     - Proportional step, flat / merged
-     - Largest frequency change over the six gains points
-   * - tt_27C_1v80
-     - 624.9911 / 624.9903 MHz
-     - 0.2473 / 0.2473 %
-     - 1.304 / 1.304 %
-     - -0.00014 %
-   * - ss_110C_1v71
-     - 621.1849 / 621.1841 MHz
-     - 0.1999 / 0.1999 %
-     - 0.988 / 0.988 %
-     - -0.00014 %
-   * - ff_n40C_1v89
-     - 625.1298 / 625.1291 MHz
-     - 0.2576 / 0.2576 %
-     - 1.369 / 1.369 %
-     - -0.00011 %
+Every bench simulates the ring's merged extraction (``build/layout/ring.spice``, made by ``make
+layout``). Magic's flat extraction (``layout/extract.tcl``, with the settings of signoff's own)
+writes every finger and MIM unit as its own device, and ``rxlane.netcap`` merges parallel fingers
+and units, keeping each net's junction area and perimeter (1,890 devices in the flat netlist and 207
+in the merged one, with the same 1,102 wiring capacitors). Signoff matches the merged netlist in LVS
+through the ring cell's ``extracted`` key, and ``tests/test_extraction.py`` holds every net's
+wiring, gate, junction and MIM totals within 1 % of the flat netlist. ``make compare-extraction``
+has not been run on the current-fed ring. On the earlier ring (sources of ``c86e6d0``) the two
+netlists gave the same figures to within one unit of the last printed digit.
 
-Every other printed figure of the bench (band, DAC code, band margin, DAC span, band step,
-K_int, start-up, drift) agrees too, within one unit of the last printed digit (DAC half span
-7.222 against 7.223 % at tt). The ring bench took about 500 CPU s a corner on the flat netlist
-and about 250 on the merged one, with KLU in both and other simulations running beside them.
-
-The stage is drawn once (22.2 um by 36.0 um, with the low-threshold p devices at L = 0.35 um)
-and placed four times in one row. Its latch tails reach the rails on one metal 3 line along the
-stage's centre, past the header and footer, so a stage held in reset keeps its latch while
-its presets (2 um p, 1 um n) pull its outputs to the rails. The stages are placed in the same orientation, in the order x0, x1, x3, x2, so that
-the ring folds back on itself. Every stage-to-stage wire climbs on metal 3, runs on its own
-metal 4 track over the stages and drops to the next input; all eight are drawn 51.0 um long,
-the shorter ones with metal 3 detours. The band capacitors are one bank cell placed four times
-in the same orientation, one under each clock output, and each clock output reaches its bank
-and its port through 8.7 um of the same shape. The bias diodes and the reset buffers sit
-between the two pairs of banks.
-
-The extracted clock nodes carry 58-60 fF of wiring and the inner nodes 39-42 fF (the first
-schematic estimate for this stage was 55 and 36 fF); this wiring, not a fixed capacitor, is the
-ring's fixed load, and the band bank adds to it.
+The extracted clock nodes carry 67-68 fF and the inner nodes 49-51 fF of wiring, which with the band
+banks is the ring's whole load.
 
 Bench ``quad`` measures the quadrature at the slicer clock pins, behind the extracted ring and
 its four clock buffers with the slicers, the detector and the first divider as loads, at the
-middle band 8 and at bands 0 and 11 (the ends that the ring chooses over the range). Over the
-ten fixed-seed mismatch samples at tt the deviation from 90 degrees is 1.24-3.06 degrees in
-the CI run of ``95d59c9`` (1.25-3.22 in the runs of ``b964791`` and ``984b86f`` before the latch
-tails moved to the rails) on the merged extraction (limit 4), and was 1.13-2.90 degrees on the
-flat one in the run of ``8ccfe94``; the merged devices draw their own mismatch, so the samples
-differ. Over 30 samples of another seed (``signoff sim ... quad --samples 30 --seed 2``, outside
-CI) the two netlists spread alike: a mean of 2.36 and 2.33 degrees, a standard deviation of 0.79
-and 1.05 degrees, and 1 and 2 samples above 4 degrees (4.53 and 4.58), merged and flat. On the
-standard-threshold ring it was 1.2-3.1 degrees over the ten samples. The
-planted layout fault, ck0 drawn with a 400 um spur, raises it past the limit.
+middle band 8 and at bands 0 and 11, in ten fixed-seed mismatch samples at tt and ten at
+ss_110C_1v71, where a sample once stopped the earlier ring in band 0. Every band must start in
+every sample. The figures are in "Block results". The planted layout fault, ``ck0`` drawn with a
+400 um spur, must raise the quadrature error past its limit.
 
 The picture is drawn from the built GDS by ``doc/plot_layout.py`` (``make layout``).
 
@@ -752,419 +885,145 @@ short benches at the point where each of their figures is worst.
 Ring over the range
 ~~~~~~~~~~~~~~~~~~~
 
-Bench ``ring_range`` (extracted ring; bias, DAC, V-to-I and clock buffers schematic), run with
-``signoff sim signoff/lane.toml ring_range`` at the 12 points on the final ring before the CI
-run. Band margin, DAC half span and the proportional step are at the band and DAC code chosen
-at that point; drift room is the DAC codes left once the DAC has brought that band back to
-625 MHz at the other end of the temperature range (acquired at -40 C, the ring is taken to
-110 C and the other way round). Every band starts from a supply ramp and from the latched
-state at every point (at least 22 full-swing cycles within 24 periods, 20 needed).
+Bench ``ring_range`` (extracted ring; bias, DAC, V-to-I and clock buffers schematic) runs at the
+12 points in the CI run. It sweeps every band at mid DAC code and both DAC ends in the two
+bands nearest 625 MHz, and reads the loop gains, the feed margin and the duty cycle at the band
+and DAC code chosen at that point. Drift room is the DAC codes left once the DAC has brought
+that band back to 625 MHz at the other end of the temperature range (acquired at -40 C, the
+ring is taken to 110 C and the other way round). Bands 0, 8 and 15 start from a supply ramp,
+from the latched state and from both halves equal at every point (at least 20 full-swing
+cycles within 24 periods).
 
 .. list-table::
    :header-rows: 1
 
-   * - Point
-     - Band / DAC
-     - Band margin %
-     - DAC half span %
-     - Band step %
-     - DAC step %
-     - Prop. step %
-     - K_int %/V
-     - Drift %
-     - Drift room (codes)
-   * - tt -40 C 1.71 V
-     - 3 / 30
-     - 7.78
-     - 7.54
-     - 3.19
-     - 0.256
-     - 1.418
-     - 2.96
-     - +1.99
-     - 20.6
-   * - tt -40 C 1.89 V
-     - 4 / 26
-     - 7.09
-     - 7.87
-     - 3.23
-     - 0.264
-     - 1.435
-     - 3.19
-     - +2.43
-     - 16.2
-   * - tt 110 C 1.71 V
-     - 4 / 34
-     - 5.46
-     - 5.81
-     - 2.76
-     - 0.209
-     - 1.055
-     - 2.09
-     - -2.27
-     - 19.9
-   * - tt 110 C 1.89 V
-     - 5 / 25
-     - 5.89
-     - 6.54
-     - 2.83
-     - 0.229
-     - 1.194
-     - 2.48
-     - -2.77
-     - 25.3
-   * - ss -40 C 1.71 V
-     - 0 / 40
-     - 5.33
-     - 7.41
-     - 3.78
-     - 0.254
-     - 1.342
-     - 2.52
-     - +2.12
-     - 22.7
-   * - ss -40 C 1.89 V
-     - 1 / 29
-     - 7.89
-     - 7.84
-     - 3.84
-     - 0.266
-     - 1.422
-     - 2.85
-     - +2.83
-     - 17.0
-   * - ss 110 C 1.71 V
-     - 0 / 28
-     - 5.58
-     - 5.34
-     - 3.31
-     - 0.196
-     - 1.013
-     - 1.82
-     - -2.96
-     - 22.7
-   * - ss 110 C 1.89 V
-     - 2 / 30
-     - 6.59
-     - 6.23
-     - 3.41
-     - 0.222
-     - 1.121
-     - 2.11
-     - -3.27
-     - 19.7
-   * - ff -40 C 1.71 V
-     - 8 / 31
-     - 7.88
-     - 7.57
-     - 2.66
-     - 0.255
-     - 1.406
-     - 3.33
-     - +0.31
-     - 29.2
-   * - ff -40 C 1.89 V
-     - 10 / 32
-     - 7.77
-     - 7.75
-     - 2.67
-     - 0.258
-     - 1.373
-     - 3.47
-     - +0.25
-     - 30.9
-   * - ff 110 C 1.71 V
-     - 8 / 29
-     - 6.33
-     - 6.09
-     - 2.31
-     - 0.215
-     - 1.123
-     - 2.53
-     - -0.46
-     - 29.2
-   * - ff 110 C 1.89 V
-     - 10 / 31
-     - 6.94
-     - 6.67
-     - 2.35
-     - 0.230
-     - 1.171
-     - 2.77
-     - -0.25
-     - 30.9
+   * - Row
+     - Limit
+     - Over the 12 points
+     - Worst at
+   * - Band margin (%)
+     - at least 2
+     - 4.49-7.18
+     - ss 110 C 1.89 V
+   * - DAC half span (%)
+     - at least 4
+     - 6.26-7.31
+     - tt 110 C 1.89 V
+   * - Band step (%)
+     - at most 6
+     - 2.32-3.56
+     - ss -40 C 1.71 and 1.89 V
+   * - DAC step (%)
+     - at most 0.28
+     - 0.2137-0.2479
+     - ss -40 C 1.71 V
+   * - Proportional step, both pairs late (%)
+     - 1.0-1.5
+     - 1.074-1.280
+     - tt 110 C 1.71 V
+   * - K_int (%/V)
+     - 1.5-4
+     - 2.23-3.30
+     - ff -40 C 1.71 V
+   * - Supply pushing (%/V)
+     - -10 to +10
+     - -4.47 to +2.01
+     - ss 110 C 1.71 V
+   * - Feed margin at the peak of ``vring`` (mV)
+     - at least 50
+     - 63.0-234.3
+     - ss 110 C 1.71 V
+   * - Duty cycle farthest from 50 % (%)
+     - 48-52
+     - 50.97-51.84
+     - ss -40 C 1.71 V
+   * - Preset farthest from its rail (% of vdd)
+     - at most 10
+     - 0.0-0.2
+     - ff 110 C 1.71 and 1.89 V
+   * - Drift room (DAC codes)
+     - at least 1
+     - **-24.90 to +1.95**, 10 of 12 under 1
+     - **ff 110 C 1.89 V**
+   * - Start of bands 0, 8 and 15
+     - all start
+     - all start, 22-23 full-swing cycles
+     - 22 cycles at six points (band 0 or 8)
 
-Drift is the frequency change at the acquired codes to the other end of the temperature range.
-At tt 27 C 1.8 V the model's acquisition on this ring chose band 5 at DAC 35 (``make
-typical-params``, model bench at tt); the locked corners' ``ring`` figures are in "Margins".
-The old standard-threshold ring moved 582 / 626 / 669 MHz at -40 / 27 / 110 C at fixed typical
-codes and reached only 571 MHz at ss -40 C 1.71 V. The table is from the CI run of ``95d59c9``.
-The proportional step holds 1.013-1.435 % at the 12 points; at ss, 110 C, 1.71 V (the locked
-slow corner's own point) the ring now picks band 0 at DAC 28, where the 4 uA is a larger share
-of ``ictl`` than at band 1 and DAC 35 on the ring before its latch tails moved to the rails
-(0.995 % there once settled). The bench takes 136-174 CPU s a point (``bench_cpu_s``; 680-1,010
-on a loaded machine before the merged extraction), most of it the 32 start-up runs.
+The band and DAC code chosen at each point are 5 / 26 and 6 / 35 at tt -40 C (1.71 and 1.89 V), 1 /
+31 and 1 / 32 at tt 110 C, 3 / 36 and 3 / 35 at ss -40 C, 0 / 38 and 0 / 41 at ss 110 C, 10 / 31 and
+10 / 31 at ff -40 C, and 3 / 27 and 3 / 26 at ff 110 C, so the range uses bands 0, 1, 3, 5, 6 and
+10. The drift room misses at 10 of the 12 points (bold in the table) and is on the pending list (see
+"Known limits").
 
 Current control over the range
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The same runs print how far the frequency follows the starving current and the supply, at the
-chosen codes: the current gain d ln f / d ln I for the proportional step's 4 uA over the DAC and
-V-to-I current into ``ictl``, the pushing for every supply 50 mV up with codes, ``v_int`` and
-the bias current held, split into the move of the ``ictl`` current itself (the DAC and V-to-I
-output conductance) and the ring's own pushing at fixed current (the pushing less the gain
-times that move), and for the p and n tails the share of the period that the least saturated
-tail finger is saturated. The last column is the preset farthest from its rail, 1 ns before
-``rst_n`` is released, over every band's start-up from the supply ramp and the latched state
-(CI run of ``95d59c9``, extracted ring). The locked ss and ff corners coincide with two of the
-range points.
+The same runs print how far the frequency follows the control current and the supply, at the
+chosen codes: the current gain d ln f / d ln I for a test current of 4 uA added to the DAC's and
+V-to-I's current into ``ictl``, and the pushing for every supply 50 mV up with codes, ``v_int``
+and the bias current held. The pushing is split into the move of the ``ictl`` current itself
+(the DAC, V-to-I and bias output conductance) and the ring's own pushing at fixed current (the
+pushing less the gain times that move). The feed margin is the least of the feed mirror's and
+cascode's drain-source voltage over its saturation voltage at the peak of ``vring`` over the
+settled window. The locked corners add three points, two of which coincide with range points.
 
 .. list-table::
    :header-rows: 1
 
-   * - Point
-     - Band / DAC
-     - Current gain
-     - Pushing (%/V)
-     - Of which ``ictl`` / ring at fixed current (%/V)
-     - Tails saturated, p / n (% of the period)
-     - Preset from its rail (% of vdd)
-   * - tt -40 C 1.71 V
-     - 3 / 30
-     - 0.703
-     - +30.1
-     - +25.0 / +12.6
-     - 0.0 / 0.0
-     - 0.0 (band 15)
-   * - tt -40 C 1.89 V
-     - 4 / 26
-     - 0.728
-     - +13.5
-     - +17.4 / +0.8
-     - 0.0 / 4.6
-     - 0.0 (band 12)
-   * - tt 27 C 1.8 V
-     - 4 / 26
-     - 0.671
-     - +17.4
-     - +16.9 / +6.1
-     - 0.0 / 0.0
-     - 0.1 (band 0)
-   * - tt 110 C 1.71 V
-     - 4 / 34
-     - 0.560
-     - +28.1
-     - +16.9 / +18.6
-     - 0.0 / 0.0
-     - 0.1 (band 0)
-   * - tt 110 C 1.89 V
-     - 5 / 25
-     - 0.631
-     - +12.8
-     - +12.6 / +4.8
-     - 0.0 / 0.0
-     - 0.2 (band 0)
-   * - ss -40 C 1.71 V
-     - 0 / 40
-     - 0.683
-     - +41.9
-     - +25.6 / +24.4
-     - 0.0 / 0.0
-     - 0.1 (band 10)
-   * - ss -40 C 1.89 V
-     - 1 / 29
-     - 0.725
-     - +20.5
-     - +18.2 / +7.4
-     - 0.0 / 0.0
-     - 0.1 (band 14)
-   * - ss 110 C 1.71 V
-     - 0 / 28
-     - 0.524
-     - +35.7
-     - +17.6 / +26.5
-     - 0.0 / 0.0
-     - 0.1 (band 1)
-   * - ss 110 C 1.89 V
-     - 2 / 30
-     - 0.599
-     - +18.5
-     - +12.4 / +11.1
-     - 0.0 / 0.0
-     - 0.2 (band 1)
-   * - ff -40 C 1.71 V
-     - 8 / 31
-     - 0.705
-     - +24.8
-     - +23.9 / +7.9
-     - 0.0 / 0.0
-     - 0.0 (band 0)
-   * - ff -40 C 1.89 V
-     - 10 / 32
-     - 0.717
-     - +12.6
-     - +17.3 / +0.1
-     - 0.0 / 6.2
-     - 0.0 (band 9)
-   * - ff 110 C 1.71 V
-     - 8 / 29
-     - 0.591
-     - +21.0
-     - +16.9 / +11.1
-     - 0.0 / 0.0
-     - 0.5 (band 4)
-   * - ff 110 C 1.89 V
-     - 10 / 31
-     - 0.637
-     - +9.6
-     - +12.9 / +1.4
-     - 0.0 / 0.0
-     - 0.5 (band 2)
+   * - Figure
+     - Over the 15 points
+     - Worst at
+   * - Current gain (printed, no row)
+     - 0.573-0.673
+     - tt 110 C 1.71 V
+   * - Supply pushing (%/V)
+     - -4.47 to +2.01
+     - ss 110 C 1.71 V
+   * - Of which the ``ictl`` current (%/V)
+     - +0.34 to +0.59
+     - ss -40 C 1.71 V
+   * - Of which the ring at fixed current (%/V)
+     - -4.81 to +1.76
+     - ss 110 C 1.71 V
+   * - Feed margin, cascode / mirror (mV)
+     - 63.0-390.3 / 90.3-234.3
+     - ss 110 C 1.71 V
+   * - ``vring`` mean / peak (V)
+     - 0.996-1.199 / 1.000-1.206
+     - ss -40 C 1.71 V
+   * - Preset farthest from its rail (% of vdd)
+     - 0.0-0.2
+     - ff 110 C 1.71 and 1.89 V
 
-The current gain is 0.52-0.73 and the pushing 9.6-41.9 %/V, highest at ss and at -40 C with
-1.71 V. The ``ictl`` current alone moves 12.4-25.6 %/V with the supply, and the ring at fixed
-current pushes +0.1 to +26.5 %/V, most where its tails give way to the supply. No tail finger is
-saturated for more than 6.2 % of the period, because a stage's two halves share one p tail and
-one n tail. Every preset is within 0.5 % of its rail (rows ``ring_preset`` and
-``ring_range_preset``, at most 10 %). The plan asks for a gain of at least 0.8 and at most
-15 %/V; the design failures ("Why the gain and the pushing pull apart") show that both need a
-regulated ring supply, so those rows are not written and the figures stay on the pending list.
-
-Ring stage study
-~~~~~~~~~~~~~~~~
-
-``make ring-study`` (bench ``ring_study`` of ``corners/study.toml``, outside CI) simulates
-stage variants with split tails, tail slices for the proportional step and stages 0 and 3
-gated through their bias lines, each in a ring with the lane's bias cell, DAC, V-to-I and clock
-buffers. Every block is a schematic and the ring carries no wiring unless the row says so, so
-the frequencies read high against a drawn ring. Band 5 at DAC 32, runs of 60 ns judged over
-the last 10 ns, since the wide p tails of the later variants load ``pbias`` with several pF and
-their frequency still creeps 20 ns after reset. Each cell gives tt / ss 110 C 1.71 V /
-ss -40 C 1.71 V / ff -40 C 1.89 V. The current gain is for 4 uA more into ``ictl``, the pushing
-for every supply 50 mV up, and the slice step for ``late`` on both pairs. The run was made on
-the sources of ``23839da``. The drawn ring reads a gain of 0.67 / 0.52 and pushing of
-17.4 / 35.7 %/V at the first two points (``ring`` bench at tt and ss in the CI run of
-``95d59c9``, extracted).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Variant
-     - Current gain
-     - Pushing (%/V)
-     - Slice step (%)
-     - Band 5 (MHz)
-     - Supply (mA)
-   * - ``split``: split tails, latch on ictl
-     - 0.79 / 0.70 / 0.79 / 0.79
-     - -7.3 / +2.9 / +16.6 / -3.3
-     - 1.52 / 1.16 / 1.31 / 1.59
-     - 552 / 531 / 510 / 640
-     - 2.1 / 2.0 / 1.7 / 2.5
-   * - ``split_fixed_latch``: latch on a fixed 300 uA
-     - 0.90 / 0.77 / 0.90 / 0.89
-     - -8.1 / +1.0 / +14.4 / -1.0
-     - 1.57 / 1.18 / 1.35 / 1.63
-     - 536 / 522 / 493 / 620
-     - 2.6 / 2.4 / 2.1 / 3.0
-   * - ``split_fixed_latch_wide_p``: and p cores 33/0.35 um
-     - 0.92 / 0.81 / 0.93 / 0.90
-     - -13.0 / -5.5 / +10.1 / -4.7
-     - 1.61 / 1.24 / 1.40 / 1.65
-     - 456 / 449 / 432 / 519
-     - 2.7 / 2.5 / 2.2 / 3.1
-   * - ``wide_p_tails``: and p tails twice as wide
-     - 0.91 / 0.81 / 0.92 / 0.88
-     - -12.6 / -7.0 / +12.0 / -5.4
-     - 1.59 / 1.28 / 1.43 / 1.56
-     - 491 / 483 / 457 / 562
-     - 2.8 / 2.7 / 2.3 / 3.3
-   * - ``wide_p_tails_more_current``: and a quarter more tail current
-     - 0.88 / 0.75 / 0.88 / 0.85
-     - -10.0 / +0.0 / +15.8 / -2.6
-     - 1.52 / 1.18 / 1.31 / 1.54
-     - 611 / 595 / 568 / 699
-     - 3.3 / 3.0 / 2.6 / 3.8
-   * - ``std_p_cores``: standard p cores 24/0.15 um
-     - 0.89 / 0.78 / 0.89 / 0.88
-     - +8.2 / +13.9 / +40.3 / +16.3
-     - 1.57 / 1.20 / 1.35 / 1.61
-     - 633 / 624 / 514 / 748
-     - 2.5 / 2.4 / 2.0 / 2.9
-   * - ``scaled_wired``: cores x2, tails x2.5, 50 fF a node
-     - 0.94 / 0.77 / 0.93 / 0.98
-     - -18.0 / -1.5 / +7.2 / -10.1
-     - 1.15 / 0.87 / 0.87 / 1.28
-     - 518 / 521 / 494 / 553
-     - 6.0 / 5.5 / 4.9 / 7.0
-   * - ``searched``: best of a random search, 50 fF a node
-     - 0.84 / 0.70 / 0.84 / 0.85
-     - -6.3 / +5.3 / +17.5 / +1.6
-     - 0.90 / 0.65 / 0.77 / 0.94
-     - 579 / 572 / 525 / 659
-     - 4.7 / 4.4 / 3.9 / 5.4
-   * - ``long_n_tails``: n tails and mirrors at 0.49 um, 50 fF a node
-     - 0.86 / 0.69 / 0.82 / 1.01
-     - -16.7 / +2.8 / +7.3 / -30.4
-     - 0.67 / 0.51 / 0.49 / 0.94
-     - 606 / 577 / 570 / 608
-     - 4.3 / 3.9 / 3.6 / 4.7
-   * - ``long_n_tails_fingered``: the same in fingers of one slice each
-     - 0.84 / 0.68 / 0.81 / 0.99
-     - -15.5 / +4.9 / +6.8 / -29.4
-     - 1.12 / 0.95 / 1.00 / 1.37
-     - 610 / 574 / 576 / 618
-     - 4.3 / 3.9 / 3.6 / 4.8
-   * - ``long_n_tails_lvt``: the same with low-threshold n tails
-     - 0.85 / 0.69 / 0.82 / 1.00
-     - -15.1 / +3.1 / +6.7 / -26.5
-     - 0.63 / 0.47 / 0.49 / 0.83
-     - 609 / 579 / 570 / 616
-     - 4.3 / 3.9 / 3.6 / 4.7
-   * - ``two_stage``: two stages at half the current, 50 fF a node
-     - 1.08 / 0.96 / 1.00 / 1.07
-     - -47.6 / -32.3 / -24.9 / -43.8
-     - 1.70 / 1.23 / 0.99 / 2.24
-     - 591 / 614 / 554 / 565
-     - 1.9 / 1.8 / 1.6 / 2.1
-   * - ``fingered``: tails in fingers equal to a slice
-     - 1.07 / 0.88 / 1.10 / 1.29
-     - -26.2 / -13.5 / -6.7 / -11.3
-     - 1.54 / 1.15 / 1.17 / 2.17
-     - 405 / 410 / 366 / 347
-     - 5.3 / 4.9 / 4.2 / 5.5
-
-No variant holds a gain of at least 0.8 at ss when hot while it runs band 5 near 625 MHz. The
-ones that do run band 5 at 449 and 483 MHz there before wiring (``split_fixed_latch_wide_p``,
-``wide_p_tails``) and at 410 MHz with it (``fingered``). ``two_stage`` follows its current
-everywhere at half the supply current but pushes -25 to -48 %/V. Earlier runs of this study waited only 20 ns
-and read ``searched`` at 0.81 at ss when hot; settled it is 0.70. The design failures ("Ring
-current control") give the reasons.
-
+A current-fed ring's step is g times the slices' share, so its spread over the range follows
+the spread of g. The starved ring's figures at these points, and the stage variants that led to
+feeding the ring on its own node, are in the design failures ("Ring current control").
 
 Other blocks over the range
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The short block benches were run at the 12 range points and the crossed corners (120 runs,
-``signoff sim`` with ``--at``, schematic), and each row got an own row at the point where its
-figure is worst (``signoff/rows``): the retiming slack at ss -40 C 1.71 V (142.5 ps after the
-detector's low-threshold retiming path, against 58.3 ps before), the detector latency and pump
-compliance there, the pump mismatch at ff -40 C 1.71 V, the CTLE common mode at ff 110 C 1.89 V
-and ss -40 C 1.71 V, the code-7 peaking at ff 110 C 1.71 V, the bias currents at both ends, and
-the slicer's current and kickback at ff 110 C 1.89 V. Three slicer figures miss at hot, high-
-supply points and are on the pending list with three attempts each: the kickback at the
-sampling instants (3.85 mV against 3 mV at ff 110 C 1.89 V; 3.24 at tt, 3.33 at ff 110 C
-1.71 V) and the slicer current (108.0 uA against 100 uA at ff 110 C 1.89 V; 106.5 at tt, 104.7
-at ss). The deserializer and window comparator keep at least 3.5 times their limits
-everywhere, so they have no extra rows.
+The short block benches were run at the 12 range points and the crossed corners (120 runs, ``signoff
+sim`` with ``--at``, schematic) before the ring, its feed, the clock buffers, the bias cell and the
+pump were changed, and each row got an own row at the point where its figure was worst
+(``signoff/rows``): the retiming slack at ss -40 C 1.71 V, the loop delay and pump compliance there,
+the pump mismatch at ff -40 C 1.71 V, the CTLE common mode at ff 110 C 1.89 V and ss -40 C 1.71 V,
+the code-7 peaking at ff 110 C 1.71 V, the bias currents at both ends, and the slicer's current and
+kickback at ff 110 C 1.89 V. The deserializer and window comparator kept at least 3.5 times their
+limits everywhere in that sweep, so they have no extra rows. CI runs every such row. The slicer's
+current misses at ff 110 C 1.89 V (108.0 uA against 100 uA; slicer bench, schematic) and is on the
+pending list with three attempts. The kickback at the other slicers' sampling instants there, behind
+the new clock buffers, is 3.31 mV against 3 mV, so it still misses and is on the pending list too.
+The retiming slack at ss -40 C 1.71 V is 142.2 ps against 100 ps.
 
 The lane at the range's extremes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make crossed-lane`` runs the whole lane bench (transistors, extracted ring, codes from the C
-training on the RTL around the model) at the two extremes of the range, outside CI. Runs of
-2026-12-22 on the sources of ``9b83f79`` (the ring with its latch tails on the rails), both
-corners with their passives at the same extreme, 18 minutes for the two side by side.
+training on the RTL around the model) at the two extremes of the range, outside CI. It has not
+been run on the current-fed ring. The runs below are of 2026-12-22 on the sources of
+``9b83f79``, the last starved ring, both corners with their passives at the same extreme,
+18 minutes for the two side by side.
 
 .. list-table::
    :header-rows: 1
@@ -1200,22 +1059,21 @@ corners with their passives at the same extreme, 18 minutes for the two side by 
      - 1,118
      - 605
 
-Every lane row is met at both points. The dither at ss cold is above the plan's 0.1 UIpp, as at
-the locked slow corner (on the pending list). The ring before its latch tails moved to the rails
-gave 0 errors at both points too (runs of 2026-12-21 on ``8ccfe94`` and ``4ad3bb9``: 380.6 mV /
-0.655 UI and 272.0 mV / 0.777 UI, dither 0.150 and 0.077 UIpp).
+Every lane row was met at both points. The dither at ss cold was above the plan's 0.1 UIpp, as
+at the locked slow corner of that time.
 
 Supply ripple
 ~~~~~~~~~~~~~
 
 ``make supply`` runs the whole lane bench at tt_27C_1v80, outside CI, with ripple on the lane's
 ``vdd``. The source is an ideal 1.8 V plus a 15 mV sine at 10 MHz (30 mVpp), behind 1 nH and
-0.5 ohm. The drivers, references and code levels stay ideal. The run of 2026-12-21 was made on
+0.5 ohm. The drivers, references and code levels stay ideal. It has not been run on the
+current-fed ring. The runs below are on the starved ring, whose supply pushing was the reason
+for feeding the ring on its own node. The run of 2026-12-21 was made on
 the working tree of bcb6e60, which holds the sources of b964791 with the ripple option added to
 the lane bench (transistors, merged extracted ring, codes from the C training on the RTL around
 the model). The lane drew 5.76 mA from ``vdd`` on average, so its supply sat 2.9 mV below the
-source. The column without ripple is the typical corner of the CI run of b964791. Both are on
-the ring before its latch tails moved to the rails.
+source. The column without ripple is the typical corner of the CI run of b964791.
 
 .. list-table::
    :header-rows: 1
@@ -1263,33 +1121,30 @@ the ring before its latch tails moved to the rails.
      - 770
      - 836
 
-The lane makes no errors with the ripple, and it costs 0.056 UI of eye width and raises the
-dither from 0.114 to 0.176 UIpp. The model has no supply ripple, and its ring differs from the
-lane's by 0.155 %, so the ring row (at most 0.1 %) is missed and ``make supply`` ends in an
-error. Every other lane row is met. The target also checks that the bench printed each of its
-figures as a number, and all of them were.
+The lane made no errors with the ripple, and the ripple cost 0.056 UI of eye width and raised
+the dither from 0.114 to 0.176 UIpp. The model has no supply ripple, and its ring differed from
+the lane's by 0.155 %, so the ring row (at most 0.1 %) was missed and ``make supply`` ended in
+an error. Every other lane row was met. The target also checks that the bench printed each of
+its figures as a number, and all of them were.
 
-The run of 2026-12-22 on the sources of ``9b83f79`` (the ring with its latch tails on the rails,
-codes 4, 5, 35) made no errors in 160 bits from bit 92 either, but its clock stayed within
-0.1 UI of its lock point only from bit 161, which leaves 91 bits for the eye against the
+The run of 2026-12-22 on the sources of ``9b83f79`` (the last starved ring, codes 4, 5, 35)
+made no errors in 160 bits from bit 92 either, but its clock stayed within 0.1 UI of its lock
+point only from bit 161, which leaves 91 bits for the eye against the
 bench's 127, so the bench printed no eye and ``make supply`` ended in an error. Read from the
 run's own waveforms with the bench's phase functions (a scratch script), the clock's phase over
 the compared bits spans 0.191 UIpp, against 0.073 UIpp without ripple in the CI run of
-``95d59c9`` and 0.176 UIpp with ripple on the ring before.
+``95d59c9`` and 0.176 UIpp with ripple in the run on bcb6e60.
 
 Bench time
 ----------
 
 Every command bench prints its own CPU seconds with its ngspice runs (``bench_cpu_s``); for the
-deck benches the table gives the span of their run folder's file times. The CI run of
-``95d59c9`` on a clean clone took 22.5 minutes for the whole of ``.ci/run``: about 1 minute of
-tests, 1,033 s for the lane configuration's benches and 120 s for its four planted faults. The
-benches took about 8,100 CPU s in all, against about 7,100 in the CI run of ``984b86f``
-(18.7 minutes) and 31,000 in the run of ``2e5d569`` before the merged extraction. The ring's gain
-points and the model's ring points now wait 16-20 ns for the bias lines instead of 8-16 ns,
-which adds to the ring, model and lane benches; benches that did not change (``ctle_pick``,
-``slicer_quad``, ``logic``) also ran 10-40 % slower than in ``984b86f``, so part of the rise is
-the machine. Largest first, from ``95d59c9``:
+deck benches the table gives the span of their run folder's file times. The whole of ``.ci/run``
+took 48 minutes in the CI run named at the top (44 minutes in the run of ``a0e51b5``), against
+an aim of 30 minutes, and the lane configuration's spec benches took 2,706 s and its planted
+faults 139 s. The lane, model and training benches wait 60-80 ns in each of their ring points for
+the ring to settle after reset. The last column is the CI run of
+``95d59c9`` on the starved ring (22.5 minutes in all), whose order the table keeps.
 
 .. list-table::
    :header-rows: 1
@@ -1298,155 +1153,181 @@ the machine. Largest first, from ``95d59c9``:
      - Runs
      - CPU s a run
      - In all
-     - Run of ``984b86f``
+     - CPU s a run, ``95d59c9``
    * - ``lane``
      - 3 corners
+     - 1,377 / 1,748 / 1,537 (tt / ss / ff)
+     - 4,662
      - 642 / 1,073 / 704 (tt / ss / ff)
-     - 2,418
-     - 510 / 836 / 582
    * - ``ring_range``
      - 12 points
+     - 198-353
+     - 2,898
      - 136-174
-     - 1,836
-     - 131-168
    * - ``flow``
      - 1
+     - 619 (526 s wall)
+     - 619
      - 548 (315 s wall on four threads)
-     - 548
-     - 550
    * - ``ring``
      - 3 corners
+     - 595 / 512 / 1,082
+     - 2,189
      - 178 / 168 / 203
-     - 548
-     - 162 / 150 / 186
    * - ``training``
      - 3 corners
+     - 776 / 623 / 895
+     - 2,294
      - 156 / 152 / 176
-     - 484
-     - 132 / 112 / 130
    * - ``model``
      - 3 corners
+     - 758 / 597 / 859
+     - 2,214
      - 158 / 149 / 166
-     - 473
-     - 125 / 121 / 132
    * - ``slicer_quad``
      - 3 corners, 2 points
-     - 78 / 74 / 86, own points 65 and 72
+     - 79 / 80 / 83, own points 66.7 and 67.2
      - 376
-     - 60 / 58 / 65, 65 and 62
+     - 78 / 74 / 86, own points 65 and 72
    * - ``latency``
      - 3 corners, 1 point
+     - 184 / 178 / 204, own point 195
+     - 761
      - 55 / 52 / 57, own point 55
-     - 219
-     - 50 / 51 / 50, 57
    * - ``quad``
-     - 10 samples at tt
+     - 10 samples at tt, 10 at ss_110C_1v71
+     - 40-45 at tt, 28-35 at ss
+     - 727
      - 16-24
-     - 197
-     - 15-24
    * - ``cdr`` (deck)
      - 3 corners, 2 points
+     - 14-35 s wall
+     - 110 s wall
      - 23-64 s wall
-     - 176
-     - 21-55 s wall
    * - ``deser``
      - 3 corners
+     - 73 / 67 / 84
+     - 225
      - 60 / 51 / 63
-     - 174
-     - 68 / 60 / 73
    * - ``slicer_offset`` (deck)
      - 10 samples at tt
+     - 18-28 s wall
+     - 220 s wall
      - 14-22 s wall
-     - 172
-     - 10-11 s wall
    * - ``logic``
      - 1
+     - 164
+     - 164
      - 162
-     - 162
-     - 131
    * - ``wincmp`` (deck)
      - 3 corners
+     - 34-37 s wall
+     - 106 s wall
      - 31-37 s wall
-     - 103
-     - 27-33 s wall
    * - ``ctle_pick``
      - 3 corners
+     - 35 / 41 / 146
+     - 222
      - 29 / 32 / 41
-     - 102
-     - 22-25
    * - ``channel``
      - 1
+     - 22
+     - 22
      - 26
-     - 26
-     - 23
    * - ``ctle_ac``, ``slicer``, ``ctle_op``, ``bias``, ``term`` (decks)
      - 22 in all
+     - up to 13 s wall, and 120 s for ``ctle_ac`` at ff
+     - 188 s wall
      - under 12 s wall each
-     - 64
-     - 40
-
-The ring benches fell most when the merged extraction took the ring from 338 devices to 111,
-KLU and a list of saved vectors took about a quarter off each ring deck, and the full ring bench
-began to sweep as the range bench does. The lane bench keeps its 299 bits, which its rows need,
-and takes 642-1,073 CPU s a corner with its block simulations, model and training. The
-quadrature runs end once their edges are counted, the four-slicer bench runs on KLU with a
-shorter clock run and ends just after its last aperture, the deserializer's clock run is
-shorter, and the flow places its cells with two free sites beside each.
 
 Margins
 -------
 
-Every row of both configurations in the CI run of ``9b83f79`` (the first with the preset rows;
-its figures match the run of ``95d59c9`` that the tables above quote, except the lane at ff,
-see below), at the corner nearest its limit, with the room to the limit in % of the limit
-(blank where the limit is zero). The table is made by ``doc/margins.py`` from the values that
-``signoff run`` wrote for each row.
+Every row of both configurations, at the corner nearest its limit, with the room to the limit in %
+of the limit (blank where the limit is zero). The table is made by ``doc/margins.py`` from the
+values that ``signoff run`` wrote for each row, here those of the CI run of ``d520f7e`` for both
+configurations. The missed spec rows are those of "Known limits", and three stretch rows are missed
+as well.
 
 .. include:: margins.rst
 
 Known limits
 ------------
 
-Every item below is on the pending list. The first four and the range item have three
-recorded attempts each in the design failures document; the ring's current control has five
-recorded attempts and an analysis that it needs a regulated ring supply, and the loop delay
-needs a decision that reaches the tails without the pump.
+Every item below is on the pending list. The slicer items, the dither, the pull-in, the eye
+with aggressors and the lane's CPU time have three recorded attempts each in the design
+failures document.
 
-- The slicer's single-ended kickback is 78-109 mV through 400 ohm, mostly common mode, and gone
-  within about 100 ps. The differential kick and the kick at the sampling instants are within
-  budget. Input switches that open during the decision brought it to 7-9 mV but could not follow
-  the input in the four-slicer bench.
-- The recovered clock's dither in the lane is 0.073, 0.113 and 0.119 UIpp at tt, ss and ff
-  over the compared bits (0.150 at ss_n40C_1v71 in an earlier run), above the plan's 0.1 UIpp
-  at ss and ff: the settled clock follows the PRBS7 pattern's edge positions. In the model it
-  needs a tracking step near 0.9-0.95 %, below the 1.0 % of ``ring_prop_step``. The model pulls
-  in from half a UI in 117-153 UI against the plan's 60 UI, and a gear shift (three times the
-  step for the first 128 UI) would meet it in the model but needs a new pump branch. No lane run
-  yet starts half a UI from its lock point, the worst start for pull-in.
-- The eye with aggressors is 53.3 % of the quiet eye at ff on the model, below the 55 %
-  stretch row. Only a band-limited CTLE (about 115 fF on each output) reached 56.8 % in the
-  model, at 9-20 % of the eye height. The model's aggressor search steps launch offsets by
-  1/8 UI, which reads this ratio about a point high at ff.
-- The lane bench takes 642-1,073 CPU s a corner with its block simulations, model and training
-  (CI run of ``95d59c9``), against the plan's 400 s aim for a run; the rest beside the block
-  simulations is training and the transistor runs of 299 bits (two side by side at ss). CI took
-  22.5 minutes, within the aim of 30 (see "Bench time").
-- Over the range, the slicer's kickback at the sampling instants and its supply current miss at
-  110 C and 1.89 V. See "Supply and temperature range" above.
+- The loop delay is 1.389, 1.549 and 1.189 clocks at tt, ss and ff and 1.533 clocks at ss,
+  -40 C, 1.71 V against 1.3 (``signoff sim`` of the latency bench on the working tree, extracted
+  ring). The slices switch within about 40 ps of a decision, but the detector still retimes
+  both triplets a whole clock after their first sample. The decision path is the next change
+  (design review, case 25).
+- At fixed codes the ring runs slower at 110 C than at -40 C by more than the DAC span of about
+  7 % each side, so codes acquired at one end of the range run out at the other. The ring bench
+  read a drift room of -23.4 codes at ff_n40C_1v89, 1.95 at ss and -0.45 at tt, and the range
+  bench -24.9 codes at worst, with 10 of the 12 points under 1 code (extracted ring, working
+  tree). The fix is an ``ictl`` that rises with temperature (design failures, "Drift over
+  temperature beyond the DAC span"), which is not built yet.
+- The ring settles for about 60 ns after reset's release (see "Current-fed ring"), and the ring
+  and range benches still read their sweeps 3-12.5 ns after release, where the ring runs up to
+  3.2 % fast at ss, 110 C and 1.06 % at tt. Their codes, margins and drift room are read on that
+  early ring. The fix is a release that holds ``vring``.
+- Read after the feed settles, the model's ring at tt, band 4, code 63 reaches only 619.0 MHz at
+  110 C, so the logic case ``temperature_ramp`` runs the DAC to its end and loses lock at the
+  hot end, and ``logic_failures`` reads 1 of 60. This is the drift beyond the DAC span above.
+- The feed adds 0.38-0.58 pF on ``vring`` (AC, schematic) and the extracted ring carries 630 fF
+  of wiring on it, against about 1 pF in all that the loop-delay budget allows (design review,
+  case 25). The whole has not been measured yet.
+- The slice cascodes leave saturation at ss, 110 C, 1.71 V at 280 uA of ``ictl`` (by 34 mV, in a
+  scratch run), since the switch drops about 70 mV.
+- A band capacitor whose switch is off leaves its bottom plate floating, and its DC level
+  depends on the start-up history: at 1.75 mA, tt, band 8 settled at 592-643 MHz in scratch runs
+  with different starts (schematic ring, ideal feed). The benches start from a fixed operating
+  point, so their figures repeat, but a real start may not.
 - The band capacitors load only the four output nodes of the ring, so its inner nodes are not at
   45 degrees. The outputs are in quadrature by symmetry.
-- The ring reaches 625 MHz on band 0 at ss with 110 C and 1.71 V (band margin 5.6 %), so the
-  slowest process and temperature use the fast end of the bank, and bands 12-15 are not used at
-  any point of the range.
-- The ring's proportional step spreads 1.013-1.435 % over the range for the fixed 4 uA, inside
-  its 1.0-1.5 % rows with little room, since the ring's frequency follows its current with a
-  gain of 0.52-0.73 (measured at the 15 points, see "Current control over the range"). Its
-  pushing is 9.6-41.9 %/V, of which 12.4-25.6 %/V is the ``ictl`` current's own move, and no
-  tail stays saturated. The stage variants in "Ring stage study" and the design failures show
-  that a gain of 0.8 at ss when hot and 15 %/V everywhere need a regulated ring supply.
-- The drawn ring has a stable state with both halves of every stage equal (all clocks near
-  1.5-1.6 V), found in scratch runs started there; start-up from reset never reaches it in the
-  ring bench, but nothing detects it.
-- The loop delay read on the running ring is 1.55-2.03 clocks against 1.3: the pump's own delay
-  into a diode is 1.14-1.23 clocks, and the ``ictl`` and ``pbias`` poles add the rest. The
-  model takes the measured delay.
+- The integral pump's charge per pulse moves with ``v_int`` (8.3 up and 7.1 down fC at 0.7 V,
+  6.6 and 8.1 fC at 1.1 V, scratch toggling run at tt), because its switched source nodes swing
+  between its dump and ``v_int``. No row covers it.
+- The window must hold the 0.41 % that acquisition may leave, which needs K_int of at least 2.1 %/V,
+  and the meter accepts a code up to about 2.6 counts from 640 (0.51 % with the far end), which
+  needs about 0.57 % of window. K_int is 2.23 %/V at its lowest (ss, 110 C, 1.89 V). The V-to-I
+  keeps its own gain rather than a fixed share of the ring's current (design review, case 27).
+- A DAC step while running led the sampling phase by 0.18-0.25 UI within 6 ns in the review of
+  the signed-off lane. There are no current-steering DAC cells and no DAC-step bench yet.
+- The slicer's single-ended kickback is 78-109 mV through 400 ohm, mostly common mode, and gone
+  within about 100 ps. The differential kick is within budget, and so is the kick at the sampling
+  instants except at ff, 110 C, 1.89 V (below). Input switches that open during the decision brought
+  the single-ended kick to 7-9 mV but could not follow the input in the four-slicer bench.
+- The slicer's supply current misses at ff, 110 C, 1.89 V (108.0 uA against 100 uA, slicer bench).
+  The kickback at the sampling instants missed there too before the clock buffers changed (3.85 mV
+  against 3 mV, four-slicer bench), and still misses behind the present ones at 3.31 mV (CI run of
+  ``d520f7e``). See "Other blocks over the range".
+- On the starved ring the recovered clock's dither in the lane was 0.073, 0.113 and 0.119 UIpp at
+  tt, ss and ff (CI run of ``95d59c9``), above the plan's 0.1 UIpp at ss and ff, because the settled
+  clock follows the PRBS7 pattern's edge positions. On this ring it is 0.065, 0.126 and 0.094 UIpp
+  (CI run of ``d520f7e``), above the plan at ss only. In the model 0.1 UIpp needs a tracking step
+  near 0.9-0.95 %, below the 1.0 % of ``ring_prop_step``.
+- The model pulled in from half a UI in 117-153 UI against the plan's 60 UI in the CI run of
+  ``95d59c9`` (123, 104 and 116 UI at tt, ss and ff on this ring). The ring has gear slices for
+  pull-in (``prop_gear``), but the lane ties them to ``vss`` and the sequencer raises no gear
+  after ``cdr_en`` yet. No lane run yet starts half a UI from its lock point, the worst start
+  for pull-in.
+- The eye with aggressors was 53.3 % of the quiet eye at ff on the model in the CI run of
+  ``95d59c9``, below the 55 % stretch row (53.3 % on this ring too). Only a band-limited CTLE (about
+  115 fF on each output) reached 56.8 % in the model, at 9-20 % of the eye height. The model's
+  aggressor search steps launch offsets by 1/8 UI, which reads this ratio about a point high at ff.
+- The lane bench took 1,377, 1,748 and 1,537 CPU s at tt, ss and ff with its block simulations,
+  model and training in the CI run of ``d520f7e`` (642-1,073 CPU s on the starved ring in the CI
+  run of ``95d59c9``), against the plan's 400 s aim for a run. Its ring points now wait 60-80 ns
+  for the ring to settle after reset. The lane configuration's spec benches took 2,706 s in that
+  run and the whole run 48 minutes, over CI's 30-minute aim (see "Bench time").
+- Over 30 mismatch samples of another seed at tt (``signoff sim`` of the quad bench with
+  ``--samples 30 --seed 2`` on ``a0e51b5``, outside CI), the current-fed ring started in every
+  sample and its quadrature error read 1.05-3.47 degrees against the 4-degree limit. On the
+  starved ring the same seed had put 1 of 30 samples on the merged extraction and 2 of 30 on the
+  flat one over the limit.
+- Two CI runs of the same benches on the starved ring (``95d59c9`` and ``9b83f79``) agreed at tt
+  and ss to every printed digit, but not at ff: the ff simulations were not bit-identical from
+  run to run, for a cause not found.

@@ -318,7 +318,7 @@ Bench expected codes garbled by negative numbers
    The bench now codes early as 2 and late as 1.
 
 Recovered clock dither over the plan's rule (first attempt)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The lane measured 0.105, 0.119 and 0.109 UIpp at tt, ss and ff against the 0.1 UIpp of the
 (2D+1) rule. The detector's latency is 1.147, 1.184 and 1.124 clocks (``signoff sim`` of the
 ``cdr`` bench at each corner, schematic). The rule allows D up to 1.295 clocks at tt's
@@ -340,7 +340,7 @@ a typical slicer decision at tt, before the mux delay and the slower decisions a
 the 100 ps the plan asks for. Nothing was changed in ``pd.sch``.
 
 Recovered clock dither over the plan's rule (second attempt)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 Next we tried a smaller proportional step, in the model with the runs above. The dither at D
 1.141 clocks is 0.105-0.106 UIpp at 1.0 %, 0.109-0.112 at 1.075 %, 0.117-0.118 at 1.15 %,
 0.126-0.128 at 1.25 %, 0.131-0.132 at 1.3 % and 0.138-0.139 at 1.393 %, while pull-in grows
@@ -361,7 +361,7 @@ lanes side by side, so ``cp.sch`` was not changed. A step small enough to meet 0
 margin is below what ``ring_prop_step`` and the ``I_p`` rows allow.
 
 Recovered clock dither over the plan's rule (third attempt)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The last variant drives the proportional path from a majority of early and late over two UI,
 meaning the two triplets of one clock, in the model with the runs above and the typical step.
 In the first form the path moves the full step for one clock only when both triplets agree,
@@ -390,7 +390,7 @@ and ckb270 buffers out of the long runs and coarsened the msff setup and hold sw
 The bench now takes about 5 minutes a corner.
 
 Deserializer testbench still over its CPU budget (second attempt)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 We timed each ngspice run of the testbench at tt_27C_1v80 (schematic). The two data runs
 spend about 100 CPU s each evaluating some 530 transistors, so they alone are over the 150 s
 budget. Splitting the flip-flop sweep into four decks cut its subcircuit expansion from 65 s to
@@ -460,7 +460,7 @@ under 1 % of room at both ends, so the fix has to narrow the spread of the gain 
 not move the step.
 
 Proportional step just over its limit at ff (second attempt)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 With the extracted ring the last CI run gave a proportional step of 1.398 % at tt, 1.075 % at
 ss and 1.503 % at ff, so ff was over the 1.5 % limit. The step is about the ring's gain from
 current times 4 uA over the current in ``ictl`` (about 205 uA at the chosen codes), and the
@@ -1272,7 +1272,7 @@ because its p tails are in triode there and the latch has too little gain. Start
 does not reach it at any point the ring bench runs; it is on the pending list.
 
 Supply ripple moves the clock past the eye's window
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 ``make supply`` on the ring with its latch tails on the rails (sources of ``9b83f79``) made no
 errors, but the clock's phase spanned 0.191 UIpp over the compared bits and stayed within
 0.1 UI of its lock point only from bit 161, so the lane bench had 91 bits for the eye against
