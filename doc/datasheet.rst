@@ -1259,16 +1259,18 @@ with aggressors and the lane's CPU time have three recorded attempts each in the
 failures document.
 
 - The loop delay is 1.389, 1.549 and 1.189 clocks at tt, ss and ff and 1.533 clocks at ss,
-  -40 C, 1.71 V against 1.3 (``signoff sim`` of the latency bench on the working tree, extracted
-  ring). The slices switch within about 40 ps of a decision, but the detector still retimes
+  -40 C, 1.71 V against 1.3 (CI run of ``d520f7e``, extracted ring). The slices switch within about 40 ps of a decision, but the detector still retimes
   both triplets a whole clock after their first sample. The decision path is the next change
   (design review, case 25).
 - At fixed codes the ring runs slower at 110 C than at -40 C by more than the DAC span of about
   7 % each side, so codes acquired at one end of the range run out at the other. The ring bench
   read a drift room of -23.4 codes at ff_n40C_1v89, 1.95 at ss and -0.45 at tt, and the range
-  bench -24.9 codes at worst, with 10 of the 12 points under 1 code (extracted ring, working
-  tree). The fix is an ``ictl`` that rises with temperature (design failures, "Drift over
-  temperature beyond the DAC span"), which is not built yet.
+  bench -24.9 codes at worst, with 10 of the 12 points under 1 code (CI run of ``d520f7e``,
+  extracted ring). The fix is an ``ictl`` that rises with temperature (design failures, "Drift
+  over temperature beyond the DAC span"). Two attempts are recorded there: an ideal share, and a
+  PTAT cell in the DAC that met the rows but was taken out. The two failures that came with the
+  cell were later traced to the latency bench's stop time and to the kit's mismatch draw order,
+  not to the cell.
 - The ring settles for about 60 ns after reset's release (see "Current-fed ring"), and the ring
   and range benches still read their sweeps 3-12.5 ns after release, where the ring runs up to
   3.2 % fast at ss, 110 C and 1.06 % at tt. Their codes, margins and drift room are read on that
