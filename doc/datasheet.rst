@@ -170,7 +170,9 @@ against the running 1.19 V, and at release ``vring`` rises to 1.51 V within a na
 the stages draw their current. The kick on ``pcas`` and ``pbias`` decays with time constants
 near 10 and 30 ns, so the ring first runs up to 3.2 % fast and comes within 0.1 % of its running
 frequency after about 60 ns (scratch runs of the extracted ring, band 0, DAC 40). The model's
-ring points therefore wait 60 ns, and the points that set the lane's codes 80 ns.
+ring points therefore wait 60 ns, and the points that set the lane's codes 80 ns. Its
+gains points now wait 60 ns too. The CI run of ``d520f7e`` that the tables quote read them
+10-16 ns after release, where K_int reads about 14 % high at ss, 110 C.
 
 The phases swing from 0 V to ``vring``, and a phase is above its own mid-swing for only 42-46 %
 of the period, so a clock buffer cannot decide at a threshold. It decides where a phase crosses

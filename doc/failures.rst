@@ -1472,6 +1472,13 @@ ring model error 0.049 %; at tt band 4, DAC 35, 0 errors, 0.003 %. The release k
 still in the drawn ring, and the ring bench's sweep still reads 3-12.5 ns after release (pending
 list, ``ring_release_settling``).
 
+The gains were read over 10-16 ns after reset as well, and the kick reaches them too. At ss,
+110 C, 1.71 V, band 0, DAC 43 the gains deck read K_int 2.45 %/V, a late step of 1.156 % and an
+early one of -1.266 % over 10-16 ns, against 2.14 %/V, 1.105 % and -1.113 % over 60-72 ns (a
+72 ns run of the lane bench's gains deck). The model's gains points now wait 60 ns as well, and
+with them the latency bench's static step, which only checks the scale of its phase step. The
+ring bench's ``ring_k_int`` and ``ring_prop_step`` still read 10-16 ns.
+
 The settled table also moves the model's temperature points. At tt, band 4, code 63 now reaches
 619.0 MHz at 110 C against 624.4 MHz read early, so the logic case ``temperature_ramp`` runs the
 DAC to 63 and loses lock at the hot end (``signoff sim`` of the logic bench on the remade typical

@@ -19,14 +19,10 @@ IBIAS = 20e-6
 
 # A short run waits 3 ns, past the first period after reset: at 340 MHz (the extracted ring's
 # band 15 at DAC 0 and ss) that still leaves two whole periods. The 20 ps step reads about
-# 0.02 % fast against the lane's 10 ps. The current-fed ring is not settled by then: reset's
-# release kicks the feed's bias lines, and over 3-12.5 ns the ring reads 3.2 % fast at ss,
-# 110 C (band 0, DAC 40) and 1.06 % at tt (band 4, DAC 34) against its running frequency. The
-# model's table waits for it (rxlane.model.blocks); the sweep's rows still read the early ring.
+# 0.02 % fast against the lane's 10 ps. The current-fed ring has not settled from reset's
+# release by then, nor by the end of the gains run (figures in rxlane.model.blocks, whose
+# points wait for it), so these runs read the early ring.
 SWEEP_RUN = {'tstop_ns': 12.5, 'settle_ns': 3.0, 'periods': 2, 'tmax_ps': 20.0}
-# The loop gains compare points a fraction of a percent apart, so they wait for the bias lines.
-# After reset pbias settles for about 10 ns at ss when hot: at 8 ns the drawn ring read 0.8 %
-# slow there and its proportional step 0.988 %, against 0.995 % at 16 ns and 0.996 % at 70 ns.
 GAINS_RUN = {'tstop_ns': 16.0, 'settle_ns': 10.0, 'periods': 2, 'tmax_ps': 5.0}
 PUMP_STATES = {'idle': (0, 0, 0, 0), 'late': (0, 1, 0, 1), 'early': (1, 0, 1, 0)}
 

@@ -34,19 +34,17 @@ INTEGRATOR_LEAST_Q = 10.0
 # passes sign-off is covered at every corner.
 OFFSET_SIGMA_V = 5e-3
 
-# The model's ring is the lane's running ring, so its table and refined points wait for the
-# feed's bias lines. Reset's release lifts vring by about 170 mV for a nanosecond, and the kick
-# on pcas and pbias decays with time constants near 10 and 30 ns, so the ring runs fast until
-# then: band 0, DAC 40, v_int 0.95 V at ss, 110 C, 1.71 V reads +3.2 % over 3-12.5 ns,
-# +1.27 % over 10-20 ns, +0.13 % over 50-60 ns, +0.07 % over 60-70 ns and +0.01 % over 80-90 ns
-# against 100-250 ns; band 4, DAC 34 at tt reads +1.06 % over 3-12.5 ns, +0.16 % over 10-20 ns
-# and 0.00 % over 50-60 ns (extracted ring with the bias cell, DAC and V-to-I as in these
-# decks). A table point then waits 60 ns and a refined point, which sets the lane's codes and
-# preset, 80 ns; three periods of band 15 at DAC 0 (about 2.9 ns at ss) fit in the table's
-# 15 ns window. The gains keep the ring bench's run, so the model's steps are those of the
-# ring rows.
+# The model's ring is the lane's running ring, so every point waits for the feed's bias lines.
+# Reset's release kicks pcas and pbias, which return with time constants near 10 and 30 ns, and
+# the ring runs fast until then: band 0, DAC 40 at ss, 110 C, 1.71 V reads +3.2 % over
+# 3-12.5 ns, +1.27 % over 10-20 ns, +0.07 % over 60-70 ns and +0.01 % over 80-90 ns against
+# 100-250 ns. Over 10-16 ns the gains read high as well there: K_int 2.45 against 2.14 %/V, the
+# late step 1.156 against 1.105 % and the early one -1.266 against -1.113 % over 60-72 ns (band 0,
+# DAC 43). A table or gains point then waits 60 ns and a refined point, which sets the lane's
+# codes and preset, 80 ns. Three periods of band 15 at DAC 0 (about 2.9 ns at ss) fit in the
+# table's 15 ns window.
 TABLE_RUN = {"tstop_ns": 75.0, "settle_ns": 60.0, "periods": 3, "tmax_ps": 20.0}
-GAINS_RUN = dict(ringsweep.GAINS_RUN, tmax_ps=10.0)
+GAINS_RUN = {"tstop_ns": 72.0, "settle_ns": 60.0, "periods": 5, "tmax_ps": 10.0}
 REFINE_RUN = {"tstop_ns": 90.0, "settle_ns": 80.0, "periods": 5, "tmax_ps": 10.0}
 # Each deck loads the kit and the netlists again (about a second), so the points share decks
 # where the search does not wait on them. The refined points end the critical path and run
