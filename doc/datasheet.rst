@@ -57,8 +57,11 @@ DAC takes over slow drift from the integrator. ``dout`` changes on the falling e
 The bias current's tolerance is taken up by acquisition, which counts the real ring. The extracted
 ring moves 0.605 / 0.635 / 0.628 % (tt / ss / ff) for each 1 % of bias current (ring bench,
 ``ibias`` +-5 %), against a DAC half span of 6.63 / 7.11 / 6.94 % at the chosen band. After
-acquisition at most one DAC step and the far end's 0.1 % are left. The proportional path holds about
-half its step on average until the integrator has taken the rest.
+acquisition at most one DAC step and the far end's 0.1 % are left. A bias current that runs low
+slows the ring and uses up the fast side of the chosen band. At ss, 110 C the room for it is that
+side's margin on the settled ring, which is smaller than the band-margin row shows, since the row
+is read before the ring settles (see "Known limits"). The proportional path holds about half its
+step on average until the integrator has taken the rest.
 
 Ports
 -----
@@ -818,9 +821,13 @@ changed. The quadrature rows run 10 fixed-seed mismatch samples at tt and at ss_
      - 59.3 / 2.43
      - 39.7 / 1.49
 
-Figures in bold miss their rows and are on the pending list. The loop delay contains the detector's
-retiming, the slice switches and ``vring``'s settling. The step symmetry is read with the test
-decision 30 ns after ``rst_n`` is released, once the dump has settled.
+Figures in bold miss their rows and are on the pending list. The band, DAC and drift rows are read
+3-12.5 ns after reset's release and the K_int and proportional step rows 10-16 ns after it, before
+the ring settles. At ss, 110 C the ring then still runs up to 3.2 % fast, so the fast-side band
+margin there is smaller by up to that much, and K_int and the steps read high (settled figures in
+"Known limits"). The loop delay contains the detector's retiming, the slice switches and ``vring``'s
+settling. The step symmetry is read with the test decision 30 ns after ``rst_n`` is released, once
+the dump has settled.
 
 Supply current at tt from the block benches of the same run: CTLE 1.30 mA, four slicers 0.38 mA,
 extracted ring with feed, DAC and V-to-I 2.54 mA, four clock buffers 1.75 mA, and deserializer with
@@ -956,7 +963,11 @@ The band and DAC code chosen at each point are 5 / 26 and 6 / 35 at tt -40 C (1.
 31 and 1 / 32 at tt 110 C, 3 / 36 and 3 / 35 at ss -40 C, 0 / 38 and 0 / 41 at ss 110 C, 10 / 31 and
 10 / 31 at ff -40 C, and 3 / 27 and 3 / 26 at ff 110 C, so the range uses bands 0, 1, 3, 5, 6 and
 10. The drift room misses at 10 of the 12 points (bold in the table) and is on the pending list (see
-"Known limits").
+"Known limits"). The sweep, and with it the band margin, DAC span, steps and drift room, is read
+3-12.5 ns after reset's release and the gains 10-16 ns after it, before the ring settles. At ss,
+110 C, 1.71 V the ring then still runs up to 3.2 % fast, so the fast-side band margin there is
+smaller by up to that much; the settled ring has not been read at the other points, among them the
+worst band margin's.
 
 Current control over the range
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1249,7 +1260,10 @@ Every row of both configurations, at the corner nearest its limit, with the room
 of the limit (blank where the limit is zero). The table is made by ``doc/margins.py`` from the
 values that ``signoff run`` wrote for each row, here those of the CI run of ``d520f7e`` for both
 configurations. The missed spec rows are those of "Known limits", and three stretch rows are missed
-as well.
+as well. The ring rows are read before the ring settles after reset (see "Known limits"). At ss,
+110 C, 1.71 V the ring then still runs up to 3.2 % fast, so the fast-side margin behind the 5.803 %
+of ``band_margin`` there is smaller by up to that much, and ``ring_range_band_margin``'s worst point
+(ss, 110 C, 1.89 V) has not been read on the settled ring.
 
 .. include:: margins.rst
 
@@ -1275,8 +1289,14 @@ failures document.
   not to the cell.
 - The ring settles for about 60 ns after reset's release (see "Current-fed ring"), and the ring
   and range benches still read their sweeps 3-12.5 ns after release, where the ring runs up to
-  3.2 % fast at ss, 110 C and 1.06 % at tt. Their codes, margins and drift room are read on that
-  early ring. The fix is a release that holds ``vring``.
+  3.2 % fast at ss, 110 C, 1.71 V and 1.06 % at tt (scratch runs of the extracted ring). Their
+  codes, band margins, DAC spans and drift room are read on that early ring, so at ss, 110 C the
+  fast-side band margin, the room for a bias current that runs low, is smaller than the tables show
+  by up to 3.2 %. The settled ring has not been read at the other range points. The benches read
+  K_int and the proportional steps 10-16 ns after release: at ss, 110 C, 1.71 V, band 0, DAC 43 the
+  late step read 1.156 % there against 1.105 % settled (60-72 ns), the early step -1.266 against
+  -1.113 %, and K_int 2.45 against 2.14 %/V (a 72 ns scratch run of the lane bench's gains deck,
+  extracted ring). The fix is a release that holds ``vring``.
 - Read after the feed settles, the model's ring at tt, band 4, code 63 reaches only 619.0 MHz at
   110 C, so the logic case ``temperature_ramp`` runs the DAC to its end and loses lock at the
   hot end, and ``logic_failures`` reads 1 of 60. This is the drift beyond the DAC span above.
@@ -1296,8 +1316,10 @@ failures document.
   between its dump and ``v_int``. No row covers it.
 - The window must hold the 0.41 % that acquisition may leave, which needs K_int of at least 2.1 %/V,
   and the meter accepts a code up to about 2.6 counts from 640 (0.51 % with the far end), which
-  needs about 0.57 % of window. K_int is 2.23 %/V at its lowest (ss, 110 C, 1.89 V). The V-to-I
-  keeps its own gain rather than a fixed share of the ring's current (design review, case 27).
+  needs about 0.57 % of window. K_int is 2.23 %/V at its lowest (ss, 110 C, 1.89 V), read before
+  the ring settles. At ss, 110 C, 1.71 V the early reading was 14 % above the settled one (above),
+  so the settled figure at the lowest point may be under 2.1 %/V. The V-to-I keeps its own gain
+  rather than a fixed share of the ring's current (design review, case 27).
 - A DAC step while running led the sampling phase by 0.18-0.25 UI within 6 ns in the review of
   the signed-off lane. There are no current-steering DAC cells and no DAC-step bench yet.
 - The slicer's single-ended kickback is 78-109 mV through 400 ohm, mostly common mode, and gone

@@ -454,7 +454,8 @@ The plan moved the ring onto its own node ``vring``, fed by one cascoded source,
 proportional slices steered straight into that node. A review read the changed plan against
 the specification (cases 23 to 27; a fix proposed for case 25 would have eased a row and was
 replaced), cases 28 and 29 come from reading the landed lane against the changed plan, and
-case 30 from the lane's loss of lock at ss in the CI runs of the current-fed ring. With
+case 30 from the lane's loss of lock at ss in the CI runs of the current-fed ring, and case 31
+from reading the documents' band margins against case 30. With
 this ring, cases 17, 19 and 20 close: the stages have no tails, and the slices pass no bias
 node. The figures below are from the ``signoff run signoff/lane.toml`` run on the working tree
 described in the datasheet's "Current-fed ring".
@@ -533,4 +534,9 @@ described in the datasheet's "Current-fed ring".
        ss held with them in a ``signoff sim`` run of the lane bench; the ring benches' sweep
        and the release stay on the pending list (``ring_release_settling``). Figures from
        scratch runs of the extracted ring.
-
+   * - 31
+     - The band-margin row reads the ring up to 3.2 % fast at ss, 110 C (scratch runs), so the bias
+       tolerance has less fast-side room than it shows.
+     - Margin
+     - Case 30's fix.
+     - Not covered yet (``ring_release_settling``).

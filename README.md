@@ -64,9 +64,9 @@ Model rates are estimates with 5 ps rms random jitter.
 | Logic through the OpenROAD flow: worst setup / hold slack | at least 0 ns | 0.328 ns (slow) / 0.114 ns (fast) | | | routed logic, flow's extraction, CI run of `95d59c9` |
 | Derate in the flow, early and late | at least 5 % | 5 % | | | flow, CI run of `95d59c9` |
 | Detailed-route violations | 0 | 0 | | | flow, CI run of `95d59c9` |
-| Band margin around 625 MHz | at least 2 % | 6.08 % | 5.80 % | 7.18 % | extracted ring |
+| Band margin around 625 MHz | at least 2 % | 6.08 % | 5.80 % | 7.18 % | extracted ring, read before it settles (below) |
 | DAC half span of that band | at least 4 % | 6.63 % | 7.11 % | 6.94 % | extracted ring |
-| Proportional step, both detector pairs late against rest | 1.0-1.5 % | 1.193 % | 1.244 % | 1.246 % | extracted ring |
+| Proportional step, both detector pairs late against rest | 1.0-1.5 % | 1.193 % | 1.244 % | 1.246 % | extracted ring, read before it settles (below) |
 | Supply pushing, every supply 50 mV up | -10 to +10 %/V | +1.56 %/V | -4.47 %/V | +2.01 %/V | extracted ring |
 | Feed margin at the peak of `vring` | at least 50 mV | 171.2 mV | 63.0 mV | 234.3 mV | extracted ring |
 | Duty cycle of the buffered clocks, farthest from 50 % | 48-52 % | 51.16 % | 51.54 % | 50.99 % | extracted ring, clock buffers |
@@ -75,8 +75,8 @@ Model rates are estimates with 5 ps rms random jitter.
 | Loop delay, the running ring's phase response to one decision | at most 1.3 clocks | 1.39 (missed, pending) | 1.55 (missed, pending) | 1.19 | extracted ring, detector, pump |
 | Early against late phase step of the running ring | at most 5 % | 0.88 % | 0.74 % | 1.34 % | extracted ring, detector, pump |
 | Ring current gain d ln f / d ln I (printed, no row) |  | 0.629 | 0.658 | 0.653 | extracted ring |
-| Band margin over the range, 12 points | at least 2 % | 4.49 % at worst (ss, 110 C, 1.89 V) |  |  | extracted ring |
-| Proportional step over the range, 12 points | 1.0-1.5 % | 1.074-1.280 % |  |  | extracted ring |
+| Band margin over the range, 12 points | at least 2 % | 4.49 % at worst (ss, 110 C, 1.89 V) |  |  | extracted ring, read before it settles (below) |
+| Proportional step over the range, 12 points | 1.0-1.5 % | 1.074-1.280 % |  |  | extracted ring, read before it settles (below) |
 | Supply pushing over the range, 12 points | -10 to +10 %/V | -4.47 to +2.01 %/V |  |  | extracted ring |
 | Feed margin over the range, 12 points | at least 50 mV | 63.0 mV at worst (ss, 110 C, 1.71 V) |  |  | extracted ring |
 | Duty cycle over the range, 12 points | 48-52 % | 50.97-51.84 % |  |  | extracted ring, clock buffers |
@@ -87,6 +87,14 @@ Model rates are estimates with 5 ps rms random jitter.
 | Channel loss at 625 MHz | 14-15 dB | 14.37 dB | | | channel model, CI run of `95d59c9` |
 | FEXT at 625 MHz, left and right | -30 to -29 dB | -29.49 dB | | | channel model, CI run of `95d59c9` |
 | Pulse against the inverse FFT of S21 | at most 5 % | 0.004 % | | | channel model, CI run of `95d59c9` |
+
+The ring and range benches read the band margins 3-12.5 ns after reset's release and the
+proportional steps 10-16 ns after it, before the ring settles. At ss, 110 C, 1.71 V the ring then
+still runs up to 3.2 % fast (1.06 % at tt), so the fast-side band margin there is smaller by up to
+that much; the settled ring has not been read at the other range points. At ss, 110 C, 1.71 V, band
+0, DAC 43 the late step read 1.156 % over 10-16 ns against 1.105 % settled (60-72 ns), and K_int
+2.45 against 2.14 %/V (scratch runs of the extracted ring, the last two of the lane bench's gains
+deck).
 
 Each lane run takes its codes from the C training code run on the RTL around the model at its own
 corner, which must agree with the same training on the Python copy of the logic (CTLE, band and DAC
