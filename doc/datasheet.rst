@@ -966,8 +966,7 @@ The band and DAC code chosen at each point are 5 / 26 and 6 / 35 at tt -40 C (1.
 "Known limits"). The sweep, and with it the band margin, DAC span, steps and drift room, is read
 3-12.5 ns after reset's release and the gains 10-16 ns after it, before the ring settles. At ss,
 110 C, 1.71 V the ring then still runs up to 3.2 % fast, so the fast-side band margin there is
-smaller by up to that much; the settled ring has not been read at the other points, among them the
-worst band margin's.
+smaller by up to that much (see "Known limits").
 
 Current control over the range
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1260,10 +1259,9 @@ Every row of both configurations, at the corner nearest its limit, with the room
 of the limit (blank where the limit is zero). The table is made by ``doc/margins.py`` from the
 values that ``signoff run`` wrote for each row, here those of the CI run of ``d520f7e`` for both
 configurations. The missed spec rows are those of "Known limits", and three stretch rows are missed
-as well. The ring rows are read before the ring settles after reset (see "Known limits"). At ss,
-110 C, 1.71 V the ring then still runs up to 3.2 % fast, so the fast-side margin behind the 5.803 %
-of ``band_margin`` there is smaller by up to that much, and ``ring_range_band_margin``'s worst point
-(ss, 110 C, 1.89 V) has not been read on the settled ring.
+as well. The ring rows are read before the ring settles after reset, where at ss, 110 C it still
+runs up to 3.2 % fast, so the fast-side margin behind the 5.803 % of ``band_margin`` is smaller by up
+to that much (see "Known limits").
 
 .. include:: margins.rst
 
@@ -1294,9 +1292,9 @@ failures document.
   fast-side band margin, the room for a bias current that runs low, is smaller than the tables show
   by up to 3.2 %. The settled ring has not been read at the other range points. The benches read
   K_int and the proportional steps 10-16 ns after release: at ss, 110 C, 1.71 V, band 0, DAC 43 the
-  late step read 1.156 % there against 1.105 % settled (60-72 ns), the early step -1.266 against
-  -1.113 %, and K_int 2.45 against 2.14 %/V (a 72 ns scratch run of the lane bench's gains deck,
-  extracted ring). The fix is a release that holds ``vring``.
+  late step read 1.156 % there against 1.105 % settled (60-72 ns) and K_int 2.45 against 2.14 %/V
+  (design failures, "Model ring read before the feed settled"). The fix is a release that holds
+  ``vring``.
 - Read after the feed settles, the model's ring at tt, band 4, code 63 reaches only 619.0 MHz at
   110 C, so the logic case ``temperature_ramp`` runs the DAC to its end and loses lock at the
   hot end, and ``logic_failures`` reads 1 of 60. This is the drift beyond the DAC span above.
